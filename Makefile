@@ -1,0 +1,67 @@
+# ---------------------------------------------------------------------------
+# Makefile : FREDA build, lane and test entry points
+# ---------------------------------------------------------------------------
+SHELL       := /bin/bash
+VENV        := build/venv
+PY          := $(VENV)/bin/python
+CELLS       := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch)))))
+NETLISTS    := $(foreach cell,$(CELLS),build/xschem/$(cell).spice)
+XSCHEM      := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+
+export TMPDIR ?= /tmp
+
+.PHONY: all deps netlist spiceinit lane lane-behavioural unit test signoff clean
+all: netlist
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+deps: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Leaf cells from xschem
+# ---------------------------------------------------------------------------
+netlist: $(NETLISTS) spiceinit
+
+define netlist_rule
+build/xschem/$(1).spice: cells/$(1)/$(1).sch xschemrc $(wildcard cells/asap7/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $$<
+	@test -s $$@ || { echo "xschem wrote no netlist for $(1)"; exit 1; }
+endef
+$(foreach cell,$(CELLS),$(eval $(call netlist_rule,$(cell))))
+
+spiceinit: build/spice/.spiceinit
+build/spice/.spiceinit:
+	@mkdir -p build/spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$(PDK_ROOT)" > $@
+
+# ---------------------------------------------------------------------------
+# Lane runs
+# ---------------------------------------------------------------------------
+lane: deps netlist
+	signoff sim signoff/freda.toml lane --corner tt
+
+lane-behavioural: deps
+	$(PY) benches/lane_behavioural.py
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+unit: deps netlist
+	$(PY) -m pytest -q tests
+
+signoff: deps netlist
+	signoff run signoff/freda.toml
+
+test: deps netlist
+	$(PY) -m pytest -q tests
+	cat signoff/pending
+	signoff run signoff/freda.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,101 @@
+# ---------------------------------------------------------------------------
+# spice.py : ngspice runs for FREDA benches
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# corner
+# ---------------------------------------------------------------------------
+def corner():
+    """Corner values of this run, from signoff's environment, else typical for design runs."""
+    env = os.environ
+    return {
+        "name": env.get("SIGNOFF_CORNER", "tt"),
+        "process": env.get("SIGNOFF_PROCESS", "tt"),
+        "vdd": float(env.get("SIGNOFF_VDD", 0.7)),
+        "temp": float(env.get("SIGNOFF_TEMP", 25)),
+        "rscale": float(env.get("SIGNOFF_RSCALE", 1.0)),
+        "cscale": float(env.get("SIGNOFF_CSCALE", 1.0)),
+        "dlwire": float(env.get("SIGNOFF_DLWIRE", 1)),
+    }
+
+
+def header_and_netlist():
+    """Paths of the corner header and the cell netlist that signoff hands a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; run the bench through signoff") from None
+
+
+def run_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# ---------------------------------------------------------------------------
+# run
+# ---------------------------------------------------------------------------
+def run(deck_text, name, folder=None, timeout_minutes=60):
+    """Write deck NAME.sp, run ngspice in batch on one thread and return the log text.
+
+    A run that prints an error, stops early or never reaches the end of its control block raises,
+    because ngspice can exit with code 0 after an aborted analysis."""
+    folder = Path(folder or run_folder())
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    if ".endc" in deck_text and "echo freda_run_complete" not in deck_text:
+        deck_text = deck_text.replace(".endc", "echo freda_run_complete\n.endc", 1)
+    deck.write_text(deck_text)
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout_minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} ran past {timeout_minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    failures = [line for line in text.splitlines()
+                if re.search(r"(?i)\berror\b|doAnalyses|simulation interrupted|timestep too small|singular matrix", line)
+                and "no error" not in line.lower()]
+    if done.returncode != 0 or failures or "freda_run_complete" not in text:
+        detail = "; ".join(failures[:3]) or f"exit {done.returncode}, no end of run in the log"
+        raise SimulationError(f"{deck.name}: {detail} (log {log})")
+    return text
+
+
+def measures(log_text, names):
+    """Values printed by .meas or print as 'name = value'. A missing or failed measure raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*({NUMBER})", log_text)
+        if not match:
+            raise SimulationError(f"measure {name} missing or failed")
+        found[name] = float(match[1])
+    return found
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of COLUMNS vectors. wrdata writes x and y for every vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(columns)} vectors")
+    result = {"x": data[:, 0]}
+    for index, column in enumerate(columns):
+        result[column] = data[:, 2 * index + 1]
+    return result
