@@ -99,3 +99,14 @@ def read_wrdata(path, columns):
     for index, column in enumerate(columns):
         result[column] = data[:, 2 * index + 1]
     return result
+
+
+def read_wrdata_ac(path, columns):
+    """Read an ngspice wrdata file of complex AC vectors: frequency, real and imaginary part for every vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(columns)} complex vectors")
+    result = {"frequency": data[:, 0]}
+    for index, column in enumerate(columns):
+        result[column] = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
+    return result

@@ -1,0 +1,167 @@
+..
+   -------------------------------------------------------------------------
+   design_review.rst : design review findings and their tests
+   -------------------------------------------------------------------------
+
+1. Design review
+================
+
+The architecture was reviewed twice before any circuit was built. The first review (*FREDA design review of the
+architecture*, findings R1 to R10) looked for faults in ordinary operation, at the limits and mode changes, and in
+the budgets. The second review added four cases in bring-up, background adaptation, the delay budget and the bias
+start-up (C1 to C4). Every finding was worked by reading and arithmetic, and each one carries a failing case. No
+requirement was eased to clear a finding.
+
+A finding is closed when its test exists and passes at every corner it names. The status column says whether the
+test is in the tree or still planned, and which part of the design it comes with.
+
+1.1 Findings of the first review
+--------------------------------
+
+The first review found the ten faults below. Each fix is already part of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 14 25 22 8
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - R1
+     - An 8 GHz replica stimulus sampled on ck0 only captures 31 to 94 ps a cell, so at ss a start from mid-scale
+       locks at 720° (250 ps) and at ff a start from code 0 can stick.
+     - Blocks prbs_errors at ss and ff, and drift_delay.
+     - Replica driven by ck4 and sampled on its own edges (captures 0 to 250 ps). Acquisition starts at code 0 and
+       steps up until the votes change sign. dll_fail is raised at code 63 without lock.
+     - Logic cases on the model with the ss (dlwire 1 and 2) and ff delay tables, started from codes 0, 32 and 63,
+       and an unreachable replica that must raise dll_fail.
+     - Planned, with the logic and the model.
+   * - R2
+     - The ss to ff delay ratio of one code is 1.9 to 2.2, so 63 steps of at most 1.5 ps can't span 50 to 75 ps at
+       every corner.
+     - Blocks delay_step or delay_high, with their doubled-load rows.
+     - Delay line and replica biased by a constant-gm loop with a switched-capacitor resistor on ck2g (ratio below
+       1.3). Upper code bits thermometer-coded (largest step at most 1.15 times the mean).
+     - dcell runs at codes 0, 32 and 63 at ss 110 °C dlwire 2 and ff −10 °C dlwire 1, printing the ratio and the
+       step ratio. The delay bench at all 18 points.
+     - Planned, with the delay cell and bias.
+   * - R3
+     - The locked-delay terms add to 3.3 ps, and dither, register rounding, PD offset and rep_in skew take the
+       worst case to 4 to 7 ps against 3 ps.
+     - Blocks drift_delay.
+     - Linear budget of 2.25 ps. Filtered main code, step near 62.5 ps of at most 0.8 ps, PD offset about 2 mV σ
+       on a path matched to rep_in, supply sensitivity at most 0.15 ps per 1 %.
+     - Model drift runs at every corner with supply steps both ways, PD offset at ±3σ, fitted rep_in delay and
+       2 ps of skew. A model unit test with a synthetic 1.5 ps step table.
+     - Planned, with the model.
+   * - R4
+     - Real-pole cells lose 12 dB at 180° in four poles, and a peaked cell locked at 8 GHz puts the post-cursor
+       taps 0.4 to 0.8 UI off their cursors.
+     - Blocks delay_low at ss, or the eye and boost rows.
+     - Two or three complex-pole sections (Q 0.6 to 0.9). Tap delay is the phase delay at 4 GHz, with 2 and 8 GHz
+       within 4 ps of it. The model reports pulse-peak times within 0.15 UI of k × 62.5 ps.
+     - dcell AC at ss 110 °C and ff −10 °C, dlwire 1 and 2, at the 50, 62.5 and 75 ps codes. The model's tap
+       timing figure. The phase-delay measurement is unit-tested now.
+     - Planned, with the delay cell and the model.
+   * - R5
+     - With 0.45 V in and 0.35 V out the CTLE has 0.275 V of drain headroom where 0.28 to 0.38 V is needed, and
+       0.6 Vppd reaches a delay line that is linear to 0.3 Vppd.
+     - Takes eye margin and exposes model_agreement at ss.
+     - CTLE output common mode about 0.45 V with DC gain −7 ± 1 dB. Line AC-coupled (τ ≥ 1 µs) and self-biased at
+       its trip point. The high-pass is in the model.
+     - CTLE bench at ss 110 °C and tt through rx_term with a 0.65 Vppd 250 MHz square, loaded by cell 1 and tap 0,
+       printing the 1 dB compression point and the least V_ds − V_dsat.
+     - Planned, with the CTLE.
+   * - R6
+     - At ff −10 °C the main cursor exceeds the error DAC range, dlev rails at code 31 and every sign-sign sum is
+       zero, so the taps random-walk. A threshold searched once goes stale by 3 LSB.
+     - Bring-up fails at ff, which blocks prbs_errors there.
+     - edac full scale at least 1.3 times the largest cursor with its current tracking the slicer bias. dlev
+       adapted in the background. lms_fail when dlev rails for a window.
+     - Logic cases with dlev 3 LSB stale (taps converge) and a cursor above full scale (flag raised). Model bench
+       at ff printing cursor, dlev code and DAC full scale.
+     - Planned, with the logic and the model.
+   * - R7
+     - Two free-running dividers leave the odd ck2g 62.5 + 125·k ps after the even one, and only k = 0 gives the
+       planned bit order.
+     - Blocks the PRBS rows on the lane and bring-up in three of four power-ups.
+     - One divider chain on ck0, released from reset on ck0, for both demultiplexers and the logic. .ic on its
+       nodes in the lane deck. ALIGN checks the bit order by PRBS lock.
+     - Two-demux bench from each of the four divider states printing bit order and valid window. A logic case
+       with the odd stream shifted by two bits.
+     - Planned, with the divider and demultiplexer, and the logic.
+   * - R8
+     - A source that starts on a data level charges the couplings to about ±0.3 V, and with τ = 100 ns the lane
+       needs 3,000 to 8,500 bits to settle below 30 or 3 mV.
+     - Blocks every lane row on run time.
+     - Source starts at 0 V differential. τ raised to 1 µs (500 kΩ). Wander enters the model's PRBS31 eye. The lane
+       bench allows 60 minutes.
+     - The lane bench prints the offset at the first checked bit (below 3 mV), the bits simulated and its run
+       time. A model test of PRBS31 wander against its closed form. The offset measurement is unit-tested now.
+     - Planned, with the transistor lane and the model.
+   * - R9
+     - At the 60 mV, 0.35 UI floor a 3σ slicer offset of 18 mV closes the eye at 1e-12 (BER about 1e-9).
+     - The stretch margin rows fail.
+     - The model counts the data slicer offset at ±3σ in margin_mv and margin_ui. Design target at ss of 90 mV
+       and 0.40 UI.
+     - Model margin with thresholds at ±3σ. Lane eye at ss printed beside the target.
+     - Planned, with the model and the transistor lane.
+   * - R10
+     - Replica, dummy taps and PD need about 3.75 mW against 3.0 mW budgeted, leaving 1.6 mW of reserve.
+     - Puts the energy row at risk.
+     - 1.5 mW moved from the clock buffers (about 0.5 mW of switching) to the replica (4.0 mW). Reserve stays 12 %.
+       Dummy taps load without bias where that matches their input capacitance.
+     - Lane energy at tt with the current of each block printed. The energy measurement is unit-tested now.
+     - Planned, with the transistor lane.
+
+1.2 Cases of the second review
+------------------------------
+
+The second review found the four cases below. Their fixes are to be carried into the logic, the replica and the
+bias as those blocks are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 14 25 22 8
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - C1
+     - ALIGN waits for PRBS lock before the delay and taps are trained and has no time-out. At code 0 the main tap
+       is up to 12.5 ps early, the untrained eye may not lock, and the slice stays in ALIGN with no flag raised.
+     - Bring-up can hang silently, which blocks the PRBS rows and bringup.
+     - States in the order DLL_LOCK, ADAPT, ALIGN, CHECK, READY, with time-outs and flags on ALIGN and CHECK.
+     - A logic case with the main and replica cells both too slow, which must end in a flag.
+     - Planned, with the logic.
+   * - C2
+     - Background sign-sign LMS steps binary tap codes during traffic, and a 7 to 8 step with skewed bits
+       passes through 0 or 15 units for a moment (70 to 80 mV at ss), enough to flip a bit.
+     - Bit errors in READY at every tap update across a binary carry.
+     - Registered thermometer lines to the 15 tap units, so that one unit switches per step.
+     - A transistor transient that steps a tap from 7 to 8 during data and counts errors.
+     - Planned, with the tap and the logic.
+   * - C3
+     - Random mismatch between the replica and the main line is in neither the 3 ps budget nor a bench. Between
+       the mean of four main cells and two replica cells it is about 0.5 ps σ, 1.5 ps at 3σ, and the sum becomes
+       3.25 ps.
+     - Blocks drift_delay.
+     - Fixed-seed mismatch runs of main line against replica at each corner, with the 3σ figure injected into
+       delay_error_ps. Cells and mirrors sized to hold 3 ps.
+     - Mismatch bench of main line and replica at each corner, and the model drift runs with its 3σ term.
+     - Planned, with the replica and the model.
+   * - C4
+     - The switched-capacitor constant-gm bias has no DC operating point with a static clock and needs about
+       125 ns (2,000 bits) to settle from zero current. AC and noise decks see an unbiased line, and a lane run
+       starts unsettled.
+     - AC, noise and lane figures are taken off a wrong bias point.
+     - A start-up circuit. Lane runs start from the settled bias voltages. AC and noise decks use the equivalent
+       resistor 1/(fC).
+     - A bias-only transient from zero current at each corner, printing the settling time.
+     - Planned, with the bias block.
