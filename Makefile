@@ -28,7 +28,7 @@ $(VENV)/.done: requirements.txt
 netlist: $(NETLISTS) spiceinit
 
 define netlist_rule
-build/xschem/$(1).spice: cells/$(1)/$(1).sch xschemrc $(wildcard cells/asap7/*.sym)
+build/xschem/$(1).spice: cells/$(1)/$(1).sch $(wildcard cells/$(1)/*.sch cells/$(1)/*.sym) xschemrc $(wildcard cells/asap7/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $$<
 	@test -s $$@ || { echo "xschem wrote no netlist for $(1)"; exit 1; }

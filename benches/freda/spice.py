@@ -54,7 +54,8 @@ def run(deck_text, name, folder=None, timeout_minutes=60):
     """Write deck NAME.sp, run ngspice in batch on one thread and return the log text.
 
     A run that prints an error, stops early or never reaches the end of its control block raises,
-    because ngspice can exit with code 0 after an aborted analysis."""
+    because ngspice can exit with code 0 after an aborted analysis. A singular-matrix warning that
+    gmin stepping recovers from is not a failure."""
     folder = Path(folder or run_folder())
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -71,7 +72,7 @@ def run(deck_text, name, folder=None, timeout_minutes=60):
     text = done.stdout + done.stderr
     log.write_text(text)
     failures = [line for line in text.splitlines()
-                if re.search(r"(?i)\berror\b|doAnalyses|simulation interrupted|timestep too small|singular matrix", line)
+                if re.search(r"(?i)\berror\b|doAnalyses|simulation interrupted|aborted|timestep too small", line)
                 and "no error" not in line.lower()]
     if done.returncode != 0 or failures or "freda_run_complete" not in text:
         detail = "; ".join(failures[:3]) or f"exit {done.returncode}, no end of run in the log"
