@@ -1,0 +1,229 @@
+..
+   -------------------------------------------------------------------------
+   slicer.rst : StrongARM slicer and error threshold DAC
+   -------------------------------------------------------------------------
+
+1. Design
+=========
+
+The slicer is a StrongARM latch. The input pair (NM2, NM3, 80 fins each) sits on one clocked tail (NM1, 22
+fins), and its drains xa and xb feed the cross-coupled NMOS (NM6, NM7) and PMOS (NM8, NM9). Four PMOS devices
+precharge xa, xb, outa and outb while ck is low. Each of xa and xb carries 800 aF besides its devices, which
+lengthens the integration phase and brings the noise estimate to 1 mV at ss. The slicer evaluates on the rising edge
+of ck, and outa falls when inp is above inn by more than the threshold.
+
+The outputs outa and outb drive two small inverters (ya, yb) and nothing else, so the latch sees the same load
+whatever the previous decision was. q is set by a PMOS on outa and cleared by an NMOS on yb, and qb is driven in
+the mirror image. Two weak cross-coupled inverters hold q and qb through the precharge phase, so both are
+full-swing CMOS levels for the whole 125 ps cycle. q is high when inp was above inn at the last rising edge.
+
+The threshold pair (NM4, NM5, 40 fins each) shares the tail and the drains of the input pair, with thn on the xa
+side and thp on the xb side. For small codes it moves the decision point by the ratio of the two pairs' gm times
+thp minus thn. For large codes the shared source node lets the highest gate take the tail current, so the
+decision flips where inp reaches thp. A data slicer ties thp and thn to vss, which turns
+the pair off and leaves only its drain capacitance, identical in both kinds of slicer.
+
+The edac converts a 5-bit code into the differential voltage thp minus thn. The reference current (20 µA/rscale
+into iref) ends in a stacked NMOS diode of 5 fins, and every unit sink is a stacked pair of 1-fin devices
+carrying 4 µA. Bits b0 to b2 are binary (1, 2 and 4 units), and b3 and b4 drive three thermometer segments of 8
+units, decoded by one NOR and one NAND. Every element is steered to thn when its bit is set and to thp otherwise,
+and a fixed block of 31 units always sinks from thn. Both outputs hang from 2 kΩ resistors under a common 375 Ω
+resistor from vdd, so code k gives 2·k·I_u·R across thp and thn (16 mV a step nominally) at a common mode of
+vdd − 0.34 V that does not move with the code. The unit current follows 1/rscale and the resistors follow
+rscale, so the voltage step holds over corners. Each output has 50 fF to vss.
+
+2. Ports
+========
+
+The ports are listed below in netlist order, as in the block table of the FREDA architecture (section 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 60
+
+   * - Cell
+     - Port
+     - Function
+   * - slicer
+     - inp, inn
+     - TIA outputs, 0.30 to 0.40 V common mode, about 3.3 fF of gate each
+   * - slicer
+     - ck
+     - full-swing 8 GHz clock (ck0 or ck180), evaluates on the rising edge, about 1.2 fF of gate
+   * - slicer
+     - q, qb
+     - decision, held for the whole cycle, q high for inp above inn
+   * - slicer
+     - thp, thn
+     - threshold voltages from the edac, both tied to vss in a data slicer
+   * - edac
+     - b0 … b4
+     - threshold code, static CMOS levels, b4 the most significant bit
+   * - edac
+     - iref
+     - 20 µA nominal sourced into the pin
+   * - edac
+     - thp, thn
+     - threshold voltages to one error slicer
+   * - both
+     - vdd, vss
+     - supply
+
+3. Benches
+==========
+
+Both benches are command benches on the schematic netlists. The clock is an ideal 8 GHz square behind 50 Ω with
+15 ps edges, buffered by two inverters of 3/2 and 8/5 fins (PMOS/NMOS) with 1 fF on ck. Inputs come through
+500 Ω·rscale a side with 1 fF, and q and qb each drive 1 fF and a 2-fin inverter.
+
+The slicer bench (benches/slicer.py) runs these measurements:
+
+- Resolve time. The input alternates between +5 and −5 mV at the falling clock edges, so q toggles every cycle.
+  The figure is the worst delay from the rising edge of ck (at vdd/2) to the later of the q and qb edges over 7
+  cycles, and every decision is checked against the input.
+- Power. The mean current of the slicer's own supply over the same 8 cycles, times vdd.
+- Kickback. With a static +2 mV input, the largest departure of the differential input from its source after
+  4 cycles. The same is printed for the common mode and for a static 150 mV input.
+- Noise. Transient runs carry no device noise, so the figure is an estimate of the integration phase,
+  σ² = 4kTγ/(g_m·T_int) with γ = 1. g_m is that of one input device with its source at the tail voltage 5 ps
+  after the clock edge, and T_int is the measured time from the clock edge until xa has fallen by the device's
+  threshold. Noise added after that point is ignored.
+- Edac transfer. 32 copies of the edac, one per code, settle from zero for 20 ns, and the last value of thp
+  minus thn must hold within 0.1 mV of its value at 15 ns.
+- Threshold. An error slicer with its own edac at codes 0, 16 and 31 is driven by a tracking loop. The
+  decision on q and qb is integrated once a cycle into the differential input with a step that starts at
+  100 mV and shrinks by 0.8 a cycle to a floor of 1 mV. The threshold is the mean input over the last 8 of 40
+  cycles, and the decisions of the last 20 cycles must include both values. Full scale is the threshold at code
+  31 less that at code 0. The flag monotonic is 1 when every edac step is positive and the three thresholds
+  rise.
+
+The offset bench (benches/offset.py) copies the slicer subcircuit 100 times and appends to every device a
+delvtrand drawn from N(0, 12 mV/√nfin), with numpy's default_rng seeded by the sample index. Each copy has its
+own clock buffer, source and tracking loop (first step 8 mV, ratio 0.7, floor 0.1 mV, 20 cycles), and the copies
+run in four decks of 25. The offset of a sample is the mean input over its last cycle, and sigma_mv is the
+sample standard deviation. Note that a positive delvtrand lowers a device's threshold, so a stronger inp device
+gives a negative offset.
+
+4. Results
+==========
+
+The figures below are from the schematic at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - resolve time, 5 mV (ps)
+     - 26.8
+     - 32.4
+     - 21.8
+     - at most 40 at ss
+   * - kickback, +2 mV input (mV)
+     - 3.00
+     - 2.62
+     - 3.58
+     - at most 5
+   * - kickback, 150 mV input (mV)
+     - 38.2
+     - 30.5
+     - 42.7
+     - not a row
+   * - slicer power (mW)
+     - 0.040
+     - 0.035
+     - 0.045
+     - at most 0.15 at tt
+   * - noise estimate (mV rms)
+     - 0.70
+     - 0.99
+     - 0.60
+     - below 1
+   * - offset sigma, 100 seeds (mV)
+     - 2.40
+     - 2.22
+     - 2.29
+     - at most 6
+   * - threshold at code 0 (mV)
+     - 0.2
+     - 1.3
+     - −0.4
+     - not a row
+   * - threshold at code 16 (mV)
+     - 290
+     - 197
+     - 380
+     - not a row
+   * - threshold at code 31 (mV)
+     - 544
+     - 450
+     - 636
+     - not a row
+   * - edac full scale (mV)
+     - 544
+     - 448
+     - 637
+     - at least 390
+   * - least edac step (mV)
+     - 12.1
+     - 11.3
+     - 13.1
+     - above 0
+   * - edac power (mW)
+     - 0.164
+     - 0.131
+     - 0.207
+     - not a row
+
+The table holds the input common mode at 0.35 V. At ss the resolve time is 37.6 ps at 0.30 V and 30.1 ps at
+0.40 V, with noise estimates of 1.03 and 0.98 mV.
+
+The threshold in mV is not thp minus thn. Kickback through the 500 Ω source pulls the stronger input down
+during integration, and at large codes the shared tail compares inp with thp directly, so the threshold at code
+31 spreads from 450 to 636 mV over corners. The main cursor spreads the same way (about 150 mV at ss and up to
+300 mV at ff), so the data-1 level sits near code 12 at every corner, well inside the range.
+
+5. Notes for integration
+========================
+
+- Data slicers must tie thp and thn to vss. Any level above the NMOS threshold on either pin turns on the
+  threshold pair and shifts the decision.
+- Each input of a slicer loads the TIA with about 3.3 fF of gate. A decision on a 150 mV input kicks the
+  shared TIA output by up to 43 mV for a few picoseconds, which the error slicer on the same phase sees during
+  its integration. Its threshold in the lane can therefore differ from the bench figure, and the dlev loop
+  absorbs the difference.
+- At code 31 the threshold remembers the last few decisions by about ±5 mV, because the threshold pair kicks
+  thp and thn through the edac's 2 kΩ output resistance. The memory was ±20 mV with 1 µA units and 8 kΩ.
+- An operating point of many edac copies can stop on a singular matrix in the first iteration, which the
+  run checker counts as a failure. The slicer bench settles the edacs from zero in a transient for this reason.
+  A lane deck that meets the same warning can set a .nodeset on the edac's nodes.
+
+6. Design failures met
+======================
+
+The failures below were met while sizing the cells, with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40
+
+   * - Failure
+     - Fix
+   * - A NAND SR latch on outa and outb loaded them by a capacitance that depends on the stored bit. With 4-fin
+       gates the hysteresis exceeded 5 mV, and an input alternating by ±5 mV was decided the same way every
+       cycle.
+     - Inverters isolate outa and outb, and a one-stage set and clear output with keepers follows them. This
+       also cut the slower output edge at ss from 60 to 32 ps.
+   * - A threshold pair on its own tail, scaled 1.5 times, drew more current at full imbalance than the input
+       pair could, so no input reached the threshold at code 16 and above.
+     - The threshold pair shares the input pair's tail and is half its size.
+   * - An edac of PMOS sources into resistors to vss, at a fixed 0.35 V common mode, could not lift thp far
+       enough at ss for the sources' headroom, and full scale at ss was 340 mV.
+     - NMOS sinks under resistors hung from vdd place thp at code 31 near vdd − 0.1 V, because at large codes
+       only the level of thp matters.
+   * - The tracking loop started while the edac was still charging, after a transient with uic.
+     - The threshold deck starts from the operating point with the loop node set by .ic.

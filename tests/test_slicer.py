@@ -1,0 +1,227 @@
+# ---------------------------------------------------------------------------
+# test_slicer.py : slicer and offset bench measurements
+# ---------------------------------------------------------------------------
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import offset
+import slicer
+from freda import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = offset.PERIOD
+VDD = 0.7
+
+
+# ---------------------------------------------------------------------------
+# synthetic waveforms
+# ---------------------------------------------------------------------------
+def clock(time, delay=0.0, rise=10e-12):
+    phase = np.mod(time - delay, PERIOD)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - PERIOD / 2) / rise, 0, 1)
+    return VDD * (up - down)
+
+
+def toggling_output(time, delay, rise=8e-12, start_high=True):
+    """Output that changes level DELAY after every clock edge at k * PERIOD."""
+    level = np.zeros_like(time)
+    for cycle in range(int(time[-1] / PERIOD) + 1):
+        edge = cycle * PERIOD + delay
+        target = VDD if (cycle % 2 == 0) == start_high else 0.0
+        ramp = np.clip((time - edge) / rise + 0.5, 0, 1)
+        level = level * (1 - ramp) + target * ramp
+    return level
+
+
+def tracker_trace(threshold, cycles=20):
+    """Accumulator settling on THRESHOLD with decisions that alternate at the end."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 250 + 1)
+    cycle = np.floor(time / PERIOD)
+    acc = threshold + 4e-3 * 0.7 ** cycle * np.where(cycle % 2 == 0, 1, -1)
+    decision = np.where(cycle % 2 == 0, 1.0, -1.0)
+    q = VDD * (decision > 0)
+    return time, acc, q, VDD - q
+
+
+# ---------------------------------------------------------------------------
+# resolve time and decisions
+# ---------------------------------------------------------------------------
+def test_resolve_time_known_delay():
+    time = np.arange(0, 8 * PERIOD, 0.25e-12)
+    ck = clock(time, delay=-5e-12)
+    q = toggling_output(time, 30e-12)
+    qb = VDD - q
+    delays = slicer.resolve_times(time, ck, q, qb, VDD, skip=1)
+    assert np.allclose(delays, 30e-12, atol=0.6e-12)
+
+
+@pytest.mark.parametrize("q_delay, qb_delay", [(20e-12, 35e-12), (35e-12, 20e-12)])
+def test_resolve_time_takes_later_output(q_delay, qb_delay):
+    time = np.arange(0, 8 * PERIOD, 0.25e-12)
+    ck = clock(time, delay=-5e-12)
+    q = toggling_output(time, q_delay)
+    qb = toggling_output(time, qb_delay, start_high=False)
+    delays = slicer.resolve_times(time, ck, q, qb, VDD, skip=1)
+    assert np.max(delays) == pytest.approx(35e-12, abs=0.6e-12)
+
+
+def test_resolve_time_raises_when_output_holds():
+    time = np.arange(0, 8 * PERIOD, 0.25e-12)
+    ck = clock(time, delay=-5e-12)
+    q = np.full_like(time, VDD)
+    with pytest.raises(ValueError):
+        slicer.resolve_times(time, ck, q, VDD - q, VDD, skip=1)
+
+
+def test_resolve_time_raises_on_garbled_input():
+    time = np.arange(0, 8 * PERIOD, 0.25e-12)
+    ck = clock(time)
+    q = toggling_output(time, 30e-12)
+    q[100] = np.nan
+    with pytest.raises(ValueError):
+        slicer.resolve_times(time, ck, q, VDD - q, VDD)
+    with pytest.raises(ValueError):
+        slicer.resolve_times(time[:-5], ck, q, VDD - q, VDD)
+
+
+def test_decisions_follow_sign():
+    time = np.arange(0, 6 * PERIOD, 0.25e-12)
+    ck = clock(time, delay=-5e-12)
+    q = toggling_output(time, 30e-12)
+    made = slicer.decisions(time, ck, q, VDD - q, VDD, skip=1)
+    assert list(made[:4]) == [1, -1, 1, -1]
+
+
+# ---------------------------------------------------------------------------
+# kickback, noise and edac transfer
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kickback_known_bump(sign):
+    time = np.linspace(0, 1e-9, 2001)
+    source = np.full_like(time, 2e-3)
+    bump = sign * 3e-3 * np.exp(-(((time - 0.6e-9) / 5e-12) ** 2))
+    assert slicer.kickback(time, source + bump, source, 0.5e-9) == pytest.approx(3e-3, rel=1e-3)
+    assert slicer.kickback(time, source + bump, source, 0.7e-9) < 1e-6
+
+
+def test_kickback_raises_without_window():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        slicer.kickback(time, time * 0, time * 0, 2e-9)
+
+
+def test_integration_noise_known_value():
+    expected = np.sqrt(4 * 1.380649e-23 * 298.15 / (1e-3 * 10e-12))
+    assert slicer.integration_noise(1e-3, 10e-12, 25.0) == pytest.approx(expected, rel=1e-6)
+    assert slicer.integration_noise(2e-3, 10e-12, 25.0) == pytest.approx(expected / np.sqrt(2), rel=1e-6)
+    with pytest.raises(ValueError):
+        slicer.integration_noise(0.0, 10e-12, 25.0)
+
+
+def test_settled_transfer_and_steps():
+    time = np.linspace(0, 20e-9, 1001)
+    thp = 0.35 + 0.1 * (1 - np.exp(-time / 0.5e-9))
+    thn = np.full_like(time, 0.35)
+    assert slicer.settled_transfer(time, thp, thn, 20e-9) == pytest.approx(0.1, abs=1e-6)
+    assert slicer.settled_transfer(time, thn, thp, 20e-9) == pytest.approx(-0.1, abs=1e-6)
+    slow = 0.35 + 0.1 * (1 - np.exp(-time / 10e-9))
+    with pytest.raises(ValueError):
+        slicer.settled_transfer(time, slow, thn, 20e-9)
+    assert list(slicer.steps([0.0, 2.0, 1.0])) == [2.0, -1.0]
+    with pytest.raises(ValueError):
+        slicer.steps([1.0])
+
+
+# ---------------------------------------------------------------------------
+# offset extraction
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("threshold", [3.2e-3, -3.2e-3])
+def test_tracked_threshold_known_answer(threshold):
+    time, acc, q, qb = tracker_trace(threshold)
+    assert offset.tracked_threshold(time, acc, q, qb) == pytest.approx(threshold, abs=0.05e-3)
+
+
+def test_tracked_threshold_raises_when_out_of_range():
+    time, acc, q, qb = tracker_trace(3e-3)
+    with pytest.raises(ValueError):
+        offset.tracked_threshold(time, acc, np.full_like(q, VDD), np.zeros_like(qb))
+
+
+def test_tracked_threshold_raises_on_garbled_input():
+    time, acc, q, qb = tracker_trace(3e-3)
+    with pytest.raises(ValueError):
+        offset.tracked_threshold(time, acc[:-1], q, qb)
+    acc[-3] = np.inf
+    with pytest.raises(ValueError):
+        offset.tracked_threshold(time, acc, q, qb)
+    with pytest.raises(ValueError):
+        offset.tracked_threshold([], [], [], [])
+
+
+SUBCKT = """.subckt pair a b vss
+NM1 a b vss vss nmos_lvt l=20n nfin=4
+NM2 b a vss vss nmos_lvt l=20n nfin=16
+.ends"""
+
+
+def test_mismatch_is_seeded_and_scaled():
+    first = offset.with_mismatch(SUBCKT, "pair_s1", seed=1)
+    assert first == offset.with_mismatch(SUBCKT, "pair_s1", seed=1)
+    assert first != offset.with_mismatch(SUBCKT, "pair_s1", seed=2)
+    assert first.splitlines()[0].startswith(".subckt pair_s1 ")
+    shifts = {4: [], 16: []}
+    for seed in range(400):
+        text = offset.with_mismatch(SUBCKT, "x", seed=seed)
+        for line in text.splitlines()[1:3]:
+            fins = int(line.split("nfin=")[1].split()[0])
+            shifts[fins].append(float(line.split("delvtrand=")[1]))
+    assert np.std(shifts[4]) == pytest.approx(6e-3, rel=0.12)
+    assert np.std(shifts[16]) == pytest.approx(3e-3, rel=0.12)
+
+
+def test_mismatch_raises_on_device_without_fins():
+    with pytest.raises(spice.SimulationError):
+        offset.with_mismatch(".subckt bad a\nNM1 a a 0 0 nmos_lvt l=20n\n.ends", "x", seed=0)
+    with pytest.raises(spice.SimulationError):
+        offset.subckt_text(SUBCKT, "slicer")
+
+
+# ---------------------------------------------------------------------------
+# offset bench on the netlisted slicer
+# ---------------------------------------------------------------------------
+NETLIST = ROOT / "build" / "xschem" / "slicer.spice"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+
+
+def injected_offset(folder, device, shift):
+    """Offset found by the bench's tracker with one input device's threshold moved by SHIFT."""
+    header = folder / "header.spice"
+    header.write_text(f".include {MODELS}\n.temp 25\n.param vdd=0.7\n.param rscale=1\n.param cscale=1\n"
+                      ".param dlwire=1\n")
+    lines = offset.subckt_text(NETLIST.read_text(), "slicer").splitlines()
+    lines[0] = lines[0].replace("slicer", "slicer_s0", 1)
+    lines = [f"{line} delvtrand={shift}" if line.startswith(f"{device} ") else line for line in lines]
+    spice.run(offset.batch_deck(header, ["\n".join(lines)], [0]), "batch_0", folder)
+    data = spice.read_wrdata(folder / "batch_0.txt", ["acc0", "q0", "qb0"])
+    return offset.tracked_threshold(data["x"], data["acc0"], data["q0"], data["qb0"])
+
+
+@pytest.mark.skipif(not NETLIST.exists() or shutil.which("ngspice") is None,
+                    reason="needs make netlist and ngspice")
+def test_offset_bench_finds_injected_offset(tmp_path):
+    # A positive delvtrand lowers the threshold, so a stronger inp device gives a negative offset.
+    assert injected_offset(tmp_path, "NM2", 10e-3) == pytest.approx(-10e-3, abs=2e-3)
+    assert injected_offset(tmp_path, "NM3", 10e-3) == pytest.approx(10e-3, abs=2e-3)
+
+
+def test_input_fins_reads_the_inp_device():
+    netlist = ".subckt slicer inp inn ck q qb thp thn vdd vss\nNM1 tail ck vss vss nmos_lvt l=20n nfin=16\n" \
+              "NM2 xa inp tail vss nmos_lvt l=20n nfin=80\n.ends\n"
+    assert slicer.input_fins(netlist) == 80
+    with pytest.raises(ValueError):
+        slicer.input_fins(netlist.replace(" inp tail", " inn tail"))
