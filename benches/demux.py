@@ -1,0 +1,221 @@
+# ---------------------------------------------------------------------------
+# demux.py : bit order and valid window of both demultiplexers
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from clocks import EDGE, PERIOD, bench_deck, clock_sources, crossings, prbs7, pwl_bits  # noqa: E402
+from freda import spice  # noqa: E402
+
+DATA_SLICER_DELAY = 20e-12
+ERROR_SLICER_DELAY = 50e-12
+INVERTER_DELAY = 5e-12
+FIRST_RISE = 40e-12
+RELEASE = FIRST_RISE + 3.4 * PERIOD
+STATES = ((0, 0), (1, 0), (0, 1), (1, 1))
+
+
+# ---------------------------------------------------------------------------
+# measurements
+# ---------------------------------------------------------------------------
+def sample_bits(time, wave, level, instants):
+    """Logic value of the wave at each instant, 1 above level."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if time.size < 2 or time.shape != wave.shape or not np.all(np.isfinite(wave)):
+        raise ValueError("time and wave must be finite and of equal length")
+    if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise ValueError("a sampling instant lies outside the waveform")
+    return (np.interp(instants, time, wave) > level).astype(int)
+
+
+def valid_window(time, waves, level, captures):
+    """Quiet time of every wave around each capture instant.
+
+    Returns the least window (setup plus hold), the least setup and the least hold in seconds, over
+    the captures that have a transition of some wave on both sides."""
+    edges = np.sort(np.concatenate([crossings(time, wave, level) for wave in waves]))
+    windows, setups, holds = [], [], []
+    for capture in captures:
+        before, after = edges[edges <= capture], edges[edges > capture]
+        if before.size and after.size:
+            setups.append(capture - before[-1])
+            holds.append(after[0] - capture)
+            windows.append(setups[-1] + holds[-1])
+    if not windows:
+        raise ValueError("no capture instant has a transition on both sides")
+    return min(windows), min(setups), min(holds)
+
+
+def interleave(even_words, odd_words):
+    """din stream from per-capture words: din[2i] is even q_i and din[2i+1] odd q_i, din[0] first."""
+    even_words, odd_words = np.asarray(even_words), np.asarray(odd_words)
+    if even_words.shape != odd_words.shape or even_words.ndim != 2:
+        raise ValueError("even and odd words must be two arrays of equal shape, one row a capture")
+    stream = np.empty((even_words.shape[0], 2 * even_words.shape[1]), dtype=int)
+    stream[:, 0::2], stream[:, 1::2] = even_words, odd_words
+    return stream.reshape(-1)
+
+
+def find_offset(stream, pattern):
+    """Offset k at which the stream equals the periodic pattern from bit k, or None."""
+    stream, pattern = np.asarray(stream, dtype=int), np.asarray(pattern, dtype=int)
+    if stream.size == 0 or pattern.size == 0:
+        raise ValueError("stream and pattern must not be empty")
+    length = pattern.size
+    for offset in range(length):
+        if np.array_equal(stream, pattern[(offset + np.arange(stream.size)) % length]):
+            return offset
+    return None
+
+
+# ---------------------------------------------------------------------------
+# one run
+# ---------------------------------------------------------------------------
+def clock_edges(corner, folder):
+    """Rising edges of ck0 and ck180 from a short run of clkbuf with the assembly's loads."""
+    header, netlist = spice.header_and_netlist()
+    stop = FIRST_RISE + 6 * PERIOD
+    data = folder / "edges.data"
+    deck = f"""* demux bench: clock edges
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+{clock_sources(FIRST_RISE)}
+xclkbuf ckp ckn ck0 ck180 vdd 0 clkbuf
+cw0 ck0 0 {{1f*cscale}}
+cw1 ck180 0 {{1f*cscale}}
+cl0 ck0 0 {{9f*cscale}}
+cl1 ck180 0 {{9f*cscale}}
+Nd0p d0 ck0 vdd vdd pmos_lvt l=20n nfin=4
+Nd0n d0 ck0 0 0 nmos_lvt l=20n nfin=4
+Nd1p d1 ck0 vdd vdd pmos_lvt l=20n nfin=4
+Nd1n d1 ck0 0 0 nmos_lvt l=20n nfin=4
+Nd2p d2 ck180 vdd vdd pmos_lvt l=20n nfin=4
+Nd2n d2 ck180 0 0 nmos_lvt l=20n nfin=4
+.tran 1p {stop:.4e}
+.control
+run
+wrdata {data.name} v(ck0) v(ck180)
+.endc
+.end
+"""
+    spice.run(deck, "edges", folder)
+    waves = spice.read_wrdata(data, ["ck0", "ck180"])
+    level = corner["vdd"] / 2
+    rise0 = crossings(waves["x"], waves["ck0"], level, "rise")
+    rise180 = crossings(waves["x"], waves["ck180"], level, "rise")
+    if rise0.size < 3 or rise180.size < 3:
+        raise spice.SimulationError("clkbuf did not toggle in the edge run")
+    return rise0[1] - FIRST_RISE - PERIOD, rise180[1] - FIRST_RISE - 1.5 * PERIOD
+
+
+def divider_state(q4, q2, vdd):
+    """.ic lines that start the divider in one state, released from reset. Masters follow, since
+    the clock starts low and they are transparent."""
+    path = "xclk.xdiv"
+    level = {1: vdd, 0: 0.0}
+    lines = []
+    for latch, value in (("x2", 1), ("x4", 1), ("x6", q4), ("x8", q2)):
+        lines.append(f".ic v({path}.{latch}.a)={level[value]} v({path}.{latch}.b)={level[1 - value]}")
+    lines.append(f".ic v({path}.s1)={vdd} v({path}.run)={vdd} v({path}.q4)={level[q4]} v({path}.q2)={level[q2]}")
+    return "\n".join(lines)
+
+
+def run_case(name, corner, folder, patterns, sent, stop, start_lines, settle):
+    vdd = corner["vdd"]
+    sources = [clock_sources(FIRST_RISE), start_lines]
+    for net, (bits, phase_delay) in patterns.items():
+        first = FIRST_RISE + phase_delay - INVERTER_DELAY
+        sources.append(f"vpat_{net} pat_{net} 0 pwl({pwl_bits([1 - bit for bit in bits], first, PERIOD, '{vdd}', 10e-12)})")
+        sources.append(f"Nsp_{net} {net} pat_{net} vdd vdd pmos_lvt l=20n nfin=2")
+        sources.append(f"Nsn_{net} {net} pat_{net} 0 0 nmos_lvt l=20n nfin=2")
+    outputs = [f"din{i}" for i in range(8)] + [f"err{i}" for i in range(8)]
+    saves = ["v(ck2g)"] + [f"v({net})" for net in outputs]
+    data = folder / f"{name}.data"
+    deck = bench_deck(f"demux bench: {name}", "\n".join(sources), stop, 1e-12, saves, data.name)
+    log = spice.run(deck, name, folder)
+    if "IC on non-existent node" in log:
+        raise spice.SimulationError(f"{name}: an .ic names a node that the divider does not have")
+    waves = spice.read_wrdata(data, ["ck2g"] + outputs)
+    time, level = waves["x"], vdd / 2
+    captures = crossings(time, waves["ck2g"], level, "rise")
+    captures = captures[(captures > settle) & (captures < time[-1] - 5e-12)]
+    if captures.size < 3:
+        raise spice.SimulationError(f"{name}: fewer than three ck2g captures after settling")
+    words = {net: sample_bits(time, waves[net], level, captures) for net in outputs}
+    even = np.array([words[f"din{2 * i}"] for i in range(4)]).T
+    odd = np.array([words[f"din{2 * i + 1}"] for i in range(4)]).T
+    even_error = np.array([words[f"err{2 * i}"] for i in range(4)]).T
+    odd_error = np.array([words[f"err{2 * i + 1}"] for i in range(4)]).T
+    window, setup, hold = valid_window(time, [waves[net] for net in outputs], level, captures)
+    return {
+        "data_offset": find_offset(interleave(even, odd), sent["data"]),
+        "error_offset": find_offset(interleave(even_error, odd_error), sent["error"]),
+        "window": window, "setup": setup, "hold": hold, "words": captures.size,
+    }
+
+
+# ---------------------------------------------------------------------------
+# demux bench
+# ---------------------------------------------------------------------------
+def main():
+    corner = spice.corner()
+    folder = spice.run_folder()
+    vdd = corner["vdd"]
+    insertion0, insertion180 = clock_edges(corner, folder)
+    print(f"ck0_insertion_ps = {insertion0 * 1e12:.2f}")
+    print(f"ck180_insertion_ps = {insertion180 * 1e12:.2f}")
+    print(f"data_slicer_delay_ps = {DATA_SLICER_DELAY * 1e12:.1f}")
+    print(f"error_slicer_delay_ps = {ERROR_SLICER_DELAY * 1e12:.1f}")
+
+    bits = prbs7(127) * 2
+    error_bits = prbs7(127, seed=0x35) * 2
+    cycles = 48
+    patterns = {
+        "deven": (bits[0:2 * cycles:2], insertion0 + DATA_SLICER_DELAY),
+        "dodd": (bits[1:2 * cycles:2], PERIOD / 2 + insertion180 + DATA_SLICER_DELAY),
+        "eeven": (error_bits[0:2 * cycles:2], insertion0 + ERROR_SLICER_DELAY),
+        "eodd": (error_bits[1:2 * cycles:2], PERIOD / 2 + insertion180 + ERROR_SLICER_DELAY),
+    }
+    sent = {"data": prbs7(127), "error": prbs7(127, seed=0x35)}
+
+    cases = [(f"state{q4}{q2}", divider_state(q4, q2, vdd), 2.8e-9, 1.3e-9) for q4, q2 in STATES]
+    reset = f"vrstb rstb 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {{vdd}})"
+    cases.append(("reset", reset, 3.6e-9, RELEASE + 1.6e-9))
+
+    results = {}
+    for name, start, stop, settle in cases:
+        if name != "reset":
+            start = "vrstb rstb 0 {vdd}\n" + start
+        results[name] = run_case(name, corner, folder, patterns, sent, stop, start, settle)
+
+    for name, result in results.items():
+        ordered = result["data_offset"] is not None and result["error_offset"] is not None
+        print(f"{name}_order = {int(ordered)}")
+        print(f"{name}_offset = {-1 if result['data_offset'] is None else result['data_offset']}")
+        print(f"{name}_words = {result['words']}")
+        print(f"{name}_window_ps = {result['window'] * 1e12:.1f}")
+        print(f"{name}_setup_ps = {result['setup'] * 1e12:.1f}")
+        print(f"{name}_hold_ps = {result['hold'] * 1e12:.1f}")
+    orders = [int(r["data_offset"] is not None and r["error_offset"] is not None) for r in results.values()]
+    offsets = {results[f"state{q4}{q2}"]["data_offset"] for q4, q2 in STATES}
+    print(f"order_reset = {orders[-1]}")
+
+    # Four distinct word offsets show that each .ic really set its own divider state.
+    print(f"states_distinct = {int(len(offsets) == len(STATES))}")
+    print(f"order_states = {int(min(orders[:-1]) == 1 and len(offsets) == len(STATES))}")
+    print(f"window_ps = {min(r['window'] for r in results.values()) * 1e12:.1f}")
+    print(f"setup_ps = {min(r['setup'] for r in results.values()) * 1e12:.1f}")
+    print(f"hold_ps = {min(r['hold'] for r in results.values()) * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as failure:
+        print(f"demux bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
