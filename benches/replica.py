@@ -1,0 +1,381 @@
+# ---------------------------------------------------------------------------
+# replica.py : replica vote against delay code, path delays, power
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from freda import spice
+
+ROOT         = Path(__file__).resolve().parents[1]
+ASSEMBLY     = ROOT / "spice" / "replica.sp"
+PERIOD       = 250e-12
+EDGE         = 15e-12
+START        = 20e-12
+STOP         = 2.5e-9
+STEADY       = 1.25e-9
+TARGET       = 125e-12
+VOTE_LAG     = 100e-12
+CODES        = 64
+SUPPLIES     = ("vdd_stim", "vdd_line", "vdd_pd")
+SIGNALS      = ("ckp", "ckn", "stimp", "stimn", "line0p", "line0n", "line1p", "line1n",
+                "line2p", "line2n", "cks", "vote", "vdd_stim", "vdd_line", "vdd_pd")
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------
+def _waveform(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 4:
+        raise MeasurementError("waveform is missing or of unequal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    return time, signal
+
+
+def crossings(time, signal, level=0.0, direction="rise"):
+    """Times at which SIGNAL crosses LEVEL in DIRECTION (rise or fall), linearly interpolated."""
+    time, signal = _waveform(time, signal)
+    if direction not in ("rise", "fall"):
+        raise MeasurementError(f"direction {direction!r} is neither rise nor fall")
+    above = signal >= level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before, after = signal[index] - level, signal[index + 1] - level
+    return time[index] - before * (time[index + 1] - time[index]) / (after - before)
+
+
+def edge_delay(time, reference, delayed, start, reference_level=0.0, delayed_level=0.0):
+    """Mean time from each rising crossing of REFERENCE after START to the next rising crossing of
+    DELAYED."""
+    ref = crossings(time, reference, reference_level)
+    out = crossings(time, delayed, delayed_level)
+    ref = ref[ref >= start]
+    if ref.size < 2 or out.size == 0:
+        raise MeasurementError("fewer than two reference edges, or no delayed edge, after the start")
+    delays = []
+    for edge in ref:
+        later = out[out >= edge]
+        if later.size:
+            delays.append(later[0] - edge)
+    if len(delays) < 2:
+        raise MeasurementError("fewer than two delayed edges follow the reference edges")
+    return float(np.mean(delays))
+
+
+def phase_delay(time, reference, delayed, period, start):
+    """Delay of the fundamental of DELAYED behind that of REFERENCE, over the whole periods after START,
+    wrapped into 0 .. period."""
+    time, reference = _waveform(time, reference)
+    _, delayed = _waveform(time, delayed)
+    count = int(np.floor((time[-1] - start) / period + 1e-9))
+    if count < 1:
+        raise MeasurementError("less than one period after the start")
+    grid = start + np.arange(count * 200) * period / 200
+    phases = []
+    for signal in (reference, delayed):
+        sampled = np.interp(grid, time, signal)
+        component = np.sum(sampled * np.exp(-2j * np.pi * grid / period))
+        if abs(component) < 1e-12 * sampled.size:
+            raise MeasurementError("signal has no fundamental")
+        phases.append(np.angle(component))
+    lag = (phases[0] - phases[1]) / (2 * np.pi) * period
+    return float(np.mod(lag, period))
+
+
+def rise_time(time, signal, start, low=0.2, high=0.8):
+    """Mean LOW to HIGH rise time of the edges after START, between the extremes of the signal there."""
+    time, signal = _waveform(time, signal)
+    window = time >= start
+    if np.count_nonzero(window) < 4:
+        raise MeasurementError("fewer than four samples after the start")
+    bottom, top = signal[window].min(), signal[window].max()
+    if top - bottom <= 0:
+        raise MeasurementError("signal does not move after the start")
+    first = crossings(time[window], signal[window], bottom + low * (top - bottom))
+    second = crossings(time[window], signal[window], bottom + high * (top - bottom))
+    times = []
+    for edge in first:
+        later = second[second > edge]
+        if later.size:
+            times.append(later[0] - edge)
+    if not times:
+        raise MeasurementError("no complete rising edge after the start")
+    return float(np.mean(times))
+
+
+def time_mean(time, signal, start, stop):
+    """Time average of SIGNAL from START to STOP, trapezoidal on the simulator's own steps."""
+    time, signal = _waveform(time, signal)
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise MeasurementError("averaging window lies outside the waveform")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def sampled_votes(time, vote, edges, lag, vdd):
+    """Vote levels (0 or 1) LAG after each of EDGES. A level between 20 % and 80 % of VDD is no vote."""
+    time, vote = _waveform(time, vote)
+    instants = np.asarray(edges, dtype=float) + lag
+    if instants.size == 0 or instants[-1] > time[-1] or instants[0] < time[0]:
+        raise MeasurementError("vote instants lie outside the waveform")
+    levels = np.interp(instants, time, vote) / vdd
+    if np.any((levels > 0.2) & (levels < 0.8)):
+        raise MeasurementError("vote is between the rails at a sampling instant")
+    return (levels >= 0.5).astype(int)
+
+
+def too_long(votes):
+    """True when most votes say the loop is too long. A tie is no answer."""
+    votes = np.asarray(votes)
+    if votes.size == 0 or not np.all((votes == 0) | (votes == 1)):
+        raise MeasurementError("votes must be a non-empty list of 0 and 1")
+    ones = int(votes.sum())
+    if 2 * ones == votes.size:
+        raise MeasurementError("votes are tied")
+    return 2 * ones > votes.size
+
+
+def first_long_code(vote_of_code, codes=CODES):
+    """First code whose vote is 'too long', by bisection, assuming the vote changes sign once. Returns
+    0 when code 0 already votes too long and CODES when no code does."""
+    if vote_of_code(0):
+        return 0
+    if not vote_of_code(codes - 1):
+        return codes
+    low, high = 0, codes - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if vote_of_code(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def code_levels(code):
+    """Levels of k0 (LSB) .. k5 for a delay code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise MeasurementError(f"delay code {code!r} is not an integer in 0..{CODES - 1}")
+    return [(int(code) >> bit) & 1 for bit in range(6)]
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+def split_supplies(text):
+    """The replica assembly with the stimulus and the PD on supplies of their own, for power by part."""
+    lines = text.splitlines()
+    found = {"subckt": False, "Xstim": False, "Xpd": False}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == "replica":
+            lines[index] = line.rstrip() + " vdd_stim vdd_pd"
+            found["subckt"] = True
+        elif fields[0] in ("Xstim", "Xpd"):
+            if fields[-3] != "vdd":
+                raise MeasurementError(f"{fields[0]} has no vdd where expected: {line}")
+            fields[-3] = "vdd_stim" if fields[0] == "Xstim" else "vdd_pd"
+            lines[index] = " ".join(fields)
+            found[fields[0]] = True
+    missing = [name for name, seen in found.items() if not seen]
+    if missing:
+        raise MeasurementError(f"replica assembly lacks {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def clock_pwl(phase, stop=STOP):
+    """ck4 (phase 0) or ck4b (phase 1), at a rail until the first edge at START."""
+    high = phase != 0
+    level = 1.0 if high else 0.0
+    points = [(0.0, level)]
+    time = START
+    while time < stop:
+        level = 0.0 if high else 1.0
+        points += [(time, 1.0 - level), (time + EDGE / 0.6, level)]
+        time += PERIOD / 2
+        high = not high
+    return " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)
+
+
+def coupling_ic(start):
+    """.ic for the far side of the coupling capacitors, so that each holds the charge it keeps once ck4
+    runs: the line input sits at its self-bias level plus the step from the running mean of the stimulus
+    to its static level. START holds the operating point (stimp, stimn, line0) and the running means
+    (mean_p, mean_n) of a first run."""
+    values = {}
+    for side in ("p", "n"):
+        values[side] = start["line0"] + start[f"stim{side}"] - start[f"mean_{side}"]
+    return f".ic v(xrep.line0p)={values['p']:.6f} v(xrep.line0n)={values['n']:.6f}"
+
+
+def deck(header, netlist, code, data_name, start=None, stop=STOP):
+    """One transient of the replica at CODE, its coupling capacitors charged from START when given."""
+    assembly = split_supplies(ASSEMBLY.read_text())
+    initial = coupling_ic(start) if start else ""
+    codes = "\n".join(f"vk{bit} k{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(code_levels(code)))
+    saves = " ".join(["v(ckp)", "v(ckn)"] + [f"v(xrep.{name})" for name in SIGNALS[2:10]]
+                     + ["v(xrep.xpd.cks)", "v(vote)"] + [f"i({name})" for name in SUPPLIES])
+    return f"""* replica at delay code {code}
+.include {header}
+.include {netlist}
+{assembly}
+vdd_line vdd_line 0 {{vdd}}
+vdd_stim vdd_stim 0 {{vdd}}
+vdd_pd   vdd_pd   0 {{vdd}}
+
+* ck4 from a 50 ohm source with 15 ps edges
+vckp ckps 0 pwl({clock_pwl(0, stop)})
+vckn ckns 0 pwl({clock_pwl(1, stop)})
+rckp ckps ckp 50
+rckn ckns ckn 50
+cwckp ckp 0 {{1f*cscale}}
+cwckn ckn 0 {{1f*cscale}}
+
+* bias and code
+vbias vbias 0 {{vdd}}
+ibstim vbias ib_stim {{20u/rscale}}
+ibrep0 vbias ib_rep0 {{20u/rscale}}
+ibrep1 vbias ib_rep1 {{20u/rscale}}
+{codes}
+
+xrep ckp ckn k0 k1 k2 k3 k4 k5 ib_stim ib_rep0 ib_rep1 vote voteb vdd_line 0 vdd_stim vdd_pd replica
+
+* logic input on the vote
+vload vload 0 {{vdd}}
+Nvp vote_in vote vload vload pmos_lvt l=20n nfin=2
+Nvn vote_in vote 0 0 nmos_lvt l=20n nfin=2
+cwvote vote 0 {{1f*cscale}}
+cwvoteb voteb 0 {{1f*cscale}}
+{initial}
+
+.control
+tran 0.5p {stop:.4e}
+wrdata {data_name} {saves}
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+class Replica:
+    def __init__(self):
+        self.header, self.netlist = spice.header_and_netlist()
+        self.folder = spice.run_folder()
+        self.vdd = spice.corner()["vdd"]
+        self.waves = {}
+        self.start = None
+
+    def stimulus_start(self):
+        """Operating point and running means of the stimulus, from three periods of ck4 at code 0."""
+        name = "replica_start"
+        stop = START + 3 * PERIOD
+        spice.run(deck(self.header, self.netlist, 0, f"{name}.txt", stop=stop), name, self.folder)
+        wave = spice.read_wrdata(self.folder / f"{name}.txt", SIGNALS)
+        start = {"line0": wave["line0p"][0], "stimp": wave["stimp"][0], "stimn": wave["stimn"][0]}
+        for side in ("p", "n"):
+            start[f"mean_{side}"] = time_mean(wave["x"], wave[f"stim{side}"], stop - 2 * PERIOD, stop)
+        return start
+
+    def wave(self, code):
+        if code not in self.waves:
+            if self.start is None:
+                self.start = self.stimulus_start()
+            name = f"replica_code{code}"
+            spice.run(deck(self.header, self.netlist, code, f"{name}.txt", self.start), name, self.folder)
+            self.waves[code] = spice.read_wrdata(self.folder / f"{name}.txt", SIGNALS)
+        return self.waves[code]
+
+    def too_long(self, code):
+        wave = self.wave(code)
+        edges = crossings(wave["x"], wave["ckp"] - wave["ckn"])
+        edges = edges[(edges >= STEADY) & (edges + VOTE_LAG <= wave["x"][-1])]
+        return too_long(sampled_votes(wave["x"], wave["vote"], edges, VOTE_LAG, self.vdd))
+
+    def delays(self, code):
+        wave = self.wave(code)
+        time = wave["x"]
+        clock = wave["ckp"] - wave["ckn"]
+        stim = wave["stimp"] - wave["stimn"]
+        lines = [wave[f"line{k}p"] - wave[f"line{k}n"] for k in range(3)]
+        return {
+            "two_cell": phase_delay(time, lines[0], lines[2], PERIOD, STEADY),
+            "two_cell_crossing": (edge_delay(time, lines[0], lines[2], STEADY)
+                                  + edge_delay(time, -lines[0], -lines[2], STEADY)) / 2,
+            "cell1": phase_delay(time, lines[0], lines[1], PERIOD, STEADY),
+            "cell2": phase_delay(time, lines[1], lines[2], PERIOD, STEADY),
+            "rep_in": edge_delay(time, clock, stim, STEADY),
+            "clock_path": edge_delay(time, clock, wave["cks"], STEADY, 0.0, self.vdd / 2),
+            "sampling": edge_delay(time, clock, -lines[2], STEADY),
+            "stim_swing": np.ptp(stim[time >= STEADY]),
+            "line1_swing": np.ptp(lines[1][time >= STEADY]),
+            "stim_rise": rise_time(time, stim, STEADY),
+            "line1_rise": rise_time(time, lines[1], STEADY),
+        }
+
+    def power(self, code):
+        wave = self.wave(code)
+        periods = int((wave["x"][-1] - STEADY) / PERIOD + 1e-9)
+        stop = STEADY + periods * PERIOD
+        return {name: -time_mean(wave["x"], wave[name], STEADY, stop) * self.vdd for name in SUPPLIES}
+
+
+def main():
+    replica = Replica()
+    code = first_long_code(replica.too_long)
+    print(f"vote_code = {code}")
+    if code in (0, CODES):
+        print("the vote keeps one sign over the whole code range; delays follow at the end code",
+              file=sys.stderr)
+    end = min(max(code, 1), CODES - 1)
+    below, above = replica.delays(end - 1), replica.delays(end)
+    print(f"two_cell_delay_ps = {(below['two_cell'] + above['two_cell']) / 2 * 1e12:.2f}")
+    print(f"two_cell_step_ps = {(above['two_cell'] - below['two_cell']) * 1e12:.2f}")
+    print(f"lock_error_ps = {((below['two_cell'] + above['two_cell']) / 2 - TARGET) * 1e12:.2f}")
+    crossing = (below["two_cell_crossing"] + above["two_cell_crossing"]) / 2
+    print(f"two_cell_crossing_ps = {crossing * 1e12:.2f}")
+    print(f"cell1_delay_ps = {above['cell1'] * 1e12:.2f}")
+    print(f"cell2_delay_ps = {above['cell2'] * 1e12:.2f}")
+    print(f"rep_in_delay_ps = {above['rep_in'] * 1e12:.2f}")
+    print(f"clock_path_delay_ps = {above['clock_path'] * 1e12:.2f}")
+    print(f"stim_swing_mvppd = {above['stim_swing'] * 1e3:.1f}")
+    print(f"line1_swing_mvppd = {above['line1_swing'] * 1e3:.1f}")
+    print(f"stim_rise_ps = {above['stim_rise'] * 1e12:.2f}")
+    print(f"line1_rise_ps = {above['line1_rise'] * 1e12:.2f}")
+
+    # The cell output crosses zero at the sampling instant only where the vote changes sign.
+    if code not in (0, CODES):
+        sampling = (below["sampling"] + above["sampling"]) / 2
+        print(f"pd_sampling_ps = {sampling * 1e12:.2f}")
+        print(f"path_residual_ps = {(sampling - (below['rep_in'] + above['rep_in']) / 2) * 1e12:.2f}")
+
+    power = replica.power(end)
+    print(f"rep_in_mw = {power['vdd_stim'] * 1e3:.4f}")
+    print(f"cells_mw = {power['vdd_line'] * 1e3:.4f}")
+    print(f"pd_mw = {power['vdd_pd'] * 1e3:.4f}")
+    print(f"power_mw = {sum(power.values()) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasurementError) as error:
+        print(f"replica bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,342 @@
+..
+   -------------------------------------------------------------------------
+   replica.rst : bias, rep_in, phase detector and replica design note
+   -------------------------------------------------------------------------
+
+1. Design
+=========
+
+1.1 Bias
+--------
+
+The bias cell takes one reference current of 20 µA/rscale into iref, terminates it in the diode NMref (4 fins)
+and mirrors it through NMfix and the PMOS diode NMfixd to one PMOS output per block. Each output sources its
+current into the block's ibias pin, where the block terminates it in its own diode. These outputs follow
+1/rscale, as the reference does.
+
+The delay line and the replica cells are fed instead from a constant-gm loop. NMn1 (2 fins) and NMn2 (8 fins,
+K = 4) carry equal currents set by the PMOS mirror NMp1 and NMp2, and the source of NMn2 returns to vss through a
+switched capacitor. Csc (112 fF) is connected to the source node vs on phase ph1 and emptied to vss on phase ph2,
+both made from clk (ck2g, 2 GHz) by a NOR pair with two-inverter delays, so the phases never overlap. The
+capacitor behaves as R = 1/(f·Csc), about 4.5 kΩ, and the loop sets the gm of NMn1 to a fixed multiple of 1/R.
+Because R follows the ideal capacitors and not the resistors or the devices, the current of the delay line rises
+at the slow corner and falls at the fast one. The loop outputs are 1:1 copies of the loop current (i_dl0 to
+i_dl3, i_rep0 and i_rep1).
+
+Cf (500 fF) holds vs between transfers. The loop is positive feedback with a gain below one at DC, and Cf raises
+that gain towards K at frequencies where it shorts the source of NMn2. Cbp (2 pF, from vdd to vbp) therefore puts
+the mirror pole below the pole of vs. With 1 pF on vs and 200 fF on vbp the loop relaxed with a period of a few
+hundred nanoseconds.
+
+The start-up inverter NMsp/NMsn watches vbn. While vbn is below about 0.25 V its output st is high and NMsu pulls
+current out of the PMOS diode, which lifts vbn. At the operating point st sits within 25 mV of vss and NMsu is off.
+With a static clock the switched capacitor carries no DC current, so the loop rests at the small current that the
+start-up device leaves, and it settles once ck2g runs.
+
+1.2 Views of the bias for other decks
+-------------------------------------
+
+The leaf cell is the real circuit. Two functions in the bias bench (benches/bias.py) serve other decks:
+
+- ``settled_ic(instance)`` runs the bias transient at the deck's corner and returns an ``.ic`` line for vbn, vbp,
+  vs and st of that instance, so a lane deck starts with the loop settled instead of 125 ns from zero current.
+  Started this way at tt, i_dl0 stays within 1 % of its final value from the first clock period.
+- ``ac_view(netlist_text)`` returns a subcircuit ``bias_ac`` with the ports of ``bias``, in which the switches and
+  Csc are replaced by ``Rsc vs vss {1/(2e+09*112f*cscale)}``. An operating point, AC or noise deck selects it by
+  writing this text into the deck and instantiating ``bias_ac`` in place of ``bias``. Its currents are about 5 %
+  above those of the switched capacitor in transient, because vs drops by the charge shared with Csc at every
+  transfer.
+
+1.3 Stimulus (rep_in)
+---------------------
+
+rep_in turns the full-swing ck4 and ck4b into a data-like differential signal for the replica. Each clock passes
+through one inverter (4 and 2 fins) and then switches a current-starved push-pull stage of 20 µA/rscale, mirrored
+from ibias, into a 3.75 kΩ load to a common-mode point held by a diode-connected inverter. The product of the
+current and the load resistor does not depend on rscale, so the swing is ±75 mV a side at every corner. The edge
+is set by the load resistor and the capacitance of the output net, and its 20 % to 80 % time is somewhat longer
+than that of a cell output (46 against 38 ps at tt).
+
+In the replica the stimulus reaches cell 1 through the same 2 pF coupling and self-bias (500 kΩ and 2 MΩ from the
+cell 1 outputs) as the main line input, so cell 1 sees the common mode of the main line. A deck that starts ck4 at
+a rail charges these capacitors to the static stimulus levels and then needs microseconds to settle. The replica
+bench therefore measures the operating point and the running mean of each stimulus output in a first short run,
+and starts every later run with ``.ic`` on line0p and line0n at the self-bias level plus the step from the running
+mean to the static level.
+
+1.4 Phase detector (pd)
+-----------------------
+
+The PD is a StrongARM comparator with an SR latch of NAND gates. Its input pair has 64 fins a side, which gives
+2.1 mV σ from the pair alone, its latch NMOS have 16 fins and its tail 32. vote is high when inp is above inn at
+the sampling instant. The clock enters through a copy of the rep_in input inverter with the same load, followed
+by a weak inverter and the clock driver. These two stages delay the sampling instant by about the time that the
+stimulus output takes from its switching edge to its crossing, so the stimulus delay cancels in the loop.
+
+Note that the sampling instant must be taken from the replica itself. With ideal sources on its inputs the PD
+samples about 10 ps later than it does on the output of cell 2, most likely because the kickback of the input pair
+into the cell output moves the decision.
+
+1.5 Replica
+-----------
+
+The replica (spice/replica.sp) holds rep_in, a dummy tap on the line input where tap 0 sits in the main line,
+two dcell instances each driving a dummy tap, and the PD on the output of cell 2. The dummy taps carry code 0
+and no bias, with their outputs tied to vss. Every net between cells carries {1f*cscale*dlwire}. With the stimulus and the PD delays equal, the PD samples
+the replica output D after its own stimulus edge. The vote is high ("too long") for D between 125 and 250 ps and
+low ("too short") between 0 and 125 ps.
+
+2. Ports
+========
+
+The ports are listed below in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Cell
+     - Port
+     - Function
+   * - bias
+     - iref
+     - reference current input, 20 µA/rscale sourced into the pin
+   * - bias
+     - clk
+     - ck2g, 2 GHz full-swing clock for the switched capacitor
+   * - bias
+     - i_ctle, i_tap0 … i_tap4, i_edac, i_rep_in
+     - 20 µA/rscale outputs, sourced into each block's ibias
+   * - bias
+     - i_dl0 … i_dl3, i_rep0, i_rep1
+     - constant-gm outputs, 20 µA at tt, for the delay line and replica cells
+   * - bias
+     - vdd, vss
+     - supply
+   * - rep_in
+     - ckp, ckn
+     - ck4 and ck4b, full-swing CMOS
+   * - rep_in
+     - outp, outn
+     - stimulus, ±75 mV a side around the common-mode point
+   * - rep_in
+     - ibias
+     - 20 µA nominal sourced into the pin
+   * - pd
+     - ckp, ckn
+     - ck4 and ck4b, sampling on the rising edge of ckp
+   * - pd
+     - inp, inn
+     - replica output
+   * - pd
+     - vote, voteb
+     - vote high for "too long", held between edges
+   * - replica
+     - ck4, ck4b, k0 … k5
+     - clocks and delay code (k0 the least significant bit)
+   * - replica
+     - i_rep_in, i_rep0, i_rep1
+     - bias inputs of rep_in and the two cells
+   * - replica
+     - vote, voteb, vdd, vss
+     - PD output and supply
+
+3. Results
+==========
+
+3.1 Bias
+--------
+
+The figures below come from the schematic through the bias bench at each corner. The loop starts from zero
+current (vbp at vdd, vbn and vs at vss) with the clock held low for 50 ns, and each output feeds a 2-fin diode
+NMOS as its block does. Settling is counted from the first clock edge to the last time the period average of
+i_dl0 leaves 1 % of its final value. Power includes the output currents and excludes the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - Fixed outputs (i_ctle and the others)
+     -
+     - 20.21
+     - 17.32
+     - 24.58
+     - µA
+   * - Ideal 20 µA/rscale
+     -
+     - 20.00
+     - 17.39
+     - 23.53
+     - µA
+   * - Loop outputs (i_dl0 and the others)
+     -
+     - 20.00
+     - 22.45
+     - 15.29
+     - µA
+   * - Loop current over 20 µA (dl_ratio)
+     -
+     - 1.000
+     - 1.122
+     - 0.764
+     -
+   * - Settling from zero current
+     - 1000
+     - 105.0
+     - 116.5
+     - 71.7
+     - ns
+   * - Power
+     - 1.0 (tt)
+     - 0.246
+     - 0.231
+     - 0.264
+     - mW
+
+The loop gives the delay line 1.47 times more current at ss than at ff, where a copy of the reference would give
+0.74 times. The fixed outputs are within 4.5 % of 20 µA/rscale, the error coming from the short-channel output
+conductance of the PMOS mirror at the lowest and highest drain voltages.
+
+3.2 Replica
+-----------
+
+The figures below come from the replica bench at each corner, with the dcell and tap schematics as they stood at
+the run. The bench finds the first code that votes "too long" by bisection over the 6-bit code and reports the
+figures at that code and the code below. Delays of cells are phase delays of the fundamental at 4 GHz, and the
+stimulus, clock path and sampling delays run from the ck4 crossing to the crossing of the named signal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - Code where the vote changes sign
+     - 1 to 63
+     - 12
+     - 0
+     - 31
+     -
+   * - Two-cell phase delay there
+     -
+     - 115.25
+     - 121.77
+     - 113.98
+     - ps
+   * - Lock error (phase delay less 125 ps)
+     - ±1.3
+     - −9.75
+     - −3.23
+     - −11.02
+     - ps
+   * - Two-cell crossing delay there
+     -
+     - 124.20
+     - 129.63
+     - 123.16
+     - ps
+   * - Cell 1 and cell 2 phase delay
+     -
+     - 59.1, 56.8
+     - 62.6, 60.5
+     - 59.0, 55.6
+     - ps
+   * - Stimulus delay (rep_in)
+     -
+     - 26.41
+     - 30.01
+     - 23.35
+     - ps
+   * - PD sampling instant on cell 2
+     -
+     - 25.01
+     - not found
+     - 21.15
+     - ps
+   * - Sampling less stimulus delay
+     -
+     - −1.40
+     - not found
+     - −2.21
+     - ps
+   * - Stimulus and cell 1 swing
+     -
+     - 291, 230
+     - 273, 196
+     - 306, 237
+     - mVppd
+   * - Stimulus and cell 1 rise, 20 % to 80 %
+     -
+     - 45.6, 38.2
+     - 48.4, 40.4
+     - 42.6, 37.1
+     - ps
+   * - Power (rep_in, cells with dummy taps, PD)
+     - 4.0 (tt)
+     - 2.116
+     - 1.710
+     - 2.783
+     - mW
+
+At ss the cells reach 121.8 ps for two at code 0, which with the path delays already votes "too long", so the
+vote never changes sign and no sampling instant can be read. This is a property of the cells' range at ss.
+
+4. Open points
+==============
+
+The stimulus and the PD clock path now agree within 2.2 ps where they can be measured, but the replica locks
+about 10 ps short of 125 ps in phase delay. The PD aligns the zero crossings of the cell 2 output, and the
+crossing delay of two cells exceeds their 4 GHz phase delay. On the code that first votes "too long" at tt the
+crossing delay is 124.9 ps against a phase delay of 115.9 ps. An ideal 4 GHz sine of 0.3 Vppd in place of the
+stimulus gives 121.6 ps against 117.0 ps on the same code, so the cells themselves move their crossings by about
+2.3 ps each and the square stimulus adds the rest.
+Rising and falling crossings differ by less than 1 ps, so sampling on both edges of ck4 would not close the gap.
+Either the lock target must be set in crossing delay, or the cells must be made to keep crossing and phase delay
+together.
+
+The PD samples about 10 ps earlier on the output of cell 2 than with ideal sources on its inputs, so its delay
+must be measured in the replica. The input pair alone sets 2.1 mV σ of offset, and the mismatch of the whole PD
+has not been simulated.
+
+The AC view of the bias gives currents about 5 % above the switched capacitor in transient at tt.
+
+5. Design failures met
+======================
+
+The following failures were met while designing and are fixed in the present cells and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Bias loop relaxed with a period of a few hundred nanoseconds
+     - The hold capacitor on vs removes the degeneration of NMn2 at high frequency, where the positive loop gain
+       then exceeds one
+     - 2 pF from vdd to vbp puts the mirror pole below the pole of vs
+   * - Bias clock phases did not switch, so the switched capacitor carried no current
+     - Wire loads written into the schematic without escaped braces were netlisted as 1 pF, which the phase
+       generator could not drive
+     - Values are written as ``\{0.15f*cscale\}`` in the schematic text
+   * - Replica operating point failed to converge
+     - ``.ic`` on the stimulus outputs fought the push-pull stage that drives them
+     - ``.ic`` is placed on the far side of the coupling capacitors, which only the self-bias resistors drive
+   * - Replica line input sat 65 mV above the cell common mode
+     - ck4 started at mid-rail, where the static stimulus common mode differs from its running mean, and the
+       step passed through the coupling capacitors
+     - ck4 starts at a rail and the coupling capacitors start at their running charge
+   * - PD sampling instant from an ideal-source bench was 10 ps late
+     - Most likely the kickback of the input pair into the cell output, which ideal sources do not show
+     - The sampling instant is read in the replica where the vote changes sign
