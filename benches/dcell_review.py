@@ -1,0 +1,86 @@
+# ---------------------------------------------------------------------------
+# dcell_review.py : delay cell figures for review faults R2 and R4
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import delay  # noqa: E402
+from freda import spice  # noqa: E402
+
+REVIEW_CODES = (0, 32, 63)
+REVIEW_DELAYS_PS = (50.0, 62.5, 75.0)
+
+
+# ---------------------------------------------------------------------------
+# measurement
+# ---------------------------------------------------------------------------
+def step_ratio(delays):
+    """Largest step between adjacent codes over the mean step."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise ValueError("delays must be a finite 1-D array of at least two codes")
+    mean = (delays[-1] - delays[0]) / (delays.size - 1)
+    if mean <= 0:
+        raise ValueError("delay does not rise over the code")
+    return float(np.diff(delays).max() / mean)
+
+
+def nearest_codes(delays, targets=REVIEW_DELAYS_PS):
+    """Code whose delay is closest to each target; a target outside the covered range raises."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise ValueError("delays must be a finite 1-D array of at least two codes")
+    codes = []
+    for target in targets:
+        if not delays.min() <= target <= delays.max():
+            raise ValueError(f"{target} ps is outside the covered {delays.min():.2f} to {delays.max():.2f} ps")
+        codes.append(int(np.argmin(np.abs(delays - target))))
+    return codes
+
+
+# ---------------------------------------------------------------------------
+# main
+# ---------------------------------------------------------------------------
+def main(kind):
+    corner = spice.corner()
+    header, netlist = spice.header_and_netlist()
+    folder = spice.run_folder()
+
+    ibias, vcm, target, reached = delay.bias_stand_in(header, netlist, corner, folder)
+    print(f"stand-in: ibias {ibias * 1e6:.2f} uA, the constant-gm point of a replica at {target * 1e6:.1f} uS"
+          f"{'' if reached else ' (not reached, held at the largest gm)'}, until the bias cell exists")
+    print(f"stand-in: tap input {delay.TAP_INPUT_FF} fF a side, next cell is a copy of the dcell input stage")
+
+    log = spice.run(delay.line_deck(header, netlist, delay.CODES, corner["vdd"], ibias, vcm), "review_line", folder)
+    delay.check_convergence(log)
+    current = spice.measures(log, ["i(vdd)"])["i(vdd)"]
+    band, gain_dc, gain_8 = delay.measure_line(folder, delay.CODES)
+    table = band[:, 1]
+
+    if kind == "r2":
+        for code in REVIEW_CODES:
+            print(f"delay_{code}_ps = {table[code]:.3f}")
+        print(f"step_ratio = {step_ratio(table):.3f}")
+    else:
+        for target, code in zip(REVIEW_DELAYS_PS, nearest_codes(table)):
+            label = f"{target:g}".replace(".", "p")
+            print(f"code for {target} ps: {code}")
+            print(f"gain8_{label}_db = {gain_8[code] - gain_dc[code]:.3f}")
+            for column, freq in enumerate(delay.BAND_GHZ):
+                print(f"delay{freq:g}g_{label}_ps = {band[code, column]:.3f}")
+        print(f"current_ma = {-current * 1e3 / delay.CELLS:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("r2", "r4"):
+        print("usage: dcell_review.py r2|r4")
+        sys.exit(2)
+    try:
+        sys.exit(main(sys.argv[1]))
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"dcell review bench failed: {failure}")
+        sys.exit(1)
