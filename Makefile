@@ -43,8 +43,10 @@ build/spice/.spiceinit:
 # ---------------------------------------------------------------------------
 # Lane runs
 # ---------------------------------------------------------------------------
+# The eye plot is generated from the run's own waveform by benches/plot_lane_eye.py.
 lane: deps netlist
-	signoff sim signoff/freda.toml lane --corner tt
+	signoff sim signoff/freda.toml lane --corner tt --at dlwire=1
+	$(PY) benches/plot_lane_eye.py build/signoff/freda.sim.lane/spec/lane/tt_dlwire_1.0 tt doc/plots/eye_tt.png
 
 lane-behavioural: deps
 	$(PY) benches/lane_behavioural.py

@@ -104,3 +104,54 @@ def test_tap_bits():
     for bad in (16, -16, 1.5, True):
         with pytest.raises(fit.FitError):
             fit.tap_bits(bad)
+
+
+# ---------------------------------------------------------------------------
+# fit on measured tap responses
+# ---------------------------------------------------------------------------
+def _responses(ui=62.5e-12, isi=(0.2, 0.3, -0.1, 0.05)):
+    """A main pulse with known pre-cursor and post-cursor ISI, and ideal tap responses one UI apart."""
+    time = np.arange(0, 60 * ui, ui / 32)
+    peak = 10 * ui
+
+    def pulse(at):
+        return np.clip(1 - np.abs(time - at) / ui, 0, None)
+
+    pre, post1, post2, post3 = isi
+    main = pulse(peak) + pre * pulse(peak - ui) + post1 * pulse(peak + ui) + post2 * pulse(peak + 2 * ui) \
+        + post3 * pulse(peak + 3 * ui)
+    taps = {0: 0.1 * pulse(peak - ui), 2: 0.1 * pulse(peak + ui), 3: 0.1 * pulse(peak + 2 * ui),
+            4: 0.1 * pulse(peak + 3 * ui)}
+    return time, main, taps, peak
+
+
+def test_fit_tap_responses_cancels_known_isi():
+    from freda.fit import fit_tap_responses
+    time, main, taps, peak = _responses()
+    result = fit_tap_responses(time, main, taps, probe_code=1, ui=62.5e-12)
+    # each tap adds 0.1 per code, so the ISI of 0.2, 0.3, -0.1 needs -2, -3, +1
+    assert result.codes == (-2, 15, -3, 1, 0)
+    assert abs(result.sample_time - peak) < 62.5e-12 / 16
+
+
+def test_fit_tap_responses_follows_sign_of_isi():
+    from freda.fit import fit_tap_responses
+    time, main, taps, _ = _responses(isi=(-0.2, -0.3, 0.1, -0.05))
+    result = fit_tap_responses(time, main, taps, probe_code=1, ui=62.5e-12)
+    assert result.codes[0] == 2 and result.codes[2] == 3 and result.codes[3] == -1
+
+
+def test_fit_tap_responses_refuses_missing_tap():
+    from freda.fit import FitError, fit_tap_responses
+    time, main, taps, _ = _responses()
+    del taps[3]
+    with pytest.raises(FitError):
+        fit_tap_responses(time, main, taps, probe_code=1, ui=62.5e-12)
+
+
+def test_fit_tap_responses_refuses_garbled_response():
+    from freda.fit import FitError, fit_tap_responses
+    time, main, taps, _ = _responses()
+    taps[2] = taps[2][:-5]
+    with pytest.raises(FitError):
+        fit_tap_responses(time, main, taps, probe_code=1, ui=62.5e-12)

@@ -117,3 +117,58 @@ def tap_bits(code):
         raise FitError(f"tap code must be an integer within +-{CODE_LIMIT}, not {code!r}")
     magnitude = abs(int(code))
     return (1 if code < 0 else 0,) + tuple((magnitude >> bit) & 1 for bit in range(4))
+
+
+# ---------------------------------------------------------------------------
+# fit on measured tap responses
+# ---------------------------------------------------------------------------
+def fit_tap_responses(time, main_response, tap_responses, probe_code, ui, steps=PHASE_STEPS):
+    """Codes and sampling instant from measured pulse responses at the FFE output.
+
+    main_response is the pulse response with the main tap alone at MAIN_CODE. tap_responses maps each
+    adaptive tap (0, 2, 3, 4) to the added response of that tap at +probe_code, and a code c is taken to
+    add c / probe_code of it. The instant is scanned over one UI either side of the main peak."""
+    time = np.asarray(time, dtype=float)
+    main_response = np.asarray(main_response, dtype=float)
+    if time.ndim != 1 or main_response.shape != time.shape or time.size < 8 or np.any(np.diff(time) <= 0):
+        raise FitError("time must increase and match the main response")
+    free = [k for k in range(TAP_COUNT) if k != MAIN_TAP]
+    if sorted(tap_responses) != free:
+        raise FitError(f"tap responses must be given for taps {free}")
+    responses = {}
+    for tap in free:
+        response = np.asarray(tap_responses[tap], dtype=float)
+        if response.shape != time.shape or not np.all(np.isfinite(response)):
+            raise FitError(f"tap {tap} response must be finite and match the time axis")
+        responses[tap] = response
+    if not np.all(np.isfinite(main_response)) or not probe_code > 0 or not ui > 0:
+        raise FitError("main response, probe code and ui must be finite and positive")
+    peak_index = int(np.argmax(main_response))
+    if main_response[peak_index] <= 0:
+        raise FitError("the main response has no positive peak")
+    peak = time[peak_index]
+    span = np.arange(EYE_SPAN[0], EYE_SPAN[1] + 1)
+    if time[0] > peak + (EYE_SPAN[0] - 1) * ui or time[-1] < peak + (EYE_SPAN[1] + 1) * ui:
+        raise FitError("the responses do not cover the cursors counted around the main peak")
+
+    best = None
+    for offset in np.linspace(-1.0, 1.0, 2 * steps + 1) * ui:
+        instants = peak + offset + span * ui
+        base = np.interp(instants, time, main_response)
+        columns = np.array([np.interp(instants, time, responses[tap]) / probe_code for tap in free]).T
+        if base[span == 0][0] <= 0:
+            continue
+        rows = np.isin(span, ZEROED)
+        solution = np.linalg.lstsq(columns[rows], -base[rows], rcond=None)[0]
+        codes = np.clip(np.round(solution), -CODE_LIMIT, CODE_LIMIT)
+        cursors = base + columns @ codes
+        main_cursor = cursors[span == 0][0]
+        isi = np.sum(np.abs(cursors[span != 0]))
+        if best is None or main_cursor - isi > best[0]:
+            full = np.insert(codes, MAIN_TAP, MAIN_CODE).astype(int)
+            weights = np.insert(solution, MAIN_TAP, MAIN_CODE)
+            best = (main_cursor - isi, TapFit(tuple(int(c) for c in full), tuple(float(w) for w in weights),
+                                              float(peak + offset), float(peak), float(main_cursor), float(isi)))
+    if best is None:
+        raise FitError("no instant gives a positive main cursor")
+    return best[1]

@@ -72,7 +72,7 @@ def run(deck_text, name, folder=None, timeout_minutes=60):
     text = done.stdout + done.stderr
     log.write_text(text)
     failures = [line for line in text.splitlines()
-                if re.search(r"(?i)\berror\b|doAnalyses|simulation interrupted|aborted|timestep too small", line)
+                if re.search(r"(?i)\berror\b|doAnalyses|simulation interrupted|aborted|timestep too small|non-existent node", line)
                 and "no error" not in line.lower()]
     if done.returncode != 0 or failures or "freda_run_complete" not in text:
         detail = "; ".join(failures[:3]) or f"exit {done.returncode}, no end of run in the log"

@@ -1,0 +1,65 @@
+# FREDA
+
+FREDA is a 16 Gb/s NRZ receive slice for the host-facing electrical input of an optical module, on ASAP7
+low-threshold FinFETs at 0.7 V ±5 % over −10 to 110 °C. It serves the module side of a chip-to-module link with no
+back channel: the host transmitter keeps a fixed 2 dB de-emphasis and the slice equalises on its own with one
+source-degenerated CTLE and a five-tap inductor-less analog FFE. The FFE delay line is made of inverter
+transconductors tuned by switched capacitors and current starving, and the tap currents are summed in an inverter
+TIA. Two StrongARM data slicers and two error slicers sample at half rate, two transistor 1:4 demultiplexers bring
+the bits to 2 GHz, and a replica of two delay cells with a sampling phase detector sets the tap delay.
+
+## 1. Block diagram
+
+```
+ bench TX  PRBS7, 2 dB de-emphasis      host trace + connector
+ [source]--+--[RLGC ladder, 14 dB @ 8 GHz]--+--[rx_term]--[ctle]--||--+----------------- tap0 (pre) --+
+         150 fF                           150 fF  100 ohm, AC  3-bit     +-[dcell]-+-- tap1 (main) ---+
+                                                                        +-[dcell]-+-- tap2 ----------+--[tia]--> y
+ bench 8 GHz clock --[clkbuf]-- ck0, ck180 --[div]-- ck4, ck2g          +-[dcell]-+-- tap3 ----------+
+                                                                        +-[dcell]---- tap4 ----------+
+ replica   ck4 --[rep_in]--[dcell]--[dcell]--[PD on ck4 edges]--> vote
+ bias      constant-gm loop with a switched-capacitor resistor on ck2g --> delay line and replica
+ y --> 2 data + 2 error slicers on ck0, ck180 (threshold from edac) --> 2 x demux4 --> 8 + 8 bits at 2 GHz
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Set-up and use
+
+Two commands do all set-up on a fresh machine. The first runs the lane at the typical corner and prints its
+figures, the second builds everything from source, runs the unit tests and then the whole sign-off:
+
+```
+make lane
+make test
+```
+
+`make deps` makes a virtual environment in build/venv with the Python packages in requirements.txt, and
+`make netlist` netlists every leaf cell with xschem. `make lane-behavioural` runs the lane on the behavioural
+views in spice/behavioural/, which is the fast view of the IP. CI runs .ci/run, which checks the tools and calls
+`make test`.
+
+## 4. Tools
+
+The project needs the machine's ngspice 45 with the ASAP7 BSIM-CMG models under $PDK_ROOT/asap7, xschem, Python 3
+with NumPy, SciPy, scikit-rf, matplotlib and pytest (installed by `make deps`), and `signoff`, the sign-off
+command. `signoff run signoff/freda.toml` runs every bench of the project at the typical, slow and fast corners
+and holds each figure to the locked limits in signoff/freda.limits.toml. Its last line decides: only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI
+prints and which holds every row, cell and fault not yet built or met, with its reason.
+
+## 5. Repository
+
+The repository is laid out as follows.
+
+| folder | contents |
+|---|---|
+| cells/ | xschem leaf cells, one folder each, and the project's ASAP7 device symbols (cells/asap7) |
+| spice/ | SPICE assemblies above the leaf cells, and the behavioural views |
+| channel/ | the host channel as an RLGC model, a scikit-rf network and an ngspice ladder |
+| benches/ | ngspice benches and their Python scripts |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, with tests/cases (inputs written here) and tests/fixtures (inputs taken from elsewhere) |
+| doc/ | datasheet notes, the design review table, design failure notes and plots |
