@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from freda import spice  # noqa: E402
+from freda import measure, spice  # noqa: E402
 
 CODES         = range(64)
 CELLS         = 4
@@ -49,13 +49,11 @@ def phase_delay(freq, response, at):
         raise ValueError("phase moves a quarter turn or more between points; sweep is too coarse")
     if abs(phase[0]) > np.pi / 4:
         raise ValueError("phase at the lowest frequency is not near zero; sweep starts too high")
-    delays = []
-    for target in np.atleast_1d(at):
-        index = int(np.argmin(np.abs(freq - target)))
-        if abs(freq[index] - target) > 1e-6 * target:
+    targets = np.atleast_1d(np.asarray(at, dtype=float))
+    for target in targets:
+        if np.min(np.abs(freq - target)) > 1e-6 * target:
             raise ValueError(f"{target:g} Hz is not a point of the sweep")
-        delays.append(-phase[index] / (2 * np.pi * freq[index]) * 1e12)
-    return np.array(delays)
+    return measure.phase_delay(freq, response, targets) * 1e12
 
 
 def code_steps(delays, target=TARGET_PS, near=NEAR_PS):

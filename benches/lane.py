@@ -47,9 +47,9 @@ PHASE_FIRST    = 48
 PHASE_CHECKED  = 56
 GRID_STEP      = 2           # code step of the coarse tap search
 
-# slice supplies, each behind its own ammeter
-SUPPLIES       = ["ctle", "ffe", "tia", "slicers", "clkbuf", "div", "demux", "replica", "bias"]
-FRONT_SUPPLIES = ["ctle", "ffe", "tia", "slicers", "clkbuf", "div", "bias"]
+# slice supplies, each behind its own ammeter (the TIA is fed with the FFE)
+SUPPLIES       = ["ctle", "ffe", "slicers", "clkbuf", "div", "demux", "replica", "bias"]
+FRONT_SUPPLIES = ["ctle", "ffe", "slicers", "clkbuf", "div", "bias"]
 DIN            = [f"v(din{i})" for i in range(8)]
 
 CODE_PORTS = ("c0 c1 c2 k0 k1 k2 k3 k4 k5 t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 "

@@ -47,7 +47,8 @@ The first review found the ten faults below. Each fix is already part of the arc
        1.3). Upper code bits thermometer-coded (largest step at most 1.15 times the mean).
      - dcell runs at codes 0, 32 and 63 at ss 110 °C dlwire 2 and ff −10 °C dlwire 1, printing the ratio and the
        step ratio. The delay bench at all 18 points.
-     - Planned, with the delay cell and bias.
+     - Built. The dcell_r2 and delay benches run in CI on the schematic. The delay benches bias the cells from an
+       ideal constant-gm stand-in, which is not yet the bias cell.
    * - R3
      - The locked-delay terms add to 3.3 ps, and dither, register rounding, PD offset and rep_in skew take the
        worst case to 4 to 7 ps against 3 ps.
@@ -65,7 +66,7 @@ The first review found the ten faults below. Each fix is already part of the arc
        within 4 ps of it. The model reports pulse-peak times within 0.15 UI of k × 62.5 ps.
      - dcell AC at ss 110 °C and ff −10 °C, dlwire 1 and 2, at the 50, 62.5 and 75 ps codes. The model's tap
        timing figure. The phase-delay measurement is unit-tested now.
-     - Planned, with the delay cell and the model.
+     - Built for the cell (dcell_r4 bench in CI). The tap timing figure comes with the model.
    * - R5
      - With 0.45 V in and 0.35 V out the CTLE has 0.275 V of drain headroom where 0.28 to 0.38 V is needed, and
        0.6 Vppd reaches a delay line that is linear to 0.3 Vppd.
@@ -74,7 +75,8 @@ The first review found the ten faults below. Each fix is already part of the arc
        its trip point. The high-pass is in the model.
      - CTLE bench at ss 110 °C and tt through rx_term with a 0.65 Vppd 250 MHz square, loaded by cell 1 and tap 0,
        printing the 1 dB compression point and the least V_ds − V_dsat.
-     - Planned, with the CTLE.
+     - Built (ctle_r5 bench in CI). Compression is met, the headroom row is not (pending). The load is a
+       capacitor standing in for cell 1 and tap 0.
    * - R6
      - At ff −10 °C the main cursor exceeds the error DAC range, dlev rails at code 31 and every sign-sign sum is
        zero, so the taps random-walk. A threshold searched once goes stale by 3 LSB.
@@ -92,7 +94,8 @@ The first review found the ten faults below. Each fix is already part of the arc
        nodes in the lane deck. ALIGN checks the bit order by PRBS lock.
      - Two-demux bench from each of the four divider states printing bit order and valid window. A logic case
        with the odd stream shifted by two bits.
-     - Planned, with the divider and demultiplexer, and the logic.
+     - Built for the circuits (demux bench in CI, lane starts the divider from reset). The logic case comes with
+       the logic.
    * - R8
      - A source that starts on a data level charges the couplings to about ±0.3 V, and with τ = 100 ns the lane
        needs 3,000 to 8,500 bits to settle below 30 or 3 mV.
@@ -101,7 +104,7 @@ The first review found the ten faults below. Each fix is already part of the arc
        bench allows 60 minutes.
      - The lane bench prints the offset at the first checked bit (below 3 mV), the bits simulated and its run
        time. A model test of PRBS31 wander against its closed form. The offset measurement is unit-tested now.
-     - Planned, with the transistor lane and the model.
+     - Built for the lane (lane bench in CI). The PRBS31 wander test comes with the model.
    * - R9
      - At the 60 mV, 0.35 UI floor a 3σ slicer offset of 18 mV closes the eye at 1e-12 (BER about 1e-9).
      - The stretch margin rows fail.
@@ -115,7 +118,7 @@ The first review found the ten faults below. Each fix is already part of the arc
      - 1.5 mW moved from the clock buffers (about 0.5 mW of switching) to the replica (4.0 mW). Reserve stays 12 %.
        Dummy taps load without bias where that matches their input capacitance.
      - Lane energy at tt with the current of each block printed. The energy measurement is unit-tested now.
-     - Planned, with the transistor lane.
+     - Built (lane bench in CI prints the power of each block group).
 
 1.2 Cases of the second review
 ------------------------------
@@ -146,7 +149,7 @@ bias as those blocks are built.
      - Bit errors in READY at every tap update across a binary carry.
      - Registered thermometer lines to the 15 tap units, so that one unit switches per step.
      - A transistor transient that steps a tap from 7 to 8 during data and counts errors.
-     - Planned, with the tap and the logic.
+     - Open. The tap still switches binary groups (pending list).
    * - C3
      - Random mismatch between the replica and the main line is in neither the 3 ps budget nor a bench. Between
        the mean of four main cells and two replica cells it is about 0.5 ps σ, 1.5 ps at 3σ, and the sum becomes
@@ -164,4 +167,5 @@ bias as those blocks are built.
      - A start-up circuit. Lane runs start from the settled bias voltages. AC and noise decks use the equivalent
        resistor 1/(fC).
      - A bias-only transient from zero current at each corner, printing the settling time.
-     - Planned, with the bias block.
+     - Built. The bias cell has a start-up circuit, the bias bench starts it from zero current with the clock held
+       for 50 ns at every corner, lane runs start from the settled voltages, and AC decks can use the 1/(fC) view.

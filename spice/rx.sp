@@ -9,7 +9,7 @@
 .subckt rx_front padp padn ckp ckn iref rstb c0 c1 c2 k0 k1 k2 k3 k4 k5
 + t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 t3s t3m0 t3m1 t3m2 t3m3 t4s t4m0 t4m1 t4m2 t4m3
 + b0 b1 b2 b3 b4 yp yn deven eeven dodd eodd ck0 ck180 ck2g
-+ vdd_ctle vdd_ffe vdd_tia vdd_slicers vdd_clkbuf vdd_div vdd_bias vss
++ vdd_ctle vdd_ffe vdd_slicers vdd_clkbuf vdd_div vdd_bias vss
 + ck4 ck4b i_rep_in i_rep0 i_rep1
 
 * input and CTLE
@@ -81,12 +81,12 @@ Cw_i_rep1 i_rep1 vss {1f*cscale}
 + t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 t3s t3m0 t3m1 t3m2 t3m3 t4s t4m0 t4m1 t4m2 t4m3
 + b0 b1 b2 b3 b4 yp yn din0 din1 din2 din3 din4 din5 din6 din7
 + err0 err1 err2 err3 err4 err5 err6 err7 ck0 ck180 ck2g vote
-+ vdd_ctle vdd_ffe vdd_tia vdd_slicers vdd_clkbuf vdd_div vdd_demux vdd_replica vdd_bias vss
++ vdd_ctle vdd_ffe vdd_slicers vdd_clkbuf vdd_div vdd_demux vdd_replica vdd_bias vss
 
 Xfront   padp padn ckp ckn iref rstb c0 c1 c2 k0 k1 k2 k3 k4 k5
 + t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 t3s t3m0 t3m1 t3m2 t3m3 t4s t4m0 t4m1 t4m2 t4m3
 + b0 b1 b2 b3 b4 yp yn deven eeven dodd eodd ck0 ck180 ck2g
-+ vdd_ctle vdd_ffe vdd_tia vdd_slicers vdd_clkbuf vdd_div vdd_bias vss
++ vdd_ctle vdd_ffe vdd_slicers vdd_clkbuf vdd_div vdd_bias vss
 + ck4 ck4b i_rep_in i_rep0 i_rep1 rx_front
 
 * demultiplexers, each capturing on its own phase

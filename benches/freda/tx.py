@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import measure
+
 BIT_RATE       = 16e9
 UI             = 1.0 / BIT_RATE
 DEEMPHASIS_DB  = 2.0         # steady level below the transition level
@@ -16,19 +18,12 @@ PRBS7_SEED     = 0x7F
 
 
 def prbs7(count, seed=PRBS7_SEED):
-    """PRBS7 (x^7 + x^6 + 1) from a 7-bit seed state. Each new bit is bit 6 xor bit 5 of the state,
-    shifted in at bit 0, and that new bit is the output."""
+    """PRBS7 (x^7 + x^6 + 1) from a 7-bit seed state, the sequence that the lane measurements align to."""
     if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or not 0 < seed < 128:
         raise ValueError(f"PRBS7 seed must be a nonzero 7-bit state, not {seed!r}")
     if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
         raise ValueError(f"bit count must be a non-negative integer, not {count!r}")
-    state = int(seed)
-    bits = np.empty(count, dtype=np.int8)
-    for k in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits[k] = new
-    return bits
+    return measure.prbs7(count, seed) if count else np.empty(0, dtype=np.int8)
 
 
 def deemphasis_taps(deemphasis_db=DEEMPHASIS_DB):

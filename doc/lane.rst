@@ -1,0 +1,75 @@
+..
+   -------------------------------------------------------------------------
+   lane.rst : transistor lane bench and slice assembly
+   -------------------------------------------------------------------------
+
+1. Lane
+=======
+
+The lane bench carries a PRBS7 stream from the bench transmitter through the host channel and pads into the
+whole slice on transistors, and compares the bits at the demultiplexer outputs with those sent. The slice is the
+SPICE assembly ``rx`` (spice/rx.sp) over the xschem leaf cells. Only the transmitter, the channel and its pads,
+the 8 GHz clock source, the 20 µA reference current, the reset and the static code levels are bench sources.
+Every block group is fed from the one slice supply through its own 0 V ammeter, so the bench prints the power of
+each group beside the energy per bit.
+
+The transmitter sends PRBS7 at 16 Gb/s with a fixed 2 dB de-emphasis, 0.8 Vppd at a transition into 100 Ω behind
+2 × 50 Ω and 20 ps edges. It holds 0 V differential for 0.25 ns before the first bit, so both coupling
+capacitors start balanced. The divider is held in reset for 0.3 ns and released on ck0, which fixes the bit
+order. The bias loop starts at the voltages that a bias-only run from zero current settles to at the same
+corner.
+
+2. Codes and sampling phase
+===========================
+
+Until the logic closes its loops on the model, the bench sets the codes and the clock phase itself, from runs of
+its own at the corner. They are taken in this order:
+
+1. The bias cell is run alone from zero current, and its delay-line current is read.
+2. The delay code is the one whose four-cell line, biased at that current, has the phase delay nearest 62.5 ps a
+   cell at 4 GHz. This stands in for the delay-lock loop.
+3. A pulse-response run of the data path (``rx_front``: rx_term to the slicers, with clock buffer, divider and
+   bias) sends five isolated pulses. The first sees the main tap alone, and each of the others adds one adaptive
+   tap at code +8, switched while the line is quiet.
+4. The tap codes are those with the largest eye area predicted from these responses by superposition over the
+   bits of the lane run, searched around the zero-forcing fit.
+5. A short PRBS run of the data path at those codes gives the eye centre at the TIA output, and the clock source
+   is delayed so that a ck0 or ck180 edge falls there.
+
+The CTLE runs at code 7 and the error threshold at code 12, near the data-1 level at every corner.
+
+3. Figures
+==========
+
+The bench prints the figures below. The rows of the specification judge the first six.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 60
+
+   * - Figure
+     - Meaning
+   * - errors, bits
+     - bit errors over the 127 checked bits after 64 bits of flight, fill and alignment, and the count compared
+   * - eye_height_mv, eye_width_ui
+     - deterministic differential eye at the slicer input over the checked bits, at its best phase, zero
+       threshold
+   * - energy_pj_bit
+     - mean slice supply current over the checked bits times vdd, over 16 Gb/s
+   * - power_NAME_mw
+     - power of each block group over the same bits
+   * - offset_first_bit_mv
+     - differential offset at the first checked bit, which shows baseline settling
+   * - bits_simulated, run_minutes
+     - bits sent in the lane run and the bench's own run time
+
+4. Design failures
+==================
+
+The first lane run at tt placed the clock at the cursor predicted by the pulse responses and used the
+zero-forcing codes (−2, +15, −10, +8, −4). It gave 9 errors in 126 bits and an eye of 54 mV and 0.17 UI
+(development run of this bench at tt on the schematic, before steps 4 and 5 existed). The best phase of the
+data eye sat 0.16 UI (10 ps) away from the isolated-pulse cursor, and the transistor waveform lagged the
+superposition of the measured pulse responses by 10 to 20 ps, so the slice does not respond to continuous data
+as the sum of its isolated pulses. The zero-forcing codes also nulled the cursors at the cost of eye width. The
+fix is the eye-area code search and the short PRBS run that places the clock on the measured eye.

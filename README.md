@@ -24,7 +24,33 @@ the bits to 2 GHz, and a replica of two delay cells with a sampling phase detect
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the figures of the blocks and the lane as built. Each comes from the schematic (xschem
+leaf cells on the ASAP7 models, with ideal resistors and capacitors and estimated wire loads), from the run of
+`signoff` named beside it. No figure here comes from the link model, which is not written yet, and nothing is
+drawn, so no figure comes from an extracted layout.
+
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+LANE_ROWS| CTLE peaking at 8 GHz, code 7 (dB) | 8.94 | 8.57 | 8.39 | ≥ 8 | ctle bench |
+| CTLE DC gain (dB) | −6.98 | −7.30 | −6.81 | −8 to −6 | ctle bench |
+| CTLE least V_ds − V_dsat at 0.65 Vppd (mV) | −14.1 | −22.9 | +3.8 | ≥ 50, unmet | ctle_r5 bench |
+| boost, CTLE and FFE at 8 GHz, maximum codes (dB) | 16.8 | 17.5 | 15.7 | ≥ 12 at ss | boost bench |
+| tap delay range over 64 codes, all temperatures (ps) | | | | ≤ 50 and ≥ 75 | delay bench |
+| | 35.5 to 84.7 over all 18 points | | | | |
+| largest tap delay step (ps) | 0.68 to 0.76 over all 18 points | | | ≤ 1.5 | delay bench |
+| slicer offset σ, 100 seeds (mV) | 2.40 | 2.22 | 2.29 | ≤ 6 | offset bench |
+| slicer resolve time, 5 mV (ps) | 26.8 | 32.4 | 21.8 | ≤ 40 at ss | slicer bench |
+| edac full scale (mV) | 544 | 448 | 637 | ≥ 390 | slicer bench |
+| clock duty error (ps) | 0.39 | 0.08 | 0.47 | ≤ 2.5 | clocks bench |
+| demultiplexer valid window (ps) | 496 | 494 | 497 | ≥ 150 | demux bench |
+| bias settling from zero current (ns) | 105 | 117 | 72 | ≤ 1000 | bias bench |
+| replica lock error (ps) | −9.75 | no lock | −11.0 | ±1.3, unmet | replica bench |
+
+The delay benches bias the cells from an ideal constant-gm stand-in rather than the bias cell, and several block
+benches load their outputs with capacitors standing in for the next cell. Both are listed in signoff/pending with
+every other unmet row and unbuilt part. The logic, the link model, the drift runs, the OpenROAD flow and the four
+planted faults are not built yet. Until the logic and the model exist, the lane bench finds its own delay code,
+tap codes and clock phase from runs at the corner, as doc/lane.rst describes.
 
 ## 3. Set-up and use
 
