@@ -21,8 +21,8 @@ def main(run, corner, output):
     time, diff, t0, bits = data["time"], data["diff"], float(data["t0"]), data["bits"]
     eye = measure.eye(time, diff, tx.UI, t0, lane.FLIGHT_BITS, lane.CHECKED_BITS, bits=bits)
     first = t0 + lane.FLIGHT_BITS * tx.UI
-    title = (f"Slicer-input eye, transistor schematic lane at {corner}, {lane.CHECKED_BITS} checked bits, "
-             f"{eye.height * 1e3:.0f} mV, {eye.width:.2f} UI")
+    title = (f"Schematic lane, {corner}: {eye.height * 1e3:.0f} mV, {eye.width:.2f} UI, "
+             f"{lane.CHECKED_BITS} bits")
     plots.eye_plot(time, diff, tx.UI, t0, output, title, t_start=first,
                    t_stop=first + lane.CHECKED_BITS * tx.UI, phase=eye.phase)
     print(f"wrote {output}")

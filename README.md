@@ -24,33 +24,50 @@ the bits to 2 GHz, and a replica of two delay cells with a sampling phase detect
 
 ## 2. Results
 
-The table below gives the figures of the blocks and the lane as built. Each comes from the schematic (xschem
-leaf cells on the ASAP7 models, with ideal resistors and capacitors and estimated wire loads), from the run of
-`signoff` named beside it. No figure here comes from the link model, which is not written yet, and nothing is
-drawn, so no figure comes from an extracted layout.
+Every figure below comes from the schematic: xschem leaf cells on the ASAP7 models, with ideal resistors and
+capacitors scaled by corner and estimated wire loads. None comes from the link model, which is not written yet,
+and nothing is drawn, so none comes from an extracted layout. The figures marked CI are from a whole `make test`
+on a clean clone of revision d26653b. In that run the lane bench finished at ss and ran past its 60-minute
+allowance at tt, ff and ss with doubled wire loads, so it has no lane figures there. The allowance is now
+90 minutes.
 
-| figure | tt | ss | ff | limit | run |
+The lane carries PRBS7 at 16 Gb/s through the 14 dB channel and pads and every block of the slice on
+transistors. The table gives its figures.
+
+| lane figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-LANE_ROWS| CTLE peaking at 8 GHz, code 7 (dB) | 8.94 | 8.57 | 8.39 | ≥ 8 | ctle bench |
-| CTLE DC gain (dB) | −6.98 | −7.30 | −6.81 | −8 to −6 | ctle bench |
-| CTLE least V_ds − V_dsat at 0.65 Vppd (mV) | −14.1 | −22.9 | +3.8 | ≥ 50, unmet | ctle_r5 bench |
-| boost, CTLE and FFE at 8 GHz, maximum codes (dB) | 16.8 | 17.5 | 15.7 | ≥ 12 at ss | boost bench |
-| tap delay range over 64 codes, all temperatures (ps) | | | | ≤ 50 and ≥ 75 | delay bench |
-| | 35.5 to 84.7 over all 18 points | | | | |
-| largest tap delay step (ps) | 0.68 to 0.76 over all 18 points | | | ≤ 1.5 | delay bench |
-| slicer offset σ, 100 seeds (mV) | 2.40 | 2.22 | 2.29 | ≤ 6 | offset bench |
-| slicer resolve time, 5 mV (ps) | 26.8 | 32.4 | 21.8 | ≤ 40 at ss | slicer bench |
-| edac full scale (mV) | 544 | 448 | 637 | ≥ 390 | slicer bench |
-| clock duty error (ps) | 0.39 | 0.08 | 0.47 | ≤ 2.5 | clocks bench |
-| demultiplexer valid window (ps) | 496 | 494 | 497 | ≥ 150 | demux bench |
-| bias settling from zero current (ns) | 105 | 117 | 72 | ≤ 1000 | bias bench |
-| replica lock error (ps) | −9.75 | no lock | −11.0 | ±1.3, unmet | replica bench |
+| bit errors over 127 checked bits (207 simulated) | not measured | 0 | not measured | 0 | CI |
+| eye height at the slicer input (mV) | | 130.45 | | ≥ 60 at ss | CI |
+| eye width at the slicer input (UI) | | 0.83 | | ≥ 0.35 at ss | CI |
+| offset at the first checked bit (mV) | | −0.70 | | | CI |
+| energy (pJ/bit) | | 0.574 | | ≤ 1.6 at tt | CI |
+| CTLE, FFE with TIA, replica power (mW) | | 1.21, 4.99, 2.26 | | | CI |
+The table below gives the main block figures at each corner, all from the CI run.
 
-The delay benches bias the cells from an ideal constant-gm stand-in rather than the bias cell, and several block
-benches load their outputs with capacitors standing in for the next cell. Both are listed in signoff/pending with
-every other unmet row and unbuilt part. The logic, the link model, the drift runs, the OpenROAD flow and the four
-planted faults are not built yet. Until the logic and the model exist, the lane bench finds its own delay code,
-tap codes and clock phase from runs at the corner, as doc/lane.rst describes.
+| block figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| channel SDD21 loss at 8 GHz, pads excluded (dB) | 14.002 | | | 13.9 to 14.1 |
+| CTLE peaking at 8 GHz, code 7 (dB) | 8.94 | 8.57 | 8.39 | ≥ 8 |
+| CTLE DC gain (dB) | −6.98 | −7.30 | −6.81 | −8 to −6 |
+| CTLE least V_ds − V_dsat at 0.65 Vppd in (mV) | −14.1 | −22.9 | +3.8 | ≥ 50, unmet |
+| CTLE and FFE boost at 8 GHz, maximum codes (dB) | | 17.55 | | ≥ 12 |
+| tap delay at code 0, worst temperature and wire load (ps) | 42.6 | 38.7 | 47.3 | ≤ 50 |
+| tap delay at code 63, worst temperature and wire load (ps) | 79.5 | 76.4 | 83.3 | ≥ 75 |
+| largest tap delay step (ps) | 0.75 | 0.76 | 0.73 | ≤ 1.5 |
+| TIA bandwidth with five taps (GHz) | 23.2 | 18.3 | 28.1 | > 10 |
+| slicer offset σ, 100 fixed seeds (mV) | 2.40 | 2.22 | 2.29 | ≤ 6 |
+| slicer resolve time, 5 mV (ps) | 26.8 | 32.4 | 21.8 | ≤ 40 at ss |
+| edac threshold full scale (mV) | 544 | 448 | 637 | ≥ 390 |
+| demultiplexer valid window (ps) | 496 | 494 | 497 | ≥ 150 |
+| bias settling from zero current (ns) | 105 | 117 | 72 | ≤ 1000 |
+| replica lock error (ps) | −9.75 | no lock | −11.0 | ±1.3, unmet |
+
+The delay benches bias the cells from an ideal constant-gm stand-in rather than the bias cell, and several
+block benches load their outputs with capacitors standing in for the next cell. Both are listed in
+signoff/pending with every other unmet row and unbuilt part. The logic, the link model, the drift runs, the
+OpenROAD flow and the four planted faults are not built yet. Until the logic and the model exist, the lane bench
+finds its own delay code, tap codes and clock phase from runs of its own at the corner, as the lane note
+(Transistor lane bench and slice assembly, section 2) describes. A lane run of 207 bits proves no low error rate.
 
 ## 3. Set-up and use
 
