@@ -42,6 +42,7 @@ transistors. The table gives its figures.
 | offset at the first checked bit (mV) | | −0.70 | | | CI |
 | energy (pJ/bit) | | 0.574 | | ≤ 1.6 at tt | CI |
 | CTLE, FFE with TIA, replica power (mW) | | 1.21, 4.99, 2.26 | | | CI |
+
 The table below gives the main block figures at each corner, all from the CI run.
 
 | block figure | tt | ss | ff | limit |
