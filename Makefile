@@ -43,10 +43,13 @@ build/spice/.spiceinit:
 # ---------------------------------------------------------------------------
 # Lane runs
 # ---------------------------------------------------------------------------
-# The eye plot is generated from the run's own waveform by benches/plot_lane_eye.py.
+# The eye plot is generated from the run's own waveform by benches/plot_lane_eye.py. signoff sim exits
+# non-zero while a row of the bench is unmeasured (model_agreement waits for the model), so the plot is drawn
+# from any run that left its waveform, and the target then exits with signoff's own status.
 lane: deps netlist
-	signoff sim signoff/freda.toml lane --corner tt --at dlwire=1
-	$(PY) benches/plot_lane_eye.py build/signoff/freda.sim.lane/spec/lane/tt_dlwire_1.0 tt doc/plots/eye_tt.png
+	status=0; signoff sim signoff/freda.toml lane --corner tt --at dlwire=1 || status=$$?; \
+	$(PY) benches/plot_lane_eye.py build/signoff/freda.sim.lane/spec/lane/tt_dlwire_1.0 tt doc/plots/eye_tt.png \
+	  && exit $$status
 
 lane-behavioural: deps
 	$(PY) benches/lane_behavioural.py

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +27,7 @@ FLIGHT_BITS    = 64          # flight, fill and alignment ahead of the checked b
 CHECKED_BITS   = 127
 TAIL_BITS      = 16          # bits still in the slice when the run stops
 DEMUX_LATENCY  = 1.5e-9      # s from a cursor to its word at the demultiplexer outputs
-STEP           = 1e-12
+STEP           = 2e-12     # s, largest time step: within 3 mV of a 1 ps run over a 387 mV swing at tt, 1.6x faster
 CLOCK_EDGE     = 15e-12      # bench clock 20..80 % edge
 CLOCK_OHMS     = 50.0
 RESET_RELEASE  = 0.30e-9
@@ -35,11 +36,10 @@ MAIN_CODE      = 15
 PROBE_CODE     = 8           # tap code that measures each adaptive tap's response
 EDAC_CODE      = 12          # near the data-1 level at every corner
 
-# pulse responses
+# pulse responses: one run for the main tap alone and one for each adaptive tap added at PROBE_CODE,
+# run side by side as separate single-thread ngspice processes
 PROBE_TAPS     = (0, 2, 3, 4)
-PULSE_GAP_BITS = 38
-WINDOW_UI      = (-4, 29)    # response window around each pulse's arrival
-SWITCH_UI      = 5           # tap codes step this long before the next arrival
+WINDOW_UI      = (-4, 29)    # response window around the pulse's arrival
 
 # short PRBS run on the data path that places the clock at the eye centre
 PHASE_BITS     = 112
@@ -75,20 +75,9 @@ def code_levels(settings):
     return levels
 
 
-def code_sources(settings, windows=None):
-    """Static code levels as bench sources. A port named in windows is high only between its two times
-    (the second may be None), which the pulse run uses to switch one tap on at a time."""
-    lines = []
-    for name, level in code_levels(settings).items():
-        if windows and name in windows:
-            on, off = windows[name]
-            points = f"0 0 {on:.5e} 0 {on + 20e-12:.5e} {{vdd}}"
-            if off is not None:
-                points += f" {off:.5e} {{vdd}} {off + 20e-12:.5e} 0"
-            lines.append(f"Vcode_{name} {name} 0 PWL({points})")
-        else:
-            lines.append(f"Vcode_{name} {name} 0 {{{'vdd' if level else 0}}}")
-    return lines
+def code_sources(settings):
+    """Static code levels as bench sources."""
+    return [f"Vcode_{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in code_levels(settings).items()]
 
 
 def clock_source(delay):
@@ -107,7 +96,7 @@ def clock_source(delay):
 # ---------------------------------------------------------------------------
 # decks
 # ---------------------------------------------------------------------------
-def deck(stimulus, settings, stop, title, probes, initial, top, supplies, windows=None):
+def deck(stimulus, settings, stop, title, probes, initial, top, supplies, waves="waves.txt"):
     """Transmitter, channel and pads, bench clock, reference current, reset and codes around TOP."""
     header, netlist = spice.header_and_netlist()
     lines = [
@@ -138,7 +127,7 @@ def deck(stimulus, settings, stop, title, probes, initial, top, supplies, window
         *clock_source(settings["clock_delay"]),
         "Iref vbench iref {20u/rscale}",
         f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {{vdd}})",
-        *code_sources(settings, windows),
+        *code_sources(settings),
         "",
         *top,
         "",
@@ -149,7 +138,7 @@ def deck(stimulus, settings, stop, title, probes, initial, top, supplies, window
         "set wr_vecnames",
         "option numdgt=7",
         "run",
-        f"wrdata waves.txt {' '.join(probes)}",
+        f"wrdata {waves} {' '.join(probes)}",
         ".endc",
         ".end",
     ]
@@ -206,58 +195,50 @@ def delay_code(folder, corner, current):
     return code, float(band[code, 1])
 
 
-def pulse_plan():
-    """Source start of each pulse, and its arrival at the far pads a flight later."""
-    starts = LEAD_IN + np.arange(1 + len(PROBE_TAPS)) * PULSE_GAP_BITS * UI
-    return starts, starts + FLIGHT
-
-
-def pulse_stimulus(starts):
-    """Single-bit pulses of one transition level from 0 V differential."""
+def pulse_stimulus(start):
+    """A single-bit pulse of one transition level from 0 V differential."""
     ramp = tx.EDGE_2080 / 0.6
     level = tx.deemphasis_taps()[0] * tx.SWING_VPPD
-    time, value = [0.0], [0.0]
-    for start in starts:
-        time += [start - ramp / 2, start + ramp / 2, start + UI - ramp / 2, start + UI + ramp / 2]
-        value += [0.0, level, level, 0.0]
-    time.append(starts[-1] + 2 * UI)
-    value.append(0.0)
-    return tx.Stimulus(np.ones(len(starts), dtype=np.int8), starts + UI / 2, np.array(time), np.array(value), 0.0)
-
-
-def pulse_windows(arrivals):
-    """Tap k holds PROBE_CODE from shortly before its own pulse arrives until shortly before the next."""
-    windows = {}
-    for index, tap in enumerate(PROBE_TAPS):
-        on = arrivals[index + 1] - SWITCH_UI * UI
-        off = arrivals[index + 2] - SWITCH_UI * UI if index + 2 < len(arrivals) else None
-        for bit, level in enumerate(bits_code(PROBE_CODE, 4)):
-            if level:
-                windows[f"t{tap}m{bit}"] = (on, off)
-    return windows
+    time = [0.0, start - ramp / 2, start + ramp / 2, start + UI - ramp / 2, start + UI + ramp / 2, start + 2 * UI]
+    value = [0.0, 0.0, level, level, 0.0, 0.0]
+    return tx.Stimulus(np.ones(1, dtype=np.int8), np.array([start + UI / 2]), np.array(time), np.array(value), 0.0)
 
 
 def pulse_responses(settings, folder, corner, initial):
-    """Main and per-tap pulse responses at the TIA output, on transistors with the clock running.
-    Times are from each pulse's arrival at the far pads."""
-    starts, arrivals = pulse_plan()
-    stop = arrivals[-1] + (WINDOW_UI[1] + 1) * UI
+    """Main and per-tap pulse responses at the TIA output, on transistors with the clock running. The main
+    tap is measured alone, and each adaptive tap as the difference of a run with it at PROBE_CODE from the
+    main run; all five runs start alike, so the start-up of the clocks and bias cancels in the difference.
+    Times are from the pulse's arrival at the far pads."""
+    arrival = LEAD_IN + FLIGHT
+    stop = arrival + (WINDOW_UI[1] + 1) * UI
     probes = ["v(yp)", "v(yn)", "v(ck0)"]
-    text = deck(pulse_stimulus(starts), settings, stop, f"FREDA lane pulse responses, {corner['name']}", probes,
-                initial, front_top(), FRONT_SUPPLIES, pulse_windows(arrivals))
-    spice.run(text, "lane_pulse", folder)
-    waves = read_waves(folder / "waves.txt")
-    time, diff = waves["time"], waves["v(yp)"] - waves["v(yn)"]
+    runs = [("main", settings)]
+    for tap in PROBE_TAPS:
+        codes = [0] * 5
+        codes[1] = settings["taps"][1]
+        codes[tap] = PROBE_CODE
+        runs.append((f"tap{tap}", dict(settings, taps=codes)))
+
+    def simulate(run):
+        name, run_settings = run
+        text = deck(pulse_stimulus(LEAD_IN), run_settings, stop, f"FREDA lane pulse response {name}, {corner['name']}",
+                    probes, initial, front_top(), FRONT_SUPPLIES, waves=f"pulse_{name}.txt")
+        spice.run(text, f"lane_pulse_{name}", folder)
+        return read_waves(folder / f"pulse_{name}.txt")
+
+    with ThreadPoolExecutor(len(runs)) as pool:
+        results = list(pool.map(simulate, runs))
     window = np.arange(WINDOW_UI[0] * UI, WINDOW_UI[1] * UI, UI / 32)
     segments = []
-    for arrival in arrivals:
+    for waves in results:
+        time, diff = waves["time"], waves["v(yp)"] - waves["v(yn)"]
         before = (time > arrival + (WINDOW_UI[0] - 2) * UI) & (time < arrival + WINDOW_UI[0] * UI)
         if not np.any(before):
-            raise spice.SimulationError("no quiet stretch before a pulse to take its baseline from")
+            raise spice.SimulationError("no quiet stretch before the pulse to take its baseline from")
         segments.append(np.interp(arrival + window, time, diff) - np.mean(diff[before]))
     main = segments[0]
     taps = {tap: segments[index + 1] - main for index, tap in enumerate(PROBE_TAPS)}
-    ck0 = measure.crossing_times(time, waves["v(ck0)"], corner["vdd"] / 2, rising=True)
+    ck0 = measure.crossing_times(results[0]["time"], results[0]["v(ck0)"], corner["vdd"] / 2, rising=True)
     return window, main, taps, ck0
 
 

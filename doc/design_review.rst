@@ -101,7 +101,7 @@ The first review found the ten faults below. Each fix is already part of the arc
        needs 3,000 to 8,500 bits to settle below 30 or 3 mV.
      - Blocks every lane row on run time.
      - Source starts at 0 V differential. τ raised to 1 µs (500 kΩ). Wander enters the model's PRBS31 eye. The lane
-       bench allows 60 minutes.
+       bench allows 90 minutes.
      - The lane bench prints the offset at the first checked bit (below 3 mV), the bits simulated and its run
        time. A model test of PRBS31 wander against its closed form. The offset measurement is unit-tested now.
      - Built for the lane (lane bench in CI). The PRBS31 wander test comes with the model.

@@ -28,9 +28,11 @@ its own at the corner. They are taken in this order:
 1. The bias cell is run alone from zero current, and its delay-line current is read.
 2. The delay code is the one whose four-cell line, biased at that current, has the phase delay nearest 62.5 ps a
    cell at 4 GHz. This stands in for the delay-lock loop.
-3. A pulse-response run of the data path (``rx_front``: rx_term to the slicers, with clock buffer, divider and
-   bias) sends five isolated pulses. The first sees the main tap alone, and each of the others adds one adaptive
-   tap at code +8, switched while the line is quiet.
+3. Five pulse-response runs of the data path (``rx_front``: rx_term to the slicers, with clock buffer, divider
+   and bias) each send one isolated pulse. The first has the main tap alone, and each of the others adds one
+   adaptive tap at code +8; a tap's response is the difference of its run from the first. The five runs are
+   separate single-thread ngspice processes side by side, and start alike, so the start-up of the clocks and
+   the bias cancels in each difference.
 4. The tap codes are those with the largest eye area predicted from these responses by superposition over the
    bits of the lane run, searched around the zero-forcing fit.
 5. A short PRBS run of the data path at those codes gives the eye centre at the TIA output, and the clock source
@@ -73,3 +75,16 @@ data eye sat 0.16 UI (10 ps) away from the isolated-pulse cursor, and the transi
 superposition of the measured pulse responses by 10 to 20 ps, so the slice does not respond to continuous data
 as the sum of its isolated pulses. The zero-forcing codes also nulled the cursors at the cost of eye width. The
 fix is the eye-area code search and the short PRBS run that places the clock on the measured eye.
+
+The first whole CI run with the lane at every corner (revision d26653b) ended with the lane past its 60-minute
+allowance at tt, ff and ss with doubled wire loads. The next (revision dc37c56, allowance 90 minutes) ended in
+SIGNOFF FAIL on the specification after 79 minutes; the part of its log that was kept does not say which row
+failed. A run of the bench at tt, beside one other lane run on eight cores, then ran past 90 minutes in its lane
+transient: the bias run took 3 minutes, the delay-code run 6, the pulse run (then one transient of five pulses in
+a row, 14 ns) 25, the eye-phase run 20 and the lane transient over 35 (signoff sim of the lane at tt, schematic).
+The largest time step was 1 ps, and each transient also spends the 2.35 ns flight of the channel's ideal line
+idle. The bench also had its own time-out of 60 minutes on each ngspice run, which a loaded machine can reach in
+the lane transient. The fix: the largest time step is 2 ps, which a 4 ns stretch of the eye-phase deck at tt
+shows within 3.0 mV (0.68 mV rms) of the 1 ps run over a 387 mV swing, 1.6 times faster, while 3 ps is 5.5 mV
+off and 5 ps loses the waveform (263 mV off); the pulse responses come from five short runs side by side; and
+the bench has no time-out of its own, only the allowance that the sign-off configuration gives it.

@@ -50,7 +50,7 @@ def run_folder():
 # ---------------------------------------------------------------------------
 # run
 # ---------------------------------------------------------------------------
-def run(deck_text, name, folder=None, timeout_minutes=60):
+def run(deck_text, name, folder=None):
     """Write deck NAME.sp, run ngspice in batch on one thread and return the log text.
 
     A run that prints an error, stops early or never reaches the end of its control block raises,
@@ -64,11 +64,7 @@ def run(deck_text, name, folder=None, timeout_minutes=60):
     deck.write_text(deck_text)
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=timeout_minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran past {timeout_minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     failures = [line for line in text.splitlines()
