@@ -168,3 +168,8 @@ temperatures, above the 0.35 V of the level table. The tap input must be designe
 PMOS side.
 
 The supply sensitivity of the delay (at most 0.15 ps per 1 % of VDD) has not been measured yet.
+
+The CI run at revision ab50857 (whole make test on a clean clone) gave no delay figures at tt −10 °C, with and
+without doubled wire loads: the delay bench ran past its 10-minute allowance there, while its other runs took 3
+to 9 minutes beside the four lane runs. Cause: an allowance set on an idle machine. Fix: the delay bench and the
+two delay-cell review benches are allowed 30 minutes; the bench itself is unchanged.

@@ -26,27 +26,28 @@ the bits to 2 GHz, and a replica of two delay cells with a sampling phase detect
 
 Every figure below comes from the schematic: xschem leaf cells on the ASAP7 models, with ideal resistors and
 capacitors scaled by corner and estimated wire loads. None comes from the link model, which is not written yet,
-and nothing is drawn, so none comes from an extracted layout. The figures marked CI are from a whole `make test`
-on a clean clone of revision d26653b, in which the lane bench finished at ss only. The lane figures at tt and ff
-are from runs of the lane bench alone after it was made faster (2 ps largest step, pulse responses from five runs
-side by side): `make lane` at tt and `signoff sim signoff/freda.toml lane --corner ff --at dlwire=1`, both at the
-revision that gives the bench its present form; they are marked sim.
+and nothing is drawn, so none comes from an extracted layout. The lane figures are from a whole `make test` on a
+clean clone of revision ab50857 with an empty HOME (marked CI, 92 minutes), which met every lane row at every
+corner and ended in SIGNOFF FAIL only because the delay bench ran past its 10-minute allowance at tt −10 °C
+beside the lane runs; the allowance is now 30 minutes, and no whole run has been made since. The block figures
+are from the same command at revision d26653b.
 
 The lane carries PRBS7 at 16 Gb/s through the 14 dB channel and pads and every block of the slice on
-transistors. The table gives its figures; doc/plots/eye_tt.png and doc/plots/eye_ss.png show the eyes.
+transistors. The table gives its figures; doc/plots/eye_tt.png (drawn by `make lane` from a run with the same
+figures) shows the eye at tt, and doc/plots/eye_ss.png the eye at ss from the CI run at d26653b.
 
-| lane figure | tt (sim) | ss (CI) | ff (sim) | limit |
-|---|---|---|---|---|
-| bit errors over 127 checked bits (207 simulated) | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | 179.05 | 130.45 | 204.26 | ≥ 60 at ss |
-| eye width at the slicer input (UI) | 0.709 | 0.83 | 0.629 | ≥ 0.35 at ss |
-| offset at the first checked bit (mV) | −0.43 | −0.70 | +0.23 | |
-| energy (pJ/bit) | 0.590 | 0.574 | 0.649 | ≤ 1.6 at tt |
-| CTLE, FFE with TIA, replica power (mW) | 1.47, 4.98, 2.18 | 1.21, 4.99, 2.26 | 1.90, 5.35, 2.15 | |
-| tap codes, pre to fourth post | −3, 15, −4, 3, −2 | | −2, 15, −5, 3, −2 | |
-| bench run time (minutes), the two runs side by side | 63.6 | | 74.4 | |
+| lane figure (CI) | tt | ss | ff | ss, wire loads doubled | limit |
+|---|---|---|---|---|---|
+| bit errors over 127 checked bits (207 simulated) | 0 | 0 | 0 | 0 | 0 |
+| eye height at the slicer input (mV) | 179.05 | 140.67 | 204.26 | 130.53 | ≥ 60 at ss |
+| eye width at the slicer input (UI) | 0.709 | 0.785 | 0.629 | 0.829 | ≥ 0.35 at ss |
+| offset at the first checked bit (mV) | −0.43 | −0.89 | +0.23 | | |
+| energy (pJ/bit) | 0.590 | 0.574 | 0.649 | | ≤ 1.6 at tt |
+| CTLE, FFE with TIA, replica power (mW) | 1.47, 4.98, 2.18 | 1.21, 4.99, 2.26 | 1.90, 5.35, 2.15 | | |
+| tap codes, pre-cursor to fourth post-cursor | −3, 15, −4, 3, −2 | −4, 15, 0, 0, 1 | −2, 15, −5, 3, −2 | | |
+| bench run time under the load of CI (minutes) | 66.5 | 59.8 | 78.8 | 57.3 | |
 
-The table below gives the main block figures at each corner, all from the CI run.
+The table below gives the main block figures at each corner, from the CI run at d26653b.
 
 | block figure | tt | ss | ff | limit |
 |---|---|---|---|---|
