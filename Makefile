@@ -20,6 +20,8 @@ deps: $(VENV)/.done
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
+	@# project root on the venv path, so bench scripts import freda, channel and model from any folder
+	$(PY) -c 'import site, sys; open(site.getsitepackages()[0] + "/freda-root.pth", "w").write(sys.argv[1] + "\n")' "$(CURDIR)"
 	touch $@
 
 # ---------------------------------------------------------------------------

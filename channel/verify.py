@@ -2,18 +2,13 @@
 # verify.py : ladder against network, AC loss and pulse response
 # ---------------------------------------------------------------------------
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from channel import ladder as ladder_module
 from channel import rlgc
-
-ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT / "benches") not in sys.path:
-    sys.path.insert(0, str(ROOT / "benches"))
-from freda import spice                                   # noqa: E402
+from freda import spice
 
 PULSE_WIDTH    = 62.5e-12
 PULSE_EDGE     = 20e-12        # 20 to 80 %

@@ -105,7 +105,7 @@ both views is plotted in ``doc/plots/channel_loss.png`` by ``channel/plot.py``.
 3. Bench transmitter
 ====================
 
-The bench transmitter (``benches/freda/tx.py``) sends PRBS7 (x^7 + x^6 + 1) at 16 Gb/s from a 7-bit seed state.
+The bench transmitter (``freda/tx.py``) sends PRBS7 (x^7 + x^6 + 1) at 16 Gb/s from a 7-bit seed state.
 A post-cursor of −0.103 against a main cursor of 0.897 puts the steady level 2 dB below the transition level.
 The source is 1.6 Vppd open circuit at a transition behind 2 × 50 Ω, so 0.8 Vppd into 100 Ω, with linear edges
 of 20 ps from 20 % to 80 %. It sits at 0 V differential for 1 ns before the first bit, which keeps the coupling
@@ -235,7 +235,7 @@ cell should therefore put its locked delay in the middle of its range.
 ====================
 
 The lane first chooses the CTLE code and the FFE taps from the pulse response of the channel and CTLE. Each CTLE
-code gets its own tap fit (``benches/freda/fit.py``), which holds the main tap at +15 and fits the pre-cursor and
+code gets its own tap fit (``freda/fit.py``), which holds the main tap at +15 and fits the pre-cursor and
 three post-cursor taps by least squares to null the cursors at −1, +1, +2 and +3 UI, then rounds them to the
 signed 4-bit range. The sampling phase is scanned over ±1 UI around the pulse peak in 1 ps steps and the one with
 the widest peak-distortion eye after rounding is kept. The code with the largest opening, main cursor less the

@@ -1,3 +1,3 @@
 # ---------------------------------------------------------------------------
-# __init__.py : FREDA bench support package
+# __init__.py : spice runs, measurements and the bench transmitter
 # ---------------------------------------------------------------------------
