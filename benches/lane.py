@@ -51,6 +51,9 @@ GRID_STEP      = 2           # code step of the coarse tap search
 SUPPLIES       = ["ctle", "ffe", "slicers", "clkbuf", "div", "demux", "replica", "bias"]
 FRONT_SUPPLIES = ["ctle", "ffe", "slicers", "clkbuf", "div", "bias"]
 DIN            = [f"v(din{i})" for i in range(8)]
+LINE           = {node: f"v(xrx.xfront.xffe.{node})" for node in
+                  ("line0p", "line0n", "line1p", "line1n", "line4p", "line4n")}
+DATA_LAG       = (120e-12, 300e-12)    # cell 1 to cell 4 output, three cells of 40 to 100 ps
 
 CODE_PORTS = ("c0 c1 c2 k0 k1 k2 k3 k4 k5 t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 "
               "t3s t3m0 t3m1 t3m2 t3m3 t4s t4m0 t4m1 t4m2 t4m3 b0 b1 b2 b3 b4")
@@ -367,7 +370,7 @@ def main():
 
     # the lane
     stop = LEAD_IN + latency + (FLIGHT_BITS + CHECKED_BITS) * UI + DEMUX_LATENCY
-    probes = ["v(yp)", "v(yn)", "v(ck2g)", *DIN, "i(vdd)", *[f"i(vam_{name})" for name in SUPPLIES]]
+    probes = ["v(yp)", "v(yn)", "v(ck2g)", *DIN, *LINE.values(), "i(vdd)", *[f"i(vam_{name})" for name in SUPPLIES]]
     spice.run(deck(stim, settings, stop, f"FREDA lane, {corner['name']}", probes,
                    [bias_start(values, "xrx.xfront.xbias")], lane_top(), SUPPLIES),
               "lane", folder)
@@ -394,6 +397,17 @@ def main():
         print(f"eye_height_mv = {eye.height * 1e3:.2f}")
         print(f"eye_width_ui = {eye.width:.3f}")
         print(f"offset_first_bit_mv = {offset * 1e3:.3f}")
+    # delay the data see on the line, cells 2 to 4
+    line = {node: waves[probe] for node, probe in LINE.items()}
+    cell1, cell4 = line["line1p"] - line["line1n"], line["line4p"] - line["line4n"]
+    try:
+        data_delay = measure.data_delay(time, cell1, cell4, first, last, 3, DATA_LAG)
+    except measure.MeasurementError as failure:
+        print(f"data delay not measured: {failure}")
+    else:
+        print(f"data_delay_ps = {data_delay * 1e12:.3f}")
+    print(f"line_input_mvppd = {measure.swing_pp(time, line['line0p'] - line['line0n'], first, last) * 1e3:.1f}")
+    print(f"line_swing_mvppd = {measure.swing_pp(time, cell1, first, last) * 1e3:.1f}")
     np.savez_compressed(folder / "lane_eye.npz", time=time, diff=diff, t0=t0, bits=stim.bits)
 
     # bits at the demultiplexer outputs against the bits sent

@@ -62,6 +62,11 @@ The bench prints the figures below. The rows of the specification judge the firs
      - power of each block group over the same bits
    * - offset_first_bit_mv
      - differential offset at the first checked bit, which shows baseline settling
+   * - data_delay_ps
+     - delay a cell of the data on the line: the lag of the peak of the cross-correlation of the cell 1 and
+       cell 4 outputs over the checked bits, divided by three (cells 2 to 4)
+   * - line_input_mvppd, line_swing_mvppd
+     - peak-to-peak differential swing over the checked bits at the line input and at the cell 1 output
    * - bits_simulated, run_minutes
      - bits sent in the lane run and the bench's own run time
 

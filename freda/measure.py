@@ -11,6 +11,7 @@ PHASE_STEPS        = 512
 OFFSET_HALF_WINDOW = 16
 OFFSET_PRE         = 1
 OFFSET_POST        = 3
+COARSE_LAG         = 2e-12
 
 # one period plus the seven bits a checker spends on seeding itself
 ALIGN_MARGIN       = PRBS7_ORDER
@@ -326,6 +327,62 @@ def energy_pj_per_bit(time, i_vdd, vdd, bit_rate, t_start, t_stop):
         raise MeasurementError(f"mean supply current {mean_current:.4g} A delivers no power; "
                                "pass the source's branch current, which is negative while it supplies")
     return float(-mean_current * vdd / bit_rate * 1e12)
+
+
+def data_delay(time, early, late, t_start, t_stop, stages, lag_range, step=0.25e-12):
+    """Delay a stage of the data between two nodes STAGES apart: the lag of the peak of the cross-correlation
+    of EARLY over T_START to T_STOP with LATE, searched over LAG_RANGE (s, total), divided by STAGES.
+
+    Both waveforms lose their mean over the window. The peak is refined by a parabola through the grid
+    point and its neighbours, and a peak correlation below 0.5 raises, because the two nodes then do not
+    carry one data stream."""
+    time, early = _waveform(time, early, "early")
+    _, late = _waveform(time, late, "late")
+    t_start, t_stop = _scalar(t_start, "t_start"), _scalar(t_stop, "t_stop")
+    stages = _count(stages, "stages", minimum=1)
+    step = _scalar(step, "step", positive=True)
+    low, high = (_scalar(value, "lag_range") for value in lag_range)
+    if t_stop <= t_start or high <= low + 2 * step:
+        raise MeasurementError("the window and the lag range must each span more than two steps")
+
+    grid = np.arange(t_start, t_stop, step)
+    reference = _interpolate(time, early, grid, "data delay window")
+    reference = reference - reference.mean()
+    _interpolate(time, late, np.array([grid[0] + low, grid[-1] + high]), "data delay lag range")
+
+    def correlation(lags):
+        scores = np.empty(lags.size)
+        for index, lag in enumerate(lags):
+            moved = np.interp(grid + lag, time, late)
+            moved = moved - moved.mean()
+            scores[index] = reference @ moved / (np.linalg.norm(reference) * np.linalg.norm(moved) + 1e-30)
+        return scores
+
+    # coarse search, then the step around the peak
+    coarse = np.arange(low, high + COARSE_LAG / 2, COARSE_LAG)
+    scores = correlation(coarse)
+    peak = int(np.argmax(scores))
+    if peak in (0, coarse.size - 1):
+        raise MeasurementError(f"the correlation peaks at the edge of the lag range, {coarse[peak] * 1e12:.2f} ps")
+    if scores[peak] < 0.5:
+        raise MeasurementError(f"peak correlation {scores[peak]:.3f} is too weak for one data stream")
+    lags = np.arange(coarse[peak] - COARSE_LAG, coarse[peak] + COARSE_LAG + step / 2, step)
+    scores = correlation(lags)
+    peak = int(np.argmax(scores))
+    if peak in (0, lags.size - 1):
+        raise MeasurementError("the fine correlation search lost its peak")
+    left, centre, right = scores[peak - 1:peak + 2]
+    shift = 0.5 * (left - right) / (left - 2 * centre + right)
+    return float((lags[peak] + shift * step) / stages)
+
+
+def swing_pp(time, values, t_start, t_stop):
+    """Peak-to-peak of VALUES over T_START to T_STOP."""
+    time, values = _waveform(time, values, "values")
+    inside = (time >= t_start) & (time <= t_stop)
+    if np.sum(inside) < 2:
+        raise MeasurementError("the swing window holds fewer than two points")
+    return float(np.ptp(values[inside]))
 
 
 def phase_delay(freq, complex_h, f0):

@@ -341,3 +341,68 @@ def test_plots_write_small_png(tmp_path):
         plots.eye_plot(time, v_diff, UI, 0.0, tmp_path / "bad.png", "synthetic")
     with pytest.raises(MeasurementError):
         plots.phase_margin_plot(phases, ones_low[:-1], zeros_high, tmp_path / "bad.png", "synthetic, schematic")
+
+
+# ---------------------------------------------------------------------------
+# data delay across the line
+# ---------------------------------------------------------------------------
+def smooth_prbs(delay, gain=1.0, step=0.5e-12, bits=200, rise=25e-12):
+    """PRBS7 NRZ with raised-cosine edges, late by DELAY."""
+    pattern = 2.0 * measure.prbs7(bits) - 1.0
+    time = np.arange(0.0, bits * UI, step)
+    position = (time - delay) / UI
+    slot = np.clip(np.floor(position).astype(int), 0, bits - 1)
+    within = (position - np.floor(position)) * UI
+    previous = pattern[np.clip(slot - 1, 0, bits - 1)]
+    blend = np.clip(within / rise, 0.0, 1.0)
+    blend = 0.5 - 0.5 * np.cos(np.pi * blend)
+    return time, gain * (previous + (pattern[slot] - previous) * blend)
+
+
+def test_data_delay_three_stages():
+    time, early = smooth_prbs(0.0)
+    _, late = smooth_prbs(3 * 58.3e-12, gain=0.8)
+    delay = measure.data_delay(time, early, late, 1e-9, 9e-9, 3, (50e-12, 300e-12))
+    assert delay == pytest.approx(58.3e-12, abs=0.1e-12)
+
+
+def test_data_delay_divides_by_stages():
+    time, early = smooth_prbs(0.0)
+    _, late = smooth_prbs(120e-12)
+    assert measure.data_delay(time, early, late, 1e-9, 9e-9, 1, (50e-12, 300e-12)) == pytest.approx(120e-12, abs=0.1e-12)
+    assert measure.data_delay(time, early, late, 1e-9, 9e-9, 2, (50e-12, 300e-12)) == pytest.approx(60e-12, abs=0.1e-12)
+
+
+def test_data_delay_swapped_nodes_fail():
+    time, early = smooth_prbs(0.0)
+    _, late = smooth_prbs(150e-12)
+    with pytest.raises(MeasurementError):
+        measure.data_delay(time, late, early, 1e-9, 9e-9, 3, (50e-12, 300e-12))
+
+
+def test_data_delay_unrelated_streams_fail():
+    time, early = smooth_prbs(0.0)
+    noise = np.random.default_rng(7).standard_normal(time.size)
+    with pytest.raises(MeasurementError):
+        measure.data_delay(time, early, noise, 1e-9, 9e-9, 3, (50e-12, 300e-12))
+
+
+def test_data_delay_garbled_inputs_fail():
+    time, early = smooth_prbs(0.0)
+    _, late = smooth_prbs(150e-12)
+    with pytest.raises(MeasurementError):
+        measure.data_delay(time, early, late[:-5], 1e-9, 9e-9, 3, (50e-12, 300e-12))
+    with pytest.raises(MeasurementError):
+        measure.data_delay(time, early, None, 1e-9, 9e-9, 3, (50e-12, 300e-12))
+    with pytest.raises(MeasurementError):
+        measure.data_delay(time, early, late, 1e-9, 20e-9, 3, (50e-12, 300e-12))
+    with pytest.raises(MeasurementError):
+        measure.data_delay(time, early, late, 1e-9, 9e-9, 0, (50e-12, 300e-12))
+
+
+def test_swing_pp():
+    time = np.linspace(0.0, 1e-9, 1001)
+    values = 0.1 * np.sin(2 * np.pi * 4e9 * time) + 0.35
+    assert measure.swing_pp(time, values, 0.0, 1e-9) == pytest.approx(0.2, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        measure.swing_pp(time, values, 2e-9, 3e-9)
