@@ -2,13 +2,11 @@
 # demux.py : bit order and valid window of both demultiplexers
 # ---------------------------------------------------------------------------
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from clocks import EDGE, PERIOD, bench_deck, clock_sources, crossings, prbs7, pwl_bits  # noqa: E402
-from freda import spice  # noqa: E402
+from freda import spice
+from freda.clocking import EDGE, PERIOD, bench_deck, clock_sources, crossings, prbs7, pwl_bits
 
 DATA_SLICER_DELAY = 20e-12
 ERROR_SLICER_DELAY = 50e-12

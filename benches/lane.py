@@ -408,7 +408,8 @@ def main():
         print(f"data_delay_ps = {data_delay * 1e12:.3f}")
     print(f"line_input_mvppd = {measure.swing_pp(time, line['line0p'] - line['line0n'], first, last) * 1e3:.1f}")
     print(f"line_swing_mvppd = {measure.swing_pp(time, cell1, first, last) * 1e3:.1f}")
-    np.savez_compressed(folder / "lane_eye.npz", time=time, diff=diff, t0=t0, bits=stim.bits)
+    np.savez_compressed(folder / "lane_eye.npz", time=time, diff=diff, t0=t0, bits=stim.bits,
+                        first_bit=FLIGHT_BITS, checked=CHECKED_BITS)
 
     # bits at the demultiplexer outputs against the bits sent
     print(f"bits_simulated = {count}")

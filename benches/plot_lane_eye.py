@@ -6,11 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
-
-from freda import measure, plots, tx             # noqa: E402
-import lane                                      # noqa: E402
+from freda import measure, plots, tx
 
 
 def main(run, corner, output):
@@ -19,12 +15,12 @@ def main(run, corner, output):
         raise FileNotFoundError(f"{saved} is missing; run the lane bench first")
     data = np.load(saved)
     time, diff, t0, bits = data["time"], data["diff"], float(data["t0"]), data["bits"]
-    eye = measure.eye(time, diff, tx.UI, t0, lane.FLIGHT_BITS, lane.CHECKED_BITS, bits=bits)
-    first = t0 + lane.FLIGHT_BITS * tx.UI
-    title = (f"Schematic lane, {corner}: {eye.height * 1e3:.0f} mV, {eye.width:.2f} UI, "
-             f"{lane.CHECKED_BITS} bits")
-    plots.eye_plot(time, diff, tx.UI, t0, output, title, t_start=first,
-                   t_stop=first + lane.CHECKED_BITS * tx.UI, phase=eye.phase)
+    first_bit, checked = int(data["first_bit"]), int(data["checked"])
+    eye = measure.eye(time, diff, tx.UI, t0, first_bit, checked, bits=bits)
+    first = t0 + first_bit * tx.UI
+    title = f"Schematic lane, {corner}: {eye.height * 1e3:.0f} mV, {eye.width:.2f} UI, {checked} bits"
+    plots.eye_plot(time, diff, tx.UI, t0, output, title, t_start=first, t_stop=first + checked * tx.UI,
+                   phase=eye.phase)
     print(f"wrote {output}")
 
 

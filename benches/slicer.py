@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from freda import spice
-from offset import (PERIOD, clock_lines, clock_source, load_lines, subckt_text, track_time,
-                    tracked_threshold, tracker_lines)
+from freda.slicing import (PERIOD, clock_lines, clock_source, load_lines, subckt_text, track_time,
+                           tracked_threshold, tracker_lines)
 
 BOLTZMANN = 1.380649e-23
 GAMMA = 1.0

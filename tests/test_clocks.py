@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from clocks import crossings, duty_and_skew, mean_power, pwl_bits
-from demux import find_offset, interleave, prbs7, sample_bits, valid_window
+from demux import find_offset, interleave, sample_bits, valid_window
+from freda.clocking import crossings, duty_and_skew, mean_power, prbs7, pwl_bits
 
 PS = 1e-12
 STEP = 0.1 * PS

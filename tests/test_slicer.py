@@ -10,10 +10,10 @@ import pytest
 
 import offset
 import slicer
-from freda import spice
+from freda import slicing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-PERIOD = offset.PERIOD
+PERIOD = slicing.PERIOD
 VDD = 0.7
 
 
@@ -143,24 +143,24 @@ def test_settled_transfer_and_steps():
 @pytest.mark.parametrize("threshold", [3.2e-3, -3.2e-3])
 def test_tracked_threshold_known_answer(threshold):
     time, acc, q, qb = tracker_trace(threshold)
-    assert offset.tracked_threshold(time, acc, q, qb) == pytest.approx(threshold, abs=0.05e-3)
+    assert slicing.tracked_threshold(time, acc, q, qb) == pytest.approx(threshold, abs=0.05e-3)
 
 
 def test_tracked_threshold_raises_when_out_of_range():
     time, acc, q, qb = tracker_trace(3e-3)
     with pytest.raises(ValueError):
-        offset.tracked_threshold(time, acc, np.full_like(q, VDD), np.zeros_like(qb))
+        slicing.tracked_threshold(time, acc, np.full_like(q, VDD), np.zeros_like(qb))
 
 
 def test_tracked_threshold_raises_on_garbled_input():
     time, acc, q, qb = tracker_trace(3e-3)
     with pytest.raises(ValueError):
-        offset.tracked_threshold(time, acc[:-1], q, qb)
+        slicing.tracked_threshold(time, acc[:-1], q, qb)
     acc[-3] = np.inf
     with pytest.raises(ValueError):
-        offset.tracked_threshold(time, acc, q, qb)
+        slicing.tracked_threshold(time, acc, q, qb)
     with pytest.raises(ValueError):
-        offset.tracked_threshold([], [], [], [])
+        slicing.tracked_threshold([], [], [], [])
 
 
 SUBCKT = """.subckt pair a b vss
@@ -170,13 +170,13 @@ NM2 b a vss vss nmos_lvt l=20n nfin=16
 
 
 def test_mismatch_is_seeded_and_scaled():
-    first = offset.with_mismatch(SUBCKT, "pair_s1", seed=1)
-    assert first == offset.with_mismatch(SUBCKT, "pair_s1", seed=1)
-    assert first != offset.with_mismatch(SUBCKT, "pair_s1", seed=2)
+    first = slicing.with_mismatch(SUBCKT, "pair_s1", seed=1)
+    assert first == slicing.with_mismatch(SUBCKT, "pair_s1", seed=1)
+    assert first != slicing.with_mismatch(SUBCKT, "pair_s1", seed=2)
     assert first.splitlines()[0].startswith(".subckt pair_s1 ")
     shifts = {4: [], 16: []}
     for seed in range(400):
-        text = offset.with_mismatch(SUBCKT, "x", seed=seed)
+        text = slicing.with_mismatch(SUBCKT, "x", seed=seed)
         for line in text.splitlines()[1:3]:
             fins = int(line.split("nfin=")[1].split()[0])
             shifts[fins].append(float(line.split("delvtrand=")[1]))
@@ -186,9 +186,9 @@ def test_mismatch_is_seeded_and_scaled():
 
 def test_mismatch_raises_on_device_without_fins():
     with pytest.raises(spice.SimulationError):
-        offset.with_mismatch(".subckt bad a\nNM1 a a 0 0 nmos_lvt l=20n\n.ends", "x", seed=0)
+        slicing.with_mismatch(".subckt bad a\nNM1 a a 0 0 nmos_lvt l=20n\n.ends", "x", seed=0)
     with pytest.raises(spice.SimulationError):
-        offset.subckt_text(SUBCKT, "slicer")
+        slicing.subckt_text(SUBCKT, "slicer")
 
 
 # ---------------------------------------------------------------------------
@@ -203,12 +203,12 @@ def injected_offset(folder, device, shift):
     header = folder / "header.spice"
     header.write_text(f".include {MODELS}\n.temp 25\n.param vdd=0.7\n.param rscale=1\n.param cscale=1\n"
                       ".param dlwire=1\n")
-    lines = offset.subckt_text(NETLIST.read_text(), "slicer").splitlines()
+    lines = slicing.subckt_text(NETLIST.read_text(), "slicer").splitlines()
     lines[0] = lines[0].replace("slicer", "slicer_s0", 1)
     lines = [f"{line} delvtrand={shift}" if line.startswith(f"{device} ") else line for line in lines]
     spice.run(offset.batch_deck(header, ["\n".join(lines)], [0]), "batch_0", folder)
     data = spice.read_wrdata(folder / "batch_0.txt", ["acc0", "q0", "qb0"])
-    return offset.tracked_threshold(data["x"], data["acc0"], data["q0"], data["qb0"])
+    return slicing.tracked_threshold(data["x"], data["acc0"], data["q0"], data["qb0"])
 
 
 @pytest.mark.skipif(not NETLIST.exists() or shutil.which("ngspice") is None,
