@@ -10,7 +10,7 @@ XSCHEM      := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlist spiceinit lane lane-behavioural unit test signoff clean
+.PHONY: all deps netlist spiceinit lane lane-behavioural model-tables unit test signoff clean
 all: netlist
 
 # ---------------------------------------------------------------------------
@@ -55,6 +55,14 @@ lane: deps netlist
 
 lane-behavioural: deps
 	$(PY) benches/lane_behavioural.py
+
+# The logic bench reads the model's tables from tests/cases, each written by the model bench in its run
+# folder. signoff sim exits non-zero while a model row is unmeasured, so the copy decides the status.
+model-tables: deps netlist
+	for corner in tt ss ff; do \
+	  signoff sim --out build/signoff/model_$$corner signoff/freda.toml model --corner $$corner; \
+	  cp build/signoff/model_$$corner/spec/model/$$corner/model_$$corner.json tests/cases/ || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

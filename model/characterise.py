@@ -1,0 +1,223 @@
+# ---------------------------------------------------------------------------
+# characterise.py : block runs at one corner for the model
+# ---------------------------------------------------------------------------
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from freda import spice
+
+from . import decks, offsets
+
+UI            = 62.5e-12
+TARGET_PS     = 62.5
+LINE_CODES    = (0, 16, 32, 48, 63)
+REP_CODES     = (0, 16, 32, 48, 63)
+FREQ_4G       = 4e9
+PROBE_CTLE    = 7
+TAP_RUNS      = (("tap2_pos", {2: 15}), ("tap2_neg", {2: -15}))
+DLEV_CODES    = (0, 16, 31)
+PD_SEEDS      = tuple(range(1, 13))
+PD_PERIOD     = 4 * UI                # ck4, the PD's own clock
+PD_SPAN       = 12e-3
+PD_CYCLES     = 20
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# AC runs
+# ---------------------------------------------------------------------------
+def run_ac(deck_text, name, folder):
+    """Run an AC deck. Every code change repeats the operating point with gmin stepping on the delay
+    cells (about ten seconds), so the decks keep their runs few."""
+    log = spice.run(deck_text, name, folder)
+    if "gmin stepping" in log.lower() and "completed" not in log.lower():
+        raise CharacterisationError(f"{name}: operating point did not converge")
+    return log
+
+
+def read_ac(folder, name, count):
+    data = spice.read_wrdata_ac(Path(folder) / f"{name}.txt", [str(index) for index in range(count)])
+    return data["frequency"], np.array([data[str(index)] for index in range(count)])
+
+
+# ---------------------------------------------------------------------------
+# delay from AC
+# ---------------------------------------------------------------------------
+def phase_delay_ps(freq, response, at=FREQ_4G):
+    """Phase delay in ps of RESPONSE at AT, the phase unwrapped from the lowest frequency."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq.shape != response.shape or freq.size < 4 or not np.all(np.isfinite(response)):
+        raise CharacterisationError("frequency and response must be finite and of equal length")
+    phase = np.unwrap(np.angle(response))
+    if abs(phase[0]) > np.pi / 2:
+        raise CharacterisationError("phase at the lowest frequency is not near zero")
+    index = int(np.argmin(np.abs(freq - at)))
+    if abs(freq[index] - at) > 1e-6 * at:
+        raise CharacterisationError(f"{at:g} Hz is not a point of the sweep")
+    return float(-phase[index] / (2 * np.pi * at) * 1e12)
+
+
+def cell_gain_check(name, response, cells):
+    gain = 20 * np.log10(abs(response[0])) / cells
+    if not -6 < gain < 6:
+        raise CharacterisationError(f"{name}: DC gain of {gain:.1f} dB a cell, operating point suspect")
+    return gain
+
+
+# ---------------------------------------------------------------------------
+# runs
+# ---------------------------------------------------------------------------
+CHAIN_VECTORS = ("pad", "current", "ctle", "out", "line0", "line1", "line2", "line3", "line4")
+
+
+def read_chain(folder, name):
+    freq, values = read_ac(folder, name, len(CHAIN_VECTORS))
+    result = dict(zip(CHAIN_VECTORS, values))
+    result["current"] = -result["current"]
+    return freq, result
+
+
+def line_sweep(header, netlist, vdd, folder):
+    """Per code of LINE_CODES: one cell's 4 GHz phase delay (mean of cells 1 to 3) and each cell's response."""
+    runs = [(f"line_c{code:02d}", PROBE_CTLE, {}, code) for code in LINE_CODES]
+    run_ac(decks.chain_deck(header, netlist, runs, vdd), "line", folder)
+    delays, responses, gains = [], [], []
+    freq = None
+    for name, _, _, _ in runs:
+        freq, nodes = read_chain(folder, name)
+        through = nodes["line3"] / nodes["line0"]
+        gains.append(cell_gain_check(name, through, 3))
+        delays.append(phase_delay_ps(freq, through) / 3)
+        responses.append([nodes[f"line{cell + 1}"] / nodes[f"line{cell}"] for cell in range(4)])
+    return freq, np.array(delays), np.array(responses), np.array(gains)
+
+
+def chain_runs(header, netlist, vdd, code, folder):
+    """Every node of the chain per CTLE code with the adaptive taps at 0, and the tap 2 probes."""
+    runs = [(f"ctle{ctle}", ctle, {}, code) for ctle in range(8)]
+    runs += [(name, PROBE_CTLE, taps, code) for name, taps in TAP_RUNS]
+    log = run_ac(decks.chain_deck(header, netlist, runs, vdd), "chain", folder)
+    current = spice.measures(log, ["i(vdd)"])["i(vdd)"]
+    results = {}
+    freq = None
+    for name, _, _, _ in runs:
+        freq, results[name] = read_chain(folder, name)
+    return freq, results, -current
+
+
+def replica_sweep(header, netlist, vdd, folder):
+    runs = [(f"rep_c{code:02d}", code) for code in REP_CODES]
+    run_ac(decks.replica_deck(header, netlist, runs, vdd), "replica", folder)
+    delays, gains = [], []
+    for name, code in runs:
+        freq, nodes = read_ac(folder, name, 3)
+        through = nodes[2] / nodes[0]
+        gains.append(cell_gain_check(name, through, 2))
+        delays.append(phase_delay_ps(freq, through))
+    return np.array(delays), np.array(gains)
+
+
+# ---------------------------------------------------------------------------
+# table
+# ---------------------------------------------------------------------------
+def pairs(values):
+    values = np.asarray(values, dtype=complex)
+    return [[float(f"{value.real:.6g}"), float(f"{value.imag:.6g}")] for value in values]
+
+
+def interpolated(codes, delays):
+    """Delay at every code from the swept codes."""
+    return [round(float(value), 3) for value in np.interp(np.arange(64), codes, delays)]
+
+
+def replica_transient(header, netlist, code, folder, stop=1.0e-9, settle=0.5e-9):
+    """Two-cell delay and the fundamental of the replica output at the stimulus's own swing, from one
+    transient at CODE. Both come from the fundamental, which a DC offset left on the coupling
+    capacitors at the start does not move."""
+    spice.run(decks.replica_transient_deck(header, netlist, code, stop), "replica_transient", folder)
+    wave = spice.read_wrdata(Path(folder) / "replica_wave.txt", ["line0", "line1", "line2"])
+    period = 2 * 2 * UI
+    count = int((wave["x"][-1] - settle) / period + 1e-9)
+    if count < 2:
+        raise CharacterisationError("replica transient holds fewer than two periods after settling")
+    grid = settle + np.arange(count * 200) * period / 200
+    phasors = []
+    for name in ("line0", "line2"):
+        sampled = np.interp(grid, wave["x"], wave[name])
+        phasors.append(2 * np.mean(sampled * np.exp(-2j * np.pi * grid / period)))
+    lag = np.mod(np.angle(phasors[0]) - np.angle(phasors[1]), 2 * np.pi) / (2 * np.pi) * period
+    return {"two_cell_ps": float(lag * 1e12),
+            "stimulus_mv": float(abs(phasors[0]) * 1e3),
+            "output_mv": float(abs(phasors[1]) * 1e3),
+            "slope_mv_per_ps": float(2 * np.pi / period * abs(phasors[1]) * 1e-9)}
+
+
+def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS):
+    """Run the blocks at CORNER and return the model's table for it."""
+    vdd = corner["vdd"]
+    with ThreadPoolExecutor(2) as pool:
+        line = pool.submit(line_sweep, header, netlist, vdd, folder)
+        replica = pool.submit(replica_sweep, header, netlist, vdd, folder)
+        thresholds = pool.submit(offsets.error_thresholds, header, netlist, DLEV_CODES, 2 * UI, folder)
+        pd = pool.submit(offsets.comparator_offsets, header, netlist, "pd", list(seeds), PD_PERIOD, folder,
+                         PD_SPAN, PD_CYCLES)
+        freq, line_delays, _, line_gains = line.result()
+        reference = int(np.argmin(np.abs(np.interp(np.arange(64), LINE_CODES, line_delays) - TARGET_PS)))
+        chain = pool.submit(chain_runs, header, netlist, vdd, reference, folder)
+        large = pool.submit(replica_transient, header, netlist, reference, folder)
+        rep_delays, rep_gains = replica.result()
+        chain_freq, results, current = chain.result()
+        levels, (pd_offsets, pd_hysteresis), swing = thresholds.result(), pd.result(), large.result()
+
+    probe = results[f"ctle{PROBE_CTLE}"]
+    gain = probe["out"] / probe["line1"]
+    low = chain_freq <= 1e9
+    signs = {}
+    for name, taps in TAP_RUNS:
+        code = taps[2]
+        delta = (results[name]["out"] - probe["out"]) / (gain * probe["line2"] * code / decks.TAP_FULL)
+        signs[name] = float(np.mean(delta[low].real))
+    pd_sigma = float(np.std(pd_offsets, ddof=1) * 1e3)
+    replica_small = float(np.interp(reference, REP_CODES, rep_delays))
+    return {
+        "generated_by": generated_by,
+        "corner": corner,
+        "source": ("schematic: small-signal AC of rx_term, ctle, ffe.sp (dcell, tap, tia) with slicer and edac "
+                   "loads, and of replica.sp (rep_in, dcell, tap, pd), the cells biased by the bias cell with "
+                   "its switched capacitor as 1/(f C); transients of the replica, the error slicer with the "
+                   "edac, and the pd over fixed seeds"),
+        "delay_kind": "phase delay at 4 GHz, small signal",
+        "ui_s": UI,
+        "reference_code": reference,
+        "line_codes": list(LINE_CODES),
+        "line_delay_ps_swept": [round(float(value), 3) for value in line_delays],
+        "line_cell_gain_db": [round(float(value), 3) for value in line_gains],
+        "main_delay_ps": interpolated(LINE_CODES, line_delays),
+        "replica_codes": list(REP_CODES),
+        "replica_delay_ps_swept": [round(float(value), 3) for value in rep_delays],
+        "replica_cell_gain_db": [round(float(value), 3) for value in rep_gains],
+        "replica_delay_ps": interpolated(REP_CODES, rep_delays),
+        "replica_large_signal": {"code": reference, "small_signal_ps": round(replica_small, 3),
+                                 **{key: round(value, 3) for key, value in swing.items()}},
+        "dlev_codes": list(DLEV_CODES),
+        "dlev_threshold_mv": [round(float(value) * 1e3, 3) for value in levels],
+        "pd_offset_samples": len(seeds),
+        "pd_offset_sigma_mv": round(pd_sigma, 4),
+        "pd_offset_sigma_ps": round(pd_sigma / swing["slope_mv_per_ps"], 4),
+        "pd_hysteresis_mv": round(float(np.mean(pd_hysteresis)) * 1e3, 3),
+        "pd_noise_ps": 0.0,
+        "freq_hz": [float(value) for value in chain_freq],
+        "pad_impedance": pairs(probe["pad"] / probe["current"]),
+        "line_over_pad": {str(ctle): [pairs(results[f"ctle{ctle}"][f"line{cell}"] / results[f"ctle{ctle}"]["pad"])
+                                      for cell in range(5)] for ctle in range(8)},
+        "tap_gain": pairs(gain),
+        "tap_full_scale": decks.TAP_FULL,
+        "tap_sign_scale": {"positive": round(signs["tap2_pos"], 5), "negative": round(signs["tap2_neg"], 5)},
+        "chain_supply_ma": round(float(current) * 1e3, 4),
+    }

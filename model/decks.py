@@ -1,0 +1,303 @@
+# ---------------------------------------------------------------------------
+# decks.py : small-signal decks of the slice for the model
+# ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import numpy as np
+
+ROOT          = Path(__file__).resolve().parents[1]
+FFE_ASSEMBLY  = ROOT / "spice" / "ffe.sp"
+REP_ASSEMBLY  = ROOT / "spice" / "replica.sp"
+
+STEP_HZ       = 200e6
+POINTS        = 200                   # 200 MHz to 40 GHz
+CLOCK_HZ      = 2e9                   # ck2g, which clocks the bias loop's switched capacitor
+TAP_BITS      = 4
+TAP_FULL      = (1 << TAP_BITS) - 1
+SLICERS       = (("deven", "vss", "vss"), ("dodd", "vss", "vss"), ("eeven", "thp", "thn"), ("eodd", "thp", "thn"))
+BIAS_OUTPUTS  = ("i_ctle", "i_dl0", "i_dl1", "i_dl2", "i_dl3", "i_rep0", "i_rep1",
+                 "i_tap0", "i_tap1", "i_tap2", "i_tap3", "i_tap4", "i_edac", "i_rep_in")
+
+
+class DeckError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# bias
+# ---------------------------------------------------------------------------
+def bias_ac_view(netlist_text, frequency=CLOCK_HZ):
+    """The bias cell as subcircuit bias_ac, its switched capacitor replaced by 1/(f C). A static clock
+    would leave the loop without current in an operating point, AC or noise deck."""
+    match = re.search(r"(?ims)^\.subckt\s+bias\s(.*?)^\.ends\b", netlist_text)
+    if not match:
+        raise DeckError("no .subckt bias in the netlist")
+    lines = match[1].replace("\n+", " ").splitlines()
+    switched = [line for line in lines if line.split() and line.split()[0].lower() == "csc"]
+    if len(switched) != 1:
+        raise DeckError(f"expected one csc in bias, found {len(switched)}")
+    value = re.search(r"\{([^}]*)\}", switched[0])
+    if not value:
+        raise DeckError(f"csc has no braced value: {switched[0]}")
+    plate = switched[0].split()[1]
+    kept, removed = [], set()
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        name = fields[0].lower()
+        if name in ("nmsw1", "nmsw2", "csc") or (name.startswith("c") and plate in fields[1:3]):
+            removed.add(name)
+            continue
+        kept.append(line)
+    if not {"nmsw1", "nmsw2"} <= removed:
+        raise DeckError("switches nmsw1 and nmsw2 not found in bias")
+    return "\n".join([f".subckt bias_ac {lines[0].strip()}", *kept,
+                      f"Rsc vs vss {{1/({frequency:g}*{value[1]})}}", ".ends bias_ac", ""])
+
+
+def bias_hookup(outputs):
+    """Bias instance that feeds the delay line and the replica, and the bias net of each cell.
+
+    Every cell of the line and of the replica takes its bias here and nowhere else, so a change of
+    the cell's bias port or of the bias cell's outputs is made in this function alone. OUTPUTS lists
+    the bias outputs that the deck uses besides the cells' own."""
+    cells = {"line": ["i_dl0", "i_dl1", "i_dl2", "i_dl3"], "replica": ["i_rep0", "i_rep1"]}
+    unknown = set(outputs) - set(BIAS_OUTPUTS)
+    if unknown:
+        raise DeckError(f"unknown bias outputs {sorted(unknown)}")
+    ports = " ".join(BIAS_OUTPUTS)
+    lines = ["iref vref iref {20u/rscale}",
+             "vref vref 0 {vdd}",
+             f"xbias iref 0 {ports} vdd 0 bias_ac"]
+    used = set(outputs) | set(cells["line"]) | set(cells["replica"])
+    for name in BIAS_OUTPUTS:
+        lines.append(f"cw_{name} {name} 0 {{1f*cscale}}")
+        if name not in used:
+            lines.append(f"nd_{name} {name} {name} 0 0 nmos_lvt l=20n nfin=2")
+    return lines, cells
+
+
+# ---------------------------------------------------------------------------
+# codes
+# ---------------------------------------------------------------------------
+def delay_levels(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+        raise DeckError(f"delay code {code!r} is not an integer in 0..63")
+    return {f"k{bit}": (int(code) >> bit) & 1 for bit in range(6)}
+
+
+def ctle_levels(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 8:
+        raise DeckError(f"CTLE code {code!r} is not an integer in 0..7")
+    return {f"c{bit}": (int(code) >> bit) & 1 for bit in range(3)}
+
+
+def tap_levels(tap, code):
+    """Sign and magnitude lines of an adaptive tap (0, 2, 3 or 4) in the ffe assembly's port names."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or abs(code) > TAP_FULL:
+        raise DeckError(f"tap code {code!r} is not an integer in -{TAP_FULL}..{TAP_FULL}")
+    if tap not in (0, 2, 3, 4):
+        raise DeckError(f"tap {tap} has no code ports; the main tap is fixed at +{TAP_FULL}")
+    levels = {f"t{tap}s": int(code < 0)}
+    levels |= {f"t{tap}m{bit}": (abs(int(code)) >> bit) & 1 for bit in range(TAP_BITS)}
+    return levels
+
+
+def code_sources(levels):
+    return [f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()]
+
+
+def alter_lines(levels, vdd):
+    return [f"alter v{name} dc = {vdd if level else 0}" for name, level in levels.items()]
+
+
+# ---------------------------------------------------------------------------
+# chain: source, rx_term, CTLE, FFE, TIA and slicers
+# ---------------------------------------------------------------------------
+def run_levels(ctle, taps, delay):
+    levels = ctle_levels(ctle) | delay_levels(delay)
+    for tap in (0, 2, 3, 4):
+        levels |= tap_levels(tap, taps.get(tap, 0))
+    return levels
+
+
+def chain_deck(header, netlist, runs, vdd, points=POINTS, step=STEP_HZ):
+    """AC deck of the data path from a 2 x 50 ohm source at the pads to the slicer inputs.
+
+    RUNS holds (name, CTLE code, {tap: code}, delay code). Each run writes the pad voltage, the current
+    into padp, the CTLE output, the TIA output and the five line nodes, all differential."""
+    netlist_text = Path(netlist).read_text()
+    bias, cells = bias_hookup(["i_ctle", "i_tap0", "i_tap1", "i_tap2", "i_tap3", "i_tap4", "i_edac"])
+    ports = ("t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 t3s t3m0 t3m1 t3m2 t3m3 "
+             "t4s t4m0 t4m1 t4m2 t4m3")
+    text = ["* FREDA model chain, pads to slicer inputs, AC",
+            f".include {header}",
+            f".include {netlist}",
+            f".include {FFE_ASSEMBLY}",
+            bias_ac_view(netlist_text),
+            "vdd vdd 0 {vdd}",
+            *bias,
+            *code_sources(run_levels(*runs[0][1:])),
+            "",
+            "* bench source behind 2 x 50 ohm",
+            "vsp sp 0 dc 0 ac 0.5",
+            "vsn sn 0 dc 0 ac -0.5",
+            "rsp sp padp 50",
+            "rsn sn padn 50",
+            "",
+            "* slice",
+            "xterm padp padn inp inn vdd 0 rx_term",
+            "xctle inp inn ctlep ctlen c0 c1 c2 i_ctle vdd 0 ctle",
+            f"xffe ctlep ctlen yp yn k0 k1 k2 k3 k4 k5 {ports} "
+            f"{' '.join(cells['line'])} i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 vdd 0 ffe",
+            "vck ck 0 0"]
+    for name, plus, minus in SLICERS:
+        text.append(f"x{name} yp yn ck {name} {name}b {plus} {minus} vdd 0 slicer")
+        text += [f"cw_{name} {name} 0 {{1f*cscale}}", f"cw_{name}b {name}b 0 {{1f*cscale}}"]
+    text += ["vb b0 0 0", "xedac b0 b0 b0 b0 b0 i_edac thp thn vdd 0 edac"]
+    for node in ("inp", "inn", "ctlep", "ctlen", "yp", "yn", "thp", "thn", "ck"):
+        text.append(f"cw_{node} {node} 0 {{1f*cscale}}")
+
+    vectors = ["v(padp)-v(padn)", "i(vsp)", "v(ctlep)-v(ctlen)", "v(yp)-v(yn)"]
+    vectors += [f"v(xffe.line{cell}p)-v(xffe.line{cell}n)" for cell in range(5)]
+    control = [".control", "op", "print i(vdd)"]
+    for name, ctle, taps, delay in runs:
+        control += alter_lines(run_levels(ctle, taps, delay), vdd)
+        control += [f"ac lin {points} {step:g} {points * step:g}",
+                    f"wrdata {name}.txt {' '.join(vectors)}"]
+    control += [".endc", ".end"]
+    return "\n".join(text + control) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# replica: two cells with dummy taps and the PD
+# ---------------------------------------------------------------------------
+def replica_deck(header, netlist, delay_runs, vdd, points=POINTS, step=STEP_HZ):
+    """AC deck of the replica. ck4 sits at mid-supply from its 50 ohm bench source and carries the AC
+    stimulus, so rep_in passes it to the cells like data."""
+    netlist_text = Path(netlist).read_text()
+    bias, cells = bias_hookup(["i_rep_in"])
+    text = ["* FREDA model replica, AC",
+            f".include {header}",
+            f".include {netlist}",
+            f".include {REP_ASSEMBLY}",
+            bias_ac_view(netlist_text),
+            "vdd vdd 0 {vdd}",
+            *bias,
+            *code_sources(delay_levels(delay_runs[0][1])),
+            "vckp ckps 0 dc {vdd/2} ac 0.5",
+            "vckn ckns 0 dc {vdd/2} ac -0.5",
+            "rckp ckps ckp 50",
+            "rckn ckns ckn 50",
+            "cwckp ckp 0 {1f*cscale}",
+            "cwckn ckn 0 {1f*cscale}",
+            f"xrep ckp ckn k0 k1 k2 k3 k4 k5 i_rep_in {' '.join(cells['replica'])} vote voteb vdd 0 replica",
+            "nvp vote_in vote vdd vdd pmos_lvt l=20n nfin=2",
+            "nvn vote_in vote 0 0 nmos_lvt l=20n nfin=2",
+            "cwvote vote 0 {1f*cscale}",
+            "cwvoteb voteb 0 {1f*cscale}"]
+    line = " ".join(f"v(xrep.line{cell}p)-v(xrep.line{cell}n)" for cell in range(3))
+    control = [".control", "op"]
+    for name, code in delay_runs:
+        control += alter_lines(delay_levels(code), vdd)
+        control += [f"ac lin {points} {step:g} {points * step:g}",
+                    f"wrdata {name}.txt {line}"]
+    control += [".endc", ".end"]
+    return "\n".join(text + control) + "\n"
+
+
+def clock_pwl(period, edge, stop, inverted=False):
+    """Rail-to-rail square of PERIOD with linear EDGE (20 to 80 %), first edge at one edge time."""
+    ramp = edge / 0.6
+    high = inverted
+    points = [(0.0, int(high))]
+    time = edge
+    while time < stop:
+        points += [(time, int(high)), (time + ramp, int(not high))]
+        high = not high
+        time += period / 2
+    return " ".join(f"{moment:.4e} {{{level}*vdd}}" for moment, level in points)
+
+
+def replica_transient_deck(header, netlist, code, stop, step=0.5e-12):
+    """Transient of the replica at CODE with ck4 from a 50 ohm bench source, 15 ps edges."""
+    netlist_text = Path(netlist).read_text()
+    bias, cells = bias_hookup(["i_rep_in"])
+    period = 250e-12
+    vectors = " ".join(f"v(xrep.line{cell}p)-v(xrep.line{cell}n)" for cell in range(3))
+    return "\n".join([
+        f"* FREDA model replica at code {code}, transient",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {REP_ASSEMBLY}",
+        bias_ac_view(netlist_text),
+        "vdd vdd 0 {vdd}",
+        *bias,
+        *code_sources(delay_levels(code)),
+        f"vckp ckps 0 pwl({clock_pwl(period, 15e-12, stop)})",
+        f"vckn ckns 0 pwl({clock_pwl(period, 15e-12, stop, inverted=True)})",
+        "rckp ckps ckp 50",
+        "rckn ckns ckn 50",
+        "cwckp ckp 0 {1f*cscale}",
+        "cwckn ckn 0 {1f*cscale}",
+        f"xrep ckp ckn k0 k1 k2 k3 k4 k5 i_rep_in {' '.join(cells['replica'])} vote voteb vdd 0 replica",
+        "nvp vote_in vote vdd vdd pmos_lvt l=20n nfin=2",
+        "nvn vote_in vote 0 0 nmos_lvt l=20n nfin=2",
+        "cwvote vote 0 {1f*cscale}",
+        "cwvoteb voteb 0 {1f*cscale}",
+        ".control",
+        f"tran {step:.3e} {stop:.4e}",
+        f"wrdata replica_wave.txt {vectors}",
+        ".endc",
+        ".end"]) + "\n"
+
+
+def noise_deck(header, netlist, ctle, taps, delay, vdd, start=10e6, stop=40e9):
+    """Output noise of the chain at the slicer inputs at one set of codes, integrated from START to STOP.
+    The 2 x 50 ohm source stays in, as the channel's own termination noise."""
+    text = chain_deck(header, netlist, [("noise", ctle, taps, delay)], vdd)
+    body = text[:text.index(".control")]
+    return body + "\n".join([".control", f"noise v(yp,yn) vsp dec 20 {start:g} {stop:g}", "setplot noise2",
+                             "print onoise_total", ".endc", ".end"]) + "\n"
+
+
+def tap_offset_deck(header, netlist, mismatched, codes, seeds):
+    """One copy a seed of the five taps at CODES on the TIA, each tap and TIA its own mismatched
+    subcircuit from MISMATCHED(cell, name, seed), the taps' inputs at an inverter trip point as the
+    line gives them. Prints the TIA output offset of each copy."""
+    netlist_text = Path(netlist).read_text()
+    lines = ["* FREDA model tap and TIA offset over fixed seeds",
+             f".include {header}",
+             f".include {netlist}",
+             bias_ac_view(netlist_text),
+             "vdd vdd 0 {vdd}",
+             "iref vref iref {20u/rscale}",
+             "vref vref 0 {vdd}",
+             "nlinep vline vline vdd vdd pmos_lvt l=20n nfin=4",
+             "nlinen vline vline 0 0 nmos_lvt l=20n nfin=4",
+             f"xbias iref 0 {' '.join(BIAS_OUTPUTS)} vdd 0 bias_ac"]
+    levels = {}
+    for tap in range(5):
+        if tap == 1:
+            levels |= {"t1s": 0} | {f"t1m{bit}": 1 for bit in range(TAP_BITS)}
+        else:
+            levels |= tap_levels(tap, codes[tap])
+    lines += code_sources(levels)
+    control = [".control", "op"]
+    for seed in seeds:
+        for tap in range(5):
+            name = f"tap_s{seed}_{tap}"
+            lines.append(mismatched("tap", name, seed * 10 + tap))
+            pins = " ".join([f"t{tap}s"] + [f"t{tap}m{bit}" for bit in range(TAP_BITS)])
+            lines.append(f"x{name} vline vline sp{seed} sn{seed} {pins} i_tap{tap} vdd 0 {name}")
+        lines.append(mismatched("tia", f"tia_s{seed}", seed * 10 + 9))
+        lines.append(f"xtia_s{seed} sp{seed} sn{seed} op{seed} on{seed} vdd 0 tia_s{seed}")
+        for node in (f"sp{seed}", f"sn{seed}", f"op{seed}", f"on{seed}"):
+            lines.append(f"cw_{node} {node} 0 {{1f*cscale}}")
+        control += [f"let offset{seed} = v(op{seed}) - v(on{seed})", f"print offset{seed}"]
+    for name in BIAS_OUTPUTS:
+        if not name.startswith("i_tap"):
+            lines.append(f"nd_{name} {name} {name} 0 0 nmos_lvt l=20n nfin=2")
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
