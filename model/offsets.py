@@ -165,10 +165,13 @@ def switching_points(time, level, q, qb, period, cycles):
     points = []
     for part, wanted in ((slice(0, cycles), True), (slice(cycles, 2 * cycles), False)):
         decided, seen = decisions[part], levels[part]
+        if decided[0] == wanted or decided[-1] != wanted:
+            raise OffsetError("the decision does not change over a ramp: offset outside the range")
+        # A decision near the threshold can turn back once or twice, so the first and the last change
+        # bracket the switching point.
         changes = np.flatnonzero((decided[1:] == wanted) & (decided[:-1] != wanted))
-        if changes.size != 1 or decided[0] == wanted or decided[-1] != wanted:
-            raise OffsetError("the decision does not change exactly once on a ramp: offset outside the range")
-        points.append((seen[changes[0]] + seen[changes[0] + 1]) / 2)
+        first, last = changes[0], changes[-1]
+        points.append((seen[first] + seen[last + 1]) / 2)
     return points[0], points[1]
 
 

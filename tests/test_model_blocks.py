@@ -1,0 +1,206 @@
+# ---------------------------------------------------------------------------
+# test_model_blocks.py : measurements on the model's block runs
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from model import characterise, decks, evaluate, eye, link, offsets
+
+PERIOD = 250e-12
+SMALL_BIAS = """.subckt bias iref clk i_dl0 vdd vss
+NMn1 vbn vbn vss vss nmos_lvt l=20n nfin=2
+NMsw1 vs ph1 sc vss nmos_lvt l=20n nfin=16
+NMsw2 sc ph2 vss vss nmos_lvt l=20n nfin=16
+Csc sc vss {112f*cscale} m=1
+Cw9 sc vss {0.15f*cscale} m=1
+NMdl0 i_dl0 vbp vdd vdd pmos_lvt l=20n nfin=4
+.ends
+"""
+
+
+# ---------------------------------------------------------------------------
+# delay from AC
+# ---------------------------------------------------------------------------
+def test_phase_delay_of_a_known_delay():
+    freq = np.arange(1, 201) * 200e6
+    assert characterise.phase_delay_ps(freq, np.exp(-2j * np.pi * freq * 62.5e-12)) == pytest.approx(62.5)
+
+
+def test_phase_delay_refuses_a_missing_point_and_garbled_data():
+    freq = np.arange(1, 201) * 210e6
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.phase_delay_ps(freq, np.exp(-2j * np.pi * freq * 50e-12))
+    freq = np.arange(1, 201) * 200e6
+    broken = np.exp(-2j * np.pi * freq * 50e-12)
+    broken[3] = np.nan
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.phase_delay_ps(freq, broken)
+
+
+def test_cell_gain_check_refuses_a_latched_cell():
+    assert characterise.cell_gain_check("ok", np.array([10 ** (0.78 * 3 / 20)]), 3) == pytest.approx(0.78)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.cell_gain_check("latched", np.array([10 ** (-12 * 3 / 20)]), 3)
+
+
+def test_interpolated_delays_cover_every_code():
+    delays = characterise.interpolated((0, 32, 63), (40.0, 56.0, 71.5))
+    assert len(delays) == 64 and delays[16] == pytest.approx(48.0) and delays[63] == pytest.approx(71.5)
+
+
+# ---------------------------------------------------------------------------
+# decks
+# ---------------------------------------------------------------------------
+def test_bias_ac_view_replaces_the_switched_capacitor():
+    text = decks.bias_ac_view(SMALL_BIAS, frequency=1e9)
+    assert text.startswith(".subckt bias_ac iref clk i_dl0 vdd vss")
+    assert "NMsw1" not in text and "Csc" not in text and "Cw9" not in text
+    assert "Rsc vs vss {1/(1e+09*112f*cscale)}" in text
+
+
+@pytest.mark.parametrize("broken", [SMALL_BIAS.replace("Csc", "Cxx"), SMALL_BIAS.replace("NMsw2", "NMsx2"), ""])
+def test_bias_ac_view_refuses_another_netlist(broken):
+    with pytest.raises(decks.DeckError):
+        decks.bias_ac_view(broken)
+
+
+def test_code_levels():
+    assert decks.delay_levels(37) == {"k0": 1, "k1": 0, "k2": 1, "k3": 0, "k4": 0, "k5": 1}
+    assert decks.tap_levels(2, -5) == {"t2s": 1, "t2m0": 1, "t2m1": 0, "t2m2": 1, "t2m3": 0}
+    assert decks.tap_levels(3, 6) == {"t3s": 0, "t3m0": 0, "t3m1": 1, "t3m2": 1, "t3m3": 0}
+    for call in (lambda: decks.delay_levels(64), lambda: decks.tap_levels(1, 3), lambda: decks.tap_levels(0, 16),
+                 lambda: decks.ctle_levels(True)):
+        with pytest.raises(decks.DeckError):
+            call()
+
+
+def test_every_line_cell_takes_its_bias_from_the_hookup():
+    lines, cells = decks.bias_hookup(["i_ctle"])
+    assert cells["line"] == ["i_dl0", "i_dl1", "i_dl2", "i_dl3"] and cells["replica"] == ["i_rep0", "i_rep1"]
+    assert not any(line.startswith("nd_i_dl") or line.startswith("nd_i_rep0") for line in lines)
+    with pytest.raises(decks.DeckError):
+        decks.bias_hookup(["i_nothing"])
+
+
+# ---------------------------------------------------------------------------
+# comparators
+# ---------------------------------------------------------------------------
+def ramp_trace(offset, hysteresis, cycles=20, span=12e-3, latency=0):
+    """Decision of a comparator with OFFSET and HYSTERESIS on the bench's ramp, read LATENCY cycles late."""
+    step = PERIOD / 50
+    time = np.arange(int((offsets.WARMUP + 2 * cycles + 1) * PERIOD / step)) * step
+    begin = offsets.WARMUP * PERIOD
+    rising = np.clip((time - begin) / (cycles * PERIOD), 0, 1)
+    falling = np.clip((time - begin - cycles * PERIOD) / (cycles * PERIOD), 0, 1)
+    level = -span + 2 * span * rising - 2 * span * falling
+    edges = (offsets.WARMUP + np.arange(2 * cycles + 1)) * PERIOD
+    state, decided = False, []
+    for edge in edges:
+        seen = np.interp(edge, time, level)
+        if seen > offset + hysteresis / 2:
+            state = True
+        elif seen < offset - hysteresis / 2:
+            state = False
+        decided.append(state)
+    decided = np.array([False] * latency + decided)[:edges.size]
+    index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, edges.size - 1)
+    q = np.where(decided[index], 0.7, 0.0)
+    return time, level, q, 0.7 - q
+
+
+@pytest.mark.parametrize("offset, hysteresis", [(2.4e-3, 0.0), (-3.1e-3, 0.0), (1.0e-3, 6e-3), (-1.0e-3, 6e-3)])
+def test_switching_points_find_offset_and_hysteresis(offset, hysteresis):
+    up, down = offsets.switching_points(*ramp_trace(offset, hysteresis), PERIOD, 20)
+    assert (up + down) / 2 == pytest.approx(offset, abs=0.7e-3)
+    assert up - down == pytest.approx(hysteresis, abs=1.3e-3)
+
+
+def test_switching_points_refuse_an_offset_outside_the_ramp():
+    with pytest.raises(offsets.OffsetError):
+        offsets.switching_points(*ramp_trace(20e-3, 0.0), PERIOD, 20)
+
+
+def test_switching_points_refuse_a_garbled_trace():
+    time, level, q, qb = ramp_trace(0.0, 0.0)
+    with pytest.raises(offsets.OffsetError):
+        offsets.switching_points(time, level[:-5], q, qb, PERIOD, 20)
+    q = q.copy()
+    q[100] = np.nan
+    with pytest.raises(offsets.OffsetError):
+        offsets.switching_points(time, level, q, qb, PERIOD, 20)
+
+
+def test_mismatch_is_fixed_by_seed_and_scaled_by_fins():
+    cell = ".subckt pd a b\nNM1 a b 0 0 nmos_lvt l=20n nfin=64\nNM2 b a 0 0 nmos_lvt l=20n nfin=1\n.ends"
+    first, again = offsets.with_mismatch(cell, "pd_s1", 1), offsets.with_mismatch(cell, "pd_s1", 1)
+    assert first == again and first.startswith(".subckt pd_s1 a b")
+    shifts = [float(line.split("delvtrand=")[1]) for line in first.splitlines() if "delvtrand" in line]
+    assert len(shifts) == 2
+    draws = np.random.default_rng(1).normal(0, offsets.SIGMA_ONE_FIN, 2) / np.sqrt([64, 1])
+    assert shifts == pytest.approx(draws, rel=1e-5)
+    with pytest.raises(offsets.OffsetError):
+        offsets.with_mismatch(".subckt pd a b\nR1 a b 1k\n.ends", "pd_s1", 1)
+
+
+# ---------------------------------------------------------------------------
+# tap timing and threshold code
+# ---------------------------------------------------------------------------
+def gaussian_rows(peaks):
+    time = np.arange(4096) * link.UI / 32
+    return time, np.array([np.exp(-((time - peak) / 20e-12) ** 2) for peak in peaks])
+
+
+@pytest.mark.parametrize("late", [1, 3])
+def test_tap_timing_finds_the_worst_tap(late):
+    peaks = [1e-9 + k * 62.5e-12 for k in range(5)]
+    peaks[late] += 9.375e-12
+    worst, errors = evaluate.tap_timing(*gaussian_rows(peaks))
+    assert worst == pytest.approx(0.15, abs=0.005)
+    assert int(np.argmax(np.abs(errors))) == late
+
+
+def test_tap_timing_sign_of_an_early_tap():
+    peaks = [1e-9 + k * 62.5e-12 for k in range(5)]
+    peaks[2] -= 6.25e-12
+    _, errors = evaluate.tap_timing(*gaussian_rows(peaks))
+    assert errors[2] == pytest.approx(-6.25e-12, abs=0.3e-12)
+
+
+def test_peak_time_refuses_a_peak_at_the_edge():
+    time = np.arange(100) * 1e-12
+    with pytest.raises(eye.EyeError):
+        evaluate.peak_time(time, time)
+
+
+# ---------------------------------------------------------------------------
+# link
+# ---------------------------------------------------------------------------
+def test_resample_keeps_a_delay_and_a_gain():
+    freq = np.arange(1, 201) * 200e6
+    grid, _, _ = link.fine_grid()
+    response = 0.5 * np.exp(-2j * np.pi * freq * 80e-12)
+    found = link.resample(freq, response, grid)
+    inside = (grid > 0) & (grid < 40e9)
+    assert np.allclose(found[inside], 0.5 * np.exp(-2j * np.pi * grid[inside] * 80e-12), atol=1e-6)
+    assert found[0] == pytest.approx(0.5) and found[grid > 40e9].max() == 0
+
+
+def test_resample_refuses_garbled_input():
+    with pytest.raises(link.LinkError):
+        link.resample([1e9, 2e9, 1.5e9, 3e9], np.ones(4), link.fine_grid()[0])
+    with pytest.raises(link.LinkError):
+        link.complex_array([[1.0, 2.0, 3.0]], "broken")
+
+
+def test_matched_load_takes_half_the_source_at_low_frequency():
+    grid, _, _ = link.fine_grid()
+    gain = link.pad_voltage(grid[:3], np.full(3, link.SOURCE_OHM, dtype=complex))
+    # the channel's DC resistance takes a few percent more
+    assert 0.40 < abs(gain[1]) < 0.5
+
+
+def test_source_pulse_area_is_one_bit():
+    grid, step, count = link.fine_grid()
+    pulse = np.fft.irfft(link.source_pulse(grid), count) / step
+    assert np.sum(pulse) * step == pytest.approx(0.8 * link.UI, rel=1e-6)
+    assert np.max(pulse) == pytest.approx(0.8, rel=0.01)
