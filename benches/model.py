@@ -86,7 +86,7 @@ def main():
         codes = own
     else:
         print(f"bringup_us = {result['bringup_us']:.3f}")
-        print(f"bringup_state = {result['state']}")
+        print(f"bring-up state: {result['state']}")
         codes = evaluate.Codes(own.ctle, result["dcode_main"], result["dcode_rep"], tuple(result["taps"]),
                                result["dlev"], "logic bring-up")
     print(f"codes from the {codes.source}")

@@ -209,11 +209,14 @@ def replica_deck(header, netlist, delay_runs, vdd, points=POINTS, step=STEP_HZ):
 
 
 def clock_pwl(period, edge, stop, inverted=False):
-    """Rail-to-rail square of PERIOD with linear EDGE (20 to 80 %), first edge at one edge time."""
+    """Rail-to-rail square of PERIOD with linear EDGE (20 to 80 %), held at mid-supply until its first edge.
+
+    Both legs start at mid-supply, so rep_in's output starts at zero differential and the line couplings
+    charge to the running stimulus's own mean, which a start at a rail would offset by the whole swing."""
     ramp = edge / 0.6
-    high = inverted
-    points = [(0.0, int(high))]
-    time = edge
+    high = not inverted
+    points = [(0.0, 0.5), (edge, 0.5), (edge + ramp, int(high))]
+    time = edge + period / 2
     while time < stop:
         points += [(time, int(high)), (time + ramp, int(not high))]
         high = not high
