@@ -1,0 +1,302 @@
+..
+   -------------------------------------------------------------------------
+   model.rst : link model, plant and model bench
+   -------------------------------------------------------------------------
+
+1. Design
+=========
+
+The link model is the NumPy package ``model``. It builds the pulse response of every tap at the slicer input
+from small-signal runs of the slice's own schematics at one corner, places the taps by the delay line's code,
+and from those pulses gives the deterministic PRBS7 eye, the statistical eye at a bit error rate of 1e-12 and a
+word-level plant that the logic bench closes its loops around. Every parameter comes from block runs that the
+model bench makes at the same corner. Nothing is carried over from another bench or another corner.
+
+1.1 Pulse responses
+-------------------
+
+The bench source is a trapezoidal bit of 0.8 V open circuit behind 2 × 50 Ω with 20 ps edges, so its spectrum is
+
+.. math::
+
+   V_s(f) = 0.8\,\mathrm{V} \cdot T\,\mathrm{sinc}(fT)\,\mathrm{sinc}(f t_r)\,e^{-j\pi fT}, \qquad t_r = 20\,\mathrm{ps}/0.6 .
+
+The channel is the scikit-rf network of the host trace (``channel.rlgc``), taken as its differential two-port
+between 100 Ω ports, with the 150 fF pad capacitances of both ends as shunt admittances. With its chain matrix
+(A, B, C, D) and the slice's differential input impedance :math:`Z_{rx}` from the chain run, the far pad sees
+
+.. math::
+
+   \frac{V_{pad}}{V_s} = \frac{1}{A + B/Z_{rx} + R_s\,(C + D/Z_{rx})}, \qquad R_s = 100\,\Omega .
+
+The chain run gives, per CTLE code c, the voltage of each line node k (tap k's input, k = 0 to 4) over the pad
+voltage, and the transfer G from the main tap's input to the TIA output with the main tap at +15. All taps are
+copies of one cell, so tap k at full scale gives
+
+.. math::
+
+   Y_k(f) = V_s \cdot \frac{V_{pad}}{V_s} \cdot \frac{V_{k}}{V_{pad}}\Big|_c \cdot G, \qquad
+   p_k(t) = \mathcal{F}^{-1}\{Y_k\} .
+
+A code :math:`n_k` weighs :math:`p_k` by :math:`n_k/15` times the sign scale, the ratio of the measured full-scale
+step of tap 2 to the one G predicts, taken separately for each sign. The transmitter's 2 dB de-emphasis adds the
+same pulse one UI later with weight −0.113 against 0.887. The AC runs cover 200 MHz to 40 GHz in 200 MHz steps.
+Each response is resampled on the IFFT grid (512 UI record, 32 points a UI) with its delay taken out, held at
+its first value below 200 MHz and cut above 40 GHz, where the source and the channel have no energy left.
+
+1.2 Delay line and taps
+-----------------------
+
+The chain run is made at the reference code, the code whose 4 GHz phase delay is nearest 62.5 ps a cell. The
+line run gives the phase delay per code (mean of cells 1 to 3) at five codes, and the codes between them are
+interpolated. At another code d the pulse of tap k moves by
+
+.. math::
+
+   \Delta_k = k\,\bigl(\tau(d)\cdot s_{main} - \tau(d_{ref})\bigr),
+
+where :math:`s_{main}` is the plant's main_scale. The gain change of a cell with the code (below 0.01 dB) is
+neglected. Each tap's pulse-peak time is compared with that of tap 0 plus k × 62.5 ps, and the worst distance in
+UI is tap_timing_ui.
+
+1.3 Replica, phase detector and error threshold
+------------------------------------------------
+
+The replica run gives the two-cell phase delay at 4 GHz per code (five codes, interpolated). The PD votes "too
+long" when that delay times replica_scale, plus the PD offset, lies between 125 and 250 ps. The PD offset is
+drawn once per plant from a normal distribution of σ_ps, where
+
+.. math::
+
+   \sigma_{ps} = \frac{\sigma_{mV}}{2\pi f_4\,\hat V_2}, \qquad f_4 = 4\,\mathrm{GHz},
+
+with :math:`\sigma_{mV}` from the fixed-seed PD run and :math:`\hat V_2` the fundamental of the replica output
+in a transient at the reference code with the stimulus at its own swing. The error slicer's threshold for a dlev
+code is interpolated from the thresholds that a tracker finds at codes 0, 16 and 31 on an error slicer with the
+edac.
+
+1.4 Statistical eye
+-------------------
+
+At each of 32 phases across the UI the cursors are sampled from 4 UI before to 60 UI after the main cursor. The
+inter-symbol interference is the sum of ± each cursor over independent equiprobable symbols, computed exactly on
+a 50 µV grid. Noise and baseline wander add as Gaussians, random jitter of 10 mUI rms averages the error rate over
+13 sampling instants within ±6σ, and the '1' and '0' levels reached with probability 1e-12 are found by
+bisection. PRBS31 is taken as random data for the interference. Its wander through the two AC couplings
+(rx_term and the line input, each 500 kΩ on 2 pF, so τ = 1 µs · rscale · cscale) has the rms value
+
+.. math::
+
+   \sigma_w = |H_{DC}|\,\Bigl(\sum_{m\ge 1}\bigl(s(mT) - s((m-1)T)\bigr)^2\Bigr)^{1/2},
+
+where s(t) is the step response of the two couplings in cascade and :math:`H_{DC}` the pulse's area over one UI.
+For one coupling this is :math:`|H_{DC}|\sqrt{(1-a)/(1+a)}` with :math:`a = e^{-T/\tau}`, which the unit tests
+hold.
+
+The slicer's threshold is placed at +3σ and at −3σ of the offset, where σ combines the data slicer's input offset
+and the taps' own offset at the TIA output in quadrature. margin_mv is twice the smaller distance from the
+threshold to the 1e-12 levels at the best phase, the worse of the two placements, and margin_ui is the width of
+the phases where that distance stays positive. A rate from the model is an estimate that assumes the noise, the
+jitter and the offsets the bench prints beside it.
+
+1.5 Deterministic eye
+---------------------
+
+The deterministic eye superposes the pulse for three periods of PRBS7 and measures the last period with
+``freda.measure.eye``, the lane's own definition.
+
+2. Block runs
+=============
+
+The model bench runs the blocks below at its corner. The decks include the corner's header and the cells'
+netlists that signoff hands the bench, and every delay cell takes its bias from the bias cell through one
+function (``model.decks.bias_hookup``). AC and noise decks use the bias cell with its switched capacitor replaced
+by 1/(f C) at 2 GHz, whose currents are about 5 % above the switched capacitor's.
+
+The following table lists each run, what the model takes from it and its size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - deck
+     - fitted
+     - size
+   * - line
+     - chain AC, codes 0, 16, 32, 48 and 63
+     - phase delay per code of the main line, cell gain
+     - 5 operating points
+   * - chain
+     - chain AC at the reference code
+     - pad impedance, line nodes per CTLE code, tap transfer, sign scale
+     - 10 operating points
+   * - replica
+     - replica.sp AC, ck4 at mid-supply carrying the stimulus
+     - two-cell delay per code
+     - 5 operating points
+   * - replica transient
+     - replica.sp, ck4 from a 50 Ω source, 1 ns
+     - delay at the stimulus's swing, PD crossing slope
+     - 1 ns at 1 ps
+   * - error threshold
+     - error slicer and edac, halving tracker
+     - threshold at dlev 0, 16 and 31
+     - 3 slicers, 24 cycles
+   * - PD offset
+     - pd over fixed seeds, ramp up and down at 4 GHz
+     - offset and hysteresis
+     - 12 seeds
+   * - slicer offset
+     - data slicer over fixed seeds, ramp at 8 GHz
+     - offset at ±3σ in the margin
+     - 12 seeds
+   * - tap offset
+     - five taps on the TIA at the adapted codes, operating point
+     - offset at the TIA output
+     - 12 seeds
+   * - noise
+     - chain .noise at the adapted codes, 10 MHz to 40 GHz
+     - rms noise at the slicer input
+     - 1 operating point
+
+Thresholds are ramped rather than tracked for the two comparators, because the PD holds its last decision over
+a band of about 7 mV and the data slicer's decisions alternate over a band of a few mV near its threshold. The
+offset is the middle of the two switching points (each bracketed by the first and the last change on its ramp).
+
+3. Plant for the logic bench
+============================
+
+``model.plant.Slice`` transmits its own PRBS7 or PRBS31 through the pulses and returns one 32-bit word of data
+and error bits and four PD votes per call of ``word``. Data bits are the sign of the sample at the main tap's
+pulse peak. The table of each corner is tests/cases/model_{tt,ss,ff}.json, written by the model bench (``make
+model-tables``). The keyword arguments of ``from_table`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - default
+     - effect
+   * - seed
+     - 1
+     - pattern start and PD offset draw
+   * - pattern
+     - prbs7
+     - prbs7 or prbs31
+   * - replica_scale
+     - 1.0
+     - multiplies the replica's two-cell delay
+   * - main_scale
+     - 1.0
+     - multiplies the main line's cell delay, which places the taps
+   * - cursor_scale
+     - 1.0
+     - multiplies the whole pulse at the slicer input
+   * - odd_shift
+     - 0
+     - odd bits (din[2i+1]) taken this many bits late
+
+4. Figures
+==========
+
+The figures below are model figures from the model bench (signoff sim signoff/freda.toml model) on the
+schematic at revision 8d1eb33, run on 2026-12-20 at tt and ss. The codes are the model's own (the replica's lock
+code and the tap fit), because the logic bench is not yet in the project. No figure exists at ff (section 6).
+The 1e-12 margins are estimates that assume the noise, jitter and offsets listed with them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - reference and lock code (dcode_main, dcode_rep)
+     - 43
+     - 29
+   * - main cell delay at that code, small signal (ps)
+     - 62.75
+     - 62.72
+   * - main cell delay over the code (ps)
+     - 36.87 to 74.25
+     - 40.82 to 86.74
+   * - replica two-cell delay at that code, small signal (ps)
+     - 125.42
+     - 125.27
+   * - replica two-cell delay at the stimulus's swing (ps)
+     - 155.04
+     - 146.13
+   * - CTLE code, tap codes 0 to 4, dlev code
+     - 7, (−3, 15, −1, 1, 0), 10
+     - 7, (−3, 15, −2, 2, 0), 10
+   * - main cursor, error DAC full scale (mV)
+     - 167.3, 528.7
+     - 117.3, 449.7
+   * - PRBS7 eye height (mV) and width (UI), deterministic
+     - 299.2, 0.807
+     - 209.0, 0.788
+   * - noise at the slicer input, 10 MHz to 40 GHz (mV rms)
+     - 2.52
+     - 2.41
+   * - random jitter (mUI rms)
+     - 10
+     - 10
+   * - data slicer offset σ, 12 seeds (mV)
+     - 2.20
+     - 2.43
+   * - taps' own offset σ at the TIA output, 12 seeds (mV)
+     - 5.68
+     - 3.94
+   * - PRBS31 wander (mV rms)
+     - 1.63
+     - 0.98
+   * - statistical eye height at 1e-12, no offset (mV)
+     - 242.0
+     - 169.8
+   * - margin_mv, margin_ui at 1e-12, offset at ±3σ
+     - 205.5, 0.555
+     - 142.0, 0.528
+   * - tap_timing_ui (worst tap peak against k × 62.5 ps)
+     - 0.011
+     - 0.025
+   * - PD offset σ, 12 seeds (mV and ps a two-cell loop)
+     - 1.93, 1.40
+     - 2.01, 4.33
+   * - PD hysteresis (mV)
+     - 6.6
+     - 6.3
+   * - bench run time, wall and CPU (minutes)
+     - 6.2, 10.6
+     - 6.6, 11.0
+
+5. Limitations
+==============
+
+The pulses are small-signal. The replica transient shows the cell's excess delay at the data's swing (two cells
+take 155.0 ps at tt where the AC run gives 125.4 ps), and the model prints it but applies it neither to the
+replica table nor to the taps. The PD's hysteresis is printed and not modelled, and the PD's own noise is not in
+the votes. The slicer's aperture and its own noise are not in the statistical eye. Until tb/bringup.py is in the
+project the codes come from the model's own tap fit and the replica's lock code, and bringup_us is not printed.
+
+6. Design failures
+==================
+
+- Every AC run repeats the operating point with gmin stepping on the delay cells, about 10 s each, and nodesets
+  from a first operating point did not shorten it once the code changed. The decks keep few codes (five on the
+  line and five on the replica) and interpolate.
+- A successive-approximation tracker did not settle on the PD, which holds its decision over about 7 mV. The
+  offset runs ramp the input slowly up and down instead.
+- The error-threshold tracker integrates its step continuously, which covers 1.44 times its first step, not
+  twice, so the first sweep missed code 0 at ss. The first step is now 250 mV from 300 mV.
+- The bench script benches/model.py has the package's name, so it puts the project root first on its path.
+- A direct convolution of a 381-bit pattern with the 16k-point pulse took two minutes, and an FFT convolution
+  takes well under a second.
+- The first replica transients started ck4 at a rail, which left the couplings charged by the whole static
+  swing, so the replica output at 4 GHz never crossed zero and its fundamental read 32 mV at tt. Both legs of
+  ck4 now start at mid-supply, and the fundamental reads 55 mV.
+- At ff the line deck reaches no operating point at one of its codes: dynamic and true gmin stepping and source
+  stepping fail, and the transient start stops with the time step too small at node xbias.vbf of the bias
+  view. Nodesets at mid-supply on the cells' inner nets let the chain deck converge at ff, but only after 9.4
+  minutes, and the line deck ran past 11 minutes. No ff table and no ff figures exist, and the cause (the
+  bias view's operating point against the cells' at ff) is open.
+- The bench takes 10.6 and 11.0 CPU minutes at tt and ss against about 8, most of it in operating points of
+  the chain and line decks (about 10 s each) and in the PD ramp of 12 seeds.
