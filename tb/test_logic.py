@@ -1,0 +1,199 @@
+# ---------------------------------------------------------------------------
+# test_logic.py : self-checking cases of the logic around the plant
+# ---------------------------------------------------------------------------
+import time
+
+import cocotb
+
+from logic_bench import (CTRL_NORMAL, CTRL_PRBS31, DLEV, DLL, LogicBench, TO_ADAPT, TO_ALIGN, WORD_NS,
+                         check_lock, record, slice_class, table_for)
+
+SEED = 7
+
+# Every case keeps the default windows, and lowers a time-out only where the case must end in a flag,
+# so that the whole bench stays within a few minutes on one core.
+FAIL_TIMEOUTS = [(TO_ADAPT, 6000), (TO_ALIGN, 512)]
+AFTER_READY_WORDS = 1024
+
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+def flags_of(status):
+    return [name for name, raised in status["flags"].items() if raised]
+
+
+def summary(status):
+    return (f"state {status['state']}, flags {','.join(flags_of(status)) or 'none'}, "
+            f"rep {status['dcode_rep']} main {status['dcode_main']}, taps {status['adapted_taps']}, "
+            f"dlev {status['dlev']}, {status['bringup_words'] * WORD_NS / 1000:.1f} us")
+
+
+async def normal_bringup(dut, name, corner, pattern="prbs7", control=CTRL_NORMAL, report=True):
+    started = time.time()
+    bench = LogicBench(dut)
+    await bench.start()
+    plant = slice_class().from_table(table_for(corner), seed=SEED, pattern=pattern)
+    status = await bench.bring_up(plant, control=control)
+    problems = []
+    if status["state"] != "READY" or not status["ready"]:
+        problems.append("not ready")
+    else:
+        problems += check_lock(plant, status)
+
+        # loops stay on and the checker stays clean in READY
+        errors_before = status["errors"]
+        await bench.run_until(AFTER_READY_WORDS, until_state="never")
+        after = await bench.status()
+        if not after["ready"]:
+            problems.append(f"left READY: {summary(after)}")
+        if after["errors"] != errors_before:
+            problems.append(f"{after['errors'] - errors_before} bit errors in READY")
+        if not after["prbs_locked"]:
+            problems.append("PRBS lock lost in READY")
+    if report:
+        record(name, not problems, "; ".join(problems) or summary(status), seconds=round(time.time() - started, 1))
+    return bench, plant, status
+
+
+async def must_flag(dut, name, plant, expected, writes=()):
+    started = time.time()
+    bench = LogicBench(dut)
+    await bench.start()
+    status = await bench.bring_up(plant, writes=list(FAIL_TIMEOUTS) + list(writes))
+    raised = flags_of(status)
+    problems = []
+    if bench.ready_seen or status["ready"] or status["state"] == "READY":
+        problems.append("reached READY")
+    if expected not in raised:
+        problems.append(f"{expected} not raised")
+    record(name, not problems, "; ".join(problems) or summary(status), seconds=round(time.time() - started, 1))
+
+
+# ---------------------------------------------------------------------------
+# Normal bring-up at each corner and PRBS31
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def bringup_tt(dut):
+    await normal_bringup(dut, "bringup_tt", "tt")
+
+
+@cocotb.test()
+async def bringup_ss(dut):
+    await normal_bringup(dut, "bringup_ss", "ss")
+
+
+@cocotb.test()
+async def bringup_ff(dut):
+    await normal_bringup(dut, "bringup_ff", "ff")
+
+
+@cocotb.test()
+async def prbs31_lock(dut):
+    await normal_bringup(dut, "prbs31_lock", "tt", pattern="prbs31", control=CTRL_NORMAL | CTRL_PRBS31)
+
+
+# ---------------------------------------------------------------------------
+# DLL start codes (R1)
+# ---------------------------------------------------------------------------
+async def dll_start(dut, corner, start):
+    name = f"dll_start_{start}_{corner}"
+    started = time.time()
+    bench = LogicBench(dut)
+    await bench.start()
+    plant = slice_class().from_table(table_for(corner), seed=SEED)
+    status = await bench.bring_up(plant, writes=[(DLL, (8 << 24) | (16 << 16) | start)], until_state="ADAPT")
+    problems = []
+    if status["state"] != "ADAPT" or flags_of(status):
+        problems.append(f"no lock: {summary(status)}")
+    else:
+        problems += check_lock(plant, status)
+    record(name, not problems, "; ".join(problems) or summary(status), seconds=round(time.time() - started, 1))
+
+
+@cocotb.test()
+async def dll_start_0_ss(dut):
+    await dll_start(dut, "ss", 0)
+
+
+@cocotb.test()
+async def dll_start_32_ss(dut):
+    await dll_start(dut, "ss", 32)
+
+
+@cocotb.test()
+async def dll_start_63_ss(dut):
+    await dll_start(dut, "ss", 63)
+
+
+@cocotb.test()
+async def dll_start_0_ff(dut):
+    await dll_start(dut, "ff", 0)
+
+
+@cocotb.test()
+async def dll_start_32_ff(dut):
+    await dll_start(dut, "ff", 32)
+
+
+@cocotb.test()
+async def dll_start_63_ff(dut):
+    await dll_start(dut, "ff", 63)
+
+
+# ---------------------------------------------------------------------------
+# Calibration that can't succeed (R1, C1, R6, R7)
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def replica_unreachable(dut):
+    plant = slice_class().from_table(table_for("tt"), seed=SEED, replica_scale=3.0)
+    await must_flag(dut, "replica_unreachable", plant, "dll_fail")
+
+
+@cocotb.test()
+async def cells_too_slow(dut):
+    plant = slice_class().from_table(table_for("tt"), seed=SEED, replica_scale=1.5, main_scale=1.5)
+    await must_flag(dut, "cells_too_slow", plant, "dll_fail")
+
+
+@cocotb.test()
+async def cursor_above_full_scale(dut):
+    plant = slice_class().from_table(table_for("ff"), seed=SEED, cursor_scale=2.0)
+    await must_flag(dut, "cursor_above_full_scale", plant, "lms_fail")
+
+
+@cocotb.test()
+async def odd_stream_shifted(dut):
+    plant = slice_class().from_table(table_for("tt"), seed=SEED, odd_shift=2)
+    await must_flag(dut, "odd_stream_shifted", plant, "align_fail")
+
+
+# ---------------------------------------------------------------------------
+# Stale threshold (R6)
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def dlev_stale(dut):
+    started = time.time()
+    bench, plant, reference = await normal_bringup(dut, "dlev_stale", "tt", report=False)
+    problems = []
+    status = reference
+    stale = None
+    if not reference["ready"]:
+        problems.append("reference bring-up failed")
+    else:
+        converged = reference["dlev"]
+        stale = min(converged + 3, 31)
+        bench = LogicBench(dut)
+        await bench.start(clock=False)
+        plant = slice_class().from_table(table_for("tt"), seed=SEED + 1)
+        status = await bench.bring_up(plant, writes=[(DLEV, stale)])
+        if not status["ready"]:
+            problems.append(f"not ready from dlev {stale}: {summary(status)}")
+        else:
+            moved = [abs(a - b) for a, b in zip(status["adapted_taps"], reference["adapted_taps"])]
+            if max(moved) > 1:
+                problems.append(f"taps {status['adapted_taps']} against {reference['adapted_taps']}")
+            if abs(status["dlev"] - converged) > 1:
+                problems.append(f"dlev {status['dlev']} against {converged}")
+    record("dlev_stale", not problems, "; ".join(problems) or f"preset {stale}, {summary(status)}",
+           seconds=round(time.time() - started, 1))
