@@ -10,7 +10,7 @@ XSCHEM      := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlist spiceinit lane lane-behavioural unit test signoff clean
+.PHONY: all deps netlist spiceinit lane lane-behavioural logic reset unit test signoff clean
 all: netlist
 
 # ---------------------------------------------------------------------------
@@ -55,6 +55,15 @@ lane: deps netlist
 
 lane-behavioural: deps
 	$(PY) benches/lane_behavioural.py
+
+# ---------------------------------------------------------------------------
+# Logic bench and reset test
+# ---------------------------------------------------------------------------
+logic: deps
+	signoff sim signoff/freda.toml logic --corner tt
+
+reset: deps
+	signoff sim signoff/freda.toml reset --corner tt
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

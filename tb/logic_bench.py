@@ -61,21 +61,54 @@ def decode_taps(sign, therm):
     return codes
 
 
-def lock_error(plant, code, scale=1.0):
-    """Distance of the cell delay at a code from 62.5 ps, and the mean step there, both in ps."""
-    here = plant.cell_ps(code) * scale
-    step = abs(plant.cell_ps(min(code + 1, 63)) - plant.cell_ps(max(code - 1, 0))) * scale
-    step /= min(code + 1, 63) - max(code - 1, 0)
-    return here - UI_PS_NOMINAL, step
+PROBE_TAPS = [0, 15, 0, 0, 0]
+PROBE_DLEV = 16
+PROBE_CTLE = 7
 
 
-def check_lock(plant, status):
-    """Problems with the replica and main codes, empty when both sit within one step of 62.5 ps."""
+def vote_fractions(plant, codes, words=16):
+    """Share of "too long" votes at each code, replica and main codes swept together."""
+    fractions = []
+    for code in codes:
+        ones = 0
+        for _ in range(words):
+            ones += bin(plant.word(code, code, PROBE_TAPS, PROBE_DLEV, PROBE_CTLE)[2] & 0xF).count("1")
+        fractions.append(ones / (4 * words))
+    return fractions
+
+
+def lock_codes(plant, words=16):
+    """Codes within one step of 62.5 ps a cell, found from the plant's own PD votes.
+
+    The two codes around the first crossing of half the votes bracket 125 ps for two cells, and any code
+    whose votes are mixed lies within the PD's noise of it."""
+    fractions = vote_fractions(plant, range(64), words)
+    long_codes = [code for code, fraction in enumerate(fractions) if fraction >= 0.5]
+    if not long_codes:
+        return set(), fractions
+    first = long_codes[0]
+    allowed = {code for code in (first - 1, first) if code >= 0}
+    allowed |= {code for code, fraction in enumerate(fractions) if 0.05 < fraction < 0.95 and code <= first + 1}
+    return allowed, fractions
+
+
+def above_full_scale(plant, code, words=32):
+    """True when every data-1 sample lies above the top threshold code at the given delay code."""
+    for _ in range(words):
+        data, error, _ = plant.word(code, code, PROBE_TAPS, 31, PROBE_CTLE)
+        if data & ~error & 0xFFFFFFFF:
+            return False
+    return True
+
+
+def check_lock(allowed, status):
+    """Problems with the replica and main codes, empty when both are among the allowed codes."""
+    if not allowed:
+        return ["the plant's votes never say too long, so no code is within a step of 62.5 ps"]
     problems = []
     for label, code in (("replica", status["dcode_rep"]), ("main", status["dcode_main"])):
-        error, step = lock_error(plant, code)
-        if abs(error) > step + 1e-9:
-            problems.append(f"{label} code {code} is {error:+.2f} ps from 62.5 ps, step {step:.2f} ps")
+        if code not in allowed:
+            problems.append(f"{label} code {code} is not within a step of 62.5 ps (codes {sorted(allowed)})")
     return problems
 
 
@@ -213,7 +246,6 @@ class LogicBench:
 def record(name, passed, reason, **extra):
     path = os.environ.get("LOGIC_RESULTS")
     line = f"case {name}: {'pass' if passed else 'fail'} ({reason})"
-    print(line, flush=True)
     if path:
         with open(path, "a") as handle:
             handle.write(json.dumps({"case": name, "passed": bool(passed), "reason": reason, **extra}) + "\n")

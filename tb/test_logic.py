@@ -6,7 +6,7 @@ import time
 import cocotb
 
 from logic_bench import (CTRL_NORMAL, CTRL_PRBS31, DLEV, DLL, LogicBench, TO_ADAPT, TO_ALIGN, WORD_NS,
-                         check_lock, record, slice_class, table_for)
+                         above_full_scale, check_lock, lock_codes, record, vote_fractions, slice_class, table_for)
 
 SEED = 7
 
@@ -39,7 +39,7 @@ async def normal_bringup(dut, name, corner, pattern="prbs7", control=CTRL_NORMAL
     if status["state"] != "READY" or not status["ready"]:
         problems.append("not ready")
     else:
-        problems += check_lock(plant, status)
+        problems += check_lock(lock_codes(slice_class().from_table(table_for(corner), seed=SEED))[0], status)
 
         # loops stay on and the checker stays clean in READY
         errors_before = status["errors"]
@@ -56,7 +56,7 @@ async def normal_bringup(dut, name, corner, pattern="prbs7", control=CTRL_NORMAL
     return bench, plant, status
 
 
-async def must_flag(dut, name, plant, expected, writes=()):
+async def must_flag(dut, name, plant, expected, writes=(), note=""):
     started = time.time()
     bench = LogicBench(dut)
     await bench.start()
@@ -67,7 +67,8 @@ async def must_flag(dut, name, plant, expected, writes=()):
         problems.append("reached READY")
     if expected not in raised:
         problems.append(f"{expected} not raised")
-    record(name, not problems, "; ".join(problems) or summary(status), seconds=round(time.time() - started, 1))
+    record(name, not problems, "; ".join(problems + [note]) if problems else f"{note}, {summary(status)}",
+           seconds=round(time.time() - started, 1))
 
 
 # ---------------------------------------------------------------------------
@@ -107,7 +108,7 @@ async def dll_start(dut, corner, start):
     if status["state"] != "ADAPT" or flags_of(status):
         problems.append(f"no lock: {summary(status)}")
     else:
-        problems += check_lock(plant, status)
+        problems += check_lock(lock_codes(slice_class().from_table(table_for(corner), seed=SEED))[0], status)
     record(name, not problems, "; ".join(problems) or summary(status), seconds=round(time.time() - started, 1))
 
 
@@ -144,28 +145,55 @@ async def dll_start_63_ff(dut):
 # ---------------------------------------------------------------------------
 # Calibration that can't succeed (R1, C1, R6, R7)
 # ---------------------------------------------------------------------------
+# Each case first shows on the plant alone that its scale really makes calibration impossible, trying a
+# short list of scales in order, so that a change of the tables can't turn it into a normal bring-up.
+def premise_plant(corner, scales, holds, **fixed):
+    for scale in scales:
+        options = {key: (scale if value is None else value) for key, value in fixed.items()}
+        if holds(slice_class().from_table(table_for(corner), seed=SEED, **options)):
+            return slice_class().from_table(table_for(corner), seed=SEED, **options), scale
+    return None, None
+
+
+async def premise_case(dut, name, corner, scales, holds, expected, describe, **fixed):
+    plant, scale = premise_plant(corner, scales, holds, **fixed)
+    if plant is None:
+        record(name, False, f"no scale of {list(scales)} gives {describe}")
+        return
+    await must_flag(dut, name, plant, expected, note=f"{describe} at scale {scale}")
+
+
 @cocotb.test()
 async def replica_unreachable(dut):
-    plant = slice_class().from_table(table_for("tt"), seed=SEED, replica_scale=3.0)
-    await must_flag(dut, "replica_unreachable", plant, "dll_fail")
+    def never_long(plant):
+        return max(vote_fractions(plant, range(64), words=4)) < 0.5
+    await premise_case(dut, "replica_unreachable", "tt", (3.0, 4.0, 0.5), never_long, "dll_fail",
+                       "no code voting too long", replica_scale=None)
 
 
 @cocotb.test()
 async def cells_too_slow(dut):
-    plant = slice_class().from_table(table_for("tt"), seed=SEED, replica_scale=1.5, main_scale=1.5)
-    await must_flag(dut, "cells_too_slow", plant, "dll_fail")
+    def long_at_zero(plant):
+        return vote_fractions(plant, [0], words=16)[0] >= 0.95
+    await premise_case(dut, "cells_too_slow", "tt", (1.5, 2.0, 2.5), long_at_zero, "dll_fail",
+                       "votes too long at code 0", replica_scale=None, main_scale=None)
 
 
 @cocotb.test()
 async def cursor_above_full_scale(dut):
-    plant = slice_class().from_table(table_for("ff"), seed=SEED, cursor_scale=2.0)
-    await must_flag(dut, "cursor_above_full_scale", plant, "lms_fail")
+    allowed, _ = lock_codes(slice_class().from_table(table_for("ff"), seed=SEED))
+    code = min(allowed) if allowed else 32
+
+    def railed(plant):
+        return above_full_scale(plant, code)
+    await premise_case(dut, "cursor_above_full_scale", "ff", (2.0, 3.0, 4.0), railed, "lms_fail",
+                       "every data-1 sample above dlev 31", cursor_scale=None)
 
 
 @cocotb.test()
 async def odd_stream_shifted(dut):
     plant = slice_class().from_table(table_for("tt"), seed=SEED, odd_shift=2)
-    await must_flag(dut, "odd_stream_shifted", plant, "align_fail")
+    await must_flag(dut, "odd_stream_shifted", plant, "align_fail", note="odd stream 2 bits late")
 
 
 # ---------------------------------------------------------------------------
@@ -185,7 +213,7 @@ async def dlev_stale(dut):
         stale = min(converged + 3, 31)
         bench = LogicBench(dut)
         await bench.start(clock=False)
-        plant = slice_class().from_table(table_for("tt"), seed=SEED + 1)
+        plant = slice_class().from_table(table_for("tt"), seed=SEED)
         status = await bench.bring_up(plant, writes=[(DLEV, stale)])
         if not status["ready"]:
             problems.append(f"not ready from dlev {stale}: {summary(status)}")

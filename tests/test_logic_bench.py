@@ -33,29 +33,47 @@ def test_signed5():
     assert [logic_bench.signed5(v) for v in (0, 15, 16, 17, 31)] == [0, 15, -16, -15, -1]
 
 
-class LinearCells:
-    def __init__(self, code0, step):
-        self.code0, self.step = code0, step
+class VotePlant:
+    """Two-cell delay of 100 + 1.0 ps a code, votes 1 between 125 and 250 ps, optional mixed codes."""
 
-    def cell_ps(self, code):
-        return self.code0 + self.step * code
+    def __init__(self, mixed=()):
+        self.mixed = set(mixed)
+        self.flip = 0
+
+    def word(self, main, rep, taps, dlev, ctle):
+        loop_ps = 100.0 + 1.0 * rep
+        if rep in self.mixed:
+            self.flip ^= 1
+            return 0, 0, 0b0011 if self.flip else 0b0111
+        return 0, 0, 0b1111 if 125.0 < loop_ps < 250.0 else 0
 
 
-def test_lock_error_known_answer():
-    error, step = logic_bench.lock_error(LinearCells(50.0, 0.5), 25)
-    assert error == pytest.approx(0.0) and step == pytest.approx(0.5)
-    error, step = logic_bench.lock_error(LinearCells(50.0, 0.5), 29)
-    assert error == pytest.approx(2.0)
+def test_lock_codes_bracket_the_crossing():
+    allowed, fractions = logic_bench.lock_codes(VotePlant(), words=2)
+    assert allowed == {25, 26}
+    assert fractions[25] == 0.0 and fractions[26] == 1.0
+
+
+def test_lock_codes_take_mixed_codes():
+    allowed, _ = logic_bench.lock_codes(VotePlant(mixed=(25, 26)), words=2)
+    assert allowed == {24, 25, 26}
+
+
+def test_lock_codes_without_crossing():
+    class Short(VotePlant):
+        def word(self, *args):
+            return 0, 0, 0
+    assert logic_bench.lock_codes(Short(), words=1)[0] == set()
+    assert "never" in logic_bench.check_lock(set(), {"dcode_rep": 1, "dcode_main": 1})[0]
 
 
 def test_lock_check_names_the_code_that_is_off():
-    cells = LinearCells(50.0, 0.5)
-    assert logic_bench.check_lock(cells, {"dcode_rep": 25, "dcode_main": 26}) == []
-    off_main = logic_bench.check_lock(cells, {"dcode_rep": 25, "dcode_main": 28})
-    off_rep = logic_bench.check_lock(cells, {"dcode_rep": 28, "dcode_main": 25})
-    assert len(off_main) == 1 and off_main[0].startswith("main code 28")
-    assert len(off_rep) == 1 and off_rep[0].startswith("replica code 28")
-    assert logic_bench.check_lock(cells, {"dcode_rep": 23, "dcode_main": 25})[0].startswith("replica")
+    allowed = {24, 25}
+    assert logic_bench.check_lock(allowed, {"dcode_rep": 25, "dcode_main": 24}) == []
+    off_main = logic_bench.check_lock(allowed, {"dcode_rep": 25, "dcode_main": 27})
+    off_rep = logic_bench.check_lock(allowed, {"dcode_rep": 27, "dcode_main": 25})
+    assert len(off_main) == 1 and off_main[0].startswith("main code 27")
+    assert len(off_rep) == 1 and off_rep[0].startswith("replica code 27")
 
 
 def test_summary_fails_a_case_without_a_record_or_against_cocotb():
@@ -73,3 +91,23 @@ def test_summary_fails_a_case_without_a_record_or_against_cocotb():
 def test_summary_keeps_a_failed_record():
     lines, failures = run_logic.summarise(["a"], {"a": True}, {"a": {"passed": False, "reason": "no lock"}})
     assert failures == 1 and "no lock" in lines[0]
+
+
+class WordPlant:
+    def __init__(self, words):
+        self.words = list(words)
+
+    def word(self, main, rep, taps, dlev, ctle):
+        return self.words.pop(0)
+
+
+def test_above_full_scale_needs_every_data_one_above():
+    assert logic_bench.above_full_scale(WordPlant([(0b1011, 0b1011, 0)] * 2), 20, words=2)
+    assert logic_bench.above_full_scale(WordPlant([(0b1011, 0b1111, 0)] * 2), 20, words=2)
+    assert not logic_bench.above_full_scale(WordPlant([(0b1011, 0b1011, 0), (0b1011, 0b0011, 0)]), 20, words=2)
+    assert not logic_bench.above_full_scale(WordPlant([(1 << 31, 0, 0), (0, 0, 0)]), 20, words=2)
+
+
+def test_vote_fractions_count_each_code():
+    plant = WordPlant([(0, 0, 0b0001), (0, 0, 0b0011), (0, 0, 0b1111), (0, 0, 0b0000)])
+    assert logic_bench.vote_fractions(plant, [5, 6], words=2) == [3 / 8, 4 / 8]
