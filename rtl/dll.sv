@@ -48,7 +48,7 @@ module dll #(
 
     // vote count over one window
     assign long_sum   = long_votes + 10'(votes[0]) + 10'(votes[1]) + 10'(votes[2]) + 10'(votes[3]);
-    assign vote_total = {window, 2'b00};
+    assign vote_total = {1'b0, window, 2'b00};
     assign window_end = (blank == 3'd0) && (words + 8'd1 >= window);
     assign too_long   = {long_sum, 1'b0} > vote_total;
     assign too_short  = {long_sum, 1'b0} < vote_total;

@@ -29,6 +29,7 @@ module lms (
     logic [4:0]  code [4];
     logic [4:0]  snapshot [4];
     logic [4:0]  code_all [5];
+    logic [4:0]  magnitude [5];
     logic        window_end;
     logic        settle_end;
     logic        all_near;
@@ -136,6 +137,10 @@ module lms (
     assign code_all[3] = code[2];
     assign code_all[4] = code[3];
 
+    for (genvar t = 0; t < 5; t++) begin : g_magnitude
+        assign magnitude[t] = code_all[t][4] ? 5'd0 - code_all[t] : code_all[t];
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tap_sign  <= '0;
@@ -144,8 +149,7 @@ module lms (
             for (int t = 0; t < 5; t++) begin
                 tap_sign[t] <= code_all[t][4];
                 for (int u = 0; u < 15; u++)
-                    tap_therm[15 * t + u] <= code_all[t][4] ? ($signed(code_all[t]) <= -(u + 1))
-                                                            : ($signed(code_all[t]) >= (u + 1));
+                    tap_therm[15 * t + u] <= magnitude[t] > 5'(u);
             end
         end
     end

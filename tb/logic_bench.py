@@ -130,6 +130,7 @@ class LogicBench:
         self.taps = [0] * 5
         self.dcode_main = self.dcode_rep = self.dlev = self.ctle = 0
         self.ready = self.flags = self.state = 0
+        self.tap_jumps = []
 
     async def start(self, clock=True):
         dut = self.dut
@@ -178,6 +179,7 @@ class LogicBench:
         dut = self.dut
         await RisingEdge(dut.clk_word)
         codes = int(dut.codes_out.value)
+        previous_taps = self.taps
         self.taps = decode_taps(codes >> 75 & 0x1F, codes & ((1 << 75) - 1))
         self.dcode_main = codes >> 80 & 0x3F
         self.dcode_rep = codes >> 86 & 0x3F
@@ -185,7 +187,14 @@ class LogicBench:
         self.ctle = codes >> 97 & 0x7
         self.ready = codes >> 100 & 1
         self.flags = codes >> 101 & 0xF
+        previous_state = self.state
         self.state = codes >> 105 & 0x7
+
+        # one thermometer line a step, except when RESET clears the taps
+        if previous_state != 0 and self.state != 0:
+            for tap, (old, new) in enumerate(zip(previous_taps, self.taps)):
+                if abs(new - old) > 1:
+                    self.tap_jumps.append(f"tap {tap} from {old} to {new} at word {self.words}")
         if self.ready:
             self.ready_seen = True
         if self.plant is None:
@@ -227,6 +236,10 @@ class LogicBench:
             if until_state is not None and name == until_state:
                 break
         return last
+
+    async def run_words(self, count):
+        for _ in range(count):
+            await self.word()
 
     async def bring_up(self, plant, writes=(), control=CTRL_NORMAL, max_words=60000, until_state=None):
         self.plant = plant

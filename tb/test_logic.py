@@ -37,13 +37,13 @@ async def normal_bringup(dut, name, corner, pattern="prbs7", control=CTRL_NORMAL
     status = await bench.bring_up(plant, control=control)
     problems = []
     if status["state"] != "READY" or not status["ready"]:
-        problems.append("not ready")
+        problems.append(f"not ready: {summary(status)}")
     else:
         problems += check_lock(lock_codes(slice_class().from_table(table_for(corner), seed=SEED))[0], status)
 
         # loops stay on and the checker stays clean in READY
         errors_before = status["errors"]
-        await bench.run_until(AFTER_READY_WORDS, until_state="never")
+        await bench.run_words(AFTER_READY_WORDS)
         after = await bench.status()
         if not after["ready"]:
             problems.append(f"left READY: {summary(after)}")
@@ -51,6 +51,8 @@ async def normal_bringup(dut, name, corner, pattern="prbs7", control=CTRL_NORMAL
             problems.append(f"{after['errors'] - errors_before} bit errors in READY")
         if not after["prbs_locked"]:
             problems.append("PRBS lock lost in READY")
+    if bench.tap_jumps:
+        problems.append(f"{len(bench.tap_jumps)} tap moves of more than one unit, first {bench.tap_jumps[0]}")
     if report:
         record(name, not problems, "; ".join(problems) or summary(status), seconds=round(time.time() - started, 1))
     return bench, plant, status
@@ -67,6 +69,8 @@ async def must_flag(dut, name, plant, expected, writes=(), note=""):
         problems.append("reached READY")
     if expected not in raised:
         problems.append(f"{expected} not raised")
+    if bench.tap_jumps:
+        problems.append(f"{len(bench.tap_jumps)} tap moves of more than one unit, first {bench.tap_jumps[0]}")
     record(name, not problems, "; ".join(problems + [note]) if problems else f"{note}, {summary(status)}",
            seconds=round(time.time() - started, 1))
 
@@ -215,6 +219,8 @@ async def dlev_stale(dut):
         await bench.start(clock=False)
         plant = slice_class().from_table(table_for("tt"), seed=SEED)
         status = await bench.bring_up(plant, writes=[(DLEV, stale)])
+        if bench.tap_jumps:
+            problems.append(f"{len(bench.tap_jumps)} tap moves of more than one unit")
         if not status["ready"]:
             problems.append(f"not ready from dlev {stale}: {summary(status)}")
         else:
@@ -225,3 +231,44 @@ async def dlev_stale(dut):
                 problems.append(f"dlev {status['dlev']} against {converged}")
     record("dlev_stale", not problems, "; ".join(problems) or f"preset {stale}, {summary(status)}",
            seconds=round(time.time() - started, 1))
+
+
+# ---------------------------------------------------------------------------
+# Loops on in READY
+# ---------------------------------------------------------------------------
+DRIFT_SCALE = 1.03
+DRIFT_WORDS = 4096
+
+
+@cocotb.test()
+async def loops_in_ready(dut):
+    """In READY, a threshold made stale by 3 codes and cells made 3 % slower must both be taken up."""
+    started = time.time()
+    bench, plant, reference = await normal_bringup(dut, "loops_in_ready", "tt", report=False)
+    problems = []
+    status = reference
+    converged = reference["dlev"]
+    if not reference["ready"]:
+        problems.append(f"reference bring-up failed: {summary(reference)}")
+    elif not (hasattr(plant, "replica_scale") and hasattr(plant, "main_scale")):
+        problems.append("the plant has no replica_scale and main_scale to drift")
+    else:
+        await bench.write(DLEV, min(converged + 3, 31))
+        plant.replica_scale *= DRIFT_SCALE
+        plant.main_scale *= DRIFT_SCALE
+        await bench.run_words(DRIFT_WORDS)
+        status = await bench.status()
+        if not status["ready"]:
+            problems.append(f"left READY: {summary(status)}")
+        if abs(status["dlev"] - converged) > 1:
+            problems.append(f"dlev {status['dlev']} against {converged}")
+        if reference["dcode_rep"] - status["dcode_rep"] < 2:
+            problems.append(f"replica code {reference['dcode_rep']} to {status['dcode_rep']}, expected 2 or more lower")
+        if abs(status["dcode_main"] - status["dcode_rep"]) > 1:
+            problems.append(f"main code {status['dcode_main']} did not follow replica code {status['dcode_rep']}")
+    if bench.tap_jumps:
+        problems.append(f"{len(bench.tap_jumps)} tap moves of more than one unit")
+    record("loops_in_ready", not problems, "; ".join(problems) or
+           f"rep {reference['dcode_rep']} to {status['dcode_rep']}, main {status['dcode_main']}, "
+           f"dlev {converged} preset {min(converged + 3, 31)} back to {status['dlev']}, "
+           f"{status['errors'] - reference['errors']} errors after the step", seconds=round(time.time() - started, 1))
