@@ -373,10 +373,17 @@ tested on a top with one output left undriven and one following an X input (test
 tb/run_logic.py builds the RTL with tb/harness.sv and runs the cocotb cases of tb/test_logic.py on Icarus. The
 harness turns each word from the plant into four clk2g beats, and every word the bench reads the codes from the
 outputs of top (taps decoded from the sign and thermometer lines) and gives them to the plant for the next word.
-The plant is model.plant on the tables tests/cases/model_tt.json, model_ss.json and model_ff.json. The bench keeps
-the default windows and lowers the ADAPT and ALIGN time-outs to 6,000 and 512 words in the cases that must end in
-a flag, which keeps the whole bench within a few minutes. tb/bringup.py runs one normal bring-up on a given table
-for the model bench.
+The plant is model.plant on the tables tests/cases/model_tt.json, model_ss.json and model_ff.json, with a fixed
+seed. Every word the bench also checks that no tap code moves by more than one unit outside RESET, so that each
+LMS step switches one thermometer line. The bench keeps the default windows and lowers the ADAPT and ALIGN
+time-outs to 6,000 and 512 words in the cases that must end in a flag, which keeps the whole bench within a few
+minutes. tb/bringup.py runs one normal bring-up on a given table for the model bench.
+
+Lock is judged on the plant alone. The replica and main codes are swept together over all 64 codes, 16 words
+each, with the seed of the case, and the two codes around the first code with a majority of "too long" votes
+bracket 62.5 ps a cell. Codes with mixed votes lie within the PD's noise of that point and are accepted too. A
+case that must end in a flag first shows on the plant alone that its scale makes calibration impossible. It tries
+the scales listed below in order and fails when none does.
 
 The cases are listed below. A case passes when its own check passes and cocotb reports no error.
 
@@ -399,13 +406,16 @@ The cases are listed below. A case passes when its own check passes and cocotb r
      - from start code S of 0, 32 and 63, DLL_LOCK left with both codes within one step of 62.5 ps (R1)
    * - replica_unreachable
      - tt
-     - replica_scale 3, dll_fail raised and READY never reached (R1)
+     - the first replica_scale of 3, 4 and 0.5 at which no code votes "too long"; dll_fail raised and READY
+       never reached (R1)
    * - cells_too_slow
      - tt
-     - replica_scale and main_scale 1.5, dll_fail raised and READY never reached (C1)
+     - the first of 1.5, 2 and 2.5, as replica_scale and main_scale, at which code 0 votes "too long"; dll_fail
+       raised and READY never reached (C1)
    * - cursor_above_full_scale
      - ff
-     - cursor_scale 2, lms_fail raised and READY never reached (R6)
+     - the first cursor_scale of 2, 3 and 4 that puts every data-1 sample above dlev 31; lms_fail raised and
+       READY never reached (R6)
    * - odd_stream_shifted
      - tt
      - odd_shift 2, align_fail raised and READY never reached (R7)
@@ -413,6 +423,10 @@ The cases are listed below. A case passes when its own check passes and cocotb r
      - tt
      - after a reference bring-up, dlev preset 3 codes above its converged value; READY with every adapted tap
        within one code of the reference and dlev back within one code (R6)
+   * - loops_in_ready
+     - tt
+     - in READY, dlev written 3 codes high and both cells made 3 % slower; after 4,096 words still READY,
+       dlev back within one code, the replica code 2 or more codes lower and the main code within one of it
 
 6.3 Synthesis check
 -------------------

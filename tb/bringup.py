@@ -6,7 +6,6 @@
 import argparse
 import json
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -20,7 +19,7 @@ def main():
     parser.add_argument("--out", required=True, help="result file")
     parser.add_argument("--pattern", default="prbs7", choices=["prbs7", "prbs31"])
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--work", default=None, help="simulation folder (default: a temporary one)")
+    parser.add_argument("--work", default=None, help="simulation folder (default: logic_bringup beside --out)")
     args = parser.parse_args()
 
     table = Path(args.table).resolve()
@@ -30,7 +29,7 @@ def main():
         return 2
     if out.exists():
         out.unlink()
-    work = Path(args.work).resolve() if args.work else Path(tempfile.mkdtemp(prefix="bringup_"))
+    work = Path(args.work).resolve() if args.work else out.parent / "logic_bringup"
     env = {"LOGIC_TABLE": str(table), "LOGIC_OUT": str(out), "LOGIC_PATTERN": args.pattern,
            "LOGIC_SEED": str(args.seed)}
     try:
