@@ -414,8 +414,8 @@ The cases are listed below. A case passes when its own check passes and cocotb r
        raised and READY never reached (C1)
    * - cursor_above_full_scale
      - ff
-     - the first cursor_scale of 2, 3 and 4 that puts every data-1 sample above dlev 31; lms_fail raised and
-       READY never reached (R6)
+     - the first cursor_scale of 2, 3, 4 and 6 that puts three quarters of the data-1 samples above dlev 31
+       with the main tap alone; lms_fail raised and READY never reached (R6)
    * - odd_stream_shifted
      - tt
      - odd_shift 2, align_fail raised and READY never reached (R7)

@@ -92,13 +92,15 @@ def lock_codes(plant, words=16):
     return allowed, fractions
 
 
-def above_full_scale(plant, code, words=32):
-    """True when every data-1 sample lies above the top threshold code at the given delay code."""
+def above_full_scale(plant, code, words=32, share=0.75):
+    """True when at least the given share of data-1 samples lies above the top threshold code, so that the
+    threshold loop can only push against its rail."""
+    ones = above = 0
     for _ in range(words):
         data, error, _ = plant.word(code, code, PROBE_TAPS, 31, PROBE_CTLE)
-        if data & ~error & 0xFFFFFFFF:
-            return False
-    return True
+        ones += bin(data & 0xFFFFFFFF).count("1")
+        above += bin(data & error & 0xFFFFFFFF).count("1")
+    return ones > 0 and above >= share * ones
 
 
 def check_lock(allowed, status):

@@ -98,9 +98,16 @@ def main():
     try:
         sys.path[:0] = [str(TB), str(ROOT)]
         importlib.import_module(plant).Slice
+        bench = importlib.import_module("logic_bench")
+        tables = [bench.table_for(corner) for corner in ("tt", "ss", "ff")]
     except (ImportError, AttributeError) as error:
         print(f"logic bench could not run: plant {plant} is not importable ({error})")
         return 2
+    except FileNotFoundError as error:
+        print(f"logic bench could not run: {error}")
+        return 2
+    if plant != "standin_plant":
+        print("tables " + ", ".join(str(table) for table in tables))
     try:
         xml = simulate("test_logic", work, {"LOGIC_RESULTS": str(results)}, testcase=args.case)
         outcomes = xml_outcomes(xml)

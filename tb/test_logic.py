@@ -190,8 +190,8 @@ async def cursor_above_full_scale(dut):
 
     def railed(plant):
         return above_full_scale(plant, code)
-    await premise_case(dut, "cursor_above_full_scale", "ff", (2.0, 3.0, 4.0), railed, "lms_fail",
-                       "every data-1 sample above dlev 31", cursor_scale=None)
+    await premise_case(dut, "cursor_above_full_scale", "ff", (2.0, 3.0, 4.0, 6.0), railed, "lms_fail",
+                       "three quarters of the data-1 samples above dlev 31", cursor_scale=None)
 
 
 @cocotb.test()

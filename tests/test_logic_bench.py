@@ -1,6 +1,10 @@
 # ---------------------------------------------------------------------------
 # test_logic_bench.py : tap decode, lock check and case summary of the logic bench
 # ---------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
 import pytest
 
 from tb import logic_bench, run_logic
@@ -101,13 +105,50 @@ class WordPlant:
         return self.words.pop(0)
 
 
-def test_above_full_scale_needs_every_data_one_above():
+def test_above_full_scale_needs_most_data_ones_above():
     assert logic_bench.above_full_scale(WordPlant([(0b1011, 0b1011, 0)] * 2), 20, words=2)
     assert logic_bench.above_full_scale(WordPlant([(0b1011, 0b1111, 0)] * 2), 20, words=2)
+    many = (0xFFFFFFFF, 0xFFFFFFFE, 0)
+    assert logic_bench.above_full_scale(WordPlant([many, many]), 20, words=2)
     assert not logic_bench.above_full_scale(WordPlant([(0b1011, 0b1011, 0), (0b1011, 0b0011, 0)]), 20, words=2)
-    assert not logic_bench.above_full_scale(WordPlant([(1 << 31, 0, 0), (0, 0, 0)]), 20, words=2)
+    assert not logic_bench.above_full_scale(WordPlant([(0xFFFF, 0xFF, 0), (0xFFFF, 0xFFF, 0)]), 20, words=2)
+    assert logic_bench.above_full_scale(WordPlant([(0xFFFF, 0xFF, 0), (0xFFFF, 0xFFFF, 0)]), 20, words=2)
+    assert not logic_bench.above_full_scale(WordPlant([(0, 0, 0), (0, 0, 0)]), 20, words=2)
 
 
 def test_vote_fractions_count_each_code():
     plant = WordPlant([(0, 0, 0b0001), (0, 0, 0b0011), (0, 0, 0b1111), (0, 0, 0b0000)])
     assert logic_bench.vote_fractions(plant, [5, 6], words=2) == [3 / 8, 4 / 8]
+
+
+def test_declared_cases_hold_the_calibration_failures():
+    names = run_logic.declared_tests("test_logic")
+    for name in ("bringup_tt", "bringup_ss", "bringup_ff", "replica_unreachable", "cells_too_slow",
+                 "cursor_above_full_scale", "odd_stream_shifted", "dlev_stale", "prbs31_lock"):
+        assert name in names
+    assert len(names) == len(set(names))
+
+
+def test_bench_without_plant_fails(tmp_path):
+    env = dict(os.environ, LOGIC_PLANT="missing_plant_module")
+    run = subprocess.run([sys.executable, str(run_logic.TB / "run_logic.py"), "--work", str(tmp_path)],
+                         capture_output=True, text=True, env=env, timeout=120)
+    assert run.returncode != 0
+    assert "could not run" in run.stdout
+    assert "failures =" not in run.stdout
+
+
+def test_bringup_without_table_fails(tmp_path):
+    run = subprocess.run([sys.executable, str(run_logic.TB / "bringup.py"), "--table", str(tmp_path / "none.json"),
+                          "--out", str(tmp_path / "result.json")], capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0
+    assert not (tmp_path / "result.json").exists()
+
+
+def test_bench_without_tables_fails(tmp_path):
+    env = dict(os.environ, LOGIC_TABLES=str(tmp_path))
+    env.pop("LOGIC_PLANT", None)
+    run = subprocess.run([sys.executable, str(run_logic.TB / "run_logic.py"), "--work", str(tmp_path)],
+                         capture_output=True, text=True, env=env, timeout=120)
+    assert run.returncode != 0
+    assert "could not run" in run.stdout
