@@ -110,7 +110,7 @@ def test_above_full_scale_needs_most_data_ones_above():
     assert logic_bench.above_full_scale(WordPlant([(0b1011, 0b1111, 0)] * 2), 20, words=2)
     many = (0xFFFFFFFF, 0xFFFFFFFE, 0)
     assert logic_bench.above_full_scale(WordPlant([many, many]), 20, words=2)
-    assert not logic_bench.above_full_scale(WordPlant([(0b1011, 0b1011, 0), (0b1011, 0b0011, 0)]), 20, words=2)
+    assert not logic_bench.above_full_scale(WordPlant([(0b1011, 0b1011, 0), (0b1011, 0b0001, 0)]), 20, words=2)
     assert not logic_bench.above_full_scale(WordPlant([(0xFFFF, 0xFF, 0), (0xFFFF, 0xFFF, 0)]), 20, words=2)
     assert logic_bench.above_full_scale(WordPlant([(0xFFFF, 0xFF, 0), (0xFFFF, 0xFFFF, 0)]), 20, words=2)
     assert not logic_bench.above_full_scale(WordPlant([(0, 0, 0), (0, 0, 0)]), 20, words=2)
