@@ -370,7 +370,7 @@ tested on a top with one output left undriven and one following an X input (test
 6.2 Logic bench
 ---------------
 
-tb/run_logic.py builds the RTL with tb/harness.sv and runs the cocotb cases of tb/test_logic.py on Icarus. The
+tb/run_logic.py builds the RTL with tb/harness.sv and runs the cocotb cases of tb/logic_cases.py on Icarus. The
 harness turns each word from the plant into four clk2g beats, and every word the bench reads the codes from the
 outputs of top (taps decoded from the sign and thermometer lines) and gives them to the plant for the next word.
 The plant is model.plant on the tables tests/cases/model_tt.json, model_ss.json and model_ff.json, with a fixed

@@ -87,7 +87,7 @@ def main():
         results.unlink()
 
     started = time.time()
-    expected = declared_tests("test_logic")
+    expected = declared_tests("logic_cases")
     if args.case:
         expected = [name for name in expected if name == args.case]
     if not expected:
@@ -109,7 +109,7 @@ def main():
     if plant != "standin_plant":
         print("tables " + ", ".join(str(table) for table in tables))
     try:
-        xml = simulate("test_logic", work, {"LOGIC_RESULTS": str(results)}, testcase=args.case)
+        xml = simulate("logic_cases", work, {"LOGIC_RESULTS": str(results)}, testcase=args.case)
         outcomes = xml_outcomes(xml)
     except Exception as error:
         print(f"logic bench could not run: {error}")

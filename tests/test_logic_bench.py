@@ -122,7 +122,7 @@ def test_vote_fractions_count_each_code():
 
 
 def test_declared_cases_hold_the_calibration_failures():
-    names = run_logic.declared_tests("test_logic")
+    names = run_logic.declared_tests("logic_cases")
     for name in ("bringup_tt", "bringup_ss", "bringup_ff", "replica_unreachable", "cells_too_slow",
                  "cursor_above_full_scale", "odd_stream_shifted", "dlev_stale", "prbs31_lock"):
         assert name in names

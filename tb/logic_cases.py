@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_logic.py : self-checking cases of the logic around the plant
+# logic_cases.py : self-checking cases of the logic around the plant
 # ---------------------------------------------------------------------------
 import time
 
