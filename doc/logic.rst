@@ -12,7 +12,8 @@ APB interface, so the crossing between the two domains is a fixed-phase transfer
 collects four beats of 8 data bits, 8 error bits and one PD vote into a 32-bit data word, a 32-bit error word and
 four votes. Its word registers load on the clk2g edge that lowers clk_word, so they are stable for two clk2g cycles
 on either side of the rising edge of clk_word. Bit din[2i] is the even demultiplexer's q_i and din[2i+1] the odd
-one's, din[0] is the earliest bit, and word bit 8k+i is din[i] of beat k.
+one's, din[0] is the earliest bit, and word bit 8k+i is din[i] of beat k. For timing, clk_word is a generated
+clock, clk2g divided by 4 at the clk_word flip-flop of the gearbox.
 
 rst_n clears every flip-flop at once and is released through two flip-flops on clk2g. After reset the
 sequencer waits in RESET until run is set, so the time-out and window registers can be written first.

@@ -21,9 +21,9 @@ module dll #(
 );
 
     typedef enum logic [1:0] {
-        FIRST = 2'd0,
+        FIRST  = 2'd0,
         SEARCH = 2'd1,
-        TRACK = 2'd2,
+        TRACK  = 2'd2,
         RAILED = 2'd3
     } phase_t;
 

@@ -47,8 +47,8 @@ module seq (
     logic        lms_done;
     logic        dlev_done;
 
-    assign failed   = dll_fail || lms_fail || align_fail || check_fail;
-    assign lms_done = !lms_en || lms_settled;
+    assign failed    = dll_fail || lms_fail || align_fail || check_fail;
+    assign lms_done  = !lms_en || lms_settled;
     assign dlev_done = !dlev_en || dlev_settled;
 
     always_comb begin
