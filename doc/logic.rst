@@ -378,7 +378,9 @@ The plant is model.plant on the tables tests/cases/model_tt.json, model_ss.json 
 seed. Every word the bench also checks that no tap code moves by more than one unit outside RESET, so that each
 LMS step switches one thermometer line. The bench keeps the default windows and lowers the ADAPT and ALIGN
 time-outs to 6,000 and 512 words in the cases that must end in a flag, which keeps the whole bench within a few
-minutes. tb/bringup.py runs one normal bring-up on a given table for the model bench.
+minutes. tb/bringup.py runs one normal bring-up on a given table for the model bench. Setting LOGIC_PLANT to
+standin_plant selects tb/standin_plant.py instead of the model, a small slice with the same interface built from a
+linear pulse response and a linear delay per code.
 
 Lock is judged on the plant alone. The replica and main codes are swept together over all 64 codes, 16 words
 each, with the seed of the case, and the two codes around the first code with a majority of "too long" votes
@@ -438,6 +440,61 @@ synth, which must finish with no latch and pass check -assert.
 7. Results
 ==========
 
+The reset test (signoff sim, bench reset, revision 0bf6b2d) found 0 unknown bits of 700 checked, that is 140
+output bits in each of 5 samples.
+
+The logic bench has not yet run on model.plant with the model's tables, which are not in the tree. The run below
+used the stand-in plant (signoff sim, bench logic, LOGIC_PLANT=standin_plant, revision 0bf6b2d). All 16 cases
+passed in 154 s on one core. Bring-up times are from the BRINGUP register, at 2 ns a word, and they are figures
+of the stand-in, not of the slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 50
+
+   * - Case
+     - Result
+     - Outcome
+   * - bringup_tt
+     - pass
+     - READY in 7.9 µs, replica code 28, main 29, taps −2, −6, 0, +1, dlev 22
+   * - bringup_ss
+     - pass
+     - READY in 7.1 µs, replica code 10, main 9
+   * - bringup_ff
+     - pass
+     - READY in 8.7 µs, replica code 50, main 50
+   * - prbs31_lock
+     - pass
+     - READY in 7.9 µs with PRBS31
+   * - dll_start_S_ss
+     - pass
+     - codes 9 to 10 from starts 0, 32 and 63
+   * - dll_start_S_ff
+     - pass
+     - codes 49 to 51 from starts 0, 32 and 63
+   * - replica_unreachable
+     - pass
+     - dll_fail at code 63 with replica_scale 3
+   * - cells_too_slow
+     - pass
+     - dll_fail at code 0 with both scales 1.5
+   * - cursor_above_full_scale
+     - pass
+     - lms_fail with dlev at 31 and cursor_scale 3
+   * - odd_stream_shifted
+     - pass
+     - align_fail after ALIGN's time-out
+   * - dlev_stale
+     - pass
+     - from dlev 25 back to 22, READY with taps within one code
+   * - loops_in_ready
+     - pass
+     - replica code 28 to 25 and main code to 25 after the 3 % drift, dlev 25 back to 22, no PRBS error
+
+A copy of the RTL with the lms_step_sign fault of tests/faults was run on the stand-in plant at revision 50c576f.
+Six of the 15 cases of that revision failed (every normal bring-up, odd_stream_shifted and dlev_stale).
+
 8. Design failures
 ==================
 
@@ -445,5 +502,9 @@ synth, which must finish with no latch and pass check -assert.
 code 0.45 ps from 62.5 ps against a step of 0.45 ps, because the comparison had no rounding margin. The check now
 allows 1e-9 ps.
 
+**READY hold of one word.** The first check of the words after READY ran the plant through the same loop that
+stops at READY, so it held READY for a single word. A plain word loop now holds it for 1,024 words.
+
 **Icarus and parameter arrays.** Icarus 13 rejected an unpacked localparam array of tap offsets in lms. The
-offset is now computed from the tap index.
+offset is now computed from the tap index. Icarus also warned on part selects inside always_comb blocks, which
+it treats as sensitive to every bit, so those expressions are now continuous assignments or a function.
