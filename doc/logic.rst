@@ -383,8 +383,9 @@ standin_plant selects tb/standin_plant.py instead of the model, a small slice wi
 linear pulse response and a linear delay per code.
 
 Lock is judged on the plant alone. The replica and main codes are swept together over all 64 codes, 16 words
-each, with the seed of the case, and the two codes around the first code with a majority of "too long" votes
-bracket 62.5 ps a cell. Codes with mixed votes lie within the PD's noise of that point and are accepted too. A
+each, with the seed and pattern of the case, so that the probe draws the same PD offset, and the two codes around
+the first code with a majority of "too long" votes bracket 62.5 ps a cell. The delay error that the PD offset
+leaves at that point is a term of the model's locked-delay budget, not a fault of the logic. Codes with mixed votes lie within the PD's noise of that point and are accepted too. A
 case that must end in a flag first shows on the plant alone that its scale makes calibration impossible. It tries
 the scales listed below in order and fails when none does.
 
@@ -501,6 +502,11 @@ Six of the 15 cases of that revision failed (every normal bring-up, odd_stream_s
 **Lock check at a step boundary.** The first dll_start_63_ff run on the stand-in plant failed with the replica
 code 0.45 ps from 62.5 ps against a step of 0.45 ps, because the comparison had no rounding margin. The check now
 allows 1e-9 ps.
+
+**Lock probe with another PD offset.** On the model's typical table prbs31_lock failed with the replica code at
+45 against an expected 43 or 44. The plant draws its PD offset from the seed after the pattern's own state, so the
+probe, which ran PRBS7, drew another offset than the PRBS31 plant of the case. The probe now takes the case's
+seed and pattern, and the case passes with the codes at the crossing of its own PD.
 
 **READY hold of one word.** The first check of the words after READY ran the plant through the same loop that
 stops at READY, so it held READY for a single word. A plain word loop now holds it for 1,024 words.

@@ -39,7 +39,9 @@ async def normal_bringup(dut, name, corner, pattern="prbs7", control=CTRL_NORMAL
     if status["state"] != "READY" or not status["ready"]:
         problems.append(f"not ready: {summary(status)}")
     else:
-        problems += check_lock(lock_codes(slice_class().from_table(table_for(corner), seed=SEED))[0], status)
+        # the probe must draw the same PD offset, so it takes the same seed and pattern
+        probe = slice_class().from_table(table_for(corner), seed=SEED, pattern=pattern)
+        problems += check_lock(lock_codes(probe)[0], status)
 
         # loops stay on and the checker stays clean in READY
         errors_before = status["errors"]
