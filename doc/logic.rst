@@ -444,10 +444,10 @@ synth, which must finish with no latch and pass check -assert.
 The reset test (signoff sim, bench reset, revision 0bf6b2d) found 0 unknown bits of 700 checked, that is 140
 output bits in each of 5 samples.
 
-The logic bench has not yet run on model.plant with the model's tables, which are not in the tree. The run below
-used the stand-in plant (signoff sim, bench logic, LOGIC_PLANT=standin_plant, revision 0bf6b2d). All 16 cases
-passed in 154 s on one core. Bring-up times are from the BRINGUP register, at 2 ns a word, and they are figures
-of the stand-in, not of the slice.
+The logic bench ran on model.plant at revision 5bae25a with the model's typical and slow tables, both written by
+benches/model.py from block runs of the schematic at revision aee52c1. The fast table was not yet written, so the
+ff cases of that run used the typical table in its place and say nothing about ff. All 16 cases passed in 154 s on
+one core. Bring-up times are from the BRINGUP register at 2 ns a word and come from the model with the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -458,40 +458,41 @@ of the stand-in, not of the slice.
      - Outcome
    * - bringup_tt
      - pass
-     - READY in 7.9 µs, replica code 28, main 29, taps −2, −6, 0, +1, dlev 22
+     - READY in 8.5 µs, replica code 43, main 44, taps −2, −2, +1, −1, dlev 10
    * - bringup_ss
      - pass
-     - READY in 7.1 µs, replica code 10, main 9
-   * - bringup_ff
-     - pass
-     - READY in 8.7 µs, replica code 50, main 50
+     - READY in 7.9 µs, replica code 29, main 30, taps −2, −2, +2, 0, dlev 11
    * - prbs31_lock
      - pass
-     - READY in 7.9 µs with PRBS31
+     - READY in 8.6 µs, replica code 45, main 46
    * - dll_start_S_ss
      - pass
-     - codes 9 to 10 from starts 0, 32 and 63
-   * - dll_start_S_ff
-     - pass
-     - codes 49 to 51 from starts 0, 32 and 63
+     - codes 29 and 30 from starts 0, 32 and 63
    * - replica_unreachable
      - pass
-     - dll_fail at code 63 with replica_scale 3
+     - dll_fail at code 63 with replica_scale 4 (at 3 some code still votes "too long")
    * - cells_too_slow
      - pass
-     - dll_fail at code 0 with both scales 1.5
+     - dll_fail at code 0 with both scales 2 (at 1.5 code 0 does not vote "too long")
    * - cursor_above_full_scale
      - pass
-     - lms_fail with dlev at 31 and cursor_scale 3
+     - lms_fail with dlev at 31, cursor_scale 4 on the typical table
    * - odd_stream_shifted
      - pass
      - align_fail after ALIGN's time-out
    * - dlev_stale
      - pass
-     - from dlev 25 back to 22, READY with taps within one code
+     - from dlev 13 back to 9, READY with taps within one code of the reference
    * - loops_in_ready
      - pass
-     - replica code 28 to 25 and main code to 25 after the 3 % drift, dlev 25 back to 22, no PRBS error
+     - replica code 43 to 40 and main code to 40 after the 3 % drift, dlev 13 back to 9, no PRBS error
+
+The PD offset of the tables (2.4 ps σ on the two-cell loop) moves the lock point with the seed. At the typical
+corner the PD crossing of seed 7 lies at codes 43 and 44, where a cell takes 62.71 and 63.29 ps, while 62.5 ps lies
+between codes 42 and 43. With PRBS31 the same seed draws another offset and the loop locks at code 45 (63.87 ps).
+
+The bench also passed all 16 cases on the stand-in plant (signoff sim, LOGIC_PLANT=standin_plant, revision
+0bf6b2d) in 154 s.
 
 A copy of the RTL with the lms_step_sign fault of tests/faults was run on the stand-in plant at revision 50c576f.
 Six of the 15 cases of that revision failed (every normal bring-up, odd_stream_shifted and dlev_stale).
