@@ -494,8 +494,9 @@ between codes 42 and 43. With PRBS31 the same seed draws another offset and the 
 The bench also passed all 16 cases on the stand-in plant (signoff sim, LOGIC_PLANT=standin_plant, revision
 0bf6b2d) in 154 s.
 
-A copy of the RTL with the lms_step_sign fault of tests/faults was run on the stand-in plant at revision 50c576f.
-Six of the 15 cases of that revision failed (every normal bring-up, odd_stream_shifted and dlev_stale).
+A copy of the RTL with the lms_step_sign fault of tests/faults was run on the model plant with the same tables at
+revision cd2cb90. Six of the 16 cases failed (the four normal bring-ups, dlev_stale and loops_in_ready), each
+with the adapted taps railed at ±15 and align_fail raised.
 
 8. Design failures
 ==================
