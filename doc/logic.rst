@@ -277,7 +277,8 @@ read as 0. A write to a status register or to an unmapped address completes with
      - words from run to READY; stops at READY or at a flag
 
 One word is 2 ns, so the default time-outs are 8.2, 32.8, 2.0 and 16.4 µs. The reset value of ctle_code is the
-parameter CTLE_DEFAULT of top, to be set from the model at typical for this channel.
+parameter CTLE_DEFAULT of top, 7, the code of the first transistor lane and the one the model's typical table
+gives.
 
 4. Sequencer
 ============
@@ -444,10 +445,11 @@ synth, which must finish with no latch and pass check -assert.
 The reset test (signoff sim, bench reset, revision 0bf6b2d) found 0 unknown bits of 700 checked, that is 140
 output bits in each of 5 samples.
 
-The logic bench ran on model.plant at revision 5bae25a with the model's typical and slow tables, both written by
-benches/model.py from block runs of the schematic at revision aee52c1. The fast table was not yet written, so the
-ff cases of that run used the typical table in its place and say nothing about ff. All 16 cases passed in 154 s on
-one core. Bring-up times are from the BRINGUP register at 2 ns a word and come from the model with the RTL.
+The logic bench ran on model.plant at revision 92c7eac with the model's typical and slow tables, written by
+benches/model.py from block runs of the schematic (typical at 14:21 UTC, slow at 13:47 UTC on 2026-12-20). The
+fast table was not yet written, so the ff cases of that run used the typical table in its place and say nothing
+about ff. All 16 cases passed in 154 s on one core. Bring-up times are from the BRINGUP register at 2 ns a word
+and come from the model with the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +466,7 @@ one core. Bring-up times are from the BRINGUP register at 2 ns a word and come f
      - READY in 7.9 µs, replica code 29, main 30, taps −2, −2, +2, 0, dlev 11
    * - prbs31_lock
      - pass
-     - READY in 8.6 µs, replica code 45, main 46
+     - READY in 8.5 µs, replica code 44, main 45
    * - dll_start_S_ss
      - pass
      - codes 29 and 30 from starts 0, 32 and 63
@@ -487,9 +489,11 @@ one core. Bring-up times are from the BRINGUP register at 2 ns a word and come f
      - pass
      - replica code 43 to 40 and main code to 40 after the 3 % drift, dlev 13 back to 9, no PRBS error
 
-The PD offset of the tables (2.4 ps σ on the two-cell loop) moves the lock point with the seed. At the typical
-corner the PD crossing of seed 7 lies at codes 43 and 44, where a cell takes 62.71 and 63.29 ps, while 62.5 ps lies
-between codes 42 and 43. With PRBS31 the same seed draws another offset and the loop locks at code 45 (63.87 ps).
+The PD offset of the typical table (1.4 ps σ on the two-cell loop) moves the lock point with the seed. With seed
+7 the PD turns between codes 43 and 44, where a cell takes 62.71 and 63.29 ps, while 62.5 ps lies between codes
+42 and 43. The replica dithers between 43 and 44 and its rounded mean gives the main code 44, which is 0.83 ps a
+cell from 62.5 ps against a step of 0.58 ps. The offset and the rounding lean the same way here. The bench judges
+the logic against the crossing of the plant's own PD, and the offset belongs to the model's locked-delay budget.
 
 The bench also passed all 16 cases on the stand-in plant (signoff sim, LOGIC_PLANT=standin_plant, revision
 0bf6b2d) in 154 s.
