@@ -10,7 +10,7 @@ XSCHEM      := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlist spiceinit lane lane-behavioural model-tables unit test signoff clean
+.PHONY: all deps netlist spiceinit lane lane-behavioural model-tables logic reset unit test signoff clean
 all: netlist
 
 # ---------------------------------------------------------------------------
@@ -63,6 +63,15 @@ model-tables: deps netlist
 	  signoff sim --out build/signoff/model_$$corner signoff/freda.toml model --corner $$corner; \
 	  cp build/signoff/model_$$corner/spec/model/$$corner/model_$$corner.json tests/cases/ || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Logic bench and reset test
+# ---------------------------------------------------------------------------
+logic: deps
+	signoff sim signoff/freda.toml logic --corner tt
+
+reset: deps
+	signoff sim signoff/freda.toml reset --corner tt
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
