@@ -13,9 +13,9 @@ LOW_HZ       = 10e6
 PERIOD       = 4e-9
 EDGE         = 20e-12 / 0.6
 R5_VPPD      = 0.65
-STEPS_VPPD   = (0.05, 0.2, 0.35, 0.5, 0.65, 0.72, 0.8, 0.9, 1.0, 1.15, 1.3, 1.6)
+STEPS_VPPD   = (0.05, 0.35, 0.65, 0.8, 0.9, 1.0, 1.3)
 PAIR         = ("nm1", "nm2")
-TAILS        = ("nm4", "nm5")
+LOAD_CELL_CODE = 32
 
 
 # ---------------------------------------------------------------------------
@@ -107,7 +107,8 @@ def pole_frequency(freq, impedance):
 # Decks
 # ---------------------------------------------------------------------------
 def circuit(header, netlist, source):
-    """rx_term and ctle between a 100 ohm source and a stand-in for delay cell 1 and tap 0."""
+    """rx_term and ctle between a 100 ohm source and delay cell 1 and tap 0 behind the line coupling."""
+    codes = "\n".join(f"vk{bit}    k{bit}    0     {{vdd*{(LOAD_CELL_CODE >> bit) & 1}}}" for bit in range(6))
     return f"""* ctle bench
 .include {header}
 .include {netlist}
@@ -135,10 +136,39 @@ xterm  padp padn inp inn vdd 0 rx_term
 cinp   inp   0     {{1f*cscale}}
 cinn   inn   0     {{1f*cscale}}
 xctle  inp inn outp outn c0 c1 c2 ibias vdd 0 ctle
+coutp  outp  0     {{1f*cscale}}
+coutn  outn  0     {{1f*cscale}}
 
-* stand-in for delay cell 1 and tap 0 until those cells exist: 6 fF of input and 1 fF of wire a side
-cloadp outp  0     {{7f*cscale}}
-cloadn outn  0     {{7f*cscale}}
+* load: line coupling, delay cell 1 and tap 0 as in the FFE, on their own supply so that the
+* power figure is the CTLE's
+vddl   vddl  0     {{vdd}}
+{codes}
+vts    ts    0     {{vdd}}
+vtm0   tm0   0     {{vdd}}
+vtm1   tm1   0     {{vdd}}
+vtm2   tm2   0     {{vdd}}
+vtm3   tm3   0     {{vdd}}
+ibcell vddl  bcell {{20u/rscale}}
+ibtap  vddl  btap  {{20u/rscale}}
+.nodeset v(bcell)={{vdd/2}} v(btap)={{vdd/2}}
+ccoupp outp  linep {{2p*cscale}}
+ccoupn outn  linen {{2p*cscale}}
+rbiasp linep lbias {{500k*rscale}}
+rbiasn linen lbias {{500k*rscale}}
+rsensp cellp lbias {{2meg*rscale}}
+rsensn celln lbias {{2meg*rscale}}
+cbias  lbias 0     {{0.15f*cscale}}
+xcell1 linep linen cellp celln k0 k1 k2 k3 k4 k5 bcell vddl 0 dcell
+xtap0  linep linen sump sumn ts tm0 tm1 tm2 tm3 btap vddl 0 tap
+xtia   sump sumn tiap tian vddl 0 tia
+clinep linep 0     {{1f*cscale*dlwire}}
+clinen linen 0     {{1f*cscale*dlwire}}
+ccellp cellp 0     {{1f*cscale*dlwire}}
+ccelln celln 0     {{1f*cscale*dlwire}}
+csump  sump  0     {{1f*cscale}}
+csumn  sumn  0     {{1f*cscale}}
+ctiap  tiap  0     {{1f*cscale}}
+ctian  tian  0     {{1f*cscale}}
 """
 
 
@@ -152,7 +182,7 @@ def ac_deck(header, netlist):
     return circuit(header, netlist, source) + f"""
 .control
 op
-print v(outp) v(outn) v(xctle.sa) i(vdd)
+print v(outp) v(outn) v(inp) v(inn) v(xctle.sa) i(vdd)
 {loop}
 alter vsp ac=0
 alter vsn ac=0
@@ -186,7 +216,7 @@ def staircase(steps_vppd, rscale):
 
 
 def r5_deck(header, netlist):
-    devices = PAIR + TAILS
+    devices = PAIR
     probes = " ".join(f"@n.xctle.{d}[vdssat]" for d in devices)
     stop = 2 * len(STEPS_VPPD) * PERIOD
     return circuit(header, netlist, staircase(STEPS_VPPD, spice.corner()["rscale"])) + f"""
@@ -207,7 +237,7 @@ def bench_ac():
     header, netlist = spice.header_and_netlist()
     folder = spice.run_folder()
     log = spice.run(ac_deck(header, netlist), "ctle_ac", folder)
-    point = spice.measures(log, ["v(outp)", "v(outn)", "i(vdd)"])
+    point = spice.measures(log, ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "i(vdd)"])
     vdd = spice.corner()["vdd"]
 
     peaks = {}
@@ -228,13 +258,14 @@ def bench_ac():
     print(f"pole_ghz = {pole_frequency(zout['x'], zout['re'] + 1j * zout['im']) / 1e9:.2f}")
     print(f"power_mw = {-point['i(vdd)'] * vdd * 1e3:.3f}")
     print(f"out_cm_v = {(point['v(outp)'] + point['v(outn)']) / 2:.4f}")
+    print(f"in_cm_v = {(point['v(inp)'] + point['v(inn)']) / 2:.4f}")
 
 
 def bench_r5():
     header, netlist = spice.header_and_netlist()
     folder = spice.run_folder()
     spice.run(r5_deck(header, netlist), "ctle_r5", folder)
-    names = ["vin", "vout", "vds1", "vds2", "vsa", "vsb"] + [f"vdsat_{d}" for d in PAIR + TAILS]
+    names = ["vin", "vout", "vds1", "vds2", "vsa", "vsb"] + [f"vdsat_{d}" for d in PAIR]
     wave = spice.read_wrdata(folder / "r5_wave.txt", names)
     time = wave["x"]
 
@@ -249,12 +280,9 @@ def bench_r5():
     # headroom over the second period of the 0.65 Vppd step, whose edges are those of a steady square
     index = STEPS_VPPD.index(R5_VPPD)
     window = (time >= (2 * index + 1) * PERIOD) & (time <= (2 * index + 2) * PERIOD)
-    vds = {"nm1": wave["vds1"], "nm2": wave["vds2"], "nm4": wave["vsa"], "nm5": wave["vsb"]}
-    vds = {device: values[window] for device, values in vds.items()}
+    vds = {"nm1": wave["vds1"][window], "nm2": wave["vds2"][window]}
     vdsat = {device: wave[f"vdsat_{device}"][window] for device in vds}
-    pair = least_margin({d: vds[d] for d in PAIR}, {d: vdsat[d] for d in PAIR})
-    tails = least_margin({d: vds[d] for d in TAILS}, {d: vdsat[d] for d in TAILS})
-    worst = min(pair, tails)
+    worst = least_margin(vds, vdsat)
 
     # the same once the edges have settled, for comparison with the DC headroom budget
     start = (2 * index + 1) * PERIOD
@@ -271,8 +299,7 @@ def bench_r5():
         point = max(inputs)
     print(f"compression_vppd = {point:.4f}")
     print(f"vds_margin_mv = {worst[0] * 1e3:.1f}")
-    print(f"vds_margin_pair_mv = {pair[0] * 1e3:.1f}")
-    print(f"vds_margin_tail_mv = {tails[0] * 1e3:.1f}")
+    print(f"source_low_v = {min(wave['vsa'][window].min(), wave['vsb'][window].min()):.4f}")
     print(f"vds_margin_settled_mv = {settled[0] * 1e3:.1f}")
     print(f"note: least margin on {worst[1]}, V_ds from node voltages and V_dsat from the model's vdssat")
 

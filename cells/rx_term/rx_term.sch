@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rx_term.sch : 100 ohm termination and AC coupling} -600 -620 0 0 0.3 0.3 {}
+T {rx_term.sch : 100 ohm termination, AC coupling and input bias} -600 -620 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -500 0 0 {name=p1 lab=padp}
 C {devices/iopin.sym} -600 -460 0 0 {name=p2 lab=padn}
 C {devices/opin.sym} -600 -420 0 0 {name=p3 lab=inp}
@@ -24,7 +24,7 @@ C {devices/capa.sym} 200 -420 0 0 {name=C1 value=\{1p*cscale\} m=1}
 C {devices/lab_pin.sym} 200 -450 0 0 {name=l11 sig_type=std_logic lab=ctap}
 C {devices/lab_pin.sym} 200 -390 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {1 pF: common-mode return of the termination} 230 -430 0 0 0.15 0.15 {}
-T {coupling and 0.45 V bias} -300 -300 0 0 0.25 0.25 {}
+T {coupling and replica bias} -300 -300 0 0 0.25 0.25 {}
 C {devices/capa.sym} -200 -180 0 0 {name=C2 value=\{2p*cscale\} m=1}
 C {devices/lab_pin.sym} -200 -210 0 0 {name=l13 sig_type=std_logic lab=padp}
 C {devices/lab_pin.sym} -200 -150 0 0 {name=l14 sig_type=std_logic lab=inp}
@@ -41,18 +41,24 @@ C {devices/res.sym} 0 -20 0 0 {name=R4 value=\{500k*rscale\} m=1}
 C {devices/lab_pin.sym} 0 -50 0 0 {name=l19 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 0 10 0 0 {name=l20 sig_type=std_logic lab=vcm}
 T {as R3} 30 -30 0 0 0.15 0.15 {}
-C {devices/res.sym} 250 -180 0 0 {name=R5 value=\{250k*rscale\} m=1}
+C {devices/res.sym} 250 -180 0 0 {name=R5 value=\{44k*rscale\} m=1}
 C {devices/lab_pin.sym} 250 -210 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 250 -150 0 0 {name=l22 sig_type=std_logic lab=vcm}
-T {250k over 450k: 0.45 V at 0.7 V, 1 uA} 280 -190 0 0 0.15 0.15 {}
-C {devices/res.sym} 250 -20 0 0 {name=R6 value=\{450k*rscale\} m=1}
-C {devices/lab_pin.sym} 250 -50 0 0 {name=l23 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 250 10 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {with R5} 280 -30 0 0 0.15 0.15 {}
+T {44k: about 7 uA into the replica, 1/100 of a CTLE side} 280 -190 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 250 -60 0 0 {name=M1 l=20n nfin=8}
+C {devices/lab_pin.sym} 270 -90 0 0 {name=l23 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 230 -60 0 0 {name=l39 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 270 -30 0 0 {name=l40 sig_type=std_logic lab=vrep}
+C {devices/lab_pin.sym} 270 -60 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {nfin 8: replica of one CTLE input device at 1/100 of its fins, so vcm follows its V_GS over temperature} 290 -70 0 0 0.15 0.15 {}
+C {devices/res.sym} 250 40 0 0 {name=R6 value=\{15k*rscale\} m=1}
+C {devices/lab_pin.sym} 250 10 0 0 {name=l24 sig_type=std_logic lab=vrep}
+C {devices/lab_pin.sym} 250 70 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {15k: 100 times the CTLE tail, for the same source voltage} 280 30 0 0 0.15 0.15 {}
 C {devices/capa.sym} 450 -20 0 0 {name=C4 value=\{4p*cscale\} m=1}
 C {devices/lab_pin.sym} 450 -50 0 0 {name=l25 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 450 10 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {4 pF: decouples the 161k divider} 480 -30 0 0 0.15 0.15 {}
+T {4 pF: decouples the replica node} 480 -30 0 0 0.15 0.15 {}
 T {wire loads} 700 -560 0 0 0.25 0.25 {}
 C {devices/capa.sym} 700 -440 0 0 {name=C5 value=\{0.15f*cscale\} m=1}
 C {devices/lab_pin.sym} 700 -470 0 0 {name=l27 sig_type=std_logic lab=padp}
@@ -72,3 +78,6 @@ C {devices/lab_pin.sym} 820 -290 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 940 -320 0 0 {name=C10 value=\{0.15f*cscale\} m=1}
 C {devices/lab_pin.sym} 940 -350 0 0 {name=l37 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 940 -290 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1060 -320 0 0 {name=C11 value=\{0.15f*cscale\} m=1}
+C {devices/lab_pin.sym} 1060 -350 0 0 {name=l43 sig_type=std_logic lab=vrep}
+C {devices/lab_pin.sym} 1060 -290 0 0 {name=l44 sig_type=std_logic lab=vss}
