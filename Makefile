@@ -10,7 +10,7 @@ XSCHEM      := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlist spiceinit lane lane-behavioural unit test signoff clean
+.PHONY: all deps netlist spiceinit lane lane-behavioural corners-crossed unit test signoff clean
 all: netlist
 
 # ---------------------------------------------------------------------------
@@ -55,6 +55,11 @@ lane: deps netlist
 
 lane-behavioural: deps
 	$(PY) benches/lane_behavioural.py
+
+# Block benches at the crossed corners, outside CI. Results go to build/corners/results.csv and are
+# recorded in doc/corners.rst. Two ngspice runs at a time.
+corners-crossed: deps netlist
+	$(PY) benches/corners_crossed.py --jobs 2
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
