@@ -5,6 +5,7 @@ import argparse
 import csv
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -122,13 +123,16 @@ def run_one(crossing_name, bench_name, bench, pdk_root):
         "OPENBLAS_NUM_THREADS": "1",
     })
     start = time.monotonic()
+    # own process group, so that a run past its allowance takes its ngspice with it
+    process = subprocess.Popen(["bash", "-e", "-o", "pipefail", "-c", bench["command"]], cwd=ROOT, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True)
     try:
-        done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", bench["command"]], cwd=ROOT, env=environment,
-                              capture_output=True, text=True, timeout=bench["minutes"] * 60)
-        status, output = done.returncode, done.stdout + done.stderr
-    except subprocess.TimeoutExpired as expired:
+        output, _ = process.communicate(timeout=bench["minutes"] * 60)
+        status = process.returncode
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        output, _ = process.communicate()
         status = "timeout"
-        output = (expired.stdout or b"").decode(errors="replace") + (expired.stderr or b"").decode(errors="replace")
     seconds = time.monotonic() - start
     (folder / "command.log").write_text(output)
     figures = [match.groups() for match in map(VALUE.match, output.splitlines()) if match]
@@ -150,6 +154,7 @@ def main():
     parser.add_argument("--crossing", action="append", choices=sorted(CROSSINGS))
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--minutes", type=float, help="allowance of each run, below the bench's own")
     options = parser.parse_args()
 
     pdk_root = os.environ.get("PDK_ROOT")
@@ -160,6 +165,9 @@ def main():
     if missing:
         sys.exit(f"benches missing from signoff/blocks: {', '.join(missing)}")
 
+    if options.minutes:
+        for bench in table.values():
+            bench["minutes"] = min(bench["minutes"], options.minutes)
     runs = [(crossing, bench) for crossing in options.crossing or CROSSINGS for bench in options.bench or BENCHES]
     with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
         results = list(pool.map(lambda run: run_one(run[0], run[1], table[run[1]], pdk_root), runs))
