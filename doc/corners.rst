@@ -468,8 +468,7 @@ CTLE while it was changed, and the crossed figures above hold the mended circuit
 ================
 
 The offset bench ran only at ss_cold and ff_hot_low, the demux bench not at ff_slow_rc (stopped within seconds
-of its start), and the replica bench
-not at ss_fast_rc and ff_slow_rc. These runs take 7, 13 and 22 minutes each on one thread, and they did not fit
-the time of this change. The boost run at ss_cold was stopped as described above. The runs made add up to about
-2.6 hours on one thread and the missing ones to about 1.2 hours more, so a whole ``make corners-crossed`` takes
-about 2 hours with its two workers.
+of its start), and the replica bench not at ss_fast_rc and ff_slow_rc. These runs take 7, 13 and 22 minutes each
+on one thread, and they did not fit the time of this change. The boost run at ss_cold was stopped as described
+above. The runs made add up to about 2.6 hours on one thread and the missing ones to about 1.2 hours more, so a
+whole ``make corners-crossed`` takes about 2 hours with its two workers.
