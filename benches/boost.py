@@ -2,10 +2,11 @@
 # boost.py : CTLE plus FFE boost at 8 GHz over DC
 # ---------------------------------------------------------------------------
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from freda import spice
+from freda import spice, views
 from freda.measure import MeasurementError as PhaseError
 from freda.measure import phase_delay
 from ffe import FULL_SCALE, SLICER_INPUT_FF, SLICER_LOADS, MeasurementError, code_levels
@@ -74,7 +75,7 @@ def deck(header, netlist, control):
         "vdd vdd 0 {vdd}",
         "ictle vdd ibias_ctle {20u/rscale}",
     ]
-    biases = [f"ibias_cell{cell}" for cell in range(1, LINE_CELLS + 1)] + [f"ibias_tap{tap}" for tap in range(5)]
+    biases = [f"ibias_tap{tap}" for tap in range(5)]
     lines += [f"i{name} vdd {name} {{20u/rscale}}" for name in biases]
     lines += [f".nodeset v({name})={{vdd/2}}" for name in biases]
     lines += [f"vc{bit} c{bit} 0 {{{(CTLE_CODE >> bit) & 1}*vdd}}" for bit in range(3)]
@@ -102,8 +103,11 @@ def deck(header, netlist, control):
         "xctle termp termn ctlep ctlen c0 c1 c2 ibias_ctle vdd 0 ctle",
         "cwctlep ctlep 0 {1f*cscale}",
         "cwctlen ctlen 0 {1f*cscale}",
+        "",
+        "* the line's footers on the bias cell's gate line",
+        *views.bias_view_lines(Path(netlist).read_text()),
         "xffe ctlep ctlen outp outn " + " ".join(f"k{bit}" for bit in range(DELAY_BITS)) + " "
-        + " ".join(tap_ports) + " " + " ".join(biases) + " vdd 0 ffe",
+        + " ".join(tap_ports) + " vfoot " + " ".join(biases) + " vdd 0 ffe",
         "cwoutp outp 0 {1f*cscale}",
         "cwoutn outn 0 {1f*cscale}",
     ]

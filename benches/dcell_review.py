@@ -2,13 +2,13 @@
 # dcell_review.py : delay cell figures for review faults R2 and R4
 # ---------------------------------------------------------------------------
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import delay  # noqa: E402
-from freda import spice  # noqa: E402
+from freda import spice, views
+
+CODES = range(64)
+BAND_GHZ = (2.0, 4.0, 8.0)
 
 REVIEW_CODES = (0, 32, 63)
 REVIEW_DELAYS_PS = (50.0, 62.5, 75.0)
@@ -45,19 +45,17 @@ def nearest_codes(delays, targets=REVIEW_DELAYS_PS):
 # main
 # ---------------------------------------------------------------------------
 def main(kind):
-    corner = spice.corner()
     header, netlist = spice.header_and_netlist()
     folder = spice.run_folder()
 
-    ibias, vcm, target, reached = delay.bias_stand_in(header, netlist, corner, folder)
-    print(f"stand-in: ibias {ibias * 1e6:.2f} uA, the constant-gm point of a replica at {target * 1e6:.1f} uS"
-          f"{'' if reached else ' (not reached, held at the largest gm)'}, until the bias cell exists")
-    print(f"stand-in: tap input {delay.TAP_INPUT_FF} fF a side, next cell is a copy of the dcell input stage")
+    start = views.bias_operating_point(header, netlist, folder)
+    print(f"bias view: loop {start['loop_ua']:.2f} uA a branch, vfoot {start['node_vfoot']:.4f} V")
+    print(f"stand-in: tap input {views.TAP_INPUT_FF} fF a side, next cell is a copy of the dcell input stage")
 
-    log = spice.run(delay.line_deck(header, netlist, delay.CODES, corner["vdd"], ibias, vcm), "review_line", folder)
-    delay.check_convergence(log)
+    log = spice.run(views.line_deck(header, netlist, CODES, start), "review_line", folder)
+    views.check_convergence(log)
     current = spice.measures(log, ["i(vdd)"])["i(vdd)"]
-    band, gain_dc, gain_8 = delay.measure_line(folder, delay.CODES)
+    band, gain_dc, gain_8 = views.measure_line(folder, CODES)
     table = band[:, 1]
 
     if kind == "r2":
@@ -69,9 +67,9 @@ def main(kind):
             label = f"{target:g}".replace(".", "p")
             print(f"code for {target} ps: {code}")
             print(f"gain8_{label}_db = {gain_8[code] - gain_dc[code]:.3f}")
-            for column, freq in enumerate(delay.BAND_GHZ):
+            for column, freq in enumerate(BAND_GHZ):
                 print(f"delay{freq:g}g_{label}_ps = {band[code, column]:.3f}")
-        print(f"current_ma = {-current * 1e3 / delay.CELLS:.4f}")
+        print(f"current_ma = {-current * 1e3 / views.CELLS:.4f}")
     return 0
 
 

@@ -9,13 +9,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path[:0] = [str(ROOT)]
 
 from channel import ladder, rlgc                 # noqa: E402
-from freda import measure, spice, tx             # noqa: E402
+from freda import measure, spice, tx, views      # noqa: E402
 from freda.fit import fit_tap_responses           # noqa: E402
-import bias as bias_bench                         # noqa: E402
-import delay as delay_bench                       # noqa: E402
 
 # ---------------------------------------------------------------------------
 # run settings
@@ -35,6 +33,7 @@ CTLE_CODE      = 7
 MAIN_CODE      = 15
 PROBE_CODE     = 8           # tap code that measures each adaptive tap's response
 EDAC_CODE      = 12          # near the data-1 level at every corner
+TARGET_DELAY_PS = 62.5
 
 # pulse responses: one run for the main tap alone and one for each adaptive tap added at PROBE_CODE,
 # run side by side as separate single-thread ngspice processes
@@ -156,7 +155,7 @@ def front_top():
     """The data path up to the slicers with its clock buffer, divider and bias, for the pulse run."""
     ports = " ".join(f"vdd_{name}" for name in FRONT_SUPPLIES)
     return [f"Xrx padp padn ckp ckn iref rstb {CODE_PORTS} yp yn deven eeven dodd eodd ck0 ck180 ck2g",
-            f"+ {ports} 0 ck4 ck4b i_rep_in i_rep0 i_rep1 rx_front"]
+            f"+ {ports} 0 ck4 ck4b i_rep_in vfoot rx_front"]
 
 
 def read_waves(path):
@@ -174,24 +173,24 @@ def read_waves(path):
 def settled_bias(folder):
     """Outputs and loop voltages of a bias-only transient from zero current at this corner."""
     header, netlist = spice.header_and_netlist()
-    return bias_bench.run_bias(header, netlist, folder)[1]
+    return views.run_bias(header, netlist, folder)[1]
 
 
 def bias_start(values, instance):
     """.ic line that starts the bias loop of INSTANCE at its settled voltages."""
-    return ".ic " + " ".join(f"v({instance}.{node})={values[f'node_{node}']:.6g}" for node in bias_bench.LOOP_NODES)
+    return views.settled_ic(values, instance)
 
 
-def delay_code(folder, corner, current):
-    """Code whose four-cell line has the phase delay nearest 62.5 ps a cell at 4 GHz, with the cells
-    biased at the current that the bias cell settles to at this corner. It stands in for the delay-lock
-    loop until the logic closes it."""
+def delay_code(folder):
+    """Code whose four-cell line has the phase delay nearest 62.5 ps a cell at 4 GHz, with the cells on
+    the bias cell's gate line. It stands in for the delay-lock loop until the logic closes it."""
     header, netlist = spice.header_and_netlist()
-    _, trip, _, _ = delay_bench.bias_stand_in(header, netlist, corner, folder)
-    text = delay_bench.line_deck(header, netlist, delay_bench.CODES, corner["vdd"], current, trip)
-    delay_bench.check_convergence(spice.run(text, "lane_delay", folder))
-    band, _, _ = delay_bench.measure_line(folder, delay_bench.CODES)
-    code = int(np.argmin(np.abs(band[:, 1] - delay_bench.TARGET_PS)))
+    start = views.bias_operating_point(header, netlist, folder)
+    codes = range(64)
+    text = views.line_deck(header, netlist, codes, start)
+    views.check_convergence(spice.run(text, "lane_delay", folder))
+    band, _, _ = views.measure_line(folder, codes)
+    code = int(np.argmin(np.abs(band[:, 1] - TARGET_DELAY_PS)))
     return code, float(band[code, 1])
 
 
@@ -336,9 +335,8 @@ def main():
 
     # bias and delay code
     values = settled_bias(folder)
-    current = abs(values["i_dl0"])
-    code, delay_ps = delay_code(folder, corner, current)
-    print(f"i_dl_ua = {current * 1e6:.3f}")
+    code, delay_ps = delay_code(folder)
+    print(f"footer_ua = {values['foot0'] * 1e6:.3f}")
     print(f"delay_code = {code}")
     print(f"delay_at_code_ps = {delay_ps:.3f}")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from freda import spice
+from freda import spice, views
 
 ROOT         = Path(__file__).resolve().parents[1]
 ASSEMBLY     = ROOT / "spice" / "replica.sp"
@@ -228,6 +228,7 @@ def deck(header, netlist, code, data_name, start=None, stop=STOP):
     assembly = split_supplies(ASSEMBLY.read_text())
     initial = coupling_ic(start) if start else ""
     codes = "\n".join(f"vk{bit} k{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(code_levels(code)))
+    bias = "\n".join(views.bias_view_lines(Path(netlist).read_text(), footers=views.FOOTERS - 2))
     saves = " ".join(["v(ckp)", "v(ckn)"] + [f"v(xrep.{name})" for name in SIGNALS[2:10]]
                      + ["v(xrep.xpd.cks)", "v(vote)"] + [f"i({name})" for name in SUPPLIES])
     return f"""* replica at delay code {code}
@@ -249,11 +250,12 @@ cwckn ckn 0 {{1f*cscale}}
 * bias and code
 vbias vbias 0 {{vdd}}
 ibstim vbias ib_stim {{20u/rscale}}
-ibrep0 vbias ib_rep0 {{20u/rscale}}
-ibrep1 vbias ib_rep1 {{20u/rscale}}
 {codes}
 
-xrep ckp ckn k0 k1 k2 k3 k4 k5 ib_stim ib_rep0 ib_rep1 vote voteb vdd_line 0 vdd_stim vdd_pd replica
+* the replica's footers on the bias cell's gate line, beside the four of the main line
+{bias}
+
+xrep ckp ckn k0 k1 k2 k3 k4 k5 ib_stim vfoot vote voteb vdd_line 0 vdd_stim vdd_pd replica
 
 * logic input on the vote
 vload vload 0 {{vdd}}

@@ -14,38 +14,42 @@ and mirrors it through NMfix and the PMOS diode NMfixd to one PMOS output per bl
 current into the block's ibias pin, where the block terminates it in its own diode. These outputs follow
 1/rscale, as the reference does.
 
-The delay line and the replica cells are fed instead from a constant-gm loop. NMn1 (2 fins) and NMn2 (8 fins,
-K = 4) carry equal currents set by the PMOS mirror NMp1 and NMp2, and the source of NMn2 returns to vss through a
-switched capacitor. Csc (112 fF) is connected to the source node vs on phase ph1 and emptied to vss on phase ph2,
-both made from clk (ck2g, 2 GHz) by a NOR pair with two-inverter delays, so the phases never overlap. The
-capacitor behaves as R = 1/(f·Csc), about 4.5 kΩ, and the loop sets the gm of NMn1 to a fixed multiple of 1/R.
-Because R follows the ideal capacitors and not the resistors or the devices, the current of the delay line rises
-at the slow corner and falls at the fast one. The loop outputs are 1:1 copies of the loop current (i_dl0 to
-i_dl3, i_rep0 and i_rep1).
+The delay line and the replica cells are fed instead from a constant-gm loop whose gm device is a replica of the
+cell's own starved inverter pair. Branch 1 holds two diode-connected inverters of 13 fins (NMr1a, NMr1b), branch 2
+four times as many fins (NMr2a, NMr2b), and the NMOS sources of branch 2 return to vss through a switched
+capacitor. The PMOS sources NMp1 and NMp2 (16 fins each) carry equal currents, and a five-device OTA (NMo1 to
+NMot, 10 µA tail from iref) drives their gate vbp so that the two stack tops a1 and a2 sit at the same voltage.
+The loop therefore settles where the drop of the small stack exceeds that of the large one by I·R, which sets
+the stack's gm to a fixed multiple of 1/R. Csc (112 fF) is connected to the source node vs on phase ph1 and
+emptied to vss on phase ph2, both made from clk (ck2g, 2 GHz) by a NOR pair with two-inverter delays, so the
+phases never overlap. The capacitor behaves as R = 1/(f·Csc), about 4.5 kΩ, and the loop current is about
+20 µA a branch at tt.
 
-Cf (500 fF) holds vs between transfers. The loop is positive feedback with a gain below one at DC, and Cf raises
-that gain towards K at frequencies where it shorts the source of NMn2. Cbp (2 pF, from vdd to vbp) therefore puts
-the mirror pole below the pole of vs. With 1 pF on vs and 200 fF on vbp the loop relaxed with a period of a few
-hundred nanoseconds.
+The replica stack runs at the cell's current density. The 26 fins of branch 1 carry 1/60 of the current that
+a cell's 1560 fins on its starved rail carry, and NMp3 (96 fins, 6 times NMp1) feeds the loop current into one
+48-fin diode NMfd whose gate line vfoot drives the 480-fin footers of all six cells (four main, two replica),
+which gives the factor of 60. Because the gm device is the cell's own inverter at the cell's own density, the
+cells hold their gm over process and temperature as the loop does, and only the footers' own mismatch separates
+one cell from another.
 
-The start-up inverter NMsp/NMsn watches vbn. While vbn is below about 0.25 V its output st is high and NMsu pulls
-current out of the PMOS diode, which lifts vbn. At the operating point st sits within 25 mV of vss and NMsu is off.
-With a static clock the switched capacitor carries no DC current, so the loop rests at the small current that the
-start-up device leaves, and it settles once ck2g runs.
+Cf (500 fF) holds vs between transfers and Cbp (2 pF, from vdd to vbp) makes the OTA output the dominant pole.
+The start-up inverter NMsp/NMsn watches a1. While a1 is low its output st is high and NMsu pulls vbp down, which
+starts current in both branches. At the operating point a1 sits at 0.41 to 0.56 V and NMsu is off. With a static
+clock the switched capacitor carries no DC current, so the loop rests near zero current, and it settles once
+ck2g runs.
 
 1.2 Views of the bias for other decks
 -------------------------------------
 
-The leaf cell is the real circuit. Two functions in the bias bench (benches/bias.py) serve other decks:
+The leaf cell is the real circuit. The shared package (freda/views.py) gives other decks two views of it:
 
-- ``settled_ic(instance)`` runs the bias transient at the deck's corner and returns an ``.ic`` line for vbn, vbp,
-  vs and st of that instance, so a lane deck starts with the loop settled instead of 125 ns from zero current.
-  Started this way at tt, i_dl0 stays within 1 % of its final value from the first clock period.
+- ``run_bias`` and ``settled_ic`` run the bias start-up transient at the deck's corner and return an ``.ic``
+  line for vbp, vs, a1, a2 and od of an instance, so a lane deck starts with the loop settled.
 - ``ac_view(netlist_text)`` returns a subcircuit ``bias_ac`` with the ports of ``bias``, in which the switches and
-  Csc are replaced by ``Rsc vs vss {1/(2e+09*112f*cscale)}``. An operating point, AC or noise deck selects it by
-  writing this text into the deck and instantiating ``bias_ac`` in place of ``bias``. Its currents are about 5 %
-  above those of the switched capacitor in transient, because vs drops by the charge shared with Csc at every
-  transfer.
+  Csc are replaced by ``Rsc vs vss {1/(2e+09*112f*cscale)}`` and the gates that only make the switch phases
+  are left out. An operating point, AC or noise deck selects it by writing this text into the deck and
+  instantiating ``bias_ac`` in place of ``bias``. The delay bench checks this view against the switched cell in
+  transient at codes 0, 32 and 63 at every corner (see the delay cell note).
 
 1.3 Stimulus (rep_in)
 ---------------------
@@ -108,8 +112,8 @@ The ports are listed below in netlist order.
      - i_ctle, i_tap0 … i_tap4, i_edac, i_rep_in
      - 20 µA/rscale outputs, sourced into each block's ibias
    * - bias
-     - i_dl0 … i_dl3, i_rep0, i_rep1
-     - constant-gm outputs, 20 µA at tt, for the delay line and replica cells
+     - vfoot
+     - gate line of the six dcell footers, from the 48-fin diode NMfd
    * - bias
      - vdd, vss
      - supply
@@ -135,8 +139,8 @@ The ports are listed below in netlist order.
      - ck4, ck4b, k0 … k5
      - clocks and delay code (k0 the least significant bit)
    * - replica
-     - i_rep_in, i_rep0, i_rep1
-     - bias inputs of rep_in and the two cells
+     - i_rep_in, vfoot
+     - bias input of rep_in and the footer gate line of the two cells
    * - replica
      - vote, voteb, vdd, vss
      - PD output and supply
@@ -147,10 +151,13 @@ The ports are listed below in netlist order.
 3.1 Bias
 --------
 
-The figures below come from the schematic through the bias bench at each corner. The loop starts from zero
-current (vbp at vdd, vbn and vs at vss) with the clock held low for 50 ns, and each output feeds a 2-fin diode
-NMOS as its block does. Settling is counted from the first clock edge to the last time the period average of
-i_dl0 leaves 1 % of its final value. Power includes the output currents and excludes the reference.
+The figures below come from the schematic through the bias bench at each corner (tt at 25 °C, ss at 110 °C,
+ff at −10 °C), run on the worktree of the replica stack loop. The loop starts from zero current (vbp at vdd, a1,
+a2 and vs at vss) with the clock held low for 50 ns. Each fixed output feeds a 2-fin diode NMOS as its block
+does, and vfoot drives six 480-fin footers whose drains sit at 0.15 V, a typical level of a cell's starved rail.
+Settling is counted from the first clock edge to the last time the period average of one footer current leaves
+1 % of its final value. Power is that of the bias cell's own supply, so it excludes the footer currents, which
+the cells draw, and the reference.
 
 .. list-table::
    :header-rows: 1
@@ -174,34 +181,42 @@ i_dl0 leaves 1 % of its final value. Power includes the output currents and excl
      - 17.39
      - 23.53
      - µA
-   * - Loop outputs (i_dl0 and the others)
+   * - Footer current of each cell
      -
-     - 20.00
-     - 22.45
-     - 15.29
+     - 1231
+     - 1644
+     - 998
      - µA
-   * - Loop current over 20 µA (dl_ratio)
+   * - Loop current a branch (vs times f·Csc)
      -
-     - 1.000
-     - 1.122
-     - 0.764
+     - 20.4
+     - 30.1
+     - 15.5
+     - µA
+   * - Gate line vfoot
      -
+     - 0.303
+     - 0.325
+     - 0.286
+     - V
    * - Settling from zero current
      - 1000
-     - 105.0
-     - 116.5
-     - 71.7
+     - 76.8
+     - 156.9
+     - 50.2
      - ns
    * - Power
      - 1.0 (tt)
-     - 0.246
-     - 0.231
-     - 0.264
+     - 0.261
+     - 0.274
+     - 0.279
      - mW
 
-The loop gives the delay line 1.47 times more current at ss than at ff, where a copy of the reference would give
-0.74 times. The fixed outputs are within 4.5 % of 20 µA/rscale, the error coming from the short-channel output
-conductance of the PMOS mirror at the lowest and highest drain voltages.
+The loop gives the delay line 1.65 times more current at ss than at ff. The replica stand-in that the delay
+benches used before the bias cell fed them asked for 2.45 times (34.3 against 14.0 µA into its 8-fin diode), and the
+NMOS constant-gm pair that the loop had before gave 1.47 times. The fixed outputs are within 4.5 % of
+20 µA/rscale, the error coming from the short-channel output conductance of the PMOS mirror at the lowest and
+highest drain voltages.
 
 3.2 Replica
 -----------

@@ -5,7 +5,7 @@
 .subckt ffe inp inn outp outn k0 k1 k2 k3 k4 k5
 + t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3
 + t3s t3m0 t3m1 t3m2 t3m3 t4s t4m0 t4m1 t4m2 t4m3
-+ ibias_cell1 ibias_cell2 ibias_cell3 ibias_cell4
++ vfoot
 + ibias_tap0 ibias_tap1 ibias_tap2 ibias_tap3 ibias_tap4 vdd vss
 
 * ---- line input coupling --------------------------------------------------
@@ -21,10 +21,12 @@ Rsensen   line1n linebias {2meg*rscale}
 Cbias     linebias vss   {0.15f*cscale}
 
 * ---- delay line ------------------------------------------------------------
-Xcell1 line0p line0n line1p line1n k0 k1 k2 k3 k4 k5 ibias_cell1 vdd vss dcell
-Xcell2 line1p line1n line2p line2n k0 k1 k2 k3 k4 k5 ibias_cell2 vdd vss dcell
-Xcell3 line2p line2n line3p line3n k0 k1 k2 k3 k4 k5 ibias_cell3 vdd vss dcell
-Xcell4 line3p line3n line4p line4n k0 k1 k2 k3 k4 k5 ibias_cell4 vdd vss dcell
+* Every footer hangs on the bias cell's one gate line vfoot, with the two
+* replica cells, so only the footers' own mismatch separates the cells.
+Xcell1 line0p line0n line1p line1n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
+Xcell2 line1p line1n line2p line2n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
+Xcell3 line2p line2n line3p line3n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
+Xcell4 line3p line3n line4p line4n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
 
 * ---- taps ------------------------------------------------------------------
 * the main tap is fixed at +15
@@ -48,6 +50,8 @@ Cline3p  line3p vss {1f*cscale*dlwire}
 Cline3n  line3n vss {1f*cscale*dlwire}
 Cline4p  line4p vss {1f*cscale*dlwire}
 Cline4n  line4n vss {1f*cscale*dlwire}
+* one branch of the gate line per cell
+Cfoot    vfoot  vss {4f*cscale*dlwire}
 * one branch of the summing bus per tap
 Csum0p   sump   vss {1f*cscale}
 Csum1p   sump   vss {1f*cscale}

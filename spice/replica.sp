@@ -5,7 +5,7 @@
 * main line input, so both lines see one common mode and one swing. Dummy taps
 * carry no bias and no code, which keeps their input capacitance.
 
-.subckt replica ck4 ck4b k0 k1 k2 k3 k4 k5 i_rep_in i_rep0 i_rep1 vote voteb vdd vss
+.subckt replica ck4 ck4b k0 k1 k2 k3 k4 k5 i_rep_in vfoot vote voteb vdd vss
 
 * ---- stimulus ---------------------------------------------------------------
 Xstim     ck4 ck4b stimp stimn i_rep_in vdd vss rep_in
@@ -21,9 +21,9 @@ Cbias     linebias vss    {0.15f*cscale*dlwire}
 Xtap0     line0p line0n vss vss vss vss vss vss vss vss vdd vss tap
 
 * ---- two cells --------------------------------------------------------------
-Xcell1    line0p line0n line1p line1n k0 k1 k2 k3 k4 k5 i_rep0 vdd vss dcell
+Xcell1    line0p line0n line1p line1n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
 Xtap1     line1p line1n vss vss vss vss vss vss vss vss vdd vss tap
-Xcell2    line1p line1n line2p line2n k0 k1 k2 k3 k4 k5 i_rep1 vdd vss dcell
+Xcell2    line1p line1n line2p line2n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
 Xtap2     line2p line2n vss vss vss vss vss vss vss vss vdd vss tap
 
 * ---- phase detector on ck4 rising edges -------------------------------------
@@ -38,5 +38,6 @@ Cwline1p  line1p vss {1f*cscale*dlwire}
 Cwline1n  line1n vss {1f*cscale*dlwire}
 Cwline2p  line2p vss {1f*cscale*dlwire}
 Cwline2n  line2n vss {1f*cscale*dlwire}
+Cwfoot    vfoot  vss {2f*cscale*dlwire}
 
 .ends replica

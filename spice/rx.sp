@@ -10,7 +10,7 @@
 + t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 t3s t3m0 t3m1 t3m2 t3m3 t4s t4m0 t4m1 t4m2 t4m3
 + b0 b1 b2 b3 b4 yp yn deven eeven dodd eodd ck0 ck180 ck2g
 + vdd_ctle vdd_ffe vdd_slicers vdd_clkbuf vdd_div vdd_bias vss
-+ ck4 ck4b i_rep_in i_rep0 i_rep1
++ ck4 ck4b i_rep_in vfoot
 
 * input and CTLE
 Xterm    padp padn inp inn vdd_ctle vss rx_term
@@ -19,7 +19,7 @@ Xctle    inp inn ctlep ctlen c0 c1 c2 i_ctle vdd_ctle vss ctle
 * FFE and TIA
 Xffe     ctlep ctlen yp yn k0 k1 k2 k3 k4 k5
 + t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 t3s t3m0 t3m1 t3m2 t3m3 t4s t4m0 t4m1 t4m2 t4m3
-+ i_dl0 i_dl1 i_dl2 i_dl3 i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 vdd_ffe vss ffe
++ vfoot i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 vdd_ffe vss ffe
 
 * slicers
 * Data slicers keep their threshold pair off. The edac drives the threshold
@@ -35,8 +35,8 @@ Xclkbuf  ckp ckn ck0 ck180 vdd_clkbuf vss clkbuf
 Xdiv     ck0 rstb ck4 ck2g vdd_div vss ck4b ck2gb div
 
 * bias
-Xbias    iref ck2g i_ctle i_dl0 i_dl1 i_dl2 i_dl3 i_rep0 i_rep1 i_tap0 i_tap1 i_tap2 i_tap3 i_tap4
-+ i_edac i_rep_in vdd_bias vss bias
+Xbias    iref ck2g i_ctle i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 i_edac i_rep_in vfoot
++ vdd_bias vss bias
 
 * wire between blocks
 Cw_inp    inp    vss {1f*cscale}
@@ -61,10 +61,6 @@ Cw_ck2g   ck2g   vss {1f*cscale}
 Cw_ck2gb  ck2gb  vss {1f*cscale}
 Cw_rstb   rstb   vss {1f*cscale}
 Cw_i_ctle i_ctle vss {1f*cscale}
-Cw_i_dl0  i_dl0  vss {1f*cscale}
-Cw_i_dl1  i_dl1  vss {1f*cscale}
-Cw_i_dl2  i_dl2  vss {1f*cscale}
-Cw_i_dl3  i_dl3  vss {1f*cscale}
 Cw_i_tap0 i_tap0 vss {1f*cscale}
 Cw_i_tap1 i_tap1 vss {1f*cscale}
 Cw_i_tap2 i_tap2 vss {1f*cscale}
@@ -72,8 +68,7 @@ Cw_i_tap3 i_tap3 vss {1f*cscale}
 Cw_i_tap4 i_tap4 vss {1f*cscale}
 Cw_i_edac i_edac vss {1f*cscale}
 Cw_i_rep_in i_rep_in vss {1f*cscale}
-Cw_i_rep0 i_rep0 vss {1f*cscale}
-Cw_i_rep1 i_rep1 vss {1f*cscale}
+Cw_vfoot  vfoot  vss {1f*cscale}
 .ends rx_front
 
 * ---- whole slice ----------------------------------------------------------------
@@ -87,14 +82,14 @@ Xfront   padp padn ckp ckn iref rstb c0 c1 c2 k0 k1 k2 k3 k4 k5
 + t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 t3s t3m0 t3m1 t3m2 t3m3 t4s t4m0 t4m1 t4m2 t4m3
 + b0 b1 b2 b3 b4 yp yn deven eeven dodd eodd ck0 ck180 ck2g
 + vdd_ctle vdd_ffe vdd_slicers vdd_clkbuf vdd_div vdd_bias vss
-+ ck4 ck4b i_rep_in i_rep0 i_rep1 rx_front
++ ck4 ck4b i_rep_in vfoot rx_front
 
 * demultiplexers, each capturing on its own phase
 Xeven    deven eeven ck0   ck4 ck2g din0 din2 din4 din6 err0 err2 err4 err6 vdd_demux vss demux4
 Xodd     dodd  eodd  ck180 ck4 ck2g din1 din3 din5 din7 err1 err3 err5 err7 vdd_demux vss demux4
 
 * replica
-Xreplica ck4 ck4b k0 k1 k2 k3 k4 k5 i_rep_in i_rep0 i_rep1 vote voteb vdd_replica vss replica
+Xreplica ck4 ck4b k0 k1 k2 k3 k4 k5 i_rep_in vfoot vote voteb vdd_replica vss replica
 
 * wire between blocks
 Cw_din0 din0 vss {1f*cscale}

@@ -6,6 +6,7 @@ import pytest
 
 import dcell_review
 import delay
+from freda import views
 
 FREQ = 7.8125e6 * 2 ** (np.arange(121) / 12)
 
@@ -107,30 +108,66 @@ def test_band_spread_rejects_garbled_or_empty_input(band):
 
 
 # ---------------------------------------------------------------------------
-# bias stand-in
+# delay at the data swing
 # ---------------------------------------------------------------------------
-def test_constant_gm_current_interpolates():
-    currents = [10.0, 20.0, 30.0]
-    gm = [400e-6, 600e-6, 700e-6]
-    assert delay.constant_gm_current(currents, gm, 650e-6) == pytest.approx(25.0)
-    assert delay.constant_gm_current(currents, gm, 500e-6) == pytest.approx(15.0)
+def test_data_delays_add_the_interpolated_excess():
+    small = np.linspace(40.0, 80.0, 64)
+    result = delay.data_delays(small, [0, 32, 63], [2.0, 4.0, 10.0])
+    assert result[0] == pytest.approx(42.0)
+    assert result[16] == pytest.approx(small[16] + 3.0)
+    assert result[32] == pytest.approx(small[32] + 4.0)
+    assert result[63] == pytest.approx(90.0)
 
 
-@pytest.mark.parametrize("gm, target", [
-    ([400e-6, 600e-6, 700e-6], 800e-6),
-    ([400e-6, 600e-6, 700e-6], 300e-6),
-    ([400e-6, 700e-6, 600e-6], 500e-6),
-    ([400e-6, np.nan, 700e-6], 500e-6),
+def test_data_delays_keep_a_negative_excess():
+    result = delay.data_delays(np.full(64, 60.0), [0, 32, 63], [-1.0, -1.0, -1.0])
+    assert np.allclose(result, 59.0)
+
+
+@pytest.mark.parametrize("codes, excess", [
+    ([0, 32], [1.0, 2.0, 3.0]),
+    ([0, 32, 62], [1.0, 2.0, 3.0]),
+    ([32, 0, 63], [1.0, 2.0, 3.0]),
+    ([0, 32, 63], [1.0, np.nan, 3.0]),
+    ([0], [1.0]),
 ])
-def test_constant_gm_current_rejects_bad_tables(gm, target):
+def test_data_delays_reject_garbled_excess(codes, excess):
     with pytest.raises(ValueError):
-        delay.constant_gm_current([10.0, 20.0, 30.0], gm, target)
+        delay.data_delays(np.linspace(40.0, 80.0, 64), codes, excess)
 
 
-def test_replica_size_is_a_whole_share_of_the_footer():
-    assert delay.replica_size(80, 260) == (13, 4)
-    with pytest.raises(Exception):
-        delay.replica_size(1, 1000)
+def sine_pair(lag, period=250e-12, stop=1.5e-9, harmonic=0.0):
+    time = np.linspace(0, stop, 6001)
+    reference = np.sin(2 * np.pi * time / period)
+    delayed = np.sin(2 * np.pi * (time - lag) / period) + harmonic * np.sin(6 * np.pi * (time - lag) / period)
+    return time, reference, delayed
+
+
+def test_sine_delay_of_a_known_lag():
+    time, reference, delayed = sine_pair(62.5e-12)
+    assert views.sine_delay(time, reference, delayed, 250e-12, 0.5e-9) == pytest.approx(62.5e-12, abs=0.05e-12)
+
+
+def test_sine_delay_ignores_a_third_harmonic_and_follows_the_order():
+    time, reference, delayed = sine_pair(40e-12, harmonic=0.3)
+    assert views.sine_delay(time, reference, delayed, 250e-12, 0.5e-9) == pytest.approx(40e-12, abs=0.05e-12)
+    assert views.sine_delay(time, delayed, reference, 250e-12, 0.5e-9) == pytest.approx(210e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("case", ["short", "flat", "nan", "backwards"])
+def test_sine_delay_rejects_garbled_input(case):
+    time, reference, delayed = sine_pair(40e-12)
+    start = 0.5e-9
+    if case == "short":
+        start = 1.4e-9
+    elif case == "flat":
+        delayed = np.zeros_like(delayed)
+    elif case == "nan":
+        delayed[100] = np.nan
+    else:
+        time = time[::-1]
+    with pytest.raises(ValueError):
+        views.sine_delay(time, reference, delayed, 250e-12, start)
 
 
 # ---------------------------------------------------------------------------
@@ -173,7 +210,7 @@ def write_line(folder, code, response):
 
 def test_measure_line_divides_by_the_cell_count(tmp_path):
     write_line(tmp_path, 0, pure_delay(250e-12) * 10 ** (-2 * 4 / 20))
-    band, gain_dc, gain_8 = delay.measure_line(tmp_path, [0])
+    band, gain_dc, gain_8 = views.measure_line(tmp_path, [0])
     assert band[0] == pytest.approx([62.5, 62.5, 62.5], abs=1e-6)
     assert gain_dc[0] == pytest.approx(-2.0)
     assert gain_8[0] == pytest.approx(-2.0)
@@ -182,16 +219,16 @@ def test_measure_line_divides_by_the_cell_count(tmp_path):
 def test_measure_line_rejects_an_implausible_gain(tmp_path):
     write_line(tmp_path, 0, pure_delay(250e-12) * 1e-9)
     with pytest.raises(Exception):
-        delay.measure_line(tmp_path, [0])
+        views.measure_line(tmp_path, [0])
 
 
 def test_measure_line_rejects_a_missing_file(tmp_path):
     with pytest.raises(Exception):
-        delay.measure_line(tmp_path, [5])
+        views.measure_line(tmp_path, [5])
 
 
 def test_measure_line_rejects_a_gain_step_between_codes(tmp_path):
     write_line(tmp_path, 0, pure_delay(250e-12))
     write_line(tmp_path, 1, pure_delay(250e-12) * 10 ** (-8 / 20))
     with pytest.raises(Exception):
-        delay.measure_line(tmp_path, [0, 1])
+        views.measure_line(tmp_path, [0, 1])

@@ -8,6 +8,7 @@ import pytest
 
 import bias
 import replica
+from freda import views
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 500e-12
@@ -81,7 +82,7 @@ Cw8 vs vss {0.15f*cscale} m=1
 
 
 def test_ac_view_replaces_switched_capacitor():
-    text = bias.ac_view(SMALL_BIAS)
+    text = views.ac_view(SMALL_BIAS)
     lines = text.splitlines()
     assert lines[0] == ".subckt bias_ac iref clk i_dl0 vdd vss"
     assert "Rsc vs vss {1/(2e+09*110f*cscale)}" in lines
@@ -91,7 +92,7 @@ def test_ac_view_replaces_switched_capacitor():
 
 
 def test_ac_view_value_is_one_over_f_c():
-    text = bias.ac_view(SMALL_BIAS, frequency=1e9)
+    text = views.ac_view(SMALL_BIAS, frequency=1e9)
     assert "{1/(1e+09*110f*cscale)}" in text
 
 
@@ -103,11 +104,11 @@ def test_ac_view_value_is_one_over_f_c():
 ])
 def test_ac_view_refuses_unknown_netlist(broken):
     with pytest.raises(ValueError):
-        bias.ac_view(broken)
+        views.ac_view(broken)
 
 
 def test_ac_view_of_the_cell():
-    text = bias.ac_view((ROOT / "build" / "xschem" / "bias.spice").read_text())
+    text = views.ac_view((ROOT / "build" / "xschem" / "bias.spice").read_text())
     assert text.startswith(".subckt bias_ac iref clk ")
     assert "nmsw" not in text.lower() and " sc " not in text
 

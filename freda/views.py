@@ -1,0 +1,487 @@
+# ---------------------------------------------------------------------------
+# views.py : bias and delay-line decks shared by several benches
+# ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import numpy as np
+
+from freda import measure, spice
+
+# ---------------------------------------------------------------------------
+# Bias cell
+# ---------------------------------------------------------------------------
+CLOCK_HZ     = 2e9
+CLOCK_START  = 50e-9
+STOP         = 500e-9
+FINAL_WINDOW = 100e-9
+OUTPUTS      = ("i_ctle", "i_tap0", "i_tap1", "i_tap2", "i_tap3", "i_tap4", "i_edac", "i_rep_in")
+FOOTERS      = 6
+LOOP_NODES   = ("vbp", "vs", "a1", "a2", "od")
+SWITCHES     = ("nmsw1", "nmsw2")
+SWITCHED_CAP = "csc"
+# Footer drains of the bias bench sit at a typical starved-rail level of the cells.
+RAIL_V       = 0.15
+
+
+def footer_fins(netlist_text):
+    """Fins of the dcell footer, the load that each cell puts on the gate line vfoot."""
+    match = re.search(r"(?im)^NMFOOT\s+\S+\s+vfoot\s+\S+\s+\S+\s+nmos_lvt\b.*?\bnfin=(\d+)", netlist_text)
+    if not match:
+        raise spice.SimulationError("footer MFOOT on vfoot not found in the dcell netlist")
+    return int(match[1])
+
+
+def bias_ports(netlist_text, name="bias"):
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", netlist_text)
+    if not match:
+        raise spice.SimulationError(f"no .subckt {name} in the netlist")
+    ports = match[1].split()
+    missing = {"iref", "clk", "vfoot", "vdd", "vss", *OUTPUTS} - set(ports)
+    if missing:
+        raise spice.SimulationError(f"bias lacks ports {sorted(missing)}")
+    return ports
+
+
+def bias_instance(netlist_text, instance, subckt="bias", clk="clk", vdd="vdd", vfoot="vfoot"):
+    """Instance line of the bias cell with the reference, clock, supply and gate line named, and every
+    current output on a node o_NAME of its own."""
+    nets = {"iref": "iref", "clk": clk, "vdd": vdd, "vss": "0", "vfoot": vfoot}
+    ports = bias_ports(netlist_text)
+    return f"{instance} " + " ".join(nets.get(port, f"o_{port}") for port in ports) + f" {subckt}"
+
+
+def output_loads(footer, vfoot="vfoot", footers=FOOTERS, ammeters=True):
+    """Each current output into a diode NMOS, as its block takes it, and the gate line loaded by the
+    footers of the line and the replica."""
+    lines = []
+    for name in OUTPUTS:
+        lines += [f"cw_{name} o_{name} 0 {{1f*cscale}}",
+                  f"vm_{name} o_{name} t_{name} 0",
+                  f"nd_{name} t_{name} t_{name} 0 0 nmos_lvt l=20n nfin=2"]
+    lines += [f"cw_vfoot {vfoot} 0 {{{footers}f*cscale}}"]
+    for cell in range(footers):
+        if ammeters:
+            lines += [f"vm_foot{cell} rail f_{cell} 0",
+                      f"nfoot{cell} f_{cell} {vfoot} 0 0 nmos_lvt l=20n nfin={footer}"]
+        else:
+            lines += [f"nfoot{cell} 0 {vfoot} 0 0 nmos_lvt l=20n nfin={footer}"]
+    return lines
+
+
+def bias_deck(header, netlist, stop=STOP, instance="xbias"):
+    """Bias block from zero loop current, with a static clock for CLOCK_START and then ck2g. The gate
+    line drives six dcell footers whose drains sit at RAIL_V, each behind an ammeter."""
+    text = Path(netlist).read_text()
+    half = 0.5 / CLOCK_HZ
+    lines = [
+        "* bias start-up from zero current",
+        f".include {header}",
+        f".include {netlist}",
+        "vdd      vdd   0 {vdd}",
+        f"vrail    rail  0 {RAIL_V}",
+        "vrefsup  vref  0 {vdd}",
+        "iref     vref  iref {20u/rscale}",
+        f"vclk     clks  0 pulse(0 {{vdd}} {CLOCK_START} 15p 15p {half - 15e-12} {2 * half})",
+        "rclk     clks  clk 50",
+        "cclk     clk   0 {1f*cscale}",
+        bias_instance(text, instance),
+        *output_loads(footer_fins(text)),
+        ".ic " + " ".join(f"v({instance}.{node})={value}"
+                          for node, value in (("vbp", "{vdd}"), ("a1", 0), ("a2", 0), ("vs", 0))),
+    ]
+    start = stop - FINAL_WINDOW
+    lines += [".control", f"tran 5p {stop:.4g}", "wrdata bias_wave.txt i(vm_foot0) i(vdd)"]
+    for name in OUTPUTS:
+        lines.append(f"meas tran {name} avg i(vm_{name}) from={start:.4g} to={stop:.4g}")
+    for cell in range(FOOTERS):
+        lines.append(f"meas tran foot{cell} avg i(vm_foot{cell}) from={start:.4g} to={stop:.4g}")
+    lines.append(f"meas tran supply avg i(vdd) from={start:.4g} to={stop:.4g}")
+    lines.append(f"meas tran node_vfoot avg v(vfoot) from={start:.4g} to={stop:.4g}")
+    for node in LOOP_NODES:
+        lines.append(f"meas tran node_{node} avg v({instance}.{node}) from={start:.4g} to={stop:.4g}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_bias(header, netlist, folder=None, instance="xbias"):
+    log = spice.run(bias_deck(header, netlist, instance=instance), "bias_start", folder)
+    names = (list(OUTPUTS) + [f"foot{cell}" for cell in range(FOOTERS)] + ["supply", "node_vfoot"]
+             + [f"node_{node}" for node in LOOP_NODES])
+    return log, spice.measures(log, names)
+
+
+def settled_ic(values, instance):
+    """.ic line that starts the bias loop of INSTANCE (a hierarchical name such as xrx.xbias) at the
+    settled voltages in VALUES, so a deck needs no start-up of its own."""
+    return ".ic " + " ".join(f"v({instance}.{node})={values[f'node_{node}']:.6g}" for node in LOOP_NODES)
+
+
+def ac_view(netlist_text, frequency=CLOCK_HZ):
+    """Subcircuit bias_ac: the bias cell with its switched capacitor replaced by 1/(f C), for operating
+    point, AC and noise decks, where a static clock would leave the loop without current. A deck selects
+    it by including this text and instantiating bias_ac with the ports of bias."""
+    match = re.search(r"(?ims)^\.subckt\s+bias\s(.*?)^\.ends\b", netlist_text)
+    if not match:
+        raise ValueError("no .subckt bias in the netlist")
+    body = match[1].replace("\n+", " ")
+    lines = body.splitlines()
+    capacitor = [line for line in lines if line.split() and line.split()[0].lower() == SWITCHED_CAP]
+    if len(capacitor) != 1:
+        raise ValueError(f"expected one {SWITCHED_CAP} in bias, found {len(capacitor)}")
+    value = re.search(r"\{([^}]*)\}", capacitor[0])
+    if not value:
+        raise ValueError(f"{SWITCHED_CAP} has no braced value: {capacitor[0]}")
+    node = capacitor[0].split()[1]
+    kept = []
+    removed = set()
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        name = fields[0].lower()
+        if name in SWITCHES or name == SWITCHED_CAP or (name.startswith("c") and node in fields[1:3]):
+            removed.add(name)
+            continue
+        kept.append(line)
+    missing = set(SWITCHES) - removed
+    if missing:
+        raise ValueError(f"switches {sorted(missing)} not found in bias")
+    kept = drop_clock_logic(kept, switch_gates(lines))
+    ports = lines[0].split()
+    return "\n".join([f".subckt bias_ac {' '.join(ports)}", *kept,
+                      f"Rsc vs vss {{1/({frequency:g}*{value[1]})}}", ".ends bias_ac", ""])
+
+
+def switch_gates(lines):
+    gates = set()
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() in SWITCHES:
+            gates.add(fields[2])
+    return gates
+
+
+def drop_clock_logic(lines, gates, rails=("vdd", "vss")):
+    """Lines without the gates that only make the switch phases (GATES) from the clock, which a static
+    clock would leave in a bistable state that ngspice solves by stepping at every operating point."""
+    nets = set(gates)
+    while True:
+        grown = set(nets)
+        for line in lines:
+            fields = line.split()
+            if fields[0][:1].upper() == "N" and fields[1] in nets:
+                grown.update(net for net in fields[2:4] if net not in rails)
+        if grown == nets:
+            break
+        nets = grown
+    kept = []
+    for line in lines:
+        fields = line.split()
+        if fields[0][:1].upper() == "N" and fields[1] in nets:
+            continue
+        if fields[0][:1].upper() == "C" and (fields[1] in nets or fields[2] in nets):
+            continue
+        kept.append(line)
+    return kept
+
+
+def bias_view_lines(netlist_text, instance="xbias", footers=FOOTERS - 4):
+    """The 1/(f C) view of the bias cell on its own supply vddbias, with its reference, a static clock,
+    its output loads and FOOTERS footers on vfoot for the cells that the deck leaves out (by default the
+    two replica cells beside a deck of the four main cells)."""
+    return [ac_view(netlist_text),
+            "vddbias vddbias 0 {vdd}",
+            "vrefsup vref 0 {vdd}",
+            "iref vref iref {20u/rscale}",
+            "vclk clk 0 0",
+            bias_instance(netlist_text, instance, subckt="bias_ac", vdd="vddbias"),
+            *output_loads(footer_fins(netlist_text), footers=footers, ammeters=False)]
+
+
+def bias_operating_point(header, netlist, folder=None, instance="xbias"):
+    """Loop voltages of the 1/(f C) view and the cells' trip point, vdd less the replica PMOS drop."""
+    text = Path(netlist).read_text()
+    lines = [f"* bias view operating point", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}", *bias_view_lines(text, instance)]
+    lines += [f"nfootline{cell} 0 vfoot 0 0 nmos_lvt l=20n nfin={footer_fins(text)}" for cell in range(4)]
+    nodes = list(LOOP_NODES) + ["g1a"]
+    lines += [".control", "op", *[f"print v({instance}.{node})" for node in nodes], "print v(vfoot)",
+              ".endc", ".end", ""]
+    log = spice.run("\n".join(lines), "bias_view", folder)
+    values = spice.measures(log, [f"v({instance}.{node})" for node in nodes] + ["v(vfoot)"])
+    result = {f"node_{node}": values[f"v({instance}.{node})"] for node in nodes}
+    result["node_vfoot"] = values["v(vfoot)"]
+    vdd = spice.corner()["vdd"]
+    result["trip"] = vdd - (result["node_a1"] - result["node_g1a"])
+    result["loop_ua"] = result["node_vs"] * CLOCK_HZ * switched_farads(text) * 1e6
+    return result
+
+
+def switched_farads(netlist_text):
+    """Value of the switched capacitor at this corner's cscale."""
+    match = re.search(rf"(?im)^{SWITCHED_CAP}\s+\S+\s+\S+\s+\{{\s*([\d.]+)f\s*\*\s*cscale\s*\}}", netlist_text)
+    if not match:
+        raise spice.SimulationError("switched capacitor Csc with a value of the form {Nf*cscale} not found")
+    return float(match[1]) * 1e-15 * spice.corner()["cscale"]
+
+
+# ---------------------------------------------------------------------------
+# Delay line
+# ---------------------------------------------------------------------------
+CELLS        = 4
+TAP_INPUT_FF = 2.0
+SOURCE_OHM   = 200
+
+
+def phase_delay(freq, response, at):
+    """Phase delay in ps of RESPONSE at each frequency in AT (Hz).
+
+    The phase is unwrapped from the lowest frequency, so FREQ must start well below the band and be
+    dense enough that the phase moves less than a quarter turn between points."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq.ndim != 1 or freq.shape != response.shape or freq.size < 4:
+        raise ValueError("frequency and response must be 1-D, of equal length, with at least 4 points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(response))):
+        raise ValueError("frequency or response is not finite")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("frequency must be positive and increasing")
+    if np.any(np.abs(response) == 0):
+        raise ValueError("response is zero at some frequency")
+    phase = np.unwrap(np.angle(response))
+    if np.any(np.abs(np.diff(phase)) > np.pi / 2):
+        raise ValueError("phase moves a quarter turn or more between points; sweep is too coarse")
+    if abs(phase[0]) > np.pi / 4:
+        raise ValueError("phase at the lowest frequency is not near zero; sweep starts too high")
+    targets = np.atleast_1d(np.asarray(at, dtype=float))
+    for target in targets:
+        if np.min(np.abs(freq - target)) > 1e-6 * target:
+            raise ValueError(f"{target:g} Hz is not a point of the sweep")
+    return measure.phase_delay(freq, response, targets) * 1e12
+
+
+def sine_delay(time, reference, delayed, period, start):
+    """Delay of the fundamental of DELAYED behind that of REFERENCE over the whole periods after START,
+    wrapped into 0 .. PERIOD."""
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(reference, dtype=float), np.asarray(delayed, dtype=float)]
+    if time.ndim != 1 or time.size < 4 or any(wave.shape != time.shape for wave in waves):
+        raise ValueError("waveform is missing or of unequal length")
+    if not all(np.all(np.isfinite(array)) for array in (time, *waves)):
+        raise ValueError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    count = int(np.floor((time[-1] - start) / period + 1e-9))
+    if count < 1 or start < time[0]:
+        raise ValueError("less than one whole period after the start")
+    grid = start + np.arange(count * 200) * period / 200
+    phases = []
+    for wave in waves:
+        sampled = np.interp(grid, time, wave)
+        component = np.sum(sampled * np.exp(-2j * np.pi * grid / period))
+        if abs(component) < 1e-6 * np.sum(np.abs(sampled - sampled.mean())) or abs(component) == 0:
+            raise ValueError("signal has no fundamental")
+        phases.append(np.angle(component))
+    return float(np.mod((phases[0] - phases[1]) / (2 * np.pi) * period, period))
+
+
+def input_fins(netlist_text):
+    """Fin count of the dcell's input transconductor, for the next-cell load stand-in."""
+    match = re.search(r"(?im)^NMNTAp\s+\S+\s+inp\s+\S+\s+\S+\s+nmos_lvt\b.*?\bnfin=(\d+)", netlist_text)
+    if not match:
+        raise spice.SimulationError("input transconductor MNTAp not found in the dcell netlist")
+    return int(match[1])
+
+
+def start_nets(netlist_text):
+    """Inner signal nets (outputs of the devices on vssv) and switched-capacitor bottom plates."""
+    signal, plates = set(), set()
+    ports = set()
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "dcell"]:
+            ports = set(fields[2:])
+        elif len(fields) > 4 and fields[0].startswith("NMN") and fields[3] == "vssv":
+            signal.add(fields[1])
+        elif len(fields) > 4 and fields[0].startswith("NMS"):
+            plates.add(fields[1])
+    if not signal or not ports:
+        raise spice.SimulationError("no dcell subcircuit or signal nets in the netlist")
+    return sorted(signal - ports), sorted(plates)
+
+
+def code_lines(code, vdd):
+    return "".join(f"alter vk{bit} dc = {vdd if code >> bit & 1 else 0}\n" for bit in range(6))
+
+
+def line_cells(netlist_text, trip, cells=CELLS, code=None):
+    """Source coupling, the cells with tap stand-ins and wire loads, the next-cell stand-in and the
+    start values. The first input self-biases from cell 1's output, as in the FFE assembly."""
+    fins = input_fins(netlist_text)
+    levels = [0] * 6 if code is None else [code >> bit & 1 for bit in range(6)]
+    text = [f"vk{bit} k{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(levels)]
+    text += [f"rsp sp sp1 {{{SOURCE_OHM}*rscale}}",
+             f"rsn sn sn1 {{{SOURCE_OHM}*rscale}}",
+             "csp sp1 i1p {2p*cscale}",
+             "csn sn1 i1n {2p*cscale}",
+             "rbp i1p linebias {500k*rscale}",
+             "rbn i1n linebias {500k*rscale}",
+             "rsensep i2p linebias {2meg*rscale}",
+             "rsensen i2n linebias {2meg*rscale}",
+             "cbias linebias 0 {0.15f*cscale}"]
+    for cell in range(1, cells + 1):
+        nxt = f"i{cell + 1}" if cell < cells else "l"
+        text += [f"x{cell} i{cell}p i{cell}n {nxt}p {nxt}n k0 k1 k2 k3 k4 k5 vfoot vdd 0 dcell"]
+        for side in "pn":
+            text += [f"ctap{cell}{side} {nxt}{side} 0 {{{TAP_INPUT_FF}f*cscale}}",
+                     f"cw{cell}{side} {nxt}{side} 0 {{1f*cscale*dlwire}}"]
+    text += ["cwip i1p 0 {1f*cscale*dlwire}", "cwin i1n 0 {1f*cscale*dlwire}"]
+
+    # next-cell stand-in: the cell's input transconductors on diode loads
+    text += [f"nlpp lyn lp vdl vdl pmos_lvt l=20n nfin={fins}",
+             f"nlpn lyn lp 0 0 nmos_lvt l=20n nfin={fins}",
+             f"nlnp lyp ln vdl vdl pmos_lvt l=20n nfin={fins}",
+             f"nlnn lyp ln 0 0 nmos_lvt l=20n nfin={fins}"]
+    for node in ("lyp", "lyn"):
+        text += [f"nd{node}p {node} {node} vdl vdl pmos_lvt l=20n nfin={fins}",
+                 f"nd{node}n {node} {node} 0 0 nmos_lvt l=20n nfin={fins}"]
+    text.append("vdl vdl 0 {vdd}")
+
+    # Start every operating point at the trip point, because from ngspice's own guess it can settle
+    # in a second solution with one section's X node near vdd.
+    signal, plates = start_nets(netlist_text)
+    starts = [f"v(i{cell}{side})={trip:.4f}" for cell in range(1, cells + 1) for side in "pn"]
+    starts += [f"v(l{side})={trip:.4f}" for side in "pn"]
+    starts.append(f"v(linebias)={trip:.4f}")
+    for cell in range(1, cells + 1):
+        starts += [f"v(x{cell}.{net})={trip:.4f}" for net in signal]
+        starts += [f"v(x{cell}.{net})=0" for net in plates]
+    text += [".nodeset " + " ".join(starts[index:index + 8]) for index in range(0, len(starts), 8)]
+    return text
+
+
+def bias_nodeset(start, instance="xbias"):
+    """.nodeset of the bias loop at the view's operating point, so that each code's operating point
+    needs no source stepping through the loop."""
+    pairs = [f"v({instance}.{node})={start[f'node_{node}']:.6g}" for node in LOOP_NODES]
+    return ".nodeset " + " ".join(pairs) + f" v(vfoot)={start['node_vfoot']:.6g}"
+
+
+def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code"):
+    """Four cells on the bias cell's 1/(f C) view, AC from the first input to the stand-in load at every
+    code in CODES. START is the view's operating point from bias_operating_point."""
+    text_netlist = Path(netlist).read_text()
+    trip = start["trip"]
+    text = [f"* dcell line of {cells} cells on the bias view, AC over the code",
+            f".include {header}",
+            f".include {netlist}",
+            "vdd vdd 0 {vdd}",
+            *bias_view_lines(text_netlist),
+            bias_nodeset(start),
+            "vsp sp 0 dc 0 ac 0.5",
+            "vsn sn 0 dc 0 ac -0.5",
+            *line_cells(text_netlist, trip, cells)]
+    vdd = spice.corner()["vdd"]
+    text += [".control", "option klu", "op", "print i(vdd)", "print v(vfoot)"]
+    for code in codes:
+        text.append(code_lines(code, vdd).rstrip())
+        text += ["ac oct 12 7.8125e6 8e9",
+                 "let din = v(i1p) - v(i1n)",
+                 "let dout = v(lp) - v(ln)",
+                 f"wrdata {data_prefix}{code:02d}.txt real(din) imag(din) real(dout) imag(dout)"]
+    text += [".endc", ".end", ""]
+    return "\n".join(line for line in text if line != "") + "\n"
+
+
+def read_line(folder, code, data_prefix="code"):
+    data = spice.read_wrdata(Path(folder) / f"{data_prefix}{code:02d}.txt", ["rin", "iin", "rout", "iout"])
+    response = (data["rout"] + 1j * data["iout"]) / (data["rin"] + 1j * data["iin"])
+    return data["x"], response
+
+
+def measure_line(folder, codes, cells=CELLS, data_prefix="code", band_ghz=(2.0, 4.0, 8.0)):
+    """Per code: phase delay of one cell at 2, 4 and 8 GHz, and its gain at DC and at 8 GHz in dB."""
+    band, gain_dc, gain_8 = [], [], []
+    for code in codes:
+        freq, response = read_line(folder, code, data_prefix)
+        band.append(phase_delay(freq, response, [f * 1e9 for f in band_ghz]) / cells)
+        magnitude = 20 * np.log10(np.abs(response)) / cells
+        if not -6 < magnitude[0] < 6:
+            raise spice.SimulationError(f"code {code}: DC gain of {magnitude[0]:.1f} dB a cell, operating point suspect")
+        gain_dc.append(magnitude[0])
+        gain_8.append(magnitude[-1])
+    if np.ptp(gain_dc) > 1.0:
+        raise spice.SimulationError(f"DC gain moves {np.ptp(gain_dc):.2f} dB over the code, operating point suspect")
+    return np.array(band), np.array(gain_dc), np.array(gain_8)
+
+
+def check_convergence(log_text):
+    """ngspice can report a failed operating point as a warning only and go on with a wrong one."""
+    for sign in ("Transient op failed", "could not be simulated", "iteration limit reached"):
+        if sign.lower() in log_text.lower():
+            raise spice.SimulationError(f"operating point did not converge ({sign})")
+
+
+# ---------------------------------------------------------------------------
+# Delay line transient on the switched bias
+# ---------------------------------------------------------------------------
+SINE_HZ      = 4e9
+SINE_START   = 0.5e-9
+SINE_STOP    = 1.5e-9
+LINE_NODES   = ("i1", "i2", "i3", "i4", "l")
+
+
+def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, data_name="sine.txt"):
+    """Four cells on the switched-capacitor bias cell, clocked at 2 GHz from a 50 ohm source, with a
+    4 GHz sine of SWING (V peak to peak, differential) behind the source resistors. The loop starts from
+    START, the view's operating point, and the clock runs from the first picosecond."""
+    text_netlist = Path(netlist).read_text()
+    half = 0.5 / CLOCK_HZ
+    probes = " ".join(f"v({node}p) v({node}n)" for node in LINE_NODES)
+    text = [f"* dcell line of {cells} cells on the switched bias, 4 GHz sine at code {code}",
+            f".include {header}",
+            f".include {netlist}",
+            "vdd vdd 0 {vdd}",
+            "vrefsup vref 0 {vdd}",
+            "iref vref iref {20u/rscale}",
+            f"vclks clks 0 pulse(0 {{vdd}} 1p 15p 15p {half - 15e-12} {2 * half})",
+            "rclk clks clk 50",
+            "cclk clk 0 {1f*cscale}",
+            "vddbias vddbias 0 {vdd}",
+            bias_instance(text_netlist, "xbias", vdd="vddbias"),
+            *output_loads(footer_fins(text_netlist), footers=FOOTERS - 4, ammeters=False),
+            f"vsp sp 0 dc 0 sin(0 {swing / 4:.5g} {SINE_HZ:g} 0)",
+            f"vsn sn 0 dc 0 sin(0 {-swing / 4:.5g} {SINE_HZ:g} 0)",
+            *line_cells(text_netlist, trip, cells, code=code),
+            settled_ic(start, "xbias") + f" v(vfoot)={start['node_vfoot']:.6g}",
+            ".control",
+            f"tran 1p {SINE_STOP:.4g}",
+            f"wrdata {data_name} {probes} i(vdd) v(vfoot)",
+            ".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def sine_cell_delays(folder, data_name, start=SINE_START, stop=SINE_STOP):
+    """Per-cell delays of the fundamental (s), the differential swing at each line node (V peak to
+    peak), and the mean supply current (A) and gate line voltage over the whole periods after START."""
+    columns = [f"{node}{side}" for node in LINE_NODES for side in "pn"] + ["supply", "vfoot"]
+    data = spice.read_wrdata(Path(folder) / data_name, columns)
+    time = data["x"]
+    waves = [data[f"{node}p"] - data[f"{node}n"] for node in LINE_NODES]
+    period = 1 / SINE_HZ
+    delays = [sine_delay(time, waves[index], waves[index + 1], period, start)
+              for index in range(len(waves) - 1)]
+    periods = int((stop - start) / period + 1e-9)
+    window = (time >= start) & (time <= start + periods * period)
+    swings = [float(np.ptp(wave[window])) for wave in waves]
+    end = start + periods * period
+    current = measure_mean(time, data["supply"], start, end)
+    return np.array(delays), np.array(swings), current, measure_mean(time, data["vfoot"], start, end)
+
+
+def measure_mean(time, signal, start, stop):
+    """Time average of SIGNAL from START to STOP, trapezoidal on the simulator's own steps."""
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
