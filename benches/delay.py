@@ -13,10 +13,6 @@ TARGET_PS    = 62.5
 NEAR_PS      = 3.0
 RANGE_PS     = (50.0, 75.0)
 SWING_CODES  = (0, 32, 63)
-# Line input swing of the lane at 0.6 Vppd in: the CTLE's DC gain of -7 dB.
-DATA_SWING   = 0.27
-# Cells 2 to 4 carry the data at the line's own swing, as the lane's data_delay_ps takes them.
-DATA_CELLS   = slice(1, 4)
 
 
 # ---------------------------------------------------------------------------
@@ -65,17 +61,6 @@ def data_delays(small_signal, codes, excess):
 # ---------------------------------------------------------------------------
 # main
 # ---------------------------------------------------------------------------
-def swing_runs(header, netlist, folder, trip, start):
-    """Transients of the line on the switched bias at the data swing, at SWING_CODES."""
-    results = []
-    for code in SWING_CODES:
-        name = f"swing{code:02d}"
-        deck = views.line_transient_deck(header, netlist, code, trip, DATA_SWING, start, data_name=f"{name}.txt")
-        views.check_convergence(spice.run(deck, name, folder))
-        results.append(views.sine_cell_delays(folder, f"{name}.txt"))
-    return results
-
-
 def main():
     corner = spice.corner()
     header, netlist = spice.header_and_netlist()
@@ -95,11 +80,10 @@ def main():
 
     # transient at the data swing on the switched bias
     excess = []
-    for code, (delays, swings, current, vfoot) in zip(SWING_CODES, swing_runs(header, netlist, folder,
-                                                                               start["trip"], start)):
-        data = float(np.mean(delays[DATA_CELLS])) * 1e12
+    for code in SWING_CODES:
+        data, delays, swings, current, vfoot = views.data_swing_run(header, netlist, folder, code, start)
         excess.append(data - small[code])
-        print(f"code {code:2d} at {DATA_SWING} Vppd: cells " + " ".join(f"{d * 1e12:6.2f}" for d in delays)
+        print(f"code {code:2d} at {views.DATA_SWING} Vppd: cells " + " ".join(f"{d * 1e12:6.2f}" for d in delays)
               + " ps, swing " + " ".join(f"{s * 1e3:5.0f}" for s in swings) + " mVppd")
         print(f"code {code:2d} view check: vfoot {vfoot:.4f} V switched against {values['v(vfoot)']:.4f} V "
               f"in the view, cells {-current * 1e3:.3f} mA against {-values['i(vdd)'] * 1e3:.3f} mA")

@@ -349,7 +349,16 @@ def main():
     below, above = replica.delays(end - 1), replica.delays(end)
     print(f"two_cell_delay_ps = {(below['two_cell'] + above['two_cell']) / 2 * 1e12:.2f}")
     print(f"two_cell_step_ps = {(above['two_cell'] - below['two_cell']) * 1e12:.2f}")
-    print(f"lock_error_ps = {((below['two_cell'] + above['two_cell']) / 2 - TARGET) * 1e12:.2f}")
+    print(f"target_error_ps = {((below['two_cell'] + above['two_cell']) / 2 - TARGET) * 1e12:.2f}")
+
+    # The lane prints no data_delay_ps yet, so the reference is the four-cell line of the delay bench at
+    # the line's data swing, on the switched bias, at the same two codes.
+    start = views.bias_operating_point(replica.header, replica.netlist, replica.folder)
+    data = [views.data_swing_run(replica.header, replica.netlist, replica.folder, at, start)[0] for at in (end - 1, end)]
+    locked = (below["two_cell"] + above["two_cell"]) / 4 * 1e12
+    print(f"data_delay_ps = {np.mean(data):.3f}")
+    print(f"locked_cell_delay_ps = {locked:.3f}")
+    print(f"lock_error_ps = {locked - np.mean(data):.3f}")
     crossing = (below["two_cell_crossing"] + above["two_cell_crossing"]) / 2
     print(f"two_cell_crossing_ps = {crossing * 1e12:.2f}")
     print(f"cell1_delay_ps = {above['cell1'] * 1e12:.2f}")

@@ -205,13 +205,14 @@ def bias_operating_point(header, netlist, folder=None, instance="xbias"):
     lines = [f"* bias view operating point", f".include {header}", f".include {netlist}",
              "vdd vdd 0 {vdd}", *bias_view_lines(text, instance)]
     lines += [f"nfootline{cell} 0 vfoot 0 0 nmos_lvt l=20n nfin={footer_fins(text)}" for cell in range(4)]
-    nodes = list(LOOP_NODES) + ["g1a"]
-    lines += [".control", "op", *[f"print v({instance}.{node})" for node in nodes], "print v(vfoot)",
+    nodes = list(LOOP_NODES) + ["g1a", "vbf"]
+    lines += [".control", "op", *[f"print v({instance}.{node})" for node in nodes], "print v(vfoot)", "print v(iref)",
               ".endc", ".end", ""]
     log = spice.run("\n".join(lines), "bias_view", folder)
     values = spice.measures(log, [f"v({instance}.{node})" for node in nodes] + ["v(vfoot)"])
     result = {f"node_{node}": values[f"v({instance}.{node})"] for node in nodes}
     result["node_vfoot"] = values["v(vfoot)"]
+    result["node_iref"] = spice.measures(log, ["v(iref)"])["v(iref)"]
     vdd = spice.corner()["vdd"]
     result["trip"] = vdd - (result["node_a1"] - result["node_g1a"])
     result["loop_ua"] = result["node_vs"] * CLOCK_HZ * switched_farads(text) * 1e6
@@ -430,6 +431,10 @@ SINE_HZ      = 4e9
 SINE_START   = 0.5e-9
 SINE_STOP    = 1.5e-9
 LINE_NODES   = ("i1", "i2", "i3", "i4", "l")
+# Line input swing of the lane at 0.6 Vppd in: the CTLE's DC gain of -7 dB.
+DATA_SWING   = 0.27
+# Cells 2 to 4 carry the data at the line's own swing, as the lane's data_delay_ps takes them.
+DATA_CELLS   = slice(1, 4)
 
 
 def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, data_name="sine.txt"):
@@ -455,11 +460,22 @@ def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, 
             f"vsn sn 0 dc 0 sin(0 {-swing / 4:.5g} {SINE_HZ:g} 0)",
             *line_cells(text_netlist, trip, cells, code=code),
             settled_ic(start, "xbias") + f" v(vfoot)={start['node_vfoot']:.6g}",
+            clock_nodeset(start, "xbias"),
             ".control",
             f"tran 1p {SINE_STOP:.4g}",
             f"wrdata {data_name} {probes} i(vdd) v(vfoot)",
             ".endc", ".end", ""]
     return "\n".join(text)
+
+
+def clock_nodeset(start, instance):
+    """.nodeset of the reference and of the phase gates in the state a low clock leaves them in, because
+    from ngspice's own guess the non-overlap pair can fail the first operating point."""
+    vdd = spice.corner()["vdd"]
+    levels = {"clkb": vdd, "ph1": 0, "ph1x": vdd, "ph1d": 0, "ph2": vdd, "ph2x": 0, "ph2d": vdd, "sc": 0,
+              "vbf": start["node_vbf"]}
+    return (".nodeset " + " ".join(f"v({instance}.{node})={value:.6g}" for node, value in levels.items())
+            + f" v(iref)={start['node_iref']:.6g}")
 
 
 def sine_cell_delays(folder, data_name, start=SINE_START, stop=SINE_STOP):
@@ -485,3 +501,13 @@ def measure_mean(time, signal, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     values = np.interp(grid, time, signal)
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def data_swing_run(header, netlist, folder, code, start, name=None):
+    """One transient of the line at DATA_SWING on the switched bias at CODE: per-cell delays (s), swings
+    (Vppd), supply current (A) and mean vfoot (V), with the data delay of cells 2 to 4 (ps) first."""
+    name = name or f"swing{code:02d}"
+    deck = line_transient_deck(header, netlist, code, start["trip"], DATA_SWING, start, data_name=f"{name}.txt")
+    check_convergence(spice.run(deck, name, folder))
+    delays, swings, current, vfoot = sine_cell_delays(folder, f"{name}.txt")
+    return float(np.mean(delays[DATA_CELLS])) * 1e12, delays, swings, current, vfoot

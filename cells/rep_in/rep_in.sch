@@ -89,10 +89,10 @@ C {devices/lab_pin.sym} 780 160 0 0 {name=l50 lab=ibias}
 C {devices/lab_pin.sym} 820 190 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 820 160 0 0 {name=l52 lab=vss}
 T {nfin 2: 20 uA/rscale sink} 830 200 0 0 0.15 0.15 {}
-C {devices/res.sym} 1000 160 0 0 {name=Rloadp value="\{3.75k*rscale\}"}
+C {devices/res.sym} 1000 160 0 0 {name=Rloadp value="\{3.5k*rscale\}"}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l53 lab=outp}
 C {devices/lab_pin.sym} 1000 190 0 0 {name=l54 lab=ref}
-T {3.75k: I R = 75 mV at every corner, R C sets the edge} 1030 200 0 0 0.15 0.15 {}
+T {3.5k: 0.27 Vppd, the line data swing, at every corner} 1030 200 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 1200 160 0 0 {name=Mcspn l=20n nfin=4}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l55 lab=hpn}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l56 lab=vbp}
@@ -117,10 +117,10 @@ C {devices/lab_pin.sym} 180 320 0 0 {name=l68 lab=ibias}
 C {devices/lab_pin.sym} 220 350 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 220 320 0 0 {name=l70 lab=vss}
 T {nfin 2: 20 uA/rscale sink} 230 360 0 0 0.15 0.15 {}
-C {devices/res.sym} 400 320 0 0 {name=Rloadn value="\{3.75k*rscale\}"}
+C {devices/res.sym} 400 320 0 0 {name=Rloadn value="\{3.5k*rscale\}"}
 C {devices/lab_pin.sym} 400 290 0 0 {name=l71 lab=outn}
 C {devices/lab_pin.sym} 400 350 0 0 {name=l72 lab=ref}
-T {3.75k: I R = 75 mV at every corner, R C sets the edge} 430 360 0 0 0.15 0.15 {}
+T {3.5k: 0.27 Vppd, the line data swing, at every corner} 430 360 0 0 0.15 0.15 {}
 C {devices/capa.sym} 600 320 0 0 {name=Cw0 value="\{0.15f*cscale*dlwire\}"}
 C {devices/lab_pin.sym} 600 290 0 0 {name=l73 lab=a}
 C {devices/lab_pin.sym} 600 350 0 0 {name=l74 lab=vss}
