@@ -320,8 +320,12 @@ def line_cells(netlist_text, trip, cells=CELLS, code=None):
     """Source coupling, the cells with tap stand-ins and wire loads, the next-cell stand-in and the
     start values. The first input self-biases from cell 1's output, as in the FFE assembly."""
     fins = input_fins(netlist_text)
-    levels = [0] * 6 if code is None else [code >> bit & 1 for bit in range(6)]
-    text = [f"vk{bit} k{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(levels)]
+    if code is None:
+        text = [f"vk{bit} k{bit} 0 0" for bit in range(6)]
+    else:
+        # The code lines rise after the first operating point, which at ss, -10 C and code 63 ran into NaN.
+        # Only capacitance switches in, so the line is settled long before the sine is measured.
+        text = [f"vk{bit} k{bit} 0 pwl(0 0 10p 0 30p {{{code >> bit & 1}*vdd}})" for bit in range(6)]
     text += [f"rsp sp sp1 {{{SOURCE_OHM}*rscale}}",
              f"rsn sn sn1 {{{SOURCE_OHM}*rscale}}",
              "csp sp1 i1p {2p*cscale}",
