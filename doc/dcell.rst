@@ -14,9 +14,10 @@ conductance cancels part of the load, which sets the section's Q. The two sectio
 the cell keeps its phase delay nearly constant from 2 to 8 GHz instead of losing 12 dB at 180° as a chain
 of real poles would (design review R4).
 
-Every signal inverter takes its NMOS source from one starved rail (vssv), fed by a footer that mirrors
-ibias 60:1. The cell's gm therefore follows the bias current, and its delay is set by node capacitance
-over gm. The output common mode is the inverters' own trip point, which the next cell and the tap inherit
+Every signal inverter takes its NMOS source from one starved rail (vssv), fed by a 480-fin footer whose
+gate is the bias cell's gate line vfoot. The same line drives the footers of all four main cells and the two
+replica cells from one 48-fin diode, so the cells differ only by their footers' own mismatch. The cell's gm
+therefore follows the bias current, and its delay is set by node capacitance over gm. The output common mode is the inverters' own trip point, which the next cell and the tap inherit
 because their inputs are the same inverters.
 
 The 6-bit code switches capacitance onto all twelve signal nodes, in the same proportion on every node so
@@ -40,7 +41,7 @@ Port        Direction  Function
 inp, inn    in         differential input at the trip point, at most 0.3 Vppd
 outp, outn  out        differential output, drives the next cell and one tap input
 k0 .. k5    in         delay code, static CMOS levels, k5 most significant
-ibias       in         bias current sourced into the pin, 20 µA at tt
+vfoot       in         footer gate line from the bias cell, 0.27 to 0.34 V
 vdd, vss    supply     0.7 V
 ==========  =========  ==================================================================
 
@@ -58,8 +59,8 @@ section input T1        60 fins                section DC gain, cell DC gain nea
 section loop TF, T2     48 fins                section ω0 with the node capacitance
 X load DX, CX           48 fins, 36 fins       residual conductance sets the Q
 Y load DY, CY           48 fins, 12 fins       residual conductance sets the Q
-bias diode, footer      8 fins, 480 fins       60:1 mirror onto the starved rail
-fixed capacitor         3.3 fF, 1.65 fF        delay at code 0, stage and section nodes
+footer                  480 fins               10:1 of the bias cell's diode on vfoot
+fixed capacitor         5.1 fF, 2.55 fF        code 0 delay, range top at ff, 110 °C
 segment capacitor       4.0 fF, 2.0 fF         8 LSB, stage and section nodes
 segment switch          48 fins                bottom-plate RC far above 8 GHz
 k0, k1, k2 capacitor    0.63, 1.12, 2.09 fF    1, 2, 4 LSB with plate wire, stage nodes
@@ -69,65 +70,69 @@ decode gates            1 fin                  static logic
 4. Bias
 =======
 
-The delay only holds over PVT when ibias keeps the cell's gm in proportion to the ideal capacitors, as
-the constant-gm bias with a switched-capacitor resistor does. With a fixed 20 µA/rscale an earlier sizing of
-the cell was 2.0 times slower at ss and 110 °C than at ff and −10 °C, and no 6-bit code can then cover 50
-to 75 ps in 1.5 ps steps.
+The delay only holds over PVT when the bias keeps the cell's gm in proportion to the ideal capacitors. The
+bias cell does this with a constant-gm loop whose gm device is a replica of the cell's starved inverter pair
+at the cell's own current density, and whose resistor is a capacitor switched at 2 GHz (see the bias and
+replica note). With a fixed 20 µA/rscale an earlier sizing of the cell was 2.0 times slower at ss and
+110 °C than at ff and −10 °C, and no 6-bit code can then cover 50 to 75 ps in 1.5 ps steps.
 
-Until the bias cell exists, the delay benches drive ibias from an ideal source at the current where a
-replica pair of the cell's inverters, at the cell's own current density, reaches a differential
-conductance of 315.1 µS per 8 fins times cscale. The currents this gives, which the bias block must
-deliver to each cell, are listed below.
-
-==========  ===========  ===========  ===========  ==================
-Corner      −10 °C (µA)  25 °C (µA)   110 °C (µA)  gm per 8 fins (µS)
-==========  ===========  ===========  ===========  ==================
-tt          17.9         20.0         25.0         315
-ss          24.8         27.5         34.3         347
-ff          14.0         15.6         19.3         284
-==========  ===========  ===========  ===========  ==================
-
-Note that the replica's gm flattens at high current because the footer runs out of headroom. At ss and
-110 °C it reaches about 570 µS per 8 fins at 200 µA, so the loop has margin above the 34 µA it needs.
+Every delay bench takes the cells' bias from the bias cell. The AC sweeps use its 1/(f C) view, in which
+the switched capacitor is a resistor of 1/(2 GHz · Csc) and the gates that make the switch phases are left
+out. The delay bench checks that view against the switched cell at codes 0, 32 and 63 with the clock
+running. The four main cells and the footers of the two replica cells hang on vfoot in every deck.
 
 5. Results
 ==========
 
-The delay bench drives a line of four cells through 200 Ω and a coupling capacitor, with the first input
-held at the replica trip point through 100 kΩ. Each cell output carries 1 fF of wire and a 2 fF stand-in
-for the tap input, and the fourth cell drives a copy of the cell's input stage. The phase delay is taken
-from an AC sweep at every code and divided by four.
+The delay bench drives a line of four cells through 200 Ω and a 2 pF coupling capacitor, with the first
+input self-biased from the cell 1 outputs through 500 kΩ and 2 MΩ as in the FFE. Each cell output carries
+1 fF of wire and a 2 fF stand-in for the tap input, and the fourth cell drives a copy of the cell's input
+stage. The cells hang on the gate line of the bias cell with two more footers for the replica. The phase
+delay at 4 GHz is taken from an AC sweep at every code on the bias cell's 1/(f C) view and divided by four.
 
-The delay bench figures, from schematic simulation with the bias stand-in of section 4, are listed
-below. Delays are the phase delay of one cell at 4 GHz, steps are between adjacent codes, the near step
-is the largest within 3 ps of 62.5 ps, the spread is the largest distance of the 2 and 8 GHz phase delay
-from the 4 GHz one over the codes between 50 and 75 ps, and the power is that of one cell with its bias
-current.
+The cell is slower at a large swing, so the bench also runs the line in transient at codes 0, 32 and 63
+with a 4 GHz sine of 0.27 Vppd at the line input (the CTLE's −7 dB on 0.6 Vppd) and the switched bias
+cell clocked at 2 GHz. The data delay at a code is the mean delay of the fundamental through cells 2 to 4,
+which carry the data at the line's own swing. Its excess over the small-signal delay is interpolated
+linearly between the three codes and added to the small-signal delay of every code, and the delay rows
+judge that sum. The same runs check the 1/(f C) view against the switched cell: the gate line moves by at most
+0.31 mV between the two at every point run.
 
-======  =========  ======  ===========  ============  =============  =============  ==============  ===========  ============  ==========
-Corner  Temp (°C)  dlwire  Code 0 (ps)  Code 63 (ps)  Step max (ps)  Step min (ps)  Near step (ps)  Spread (ps)  DC gain (dB)  Power (mW)
-======  =========  ======  ===========  ============  =============  =============  ==============  ===========  ============  ==========
-tt      -10        1       39.46        79.52         0.74           0.41           0.70            1.43         1.00          0.71
-tt      25         1       39.66        79.75         0.75           0.41           0.70            1.42         0.80          0.81
-tt      110        1       40.37        80.56         0.74           0.41           0.70            1.29         -0.12         1.05
-ss      -10        1       35.54        76.42         0.76           0.43           0.70            1.83         1.19          0.84
-ss      25         1       35.74        76.64         0.76           0.43           0.70            1.82         0.96          0.96
-ss      110        1       36.40        77.41         0.76           0.43           0.70            1.74         0.03          1.25
-ff      -10        1       44.16        83.27         0.73           0.37           0.70            1.71         0.78          0.61
-ff      25         1       44.37        83.50         0.73           0.38           0.70            1.70         0.58          0.70
-ff      110        1       45.16        84.37         0.73           0.38           0.70            1.57         -0.35         0.90
-tt      -10        2       41.65        79.81         0.72           0.54           0.69            1.39         1.00          0.71
-tt      25         2       41.85        80.03         0.72           0.54           0.69            1.38         0.80          0.81
-tt      110        2       42.57        80.84         0.72           0.54           0.69            1.26         -0.12         1.05
-ss      -10        2       37.80        76.69         0.75           0.54           0.71            1.79         1.19          0.84
-ss      25         2       38.00        76.92         0.76           0.54           0.71            1.79         0.96          0.96
-ss      110        2       38.68        77.69         0.76           0.54           0.71            1.70         0.03          1.25
-ff      -10        2       46.27        83.55         0.68           0.53           0.66            1.84         0.78          0.61
-ff      25         2       46.48        83.78         0.68           0.53           0.66            1.85         0.58          0.70
-ff      110        2       47.26        84.66         0.68           0.54           0.66            1.71         -0.35         0.90
-======  =========  ======  ===========  ============  =============  =============  ==============  ===========  ============  ==========
+The delay bench figures below come from schematic simulation (signoff sim of the delay bench, cell and bias
+of revision 6e4e222). The points marked "not run" were not simulated on that revision. Every point with dlwire 1
+except ss at −10 °C ran its transients with the code applied from the start (ff at 110 °C also with a 1 TΩ
+shunt on every node), the others with the code raised after the first operating point, on the same cell and
+bias. Code 0 and code 63 are small-signal delays of one cell, the excess columns give
+the data delay less the small-signal delay at codes 0, 32 and 63, and the rows' figures (min, max, steps)
+are taken on the delay at the data swing. The near step is the largest within 3 ps of 62.5 ps, the spread is
+the largest distance of the 2 and 8 GHz phase delay from the 4 GHz one over the codes between 50 and 75 ps,
+and the power is that of one cell with its footer current.
 
-The review benches give the figures below. At codes 0, 32 and 63 the slow corner (ss, 110 °C, dlwire 2)
+======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========
+Corner  Temp (°C)  dlwire  Loop (µA)  Code 0 (ps)  Code 63 (ps)  Excess 0/32/63 (ps)  Min (ps)  Max (ps)  Step max (ps)  Step min (ps)  Near step (ps)  Spread (ps)  Power (mW)
+======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========
+tt      -10        1       18.12      37.71        73.17         7.79 9.97 8.32       45.49     81.49     0.723          0.309          0.700           1.65         0.829
+tt      25         1       20.51      38.25        74.06         5.07 7.04 6.03       43.33     80.09     0.723          0.333          0.695           1.67         0.931
+tt      110        1       26.29      39.60        76.11         1.51 2.28 2.17       41.11     78.29     0.697          0.371          0.665           1.60         1.182
+ss      -10        1       20.81      37.73        77.47         6.34 8.23 6.63       44.07     84.10     0.794          0.367          0.763           1.85         0.850
+ss      25         1       23.66      37.95        77.76         4.20 5.82 4.59       42.16     82.35     0.786          0.380          0.750           1.84         0.968
+ss      110        1       30.64      38.86        79.02         1.42 2.01 1.73       40.28     80.75     0.759          0.416          0.718           1.72         1.255
+ff      -10        1       15.48      38.50        70.37         7.90 9.98 9.02       46.40     79.39     0.655          0.282          0.635           1.27         0.795
+ff      25         1       17.50      39.26        71.62         5.17 7.17 6.67       44.43     78.29     0.662          0.301          0.639           1.30         0.885
+ff      110        1       22.36      40.95        74.19         1.41 2.22 2.34       42.36     76.52     0.639          0.331          0.590           1.35         1.108
+tt      -10        2       18.12      39.78        73.60         8.49 10.23 8.79      48.27     82.39     0.689          0.434          0.672           1.62         0.829
+tt      25         2       20.51      40.35        74.50         5.58 7.23 6.34       45.93     80.84     0.692          0.457          0.676           1.64         0.931
+tt      110        2       26.29      41.76        76.58         1.68 2.35 2.24       43.44     78.81     0.674          0.492          0.649           1.48         1.182
+ss      -10        2       20.81      40.10        77.95         7.01 8.44 6.67       47.11     84.62     0.779          0.471          0.757           1.77         0.850
+ss      25         2       23.66      40.34        78.24         4.67 5.90 4.76       45.01     83.00     0.774          0.492          0.752           1.77         0.968
+ss      110        2       30.64      41.28        79.52         1.58 2.03 1.73       42.86     81.25     0.756          0.524          0.724           1.65         1.255
+ff      -10        2       not run
+ff      25         2       not run
+ff      110        2       not run
+======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========
+
+The review benches gave the figures below with the cells on the ideal bias stand-in and the fixed capacitors of
+3.3 and 1.65 fF. They now take the bias cell's view and have not been rerun since. At codes 0, 32 and 63 the slow corner (ss, 110 °C, dlwire 2)
 is 0.88, 0.92 and 0.93 times the delay of the fast corner (ff, −10 °C, dlwire 1), so the spread at a
 fixed code is 1.14:1. The largest step is 1.22 (slow) and 1.18 (fast) times the mean step, above the 1.15
 target, because the binary groups lose a different share of their swing to the plate wire than the
@@ -158,10 +163,11 @@ whose DC gain moves by more than 1 dB over the code. Whether the second solution
 whether the cell can power up latched, has not been checked with a transient start-up run.
 
 The operating point does not converge by plain Newton iteration, so ngspice falls back on gmin stepping at
-every code. A run of 64 codes takes about three minutes on one thread at 25 °C and 110 °C and about seven
-at −10 °C. A failed operating point can also come back without an error as a nonsense solution, so the
-benches check that every replica point lies between the rails and that the phase at the lowest
-frequency is near zero.
+every code. On the bias view a run of 64 codes took 5 to 6 minutes on one thread at 25 °C and 110 °C, 7 to 8
+at ss and −10 °C and 17 at tt and −10 °C, on a machine shared with other runs. The three transients at the
+data swing add about one minute each. A failed operating point can also come back without an error as a
+nonsense solution, so the benches check that the DC gain holds over the code and that the phase at the
+lowest frequency is near zero.
 
 The output common mode is the trip point of the starved inverters, 0.38 to 0.50 V over the corners and
 temperatures, above the 0.35 V of the level table. The tap input must be designed for it, or the starving must move to the
@@ -173,3 +179,34 @@ The CI run at revision ab50857 (whole make test on a clean clone) gave no delay 
 without doubled wire loads: the delay bench ran past its 10-minute allowance there, while its other runs took 3
 to 9 minutes beside the four lane runs. Cause: an allowance set on an idle machine. Fix: the delay bench and the
 two delay-cell review benches are allowed 30 minutes; the bench itself is unchanged.
+
+7. Design failures
+==================
+
+The line's operating point on the first view of the bias cell needed source stepping at every code, about
+13 s a code and 20 minutes a point. Cause: the view kept the gates that make the switch phases, and with a
+static clock their non-overlap NOR pair is bistable, which left Newton iteration without a solution. Fix: the
+view leaves out every gate that only makes the switch phases, and the line decks start the loop at the view's
+own operating point with .nodeset.
+
+On the bias cell the top of the range fell below 75 ps in small signal (71.7 ps at code 63 at tt, 25 °C,
+against 79.75 ps on the ideal stand-in). Cause: the cells draw 1.33 mA on the gate line at tt against the
+stand-in's 1.20 mA, which at a delay that goes as the current to the power −0.6 accounts for about 5 of the
+8 ps. The rest has not been traced. The rows judge the delay at the data swing, which the large-signal
+excess carries past 75 ps. Fix: the larger fixed capacitors of the next note. Note that a cell with more
+linear range (less excess) will need the range lifted again.
+
+On the bias cell the line missed delay_high at ff and 110 °C (74.28 ps at code 63 at the data swing,
+dlwire 1, revision 507b2e7). Cause: the replica loop gives the line 22.4 µA a branch there, more than at ss
+and −10 °C (20.8 µA), and the excess at the data swing is only 2.4 ps at that current. A lower loop current
+would have lifted the whole range but also every step, and the step near 62.5 ps at ss and −10 °C was
+already 0.784 ps. Fix: the fixed capacitors grow from 3.3 and 1.65 fF to 5.1 and 2.55 fF on every node,
+which lifts every code by about 2 ps at ff and leaves the steps, which the switched capacitors set, as
+they were.
+
+The transient at the data swing failed its first operating point at ss and −10 °C at code 63, with the
+device currents running into NaN, after the runs at codes 0 and 32 had passed. Cause: not traced beyond the
+operating point of the switched bias with every capacitor switch on. Fix: the transient starts at code 0 and
+raises the code lines between 10 and 30 ps, which only switches capacitance in, long before the sine is
+measured from 0.5 ns on.
+

@@ -56,8 +56,8 @@ The leaf cell is the real circuit. The shared package (freda/views.py) gives oth
 
 rep_in turns the full-swing ck4 and ck4b into a data-like differential signal for the replica. Each clock passes
 through one inverter (4 and 2 fins) and then switches a current-starved push-pull stage of 20 µA/rscale, mirrored
-from ibias, into a 3.75 kΩ load to a common-mode point held by a diode-connected inverter. The product of the
-current and the load resistor does not depend on rscale, so the swing is ±75 mV a side at every corner. The edge
+from ibias, into a 3.5 kΩ load to a common-mode point held by a diode-connected inverter. The product of the
+current and the load resistor does not depend on rscale, so the swing is about 0.27 Vppd at every corner, the swing at the line input. The edge
 is set by the load resistor and the capacitance of the output net, and its 20 % to 80 % time is somewhat longer
 than that of a cell output (46 against 38 ps at tt).
 
@@ -122,7 +122,7 @@ The ports are listed below in netlist order.
      - ck4 and ck4b, full-swing CMOS
    * - rep_in
      - outp, outn
-     - stimulus, ±75 mV a side around the common-mode point
+     - stimulus, about 0.27 Vppd around the common-mode point
    * - rep_in
      - ibias
      - 20 µA nominal sourced into the pin
@@ -221,109 +221,71 @@ highest drain voltages.
 3.2 Replica
 -----------
 
-The figures below come from the replica bench at each corner, with the dcell and tap schematics as they stood at
-the run. The bench finds the first code that votes "too long" by bisection over the 6-bit code and reports the
-figures at that code and the code below. Delays of cells are phase delays of the fundamental at 4 GHz, and the
-stimulus, clock path and sampling delays run from the ck4 crossing to the crossing of the named signal.
+The figures below come from the replica bench (schematic) with the cells on the bias cell's 1/(f C) view and
+rep_in at 3.5 kΩ. The bench finds the first code that votes "too long" by bisection over the 6-bit code and
+reports the figures at that code and the code below. Delays of cells are phase delays of the fundamental at
+4 GHz, and the stimulus, clock path and sampling delays run from the ck4 crossing to the crossing of the named
+signal. The lock error is the replica's delay a cell where the vote changes sign less the data's delay a cell.
+Until the lane prints data_delay_ps, the data's delay is that of the delay bench's four-cell line at the line's
+data swing (0.27 Vppd at 4 GHz, cells 2 to 4, switched bias), run by the replica bench at the same two codes.
+Only the slow corner was run, at revision a2d2e81, whose cell still had fixed capacitors of 3.3 and 1.65 fF.
+The tt and ff corners, and every corner with the present fixed capacitors of 5.1 and 2.55 fF, have not been
+run yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 12 12 12
+   :widths: 40 12 12 12
 
    * - Figure
      - Limit
-     - tt
      - ss
-     - ff
      - Unit
    * - Code where the vote changes sign
      - 1 to 63
-     - 12
-     - 0
-     - 31
+     - 34
      -
-   * - Two-cell phase delay there
+   * - Replica delay a cell there (phase delay)
      -
-     - 115.25
-     - 121.77
-     - 113.98
+     - 60.54
      - ps
-   * - Lock error (phase delay less 125 ps)
-     - ±1.3
-     - −9.75
-     - −3.23
-     - −11.02
-     - ps
-   * - Two-cell crossing delay there
+   * - Data's delay a cell at the same codes
      -
-     - 124.20
-     - 129.63
-     - 123.16
+     - 60.09
      - ps
-   * - Cell 1 and cell 2 phase delay
-     -
-     - 59.1, 56.8
-     - 62.6, 60.5
-     - 59.0, 55.6
+   * - Lock error a cell
+     - ±0.5
+     - 0.46
      - ps
-   * - Stimulus delay (rep_in)
+   * - Two-cell phase delay less 125 ps
      -
-     - 26.41
-     - 30.01
-     - 23.35
+     - −3.91
      - ps
-   * - PD sampling instant on cell 2
+   * - Stimulus delay (rep_in), PD sampling instant
      -
-     - 25.01
-     - not found
-     - 21.15
-     - ps
-   * - Sampling less stimulus delay
-     -
-     - −1.40
-     - not found
-     - −2.21
+     - 29.26, 30.85
      - ps
    * - Stimulus and cell 1 swing
      -
-     - 291, 230
-     - 273, 196
-     - 306, 237
+     - 256, 183
      - mVppd
-   * - Stimulus and cell 1 rise, 20 % to 80 %
-     -
-     - 45.6, 38.2
-     - 48.4, 40.4
-     - 42.6, 37.1
-     - ps
    * - Power (rep_in, cells with dummy taps, PD)
      - 4.0 (tt)
-     - 2.116
-     - 1.710
-     - 2.783
+     - 2.892
      - mW
 
-At ss the cells reach 121.8 ps for two at code 0, which with the path delays already votes "too long", so the
-vote never changes sign and no sampling instant can be read. This is a property of the cells' range at ss.
+The replica now captures at ss, where on the NMOS constant-gm loop and the 0.29 Vppd stimulus two cells took
+more than 125 ps at code 0.
 
 4. Open points
 ==============
 
-The stimulus and the PD clock path now agree within 2.2 ps where they can be measured, but the replica locks
-about 10 ps short of 125 ps in phase delay. The PD aligns the zero crossings of the cell 2 output, and the
-crossing delay of two cells exceeds their 4 GHz phase delay. On the code that first votes "too long" at tt the
-crossing delay is 124.9 ps against a phase delay of 115.9 ps. An ideal 4 GHz sine of 0.3 Vppd in place of the
-stimulus gives 121.6 ps against 117.0 ps on the same code, so the cells themselves move their crossings by about
-2.3 ps each and the square stimulus adds the rest.
-Rising and falling crossings differ by less than 1 ps, so sampling on both edges of ck4 would not close the gap.
-Either the lock target must be set in crossing delay, or the cells must be made to keep crossing and phase delay
-together.
+The PD is not chopped between ck4 edges yet. Its input pair alone sets 2.1 mV σ of offset, which at the
+crossing slope of a 0.27 Vppd line is well above the 0.3 ps a cell that the locked-delay budget gives it, and
+the mismatch of the whole PD has not been simulated.
 
-The PD samples about 10 ps earlier on the output of cell 2 than with ideal sources on its inputs, so its delay
-must be measured in the replica. The input pair alone sets 2.1 mV σ of offset, and the mismatch of the whole PD
-has not been simulated.
-
-The AC view of the bias gives currents about 5 % above the switched capacitor in transient at tt.
+The replica locks 3.9 ps short of 125 ps in two-cell phase delay at ss, because the PD aligns zero crossings,
+which sit later than the 4 GHz phase delay of the cells. The lock error against the data's delay is what the
+budget counts, and it holds within 0.5 ps a cell at ss.
 
 5. Design failures met
 ======================
@@ -355,3 +317,8 @@ The following failures were met while designing and are fixed in the present cel
    * - PD sampling instant from an ideal-source bench was 10 ps late
      - Most likely the kickback of the input pair into the cell output, which ideal sources do not show
      - The sampling instant is read in the replica where the vote changes sign
+   * - Replica never captured at ss
+     - The NMOS constant-gm loop gave the cells 22.45 µA at ss, 110 °C against the 34.3 µA their own gm needs,
+       and the 0.29 Vppd stimulus added its large-signal excess, so two cells took more than 125 ps at code 0
+     - The loop's gm device is a replica of the cell's inverter pair at the cell's density, and the stimulus
+       runs at the line's 0.27 Vppd
