@@ -127,8 +127,8 @@ ss      -10        2       20.81      40.10        77.95         7.01 8.44 6.67 
 ss      25         2       23.66      40.34        78.24         4.67 5.90 4.76       45.01     83.00     0.774          0.492          0.752           1.77         0.968
 ss      110        2       30.64      41.28        79.52         1.58 2.03 1.73       42.86     81.25     0.756          0.524          0.724           1.65         1.255
 ff      -10        2       not run
-ff      25         2       not run
-ff      110        2       not run
+ff      25         2       17.50      41.13        72.02         5.63 7.38 6.94       46.75     78.96     0.614          0.433          0.601           1.28         0.885
+ff      110        2       22.36      42.88        74.62         1.56 2.30 2.39       44.44     77.01     0.596          0.463          0.577           1.32         1.108
 ======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========
 
 The review benches gave the figures below with the cells on the ideal bias stand-in and the fixed capacitors of
