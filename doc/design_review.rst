@@ -38,7 +38,8 @@ The first review found the ten faults below. Each fix is already part of the arc
        steps up until the votes change sign. dll_fail is raised at code 63 without lock.
      - Logic cases on the model with the ss (dlwire 1 and 2) and ff delay tables, started from codes 0, 32 and 63,
        and an unreachable replica that must raise dll_fail.
-     - Planned, with the logic and the model.
+     - Built for dlwire 1. The logic bench starts the DLL from codes 0, 32 and 63 on the model's ss and ff
+       tables and runs an unreachable replica into dll_fail. There is no dlwire 2 table yet.
    * - R2
      - The ss to ff delay ratio of one code is 1.9 to 2.2, so 63 steps of at most 1.5 ps can't span 50 to 75 ps at
        every corner.
@@ -57,7 +58,7 @@ The first review found the ten faults below. Each fix is already part of the arc
        on a path matched to rep_in, supply sensitivity at most 0.15 ps per 1 %.
      - Model drift runs at every corner with supply steps both ways, PD offset at ±3σ, fitted rep_in delay and
        2 ps of skew. A model unit test with a synthetic 1.5 ps step table.
-     - Planned, with the model.
+     - Planned, with the model's drift runs.
    * - R4
      - Real-pole cells lose 12 dB at 180° in four poles, and a peaked cell locked at 8 GHz puts the post-cursor
        taps 0.4 to 0.8 UI off their cursors.
@@ -75,8 +76,8 @@ The first review found the ten faults below. Each fix is already part of the arc
        its trip point. The high-pass is in the model.
      - CTLE bench at ss 110 °C and tt through rx_term with a 0.65 Vppd 250 MHz square, loaded by cell 1 and tap 0,
        printing the 1 dB compression point and the least V_ds − V_dsat.
-     - Built (ctle_r5 bench in CI). Compression is met, the headroom row is not (pending). The load is a
-       capacitor standing in for cell 1 and tap 0.
+     - Built (ctle_r5 bench in CI). Compression and headroom are met at every corner, with the CTLE loaded by
+       the line coupling, delay cell 1, tap 0 and the TIA.
    * - R6
      - At ff −10 °C the main cursor exceeds the error DAC range, dlev rails at code 31 and every sign-sign sum is
        zero, so the taps random-walk. A threshold searched once goes stale by 3 LSB.
@@ -85,7 +86,7 @@ The first review found the ten faults below. Each fix is already part of the arc
        adapted in the background. lms_fail when dlev rails for a window.
      - Logic cases with dlev 3 LSB stale (taps converge) and a cursor above full scale (flag raised). Model bench
        at ff printing cursor, dlev code and DAC full scale.
-     - Planned, with the logic and the model.
+     - Built. Both cases are in the logic bench, and the model bench prints cursor, dlev code and full scale.
    * - R7
      - Two free-running dividers leave the odd ck2g 62.5 + 125·k ps after the even one, and only k = 0 gives the
        planned bit order.
@@ -94,8 +95,7 @@ The first review found the ten faults below. Each fix is already part of the arc
        nodes in the lane deck. ALIGN checks the bit order by PRBS lock.
      - Two-demux bench from each of the four divider states printing bit order and valid window. A logic case
        with the odd stream shifted by two bits.
-     - Built for the circuits (demux bench in CI, lane starts the divider from reset). The logic case comes with
-       the logic.
+     - Built (demux bench and the logic bench's shifted odd stream, which ends in align_fail).
    * - R8
      - A source that starts on a data level charges the couplings to about ±0.3 V, and with τ = 100 ns the lane
        needs 3,000 to 8,500 bits to settle below 30 or 3 mV.
@@ -104,14 +104,14 @@ The first review found the ten faults below. Each fix is already part of the arc
        bench allows 90 minutes.
      - The lane bench prints the offset at the first checked bit (below 3 mV), the bits simulated and its run
        time. A model test of PRBS31 wander against its closed form. The offset measurement is unit-tested now.
-     - Built for the lane (lane bench in CI). The PRBS31 wander test comes with the model.
+     - Built (lane bench in CI, model unit test of PRBS31 wander against its closed form).
    * - R9
      - At the 60 mV, 0.35 UI floor a 3σ slicer offset of 18 mV closes the eye at 1e-12 (BER about 1e-9).
      - The stretch margin rows fail.
      - The model counts the data slicer offset at ±3σ in margin_mv and margin_ui. Design target at ss of 90 mV
        and 0.40 UI.
      - Model margin with thresholds at ±3σ. Lane eye at ss printed beside the target.
-     - Planned, with the model and the transistor lane.
+     - Built (model bench margins with the slicer offset at ±3σ, lane eye at ss).
    * - R10
      - Replica, dummy taps and PD need about 3.75 mW against 3.0 mW budgeted, leaving 1.6 mW of reserve.
      - Puts the energy row at risk.
@@ -142,14 +142,14 @@ bias as those blocks are built.
      - Bring-up can hang silently, which blocks the PRBS rows and bringup.
      - States in the order DLL_LOCK, ADAPT, ALIGN, CHECK, READY, with time-outs and flags on ALIGN and CHECK.
      - A logic case with the main and replica cells both too slow, which must end in a flag.
-     - Planned, with the logic.
+     - Built (logic bench case cells_too_slow, which ends in dll_fail and never reaches READY).
    * - C2
      - Background sign-sign LMS steps binary tap codes during traffic, and a 7 to 8 step with skewed bits
        passes through 0 or 15 units for a moment (70 to 80 mV at ss), enough to flip a bit.
      - Bit errors in READY at every tap update across a binary carry.
      - Registered thermometer lines to the 15 tap units, so that one unit switches per step.
      - A transistor transient that steps a tap from 7 to 8 during data and counts errors.
-     - Open. The tap still switches binary groups (pending list).
+     - Open. The logic drives thermometer lines, but the tap still switches binary groups (pending list).
    * - C3
      - Random mismatch between the replica and the main line is in neither the 3 ps budget nor a bench. Between
        the mean of four main cells and two replica cells it is about 0.5 ps σ, 1.5 ps at 3σ, and the sum becomes
@@ -169,3 +169,136 @@ bias as those blocks are built.
      - A bias-only transient from zero current at each corner, printing the settling time.
      - Built. The bias cell has a start-up circuit, the bias bench starts it from zero current with the clock held
        for 50 ns at every corner, lane runs start from the settled voltages, and AC decks can use the 1/(fC) view.
+
+1.3 Findings of the review of the first lane
+--------------------------------------------
+
+The first transistor lane and its revision were reviewed by reading its netlists, benches, notes and plots and by
+a profile of its transient at tt (*FREDA design review of the architecture*, review of the first lane, L1 to L16).
+The table below lists each finding with its test and the state of that test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 14 25 22 8
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - L1
+     - The delay rows judge the line on an ideal bias stand-in (34.3 µA at ss, 110 °C) while the bias cell gives
+       22.45 µA there, and code 0 with doubled wire loads sits 0.06 ps inside 50 ps.
+     - The delay rows do not judge the slice's own circuit.
+     - The bias loop's gm device is a replica of the cell's starved inverter pair at the cell's current density.
+       No delay bench biases a cell from an ideal current.
+     - Delay bench fed from the bias cell at all 18 points, its 1/(fC) view checked against a transient at three
+       codes.
+     - Built. The delay, dcell_r2, dcell_r4 and boost benches take the bias cell's 1/(fC) view, checked against
+       the switched cell in transient at codes 0, 32 and 63.
+   * - L2
+     - A cell's delay grows with its swing (47.9 ps at 40 mVppd, 60.0 ps at 300 mVppd at tt, code 12), so data
+       and replica see 8 to 12 ps a cell more than the AC rows.
+     - drift_delay, delay_low at ss on real data, model_agreement and the lock.
+     - Linear range in the cell, the replica's stimulus at the data's swing, rows on the small-signal delay plus
+       the excess at the data swing, and one tap delay (data_delay_ps) for every bench.
+     - Delay bench transient at the data swing at codes 0, 32 and 63. The lane prints data_delay_ps and the
+       line's swing. Replica lock against the data's delay within 0.5 ps a cell at every corner.
+     - Partly built. The delay rows take the excess at the data swing, rep_in runs at the data swing, and the
+       lane prints data_delay_ps. The cell's linear range is not yet widened (pending dcell_linearity).
+   * - L3
+     - One section of the cell latches at tt, −10 °C, codes 48 to 55 from ngspice's own starting point, and the
+       benches step around it with .nodeset.
+     - A slice that powers up latched has no main tap.
+     - Margin on the negative conductance at ff, −10 °C with 3σ mismatch, and no .nodeset in a start-up claim.
+     - Power-up transient from 0 V at codes 0, 32 and 63 at every corner, both temperature ends and fixed seeds.
+     - Open (pending dcell_startup).
+   * - L4
+     - ctle_r5 gives −22.9 mV of V_ds − V_dsat at ss, because the pair and its tail share one fixed drop.
+     - The headroom row is missed.
+     - Resistor tails in place of the tail sinks, a C_S bank floating between the sources, and the input common
+       mode set for the pair by a replica divider in rx_term.
+     - ctle_r5 at every corner, loaded by the real cell 1 and tap 0.
+     - Built. ctle_r5 is loaded by the FFE front and gives 95.0, 73.2 and 116.8 mV at tt, ss and ff (ctle note).
+   * - L5
+     - A whole lane run costs six CPU seconds a bit, and CI has 28 minutes left.
+     - A CI over 120 minutes lands nothing.
+     - The model's block runs and the logic replace the lane's own characterisation, devices that carry no data
+       are cut, and the model rows have a bench of their own.
+     - The closing note of every change gives the CI time and the lane run time at each corner.
+     - Partly built. The model bench stands alone and never runs the lane transient. The lane still makes its
+       own characterisation runs (pending lane_logic_codes).
+   * - L6
+     - Binary tap codes are still switched in live traffic (C2).
+     - Bit errors at a tap update across a binary carry.
+     - The logic drives each tap with a sign and 15 registered thermometer lines.
+     - Transistor transient stepping a tap from 7 to 8 during data at ss with 30 ps of line skew.
+     - Partly built. The logic's lines exist and its bench checks one unit a step. The tap cell and the
+       transient are not built (pending review_c2_tap_glitch).
+   * - L7
+     - The ss eye shows about 25 mV of slicer kickback at the TIA output some 10 ps after each sampling edge.
+     - Not in the model, and grows with a weaker TIA.
+     - None required now.
+     - The lane prints the largest disturbance at the TIA output at the other phase's sampling instant.
+     - Open (pending lane_kickback).
+   * - L8
+     - Library code lives in bench scripts, and channel/ imports benches/freda.
+     - Three users of one code.
+     - The spice runner, measurements, transmitter and shared views sit in the package freda/ beside channel/
+       and model/.
+     - Read at the next review.
+     - Built. No bench script imports another except boost, which takes the FFE bench's code levels.
+   * - L9
+     - The six cells are biased through separate small mirrors, which leaves 4 to 7 ps σ a cell.
+     - drift_delay and tap timing fail on a real part.
+     - One gate line from one large diode drives the footers of all six cells.
+     - Fixed-seed run of line against replica (C3) at every corner.
+     - Partly built. One 48-fin diode drives all six footers through vfoot. The C3 run is not built.
+   * - L10
+     - The locked-delay budget adds to 3.65 ps with the plan's own tolerances.
+     - Blocks drift_delay.
+     - Main code the rounded mean of the replica code over a window, the PD chopped, the replica within 0.5 ps
+       a cell of the data's delay, and the mismatch term taking what is left.
+     - The model's delay_error_ps with each term at every corner.
+     - Partly built. The DLL takes the rounded mean. The PD is not chopped (pending replica_chop) and the drift
+       runs are not written (pending model_drift).
+   * - L11
+     - A clock phase taken from the model alone can miss the transistor eye by 10 to 20 ps.
+     - A lane run fails on a bench setting.
+     - A short transistor PRBS run of the data path at the logic's codes places the bench clock.
+     - The lane prints the distance of the transistor eye's centre from the model's at every corner.
+     - Partly built. The lane places its clock by a short PRBS run, on codes of its own (pending
+       lane_logic_codes).
+   * - L12
+     - About 0.1 Vppd on the line still leaves a mean excess of 2.1 ps a cell.
+     - The agreement and the replica term of drift_delay fail.
+     - Linear range in the cell first, the swing set from a PRBS transient of the line at ff, −10 °C.
+     - As L2.
+     - Open (pending dcell_linearity).
+   * - L13
+     - At a small swing the PD's 2.1 mV σ alone is 3.0 ps a cell at 3σ.
+     - Blocks drift_delay.
+     - PD chopping between ck4 edges.
+     - Fixed-seed replica run at the chosen swing.
+     - Open. The model bench measures the PD offset over 12 seeds (1.4 ps at tt and 4.3 ps at ss of loop delay,
+       1σ). Chopping is not built (pending replica_chop).
+   * - L14
+     - A capacitive divider on the 2 pF line coupling puts a 1 GHz pole on the CTLE.
+     - Boost falls to about 0.4 dB at ss.
+     - Attenuation only in the CTLE's loads, never a divider on the coupling.
+     - Boost bench at ss.
+     - Held. The line swing was not lowered, and no divider was added.
+   * - L15
+     - The taps' own offset (about 3.9 mV σ at the TIA output at ss) reaches the slicer and no bench counts it.
+     - margin_mv and margin_ui on a real part.
+     - A fixed-seed offset run of the taps with the TIA at the adapted codes, counted in margin_mv.
+     - Model bench.
+     - Built. The model bench runs the taps and TIA over fixed seeds at its codes and counts the result with the
+       slicer's offset in its margins.
+   * - L16
+     - The TIA's bandwidth is set by its input node, so more tap gain costs bandwidth.
+     - tia_bandwidth.
+     - Keep the tap gain rise small and hold tia_bandwidth at every corner after any change.
+     - ffe bench at every corner.
+     - Held. The taps' gain was not changed.

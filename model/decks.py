@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from freda import views
+
 ROOT          = Path(__file__).resolve().parents[1]
 FFE_ASSEMBLY  = ROOT / "spice" / "ffe.sp"
 REP_ASSEMBLY  = ROOT / "spice" / "replica.sp"
@@ -16,8 +18,6 @@ CLOCK_HZ      = 2e9                   # ck2g, which clocks the bias loop's switc
 TAP_BITS      = 4
 TAP_FULL      = (1 << TAP_BITS) - 1
 SLICERS       = (("deven", "vss", "vss"), ("dodd", "vss", "vss"), ("eeven", "thp", "thn"), ("eodd", "thp", "thn"))
-BIAS_OUTPUTS  = ("i_ctle", "i_dl0", "i_dl1", "i_dl2", "i_dl3", "i_rep0", "i_rep1",
-                 "i_tap0", "i_tap1", "i_tap2", "i_tap3", "i_tap4", "i_edac", "i_rep_in")
 
 
 class DeckError(ValueError):
@@ -27,56 +27,33 @@ class DeckError(ValueError):
 # ---------------------------------------------------------------------------
 # bias
 # ---------------------------------------------------------------------------
-def bias_ac_view(netlist_text, frequency=CLOCK_HZ):
-    """The bias cell as subcircuit bias_ac, its switched capacitor replaced by 1/(f C). A static clock
-    would leave the loop without current in an operating point, AC or noise deck."""
-    match = re.search(r"(?ims)^\.subckt\s+bias\s(.*?)^\.ends\b", netlist_text)
-    if not match:
-        raise DeckError("no .subckt bias in the netlist")
-    lines = match[1].replace("\n+", " ").splitlines()
-    switched = [line for line in lines if line.split() and line.split()[0].lower() == "csc"]
-    if len(switched) != 1:
-        raise DeckError(f"expected one csc in bias, found {len(switched)}")
-    value = re.search(r"\{([^}]*)\}", switched[0])
-    if not value:
-        raise DeckError(f"csc has no braced value: {switched[0]}")
-    plate = switched[0].split()[1]
-    kept, removed = [], set()
-    for line in lines[1:]:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        name = fields[0].lower()
-        if name in ("nmsw1", "nmsw2", "csc") or (name.startswith("c") and plate in fields[1:3]):
-            removed.add(name)
-            continue
-        kept.append(line)
-    if not {"nmsw1", "nmsw2"} <= removed:
-        raise DeckError("switches nmsw1 and nmsw2 not found in bias")
-    return "\n".join([f".subckt bias_ac {lines[0].strip()}", *kept,
-                      f"Rsc vs vss {{1/({frequency:g}*{value[1]})}}", ".ends bias_ac", ""])
+def bias_hookup(netlist_text, outputs, footers_absent):
+    """The bias cell's 1/(f C) view with its reference and a static clock, OUTPUTS on nets of those names
+    for the blocks of the deck and every other output into a diode, and the gate line vfoot, which feeds
+    the footers of the cells in the deck and of FOOTERS_ABSENT cells that the deck leaves out.
 
-
-def bias_hookup(outputs):
-    """Bias instance that feeds the delay line and the replica, and the bias net of each cell.
-
-    Every cell of the line and of the replica takes its bias here and nowhere else, so a change of
-    the cell's bias port or of the bias cell's outputs is made in this function alone. OUTPUTS lists
-    the bias outputs that the deck uses besides the cells' own."""
-    cells = {"line": ["i_dl0", "i_dl1", "i_dl2", "i_dl3"], "replica": ["i_rep0", "i_rep1"]}
-    unknown = set(outputs) - set(BIAS_OUTPUTS)
+    Every delay cell of the line and of the replica takes its bias here and nowhere else, so a change of
+    the cell's bias port or of the bias cell's outputs is made in this function alone."""
+    unknown = set(outputs) - set(views.OUTPUTS)
     if unknown:
         raise DeckError(f"unknown bias outputs {sorted(unknown)}")
-    ports = " ".join(BIAS_OUTPUTS)
-    lines = ["iref vref iref {20u/rscale}",
+    nets = {"iref": "iref", "clk": "clk", "vdd": "vdd", "vss": "0", "vfoot": "vfoot"}
+    ports = views.bias_ports(netlist_text)
+    names = [nets.get(port, port if port in outputs else f"o_{port}") for port in ports]
+    lines = [views.ac_view(netlist_text),
+             "iref vref iref {20u/rscale}",
              "vref vref 0 {vdd}",
-             f"xbias iref 0 {ports} vdd 0 bias_ac"]
-    used = set(outputs) | set(cells["line"]) | set(cells["replica"])
-    for name in BIAS_OUTPUTS:
-        lines.append(f"cw_{name} {name} 0 {{1f*cscale}}")
-        if name not in used:
-            lines.append(f"nd_{name} {name} {name} 0 0 nmos_lvt l=20n nfin=2")
-    return lines, cells
+             "vclk clk 0 0",
+             f"xbias {' '.join(names)} bias_ac",
+             f"cw_vfoot vfoot 0 {{{views.FOOTERS}f*cscale}}"]
+    for name in views.OUTPUTS:
+        if name in outputs:
+            lines.append(f"cw_{name} {name} 0 {{1f*cscale}}")
+        else:
+            lines += [f"cw_{name} o_{name} 0 {{1f*cscale}}", f"nd_{name} o_{name} o_{name} 0 0 nmos_lvt l=20n nfin=2"]
+    footer = views.footer_fins(netlist_text)
+    lines += [f"nfoot_absent{cell} 0 vfoot 0 0 nmos_lvt l=20n nfin={footer}" for cell in range(footers_absent)]
+    return lines, "vfoot"
 
 
 # ---------------------------------------------------------------------------
@@ -129,14 +106,14 @@ def chain_deck(header, netlist, runs, vdd, points=POINTS, step=STEP_HZ):
     RUNS holds (name, CTLE code, {tap: code}, delay code). Each run writes the pad voltage, the current
     into padp, the CTLE output, the TIA output and the five line nodes, all differential."""
     netlist_text = Path(netlist).read_text()
-    bias, cells = bias_hookup(["i_ctle", "i_tap0", "i_tap1", "i_tap2", "i_tap3", "i_tap4", "i_edac"])
+    bias, vfoot = bias_hookup(netlist_text, ["i_ctle", "i_tap0", "i_tap1", "i_tap2", "i_tap3", "i_tap4", "i_edac"],
+                              footers_absent=2)
     ports = ("t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 t3s t3m0 t3m1 t3m2 t3m3 "
              "t4s t4m0 t4m1 t4m2 t4m3")
     text = ["* FREDA model chain, pads to slicer inputs, AC",
             f".include {header}",
             f".include {netlist}",
             f".include {FFE_ASSEMBLY}",
-            bias_ac_view(netlist_text),
             "vdd vdd 0 {vdd}",
             *bias,
             *code_sources(run_levels(*runs[0][1:])),
@@ -151,7 +128,7 @@ def chain_deck(header, netlist, runs, vdd, points=POINTS, step=STEP_HZ):
             "xterm padp padn inp inn vdd 0 rx_term",
             "xctle inp inn ctlep ctlen c0 c1 c2 i_ctle vdd 0 ctle",
             f"xffe ctlep ctlen yp yn k0 k1 k2 k3 k4 k5 {ports} "
-            f"{' '.join(cells['line'])} i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 vdd 0 ffe",
+            f"{vfoot} i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 vdd 0 ffe",
             "vck ck 0 0"]
     for name, plus, minus in SLICERS:
         text.append(f"x{name} yp yn ck {name} {name}b {plus} {minus} vdd 0 slicer")
@@ -178,12 +155,11 @@ def replica_deck(header, netlist, delay_runs, vdd, points=POINTS, step=STEP_HZ):
     """AC deck of the replica. ck4 sits at mid-supply from its 50 ohm bench source and carries the AC
     stimulus, so rep_in passes it to the cells like data."""
     netlist_text = Path(netlist).read_text()
-    bias, cells = bias_hookup(["i_rep_in"])
+    bias, vfoot = bias_hookup(netlist_text, ["i_rep_in"], footers_absent=4)
     text = ["* FREDA model replica, AC",
             f".include {header}",
             f".include {netlist}",
             f".include {REP_ASSEMBLY}",
-            bias_ac_view(netlist_text),
             "vdd vdd 0 {vdd}",
             *bias,
             *code_sources(delay_levels(delay_runs[0][1])),
@@ -193,7 +169,7 @@ def replica_deck(header, netlist, delay_runs, vdd, points=POINTS, step=STEP_HZ):
             "rckn ckns ckn 50",
             "cwckp ckp 0 {1f*cscale}",
             "cwckn ckn 0 {1f*cscale}",
-            f"xrep ckp ckn k0 k1 k2 k3 k4 k5 i_rep_in {' '.join(cells['replica'])} vote voteb vdd 0 replica",
+            f"xrep ckp ckn k0 k1 k2 k3 k4 k5 i_rep_in {vfoot} vote voteb vdd 0 replica",
             "nvp vote_in vote vdd vdd pmos_lvt l=20n nfin=2",
             "nvn vote_in vote 0 0 nmos_lvt l=20n nfin=2",
             "cwvote vote 0 {1f*cscale}",
@@ -227,7 +203,7 @@ def clock_pwl(period, edge, stop, inverted=False):
 def replica_transient_deck(header, netlist, code, stop, step=0.5e-12):
     """Transient of the replica at CODE with ck4 from a 50 ohm bench source, 15 ps edges."""
     netlist_text = Path(netlist).read_text()
-    bias, cells = bias_hookup(["i_rep_in"])
+    bias, vfoot = bias_hookup(netlist_text, ["i_rep_in"], footers_absent=4)
     period = 250e-12
     vectors = " ".join(f"v(xrep.line{cell}p)-v(xrep.line{cell}n)" for cell in range(3))
     return "\n".join([
@@ -235,7 +211,6 @@ def replica_transient_deck(header, netlist, code, stop, step=0.5e-12):
         f".include {header}",
         f".include {netlist}",
         f".include {REP_ASSEMBLY}",
-        bias_ac_view(netlist_text),
         "vdd vdd 0 {vdd}",
         *bias,
         *code_sources(delay_levels(code)),
@@ -245,7 +220,7 @@ def replica_transient_deck(header, netlist, code, stop, step=0.5e-12):
         "rckn ckns ckn 50",
         "cwckp ckp 0 {1f*cscale}",
         "cwckn ckn 0 {1f*cscale}",
-        f"xrep ckp ckn k0 k1 k2 k3 k4 k5 i_rep_in {' '.join(cells['replica'])} vote voteb vdd 0 replica",
+        f"xrep ckp ckn k0 k1 k2 k3 k4 k5 i_rep_in {vfoot} vote voteb vdd 0 replica",
         "nvp vote_in vote vdd vdd pmos_lvt l=20n nfin=2",
         "nvn vote_in vote 0 0 nmos_lvt l=20n nfin=2",
         "cwvote vote 0 {1f*cscale}",
@@ -274,13 +249,10 @@ def tap_offset_deck(header, netlist, mismatched, codes, seeds):
     lines = ["* FREDA model tap and TIA offset over fixed seeds",
              f".include {header}",
              f".include {netlist}",
-             bias_ac_view(netlist_text),
              "vdd vdd 0 {vdd}",
-             "iref vref iref {20u/rscale}",
-             "vref vref 0 {vdd}",
+             *bias_hookup(netlist_text, ["i_tap0", "i_tap1", "i_tap2", "i_tap3", "i_tap4"], footers_absent=6)[0],
              "nlinep vline vline vdd vdd pmos_lvt l=20n nfin=4",
-             "nlinen vline vline 0 0 nmos_lvt l=20n nfin=4",
-             f"xbias iref 0 {' '.join(BIAS_OUTPUTS)} vdd 0 bias_ac"]
+             "nlinen vline vline 0 0 nmos_lvt l=20n nfin=4"]
     levels = {}
     for tap in range(5):
         if tap == 1:
@@ -300,7 +272,4 @@ def tap_offset_deck(header, netlist, mismatched, codes, seeds):
         for node in (f"sp{seed}", f"sn{seed}", f"op{seed}", f"on{seed}"):
             lines.append(f"cw_{node} {node} 0 {{1f*cscale}}")
         control += [f"let offset{seed} = v(op{seed}) - v(on{seed})", f"print offset{seed}"]
-    for name in BIAS_OUTPUTS:
-        if not name.startswith("i_tap"):
-            lines.append(f"nd_{name} {name} {name} 0 0 nmos_lvt l=20n nfin=2")
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"

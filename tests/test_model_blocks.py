@@ -7,13 +7,16 @@ import pytest
 from model import characterise, decks, evaluate, eye, link, offsets
 
 PERIOD = 250e-12
-SMALL_BIAS = """.subckt bias iref clk i_dl0 vdd vss
+SMALL_BIAS = """.subckt bias iref clk i_ctle i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 i_edac i_rep_in vfoot vdd vss
 NMn1 vbn vbn vss vss nmos_lvt l=20n nfin=2
 NMsw1 vs ph1 sc vss nmos_lvt l=20n nfin=16
 NMsw2 sc ph2 vss vss nmos_lvt l=20n nfin=16
 Csc sc vss {112f*cscale} m=1
 Cw9 sc vss {0.15f*cscale} m=1
-NMdl0 i_dl0 vbp vdd vdd pmos_lvt l=20n nfin=4
+NMfd vfoot vfoot vss vss nmos_lvt l=20n nfin=48
+.ends
+.subckt dcell inp inn outp outn k0 k1 k2 k3 k4 k5 vfoot vdd vss
+NMFOOT vssv vfoot vss vss nmos_lvt l=20n nfin=480
 .ends
 """
 
@@ -51,19 +54,6 @@ def test_interpolated_delays_cover_every_code():
 # ---------------------------------------------------------------------------
 # decks
 # ---------------------------------------------------------------------------
-def test_bias_ac_view_replaces_the_switched_capacitor():
-    text = decks.bias_ac_view(SMALL_BIAS, frequency=1e9)
-    assert text.startswith(".subckt bias_ac iref clk i_dl0 vdd vss")
-    assert "NMsw1" not in text and "Csc" not in text and "Cw9" not in text
-    assert "Rsc vs vss {1/(1e+09*112f*cscale)}" in text
-
-
-@pytest.mark.parametrize("broken", [SMALL_BIAS.replace("Csc", "Cxx"), SMALL_BIAS.replace("NMsw2", "NMsx2"), ""])
-def test_bias_ac_view_refuses_another_netlist(broken):
-    with pytest.raises(decks.DeckError):
-        decks.bias_ac_view(broken)
-
-
 def test_code_levels():
     assert decks.delay_levels(37) == {"k0": 1, "k1": 0, "k2": 1, "k3": 0, "k4": 0, "k5": 1}
     assert decks.tap_levels(2, -5) == {"t2s": 1, "t2m0": 1, "t2m1": 0, "t2m2": 1, "t2m3": 0}
@@ -75,11 +65,15 @@ def test_code_levels():
 
 
 def test_every_line_cell_takes_its_bias_from_the_hookup():
-    lines, cells = decks.bias_hookup(["i_ctle"])
-    assert cells["line"] == ["i_dl0", "i_dl1", "i_dl2", "i_dl3"] and cells["replica"] == ["i_rep0", "i_rep1"]
-    assert not any(line.startswith("nd_i_dl") or line.startswith("nd_i_rep0") for line in lines)
+    lines, vfoot = decks.bias_hookup(SMALL_BIAS, ["i_ctle"], footers_absent=2)
+    instance = next(line for line in lines if line.startswith("xbias "))
+    assert vfoot == "vfoot" and " vfoot " in instance and instance.endswith(" bias_ac")
+    assert " i_ctle " in instance and " o_i_tap0 " in instance
+    assert any(line.startswith("nd_i_tap0 o_i_tap0") for line in lines)
+    assert not any(line.startswith("nd_i_ctle") for line in lines)
+    assert sum(line.startswith("nfoot_absent") and "nfin=480" in line for line in lines) == 2
     with pytest.raises(decks.DeckError):
-        decks.bias_hookup(["i_nothing"])
+        decks.bias_hookup(SMALL_BIAS, ["i_nothing"], footers_absent=0)
 
 
 # ---------------------------------------------------------------------------
