@@ -236,6 +236,11 @@ def tap_offsets(header, netlist, codes, seeds, folder):
     def mismatched(cell, name, seed):
         return with_mismatch(cells[cell], name, seed)
 
-    log = spice.run(decks.tap_offset_deck(header, netlist, mismatched, codes, seeds), "tap_offset", folder)
-    values = spice.measures(log, [f"offset{seed}" for seed in seeds])
-    return np.array([values[f"offset{seed}"] for seed in seeds])
+    # one deck a seed: at ff, -10 C the operating point of all copies in one deck did not converge in nine
+    # minutes, where one copy takes ten seconds
+    offsets = []
+    for seed in seeds:
+        log = spice.run(decks.tap_offset_deck(header, netlist, mismatched, codes, [seed]), f"tap_offset_{seed}",
+                        folder)
+        offsets.append(spice.measures(log, [f"offset{seed}"])[f"offset{seed}"])
+    return np.array(offsets)

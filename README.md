@@ -86,14 +86,16 @@ make test
 
 `make deps` makes a virtual environment in build/venv with the Python packages in requirements.txt, and
 `make netlist` netlists every leaf cell with xschem. `make lane-behavioural` runs the lane on the behavioural
-views in spice/behavioural/, which is the fast view of the IP. CI runs .ci/run, which checks the tools and calls
-`make test`.
+views in spice/behavioural/, which is the fast view of the IP. `make logic` and `make reset` run the logic bench
+and the reset test, `make model-tables` refits the model at tt, ss and ff and writes the tables that the logic
+bench reads (tests/cases/model_*.json), and `make corners-crossed` runs the block benches at the crossed corners
+outside CI (doc/corners.rst). CI runs .ci/run, which checks the tools and calls `make test`.
 
 ## 4. Tools
 
-The project needs the machine's ngspice 45 with the ASAP7 BSIM-CMG models under $PDK_ROOT/asap7, xschem, Python 3
-with NumPy, SciPy, scikit-rf, matplotlib and pytest (installed by `make deps`), and `signoff`, the sign-off
-command. `signoff run signoff/freda.toml` runs every bench of the project at the typical, slow and fast corners
+The project needs the machine's ngspice 45 with the ASAP7 BSIM-CMG models under $PDK_ROOT/asap7, xschem, Icarus
+Verilog 13, Yosys with read_slang, Python 3 with NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb 2
+(installed by `make deps`), and `signoff`, the sign-off command. `signoff run signoff/freda.toml` runs every bench of the project at the typical, slow and fast corners
 and holds each figure to the locked limits in signoff/freda.limits.toml. Its last line decides: only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI
 prints and which holds every row, cell and fault not yet built or met, with its reason.
@@ -107,7 +109,11 @@ The repository is laid out as follows.
 | cells/ | xschem leaf cells, one folder each, and the project's ASAP7 device symbols (cells/asap7) |
 | spice/ | SPICE assemblies above the leaf cells, and the behavioural views |
 | channel/ | the host channel as an RLGC model, a scikit-rf network and an ngspice ladder |
-| benches/ | ngspice benches and their Python scripts |
+| freda/ | the shared package of ngspice runs, measurements, deck views and the bench transmitter |
+| model/ | the NumPy link model: block fits, pulse responses, statistical eye and the word-level plant |
+| benches/ | ngspice benches and their Python scripts, and the model bench |
+| rtl/ | the SystemVerilog logic, one module a file |
+| tb/ | the cocotb logic bench, its bring-up runner and the Icarus reset test |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, with tests/cases (inputs written here) and tests/fixtures (inputs taken from elsewhere) |
+| tests/ | unit tests, with tests/cases (inputs written here, the model tables among them), tests/fixtures (inputs taken from elsewhere) and tests/faults (planted faults) |
 | doc/ | datasheet notes, the design review table, design failure notes and plots |
