@@ -1,16 +1,15 @@
 # ---------------------------------------------------------------------------
 # offsets.py : comparator offsets and thresholds over fixed seeds
 # ---------------------------------------------------------------------------
-import re
 from pathlib import Path
 
 import numpy as np
 
 from freda import spice
+from freda.slicing import subckt_text, with_mismatch
 
 from . import decks
 
-SIGMA_ONE_FIN = 12e-3
 INPUT_CM      = 0.35
 WARMUP        = 2
 RAMP_SPAN     = 12e-3
@@ -19,35 +18,6 @@ RAMP_CYCLES   = 24
 
 class OffsetError(ValueError):
     pass
-
-
-# ---------------------------------------------------------------------------
-# mismatch
-# ---------------------------------------------------------------------------
-def subckt_text(netlist_text, name):
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", netlist_text)
-    if not match:
-        raise OffsetError(f"subcircuit {name} not found in the cell netlist")
-    return match[0]
-
-
-def with_mismatch(subckt, new_name, seed):
-    """Copy of SUBCKT renamed NEW_NAME, each device's threshold shifted by N(0, 12 mV/sqrt(nfin))."""
-    generator = np.random.default_rng(seed)
-    lines = subckt.splitlines()
-    lines[0] = re.sub(r"(?i)^(\.subckt\s+)\S+", rf"\g<1>{new_name}", lines[0])
-    devices = 0
-    for index, line in enumerate(lines):
-        if not re.match(r"(?i)^N", line):
-            continue
-        fins = re.search(r"(?i)\bnfin\s*=\s*(\d+)", line)
-        if not fins:
-            raise OffsetError(f"no nfin on device line: {line}")
-        lines[index] = f"{line} delvtrand={generator.normal(0.0, SIGMA_ONE_FIN / np.sqrt(int(fins[1]))):.6e}"
-        devices += 1
-    if devices == 0:
-        raise OffsetError(f"{new_name}: no devices to mismatch")
-    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------

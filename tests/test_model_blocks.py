@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from freda import slicing, spice
 from model import characterise, decks, evaluate, eye, link, offsets
 
 PERIOD = 250e-12
@@ -130,9 +131,9 @@ def test_mismatch_is_fixed_by_seed_and_scaled_by_fins():
     assert first == again and first.startswith(".subckt pd_s1 a b")
     shifts = [float(line.split("delvtrand=")[1]) for line in first.splitlines() if "delvtrand" in line]
     assert len(shifts) == 2
-    draws = np.random.default_rng(1).normal(0, offsets.SIGMA_ONE_FIN, 2) / np.sqrt([64, 1])
+    draws = np.random.default_rng(1).normal(0, slicing.SIGMA_ONE_FIN, 2) / np.sqrt([64, 1])
     assert shifts == pytest.approx(draws, rel=1e-5)
-    with pytest.raises(offsets.OffsetError):
+    with pytest.raises(spice.SimulationError):
         offsets.with_mismatch(".subckt pd a b\nR1 a b 1k\n.ends", "pd_s1", 1)
 
 
