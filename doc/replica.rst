@@ -152,7 +152,7 @@ The ports are listed below in netlist order.
 --------
 
 The figures below come from the schematic through the bias bench at each corner (tt at 25 °C, ss at 110 °C,
-ff at −10 °C), run on the worktree of the replica stack loop. The loop starts from zero current (vbp at vdd, a1,
+ff at −10 °C), run on the replica-stack loop at revision 507b2e7. The loop starts from zero current (vbp at vdd, a1,
 a2 and vs at vss) with the clock held low for 50 ns. Each fixed output feeds a 2-fin diode NMOS as its block
 does, and vfoot drives six 480-fin footers whose drains sit at 0.15 V, a typical level of a cell's starved rail.
 Settling is counted from the first clock edge to the last time the period average of one footer current leaves
