@@ -24,55 +24,75 @@ the bits to 2 GHz, and a replica of two delay cells with a sampling phase detect
 
 ## 2. Results
 
-Every figure below comes from the schematic: xschem leaf cells on the ASAP7 models, with ideal resistors and
-capacitors scaled by corner and estimated wire loads. None comes from the link model, which is not written yet,
-and nothing is drawn, so none comes from an extracted layout. The lane figures are from a whole `make test` on a
-clean clone of revision ab50857 with an empty HOME (marked CI, 92 minutes), which met every lane row at every
-corner and ended in SIGNOFF FAIL only because the delay bench ran past its 10-minute allowance at tt −10 °C
-beside the lane runs; the allowance is now 30 minutes, and no whole run has been made since. The block figures
-are from the same command at revision d26653b.
+The transistor figures below come from the schematic: xschem leaf cells on the ASAP7 models, with ideal resistors
+and capacitors scaled by corner and estimated wire loads. Nothing is drawn, so none comes from an extracted layout.
+The model figures come from the NumPy link model, fitted at each corner from block runs of the same bench, and are
+marked as such. Unless a row says otherwise, every figure is from one whole `make test` on a clean clone of
+revision 5746628 with an empty HOME (marked CI), the first whole run on the bias cell with one footer gate line,
+the delay cell on that bias and the CTLE with resistor tails.
 
 The lane carries PRBS7 at 16 Gb/s through the 14 dB channel and pads and every block of the slice on
-transistors. The table gives its figures; doc/plots/eye_tt.png (drawn by `make lane` from a run with the same
-figures) shows the eye at tt, and doc/plots/eye_ss.png the eye at ss from the CI run at d26653b.
+transistors. The table gives its figures. The lane bench still finds its own delay code, tap codes and clock phase
+from runs of its own at the corner (lane note, section 2), and the CTLE runs at code 7.
 
-| lane figure (CI) | tt | ss | ff | ss, wire loads doubled | limit |
-|---|---|---|---|---|---|
-| bit errors over 127 checked bits (207 simulated) | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | 179.05 | 140.67 | 204.26 | 130.53 | ≥ 60 at ss |
-| eye width at the slicer input (UI) | 0.709 | 0.785 | 0.629 | 0.829 | ≥ 0.35 at ss |
-| offset at the first checked bit (mV) | −0.43 | −0.89 | +0.23 | | |
-| energy (pJ/bit) | 0.590 | 0.574 | 0.649 | | ≤ 1.6 at tt |
-| CTLE, FFE with TIA, replica power (mW) | 1.47, 4.98, 2.18 | 1.21, 4.99, 2.26 | 1.90, 5.35, 2.15 | | |
-| tap codes, pre-cursor to fourth post-cursor | −3, 15, −4, 3, −2 | −4, 15, 0, 0, 1 | −2, 15, −5, 3, −2 | | |
-| bench run time under the load of CI (minutes) | 66.5 | 59.8 | 78.8 | 57.3 | |
+| lane figure (CI, schematic) | tt | ss | limit |
+|---|---|---|---|
+| bit errors over 127 checked bits (207 simulated) | 0 | 0 | 0 |
+| eye height at the slicer input (mV) | 65.50 | 65.58 | ≥ 60 at ss |
+| eye width at the slicer input (UI) | 0.405 | 0.652 | ≥ 0.35 at ss |
+| delay a cell of the data on the line, data_delay_ps (ps) | 73.79 | 69.87 | |
+| line swing at the cell 1 output (mVppd) | 278.7 | 238.3 | |
+| offset at the first checked bit (mV) | −0.63 | −0.92 | |
+| energy (pJ/bit) | 0.594 | 0.626 | ≤ 1.6 at tt |
+| CTLE, FFE with TIA, replica power (mW) | 1.21, 5.18, 2.26 | 0.99, 5.68, 2.61 | |
+| tap codes, pre-cursor to fourth post-cursor | −4, 15, −9, 8, −3 | −4, 15, −8, 6, −2 | |
+| bench run time under the load of CI (minutes) | 78.0 | 73.4 | |
 
-The table below gives the main block figures at each corner, from the CI run at d26653b.
+The eye is smaller than on the former bias and CTLE (179 mV at tt and 141 mV at ss in the CI run at ab50857). The
+delay code is still chosen on the line's small-signal delay (62.6 ps at tt), while the data see 73.8 ps a cell, so
+the taps sit 11 ps a cell late. The new CTLE also peaks 1 to 2 dB more at code 7, which raises the line's swing and
+with it the excess delay. A lane run at ss with the CTLE at code 4 (signoff sim at revision 5746628) gave 107.4 mV
+and 0.661 UI in its clock-placement run against 69.3 mV and 0.599 UI at code 7. The cure is the delay cell's linear
+range and the delay code from the replica at the data's swing, both listed in signoff/pending.
 
-| block figure | tt | ss | ff | limit |
+The model bench fits the model at each corner and closes the logic on it. Its figures are estimates that assume
+the noise from .noise of the chain at the adapted codes and 10 mUI rms of random jitter, with the slicer's and the
+taps' offsets at ±3σ from 12 fixed seeds each.
+
+| model figure (CI, model) | tt | ss | limit |
+|---|---|---|---|
+| margin at 1e-12 (mV) | 202.2 | 129.1 | ≥ 25, stretch |
+| margin at 1e-12 (UI) | 0.547 | 0.483 | ≥ 0.2, stretch |
+| bring-up to READY with the logic (µs) | 8.40 | 8.08 | ≤ 100, stretch |
+| deterministic PRBS7 eye (mV, UI) | 301.2, 0.772 | 201.8, 0.734 | |
+| worst tap peak time against k × 62.5 ps (UI) | 0.034 | 0.109 | ≤ 0.15 |
+| slicer offset σ, taps' offset σ (mV) | 2.20, 5.08 | 2.43, 4.01 | |
+
+The model eye is three times the transistor eye at tt, so model_agreement would be far outside its 20 % today.
+The model is linear, and the transistor line runs with the excess delay of its swing.
+
+The logic bench runs 16 cases of the RTL in cocotb on Icarus around the model's word-level plant, on the tables in
+tests/cases fitted at tt, ss and ff (model bench at revision 28acb88 with the bias change that 5746628 holds), and
+all pass (CI). The reset test finds no unknown bit among 700 output bits checked after reset (CI).
+
+The table below gives the main block figures at each corner from the CI run.
+
+| block figure (CI, schematic) | tt | ss | ff | limit |
 |---|---|---|---|---|
 | channel SDD21 loss at 8 GHz, pads excluded (dB) | 14.002 | | | 13.9 to 14.1 |
-| CTLE peaking at 8 GHz, code 7 (dB) | 8.94 | 8.57 | 8.39 | ≥ 8 |
-| CTLE DC gain (dB) | −6.98 | −7.30 | −6.81 | −8 to −6 |
-| CTLE least V_ds − V_dsat at 0.65 Vppd in (mV) | −14.1 | −22.9 | +3.8 | ≥ 50, unmet |
-| CTLE and FFE boost at 8 GHz, maximum codes (dB) | | 17.55 | | ≥ 12 |
-| tap delay at code 0, worst temperature and wire load (ps) | 42.6 | 38.7 | 47.3 | ≤ 50 |
-| tap delay at code 63, worst temperature and wire load (ps) | 79.5 | 76.4 | 83.3 | ≥ 75 |
-| largest tap delay step (ps) | 0.75 | 0.76 | 0.73 | ≤ 1.5 |
-| TIA bandwidth with five taps (GHz) | 23.2 | 18.3 | 28.1 | > 10 |
+| CTLE peaking at 8 GHz, code 7 (dB) | 10.49 | 9.48 | 10.73 | ≥ 8 |
+| CTLE DC gain (dB) | −6.90 | −7.41 | −6.62 | −8 to −6 |
+| CTLE least V_ds − V_dsat at 0.65 Vppd in (mV) | 95.0 | 73.1 | 116.8 | ≥ 50 |
+| CTLE and FFE boost at 8 GHz, maximum codes (dB) | | 17.11 | | ≥ 12 |
+| tap delay at code 0, worst temperature and wire load (ps) | 48.27 | 47.11 | 48.85 | ≤ 50 |
+| tap delay at code 63, worst temperature and wire load (ps) | 78.32 | 80.74 | 76.55 | ≥ 75 |
+| largest tap delay step (ps) | 0.72 | 0.79 | 0.66 | ≤ 1.5 |
 | slicer offset σ, 100 fixed seeds (mV) | 2.40 | 2.22 | 2.29 | ≤ 6 |
-| slicer resolve time, 5 mV (ps) | 26.8 | 32.4 | 21.8 | ≤ 40 at ss |
-| edac threshold full scale (mV) | 544 | 448 | 637 | ≥ 390 |
-| demultiplexer valid window (ps) | 496 | 494 | 497 | ≥ 150 |
-| bias settling from zero current (ns) | 105 | 117 | 72 | ≤ 1000 |
-| replica lock error (ps) | −9.75 | no lock | −11.0 | ±1.3, unmet |
 
-The delay benches bias the cells from an ideal constant-gm stand-in rather than the bias cell, and several
-block benches load their outputs with capacitors standing in for the next cell. Both are listed in
-signoff/pending with every other unmet row and unbuilt part. The logic, the link model, the drift runs, the
-OpenROAD flow and the four planted faults are not built yet. Until the logic and the model exist, the lane bench
-finds its own delay code, tap codes and clock phase from runs of its own at the corner, as the lane note
-(Transistor lane bench and slice assembly, section 2) describes. A lane run of 207 bits proves no low error rate.
+The delay figures take the small-signal delay plus the excess at the line's data swing, interpolated from
+transients at codes 0, 32 and 63, with the cells fed from the bias cell. The other block figures (TIA, slicer,
+clocks, demultiplexer, bias, replica) are in the notes of their blocks. A lane run of 207 bits proves no low error
+rate. Every unmet row and unbuilt part is listed in signoff/pending.
 
 ## 3. Set-up and use
 
