@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from freda import spice
-from freda.clocking import PERIOD, SUPPLIES, bench_deck, clock_sources, duty_and_skew, mean_power, pwl_bits
+from freda.clocking import PERIOD, SUPPLIES, bench_deck, clock_sources, duty_and_skew, mean_power, prbs7, pwl_bits
 
 
 # ---------------------------------------------------------------------------
