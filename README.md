@@ -33,7 +33,11 @@ the delay cell on that bias and the CTLE with resistor tails.
 
 The lane carries PRBS7 at 16 Gb/s through the 14 dB channel and pads and every block of the slice on
 transistors. The table gives its figures. The lane bench still finds its own delay code, tap codes and clock phase
-from runs of its own at the corner (lane note, section 2), and the CTLE runs at code 7.
+from runs of its own at the corner (lane note, section 2), and the CTLE runs at code 7. That CI run was stopped at
+95 minutes, before the lane at ff and the lane at ss with doubled wire loads had finished their transients, so
+their figures are not given here. Their clock-placement runs gave eyes of 80.9 mV and 0.254 UI at ff and 68.7 mV
+and 0.597 UI at ss with doubled wire loads. The clocks bench of that run failed on a missing import, since fixed,
+and the replica bench had not started.
 
 | lane figure (CI, schematic) | tt | ss | limit |
 |---|---|---|---|
