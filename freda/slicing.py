@@ -76,15 +76,15 @@ NLBN{tag} qbl{tag} qb{tag} 0 0 nmos_lvt l=20n nfin=2
 """
 
 
-def tracker_lines(tag, start, first_step=FIRST_STEP, ratio=STEP_RATIO, last_step=LAST_STEP):
+def tracker_lines(tag, start, first_step=FIRST_STEP, ratio=STEP_RATIO, last_step=LAST_STEP, period=PERIOD):
     """Successive approximation of the input over clock cycles.
 
     The decision held on q and qb is integrated once per cycle with a step that shrinks by RATIO down
     to LAST_STEP, so the differential input (node acc, in volts) converges to the slicer's threshold.
     The floor keeps the loop dithering, so it follows a threshold that moves with the last decisions."""
-    gain = first_step * 1e-12 / PERIOD
-    begin = WARMUP_CYCLES * PERIOD
-    decay = -PERIOD / np.log(ratio)
+    gain = first_step * 1e-12 / period
+    begin = WARMUP_CYCLES * period
+    decay = -period / np.log(ratio)
     return f"""CACC{tag} acc{tag} 0 1p
 .ic v(acc{tag})={start:.6e}
 BACC{tag} acc{tag} 0 I = {gain:.6e} * (v(q{tag}) - v(qb{tag})) / {{vdd}} * (time > {begin:.4e})

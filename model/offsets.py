@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from freda import spice
-from freda.slicing import subckt_text, with_mismatch
+from freda.slicing import load_lines, subckt_text, tracker_lines, with_mismatch
 
 from . import decks
 
@@ -24,31 +24,9 @@ class OffsetError(ValueError):
 # tracker
 # ---------------------------------------------------------------------------
 def tracker(tag, period, first_step, ratio, last_step, start):
-    """Successive approximation of a comparator's threshold over clock cycles.
-
-    The decision held on q and qb is integrated once a cycle with a step that shrinks by RATIO down to
-    LAST_STEP, so the differential input (node acc, in volts) settles on the threshold. The input
-    reaches the comparator through 500 ohm a side."""
-    gain = first_step * 1e-12 / period
-    begin = WARMUP * period
-    decay = -period / np.log(ratio)
-    return f"""CACC{tag} acc{tag} 0 1p
-.ic v(acc{tag})={start:.6e}
-BACC{tag} acc{tag} 0 I = {gain:.6e} * (v(q{tag}) - v(qb{tag})) / {{vdd}} * (time > {begin:.4e})
-+ * max(exp(-max(time - {begin:.4e}, 0) / {decay:.4e}), {last_step / first_step:.4e})
-BSP{tag} sp{tag} 0 V = {INPUT_CM} + v(acc{tag}) / 2
-BSN{tag} sn{tag} 0 V = {INPUT_CM} - v(acc{tag}) / 2
-RSP{tag} sp{tag} inp{tag} {{500*rscale}}
-RSN{tag} sn{tag} inn{tag} {{500*rscale}}
-CIP{tag} inp{tag} 0 {{1f*cscale}}
-CIN{tag} inn{tag} 0 {{1f*cscale}}
-CQ{tag} q{tag} 0 {{1f*cscale}}
-CQB{tag} qb{tag} 0 {{1f*cscale}}
-NLQP{tag} ql{tag} q{tag} vdd vdd pmos_lvt l=20n nfin=2
-NLQN{tag} ql{tag} q{tag} 0 0 nmos_lvt l=20n nfin=2
-NLBP{tag} qbl{tag} qb{tag} vdd vdd pmos_lvt l=20n nfin=2
-NLBN{tag} qbl{tag} qb{tag} 0 0 nmos_lvt l=20n nfin=2
-"""
+    """Successive approximation of a comparator's threshold over clock cycles, its input through 500 ohm a
+    side and its outputs loaded by one inverter each."""
+    return tracker_lines(tag, start, first_step, ratio, last_step, period) + load_lines(tag)
 
 
 def clock(period):
