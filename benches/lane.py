@@ -1,6 +1,10 @@
 # ---------------------------------------------------------------------------
-# lane.py : transistor lane bench, PRBS7 through channel and slice
+# lane.py : model and lane bench, block runs to PRBS7 on transistors
 # ---------------------------------------------------------------------------
+import datetime
+import json
+import resource
+import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +17,7 @@ sys.path[:0] = [str(ROOT)]
 
 from channel import ladder, rlgc                 # noqa: E402
 from freda import measure, spice, tx, views      # noqa: E402
-from freda.fit import fit_tap_responses           # noqa: E402
+from model import characterise, decks, evaluate, eye, link, offsets, plant  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # run settings
@@ -29,22 +33,19 @@ STEP           = 2e-12     # s, largest time step: within 3 mV of a 1 ps run ove
 CLOCK_EDGE     = 15e-12      # bench clock 20..80 % edge
 CLOCK_OHMS     = 50.0
 RESET_RELEASE  = 0.30e-9
-CTLE_CODE      = 7
-MAIN_CODE      = 15
-PROBE_CODE     = 8           # tap code that measures each adaptive tap's response
-EDAC_CODE      = 12          # near the data-1 level at every corner
-TARGET_DELAY_PS = 62.5
-
-# pulse responses: one run for the main tap alone and one for each adaptive tap added at PROBE_CODE,
-# run side by side as separate single-thread ngspice processes
 PROBE_TAPS     = (0, 2, 3, 4)
-WINDOW_UI      = (-4, 29)    # response window around the pulse's arrival
 
-# short PRBS run on the data path that places the clock at the eye centre
+# short PRBS run on the data path that places the clock at the eye centre, its bits aligned within
+# PHASE_SEARCH_UI of the model's eye centre
 PHASE_BITS     = 112
 PHASE_FIRST    = 48
 PHASE_CHECKED  = 56
-GRID_STEP      = 2           # code step of the coarse tap search
+PHASE_SEARCH_UI = 2
+
+# model runs
+BRINGUP        = ROOT / "tb" / "bringup.py"
+SLICER_SEEDS   = tuple(range(1, 13))
+TAP_SEEDS      = tuple(range(1, 13))
 
 # slice supplies, each behind its own ammeter (the TIA is fed with the FFE)
 SUPPLIES       = ["ctle", "ffe", "slicers", "clkbuf", "div", "demux", "replica", "bias"]
@@ -171,7 +172,121 @@ def read_waves(path):
 
 
 # ---------------------------------------------------------------------------
-# characterisation at the corner
+# model and logic at the corner
+# ---------------------------------------------------------------------------
+def revision():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
+
+
+def cpu_minutes():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def bringup(table_path, folder):
+    """One bring-up of the logic on the model: its codes and bring-up time."""
+    out = folder / "bringup.json"
+    done = subprocess.run([sys.executable, str(BRINGUP), "--table", str(table_path), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (folder / "bringup.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not out.exists():
+        raise spice.SimulationError(f"tb/bringup.py exited with {done.returncode} (log {folder / 'bringup.log'})")
+    return json.loads(out.read_text())
+
+
+def trained_model(corner, header, netlist, folder):
+    """Block runs, the model's table and the logic's bring-up on it. Returns the table, the slice and the codes."""
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    generated_by = (f"benches/lane.py model through make model-tables (signoff sim signoff/freda.toml model "
+                    f"--corner {corner['name']}), block runs of model/characterise.py on the schematic at revision "
+                    f"{revision()}, {stamp}")
+    table = characterise.build_table(corner, header, netlist, folder, generated_by)
+    own = evaluate.model_codes(plant.Slice.from_table(table))
+    table["ctle_code"] = own.ctle
+    path = folder / f"model_{corner['name']}.json"
+    path.write_text(json.dumps(table, indent=1) + "\n")
+    reference = table["reference_code"]
+    print(f"table: {path}")
+    print(f"reference_code = {reference}")
+    print(f"main_delay_ref_ps = {table['main_delay_small_ps'][reference]:.3f}")
+    print(f"replica_two_cell_ref_ps = {table['replica_delay_small_ps'][reference]:.3f}")
+    print(f"replica_large_signal_ps = {table['replica_large_signal']['two_cell_ps']:.3f}")
+    for code, main, replica in zip(table["swing_codes"], table["main_excess_ps"], table["replica_excess_ps"]):
+        print(f"main_excess_{code}_ps = {main:.3f}")
+        print(f"replica_excess_{code}_ps = {replica / 2:.3f}")
+    print(f"pd_offset_sigma_mv = {table['pd_offset_sigma_mv']:.3f}")
+    print(f"pd_offset_sigma_ps = {table['pd_offset_sigma_ps']:.3f}")
+    print(f"pd_offset_samples = {table['pd_offset_samples']}")
+    print(f"pd_hysteresis_mv = {table['pd_hysteresis_mv']:.2f}")
+
+    slice_ = plant.Slice.from_table(table)
+    result = bringup(path, folder)
+    print(f"bringup_us = {result['bringup_us']:.3f}")
+    print(f"bring-up state: {result['state']}")
+    if result["state"] != "READY":
+        raise spice.SimulationError(f"the logic ended its bring-up in {result['state']}, not READY")
+    codes = evaluate.Codes(own.ctle, result["dcode_main"], result["dcode_rep"], tuple(result["taps"]),
+                           result["dlev"], "logic bring-up")
+    print(f"codes from the {codes.source}")
+    print(f"ctle_code = {codes.ctle}")
+    print(f"dcode_main = {codes.dcode_main}")
+    print(f"dcode_rep = {codes.dcode_rep}")
+    for tap, code in enumerate(codes.taps):
+        print(f"tap{tap}_code = {code}")
+    print(f"dlev_code = {codes.dlev}")
+    print(f"main_delay_at_code_ps = {slice_.main_delay[codes.dcode_main]:.3f}")
+    print(f"replica_delay_at_code_ps = {slice_.replica_delay[codes.dcode_rep] / 2:.3f}")
+    return table, slice_, codes
+
+
+def model_margins(corner, header, netlist, folder, slice_, codes):
+    """Noise, offsets, wander, the statistical eye and the tap timing at the logic's codes."""
+    with ThreadPoolExecutor(2) as pool:
+        noise = pool.submit(spice.run, decks.noise_deck(header, netlist, codes.ctle,
+                                                        dict(zip((0, 2, 3, 4), np.array(codes.taps)[[0, 2, 3, 4]])),
+                                                        codes.dcode_main, corner["vdd"]), "noise", folder)
+        slicer = pool.submit(offsets.comparator_offsets, header, netlist, "slicer", list(SLICER_SEEDS),
+                             2 * link.UI, folder)
+        taps = pool.submit(offsets.tap_offsets, header, netlist, codes.taps, list(TAP_SEEDS), folder)
+        noise_v = spice.measures(noise.result(), ["onoise_total"])["onoise_total"]
+        slicer_offsets, _ = slicer.result()
+        tap_offsets = taps.result()
+    slicer_sigma = float(np.std(slicer_offsets, ddof=1))
+    tap_sigma = float(np.std(tap_offsets, ddof=1))
+    offset = 3 * float(np.hypot(slicer_sigma, tap_sigma))
+    wander_v, _ = evaluate.wander(slice_, codes)
+    print(f"noise_mv = {noise_v * 1e3:.3f}")
+    print(f"jitter_mui = {evaluate.JITTER_UI * 1e3:.1f}")
+    print(f"slicer_offset_sigma_mv = {slicer_sigma * 1e3:.3f}")
+    print(f"slicer_offset_samples = {len(SLICER_SEEDS)}")
+    print(f"tap_offset_sigma_mv = {tap_sigma * 1e3:.3f}")
+    print(f"tap_offset_samples = {len(TAP_SEEDS)}")
+    print(f"offset_3sigma_mv = {offset * 1e3:.3f}")
+    print(f"wander_mv = {wander_v * 1e3:.3f}")
+
+    time_axis, pulse = slice_.pulse(codes.ctle, codes.dcode_main, codes.taps)
+    statistical = eye.stat_eye(time_axis, pulse, noise_v, offset, wander_v, evaluate.JITTER_UI)
+    timing, _ = evaluate.tap_timing(*slice_.shifted_pulses(codes.ctle, codes.dcode_main))
+    print(f"stat_height_mv = {statistical.height_mv:.2f}")
+    print(f"margin_mv = {statistical.margin_mv:.2f}")
+    print(f"margin_ui = {statistical.margin_ui:.3f}")
+    print(f"tap_timing_ui = {timing:.4f}")
+    print(f"cursor_mv = {float(np.max(pulse)) * 1e3:.2f}")
+    print(f"dac_full_scale_mv = {slice_.dlev_levels[-1] * 1e3 - slice_.dlev_levels[0] * 1e3:.2f}")
+
+
+def model_eye(slice_, codes):
+    """The model's PRBS7 eye at the codes (the lane's definition) and its centre, as time after a bit's
+    start at the transmitter."""
+    time_axis, pulse = slice_.pulse(codes.ctle, codes.dcode_main, codes.taps)
+    found = eye.deterministic_eye(time_axis, pulse, measure.prbs7(127))
+    peak = float(time_axis[int(np.argmax(pulse))])
+    return found, peak - UI / 2 + found.phase * UI
+
+
+# ---------------------------------------------------------------------------
+# clock placement
 # ---------------------------------------------------------------------------
 def settled_bias(folder):
     """Outputs and loop voltages of a bias-only transient from zero current at this corner."""
@@ -184,128 +299,30 @@ def bias_start(values, instance):
     return views.settled_ic(values, instance)
 
 
-def delay_code(folder):
-    """Code whose four-cell line has the phase delay nearest 62.5 ps a cell at 4 GHz, with the cells on
-    the bias cell's gate line. It stands in for the delay-lock loop until the logic closes it."""
-    header, netlist = spice.header_and_netlist()
-    start = views.bias_operating_point(header, netlist, folder)
-    codes = range(64)
-    text = views.line_deck(header, netlist, codes, start)
-    views.check_convergence(spice.run(text, "lane_delay", folder))
-    band, _, _ = views.measure_line(folder, codes)
-    code = int(np.argmin(np.abs(band[:, 1] - TARGET_DELAY_PS)))
-    return code, float(band[code, 1])
-
-
-def pulse_stimulus(start):
-    """A single-bit pulse of one transition level from 0 V differential."""
-    ramp = tx.EDGE_2080 / 0.6
-    level = tx.deemphasis_taps()[0] * tx.SWING_VPPD
-    time = [0.0, start - ramp / 2, start + ramp / 2, start + UI - ramp / 2, start + UI + ramp / 2, start + 2 * UI]
-    value = [0.0, 0.0, level, level, 0.0, 0.0]
-    return tx.Stimulus(np.ones(1, dtype=np.int8), np.array([start + UI / 2]), np.array(time), np.array(value), 0.0)
-
-
-def pulse_responses(settings, folder, corner, initial):
-    """Main and per-tap pulse responses at the TIA output, on transistors with the clock running. The main
-    tap is measured alone, and each adaptive tap as the difference of a run with it at PROBE_CODE from the
-    main run; all five runs start alike, so the start-up of the clocks and bias cancels in the difference.
-    Times are from the pulse's arrival at the far pads."""
-    arrival = LEAD_IN + FLIGHT
-    stop = arrival + (WINDOW_UI[1] + 1) * UI
-    probes = ["v(yp)", "v(yn)", "v(ck0)"]
-    runs = [("main", settings)]
-    for tap in PROBE_TAPS:
-        codes = [0] * 5
-        codes[1] = settings["taps"][1]
-        codes[tap] = PROBE_CODE
-        runs.append((f"tap{tap}", dict(settings, taps=codes)))
-
-    def simulate(run):
-        name, run_settings = run
-        text = deck(pulse_stimulus(LEAD_IN), run_settings, stop, f"FREDA lane pulse response {name}, {corner['name']}",
-                    probes, initial, front_top(), FRONT_SUPPLIES, waves=f"pulse_{name}.txt")
-        spice.run(text, f"lane_pulse_{name}", folder)
-        return read_waves(folder / f"pulse_{name}.txt")
-
-    with ThreadPoolExecutor(len(runs)) as pool:
-        results = list(pool.map(simulate, runs))
-    window = np.arange(WINDOW_UI[0] * UI, WINDOW_UI[1] * UI, UI / 32)
-    segments = []
-    for waves in results:
-        time, diff = waves["time"], waves["v(yp)"] - waves["v(yn)"]
-        before = (time > arrival + (WINDOW_UI[0] - 2) * UI) & (time < arrival + WINDOW_UI[0] * UI)
-        if not np.any(before):
-            raise spice.SimulationError("no quiet stretch before the pulse to take its baseline from")
-        segments.append(np.interp(arrival + window, time, diff) - np.mean(diff[before]))
-    main = segments[0]
-    taps = {tap: segments[index + 1] - main for index, tap in enumerate(PROBE_TAPS)}
-    ck0 = measure.crossing_times(results[0]["time"], results[0]["v(ck0)"], corner["vdd"] / 2, rising=True)
-    return window, main, taps, ck0
-
-
-def superposed(window, main, taps, codes, bits):
-    """TIA output for BITS from the measured responses, taken as linear in the tap codes and in the
-    transmitter levels (de-emphasis included). Time is from the first bit's arrival at the far pads."""
-    response = main + sum(codes[tap] / PROBE_CODE * taps[tap] for tap in PROBE_TAPS)
-    symbols = 2.0 * np.asarray(bits, dtype=float) - 1.0
-    transition, post = tx.deemphasis_taps()
-    weights = (transition * symbols + post * np.concatenate([[0.0], symbols[:-1]])) / transition
-    time = np.arange(WINDOW_UI[0] * UI, (len(bits) + WINDOW_UI[1]) * UI, UI / 32)
-    wave = np.zeros_like(time)
-    for index, weight in enumerate(weights):
-        wave += weight * np.interp(time - index * UI, window, response, left=0.0, right=0.0)
-    return time, wave
-
-
-def choose_codes(window, main, taps, fit, bits):
-    """Tap codes with the largest predicted eye area (height times width) over the checked bits: a coarse
-    grid around the zero-forcing fit, then steps of two and one code on each tap."""
-    t0 = fit.sample_time - UI / 2
-
-    def score(codes):
-        time, wave = superposed(window, main, taps, codes, bits)
-        try:
-            eye = measure.eye(time, wave, UI, t0, FLIGHT_BITS, CHECKED_BITS, bits=bits)
-        except measure.MeasurementError:
-            return -np.inf
-        return eye.height * eye.width if eye.height > 0 else eye.height
-
-    start = {tap: fit.codes[tap] for tap in PROBE_TAPS}
-    best = (score(start), start)
-    grid = [range(-3 * GRID_STEP, 3 * GRID_STEP + 1, GRID_STEP)] * len(PROBE_TAPS)
-    for moves in np.array(np.meshgrid(*grid)).reshape(len(PROBE_TAPS), -1).T:
-        trial = {tap: int(np.clip(start[tap] + move, -15, 15)) for tap, move in zip(PROBE_TAPS, moves)}
-        value = score(trial)
-        if value > best[0]:
-            best = (value, trial)
-    for spread in (2, 1):
-        improved = True
-        while improved:
-            improved = False
-            for tap in PROBE_TAPS:
-                for move in (-spread, spread):
-                    trial = dict(best[1])
-                    trial[tap] = int(np.clip(trial[tap] + move, -15, 15))
-                    value = score(trial)
-                    if value > best[0]:
-                        best, improved = (value, trial), True
-    return [best[1][0], MAIN_CODE, best[1][2], best[1][3], best[1][4]]
-
-
-def eye_phase(settings, folder, corner, initial, latency):
-    """Eye of a short PRBS7 run on the data path at the chosen codes: the time of its centre after the
-    first bit's arrival, its height and its width."""
+def eye_phase(settings, folder, corner, initial, centre):
+    """Eye of a short PRBS7 run on the data path at the codes, searched over bit alignments within
+    PHASE_SEARCH_UI of the model's eye centre CENTRE (time after a bit's start at the transmitter). Returns
+    the transistor eye's centre on the same time axis, the eye, and the ck0 rising edges."""
     stim = tx.stimulus(PHASE_BITS, lead_in=LEAD_IN)
-    stop = LEAD_IN + latency + PHASE_BITS * UI
-    text = deck(stim, settings, stop, f"FREDA lane eye phase, {corner['name']}", ["v(yp)", "v(yn)"], initial,
-                front_top(), FRONT_SUPPLIES)
+    stop = LEAD_IN + centre + (PHASE_SEARCH_UI + 1) * UI + PHASE_BITS * UI
+    text = deck(stim, settings, stop, f"FREDA lane eye phase, {corner['name']}", ["v(yp)", "v(yn)", "v(ck0)"],
+                initial, front_top(), FRONT_SUPPLIES)
     spice.run(text, "lane_phase", folder)
     waves = read_waves(folder / "waves.txt")
-    t0 = LEAD_IN + latency - UI / 2
-    eye = measure.eye(waves["time"], waves["v(yp)"] - waves["v(yn)"], UI, t0, PHASE_FIRST, PHASE_CHECKED,
-                      bits=stim.bits)
-    return latency - UI / 2 + eye.phase * UI, eye
+    time, diff = waves["time"], waves["v(yp)"] - waves["v(yn)"]
+    best = None
+    for shift in np.arange(-PHASE_SEARCH_UI * 4, PHASE_SEARCH_UI * 4 + 1) * UI / 4:
+        t0 = LEAD_IN + centre + shift - UI / 2
+        try:
+            found = measure.eye(time, diff, UI, t0, PHASE_FIRST, PHASE_CHECKED, bits=stim.bits)
+        except measure.MeasurementError:
+            continue
+        if best is None or found.height > best[1].height:
+            best = (centre + shift - UI / 2 + found.phase * UI, found)
+    if best is None:
+        raise measure.MeasurementError("no alignment of the phase run's bits gave an eye")
+    ck0 = measure.crossing_times(time, waves["v(ck0)"], corner["vdd"] / 2, rising=True)
+    return best[0], best[1], ck0
 
 
 # ---------------------------------------------------------------------------
@@ -329,44 +346,49 @@ def compare(received, sent):
     return int(np.sum(received[checked] != sent[index[checked]])), int(np.sum(checked))
 
 
-def main():
+def main(mode):
     started = clock.time()
     corner = spice.corner()
+    header, netlist = spice.header_and_netlist()
     folder = spice.run_folder()
     vdd = corner["vdd"]
+
+    if mode == "model":
+        _, slice_, codes = trained_model(corner, header, netlist, folder)
+        found, _ = model_eye(slice_, codes)
+        print(f"eye_height_mv = {found.height * 1e3:.2f}")
+        print(f"eye_width_ui = {found.width:.3f}")
+        model_margins(corner, header, netlist, folder, slice_, codes)
+        print(f"run_minutes = {(clock.time() - started) / 60:.2f}")
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
+        return 0
+
+    # the model, the logic's codes and the bias start, side by side
     ladder.write_ladder(folder / "channel.sp")
-
-    # bias and delay code
-    values = settled_bias(folder)
-    code, delay_ps = delay_code(folder)
+    with ThreadPoolExecutor(2) as pool:
+        bias = pool.submit(settled_bias, folder)
+        _, slice_, codes = trained_model(corner, header, netlist, folder)
+        values = bias.result()
     print(f"footer_ua = {values['foot0'] * 1e6:.3f}")
-    print(f"delay_code = {code}")
-    print(f"delay_at_code_ps = {delay_ps:.3f}")
-
-    # pulse responses, tap fit and sampling phase
-    settings = {"ctle": CTLE_CODE, "delay": code, "taps": [0, MAIN_CODE, 0, 0, 0], "edac": EDAC_CODE,
+    model_found, model_centre = model_eye(slice_, codes)
+    print(f"model_eye_height_mv = {model_found.height * 1e3:.2f}")
+    print(f"model_eye_width_ui = {model_found.width:.3f}")
+    settings = {"ctle": codes.ctle, "delay": codes.dcode_main, "taps": list(codes.taps), "edac": codes.dlev,
                 "clock_delay": 0.0}
-    window, main_pulse, taps, ck0 = pulse_responses(settings, folder, corner, [bias_start(values, "xrx.xbias")])
-    fit = fit_tap_responses(window, main_pulse, taps, PROBE_CODE, UI)
-    print("zero-forcing tap codes: " + " ".join(f"{c:+d}" for c in fit.codes))
-    count = FLIGHT_BITS + CHECKED_BITS + TAIL_BITS
-    stim = tx.stimulus(count, lead_in=LEAD_IN)
-    codes = choose_codes(window, main_pulse, taps, fit, stim.bits)
-    print("tap codes: " + " ".join(f"{c:+d}" for c in codes))
-    for tap, code in enumerate(codes):
-        print(f"tap{tap}_code = {code}")
-    settings.update(taps=codes)
 
     # clock at the centre of a short PRBS eye on transistors
-    centre, phase_eye = eye_phase(settings, folder, corner, [bias_start(values, "xrx.xbias")], FLIGHT + fit.sample_time)
+    centre, phase_eye, ck0 = eye_phase(settings, folder, corner, [bias_start(values, "xrx.xbias")], model_centre)
     print(f"phase_run_eye_mv = {phase_eye.height * 1e3:.2f}")
     print(f"phase_run_eye_ui = {phase_eye.width:.3f}")
-    latency = FLIGHT + fit.sample_time
+    print(f"eye_centre_distance_ps = {(centre - model_centre) * 1e12:.2f}")
     edge = ck0[ck0 > RESET_RELEASE][0]
     settings["clock_delay"] = (LEAD_IN + centre - edge) % UI
     print(f"clock_delay_ps = {settings['clock_delay'] * 1e12:.2f}")
+    latency = centre
 
     # the lane
+    count = FLIGHT_BITS + CHECKED_BITS + TAIL_BITS
+    stim = tx.stimulus(count, lead_in=LEAD_IN)
     stop = LEAD_IN + latency + (FLIGHT_BITS + CHECKED_BITS) * UI + DEMUX_LATENCY
     probes = ["v(yp)", "v(yn)", "v(ck2g)", *DIN, *LINE.values(), "i(vdd)", *[f"i(vam_{name})" for name in SUPPLIES]]
     spice.run(deck(stim, settings, stop, f"FREDA lane, {corner['name']}", probes,
@@ -395,6 +417,10 @@ def main():
         print(f"eye_height_mv = {eye.height * 1e3:.2f}")
         print(f"eye_width_ui = {eye.width:.3f}")
         print(f"offset_first_bit_mv = {offset * 1e3:.3f}")
+        if eye.height > 0:
+            print(f"model_error_pct = {abs(model_found.height - eye.height) / eye.height * 100:.1f}")
+        else:
+            print("model_error_pct not given: the transistor eye is closed")
     # delay the data see on the line, cells 2 to 4
     line = {node: waves[probe] for node, probe in LINE.items()}
     cell1, cell4 = line["line1p"] - line["line1n"], line["line4p"] - line["line4n"]
@@ -424,8 +450,12 @@ def main():
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        print("usage: lane.py model|lane")
+        sys.exit(2)
     try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasurementError, ValueError) as failure:
-        print(f"lane bench failed: {failure}")
+        sys.exit(main(sys.argv[1]))
+    except (spice.SimulationError, measure.MeasurementError, characterise.CharacterisationError,
+            offsets.OffsetError, link.LinkError, eye.EyeError, plant.PlantError, ValueError) as failure:
+        print(f"{sys.argv[1]} bench failed: {failure}")
         sys.exit(1)

@@ -22,28 +22,30 @@ corner.
 2. Codes and sampling phase
 ===========================
 
-Until the logic closes its loops on the model, the bench sets the codes and the clock phase itself, from runs of
-its own at the corner. They are taken in this order:
+The lane and model benches are one script, benches/lane.py, run as ``lane.py model`` or ``lane.py lane``. Both
+first characterise the blocks at the corner and fit the link model (model note, section 2), and the logic then
+brings the model up from reset in cocotb on Icarus (logic note). The codes that the logic holds in READY are the
+lane's codes: the CTLE code, the delay code dcode_main, the five tap codes and the error threshold. No code of
+the lane comes from a run of its own.
 
-1. The bias cell is run alone from zero current, and its delay-line current is read.
-2. The delay code is the one whose four-cell line, biased at that current, has the phase delay nearest 62.5 ps a
-   cell at 4 GHz. This stands in for the delay-lock loop.
-3. Five pulse-response runs of the data path (``rx_front``: rx_term to the slicers, with clock buffer, divider
-   and bias) each send one isolated pulse. The first has the main tap alone, and each of the others adds one
-   adaptive tap at code +8; a tap's response is the difference of its run from the first. The five runs are
-   separate single-thread ngspice processes side by side, and start alike, so the start-up of the clocks and
-   the bias cancels in each difference.
-4. The tap codes are those with the largest eye area predicted from these responses by superposition over the
-   bits of the lane run, searched around the zero-forcing fit.
-5. A short PRBS run of the data path at those codes gives the eye centre at the TIA output, and the clock source
-   is delayed so that a ck0 or ck180 edge falls there.
+The delay code is the one that the logic's delay-lock loop settles to on the model's replica. The model takes the
+replica's two-cell delay at the swing of its own stimulus and the main line's delay on PRBS7 data at the line's
+data swing, each as the small-signal delay plus the excess measured in transients at codes 0, 32 and 63. The lane
+therefore runs where the replica locks, and data_delay_ps shows how far the data's delay lies from 62.5 ps there.
 
-The CTLE runs at code 7 and the error threshold at code 12, near the data-1 level at every corner.
+The slice has no clock recovery, so the bench places its clock as one would. A short PRBS run of the data path
+(``rx_front``: rx_term to the slicers, with clock buffer, divider and bias) at the logic's codes gives the eye at
+the TIA output. Its bits are aligned within two UI of the model's eye centre, the alignment with the highest eye is
+kept, and the clock source is delayed so that a ck0 or ck180 edge falls on that eye's centre. The distance of this
+centre from the model's is printed as eye_centre_distance_ps.
+
+As the model bench the script stops after the model's margins and never runs a transient of the slice, so a fault
+on a model row reruns only the block runs, the model and the logic.
 
 3. Figures
 ==========
 
-The bench prints the figures below. The rows of the specification judge the first six.
+The bench prints the figures below beside the model bench's figures of its characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +69,13 @@ The bench prints the figures below. The rows of the specification judge the firs
        cell 4 outputs over the checked bits, divided by three (cells 2 to 4)
    * - line_input_mvppd, line_swing_mvppd
      - peak-to-peak differential swing over the checked bits at the line input and at the cell 1 output
+   * - model_error_pct
+     - the model's PRBS7 eye height at the same codes against the transistor eye height, in percent of the
+       transistor eye
+   * - eye_centre_distance_ps
+     - centre of the transistor eye of the clock-placement run less the model's eye centre
+   * - ctle_code, dcode_main, dcode_rep, tapN_code, dlev_code
+     - the logic's codes after its bring-up on the model
    * - bits_simulated, run_minutes
      - bits sent in the lane run and the bench's own run time
 
@@ -93,3 +102,14 @@ the lane transient. The fix: the largest time step is 2 ps, which a 4 ns stretch
 shows within 3.0 mV (0.68 mV rms) of the 1 ps run over a 387 mV swing, 1.6 times faster, while 3 ps is 5.5 mV
 off and 5 ps loses the waveform (263 mV off); the pulse responses come from five short runs side by side; and
 the bench has no time-out of its own, only the allowance that the sign-off configuration gives it.
+
+The CI run of revision f521a13 ended with 2 bit errors at ff, where the bench's own code search had chosen the taps
+−2, +15, −9, +11, −6 at delay code 47 and its clock-placement run gave an eye of 80.9 mV and 0.254 UI. The search
+took the slice as linear in the tap codes and superposed isolated pulses, which the first design failure above
+already showed the slice not to be, and at the line's swing the data saw 73.8 ps a cell at a code chosen for
+62.5 ps in small signal. The same clock-placement deck at the codes that the logic found on the model gave
+163.8 mV and 0.643 UI at tt (codes 6, 42, −3, +15, −1, +3, +1) against 88.6 mV and 0.403 UI on the search's
+codes, and 236.5 mV and 0.704 UI at ff (codes 7, 42, −2, +15, −1, +2, +1), in development runs of the data path
+on the cells of revision 5746628 (schematic). Moving only the CTLE to code 4 (94.8 mV, 0.483 UI at tt) or only
+the delay code to 25, where the data saw 63.3 ps a cell (83.2 mV, 0.327 UI at tt), did not help on the search's
+taps. The fix is the joined bench of section 2: the lane runs on the logic's codes and keeps no search of its own.

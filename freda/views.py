@@ -441,10 +441,15 @@ DATA_SWING   = 0.27
 DATA_CELLS   = slice(1, 4)
 
 
-def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, data_name="sine.txt"):
+def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, data_name="sine.txt",
+                        sources=None, stop=SINE_STOP):
     """Four cells on the switched-capacitor bias cell, clocked at 2 GHz from a 50 ohm source, with a
-    4 GHz sine of SWING (V peak to peak, differential) behind the source resistors. The loop starts from
-    START, the view's operating point, and the clock runs from the first picosecond."""
+    4 GHz sine of SWING (V peak to peak, differential) behind the source resistors, or the SOURCES lines
+    that drive sp and sn instead. The loop starts from START, the view's operating point, and the clock
+    runs from the first picosecond."""
+    if sources is None:
+        sources = [f"vsp sp 0 dc 0 sin(0 {swing / 4:.5g} {SINE_HZ:g} 0)",
+                   f"vsn sn 0 dc 0 sin(0 {-swing / 4:.5g} {SINE_HZ:g} 0)"]
     text_netlist = Path(netlist).read_text()
     half = 0.5 / CLOCK_HZ
     probes = " ".join(f"v({node}p) v({node}n)" for node in LINE_NODES)
@@ -460,13 +465,12 @@ def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, 
             "vddbias vddbias 0 {vdd}",
             bias_instance(text_netlist, "xbias", vdd="vddbias"),
             *output_loads(footer_fins(text_netlist), footers=FOOTERS - 4, ammeters=False),
-            f"vsp sp 0 dc 0 sin(0 {swing / 4:.5g} {SINE_HZ:g} 0)",
-            f"vsn sn 0 dc 0 sin(0 {-swing / 4:.5g} {SINE_HZ:g} 0)",
+            *sources,
             *line_cells(text_netlist, trip, cells, code=code),
             settled_ic(start, "xbias") + f" v(vfoot)={start['node_vfoot']:.6g}",
             clock_nodeset(start, "xbias"),
             ".control",
-            f"tran 1p {SINE_STOP:.4g}",
+            f"tran 1p {stop:.4g}",
             f"wrdata {data_name} {probes} i(vdd) v(vfoot)",
             ".endc", ".end", ""]
     return "\n".join(text)
@@ -515,3 +519,64 @@ def data_swing_run(header, netlist, folder, code, start, name=None):
     check_convergence(spice.run(deck, name, folder))
     delays, swings, current, vfoot = sine_cell_delays(folder, f"{name}.txt")
     return float(np.mean(delays[DATA_CELLS])) * 1e12, delays, swings, current, vfoot
+
+
+# ---------------------------------------------------------------------------
+# Delay line on PRBS data
+# ---------------------------------------------------------------------------
+PRBS_BITS    = 80
+PRBS_START   = 0.3e-9
+PRBS_EDGE    = 20e-12
+PRBS_SKIP    = 16           # bits left out while the couplings and cells settle
+DATA_LAG     = (120e-12, 300e-12)
+
+
+def prbs_sources(swing, bits=PRBS_BITS, start=PRBS_START, edge=PRBS_EDGE, ui=62.5e-12):
+    """PWL sources on sp and sn of PRBS7 NRZ, SWING (V peak to peak, differential) behind the source
+    resistors, as the sine's swing is given."""
+    symbols = 2.0 * np.asarray(measure.prbs7(bits), dtype=float) - 1.0
+    time, value = [0.0, start - edge / 2], [0.0, 0.0]
+    level = 0.0
+    for index, symbol in enumerate(symbols):
+        boundary = start + index * ui
+        if symbol != level:
+            if index:
+                time += [boundary - edge / 2]
+                value += [level]
+            time += [boundary + edge / 2]
+            value += [symbol]
+            level = symbol
+    time.append(start + bits * ui)
+    value.append(level)
+    return wave_sources(np.array(time), np.array(value) * swing / 2)
+
+
+def wave_sources(time, wave):
+    """PWL sources on sp and sn that put the differential WAVE (V) behind the source resistors."""
+    lines = []
+    for name, sign in (("vsp sp", 1), ("vsn sn", -1)):
+        pairs = " ".join(f"{t:.5e} {sign * v / 2:.5f}" for t, v in zip(time, wave))
+        lines.append(f"{name} 0 pwl({pairs})")
+    return lines
+
+
+def data_prbs_run(header, netlist, folder, code, start, sources=None, name=None):
+    """Delay a cell of cells 2 to 4 (ps) on PRBS data at CODE on the switched bias: the lag of the
+    cross-correlation of cell 1's output with cell 4's output over the settled bits, over three. SOURCES
+    are wave_sources of the data, PRBS7 NRZ at DATA_SWING if not given; the run lasts as long as they do."""
+    name = name or f"prbs{code:02d}"
+    sources = sources or prbs_sources(DATA_SWING)
+    stop = max(float(pair.split()[-2]) for pair in (line.rstrip(")") for line in sources))
+    deck = line_transient_deck(header, netlist, code, start["trip"], 0.0, start, data_name=f"{name}.txt",
+                               sources=sources, stop=stop)
+    check_convergence(spice.run(deck, name, folder))
+    columns = [f"{node}{side}" for node in LINE_NODES for side in "pn"] + ["supply", "vfoot"]
+    data = spice.read_wrdata(Path(folder) / f"{name}.txt", columns)
+    early = data["i2p"] - data["i2n"]
+    late = data["lp"] - data["ln"]
+    first = PRBS_START + PRBS_SKIP * 62.5e-12
+    if stop - DATA_LAG[1] <= first + 10 * 62.5e-12:
+        raise spice.SimulationError(f"{name}: the data run is too short to correlate")
+    delay = measure.data_delay(data["x"], early, late, first, stop - DATA_LAG[1], 3, DATA_LAG)
+    swing = measure.swing_pp(data["x"], data["i1p"] - data["i1n"], first, stop)
+    return float(delay) * 1e12, float(swing)

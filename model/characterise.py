@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from freda import spice
+from freda import spice, views
 
 from . import decks, offsets
 
@@ -18,6 +18,7 @@ FREQ_4G       = 4e9
 PROBE_CTLE    = 7
 TAP_RUNS      = (("tap2_pos", {2: 15}), ("tap2_neg", {2: -15}))
 DLEV_CODES    = (0, 16, 31)
+SWING_CODES   = (0, 32, 63)           # codes of the transients at the data's and the stimulus's swing
 PD_SEEDS      = tuple(range(1, 13))
 PD_PERIOD     = 4 * UI                # ck4, the PD's own clock
 PD_SPAN       = 12e-3
@@ -136,12 +137,13 @@ def interpolated(codes, delays):
     return [round(float(value), 3) for value in np.interp(np.arange(64), codes, delays)]
 
 
-def replica_transient(header, netlist, code, folder, stop=1.0e-9, settle=0.5e-9):
+def replica_transient(header, netlist, code, folder, stop=1.0e-9, settle=0.5e-9, name="replica_transient"):
     """Two-cell delay and the fundamental of the replica output at the stimulus's own swing, from one
     transient at CODE. Both come from the fundamental, which a DC offset left on the coupling
     capacitors at the start does not move."""
-    spice.run(decks.replica_transient_deck(header, netlist, code, stop), "replica_transient", folder)
-    wave = spice.read_wrdata(Path(folder) / "replica_wave.txt", ["line0", "line1", "line2"])
+    data_name = f"{name}_wave.txt"
+    spice.run(decks.replica_transient_deck(header, netlist, code, stop, data_name=data_name), name, folder)
+    wave = spice.read_wrdata(Path(folder) / data_name, ["line0", "line1", "line2"])
     period = 2 * 2 * UI
     count = int((wave["x"][-1] - settle) / period + 1e-9)
     if count < 2:
@@ -158,12 +160,16 @@ def replica_transient(header, netlist, code, folder, stop=1.0e-9, settle=0.5e-9)
             "slope_mv_per_ps": float(2 * np.pi / period * abs(phasors[1]) * 1e-9)}
 
 
-def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS):
+def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, threads=3):
     """Run the blocks at CORNER and return the model's table for it."""
     vdd = corner["vdd"]
-    with ThreadPoolExecutor(2) as pool:
+    start = views.bias_operating_point(header, netlist, folder)
+    with ThreadPoolExecutor(threads) as pool:
         line = pool.submit(line_sweep, header, netlist, vdd, folder)
         replica = pool.submit(replica_sweep, header, netlist, vdd, folder)
+        stimulus = [pool.submit(replica_transient, header, netlist, code, folder, name=f"replica_c{code:02d}")
+                    for code in SWING_CODES]
+        data = [pool.submit(views.data_prbs_run, header, netlist, folder, code, start) for code in SWING_CODES]
         thresholds = pool.submit(offsets.error_thresholds, header, netlist, DLEV_CODES, 2 * UI, folder)
         pd = pool.submit(offsets.comparator_offsets, header, netlist, "pd", list(seeds), PD_PERIOD, folder,
                          PD_SPAN, PD_CYCLES)
@@ -174,6 +180,8 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS):
         rep_delays, rep_gains = replica.result()
         chain_freq, results, current = chain.result()
         levels, (pd_offsets, pd_hysteresis), swing = thresholds.result(), pd.result(), large.result()
+        stimulus_delays = np.array([run.result()["two_cell_ps"] for run in stimulus])
+        data = [run.result() for run in data]
 
     probe = results[f"ctle{PROBE_CTLE}"]
     gain = probe["out"] / probe["line1"]
@@ -184,26 +192,26 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS):
         delta = (results[name]["out"] - probe["out"]) / (gain * probe["line2"] * code / decks.TAP_FULL)
         signs[name] = float(np.mean(delta[low].real))
     pd_sigma = float(np.std(pd_offsets, ddof=1) * 1e3)
-    replica_small = float(np.interp(reference, REP_CODES, rep_delays))
-    return {
+    table = {
         "generated_by": generated_by,
         "corner": corner,
         "source": ("schematic: small-signal AC of rx_term, ctle, ffe.sp (dcell, tap, tia) with slicer and edac "
                    "loads, and of replica.sp (rep_in, dcell, tap, pd), the cells biased by the bias cell with "
                    "its switched capacitor as 1/(f C); transients of the replica, the error slicer with the "
                    "edac, and the pd over fixed seeds"),
-        "delay_kind": "phase delay at 4 GHz, small signal",
+        "delay_kind": ("phase delay at 4 GHz in small signal, plus the excess at the swing interpolated from "
+                       "transients at the swing codes: PRBS7 at the line's data swing for the main line (cells 2 "
+                       "to 4, cross-correlation), the replica's own stimulus for the replica"),
         "ui_s": UI,
         "reference_code": reference,
         "line_codes": list(LINE_CODES),
         "line_delay_ps_swept": [round(float(value), 3) for value in line_delays],
         "line_cell_gain_db": [round(float(value), 3) for value in line_gains],
-        "main_delay_ps": interpolated(LINE_CODES, line_delays),
         "replica_codes": list(REP_CODES),
         "replica_delay_ps_swept": [round(float(value), 3) for value in rep_delays],
         "replica_cell_gain_db": [round(float(value), 3) for value in rep_gains],
-        "replica_delay_ps": interpolated(REP_CODES, rep_delays),
-        "replica_large_signal": {"code": reference, "small_signal_ps": round(replica_small, 3),
+        "replica_large_signal": {"code": reference,
+                                 "small_signal_ps": round(float(np.interp(reference, REP_CODES, rep_delays)), 3),
                                  **{key: round(value, 3) for key, value in swing.items()}},
         "dlev_codes": list(DLEV_CODES),
         "dlev_threshold_mv": [round(float(value) * 1e3, 3) for value in levels],
@@ -221,3 +229,20 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS):
         "tap_sign_scale": {"positive": round(signs["tap2_pos"], 5), "negative": round(signs["tap2_neg"], 5)},
         "chain_supply_ma": round(float(current) * 1e3, 4),
     }
+
+    # delays at the swing: the replica at its own stimulus, the main line on PRBS7 at the line's data swing
+    main_small = np.interp(np.arange(64), LINE_CODES, line_delays)
+    replica_small = np.interp(np.arange(64), REP_CODES, rep_delays)
+    main_excess = np.array([delay for delay, _ in data]) - main_small[list(SWING_CODES)]
+    replica_excess = stimulus_delays - replica_small[list(SWING_CODES)]
+    table |= {"swing_codes": list(SWING_CODES),
+              "data_swing_mvppd": [round(swing * 1e3, 1) for _, swing in data],
+              "main_excess_ps": [round(float(value), 3) for value in main_excess],
+              "main_delay_small_ps": [round(float(value), 3) for value in main_small],
+              "main_delay_ps": [round(float(value), 3) for value in
+                                main_small + np.interp(np.arange(64), SWING_CODES, main_excess)],
+              "replica_excess_ps": [round(float(value), 3) for value in replica_excess],
+              "replica_delay_small_ps": [round(float(value), 3) for value in replica_small],
+              "replica_delay_ps": [round(float(value), 3) for value in
+                                   replica_small + np.interp(np.arange(64), SWING_CODES, replica_excess)]}
+    return table

@@ -200,7 +200,7 @@ def clock_pwl(period, edge, stop, inverted=False):
     return " ".join(f"{moment:.4e} {{{level}*vdd}}" for moment, level in points)
 
 
-def replica_transient_deck(header, netlist, code, stop, step=0.5e-12):
+def replica_transient_deck(header, netlist, code, stop, step=0.5e-12, data_name="replica_wave.txt"):
     """Transient of the replica at CODE with ck4 from a 50 ohm bench source, 15 ps edges."""
     netlist_text = Path(netlist).read_text()
     bias, vfoot = bias_hookup(netlist_text, ["i_rep_in"], footers_absent=4)
@@ -227,7 +227,7 @@ def replica_transient_deck(header, netlist, code, stop, step=0.5e-12):
         "cwvoteb voteb 0 {1f*cscale}",
         ".control",
         f"tran {step:.3e} {stop:.4e}",
-        f"wrdata replica_wave.txt {vectors}",
+        f"wrdata {data_name} {vectors}",
         ".endc",
         ".end"]) + "\n"
 

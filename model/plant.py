@@ -76,6 +76,8 @@ class Slice:
                 raise PlantError(f"{name} must be positive")
 
         self.main_delay = self._codes("main_delay_ps")
+        # the AC responses carry the small-signal delay of the reference code
+        self.main_small = self._codes("main_delay_small_ps" if "main_delay_small_ps" in table else "main_delay_ps")
         self.replica_delay = self._codes("replica_delay_ps")
         self.reference = _integer(table["reference_code"], "reference_code", 0, DELAY_CODES - 1)
         self.dlev_codes = np.asarray(table["dlev_codes"], dtype=float)
@@ -127,7 +129,7 @@ class Slice:
         if key not in self._cursors:
             time, rows, instant = self.pulses(ctle)
             offsets = np.arange(-PRE_CURSORS, POST_CURSORS + 1) * link.UI
-            shift = (self.main_delay[dcode_main] * self.main_scale - self.main_delay[self.reference]) * 1e-12
+            shift = (self.main_delay[dcode_main] * self.main_scale - self.main_small[self.reference]) * 1e-12
             cursors = np.array([np.interp(instant + offsets - tap * shift, time, row)
                                 for tap, row in enumerate(rows)])
             self._cursors[key] = cursors * self.cursor_scale
@@ -136,7 +138,7 @@ class Slice:
     def shifted_pulses(self, ctle, dcode_main):
         """Full-scale pulse of each tap with the taps placed by the main line's delay at DCODE_MAIN."""
         time, rows, _ = self.pulses(ctle)
-        shift = (self.main_delay[dcode_main] * self.main_scale - self.main_delay[self.reference]) * 1e-12
+        shift = (self.main_delay[dcode_main] * self.main_scale - self.main_small[self.reference]) * 1e-12
         return time, np.array([np.interp(time - tap * shift, time, row, left=0.0) for tap, row in enumerate(rows)])
 
     def pulse(self, ctle, dcode_main, taps):
