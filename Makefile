@@ -10,7 +10,7 @@ XSCHEM      := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlist spiceinit lane lane-behavioural model-tables logic reset corners-crossed unit test signoff clean
+.PHONY: all deps netlist spiceinit lane lane-dlwire2 lane-behavioural model-tables logic reset corners-crossed unit test signoff clean
 all: netlist
 
 # ---------------------------------------------------------------------------
@@ -52,6 +52,11 @@ lane: deps netlist
 	status=0; signoff sim signoff/freda.toml lane --corner tt --at dlwire=1 || status=$$?; \
 	$(PY) benches/plot_lane_eye.py build/signoff/freda.sim.lane/spec/lane/tt_dlwire_1.0 tt doc/plots/eye_tt.png \
 	  && exit $$status
+
+# The lane at ss with the delay line's wire loads doubled, outside CI for its time. Its figures are recorded in
+# the lane note.
+lane-dlwire2: deps netlist
+	signoff sim signoff/freda.toml lane --corner ss --at dlwire=2
 
 lane-behavioural: deps
 	$(PY) benches/lane_behavioural.py

@@ -205,8 +205,10 @@ The table below lists each finding with its test and the state of that test.
        the excess at the data swing, and one tap delay (data_delay_ps) for every bench.
      - Delay bench transient at the data swing at codes 0, 32 and 63. The lane prints data_delay_ps and the
        line's swing. Replica lock against the data's delay within 0.5 ps a cell at every corner.
-     - Partly built. The delay rows take the excess at the data swing, rep_in runs at the data swing, and the
-       lane prints data_delay_ps. The cell's linear range is not yet widened (pending dcell_linearity).
+     - Partly built. The delay rows take the excess at the data swing, rep_in runs at the data swing, the lane
+       prints data_delay_ps, and the model carries the excess of the main line (PRBS7) and of the replica (its
+       stimulus) at codes 0, 32 and 63. The replica's excess is about twice the data's, so the loop locks the data
+       short of 62.5 ps. The cell's linear range is not yet widened (pending dcell_linearity).
    * - L3
      - One section of the cell latches at tt, −10 °C, codes 48 to 55 from ngspice's own starting point, and the
        benches step around it with .nodeset.
@@ -227,8 +229,9 @@ The table below lists each finding with its test and the state of that test.
      - The model's block runs and the logic replace the lane's own characterisation, devices that carry no data
        are cut, and the model rows have a bench of their own.
      - The closing note of every change gives the CI time and the lane run time at each corner.
-     - Partly built. The model bench stands alone and never runs the lane transient. The lane still makes its
-       own characterisation runs (pending lane_logic_codes).
+     - Built. The lane and model benches are one script. The lane takes the logic's codes on the model fitted
+       from its own block runs, and keeps only the short clock-placement run and the lane transient. Devices that
+       carry no data are not cut yet.
    * - L6
      - Binary tap codes are still switched in live traffic (C2).
      - Bit errors at a tap update across a binary carry.
@@ -268,8 +271,8 @@ The table below lists each finding with its test and the state of that test.
      - A lane run fails on a bench setting.
      - A short transistor PRBS run of the data path at the logic's codes places the bench clock.
      - The lane prints the distance of the transistor eye's centre from the model's at every corner.
-     - Partly built. The lane places its clock by a short PRBS run, on codes of its own (pending
-       lane_logic_codes).
+     - Built. The lane places its clock by a short PRBS run of the data path at the logic's codes and prints
+       eye_centre_distance_ps.
    * - L12
      - About 0.1 Vppd on the line still leaves a mean excess of 2.1 ps a cell.
      - The agreement and the replica term of drift_delay fail.

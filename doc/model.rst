@@ -48,22 +48,29 @@ its first value below 200 MHz and cut above 40 GHz, where the source and the cha
 -----------------------
 
 The chain run is made at the reference code, the code whose 4 GHz phase delay is nearest 62.5 ps a cell. The
-line run gives the phase delay per code (mean of cells 1 to 3) at five codes, and the codes between them are
-interpolated. At another code d the pulse of tap k moves by
+line run gives the small-signal phase delay per code (mean of cells 1 to 3) at five codes, and the codes between
+them are interpolated. A cell is slower at the line's swing than in small signal, so three transients of the
+line on PRBS7 at the line's data swing (0.27 Vppd behind the source resistors, as in the delay bench) at codes 0,
+32 and 63 give the data's delay a cell (cells 2 to 4, cross-correlation, as the lane's data_delay_ps), and the
+excess over the small-signal delay is interpolated between them. The data's delay τ(d) at a code d is the
+small-signal delay plus that excess. At another code d the pulse of tap k moves by
 
 .. math::
 
-   \Delta_k = k\,\bigl(\tau(d)\cdot s_{main} - \tau(d_{ref})\bigr),
+   \Delta_k = k\,\bigl(\tau(d)\cdot s_{main} - \tau_{ss}(d_{ref})\bigr),
 
-where :math:`s_{main}` is the plant's main_scale. The gain change of a cell with the code (below 0.01 dB) is
-neglected. Each tap's pulse-peak time is compared with that of tap 0 plus k × 62.5 ps, and the worst distance in
-UI is tap_timing_ui.
+where :math:`\tau_{ss}(d_{ref})` is the small-signal delay that the chain run's responses carry and
+:math:`s_{main}` is the plant's main_scale. The gain change of a cell with the code (below 0.01 dB) and with the
+swing is neglected. Each tap's pulse-peak time is compared with that of tap 0 plus k × 62.5 ps, and the worst
+distance in UI is tap_timing_ui.
 
 1.3 Replica, phase detector and error threshold
 ------------------------------------------------
 
-The replica run gives the two-cell phase delay at 4 GHz per code (five codes, interpolated). The PD votes "too
-long" when that delay times replica_scale, plus the PD offset, lies between 125 and 250 ps. The PD offset is
+The replica run gives the two-cell phase delay at 4 GHz per code (five codes, interpolated), and three replica
+transients at codes 0, 32 and 63 with the stimulus at its own swing add the excess at that swing, interpolated
+as for the main line. The PD votes "too long" when that delay times replica_scale, plus the PD offset, lies
+between 125 and 250 ps. The PD offset is
 drawn once per plant from a normal distribution of σ_ps, where
 
 .. math::
@@ -135,9 +142,13 @@ The following table lists each run, what the model takes from it and its size.
      - two-cell delay per code
      - 5 operating points
    * - replica transient
-     - replica.sp, ck4 from a 50 Ω source, 1 ns
+     - replica.sp, ck4 from a 50 Ω source, 1 ns, at the reference code and codes 0, 32 and 63
      - delay at the stimulus's swing, PD crossing slope
-     - 1 ns at 1 ps
+     - 4 × 1 ns at 0.5 ps
+   * - line data
+     - four cells on the switched bias cell, PRBS7 at 0.27 Vppd, codes 0, 32 and 63
+     - the data's delay a cell at the line's swing
+     - 3 × 5.3 ns at 1 ps
    * - error threshold
      - error slicer and edac, halving tracker
      - threshold at dlev 0, 16 and 31
@@ -271,11 +282,12 @@ The 1e-12 margins are estimates that assume the noise, jitter and offsets listed
 5. Limitations
 ==============
 
-The pulses are small-signal. The replica transient shows the cell's excess delay at the data's swing (two cells
-take 155.0 ps at tt where the AC run gives 125.4 ps), and the model prints it but applies it neither to the
-replica table nor to the taps. The PD's hysteresis is printed and not modelled, and the PD's own noise is not in
-the votes. The slicer's aperture and its own noise are not in the statistical eye. Until tb/bringup.py is in the
-project the codes come from the model's own tap fit and the replica's lock code, and bringup_us is not printed.
+The pulses are small-signal except for the delay a cell, which carries the excess at the swing. The gain of the
+cells, the CTLE and the TIA at the line's swing is not modelled, so the model's eye is larger than the
+transistor eye (model_agreement in signoff/pending). The line data runs take the delay bench's 0.27 Vppd, while
+the lane's line input runs at about 0.35 Vppd peak to peak, so the model's main line is a few ps a cell faster
+than the lane's data. The PD's hysteresis is printed and not modelled, and the PD's own noise is not in the
+votes. The slicer's aperture and its own noise are not in the statistical eye.
 
 6. Design failures
 ==================
@@ -287,7 +299,8 @@ project the codes come from the model's own tap fit and the replica's lock code,
   offset runs ramp the input slowly up and down instead.
 - The error-threshold tracker integrates its step continuously, which covers 1.44 times its first step, not
   twice, so the first sweep missed code 0 at ss. The first step is now 250 mV from 300 mV.
-- The bench script benches/model.py has the package's name, so it puts the project root first on its path.
+- The first bench script, benches/model.py, had the package's name and had to put the project root first on
+  its path. The lane and model benches are now one script, benches/lane.py.
 - A direct convolution of a 381-bit pattern with the 16k-point pulse took two minutes, and an FFT convolution
   takes well under a second.
 - The first replica transients started ck4 at a rail, which left the couplings charged by the whole static
