@@ -2,6 +2,7 @@
 # demux.py : bit order and valid window of both demultiplexers
 # ---------------------------------------------------------------------------
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -185,11 +186,15 @@ def main():
     reset = f"vrstb rstb 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {{vdd}})"
     cases.append(("reset", reset, 3.6e-9, RELEASE + 1.6e-9))
 
-    results = {}
-    for name, start, stop, settle in cases:
+    # each case is its own ngspice run in its own files, so the five run side by side
+    def run(case):
+        name, start, stop, settle = case
         if name != "reset":
             start = "vrstb rstb 0 {vdd}\n" + start
-        results[name] = run_case(name, corner, folder, patterns, sent, stop, start, settle)
+        return name, run_case(name, corner, folder, patterns, sent, stop, start, settle)
+
+    with ThreadPoolExecutor(len(cases)) as pool:
+        results = dict(pool.map(run, cases))
 
     for name, result in results.items():
         ordered = result["data_offset"] is not None and result["error_offset"] is not None

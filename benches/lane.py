@@ -310,19 +310,29 @@ def eye_phase(settings, folder, corner, initial, centre):
     spice.run(text, "lane_phase", folder)
     waves = read_waves(folder / "waves.txt")
     time, diff = waves["time"], waves["v(yp)"] - waves["v(yn)"]
+    found_centre, found = best_alignment(time, diff, stim.bits, centre)
+    ck0 = measure.crossing_times(time, waves["v(ck0)"], corner["vdd"] / 2, rising=True)
+    return found_centre, found, ck0
+
+
+def best_alignment(time, diff, bits, centre, first=PHASE_FIRST, checked=PHASE_CHECKED):
+    """Eye of DIFF over the checked BITS at the bit alignment, in quarter-UI steps within PHASE_SEARCH_UI of
+    CENTRE (time after a bit's start at the transmitter), with the highest eye. Returns that eye's centre on
+    the same time axis and the eye."""
+    if not np.all(np.isfinite(diff)):
+        raise measure.MeasurementError("the phase run's waveform holds values that are not finite")
     best = None
     for shift in np.arange(-PHASE_SEARCH_UI * 4, PHASE_SEARCH_UI * 4 + 1) * UI / 4:
         t0 = LEAD_IN + centre + shift - UI / 2
         try:
-            found = measure.eye(time, diff, UI, t0, PHASE_FIRST, PHASE_CHECKED, bits=stim.bits)
+            found = measure.eye(time, diff, UI, t0, first, checked, bits=bits)
         except measure.MeasurementError:
             continue
         if best is None or found.height > best[1].height:
             best = (centre + shift - UI / 2 + found.phase * UI, found)
     if best is None:
         raise measure.MeasurementError("no alignment of the phase run's bits gave an eye")
-    ck0 = measure.crossing_times(time, waves["v(ck0)"], corner["vdd"] / 2, rising=True)
-    return best[0], best[1], ck0
+    return best
 
 
 # ---------------------------------------------------------------------------

@@ -62,3 +62,40 @@ def test_received_bits_keeps_din_order_and_start():
     assert list(bits[:8]) == words[0] and list(bits[8:16]) == words[1]
     later = lane.received_bits(waves, 0.7, start=600e-12)
     assert list(later[:8]) == words[1]
+
+
+# ---------------------------------------------------------------------------
+# clock placement
+# ---------------------------------------------------------------------------
+def _data_wave(latency, bits):
+    """BITS at +-0.1 V, each peaking LATENCY after its start at the transmitter, joined linearly between the
+    peaks, so the eye is highest exactly at the peaks."""
+    time = np.arange(0.0, lane.LEAD_IN + latency + (bits.size + 4) * lane.UI, 1e-12)
+    peaks = lane.LEAD_IN + latency + np.arange(bits.size) * lane.UI
+    return time, np.interp(time, peaks, np.where(bits > 0, 0.1, -0.1), left=0.0, right=0.0)
+
+
+@pytest.mark.parametrize("guess_ui", [-1.75, -1.0, 0.0, 0.6, 1.5])
+def test_best_alignment_finds_the_centre_from_a_guess_within_two_ui(guess_ui):
+    bits = tx.prbs7(lane.PHASE_BITS)
+    latency = 2.5e-9
+    time, wave = _data_wave(latency, bits)
+    centre, found = lane.best_alignment(time, wave, bits, latency + guess_ui * lane.UI)
+    assert abs(centre - latency) < 3e-12
+    assert found.height > 0.19
+    assert found.width > 0.6
+
+
+def test_best_alignment_sees_a_late_stream_as_late():
+    bits = tx.prbs7(lane.PHASE_BITS)
+    time, wave = _data_wave(2.5e-9 + lane.UI, bits)
+    centre, _ = lane.best_alignment(time, wave, bits, 2.5e-9)
+    assert abs(centre - (2.5e-9 + lane.UI)) < 3e-12
+
+
+def test_best_alignment_refuses_a_garbled_wave():
+    bits = tx.prbs7(lane.PHASE_BITS)
+    time, wave = _data_wave(2.5e-9, bits)
+    wave[5000] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        lane.best_alignment(time, wave, bits, 2.5e-9)
