@@ -79,7 +79,39 @@ The bench prints the figures below beside the model bench's figures of its chara
    * - bits_simulated, run_minutes
      - bits sent in the lane run and the bench's own run time
 
-4. Design failures
+4. Doubled wire loads
+=====================
+
+``make lane-dlwire2`` runs the lane at ss with every wire load of the delay line and its replica doubled
+(dlwire = 2). The model is then fitted from block runs with the same loads, and the logic's codes come from that
+model. It runs outside CI, because in CI it started last and alone took 54 minutes. Its figures below come from the
+CI run of revision 548a79e, which still held it (schematic, codes from the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, dlwire 1
+     - ss, dlwire 2
+   * - errors over 127 checked bits
+     - 0
+     - 0
+   * - eye height (mV) and width (UI)
+     - 89.07, 0.741
+     - 106.73, 0.745
+   * - data_delay_ps
+     - 58.52
+     - 57.96
+   * - delay code and tap codes
+     - 20, (−4, 15, −3, 2, 2)
+     - 16, (−4, 15, −2, 1, 2)
+   * - model eye (mV) and model_error_pct
+     - 186.41, 109.3
+     - 207.00, 94.0
+
+The heavier loads move the delay loop four codes down and leave the data's delay within 0.6 ps a cell.
+
+5. Design failures
 ==================
 
 The first lane run at tt placed the clock at the cursor predicted by the pulse responses and used the

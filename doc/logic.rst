@@ -498,6 +498,11 @@ the logic against the crossing of the plant's own PD, and the offset belongs to 
 The bench also passed all 16 cases on the stand-in plant (signoff sim, LOGIC_PLANT=standin_plant, revision
 0bf6b2d) in 154 s.
 
+The tables were refitted at tt, ss and ff by ``make model-tables`` at revision 2b8864b (with the demultiplexer
+change of 73ca71f in the working tree, which the model does not use), now with the replica's delay at its own
+stimulus and the main line's delay on PRBS7 data. The replica's excess makes the loop settle near code 20 in
+place of 42, and all 16 cases passed on these tables (signoff sim, bench logic, on those tables).
+
 A copy of the RTL with the lms_step_sign fault of tests/faults was run on the model plant with the same tables at
 revision cd2cb90. Six of the 16 cases failed (the four normal bring-ups, dlev_stale and loops_in_ready), each
 with the adapted taps railed at ±15 and align_fail raised.

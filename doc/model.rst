@@ -210,10 +210,9 @@ model-tables``). The keyword arguments of ``from_table`` are listed below.
 4. Figures
 ==========
 
-The figures below are model figures from the model bench (signoff sim signoff/freda.toml model) on the
-schematic at revision 8d1eb33, run on 2026-12-20 at tt and ss. The codes are the model's own (the replica's lock
-code and the tap fit), because the logic bench is not yet in the project. No figure exists at ff (section 6).
-The 1e-12 margins are estimates that assume the noise, jitter and offsets listed with them.
+The figures below are model figures from the model bench in the CI run of revision 548a79e on the schematic, at
+tt, ss and ff. The codes are those the logic reached in its bring-up on the model. The 1e-12 margins are estimates
+that assume the noise, jitter and offsets listed with them.
 
 .. list-table::
    :header-rows: 1
@@ -221,63 +220,68 @@ The 1e-12 margins are estimates that assume the noise, jitter and offsets listed
    * - figure
      - tt
      - ss
-   * - reference and lock code (dcode_main, dcode_rep)
+     - ff
+   * - reference code (small signal nearest 62.5 ps)
+     - 42
+     - 36
      - 43
-     - 29
-   * - main cell delay at that code, small signal (ps)
-     - 62.75
-     - 62.72
-   * - main cell delay over the code (ps)
-     - 36.87 to 74.25
-     - 40.82 to 86.74
-   * - replica two-cell delay at that code, small signal (ps)
-     - 125.42
-     - 125.27
-   * - replica two-cell delay at the stimulus's swing (ps)
-     - 155.04
-     - 146.13
-   * - CTLE code, tap codes 0 to 4, dlev code
-     - 7, (−3, 15, −1, 1, 0), 10
-     - 7, (−3, 15, −2, 2, 0), 10
-   * - main cursor, error DAC full scale (mV)
-     - 167.3, 528.7
-     - 117.3, 449.7
+   * - main line's excess at codes 0, 32, 63 on PRBS7 (ps a cell)
+     - 8.0, 6.7, 8.0
+     - 3.2, 2.3, 3.2
+     - 10.3, 9.1, 9.9
+   * - replica's excess at codes 0, 32, 63 at its stimulus (ps a cell)
+     - 9.9, 13.0, 15.8
+     - 7.2, 9.3, 11.5
+     - 12.3, 15.8, 19.9
+   * - dcode_main, dcode_rep from the logic
+     - 21, 20
+     - 20, 19
+     - 18, 17
+   * - main line's data delay at dcode_main (ps a cell)
+     - 57.6
+     - 54.6
+     - 57.5
+   * - CTLE code, tap codes 0 to 4
+     - 7, (−4, 15, −2, 3, 1)
+     - 6, (−4, 15, −3, 2, 2)
+     - 7, (−4, 15, −1, 1, 0)
    * - PRBS7 eye height (mV) and width (UI), deterministic
-     - 299.2, 0.807
-     - 209.0, 0.788
+     - 318.7, 0.760
+     - 186.4, 0.762
+     - 371.9, 0.771
    * - noise at the slicer input, 10 MHz to 40 GHz (mV rms)
-     - 2.52
-     - 2.41
-   * - random jitter (mUI rms)
-     - 10
-     - 10
-   * - data slicer offset σ, 12 seeds (mV)
-     - 2.20
-     - 2.43
-   * - taps' own offset σ at the TIA output, 12 seeds (mV)
-     - 5.68
-     - 3.94
+     - 2.75
+     - 2.49
+     - 2.98
+   * - data slicer offset σ, taps' offset σ, 12 seeds each (mV)
+     - 2.20, 4.66
+     - 2.43, 3.73
+     - 2.35, 6.61
    * - PRBS31 wander (mV rms)
-     - 1.63
-     - 0.98
-   * - statistical eye height at 1e-12, no offset (mV)
-     - 242.0
-     - 169.8
+     - 1.85
+     - 0.94
+     - 2.04
    * - margin_mv, margin_ui at 1e-12, offset at ±3σ
-     - 205.5, 0.555
-     - 142.0, 0.528
+     - 218.9, 0.543
+     - 109.7, 0.498
+     - 271.5, 0.570
    * - tap_timing_ui (worst tap peak against k × 62.5 ps)
-     - 0.011
-     - 0.025
-   * - PD offset σ, 12 seeds (mV and ps a two-cell loop)
-     - 1.93, 1.40
-     - 2.01, 4.33
-   * - PD hysteresis (mV)
-     - 6.6
-     - 6.3
-   * - bench run time, wall and CPU (minutes)
-     - 6.2, 10.6
-     - 6.6, 11.0
+     - 0.337
+     - 0.517
+     - 0.457
+   * - bring-up to READY (µs)
+     - 7.56
+     - 7.52
+     - 7.44
+   * - bench run time under the load of CI, wall and CPU (minutes)
+     - 12.2, 20.8
+     - 12.2, 21.0
+     - 20.5, 36.0
+
+The replica's excess at its stimulus is about twice the main line's on data, so the loop settles where the
+replica's two cells make 125 ps and the data's cells run 4.9 to 7.9 ps short in the model. The lane at the same
+codes measures 58.5 to 60.4 ps a cell on transistors (lane note), because its line runs at about 0.34 Vppd where
+the model's line data run takes 0.27 Vppd.
 
 5. Limitations
 ==============

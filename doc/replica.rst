@@ -285,7 +285,17 @@ the mismatch of the whole PD has not been simulated.
 
 The replica locks 3.9 ps short of 125 ps in two-cell phase delay at ss, because the PD aligns zero crossings,
 which sit later than the 4 GHz phase delay of the cells. The lock error against the data's delay is what the
-budget counts, and it holds within 0.5 ps a cell at ss.
+budget counts, and it holds within 0.5 ps a cell at ss only.
+
+The lock error is 1.79 ps a cell at tt, 0.49 at ss and 4.48 at ff (replica bench in the CI run of revision
+548a79e, schematic), so replica_lock stays in signoff/pending. The model bench of the same run measures the excess
+delay over the small-signal delay at codes 0, 32 and 63. Driven by its own 4 GHz stimulus, a replica cell takes
+9.9 to 15.8 ps more at tt and 12.3 to 19.9 ps more at ff, while a line cell on PRBS7 at the delay bench's swing
+takes 6.7 to 8.0 ps more at tt and 9.1 to 10.3 ps more at ff. The stimulus holds the cells at full swing every
+half period, where data dwell there only on runs of equal bits, so the same peak swing gives the replica about
+twice the data's excess. With the loop closed on the replica the lane's data run at 58.5 to 60.4 ps a cell. The
+cure is the cell's linear range (dcell_linearity), which shrinks both excesses, and a stimulus whose excess
+matches the data's.
 
 5. Design failures met
 ======================
