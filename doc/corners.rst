@@ -67,7 +67,8 @@ only through the boost bench's delay search and the replica bench. The lane is n
 
 Every figure below comes from the schematic (xschem netlists, kit models, ideal R and C with the crossing's rscale
 and cscale and the wire loads), run by ``make corners-crossed`` on 2026-12-20 with rx_term and the CTLE at
-revision 078396c. The other blocks are unchanged since revision aee52c1. The row column gives the limit of the
+revision 078396c, before the bias cell and the delay cell took their present form. Section 5 gives the rerun on
+the present cells. The other blocks are unchanged since revision aee52c1. The row column gives the limit of the
 row that holds the figure at the locked corners, with the corners that the row names. A row of the typical corner
 (power) is printed for information only. A cell reads failed where the bench exited non-zero and gave no figure,
 and not run where the bench was not started at that crossing.
@@ -471,4 +472,117 @@ The offset bench ran only at ss_cold and ff_hot_low, the demux bench not at ff_s
 of its start), and the replica bench not at ss_fast_rc and ff_slow_rc. These runs take 7, 13 and 22 minutes each
 on one thread, and they did not fit the time of this change. The boost run at ss_cold was stopped as described
 above. The runs made add up to about 2.6 hours on one thread and the missing ones to about 1.2 hours more, so a
-whole ``make corners-crossed`` takes about 2 hours with its two workers.
+whole ``make corners-crossed`` takes about 2 hours with its two workers. The rerun of section 5 made every run
+in 77 minutes with five workers.
+
+5. Rerun on the present cells
+=============================
+
+``make corners-crossed`` was run again with five workers at revision 73ca71f, on the bias cell with one footer
+gate line, the delay cell on that bias and the CTLE with resistor tails (schematic, 2026-12-20, 21:33 to 22:50
+UTC). Every bench ran at every crossing. The table below gives the status and the main figure of each run, with
+the row's limit at the locked corners in the second column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Bench, figure
+     - Row
+     - ss_cold
+     - ff_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+   * - ctle, DC gain (dB)
+     - −8 to −6
+     - −6.911
+     - −7.329
+     - −7.672
+     - −6.445
+   * - ctle, peaking at 8 GHz, code 7 (dB)
+     - at least 8
+     - 10.621
+     - 9.242
+     - 8.421
+     - 12.135
+   * - ctle_r5, least V_ds − V_dsat (mV)
+     - at least 50
+     - 85.0
+     - 74.2
+     - 98.2
+     - 89.6
+   * - boost at maximum codes (dB)
+     - at least 12
+     - no figure, 30-minute allowance
+     - 17.553
+     - 16.515
+     - no figure, 30-minute allowance
+   * - bias, settling (ns)
+     - at most 1000
+     - 106.9
+     - 62.8
+     - 94.8
+     - 74.1
+   * - ffe, TIA bandwidth (GHz)
+     - at least 10
+     - 19.007
+     - 25.135
+     - 23.245
+     - 21.368
+   * - ffe, tap INL (LSB)
+     - at most 0.5
+     - 0.0288
+     - 0.0674
+     - 0.0438
+     - 0.0690
+   * - slicer, 5 mV resolve time (ps)
+     - at most 40
+     - 34.07
+     - 22.92
+     - 30.34
+     - 23.83
+   * - slicer, kickback (mV)
+     - at most 5
+     - 2.775
+     - 2.071
+     - 1.788
+     - 4.751
+   * - offset, σ over 100 seeds (mV)
+     - at most 6
+     - 2.148
+     - 2.684
+     - 2.310
+     - 2.307
+   * - clocks, duty error and skew (ps)
+     - at most 2.5 and 2
+     - failed
+     - 0.442, 0.211
+     - 0.256, 0.265
+     - 0.475, 0.176
+   * - demux, sampling window (ps)
+     - at least 150
+     - failed
+     - 496.5
+     - 494.6
+     - 497.2
+   * - replica, vote-change code and lock error (ps a cell)
+     - within ±0.5
+     - 22, −0.128
+     - failed
+     - 30, 1.200
+     - 17, 2.080
+
+What failed, each listed in signoff/pending:
+
+- clocks and demux at ss_cold: the decks find no operating point (time step too small at node xclk.xclkbuf.p1 of
+  the clock buffer), as in the first run.
+- boost at ss_cold and at ff_slow_rc: the fine search at the maximum codes ran past the 30-minute allowance that
+  the script gives each run. At ss_cold this repeats the first run, and ff_slow_rc is new.
+- replica at ff_hot_low: the replica's start transient stops at its first time point (time step too small at
+  node xrep.xcell2.t1b, the code decoder of the second replica cell). In the first run, on the earlier cells,
+  the replica captured there.
+
+The replica at ss_cold, which had no operating point in the first run, now captures and locks within 0.13 ps a
+cell. The lock errors at ss_fast_rc (1.20 ps a cell) and ff_slow_rc (2.08 ps a cell) miss the ±0.5 ps that
+replica_lock asks at the locked corners, as the locked corners tt and ff do (signoff/pending, replica_lock).
+
