@@ -79,6 +79,11 @@ The bench prints the figures below beside the model bench's figures of its chara
    * - bits_simulated, run_minutes
      - bits sent in the lane run and the bench's own run time
 
+The eye plots doc/plots/eye_tt.png and eye_ss.png are drawn by benches/plot_lane_eye.py from the lane waveforms
+of the CI run of revision 548a79e (schematic, logic's codes). The step in the traces about 0.3 UI after the
+sampling instant is most likely the kickback of the slicers that fire there. The lane does not measure it yet
+(lane_kickback in signoff/pending).
+
 4. Doubled wire loads
 =====================
 
