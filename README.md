@@ -99,6 +99,11 @@ transients at codes 0, 32 and 63, with the cells fed from the bias cell. The oth
 clocks, demultiplexer, bias, replica) are in the notes of their blocks. A lane run of 207 bits proves no low error
 rate. Every unmet row and unbuilt part is listed in signoff/pending.
 
+The block benches were also run once at four crossed corners outside CI (`make corners-crossed` at revision
+73ca71f, schematic, corners note section 5). The clocks and demultiplexer decks find no operating point at slow
+and cold with low supply, the boost search runs past its allowance there and at fast with slow passives, and the
+replica deck does not start at fast and hot with low supply. Each is listed in signoff/pending.
+
 ## 3. Set-up and use
 
 Two commands do all set-up on a fresh machine. The first runs the lane at the typical corner and prints its
