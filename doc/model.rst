@@ -288,7 +288,31 @@ the model's line data run takes 0.27 Vppd.
 
 The pulses are small-signal except for the delay a cell, which carries the excess at the swing. The gain of the
 cells, the CTLE and the TIA at the line's swing is not modelled, so the model's eye is larger than the
-transistor eye (model_agreement in signoff/pending). The line data runs take the delay bench's 0.27 Vppd, while
+transistor eye (model_agreement in signoff/pending). The table below compares the model's PRBS7 swing at the
+line nodes, from the tables in tests/cases at the logic's CTLE code, with the lane's in the CI run of revision
+548a79e. The CTLE gives up 1.2 to 1.3 times and the first cell a further 1.2 to 1.3 times against the linear
+model, which accounts for most of the factor of two between the eyes at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - swing (mVppd)
+     - tt
+     - ss
+     - ff
+   * - line input, model and lane
+     - 468.1, 349.5
+     - 444.8, 340.8
+     - 400.0, 328.5
+   * - cell 1 output, model and lane
+     - 478.1, 282.1
+     - 419.1, 237.4
+     - 408.2, 284.4
+   * - eye height, model and lane (mV)
+     - 318.7, 155.5
+     - 186.4, 89.1
+     - 371.9, 291.1
+ The line data runs take the delay bench's 0.27 Vppd, while
 the lane's line input runs at about 0.35 Vppd peak to peak, so the model's main line is a few ps a cell faster
 than the lane's data. The PD's hysteresis is printed and not modelled, and the PD's own noise is not in the
 votes. The slicer's aperture and its own noise are not in the statistical eye.
