@@ -53,7 +53,6 @@ FRONT_SUPPLIES = ["ctle", "ffe", "slicers", "clkbuf", "div", "bias"]
 DIN            = [f"v(din{i})" for i in range(8)]
 LINE           = {node: f"v(xrx.xfront.xffe.{node})" for node in
                   ("line0p", "line0n", "line1p", "line1n", "line4p", "line4n")}
-DATA_LAG       = (120e-12, 300e-12)    # cell 1 to cell 4 output, three cells of 40 to 100 ps
 
 CODE_PORTS = ("c0 c1 c2 k0 k1 k2 k3 k4 k5 t0s t0m0 t0m1 t0m2 t0m3 t2s t2m0 t2m1 t2m2 t2m3 "
               "t3s t3m0 t3m1 t3m2 t3m3 t4s t4m0 t4m1 t4m2 t4m3 b0 b1 b2 b3 b4")
@@ -202,7 +201,8 @@ def trained_model(corner, header, netlist, folder):
                     f"--corner {corner['name']}), block runs of model/characterise.py on the schematic at revision "
                     f"{revision()}, {stamp}")
     table = characterise.build_table(corner, header, netlist, folder, generated_by)
-    own = evaluate.model_codes(plant.Slice.from_table(table))
+    slice_ = plant.Slice.from_table(table)
+    own = evaluate.model_codes(slice_)
     table["ctle_code"] = own.ctle
     path = folder / f"model_{corner['name']}.json"
     path.write_text(json.dumps(table, indent=1) + "\n")
@@ -220,7 +220,6 @@ def trained_model(corner, header, netlist, folder):
     print(f"pd_offset_samples = {table['pd_offset_samples']}")
     print(f"pd_hysteresis_mv = {table['pd_hysteresis_mv']:.2f}")
 
-    slice_ = plant.Slice.from_table(table)
     result = bringup(path, folder)
     print(f"bringup_us = {result['bringup_us']:.3f}")
     print(f"bring-up state: {result['state']}")
@@ -435,7 +434,7 @@ def main(mode):
     line = {node: waves[probe] for node, probe in LINE.items()}
     cell1, cell4 = line["line1p"] - line["line1n"], line["line4p"] - line["line4n"]
     try:
-        data_delay = measure.data_delay(time, cell1, cell4, first, last, 3, DATA_LAG)
+        data_delay = measure.data_delay(time, cell1, cell4, first, last, 3, views.DATA_LAG)
     except measure.MeasurementError as failure:
         print(f"data delay not measured: {failure}")
     else:

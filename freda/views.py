@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from freda import measure, spice
+from freda import measure, spice, tx
 
 # ---------------------------------------------------------------------------
 # Bias cell
@@ -526,57 +526,29 @@ def data_swing_run(header, netlist, folder, code, start, name=None):
 # ---------------------------------------------------------------------------
 PRBS_BITS    = 80
 PRBS_START   = 0.3e-9
-PRBS_EDGE    = 20e-12
+PRBS_EDGE    = 20e-12       # whole ramp
 PRBS_SKIP    = 16           # bits left out while the couplings and cells settle
-DATA_LAG     = (120e-12, 300e-12)
+DATA_LAG     = (120e-12, 300e-12)    # cell 1 to cell 4 output, three cells of 40 to 100 ps
 
 
-def prbs_sources(swing, bits=PRBS_BITS, start=PRBS_START, edge=PRBS_EDGE, ui=62.5e-12):
-    """PWL sources on sp and sn of PRBS7 NRZ, SWING (V peak to peak, differential) behind the source
-    resistors, as the sine's swing is given."""
-    symbols = 2.0 * np.asarray(measure.prbs7(bits), dtype=float) - 1.0
-    time, value = [0.0, start - edge / 2], [0.0, 0.0]
-    level = 0.0
-    for index, symbol in enumerate(symbols):
-        boundary = start + index * ui
-        if symbol != level:
-            if index:
-                time += [boundary - edge / 2]
-                value += [level]
-            time += [boundary + edge / 2]
-            value += [symbol]
-            level = symbol
-    time.append(start + bits * ui)
-    value.append(level)
-    return wave_sources(np.array(time), np.array(value) * swing / 2)
-
-
-def wave_sources(time, wave):
-    """PWL sources on sp and sn that put the differential WAVE (V) behind the source resistors."""
-    lines = []
-    for name, sign in (("vsp sp", 1), ("vsn sn", -1)):
-        pairs = " ".join(f"{t:.5e} {sign * v / 2:.5f}" for t, v in zip(time, wave))
-        lines.append(f"{name} 0 pwl({pairs})")
-    return lines
-
-
-def data_prbs_run(header, netlist, folder, code, start, sources=None, name=None):
-    """Delay a cell of cells 2 to 4 (ps) on PRBS data at CODE on the switched bias: the lag of the
-    cross-correlation of cell 1's output with cell 4's output over the settled bits, over three. SOURCES
-    are wave_sources of the data, PRBS7 NRZ at DATA_SWING if not given; the run lasts as long as they do."""
+def data_prbs_run(header, netlist, folder, code, start, swing=DATA_SWING, name=None):
+    """Delay a cell of cells 2 to 4 (ps) on PRBS7 NRZ of SWING (V peak to peak, differential, behind the
+    source resistors as the sine's swing is given) at CODE on the switched bias: the lag of the
+    cross-correlation of cell 1's output with cell 4's output over the settled bits, over three. Returns the
+    delay and the swing at the line input."""
     name = name or f"prbs{code:02d}"
-    sources = sources or prbs_sources(DATA_SWING)
-    stop = max(float(pair.split()[-2]) for pair in (line.rstrip(")") for line in sources))
-    deck = line_transient_deck(header, netlist, code, start["trip"], 0.0, start, data_name=f"{name}.txt",
+    stim = tx.stimulus(PRBS_BITS, swing_vppd=swing / 2, deemphasis_db=0, edge_2080=0.6 * PRBS_EDGE,
+                       lead_in=PRBS_START)
+    sources = [tx.pwl_source("vsp", "sp", "0", stim.time, stim.positive),
+               tx.pwl_source("vsn", "sn", "0", stim.time, stim.negative)]
+    stop = float(stim.time[-1])
+    deck = line_transient_deck(header, netlist, code, start["trip"], swing, start, data_name=f"{name}.txt",
                                sources=sources, stop=stop)
     check_convergence(spice.run(deck, name, folder))
     columns = [f"{node}{side}" for node in LINE_NODES for side in "pn"] + ["supply", "vfoot"]
     data = spice.read_wrdata(Path(folder) / f"{name}.txt", columns)
-    early = data["i2p"] - data["i2n"]
-    late = data["lp"] - data["ln"]
-    first = PRBS_START + PRBS_SKIP * 62.5e-12
-    if stop - DATA_LAG[1] <= first + 10 * 62.5e-12:
-        raise spice.SimulationError(f"{name}: the data run is too short to correlate")
-    delay = measure.data_delay(data["x"], early, late, first, stop - DATA_LAG[1], 3, DATA_LAG)
-    swing = measure.swing_pp(data["x"], data["i1p"] - data["i1n"], first, stop)
-    return float(delay) * 1e12, float(swing)
+    first = PRBS_START + PRBS_SKIP * tx.UI
+    delay = measure.data_delay(data["x"], data["i2p"] - data["i2n"], data["lp"] - data["ln"], first,
+                               stop - DATA_LAG[1], 3, DATA_LAG)
+    swing_in = measure.swing_pp(data["x"], data["i1p"] - data["i1n"], first, stop)
+    return float(delay) * 1e12, float(swing_in)

@@ -238,11 +238,11 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, t
     table |= {"swing_codes": list(SWING_CODES),
               "data_swing_mvppd": [round(swing * 1e3, 1) for _, swing in data],
               "main_excess_ps": [round(float(value), 3) for value in main_excess],
-              "main_delay_small_ps": [round(float(value), 3) for value in main_small],
+              "main_delay_small_ps": interpolated(LINE_CODES, line_delays),
               "main_delay_ps": [round(float(value), 3) for value in
                                 main_small + np.interp(np.arange(64), SWING_CODES, main_excess)],
               "replica_excess_ps": [round(float(value), 3) for value in replica_excess],
-              "replica_delay_small_ps": [round(float(value), 3) for value in replica_small],
+              "replica_delay_small_ps": interpolated(REP_CODES, rep_delays),
               "replica_delay_ps": [round(float(value), 3) for value in
                                    replica_small + np.interp(np.arange(64), SWING_CODES, replica_excess)]}
     return table

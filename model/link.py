@@ -109,4 +109,3 @@ def tap_pulses(table, ctle):
         spectrum = front * resample(freq, node, grid) * gain
         rows.append(np.fft.irfft(spectrum, count) / step)
     return np.arange(count) * step, np.array(rows)
-

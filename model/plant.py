@@ -77,7 +77,7 @@ class Slice:
 
         self.main_delay = self._codes("main_delay_ps")
         # the AC responses carry the small-signal delay of the reference code
-        self.main_small = self._codes("main_delay_small_ps" if "main_delay_small_ps" in table else "main_delay_ps")
+        self.main_small = self._codes("main_delay_small_ps")
         self.replica_delay = self._codes("replica_delay_ps")
         self.reference = _integer(table["reference_code"], "reference_code", 0, DELAY_CODES - 1)
         self.dlev_codes = np.asarray(table["dlev_codes"], dtype=float)

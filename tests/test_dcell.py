@@ -6,7 +6,7 @@ import pytest
 
 import dcell_review
 import delay
-from freda import measure, views
+from freda import views
 
 FREQ = 7.8125e6 * 2 ** (np.arange(121) / 12)
 
@@ -232,30 +232,3 @@ def test_measure_line_rejects_a_gain_step_between_codes(tmp_path):
     write_line(tmp_path, 1, pure_delay(250e-12) * 10 ** (-8 / 20))
     with pytest.raises(Exception):
         views.measure_line(tmp_path, [0, 1])
-
-
-# ---------------------------------------------------------------------------
-# PRBS sources of the line's data run
-# ---------------------------------------------------------------------------
-def _pwl(line):
-    values = [float(token) for token in line[line.index("pwl(") + 4:line.rindex(")")].split()]
-    return np.array(values[0::2]), np.array(values[1::2])
-
-
-def test_prbs_sources_follow_the_pattern_at_the_swing():
-    plus, minus = views.prbs_sources(0.4, bits=20)
-    time, value = _pwl(plus)
-    _, other = _pwl(minus)
-    assert np.all(np.diff(time) > 0)
-    assert np.allclose(other, -value)
-    assert np.isclose(value.max(), 0.1) and np.isclose(value.min(), -0.1)
-    assert value[0] == 0.0
-    bits = measure.prbs7(20)
-    middles = views.PRBS_START + (np.arange(20) + 0.5) * 62.5e-12
-    sampled = np.interp(middles, time, value)
-    assert np.array_equal(sampled > 0, bits.astype(bool))
-
-
-def test_prbs_sources_refuse_no_bits():
-    with pytest.raises(Exception):
-        views.prbs_sources(0.4, bits=0)

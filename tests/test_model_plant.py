@@ -125,7 +125,8 @@ def test_refuses_codes_out_of_range(codes):
         received(plant.Slice.from_table(TABLE), 1, **codes)
 
 
-@pytest.mark.parametrize("key", ["main_delay_ps", "replica_delay_ps", "dlev_threshold_mv", "pd_offset_sigma_ps"])
+@pytest.mark.parametrize("key", ["main_delay_ps", "main_delay_small_ps", "replica_delay_ps", "dlev_threshold_mv",
+                                 "pd_offset_sigma_ps"])
 def test_refuses_table_without_key(key):
     table = copy.deepcopy(TABLE)
     del table[key]
