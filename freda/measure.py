@@ -12,6 +12,7 @@ OFFSET_HALF_WINDOW = 16
 OFFSET_PRE         = 1
 OFFSET_POST        = 3
 COARSE_LAG         = 2e-12
+KICKBACK_MATCH     = 10e-6   # V, twin runs before the clock starts
 
 # one period plus the seven bits a checker spends on seeding itself
 ALIGN_MARGIN       = PRBS7_ORDER
@@ -413,3 +414,61 @@ def phase_delay(freq, complex_h, f0):
     phase = np.unwrap(np.angle(response))
     delay = -np.interp(targets, freq, phase) / (2 * np.pi * targets)
     return float(delay[0]) if np.ndim(f0) == 0 else delay
+
+
+# ---------------------------------------------------------------------------
+# slicer kickback
+# ---------------------------------------------------------------------------
+class Kickback(NamedTuple):
+    sampled: float
+    peak: float
+    instants: int
+    before: float
+
+
+def kickback(time, v_diff, reference_time, reference, clocks, threshold, start, skipped, count,
+             match=KICKBACK_MATCH):
+    """Departure of V_DIFF from REFERENCE, the same node in a twin run whose clocks never start (V).
+
+    Both runs must agree within MATCH before START, the first edge of the bench clock, and no clock may cross
+    THRESHOLD before it. The sampling instants are the rising crossings of every clock, merged in time. The
+    first SKIPPED are left out, and sampled is the largest departure at the next COUNT of them. peak is the
+    largest departure anywhere from START on, and before the largest one ahead of START."""
+    time, v_diff = _waveform(time, v_diff, "v_diff")
+    reference_time, reference = _waveform(reference_time, reference, "reference")
+    if clocks is None or isinstance(clocks, np.ndarray) and clocks.ndim == 1:
+        raise MeasurementError("clocks must be a list of clock waveforms")
+    clocks = list(clocks)
+    if not clocks:
+        raise MeasurementError("clocks is empty")
+    threshold = _scalar(threshold, "threshold")
+    start = _scalar(start, "start")
+    skipped = _count(skipped, "skipped")
+    count = _count(count, "count", minimum=1)
+    match = _scalar(match, "match", positive=True)
+
+    # sampling instants
+    rising = []
+    for index, clock in enumerate(clocks):
+        _, values = _waveform(time, clock, f"clock {index}")
+        up = crossing_times(time, values, threshold, rising=True)
+        down = crossing_times(time, values, threshold, rising=False)
+        if np.any(up < start) or np.any(down < start):
+            raise MeasurementError(f"clock {index} crosses the threshold before the bench clock starts")
+        rising.append(up)
+    instants = np.sort(np.concatenate(rising))
+    if instants.size < skipped + count:
+        raise MeasurementError(f"the clocks rise {instants.size} times, {skipped + count} sampling instants needed")
+    instants = instants[skipped:skipped + count]
+
+    # departure from the twin run
+    if not time[0] < start < time[-1]:
+        raise MeasurementError(f"the bench clock's start {start:.4g} s lies outside the waveform")
+    departure = v_diff - _interpolate(reference_time, reference, time, "kickback reference")
+    before = float(np.abs(departure[time < start]).max())
+    if before > match:
+        raise MeasurementError(f"the reference run departs by {before * 1e3:.3f} mV before the clock starts, "
+                               "so it is not the same run without clocks")
+    sampled = np.abs(np.interp(instants, time, departure))
+    peak = np.abs(departure[time >= start])
+    return Kickback(float(sampled.max()), float(peak.max()), int(instants.size), before)

@@ -406,3 +406,124 @@ def test_swing_pp():
     assert measure.swing_pp(time, values, 0.0, 1e-9) == pytest.approx(0.2, rel=1e-3)
     with pytest.raises(MeasurementError):
         measure.swing_pp(time, values, 2e-9, 3e-9)
+
+
+# ---------------------------------------------------------------------------
+# slicer kickback
+# ---------------------------------------------------------------------------
+KICK_START = 300e-12
+KICK_TAU   = 10e-12
+
+
+def kick_shape(x):
+    """Glitch that starts at 0 on its edge, peaks at 1 one KICK_TAU later and decays."""
+    x = np.maximum(np.asarray(x, dtype=float), 0.0) / KICK_TAU
+    return x * np.exp(1 - x)
+
+
+def settling(time):
+    """Slow settling of a held '1', 80 mV less a tail that falls by about 1 mV over the run."""
+    return 0.08 - 0.002 * np.exp(-time / 1e-9)
+
+
+def kicked(even_kick, odd_kick, duty=0.5, cycles=10, vdd=0.7, ramp=10e-12, step=0.1e-12):
+    """The settling level with a glitch of EVEN_KICK after every rising edge of ck0 and ODD_KICK after every
+    rising edge of ck180, which rises one UI after ck0. Both clocks are low before KICK_START. The twin
+    run without clocks is the settling level alone, on a coarser time grid."""
+    period = 2 * UI
+    time = np.arange(0.0, KICK_START + cycles * period + UI, step)
+    even_rises = KICK_START + ramp + period * np.arange(cycles)
+    odd_rises = even_rises + UI
+
+    def clock(rises):
+        corners = [(time[0], 0.0)]
+        for rise in rises:
+            fall = rise + duty * period
+            corners += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
+        corners.append((time[-1], 0.0))
+        return np.interp(time, *zip(*corners))
+
+    def disturbance(at):
+        return (even_kick * kick_shape(at[:, None] - even_rises[None, :]).sum(axis=1)
+                + odd_kick * kick_shape(at[:, None] - odd_rises[None, :]).sum(axis=1))
+
+    twin_time = np.linspace(0.0, time[-1], 2001)
+    waves = {"time": time, "v_diff": settling(time) + disturbance(time), "reference_time": twin_time,
+             "reference": settling(twin_time), "clocks": [clock(even_rises), clock(odd_rises)],
+             "threshold": vdd / 2, "start": KICK_START, "skipped": 4, "count": 12}
+    instants = np.sort(np.concatenate([even_rises, odd_rises]))
+    return waves, instants, disturbance
+
+
+def test_kickback_known_answer():
+    waves, instants, disturbance = kicked(0.025, -0.010)
+    found = measure.kickback(**waves)
+    expected = np.abs(disturbance(instants[4:16])).max()
+    assert expected == pytest.approx(0.025 * kick_shape(UI), rel=0.02)
+    assert found.sampled == pytest.approx(expected, rel=1e-3)
+    assert found.peak == pytest.approx(0.025, rel=0.01)
+    assert found.instants == 12
+    assert found.before < 1e-6
+
+
+@pytest.mark.parametrize("even_kick, odd_kick", [(0.025, -0.010), (-0.010, 0.025), (-0.025, 0.010)])
+def test_kickback_takes_the_worst_phase_in_either_order(even_kick, odd_kick):
+    waves, _, _ = kicked(even_kick, odd_kick)
+    residue = max(abs(even_kick), abs(odd_kick)) * kick_shape(UI)
+    for clocks in (waves["clocks"], waves["clocks"][::-1]):
+        found = measure.kickback(**(waves | {"clocks": clocks}))
+        assert found.sampled == pytest.approx(residue, rel=0.02)
+        assert found.peak == pytest.approx(max(abs(even_kick), abs(odd_kick)), rel=0.01)
+
+
+def test_kickback_samples_on_rising_edges():
+    # At 30 % duty the falling edges sit 37.5 ps after the rising ones, where the glitch is about ten times
+    # larger than one UI after it.
+    waves, instants, disturbance = kicked(0.025, 0.025, duty=0.3)
+    found = measure.kickback(**waves)
+    assert found.sampled == pytest.approx(np.abs(disturbance(instants[4:16])).max(), rel=1e-3)
+    assert found.sampled < 0.025 * kick_shape(0.3 * 2 * UI) / 4
+
+
+def test_kickback_leaves_out_the_first_instants():
+    waves, instants, _ = kicked(0.010, 0.010)
+    waves["v_diff"] = waves["v_diff"] + 0.05 * np.exp(-((waves["time"] - instants[1]) / 5e-12) ** 2)
+    assert measure.kickback(**waves).sampled == pytest.approx(0.010 * kick_shape(UI), rel=0.02)
+    assert measure.kickback(**(waves | {"skipped": 0})).sampled == pytest.approx(0.05, rel=0.01)
+
+
+def test_kickback_refuses_a_reference_that_is_not_the_twin():
+    waves, _, _ = kicked(0.025, -0.010)
+    with pytest.raises(MeasurementError):
+        measure.kickback(**(waves | {"reference": waves["reference"] + 1e-3}))
+    with pytest.raises(MeasurementError):
+        measure.kickback(**(waves | {"reference": np.full_like(waves["reference"], 0.08)}))
+
+
+def test_kickback_garbled_inputs_fail():
+    waves, _, _ = kicked(0.025, -0.010)
+    ck0, ck180 = waves["clocks"]
+    flat = np.zeros_like(ck0)
+    holed = waves["v_diff"].copy()
+    holed[4000] = np.nan
+    early = np.roll(ck0, -int(200e-12 / 0.1e-12))
+    short = waves["reference_time"] < waves["time"][-1] - 1e-12
+    cases = [
+        {"clocks": [flat, flat]},
+        {"v_diff": holed},
+        {"v_diff": waves["v_diff"][:-3]},
+        {"clocks": [ck0, ck180[:-3]]},
+        {"clocks": [early, ck180]},
+        {"clocks": None},
+        {"clocks": ck0},
+        {"clocks": []},
+        {"count": 20},
+        {"count": 0},
+        {"start": 5e-9},
+        {"reference": None},
+        {"reference_time": waves["reference_time"][short], "reference": waves["reference"][short]},
+        {"reference": np.where(np.arange(waves["reference"].size) == 30, np.nan, waves["reference"])},
+    ]
+    for case in cases:
+        with pytest.raises(MeasurementError):
+            measure.kickback(**(waves | case))
