@@ -42,6 +42,13 @@ PHASE_FIRST    = 48
 PHASE_CHECKED  = 56
 PHASE_SEARCH_UI = 2
 
+# kickback run: a step to the transmitter's steady '1', and the bench clock held until the step has settled
+KICK_STEP      = 0.1e-9      # s, start of the step at the transmitter
+KICK_SETTLE    = 0.6e-9      # s after the step's arrival before the clock starts
+KICK_SKIPPED   = 4           # sampling instants of the first two cycles, left out
+KICK_INSTANTS  = 12
+KICK_PROBES    = ["v(yp)", "v(yn)", "v(ck0)", "v(ck180)"]
+
 # model runs
 BRINGUP        = ROOT / "tb" / "bringup.py"
 SLICER_SEEDS   = tuple(range(1, 13))
@@ -335,6 +342,37 @@ def best_alignment(time, diff, bits, centre, first=PHASE_FIRST, checked=PHASE_CH
 
 
 # ---------------------------------------------------------------------------
+# slicer kickback
+# ---------------------------------------------------------------------------
+def kickback_run(settings, folder, corner, initial):
+    """Slicer kickback at the TIA output on the front path at the codes, with the pads held at a steady '1'.
+
+    The front path is AC coupled, so a level held from the start would reach the TIA as 0 V. The transmitter
+    steps to its steady '1' instead, and the bench clock starts once the step has settled. The reference is a
+    twin run whose clock never starts, because the TIA output still settles by tenths of a mV a ns behind the
+    channel's tail, as much as the disturbance that the other phase samples."""
+    period = 2 * UI
+    ramp = tx.EDGE_2080 / 0.6
+    start = settings["clock_delay"] + np.ceil((KICK_STEP + FLIGHT + KICK_SETTLE) / period) * period
+    stop = start + (KICK_SKIPPED + KICK_INSTANTS + 2) * UI
+    level = sum(tx.deemphasis_taps()) * tx.SWING_VPPD
+    held = tx.Stimulus(np.ones(1, dtype=np.int8), np.zeros(1), np.array([0.0, KICK_STEP, KICK_STEP + ramp, stop]),
+                       np.array([0.0, 0.0, level, level]), 0.0)
+
+    waves = {}
+    for name, delay in (("kickback", start), ("kickback_held", 2 * stop)):
+        text = deck(held, dict(settings, clock_delay=delay), stop, f"FREDA lane slicer {name}, {corner['name']}",
+                    KICK_PROBES, initial, front_top(), FRONT_SUPPLIES, waves=f"{name}.txt")
+        spice.run(text, f"lane_{name}", folder)
+        waves[name] = read_waves(folder / f"{name}.txt")
+
+    clocked, twin = waves["kickback"], waves["kickback_held"]
+    return measure.kickback(clocked["time"], clocked["v(yp)"] - clocked["v(yn)"],
+                            twin["time"], twin["v(yp)"] - twin["v(yn)"], [clocked["v(ck0)"], clocked["v(ck180)"]],
+                            corner["vdd"] / 2, start, KICK_SKIPPED, KICK_INSTANTS)
+
+
+# ---------------------------------------------------------------------------
 # lane run
 # ---------------------------------------------------------------------------
 def received_bits(waves, vdd, start):
@@ -395,14 +433,16 @@ def main(mode):
     print(f"clock_delay_ps = {settings['clock_delay'] * 1e12:.2f}")
     latency = centre
 
-    # the lane
+    # the lane, with the kickback runs beside it
     count = FLIGHT_BITS + CHECKED_BITS + TAIL_BITS
     stim = tx.stimulus(count, lead_in=LEAD_IN)
     stop = LEAD_IN + latency + (FLIGHT_BITS + CHECKED_BITS) * UI + DEMUX_LATENCY
     probes = ["v(yp)", "v(yn)", "v(ck2g)", *DIN, *LINE.values(), "i(vdd)", *[f"i(vam_{name})" for name in SUPPLIES]]
-    spice.run(deck(stim, settings, stop, f"FREDA lane, {corner['name']}", probes,
-                   [bias_start(values, "xrx.xfront.xbias")], lane_top(), SUPPLIES),
-              "lane", folder)
+    with ThreadPoolExecutor(1) as pool:
+        kick = pool.submit(kickback_run, dict(settings), folder, corner, [bias_start(values, "xrx.xbias")])
+        spice.run(deck(stim, settings, stop, f"FREDA lane, {corner['name']}", probes,
+                       [bias_start(values, "xrx.xfront.xbias")], lane_top(), SUPPLIES),
+                  "lane", folder)
     waves = read_waves(folder / "waves.txt")
 
     # energy and block power over the checked bits
@@ -454,6 +494,12 @@ def main(mode):
     else:
         print(f"errors = {errors}")
         print(f"bits = {compared}")
+
+    # slicer kickback at the TIA output
+    kickback = kick.result()
+    print(f"kickback_mv = {kickback.sampled * 1e3:.3f}")
+    print(f"kickback_peak_mv = {kickback.peak * 1e3:.3f}")
+    print(f"kickback_cycles = {kickback.instants}")
     print(f"run_minutes = {(clock.time() - started) / 60:.2f}")
     return 0
 

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_lane.py : lane bench bit comparison and word capture
 # ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -99,3 +102,71 @@ def test_best_alignment_refuses_a_garbled_wave():
     wave[5000] = np.nan
     with pytest.raises(measure.MeasurementError):
         lane.best_alignment(time, wave, bits, 2.5e-9)
+
+
+# ---------------------------------------------------------------------------
+# slicer kickback
+# ---------------------------------------------------------------------------
+def _pulse_delay(text):
+    match = re.search(r"^Vckp ckp_src 0 PULSE\(0 \{vdd\} (\S+) ", text, re.M)
+    return float(match[1])
+
+
+def _stop(text):
+    return float(re.search(r"^\.tran \S+ (\S+)", text, re.M)[1])
+
+
+def _fake_front(decks, kick=-0.012, tau=15e-12, vdd=0.7, ramp=10e-12):
+    """ngspice stand-in: the TIA output settles towards 130 mV, and every rising edge of ck0 or ck180 (30 ps
+    behind the bench clock) adds a glitch of KICK that starts 1 ps later and peaks TAU after that."""
+    def run(text, name, folder):
+        decks[name] = text
+        stop, delay = _stop(text), _pulse_delay(text)
+        time = np.arange(0.0, stop + 0.1e-12, 0.5e-12)
+        first = delay + 30e-12
+        even = first + 2 * lane.UI * np.arange(int(stop / (2 * lane.UI)) + 1)
+        even = even[even < stop - ramp]
+        odd = even + lane.UI
+        corners = [(0.0, 0.0)] + [(edge + side * ramp / 2, level) for edge in even
+                                  for side, level in ((-1, 0.0), (1, vdd), (2 * lane.UI / ramp - 1, vdd),
+                                                      (2 * lane.UI / ramp + 1, 0.0))]
+        ck0 = np.interp(time, *zip(*corners))
+        ck180 = np.where(time < first, vdd, vdd - ck0)
+        x = np.maximum(time[:, None] - np.concatenate([even, odd])[None, :] - 1e-12, 0.0) / tau
+        diff = 0.13 - 0.002 * np.exp(-time / 1e-9) + kick * (x * np.exp(1 - x)).sum(axis=1)
+        columns = np.column_stack([time, 0.45 + diff / 2, 0.45 - diff / 2, ck0, ck180])
+        np.savetxt(Path(folder) / re.search(r"wrdata (\S+)", text)[1], columns,
+                   header="time " + " ".join(lane.KICK_PROBES), comments="")
+        return "freda_run_complete"
+    return run
+
+
+def test_kickback_run_holds_the_twin_clock_and_measures_the_other_phase(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(lane.spice, "run", _fake_front(decks))
+    monkeypatch.setattr(lane.spice, "header_and_netlist", lambda: (Path("header.spice"), Path("cells.spice")))
+    settings = {"ctle": 7, "delay": 21, "taps": [-4, 15, -2, 3, 1], "edac": 11, "clock_delay": 0.85e-12}
+    found = lane.kickback_run(settings, tmp_path, {"name": "tt", "vdd": 0.7}, [".ic v(xrx.xbias.vbp)=0.42"])
+
+    clocked, twin = decks["lane_kickback"], decks["lane_kickback_held"]
+    start = _pulse_delay(clocked)
+    assert start > lane.KICK_STEP + lane.FLIGHT
+    assert (start - settings["clock_delay"]) / (2 * lane.UI) == pytest.approx(round(start / (2 * lane.UI)), abs=1e-3)
+    assert _pulse_delay(twin) > _stop(twin)
+    assert _stop(clocked) == _stop(twin)
+    assert ".ic v(xrx.xbias.vbp)=0.42" in clocked
+    assert found.instants == lane.KICK_INSTANTS
+    x = (np.array([1, 2, 3]) * lane.UI - 1e-12) / 15e-12
+    assert found.sampled == pytest.approx(0.012 * np.sum(x * np.exp(1 - x)), rel=0.01)
+    x = 1 + np.array([0, 1, 2, 3]) * lane.UI / 15e-12
+    assert found.peak == pytest.approx(0.012 * np.sum(x * np.exp(1 - x)), rel=0.01)
+
+
+def test_kickback_run_fails_with_its_simulation(tmp_path, monkeypatch):
+    def broken(text, name, folder):
+        raise lane.spice.SimulationError(f"{name}.sp: timestep too small")
+    monkeypatch.setattr(lane.spice, "run", broken)
+    monkeypatch.setattr(lane.spice, "header_and_netlist", lambda: (Path("header.spice"), Path("cells.spice")))
+    settings = {"ctle": 7, "delay": 21, "taps": [-4, 15, -2, 3, 1], "edac": 11, "clock_delay": 0.0}
+    with pytest.raises(lane.spice.SimulationError):
+        lane.kickback_run(settings, tmp_path, {"name": "tt", "vdd": 0.7}, [])
