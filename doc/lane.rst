@@ -78,11 +78,80 @@ The bench prints the figures below beside the model bench's figures of its chara
      - the logic's codes after its bring-up on the model
    * - bits_simulated, run_minutes
      - bits sent in the lane run and the bench's own run time
+   * - kickback_mv
+     - largest departure of the TIA output from the twin run without clocks at the sampling instants, with a
+       steady '1' at the pads (section 3.1)
+   * - kickback_peak_mv
+     - largest departure of the same from the bench clock's first edge on
+   * - kickback_cycles
+     - sampling instants counted in kickback_mv
 
 The eye plots doc/plots/eye_tt.png and eye_ss.png are drawn by benches/plot_lane_eye.py from the lane waveforms
 of the CI run of revision 548a79e (schematic, logic's codes). The step in the traces about 0.3 UI after the
-sampling instant is most likely the kickback of the slicers that fire there. The lane does not measure it yet
-(lane_kickback in signoff/pending).
+sampling instant is most likely the kickback of the slicers that fire there, which section 3.1 measures.
+
+3.1 Slicer kickback
+-------------------
+
+Two short runs of the front path (``rx_front``) at the lane's codes, bias start and clock placement run beside the
+lane transient, one after the other. The data are held so that every slicer keeps its decision. The front path is
+AC coupled, so the transmitter steps from 0 V to its steady '1' (0.635 V differential, open circuit) 0.1 ns into
+the run. The bench clock is held until 0.6 ns after the step has crossed the channel, rounded up to whole clock
+periods so that the placed phase is kept, and then runs for 18 UI. The twin run is the same deck with the clock
+held throughout, and its TIA output is the reference.
+
+A level taken before the first edge is not used as the reference, because the held '1' at the TIA output still
+moves behind the channel's tail. At tt it averages 128.67 mV over the 100 ps before the clock starts and lies at
+129.08 to 129.23 mV at the counted instants, so that level would add up to 0.56 mV, as much as the disturbance
+that the other phase samples. A mean taken while the slicers run is not used either, because it holds the area of
+the glitches. The two runs agree within 0.02 µV until the clock starts, and the bench fails when they differ there
+by more than 10 µV.
+
+The sampling instants are the rising crossings of vdd/2 by ck0 and ck180 at the slicers. The first four are left
+out, and kickback_mv is the largest departure at the next twelve. The table below gives the figures of the
+kickback runs of benches/lane.py at revision 4da716b on the cells, codes, bias start and clock placement of the
+CI lane run of revision 548a79e (schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Figure
+     - tt
+     - ss
+     - Budget
+   * - steady '1' at the TIA output, twin run (mV)
+     - 129.1 to 129.2
+     - 72.4 to 72.6
+     -
+   * - kickback_mv
+     - 0.584
+     - 0.143
+     - below 5
+   * - kickback_peak_mv
+     - 14.446
+     - 8.537
+     -
+   * - time of the steady peak after the sampling edge (ps)
+     - 6.9
+     - 24.0
+     -
+   * - kickback_cycles
+     - 12
+     - 12
+     -
+
+At tt each edge pulls the TIA output down by 14 mV some 7 ps after the crossing, swings it up by 11 mV, and leaves
+less than 0.5 mV from 45 ps on. At ss the disturbance is slower and its largest part is the upswing, 8.0 mV at
+24 ps in the steady cycles and 8.5 mV in the first one. Note that each sampling instant coincides with the reset of
+the other phase's slicers, so the other phase samples on the leading edge of the next disturbance. At tt the
+departure is +0.24 mV 5 ps before the crossing and −0.57 mV at it. kickback_mv is well inside the architecture's
+5 mV budget at both corners. The peak is above it. With the held '1' the peak at ss is a third of the 25 mV seen
+in the ss eye, most likely because there the decisions change with the data.
+
+The bias loop's switched capacitor is idle while ck2g is held, so vfoot sinks by 7.5 mV over the hold at tt, and
+the two runs part by up to 0.45 mV of vfoot while the clock runs. In development runs of the same decks with vfoot
+probed, the departure at the sampling instants held within 0.02 mV while the runs parted (tt, schematic).
 
 4. Doubled wire loads
 =====================
@@ -118,6 +187,12 @@ The heavier loads move the delay loop four codes down and leave the data's delay
 
 5. Design failures
 ==================
+
+The first kickback run held the pads at the steady '1' from the start. The 2 pF series coupling of rx_term
+blocks that level at the operating point, so the TIA output sat at 0.6 µV and the slicers decided on a zero input
+(development run at tt, schematic, 0.21 mV at the instants and 8.9 mV peak). The fix is the step from 0 V with
+the clock held until it has settled, and the twin run as reference, because a level taken before the clock then
+reads the channel's tail as kickback.
 
 The first lane run at tt placed the clock at the cursor predicted by the pulse responses and used the
 zero-forcing codes (−2, +15, −10, +8, −4). It gave 9 errors in 126 bits and an eye of 54 mV and 0.17 UI
