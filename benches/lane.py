@@ -356,12 +356,12 @@ def kickback_run(settings, folder, corner, initial):
     start = settings["clock_delay"] + np.ceil((KICK_STEP + FLIGHT + KICK_SETTLE) / period) * period
     stop = start + (KICK_SKIPPED + KICK_INSTANTS + 2) * UI
     level = sum(tx.deemphasis_taps()) * tx.SWING_VPPD
-    held = tx.Stimulus(np.ones(1, dtype=np.int8), np.zeros(1), np.array([0.0, KICK_STEP, KICK_STEP + ramp, stop]),
+    step = tx.Stimulus(np.ones(1, dtype=np.int8), np.zeros(1), np.array([0.0, KICK_STEP, KICK_STEP + ramp, stop]),
                        np.array([0.0, 0.0, level, level]), 0.0)
 
     waves = {}
     for name, delay in (("kickback", start), ("kickback_held", 2 * stop)):
-        text = deck(held, dict(settings, clock_delay=delay), stop, f"FREDA lane slicer {name}, {corner['name']}",
+        text = deck(step, dict(settings, clock_delay=delay), stop, f"FREDA lane slicer {name}, {corner['name']}",
                     KICK_PROBES, initial, front_top(), FRONT_SUPPLIES, waves=f"{name}.txt")
         spice.run(text, f"lane_{name}", folder)
         waves[name] = read_waves(folder / f"{name}.txt")

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_lane.py : lane bench bit comparison and word capture
+# test_lane.py : lane bench bit comparison, word capture and kickback
 # ---------------------------------------------------------------------------
 import re
 from pathlib import Path
