@@ -52,10 +52,8 @@ def main(kind):
     print(f"bias view: loop {start['loop_ua']:.2f} uA a branch, vfoot {start['node_vfoot']:.4f} V")
     print(f"stand-in: tap input {views.TAP_INPUT_FF} fF a side, next cell is a copy of the dcell input stage")
 
-    log = spice.run(views.line_deck(header, netlist, CODES, start), "review_line", folder)
-    views.check_convergence(log)
+    log, band, gain_dc, gain_8 = views.line_sweep(header, netlist, folder, CODES, start, "review_line")
     current = spice.measures(log, ["i(vdd)"])["i(vdd)"]
-    band, gain_dc, gain_8 = views.measure_line(folder, CODES)
     table = band[:, 1]
 
     if kind == "r2":

@@ -72,10 +72,8 @@ def main():
     print(f"loop_ua = {start['loop_ua']:.3f}")
     print(f"stand-in: tap input {views.TAP_INPUT_FF} fF a side, next cell is a copy of the dcell input stage")
 
-    log = spice.run(views.line_deck(header, netlist, CODES, start), "delay_line", folder)
-    views.check_convergence(log)
+    log, band, gain_dc, gain_8 = views.line_sweep(header, netlist, folder, CODES, start, "delay_line")
     values = spice.measures(log, ["i(vdd)", "v(vfoot)"])
-    band, gain_dc, gain_8 = views.measure_line(folder, CODES)
     small = band[:, 1]
 
     # transient at the data swing on the switched bias

@@ -25,7 +25,7 @@ from model import characterise, decks, evaluate, eye, link, offsets, plant  # no
 UI             = tx.UI
 FLIGHT         = rlgc.flight_time()
 LEAD_IN        = 0.25e-9     # s at 0 V differential before the first bit
-FLIGHT_BITS    = 64          # flight, fill and alignment ahead of the checked bits
+FLIGHT_BITS    = 40          # fill and word alignment ahead of the checked bits
 CHECKED_BITS   = 127
 TAIL_BITS      = 16          # bits still in the slice when the run stops
 DEMUX_LATENCY  = 1.5e-9      # s from a cursor to its word at the demultiplexer outputs
@@ -496,10 +496,14 @@ def main(mode):
         print(f"bits = {compared}")
 
     # slicer kickback at the TIA output
-    kickback = kick.result()
-    print(f"kickback_mv = {kickback.sampled * 1e3:.3f}")
-    print(f"kickback_peak_mv = {kickback.peak * 1e3:.3f}")
-    print(f"kickback_cycles = {kickback.instants}")
+    try:
+        kickback = kick.result()
+    except (spice.SimulationError, measure.MeasurementError) as failure:
+        print(f"kickback not measured: {failure}")
+    else:
+        print(f"kickback_mv = {kickback.sampled * 1e3:.3f}")
+        print(f"kickback_peak_mv = {kickback.peak * 1e3:.3f}")
+        print(f"kickback_cycles = {kickback.instants}")
     print(f"run_minutes = {(clock.time() - started) / 60:.2f}")
     return 0
 

@@ -89,6 +89,18 @@ input self-biased from the cell 1 outputs through 500 kΩ and 2 MΩ as in the FF
 1 fF of wire and a 2 fF stand-in for the tap input, and the fourth cell drives a copy of the cell's input
 stage. The cells hang on the gate line of the bias cell with two more footers for the replica. The phase
 delay at 4 GHz is taken from an AC sweep at every code on the bias cell's 1/(f C) view and divided by four.
+Every code repeats the operating point, which ngspice's direct iteration never finds on this line (the bottom
+plates behind open switches float at DC), so each went on to gmin stepping. The sweep now starts at gmin
+stepping in steps of 100 (ngspice's noopiter and gminfactor), which ran the operating points at tt and −10 °C
+4.5 times faster with the same solution at codes 0, 1, 32, 48 and 63, and gave every row of the delay bench at
+tt, at each temperature and wire load, to the last printed digit of the CI run at 548a79e (signoff sim of the
+delay bench at tt, schematic, 6.5 to 8 minutes a point against 15 to 25 in that CI run). The solver's path
+decides which of the cell's two DC solutions it finds, though. Without KLU, or with a 1 TΩ shunt on every
+node, codes 48 to 55 at tt and −10 °C settled with one section latched, 0.35 to 0.5 dB less DC gain a cell and
+3 to 4 ps more delay (development runs, schematic). The DC path holds nothing that the code switches, so the
+bench refuses a sweep in which one code's DC gain stands more than 0.05 dB off a straight line through the
+others, and runs such a sweep again with ngspice's own sequence. That second solution belongs to the start-up
+question of the cell.
 
 The cell is slower at a large swing, so the bench also runs the line in transient at codes 0, 32 and 63
 with a 4 GHz sine of 0.27 Vppd at the line input (the CTLE's −7 dB on 0.6 Vppd) and the switched bias

@@ -244,7 +244,11 @@ The table below lists each finding with its test and the state of that test.
      - Not in the model, and grows with a weaker TIA.
      - None required now.
      - The lane prints the largest disturbance at the TIA output at the other phase's sampling instant.
-     - Open (pending lane_kickback).
+     - Built. The lane bench runs its front path twice with the pads held at a '1', once with the bench clock
+       running and once with it held, and prints the difference at the sampling instants (kickback_mv) and at
+       its peak. Development runs on the cells and codes of the CI run at 548a79e (schematic): 0.58 mV at tt and
+       0.14 mV at ss at the sampling instants, but 14.4 and 8.5 mV at the peak, above the 5 mV slicer budget
+       (pending lane_kickback_budget).
    * - L8
      - Library code lives in bench scripts, and channel/ imports benches/freda.
      - Three users of one code.

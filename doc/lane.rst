@@ -54,7 +54,8 @@ The bench prints the figures below beside the model bench's figures of its chara
    * - Figure
      - Meaning
    * - errors, bits
-     - bit errors over the 127 checked bits after 64 bits of flight, fill and alignment, and the count compared
+     - bit errors over the 127 checked bits after 40 bits of fill and word alignment (64 in the runs made
+       before 2026-12-21), and the count compared
    * - eye_height_mv, eye_width_ui
      - deterministic differential eye at the slicer input over the checked bits, at its best phase, zero
        threshold

@@ -373,7 +373,29 @@ def bias_nodeset(start, instance="xbias"):
     return ".nodeset " + " ".join(pairs) + f" v(vfoot)={start['node_vfoot']:.6g}"
 
 
-def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code"):
+# Every code of the line's AC sweep repeats the operating point, which ngspice's direct iteration never finds
+# there (the plates behind open switches float at DC), so it always ends in gmin stepping. Starting at gmin
+# stepping in steps of 100 ran the operating points at tt, -10 C 4.5 times faster with the same solution at
+# codes 0, 1, 32, 48 and 63. The solver's path decides which of the cell's two DC solutions it finds, though,
+# so a sweep whose DC gain shows a step is run again with ngspice's own sequence.
+FAST_OP = ("option noopiter", "option gminfactor=100")
+
+
+def line_sweep(header, netlist, folder, codes, start, name):
+    """AC sweep of the line over CODES (line_deck), fast operating points first. Returns the log and
+    measure_line's band, DC gain and 8 GHz gain."""
+    for options in (FAST_OP, ()):
+        log = spice.run(line_deck(header, netlist, codes, start, options=options), name, folder)
+        check_convergence(log)
+        try:
+            return (log, *measure_line(folder, codes))
+        except spice.SimulationError as failure:
+            if not options:
+                raise
+            print(f"{name}: {failure}; run again with ngspice's own operating-point sequence")
+
+
+def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", options=()):
     """Four cells on the bias cell's 1/(f C) view, AC from the first input to the stand-in load at every
     code in CODES. START is the view's operating point from bias_operating_point."""
     text_netlist = Path(netlist).read_text()
@@ -388,7 +410,7 @@ def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code"):
             "vsn sn 0 dc 0 ac -0.5",
             *line_cells(text_netlist, trip, cells)]
     vdd = spice.corner()["vdd"]
-    text += [".control", "option klu", "op", "print i(vdd)", "print v(vfoot)"]
+    text += [".control", "option klu", *options, "op", "print i(vdd)", "print v(vfoot)"]
     for code in codes:
         text.append(code_lines(code, vdd).rstrip())
         text += ["ac oct 12 7.8125e6 8e9",
@@ -405,6 +427,29 @@ def read_line(folder, code, data_prefix="code"):
     return data["x"], response
 
 
+GAIN_STEP_DB = 0.05
+
+
+def gain_step_check(codes, gains):
+    """Nothing switched lies in the cell's DC path, so its DC gain follows the code smoothly. A code whose
+    operating point found the cell's second solution (0.35 dB less a cell at tt, -10 C) stands off a
+    straight line through the others by more than GAIN_STEP_DB."""
+    codes = np.asarray(codes, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if codes.shape != gains.shape or not np.all(np.isfinite(gains)):
+        raise spice.SimulationError("codes and DC gains must be finite and of equal length")
+    if gains.size < 3:
+        return gains
+    for index in range(gains.size):
+        others = np.arange(gains.size) != index
+        line = np.polyfit(codes[others], gains[others], 1)
+        off = gains[index] - np.polyval(line, codes[index])
+        if abs(off) > GAIN_STEP_DB:
+            raise spice.SimulationError(f"code {int(codes[index])}: DC gain {off:+.3f} dB a cell off the other codes, "
+                                        "operating point suspect")
+    return gains
+
+
 def measure_line(folder, codes, cells=CELLS, data_prefix="code", band_ghz=(2.0, 4.0, 8.0)):
     """Per code: phase delay of one cell at 2, 4 and 8 GHz, and its gain at DC and at 8 GHz in dB."""
     band, gain_dc, gain_8 = [], [], []
@@ -418,6 +463,7 @@ def measure_line(folder, codes, cells=CELLS, data_prefix="code", band_ghz=(2.0, 
         gain_8.append(magnitude[-1])
     if np.ptp(gain_dc) > 1.0:
         raise spice.SimulationError(f"DC gain moves {np.ptp(gain_dc):.2f} dB over the code, operating point suspect")
+    gain_step_check(codes, gain_dc)
     return np.array(band), np.array(gain_dc), np.array(gain_8)
 
 

@@ -6,7 +6,7 @@ import pytest
 
 import dcell_review
 import delay
-from freda import views
+from freda import spice, views
 
 FREQ = 7.8125e6 * 2 ** (np.arange(121) / 12)
 
@@ -232,3 +232,67 @@ def test_measure_line_rejects_a_gain_step_between_codes(tmp_path):
     write_line(tmp_path, 1, pure_delay(250e-12) * 10 ** (-8 / 20))
     with pytest.raises(Exception):
         views.measure_line(tmp_path, [0, 1])
+
+
+def test_measure_line_rejects_a_second_solution_at_some_codes(tmp_path):
+    gains = [0.99, 0.99, 0.64, 0.99]
+    for code, gain in enumerate(gains):
+        write_line(tmp_path, code, pure_delay(250e-12) * 10 ** (4 * gain / 20))
+    with pytest.raises(Exception):
+        views.measure_line(tmp_path, [0, 1, 2, 3])
+
+
+def test_gain_step_check_follows_a_smooth_trend_and_finds_a_step_in_either_order():
+    codes = np.arange(8)
+    smooth = 0.02 + 0.004 * codes
+    assert views.gain_step_check(codes, smooth) == pytest.approx(smooth)
+    for index in (1, 6):
+        stepped = smooth.copy()
+        stepped[index] -= 0.35
+        with pytest.raises(spice.SimulationError):
+            views.gain_step_check(codes, stepped)
+    with pytest.raises(spice.SimulationError):
+        views.gain_step_check(codes, smooth[:-1])
+    with pytest.raises(spice.SimulationError):
+        views.gain_step_check(codes, np.where(codes == 3, np.nan, smooth))
+
+
+def test_measure_line_accepts_the_spread_of_one_solution(tmp_path):
+    write_line(tmp_path, 0, pure_delay(250e-12) * 10 ** (4 * 0.986 / 20))
+    write_line(tmp_path, 1, pure_delay(250e-12) * 10 ** (4 * 0.993 / 20))
+    band, gain_dc, _ = views.measure_line(tmp_path, [0, 1])
+    assert gain_dc == pytest.approx([0.986, 0.993], abs=1e-6)
+
+
+def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains):
+    decks = []
+
+    def run(text, name, run_folder):
+        decks.append(text)
+        gains = fast_gains if "gminfactor" in text else plain_gains
+        for code, gain in enumerate(gains):
+            write_line(folder, code, pure_delay(250e-12) * 10 ** (4 * gain / 20))
+        return "freda_run_complete"
+
+    monkeypatch.setattr(views.spice, "run", run)
+    monkeypatch.setattr(views, "line_deck", lambda *args, options=(), **kw: "* line\n" + "\n".join(options))
+    return decks
+
+
+def test_line_sweep_keeps_the_fast_sweep_when_it_holds(tmp_path, monkeypatch):
+    decks = _fake_sweeps(monkeypatch, tmp_path, [0.98, 0.99, 0.99, 0.99], [0.5, 0.5, 0.5, 0.5])
+    _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")
+    assert len(decks) == 1 and gain_dc == pytest.approx([0.98, 0.99, 0.99, 0.99])
+
+
+def test_line_sweep_runs_again_when_a_code_found_the_second_solution(tmp_path, monkeypatch):
+    decks = _fake_sweeps(monkeypatch, tmp_path, [0.99, 0.99, 0.64, 0.99], [0.99, 0.99, 0.99, 0.98])
+    _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")
+    assert len(decks) == 2 and "gminfactor" not in decks[1]
+    assert gain_dc == pytest.approx([0.99, 0.99, 0.99, 0.98])
+
+
+def test_line_sweep_fails_when_both_sequences_show_a_step(tmp_path, monkeypatch):
+    _fake_sweeps(monkeypatch, tmp_path, [0.99, 0.64, 0.99, 0.99], [0.99, 0.99, 0.64, 0.99])
+    with pytest.raises(spice.SimulationError):
+        views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")

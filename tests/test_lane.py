@@ -18,25 +18,29 @@ def _sent():
     return tx.prbs7(lane.FLIGHT_BITS + lane.CHECKED_BITS + lane.TAIL_BITS)
 
 
+LATE = 24          # bits of the stream sent before the first one received
+
+
 def test_compare_counts_no_errors_on_a_shifted_copy():
     sent = _sent()
-    received = sent[40:200].copy()
+    received = sent[LATE:].copy()
     assert lane.compare(received, sent) == (0, lane.CHECKED_BITS)
 
 
 def test_compare_counts_flips_inside_the_checked_bits_only():
     sent = _sent()
-    received = sent[40:200].copy()
-    received[lane.FLIGHT_BITS - 40 + 3] ^= 1          # checked bit
-    received[lane.FLIGHT_BITS - 40 + 10] ^= 1         # checked bit
-    received[lane.FLIGHT_BITS - 40 - 5] ^= 1          # before the checked bits
+    received = sent[LATE:].copy()
+    received[lane.FLIGHT_BITS - LATE + 3] ^= 1          # checked bit
+    received[lane.FLIGHT_BITS - LATE + 10] ^= 1         # checked bit
+    received[lane.FLIGHT_BITS - LATE - 5] ^= 1          # before the checked bits
+    received[lane.FLIGHT_BITS + lane.CHECKED_BITS - LATE + 2] ^= 1   # after them
     assert lane.compare(received, sent) == (2, lane.CHECKED_BITS)
 
 
 def test_compare_refuses_a_stream_that_misses_checked_bits():
     sent = _sent()
     with pytest.raises(measure.MeasurementError):
-        lane.compare(sent[70:210], sent)
+        lane.compare(sent[lane.FLIGHT_BITS + 6:], sent)
 
 
 def test_compare_refuses_garbled_input():
