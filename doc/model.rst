@@ -341,3 +341,13 @@ votes. The slicer's aperture and its own noise are not in the statistical eye.
   bias view's operating point against the cells' at ff) is open.
 - The bench takes 10.6 and 11.0 CPU minutes at tt and ss against about 8, most of it in operating points of
   the chain and line decks (about 10 s each) and in the PD ramp of 12 seeds.
+- The line and replica decks at ff and −10 °C settled in the cell's second DC solution at code 48 (DC gain
+  0.625 dB a cell on the line and 0.453 dB on the replica, against 0.769 dB at the other codes), which put
+  65.45 ps a cell into the line's table at code 48 where the working solution gives 62.95 ps, and 134.45 ps
+  into the replica's where it gives 125.96 ps (tables of the CI run at 548a79e against development runs of the
+  same decks, schematic). The AC decks now start each operating point at gmin stepping in steps of 100 with
+  KLU, which found the working solution at every code there, 3 to 10 times sooner; a deck in which one code's
+  DC gain stands more than 0.05 dB off the others (or one chain run's line gain off the rest) is run again
+  with ngspice's own sequence, and the bench fails if that too shows a step. The tables in tests/cases were
+  written before this fix and still hold the code-48 points at ff; the logic's codes at ff (delay codes 17 and
+  18) lie below code 48, where the interpolation does not reach that point.

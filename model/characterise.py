@@ -41,6 +41,41 @@ def run_ac(deck_text, name, folder):
     return log
 
 
+# KLU with the fast operating points of the line's sweeps. At ff, -10 C the chain's operating point at delay
+# code 48 settled with a line section latched from ngspice's own sequence and in the working solution from this.
+FAST_OP = ("option klu", *views.FAST_OP)
+
+
+def fast_first(deck, name, folder, measured):
+    """Run the AC deck that DECK(options) writes with fast operating points, and again with ngspice's own
+    sequence when MEASURED() refuses what it wrote. Returns the log and what MEASURED returns."""
+    for options in (FAST_OP, ()):
+        log = run_ac(deck(options), name, folder)
+        try:
+            return log, measured()
+        except CharacterisationError as failure:
+            if not options:
+                raise
+            print(f"{name}: {failure}; run again with ngspice's own operating-point sequence")
+
+
+def gain_step_check(name, codes, gains):
+    try:
+        return views.gain_step_check(codes, gains)
+    except spice.SimulationError as failure:
+        raise CharacterisationError(f"{name}: {failure}") from None
+
+
+def same_gain_check(name, gains):
+    """Runs at one delay code hold one line gain; a run whose operating point latched a section stands off."""
+    gains = np.asarray(gains, dtype=float)
+    off = np.abs(gains - np.median(gains))
+    if not np.all(np.isfinite(gains)) or off.max() > views.GAIN_STEP_DB:
+        raise CharacterisationError(f"{name}: line DC gain of run {int(np.argmax(off))} stands {off.max():.3f} dB "
+                                    "off the others at the same delay code, operating point suspect")
+    return gains
+
+
 def read_ac(folder, name, count):
     data = spice.read_wrdata_ac(Path(folder) / f"{name}.txt", [str(index) for index in range(count)])
     return data["frequency"], np.array([data[str(index)] for index in range(count)])
@@ -87,41 +122,58 @@ def read_chain(folder, name):
 def line_sweep(header, netlist, vdd, folder):
     """Per code of LINE_CODES: one cell's 4 GHz phase delay (mean of cells 1 to 3) and each cell's response."""
     runs = [(f"line_c{code:02d}", PROBE_CTLE, {}, code) for code in LINE_CODES]
-    run_ac(decks.chain_deck(header, netlist, runs, vdd), "line", folder)
-    delays, responses, gains = [], [], []
-    freq = None
-    for name, _, _, _ in runs:
-        freq, nodes = read_chain(folder, name)
-        through = nodes["line3"] / nodes["line0"]
-        gains.append(cell_gain_check(name, through, 3))
-        delays.append(phase_delay_ps(freq, through) / 3)
-        responses.append([nodes[f"line{cell + 1}"] / nodes[f"line{cell}"] for cell in range(4)])
-    return freq, np.array(delays), np.array(responses), np.array(gains)
+
+    def measured():
+        delays, responses, gains = [], [], []
+        freq = None
+        for name, _, _, _ in runs:
+            freq, nodes = read_chain(folder, name)
+            through = nodes["line3"] / nodes["line0"]
+            gains.append(cell_gain_check(name, through, 3))
+            delays.append(phase_delay_ps(freq, through) / 3)
+            responses.append([nodes[f"line{cell + 1}"] / nodes[f"line{cell}"] for cell in range(4)])
+        return freq, np.array(delays), np.array(responses), gain_step_check("line", LINE_CODES, gains)
+
+    _, result = fast_first(lambda options: decks.chain_deck(header, netlist, runs, vdd, options=options),
+                           "line", folder, measured)
+    return result
 
 
 def chain_runs(header, netlist, vdd, code, folder):
     """Every node of the chain per CTLE code with the adaptive taps at 0, and the tap 2 probes."""
     runs = [(f"ctle{ctle}", ctle, {}, code) for ctle in range(8)]
     runs += [(name, PROBE_CTLE, taps, code) for name, taps in TAP_RUNS]
-    log = run_ac(decks.chain_deck(header, netlist, runs, vdd), "chain", folder)
+
+    def measured():
+        results, gains = {}, []
+        freq = None
+        for name, _, _, _ in runs:
+            freq, results[name] = read_chain(folder, name)
+            gains.append(cell_gain_check(name, results[name]["line3"] / results[name]["line0"], 3))
+        same_gain_check("chain", gains)
+        return freq, results
+
+    log, (freq, results) = fast_first(lambda options: decks.chain_deck(header, netlist, runs, vdd, options=options),
+                                      "chain", folder, measured)
     current = spice.measures(log, ["i(vdd)"])["i(vdd)"]
-    results = {}
-    freq = None
-    for name, _, _, _ in runs:
-        freq, results[name] = read_chain(folder, name)
     return freq, results, -current
 
 
 def replica_sweep(header, netlist, vdd, folder):
     runs = [(f"rep_c{code:02d}", code) for code in REP_CODES]
-    run_ac(decks.replica_deck(header, netlist, runs, vdd), "replica", folder)
-    delays, gains = [], []
-    for name, code in runs:
-        freq, nodes = read_ac(folder, name, 3)
-        through = nodes[2] / nodes[0]
-        gains.append(cell_gain_check(name, through, 2))
-        delays.append(phase_delay_ps(freq, through))
-    return np.array(delays), np.array(gains)
+
+    def measured():
+        delays, gains = [], []
+        for name, code in runs:
+            freq, nodes = read_ac(folder, name, 3)
+            through = nodes[2] / nodes[0]
+            gains.append(cell_gain_check(name, through, 2))
+            delays.append(phase_delay_ps(freq, through))
+        return np.array(delays), gain_step_check("replica", REP_CODES, gains)
+
+    _, result = fast_first(lambda options: decks.replica_deck(header, netlist, runs, vdd, options=options),
+                           "replica", folder, measured)
+    return result
 
 
 # ---------------------------------------------------------------------------

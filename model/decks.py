@@ -100,7 +100,7 @@ def run_levels(ctle, taps, delay):
     return levels
 
 
-def chain_deck(header, netlist, runs, vdd, points=POINTS, step=STEP_HZ):
+def chain_deck(header, netlist, runs, vdd, points=POINTS, step=STEP_HZ, options=()):
     """AC deck of the data path from a 2 x 50 ohm source at the pads to the slicer inputs.
 
     RUNS holds (name, CTLE code, {tap: code}, delay code). Each run writes the pad voltage, the current
@@ -139,7 +139,7 @@ def chain_deck(header, netlist, runs, vdd, points=POINTS, step=STEP_HZ):
 
     vectors = ["v(padp)-v(padn)", "i(vsp)", "v(ctlep)-v(ctlen)", "v(yp)-v(yn)"]
     vectors += [f"v(xffe.line{cell}p)-v(xffe.line{cell}n)" for cell in range(5)]
-    control = [".control", "op", "print i(vdd)"]
+    control = [".control", *options, "op", "print i(vdd)"]
     for name, ctle, taps, delay in runs:
         control += alter_lines(run_levels(ctle, taps, delay), vdd)
         control += [f"ac lin {points} {step:g} {points * step:g}",
@@ -151,7 +151,7 @@ def chain_deck(header, netlist, runs, vdd, points=POINTS, step=STEP_HZ):
 # ---------------------------------------------------------------------------
 # replica: two cells with dummy taps and the PD
 # ---------------------------------------------------------------------------
-def replica_deck(header, netlist, delay_runs, vdd, points=POINTS, step=STEP_HZ):
+def replica_deck(header, netlist, delay_runs, vdd, points=POINTS, step=STEP_HZ, options=()):
     """AC deck of the replica. ck4 sits at mid-supply from its 50 ohm bench source and carries the AC
     stimulus, so rep_in passes it to the cells like data."""
     netlist_text = Path(netlist).read_text()
@@ -175,7 +175,7 @@ def replica_deck(header, netlist, delay_runs, vdd, points=POINTS, step=STEP_HZ):
             "cwvote vote 0 {1f*cscale}",
             "cwvoteb voteb 0 {1f*cscale}"]
     line = " ".join(f"v(xrep.line{cell}p)-v(xrep.line{cell}n)" for cell in range(3))
-    control = [".control", "op"]
+    control = [".control", *options, "op"]
     for name, code in delay_runs:
         control += alter_lines(delay_levels(code), vdd)
         control += [f"ac lin {points} {step:g} {points * step:g}",

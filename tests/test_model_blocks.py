@@ -47,6 +47,54 @@ def test_cell_gain_check_refuses_a_latched_cell():
         characterise.cell_gain_check("latched", np.array([10 ** (-12 * 3 / 20)]), 3)
 
 
+def test_gain_step_check_refuses_a_second_solution_at_one_code():
+    codes = (0, 16, 32, 48, 63)
+    ramp = [-0.09, -0.061, -0.033, -0.005, 0.02]
+    assert characterise.gain_step_check("ok", codes, ramp) == pytest.approx(ramp)
+    for gains in ([0.769, 0.769, 0.769, 0.625, 0.768], [0.625, 0.769, 0.769, 0.769, 0.768]):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.gain_step_check("second", codes, gains)
+
+
+def test_same_gain_check_finds_one_latched_run_in_either_place():
+    assert characterise.same_gain_check("ok", [0.776] * 10) == pytest.approx([0.776] * 10)
+    for index in (0, 9):
+        gains = [0.769] * 10
+        gains[index] = 0.577
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.same_gain_check("latched", gains)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.same_gain_check("garbled", [0.769, float("nan"), 0.769])
+
+
+def test_fast_first_runs_again_only_when_the_measurement_refuses(monkeypatch):
+    options_run = []
+    monkeypatch.setattr(characterise, "run_ac", lambda text, name, folder: text)
+
+    def deck(options):
+        options_run.append(options)
+        return " ".join(options)
+
+    answers = iter([characterise.CharacterisationError("step"), 42])
+
+    def measured():
+        answer = next(answers)
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    log, value = characterise.fast_first(deck, "line", ".", measured)
+    assert value == 42 and options_run == [characterise.FAST_OP, ()] and log == ""
+    options_run.clear()
+    assert characterise.fast_first(deck, "line", ".", lambda: 7)[1] == 7 and options_run == [characterise.FAST_OP]
+
+    def refuse():
+        raise characterise.CharacterisationError("step")
+
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fast_first(deck, "line", ".", refuse)
+
+
 def test_interpolated_delays_cover_every_code():
     delays = characterise.interpolated((0, 32, 63), (40.0, 56.0, 71.5))
     assert len(delays) == 64 and delays[16] == pytest.approx(48.0) and delays[63] == pytest.approx(71.5)
