@@ -53,8 +53,7 @@ lane: deps netlist
 	$(PY) benches/plot_lane_eye.py build/signoff/freda.sim.lane/spec/lane/tt_dlwire_1.0 tt doc/plots/eye_tt.png \
 	  && exit $$status
 
-# The lane at ss with the delay line's wire loads doubled, outside CI for its time. Its figures are recorded in
-# the lane note.
+# The lane alone at ss with the delay line's wire loads doubled, which CI also runs for the reported rows there.
 lane-dlwire2: deps netlist
 	signoff sim signoff/freda.toml lane --corner ss --at dlwire=2
 

@@ -159,8 +159,9 @@ probed, the departure at the sampling instants held within 0.02 mV while the run
 
 ``make lane-dlwire2`` runs the lane at ss with every wire load of the delay line and its replica doubled
 (dlwire = 2). The model is then fitted from block runs with the same loads, and the logic's codes come from that
-model. It runs outside CI, because in CI it started last and alone took 54 minutes. Its figures below come from the
-CI run of revision 548a79e, which still held it (schematic, codes from the model).
+model. The specification's reported rows for the eye at that point (eye_height_2x and eye_width_2x) make every
+CI run hold it as well; ``make lane-dlwire2`` runs it alone. Its figures below come from the CI run of revision
+548a79e (schematic, codes from the model).
 
 .. list-table::
    :header-rows: 1

@@ -29,8 +29,7 @@ and capacitors scaled by corner and estimated wire loads. Nothing is drawn, so n
 The model figures come from the NumPy link model, fitted at each corner from block runs of the same bench, and are
 marked as such. Unless a row says otherwise, every figure is from one whole `.ci/run` on a clean clone of revision
 548a79e with an empty HOME (marked CI). It ended in SIGNOFF OPEN after 107.5 minutes, 103.8 of them in the
-specification's benches. That run still held the lane at ss with doubled wire loads, which now runs outside CI as
-`make lane-dlwire2`, and the later revisions change no circuit.
+specification's benches. The later revisions change no circuit.
 
 The lane carries PRBS7 at 16 Gb/s through the 14 dB channel and pads and every block of the slice on
 transistors, on the codes that the logic found when it brought the model up at the same corner. The table gives
@@ -118,9 +117,10 @@ make test
 `make netlist` netlists every leaf cell with xschem. `make lane-behavioural` runs the lane on the behavioural
 views in spice/behavioural/, which is the fast view of the IP. `make logic` and `make reset` run the logic bench
 and the reset test, `make model-tables` refits the model at tt, ss and ff and writes the tables that the logic
-bench reads (tests/cases/model_*.json), `make lane-dlwire2` runs the lane at ss with the delay line's wire loads doubled, and
-`make corners-crossed` runs the block benches at the crossed corners, both outside CI (doc/lane.rst,
-doc/corners.rst). CI runs .ci/run, which checks the tools and calls `make test`.
+bench reads (tests/cases/model_*.json), `make lane-dlwire2` runs the lane alone at ss with the delay line's wire
+loads doubled (CI runs it too, for the specification's reported rows at that point), and `make corners-crossed`
+runs the block benches at the crossed corners outside CI (doc/lane.rst, doc/corners.rst). CI runs .ci/run, which
+checks the tools and calls `make test`.
 
 ## 4. Tools
 
