@@ -99,8 +99,11 @@ decides which of the cell's two DC solutions it finds, though. Without KLU, or w
 node, codes 48 to 55 at tt and −10 °C settled with one section latched, 0.35 to 0.5 dB less DC gain a cell and
 3 to 4 ps more delay (development runs, schematic). The DC path holds nothing that the code switches, so the
 bench refuses a sweep in which one code's DC gain stands more than 0.05 dB off a straight line through the
-others, and runs such a sweep again with ngspice's own sequence. That second solution belongs to the start-up
-question of the cell.
+others, and runs such a sweep again with ngspice's own sequence. At ss and −10 °C the fast sequence put code 0
+0.095 dB off at both wire loads and the sweep ran again (about 22 minutes against 10 to 14 at the other points of
+ss and ff, under a load of about ten processes); every row of the delay bench at ss and ff equalled the CI run's
+to the last printed digit (signoff sim of the delay bench at ss and ff, schematic). That second solution belongs
+to the start-up question of the cell.
 
 The cell is slower at a large swing, so the bench also runs the line in transient at codes 0, 32 and 63
 with a 4 GHz sine of 0.27 Vppd at the line input (the CTLE's −7 dB on 0.6 Vppd) and the switched bias
