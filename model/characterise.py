@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from freda import spice, views
+from channel import ladder, rlgc
+from freda import spice, tx, views
 
-from . import decks, offsets
+from . import decks, offsets, saturation
 
 UI            = 62.5e-12
 TARGET_PS     = 62.5
@@ -23,6 +24,9 @@ PD_SEEDS      = tuple(range(1, 13))
 PD_PERIOD     = 4 * UI                # ck4, the PD's own clock
 PD_SPAN       = 12e-3
 PD_CYCLES     = 20
+CTLE_BITS     = 64                    # PRBS7 bits of the CTLE run at the channel's swing
+CTLE_LEAD_IN  = 0.1e-9
+CTLE_SKIP     = 16                    # bits left out of the fit while the couplings settle
 
 
 class CharacterisationError(RuntimeError):
@@ -160,6 +164,41 @@ def replica_transient(header, netlist, code, folder, stop=1.0e-9, settle=0.5e-9,
             "slope_mv_per_ps": float(2 * np.pi / period * abs(phasors[1]) * 1e-9)}
 
 
+# ---------------------------------------------------------------------------
+# compression at the swing
+# ---------------------------------------------------------------------------
+def ctle_transient(header, netlist, folder, ctle=PROBE_CTLE, bits=CTLE_BITS, name="ctle_swing"):
+    """The bench source's PRBS7 through the channel into the CTLE and the line input. Returns the time,
+    the pad voltage and the line input voltage (both differential) and the start of the fitted window."""
+    folder = Path(folder)
+    channel = ladder.write_ladder(folder / f"{name}_channel.sp")
+    stimulus = tx.stimulus(bits, lead_in=CTLE_LEAD_IN)
+    stop = CTLE_LEAD_IN + rlgc.flight_time() + (bits + 2) * UI
+    data_name = f"{name}_wave.txt"
+    spice.run(decks.ctle_transient_deck(header, netlist, ctle, stimulus, stop, channel.resolve(),
+                                        data_name=data_name), name, folder)
+    wave = spice.read_wrdata(folder / data_name, ["pad", "ctle", "line0"])
+    return wave["x"], wave["pad"], wave["line0"], CTLE_LEAD_IN + rlgc.flight_time() + CTLE_SKIP * UI
+
+
+def cell_levels(folder, freq, responses):
+    """Saturation level and lag of cells 1 to 3 in the line data runs at SWING_CODES, each against its
+    small-signal response at the same code from the line sweep."""
+    columns = [f"{node}{side}" for node in views.LINE_NODES for side in "pn"] + ["supply", "vfoot"]
+    start = views.PRBS_START + views.PRBS_SKIP * UI
+    levels, lags = [], []
+    for code in SWING_CODES:
+        data = spice.read_wrdata(Path(folder) / f"prbs{code:02d}.txt", columns)
+        cells = responses[LINE_CODES.index(code)]
+        for cell in range(3):
+            before, after = views.LINE_NODES[cell], views.LINE_NODES[cell + 1]
+            level, lag = saturation.fit_level(data["x"], data[f"{before}p"] - data[f"{before}n"],
+                                              data[f"{after}p"] - data[f"{after}n"], freq, cells[cell], start)
+            levels.append(level)
+            lags.append(lag)
+    return np.array(levels), np.array(lags)
+
+
 def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, threads=3):
     """Run the blocks at CORNER and return the model's table for it."""
     vdd = corner["vdd"]
@@ -171,9 +210,10 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, t
                     for code in SWING_CODES]
         data = [pool.submit(views.data_prbs_run, header, netlist, folder, code, start) for code in SWING_CODES]
         thresholds = pool.submit(offsets.error_thresholds, header, netlist, DLEV_CODES, 2 * UI, folder)
+        ctle_swing = pool.submit(ctle_transient, header, netlist, folder)
         pd = pool.submit(offsets.comparator_offsets, header, netlist, "pd", list(seeds), PD_PERIOD, folder,
                          PD_SPAN, PD_CYCLES)
-        freq, line_delays, _, line_gains = line.result()
+        freq, line_delays, line_responses, line_gains = line.result()
         reference = int(np.argmin(np.abs(np.interp(np.arange(64), LINE_CODES, line_delays) - TARGET_PS)))
         chain = pool.submit(chain_runs, header, netlist, vdd, reference, folder)
         large = pool.submit(replica_transient, header, netlist, reference, folder)
@@ -182,6 +222,7 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, t
         levels, (pd_offsets, pd_hysteresis), swing = thresholds.result(), pd.result(), large.result()
         stimulus_delays = np.array([run.result()["two_cell_ps"] for run in stimulus])
         data = [run.result() for run in data]
+        swing_time, swing_pad, swing_line, swing_start = ctle_swing.result()
 
     probe = results[f"ctle{PROBE_CTLE}"]
     gain = probe["out"] / probe["line1"]
@@ -192,6 +233,9 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, t
         delta = (results[name]["out"] - probe["out"]) / (gain * probe["line2"] * code / decks.TAP_FULL)
         signs[name] = float(np.mean(delta[low].real))
     pd_sigma = float(np.std(pd_offsets, ddof=1) * 1e3)
+    ctle_level, ctle_lag = saturation.fit_level(swing_time, swing_pad, swing_line, chain_freq,
+                                                probe["line0"] / probe["pad"], swing_start)
+    cell_fits, cell_lags = cell_levels(folder, freq, line_responses)
     table = {
         "generated_by": generated_by,
         "corner": corner,
@@ -228,6 +272,15 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, t
         "tap_full_scale": decks.TAP_FULL,
         "tap_sign_scale": {"positive": round(signs["tap2_pos"], 5), "negative": round(signs["tap2_neg"], 5)},
         "chain_supply_ma": round(float(current) * 1e3, 4),
+        "saturation_kind": (f"level * tanh(v / level) after the linear response, fitted by least squares: the "
+                            f"CTLE's at the line input from a transient of {CTLE_BITS} PRBS7 bits of the bench "
+                            f"source through the channel at CTLE code {PROBE_CTLE}, the cells' as the median "
+                            f"over cells 1 to 3 of the line data runs"),
+        "saturation": {"ctle_mv": round(ctle_level * 1e3, 2),
+                       "ctle_lag_ps": round(ctle_lag * 1e12, 2),
+                       "cell_mv": round(float(np.median(cell_fits)) * 1e3, 2),
+                       "cell_fits_mv": [round(float(value) * 1e3, 2) for value in cell_fits],
+                       "cell_lags_ps": [round(float(value) * 1e12, 2) for value in cell_lags]},
     }
 
     # delays at the swing: the replica at its own stimulus, the main line on PRBS7 at the line's data swing

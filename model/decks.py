@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from freda import views
+from freda import tx, views
 
 ROOT          = Path(__file__).resolve().parents[1]
 FFE_ASSEMBLY  = ROOT / "spice" / "ffe.sp"
@@ -273,3 +273,57 @@ def tap_offset_deck(header, netlist, mismatched, codes, seeds):
             lines.append(f"cw_{node} {node} 0 {{1f*cscale}}")
         control += [f"let offset{seed} = v(op{seed}) - v(on{seed})", f"print offset{seed}"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# CTLE at the channel's swing: channel, rx_term, CTLE and the line input
+# ---------------------------------------------------------------------------
+def ctle_transient_deck(header, netlist, ctle, stimulus, stop, channel, step=2e-12, data_name="ctle_wave.txt"):
+    """Transient of the bench source through the channel into rx_term and the CTLE at code CTLE. The CTLE
+    drives the line input as in the FFE: the coupling, tap 0 at full scale on the TIA, and cell 1's input
+    transconductors on diode loads, which give the cell's gate load without its 240 code devices."""
+    netlist_text = Path(netlist).read_text()
+    bias, _ = bias_hookup(netlist_text, ["i_ctle", "i_tap0"], footers_absent=6)
+    fins = views.input_fins(netlist_text)
+    levels = ctle_levels(ctle) | tap_levels(0, TAP_FULL)
+    text = [f"* FREDA model CTLE at code {ctle} on the channel, transient",
+            f".include {header}",
+            f".include {netlist}",
+            f".include {channel}",
+            "vdd vdd 0 {vdd}",
+            *bias,
+            *code_sources(levels),
+            "",
+            "* bench source behind 2 x 50 ohm, channel and pads",
+            tx.pwl_source("vtxp", "txp", "0", stimulus.time, stimulus.positive),
+            tx.pwl_source("vtxn", "txn", "0", stimulus.time, stimulus.negative),
+            "rtxp txp chp 50",
+            "rtxn txn chn 50",
+            "xpad_near chp chn pads",
+            "xchannel chp chn padp padn channel",
+            "xpad_far padp padn pads",
+            "",
+            "* rx_term, CTLE and the line input",
+            "xterm padp padn inp inn vdd 0 rx_term",
+            "xctle inp inn ctlep ctlen c0 c1 c2 i_ctle vdd 0 ctle",
+            "ccouplep ctlep line0p {2p*cscale}",
+            "ccouplen ctlen line0n {2p*cscale}",
+            "rbiasp line0p linebias {500k*rscale}",
+            "rbiasn line0n linebias {500k*rscale}",
+            "nbiasp linebias linebias vdd vdd pmos_lvt l=20n nfin=2",
+            "nbiasn linebias linebias 0 0 nmos_lvt l=20n nfin=2",
+            "xtap0 line0p line0n sump sumn t0s t0m0 t0m1 t0m2 t0m3 i_tap0 vdd 0 tap",
+            "xtia sump sumn outp outn vdd 0 tia",
+            f"ncellpp celln line0p vdd vdd pmos_lvt l=20n nfin={fins}",
+            f"ncellpn celln line0p 0 0 nmos_lvt l=20n nfin={fins}",
+            f"ncellnp cellp line0n vdd vdd pmos_lvt l=20n nfin={fins}",
+            f"ncellnn cellp line0n 0 0 nmos_lvt l=20n nfin={fins}"]
+    for node in ("cellp", "celln"):
+        text += [f"nd{node}p {node} {node} vdd vdd pmos_lvt l=20n nfin={fins}",
+                 f"nd{node}n {node} {node} 0 0 nmos_lvt l=20n nfin={fins}"]
+    for node in ("inp", "inn", "ctlep", "ctlen", "line0p", "line0n", "outp", "outn"):
+        text.append(f"cw_{node} {node} 0 {{1f*cscale}}")
+    text += ["cw_sump sump 0 {5f*cscale}", "cw_sumn sumn 0 {5f*cscale}"]
+    vectors = "v(padp)-v(padn) v(ctlep)-v(ctlen) v(line0p)-v(line0n)"
+    control = [".control", f"tran {step:.3e} {stop:.4e}", f"wrdata {data_name} {vectors}", ".endc", ".end"]
+    return "\n".join(text + control) + "\n"

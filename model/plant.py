@@ -8,7 +8,7 @@ import numpy as np
 
 from freda import tx
 
-from . import link
+from . import link, saturation
 
 WORD_BITS     = 32
 VOTES         = 4
@@ -116,9 +116,10 @@ class Slice:
     # cursors
     # -----------------------------------------------------------------------
     def pulses(self, ctle):
-        """Full-scale pulse of each tap and the main tap's sampling instant, for one CTLE code."""
+        """Full-scale pulse of each tap at the line's swing and the main tap's sampling instant, for one
+        CTLE code."""
         if ctle not in self._pulses:
-            time, rows = link.tap_pulses(self.table, ctle)
+            time, rows = saturation.equivalent_pulses(self.table, ctle)
             peak = int(np.argmax(rows[1]))
             self._pulses[ctle] = (time, rows, time[peak])
         return self._pulses[ctle]

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from freda import slicing, spice
+from freda import slicing, spice, tx
 from model import characterise, decks, evaluate, eye, link, offsets
 
 PERIOD = 250e-12
@@ -75,6 +75,24 @@ def test_every_line_cell_takes_its_bias_from_the_hookup():
     assert sum(line.startswith("nfoot_absent") and "nfin=480" in line for line in lines) == 2
     with pytest.raises(decks.DeckError):
         decks.bias_hookup(SMALL_BIAS, ["i_nothing"], footers_absent=0)
+
+
+def test_ctle_swing_deck_drives_the_line_input(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SMALL_BIAS.replace("NMFOOT vssv", "NMNTAp x inp vssv vss nmos_lvt l=20n nfin=6\nNMFOOT vssv"))
+    stimulus = tx.stimulus(8, lead_in=0.1e-9)
+    text = decks.ctle_transient_deck("header.spice", netlist, 5, stimulus, 3e-9, "channel.sp")
+    lines = text.splitlines()
+    assert ".include channel.sp" in lines
+    assert "xctle inp inn ctlep ctlen c0 c1 c2 i_ctle vdd 0 ctle" in lines
+    assert {"vc0 c0 0 {vdd}", "vc1 c1 0 {0}", "vc2 c2 0 {vdd}"} <= set(lines)
+    assert {"vt0s t0s 0 {0}", "vt0m0 t0m0 0 {vdd}", "vt0m3 t0m3 0 {vdd}"} <= set(lines)
+    assert any(line.startswith("xtap0 line0p line0n sump sumn") for line in lines)
+    assert sum("nfin=6" in line and line.startswith("ncell") for line in lines) == 4
+    assert "tran 2.000e-12 3.0000e-09" in lines
+    assert any(line.startswith("wrdata ") and "v(line0p)-v(line0n)" in line for line in lines)
+    with pytest.raises(decks.DeckError):
+        decks.ctle_transient_deck("header.spice", netlist, 8, stimulus, 3e-9, "channel.sp")
 
 
 # ---------------------------------------------------------------------------
