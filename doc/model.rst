@@ -7,7 +7,9 @@
 =========
 
 The link model is the NumPy package ``model``. It builds the pulse response of every tap at the slicer input
-from small-signal runs of the slice's own schematics at one corner, places the taps by the delay line's code,
+from small-signal runs of the slice's own schematics at one corner, with the compression of the CTLE and the
+delay cells at the data's swing taken from transients of the same schematics, places the taps by the delay
+line's code,
 and from those pulses gives the deterministic PRBS7 eye, the statistical eye at a bit error rate of 1e-12 and a
 word-level plant that the logic bench closes its loops around. Every parameter comes from block runs that the
 model bench makes at the same corner. Nothing is carried over from another bench or another corner.
@@ -44,7 +46,37 @@ same pulse one UI later with weight −0.113 against 0.887. The AC runs cover 20
 Each response is resampled on the IFFT grid (512 UI record, 32 points a UI) with its delay taken out, held at
 its first value below 200 MHz and cut above 40 GHz, where the source and the channel have no energy left.
 
-1.2 Delay line and taps
+1.2 Compression at the swing
+----------------------------
+
+The CTLE and the delay cells compress the data's swing, so the model passes the source's PRBS7 through them in
+the time domain. The pattern repeats, so every waveform is periodic over 127 UI and is computed on a grid of 32
+points a UI. The line input (line node 0) is the source's symbols, de-emphasis included, through the spectrum of
+section 1.1 up to that node, followed by the CTLE's saturation. Each cell k then takes the node before it through
+its own small-signal response :math:`V_k/V_{k-1}` from the chain run, followed by the cell's saturation:
+
+.. math::
+
+   v_0 = L_c \tanh\bigl((h_0 * s)/L_c\bigr), \qquad v_k = L_d \tanh\bigl((h_k * v_{k-1})/L_d\bigr), \quad k = 1 \dots 4 .
+
+The taps and the TIA are linear. The pulse of tap k is the response that gives :math:`v_k` exactly for this
+pattern (the spectrum of :math:`v_k` over that of the symbols) times the tap transfer G. It is placed on the
+record of section 1.1 over one period, from 16 UI before the main tap's peak. The deterministic eye of PRBS7 is
+therefore the eye of the compressed waveform. The statistical eye, the tap fit and the plant take the same pulses
+as the slice's response at the swing, so the compression enters the statistical eye through its cursors and
+the error-rate estimate assumes that other patterns compress as PRBS7 does.
+
+:math:`L_c` is fitted on a transient of 64 PRBS7 bits from the bench source through the channel into rx_term and
+the CTLE at code 7, which drives the line input as in the FFE: the coupling, tap 0 at full scale on the TIA, and
+cell 1's input transconductors on diode loads. The pad voltage of that run through the chain run's
+:math:`V_0/V_{pad}` at code 7 gives the linear line input, which is shifted by the lag of the best
+cross-correlation (within ±30 ps) and compared with the line input by least squares over the bits after the
+16th. :math:`L_d` is the median of the same fit over cells 1 to 3 of the three line data runs (section 1.3),
+each cell against the line run's response of that cell at the same code. A level of 5 V, the top of the
+search, means no compression. The level fitted at CTLE code 7 is taken for every CTLE code, and the lags are
+recorded in the table but not used, because the delay at the swing is placed as section 1.3 describes.
+
+1.3 Delay line and taps
 -----------------------
 
 The chain run is made at the reference code, the code whose 4 GHz phase delay is nearest 62.5 ps a cell. The
@@ -60,11 +92,11 @@ small-signal delay plus that excess. At another code d the pulse of tap k moves 
    \Delta_k = k\,\bigl(\tau(d)\cdot s_{main} - \tau_{ss}(d_{ref})\bigr),
 
 where :math:`\tau_{ss}(d_{ref})` is the small-signal delay that the chain run's responses carry and
-:math:`s_{main}` is the plant's main_scale. The gain change of a cell with the code (below 0.01 dB) and with the
-swing is neglected. Each tap's pulse-peak time is compared with that of tap 0 plus k × 62.5 ps, and the worst
-distance in UI is tap_timing_ui.
+:math:`s_{main}` is the plant's main_scale. The gain change of a cell with the code (below 0.01 dB) is
+neglected, and its compression at the swing is that of section 1.2. Each tap's pulse-peak time is compared with
+that of tap 0 plus k × 62.5 ps, and the worst distance in UI is tap_timing_ui.
 
-1.3 Replica, phase detector and error threshold
+1.4 Replica, phase detector and error threshold
 ------------------------------------------------
 
 The replica run gives the two-cell phase delay at 4 GHz per code (five codes, interpolated), and three replica
@@ -82,7 +114,7 @@ in a transient at the reference code with the stimulus at its own swing. The err
 code is interpolated from the thresholds that a tracker finds at codes 0, 16 and 31 on an error slicer with the
 edac.
 
-1.4 Statistical eye
+1.5 Statistical eye
 -------------------
 
 At each of 32 phases across the UI the cursors are sampled from 4 UI before to 60 UI after the main cursor. The
@@ -106,11 +138,11 @@ threshold to the 1e-12 levels at the best phase, the worse of the two placements
 the phases where that distance stays positive. A rate from the model is an estimate that assumes the noise, the
 jitter and the offsets the bench prints beside it.
 
-1.5 Deterministic eye
+1.6 Deterministic eye
 ---------------------
 
-The deterministic eye superposes the pulse for three periods of PRBS7 and measures the last period with
-``freda.measure.eye``, the lane's own definition.
+The deterministic eye superposes the pulse at the swing for three periods of PRBS7 and measures the last period
+with ``freda.measure.eye``, the lane's own definition.
 
 2. Block runs
 =============
@@ -147,8 +179,13 @@ The following table lists each run, what the model takes from it and its size.
      - 4 × 1 ns at 0.5 ps
    * - line data
      - four cells on the switched bias cell, PRBS7 at 0.27 Vppd, codes 0, 32 and 63
-     - the data's delay a cell at the line's swing
+     - the data's delay a cell at the line's swing, the cells' saturation level
      - 3 × 5.3 ns at 1 ps
+   * - CTLE at the swing
+     - bench source, channel, rx_term and CTLE at code 7 on the line input (coupling, tap 0 on the TIA, cell 1's
+       input stage), 64 PRBS7 bits
+     - the CTLE's saturation level
+     - 1 × 6.6 ns at 2 ps
    * - error threshold
      - error slicer and edac, halving tracker
      - threshold at dlev 0, 16 and 31
@@ -177,7 +214,7 @@ offset is the middle of the two switching points (each bracketed by the first an
 3. Plant for the logic bench
 ============================
 
-``model.plant.Slice`` transmits its own PRBS7 or PRBS31 through the pulses and returns one 32-bit word of data
+``model.plant.Slice`` transmits its own PRBS7 or PRBS31 through the pulses at the swing (section 1.2) and returns one 32-bit word of data
 and error bits and four PD votes per call of ``word``. Data bits are the sign of the sample at the main tap's
 pulse peak. The table of each corner is tests/cases/model_{tt,ss,ff}.json, written by the model bench (``make
 model-tables``). The keyword arguments of ``from_table`` are listed below.
@@ -210,9 +247,11 @@ model-tables``). The keyword arguments of ``from_table`` are listed below.
 4. Figures
 ==========
 
-The figures below are model figures from the model bench in the CI run of revision 548a79e on the schematic, at
-tt, ss and ff. The codes are those the logic reached in its bring-up on the model. The 1e-12 margins are estimates
-that assume the noise, jitter and offsets listed with them.
+The figures below are model figures from the model bench on the schematic at tt, ss and ff, run by make
+model-tables on 2026-12-21 with the code of revision 9d713fc, which was not yet committed then, so the tables in
+tests/cases record 38814d4-dirty. The codes are those the
+logic reached in its bring-up on the model. The 1e-12 margins are estimates that assume the noise, jitter and
+offsets listed with them.
 
 .. list-table::
    :header-rows: 1
@@ -233,6 +272,10 @@ that assume the noise, jitter and offsets listed with them.
      - 9.9, 13.0, 15.8
      - 7.2, 9.3, 11.5
      - 12.3, 15.8, 19.9
+   * - saturation levels of the CTLE and the cells (mV)
+     - 240.5, 184.5
+     - 232.2, 154.4
+     - 273.1, 178.6
    * - dcode_main, dcode_rep from the logic
      - 21, 20
      - 20, 19
@@ -241,81 +284,103 @@ that assume the noise, jitter and offsets listed with them.
      - 57.6
      - 54.6
      - 57.5
-   * - CTLE code, tap codes 0 to 4
-     - 7, (−4, 15, −2, 3, 1)
-     - 6, (−4, 15, −3, 2, 2)
-     - 7, (−4, 15, −1, 1, 0)
+   * - CTLE code, tap codes 0 to 4, dlev code
+     - 5, (−3, 15, 0, 2, 0), 8
+     - 5, (−2, 15, −2, 0, 2), 8
+     - 7, (−2, 15, −1, 1, 1), 8
    * - PRBS7 eye height (mV) and width (UI), deterministic
-     - 318.7, 0.760
-     - 186.4, 0.762
-     - 371.9, 0.771
+     - 247.5, 0.845
+     - 161.2, 0.807
+     - 346.0, 0.834
    * - noise at the slicer input, 10 MHz to 40 GHz (mV rms)
-     - 2.75
-     - 2.49
+     - 2.63
+     - 2.41
      - 2.98
    * - data slicer offset σ, taps' offset σ, 12 seeds each (mV)
-     - 2.20, 4.66
-     - 2.43, 3.73
-     - 2.35, 6.61
+     - 2.20, 4.53
+     - 2.43, 4.63
+     - 2.35, 7.63
    * - PRBS31 wander (mV rms)
-     - 1.85
-     - 0.94
-     - 2.04
+     - 1.25
+     - 0.65
+     - 1.77
    * - margin_mv, margin_ui at 1e-12, offset at ±3σ
-     - 218.9, 0.543
-     - 109.7, 0.498
-     - 271.5, 0.570
+     - 170.1, 0.650
+     - 90.7, 0.538
+     - 241.2, 0.629
    * - tap_timing_ui (worst tap peak against k × 62.5 ps)
-     - 0.337
-     - 0.517
-     - 0.457
+     - 0.343
+     - 0.530
+     - 0.460
    * - bring-up to READY (µs)
      - 7.56
      - 7.52
      - 7.44
-   * - bench run time under the load of CI, wall and CPU (minutes)
-     - 12.2, 20.8
-     - 12.2, 21.0
-     - 20.5, 36.0
+   * - bench run time on the shared machine, wall and CPU (minutes)
+     - 10.1, 24.9
+     - 10.8, 27.4
+     - 18.7, 42.3
+
+The CTLE run at the swing takes 23 to 25 s of CPU a corner, the fits and the compressed pulses about 2 s more.
+On the compressed model the logic settles on a lower CTLE code at tt and ss (5 against 7 and 6 on the linear
+model), which gives a larger eye there than the codes of the linear model do (247.5 against 203.0 mV at tt).
 
 The replica's excess at its stimulus is about twice the main line's on data, so the loop settles where the
-replica's two cells make 125 ps and the data's cells run 4.9 to 7.9 ps short in the model. The lane at the same
-codes measures 58.5 to 60.4 ps a cell on transistors (lane note), because its line runs at about 0.34 Vppd where
-the model's line data run takes 0.27 Vppd.
+replica's two cells make 125 ps and the data's cells run 4.9 to 7.9 ps short in the model. The lane at the
+codes of revision 548a79e measures 58.5 to 60.4 ps a cell on transistors (lane note), because its line runs at
+about 0.34 Vppd where the model's line data run takes 0.27 Vppd.
 
 5. Limitations
 ==============
 
-The pulses are small-signal except for the delay a cell, which carries the excess at the swing. The gain of the
-cells, the CTLE and the TIA at the line's swing is not modelled, so the model's eye is larger than the
-transistor eye (model_agreement in signoff/pending). The table below compares the model's PRBS7 swing at the
-line nodes, from the tables in tests/cases at the logic's CTLE code, with the lane's in the CI run of revision
-548a79e. The CTLE gives up 1.2 to 1.3 times and the first cell a further 1.2 to 1.3 times against the linear
-model, which accounts for most of the factor of two between the eyes at tt and ss.
+The taps and the TIA are linear, the saturations are memoryless, and the CTLE's level is fitted at code 7 only.
+The table below compares the model with the lane (schematic) in the CI run of revision 548a79e, at that run's
+codes, which the logic found on the linear model. The linear figures are those the run printed. The figures
+with compression were computed with the model of revision 9d713fc from the same run's tables and block runs,
+with the CTLE's level taken from CTLE runs of section 2 on the same cells at each corner, and were not made by a
+lane run.
 
 .. list-table::
    :header-rows: 1
 
-   * - swing (mVppd)
+   * - figure
      - tt
      - ss
      - ff
-   * - line input, model and lane
-     - 468.1, 349.5
-     - 444.8, 340.8
-     - 400.0, 328.5
-   * - cell 1 output, model and lane
-     - 478.1, 282.1
-     - 419.1, 237.4
-     - 408.2, 284.4
-   * - eye height, model and lane (mV)
-     - 318.7, 155.5
-     - 186.4, 89.1
-     - 371.9, 291.1
- The line data runs take the delay bench's 0.27 Vppd, while
-the lane's line input runs at about 0.35 Vppd peak to peak, so the model's main line is a few ps a cell faster
-than the lane's data. The PD's hysteresis is printed and not modelled, and the PD's own noise is not in the
-votes. The slicer's aperture and its own noise are not in the statistical eye.
+   * - saturation levels :math:`L_c`, :math:`L_d` (mV)
+     - 240.5, 184.5
+     - 232.2, 154.4
+     - 273.1, 178.5
+   * - line input, linear, with compression and lane (mVppd)
+     - 468.8, 360.9, 349.5
+     - 444.8, 345.1, 340.8
+     - 400.9, 341.1, 328.5
+   * - cell 1 output, linear, with compression and lane (mVppd)
+     - 478.1, 283.6, 282.1
+     - 418.6, 243.5, 237.4
+     - 409.1, 270.2, 284.4
+   * - eye height, linear, with compression and lane (mV)
+     - 318.7, 203.0, 155.5
+     - 186.4, 110.8, 89.1
+     - 371.9, 281.9, 291.1
+   * - model_error_pct, linear and with compression
+     - 105.0, 30.5
+     - 109.3, 24.4
+     - 27.8, 3.2
+
+With compression the line swings come within 5 % of the lane's, and the TIA output's rms within 4 % (139 against
+137 mV at tt). After alignment the model's TIA output correlates with the lane's at 0.989, 0.994 and 0.987,
+which leaves 21, 9 and 28 mV rms of difference at tt, ss and ff. The eye is set by a few bits just after a
+transition, which the lane takes 20 to 28 mV nearer the threshold at tt. Over one PRBS7 period the lane's
+waveform divided by the symbols has cursors of about 1 mV rms from 9 to 60 UI at tt and ff, against 0.5 to
+0.6 mV in the model, and the deterministic eye adds all of them. Their cause is not found, so model_agreement
+stays open at tt and ss (signoff/pending). The codes that the logic finds on the compressed model differ from
+those of the table (section 4), and no lane has been run at them.
+
+The line data runs take the delay bench's 0.27 Vppd, while the lane's line input runs at about 0.35 Vppd peak
+to peak, so the model's main line is a few ps a cell faster than the lane's data. The PD's hysteresis is printed
+and not modelled, and the PD's own noise is not in the votes. The slicer's aperture and its own noise are not
+in the statistical eye.
 
 6. Design failures
 ==================
@@ -341,3 +406,14 @@ votes. The slicer's aperture and its own noise are not in the statistical eye.
   bias view's operating point against the cells' at ff) is open.
 - The bench takes 10.6 and 11.0 CPU minutes at tt and ss against about 8, most of it in operating points of
   the chain and line decks (about 10 s each) and in the PD ramp of 12 seeds.
+- The linear model (pulses from small-signal AC, the delay excess at the swing) gave eyes 1.3 to 2.1 times the
+  lane's, model_error_pct 105.0, 109.3 and 27.8 at tt, ss and ff, because the CTLE and the cells compress the
+  PRBS7 swing 1.3 to 1.8 times. The saturations of section 1.2 bring the errors to 30.5, 24.4 and 3.2 % at the
+  same codes.
+- The first equivalent pulses divided by the grid step twice and came out 5e11 times too large, which the eye
+  of 1e14 mV showed at once. The unit test of the uncompressed pulses against the small-signal ones holds it.
+- Three further structures were tried offline at the codes of revision 548a79e and not kept. An extra pole a
+  cell at the swing, fitted with the level on the line data runs (up to 12 ps), lowered the tt eye to 190 mV
+  only while its delay also moved the taps, and by 3 % at most once that delay was taken out of the tap
+  placement. A saturation at the TIA output lowered the eye by 2 % at a level of 400 mV and by 4 % at 300 mV. A slew limit at the TIA output has nothing to fit, because the lane's TIA output slews faster than the
+  model's (14 against 10 mV/ps at most at tt).
