@@ -199,6 +199,18 @@ def cell_levels(folder, freq, responses):
     return np.array(levels), np.array(lags)
 
 
+def cell_saturation(fits):
+    """Level of each of the four cells from the fits of cells 1 to 3 at each swing code (code by code).
+    Cell 1 keeps its own, because its input carries the source's edges as the CTLE's output does in the FFE,
+    and cells 2 to 4 take the median of cells 2 and 3."""
+    fits = np.asarray(fits, dtype=float)
+    if fits.size != 3 * len(SWING_CODES) or not np.all(np.isfinite(fits)) or np.any(fits <= 0):
+        raise CharacterisationError("one positive level a cell (1 to 3) and swing code is needed")
+    fits = fits.reshape(len(SWING_CODES), 3)
+    later = float(np.median(fits[:, 1:]))
+    return [float(np.median(fits[:, 0])), later, later, later]
+
+
 def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, threads=3):
     """Run the blocks at CORNER and return the model's table for it."""
     vdd = corner["vdd"]
@@ -274,11 +286,12 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, t
         "chain_supply_ma": round(float(current) * 1e3, 4),
         "saturation_kind": (f"level * tanh(v / level) after the linear response, fitted by least squares: the "
                             f"CTLE's at the line input from a transient of {CTLE_BITS} PRBS7 bits of the bench "
-                            f"source through the channel at CTLE code {PROBE_CTLE}, the cells' as the median "
-                            f"over cells 1 to 3 of the line data runs"),
+                            f"source through the channel at CTLE code {PROBE_CTLE}, cell 1's as the median of its "
+                            f"fits in the line data runs, cells 2 to 4's as the median of the fits of cells 2 and "
+                            f"3; cell_fits_mv by code of SWING_CODES, then cell"),
         "saturation": {"ctle_mv": round(ctle_level * 1e3, 2),
                        "ctle_lag_ps": round(ctle_lag * 1e12, 2),
-                       "cell_mv": round(float(np.median(cell_fits)) * 1e3, 2),
+                       "cell_mv": [round(value * 1e3, 2) for value in cell_saturation(cell_fits)],
                        "cell_fits_mv": [round(float(value) * 1e3, 2) for value in cell_fits],
                        "cell_lags_ps": [round(float(value) * 1e12, 2) for value in cell_lags]},
     }

@@ -14,6 +14,7 @@ LAG_SPAN      = 30e-12              # s, search of the output's lag behind the l
 LEVEL_RANGE   = (0.02, 5.0)         # V, a level at the top is no compression
 PERIOD_BITS   = 127
 WINDOW_PRE_UI = 16                  # equivalent pulse kept from this far before the main tap's peak
+CELLS         = 4
 
 
 class SaturationError(ValueError):
@@ -99,26 +100,28 @@ def symbol_spectrum(bits, oversample=link.OVERSAMPLE):
 
 
 def levels_of(table):
+    """Saturation level (V) of the CTLE and of each of the four cells."""
     entry = table.get("saturation")
     if not isinstance(entry, dict):
         raise SaturationError("the table holds no saturation levels (saturation)")
     try:
-        ctle, cell = float(entry["ctle_mv"]) * 1e-3, float(entry["cell_mv"]) * 1e-3
+        ctle = float(entry["ctle_mv"]) * 1e-3
+        cells = np.asarray(entry["cell_mv"], dtype=float) * 1e-3
     except (KeyError, TypeError, ValueError):
-        raise SaturationError("saturation must hold ctle_mv and cell_mv") from None
-    if not (ctle > 0 and cell > 0):
-        raise SaturationError("saturation levels must be positive")
-    return ctle, cell
+        raise SaturationError("saturation must hold ctle_mv and four cell_mv") from None
+    if cells.shape != (CELLS,) or not (ctle > 0 and np.all(cells > 0)):
+        raise SaturationError("saturation levels must be positive, one for the CTLE and one a cell")
+    return ctle, cells
 
 
 def line_waves(table, ctle, bits=None):
     """One period of the repeated PRBS7 at each line node (line 0 to 4) for CTLE code CTLE: the pads to
-    line 0 linear and then the CTLE's saturation, each cell linear and then the cell's saturation."""
+    line 0 linear and then the CTLE's saturation, each cell linear and then its own saturation."""
     bits = measure.prbs7(PERIOD_BITS) if bits is None else np.asarray(bits)
     key = str(int(ctle))
     if key not in table["line_over_pad"]:
         raise SaturationError(f"CTLE code {ctle} is not in the table")
-    ctle_level, cell_level = levels_of(table)
+    ctle_level, cell_levels = levels_of(table)
     freq = np.asarray(table["freq_hz"], dtype=float)
     grid, step, count = periodic_grid(bits.size)
     load = link.resample(freq, link.complex_array(table["pad_impedance"], "pad_impedance"), grid, hold=True)
@@ -128,9 +131,11 @@ def line_waves(table, ctle, bits=None):
 
     linear = np.fft.irfft(symbols * front * link.resample(freq, nodes[0], grid) / step, count)
     waves = [saturate(linear, ctle_level)]
-    for cell in range(1, len(nodes)):
+    if len(nodes) != CELLS + 1:
+        raise SaturationError(f"line_over_pad must hold {CELLS + 1} line nodes")
+    for cell in range(1, CELLS + 1):
         ratio = link.resample(freq, nodes[cell] / nodes[cell - 1], grid)
-        waves.append(saturate(np.fft.irfft(np.fft.rfft(waves[-1]) * ratio, count), cell_level))
+        waves.append(saturate(np.fft.irfft(np.fft.rfft(waves[-1]) * ratio, count), cell_levels[cell - 1]))
     return np.arange(count) * step, np.array(waves), symbols
 
 

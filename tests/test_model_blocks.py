@@ -95,6 +95,22 @@ def test_ctle_swing_deck_drives_the_line_input(tmp_path):
         decks.ctle_transient_deck("header.spice", netlist, 8, stimulus, 3e-9, "channel.sp")
 
 
+@pytest.mark.parametrize("first, later", [(0.16, 0.19), (0.21, 0.15)])
+def test_cell_saturation_keeps_cell_one_apart(first, later):
+    fits = []
+    for shift in (-0.004, 0.0, 0.003):
+        fits += [first + shift, later - shift, later + shift / 2]
+    levels = characterise.cell_saturation(fits)
+    assert levels[0] == pytest.approx(first, abs=1e-12)
+    assert levels[1:] == [pytest.approx(later, abs=2e-3)] * 3
+
+
+def test_cell_saturation_refuses_garbled_fits():
+    for fits in ([0.18] * 8, [0.18] * 8 + [np.nan], [0.18] * 8 + [-0.1]):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.cell_saturation(fits)
+
+
 # ---------------------------------------------------------------------------
 # comparators
 # ---------------------------------------------------------------------------

@@ -19,8 +19,10 @@ FREQ  = np.arange(1, 201) * 200e6   # the tables' AC grid
 
 
 def with_levels(ctle_mv, cell_mv):
+    """TABLE with the CTLE's level and the cells' (one for all four, or a list)."""
     table = copy.deepcopy(TABLE)
-    table["saturation"] = {"ctle_mv": ctle_mv, "cell_mv": cell_mv}
+    cells = list(cell_mv) if np.ndim(cell_mv) else [cell_mv] * 4
+    table["saturation"] = {"ctle_mv": ctle_mv, "cell_mv": cells}
     return table
 
 
@@ -117,6 +119,13 @@ def test_a_lower_cell_level_gives_a_smaller_swing_down_the_line():
         assert np.max(np.abs(low[cell])) <= 0.1
 
 
+def test_each_cell_takes_its_own_level():
+    _, plain, _ = saturation.line_waves(with_levels(1e6, 1e6), 7)
+    _, waves, _ = saturation.line_waves(with_levels(1e6, [1e6, 100.0, 1e6, 1e6]), 7)
+    assert np.allclose(waves[:2], plain[:2])
+    assert np.max(np.abs(waves[2])) <= 0.1 < np.max(np.abs(plain[2]))
+
+
 def test_equivalent_pulses_without_compression_are_the_small_signal_pulses():
     time, rows = saturation.equivalent_pulses(with_levels(1e6, 1e6), 7)
     small_time, small = link.tap_pulses(TABLE, 7)
@@ -146,7 +155,8 @@ def test_equivalent_pulse_gives_back_the_compressed_wave():
 def test_line_waves_refuse_a_table_without_levels():
     table = copy.deepcopy(TABLE)
     table.pop("saturation", None)
-    for broken in (table, with_levels(-1.0, 100.0), with_levels(200.0, 0.0)):
+    for broken in (table, with_levels(-1.0, 100.0), with_levels(200.0, 0.0), with_levels(200.0, [100.0] * 3),
+                   with_levels(200.0, [100.0, -5.0, 100.0, 100.0])):
         with pytest.raises(saturation.SaturationError):
             saturation.line_waves(broken, 7)
     garbled = copy.deepcopy(TABLE)
