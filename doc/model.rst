@@ -53,11 +53,11 @@ The CTLE and the delay cells compress the data's swing, so the model passes the 
 the time domain. The pattern repeats, so every waveform is periodic over 127 UI and is computed on a grid of 32
 points a UI. The line input (line node 0) is the source's symbols, de-emphasis included, through the spectrum of
 section 1.1 up to that node, followed by the CTLE's saturation. Each cell k then takes the node before it through
-its own small-signal response :math:`V_k/V_{k-1}` from the chain run, followed by the cell's saturation:
+its own small-signal response :math:`V_k/V_{k-1}` from the chain run, followed by its own saturation:
 
 .. math::
 
-   v_0 = L_c \tanh\bigl((h_0 * s)/L_c\bigr), \qquad v_k = L_d \tanh\bigl((h_k * v_{k-1})/L_d\bigr), \quad k = 1 \dots 4 .
+   v_0 = L_c \tanh\bigl((h_0 * s)/L_c\bigr), \qquad v_k = L_k \tanh\bigl((h_k * v_{k-1})/L_k\bigr), \quad k = 1 \dots 4 .
 
 The taps and the TIA are linear. The pulse of tap k is the response that gives :math:`v_k` exactly for this
 pattern (the spectrum of :math:`v_k` over that of the symbols) times the tap transfer G. It is placed on the
@@ -71,9 +71,11 @@ the CTLE at code 7, which drives the line input as in the FFE: the coupling, tap
 cell 1's input transconductors on diode loads. The pad voltage of that run through the chain run's
 :math:`V_0/V_{pad}` at code 7 gives the linear line input, which is shifted by the lag of the best
 cross-correlation (within ±30 ps) and compared with the line input by least squares over the bits after the
-16th. :math:`L_d` is the median of the same fit over cells 1 to 3 of the three line data runs (section 1.3),
-each cell against the line run's response of that cell at the same code. A level of 5 V, the top of the
-search, means no compression. The level fitted at CTLE code 7 is taken for every CTLE code, and the lags are
+16th. The same fit is made on cells 1 to 3 of the three line data runs (section 1.3), each cell against the
+line run's response of that cell at the same code. :math:`L_1` is the median of cell 1's three fits, because its
+input carries the source's edges as the CTLE's output does in the FFE, and it fits 6 to 15 % lower than the
+cells behind it. :math:`L_2` to :math:`L_4` are the median of the six fits of cells 2 and 3, since the data run
+loads cell 4 with a stand-in. A level of 5 V, the top of the search, means no compression. The level fitted at CTLE code 7 is taken for every CTLE code, and the lags are
 recorded in the table but not used, because the delay at the swing is placed as section 1.3 describes.
 
 1.3 Delay line and taps
@@ -248,10 +250,9 @@ model-tables``). The keyword arguments of ``from_table`` are listed below.
 ==========
 
 The figures below are model figures from the model bench on the schematic at tt, ss and ff, run by make
-model-tables on 2026-12-21 with the code of revision 9d713fc, which was not yet committed then, so the tables in
-tests/cases record 38814d4-dirty. The codes are those the
-logic reached in its bring-up on the model. The 1e-12 margins are estimates that assume the noise, jitter and
-offsets listed with them.
+model-tables on 2026-12-21 with the code of revision 62b65bb, which was not yet committed then, so the tables
+in tests/cases record 3ba78ec-dirty. The codes are those the logic reached in its bring-up on the model. The
+1e-12 margins are estimates that assume the noise, jitter and offsets listed with them.
 
 .. list-table::
    :header-rows: 1
@@ -272,10 +273,10 @@ offsets listed with them.
      - 9.9, 13.0, 15.8
      - 7.2, 9.3, 11.5
      - 12.3, 15.8, 19.9
-   * - saturation levels of the CTLE and the cells (mV)
-     - 240.5, 184.5
-     - 232.2, 154.4
-     - 273.1, 178.6
+   * - saturation levels of the CTLE, cell 1 and cells 2 to 4 (mV)
+     - 240.5, 165.3, 186.9
+     - 232.2, 145.9, 155.7
+     - 273.1, 156.0, 183.0
    * - dcode_main, dcode_rep from the logic
      - 21, 20
      - 20, 19
@@ -285,45 +286,46 @@ offsets listed with them.
      - 54.6
      - 57.5
    * - CTLE code, tap codes 0 to 4, dlev code
-     - 5, (−3, 15, 0, 2, 0), 8
-     - 5, (−2, 15, −2, 0, 2), 8
-     - 7, (−2, 15, −1, 1, 1), 8
+     - 5, (−2, 15, 0, 2, 1), 8
+     - 5, (−3, 15, −2, 0, 3), 7
+     - 5, (−2, 15, −1, 1, 1), 8
    * - PRBS7 eye height (mV) and width (UI), deterministic
-     - 247.5, 0.845
-     - 161.2, 0.807
-     - 346.0, 0.834
+     - 239.9, 0.887
+     - 127.9, 0.812
+     - 284.4, 0.841
    * - noise at the slicer input, 10 MHz to 40 GHz (mV rms)
      - 2.63
-     - 2.41
-     - 2.98
+     - 2.45
+     - 2.97
    * - data slicer offset σ, taps' offset σ, 12 seeds each (mV)
-     - 2.20, 4.53
-     - 2.43, 4.63
+     - 2.20, 5.08
+     - 2.43, 4.95
      - 2.35, 7.63
    * - PRBS31 wander (mV rms)
-     - 1.25
-     - 0.65
-     - 1.77
+     - 1.39
+     - 0.61
+     - 1.68
    * - margin_mv, margin_ui at 1e-12, offset at ±3σ
-     - 170.1, 0.650
-     - 90.7, 0.538
-     - 241.2, 0.629
+     - 158.2, 0.650
+     - 63.3, 0.480
+     - 190.8, 0.610
    * - tap_timing_ui (worst tap peak against k × 62.5 ps)
-     - 0.343
+     - 0.342
      - 0.530
-     - 0.460
+     - 0.455
    * - bring-up to READY (µs)
      - 7.56
      - 7.52
      - 7.44
    * - bench run time on the shared machine, wall and CPU (minutes)
-     - 10.1, 24.9
-     - 10.8, 27.4
-     - 18.7, 42.3
+     - 11.3, 27.3
+     - 10.5, 25.3
+     - 20.8, 45.4
 
 The CTLE run at the swing takes 23 to 25 s of CPU a corner, the fits and the compressed pulses about 2 s more.
-On the compressed model the logic settles on a lower CTLE code at tt and ss (5 against 7 and 6 on the linear
-model), which gives a larger eye there than the codes of the linear model do (247.5 against 203.0 mV at tt).
+On the compressed model the logic settles on CTLE code 5 at every corner (7, 6 and 7 on the linear model),
+where the model's eye is larger than at the codes of the linear model (239.9, 127.9 and 284.4 against 185.3,
+105.6 and 267.2 mV, section 5).
 
 The replica's excess at its stimulus is about twice the main line's on data, so the loop settles where the
 replica's two cells make 125 ps and the data's cells run 4.9 to 7.9 ps short in the model. The lane at the
@@ -336,7 +338,7 @@ about 0.34 Vppd where the model's line data run takes 0.27 Vppd.
 The taps and the TIA are linear, the saturations are memoryless, and the CTLE's level is fitted at code 7 only.
 The table below compares the model with the lane (schematic) in the CI run of revision 548a79e, at that run's
 codes, which the logic found on the linear model. The linear figures are those the run printed. The figures
-with compression were computed with the model of revision 9d713fc from the same run's tables and block runs,
+with compression were computed with the model of revision 62b65bb from the same run's tables and block runs,
 with the CTLE's level taken from CTLE runs of section 2 on the same cells at each corner, and were not made by a
 lane run.
 
@@ -347,35 +349,36 @@ lane run.
      - tt
      - ss
      - ff
-   * - saturation levels :math:`L_c`, :math:`L_d` (mV)
-     - 240.5, 184.5
-     - 232.2, 154.4
-     - 273.1, 178.5
+   * - saturation levels :math:`L_c`, :math:`L_1`, :math:`L_2` to :math:`L_4` (mV)
+     - 240.5, 165.3, 186.9
+     - 232.2, 145.9, 155.7
+     - 273.1, 156.0, 183.0
    * - line input, linear, with compression and lane (mVppd)
      - 468.8, 360.9, 349.5
      - 444.8, 345.1, 340.8
      - 400.9, 341.1, 328.5
    * - cell 1 output, linear, with compression and lane (mVppd)
-     - 478.1, 283.6, 282.1
-     - 418.6, 243.5, 237.4
-     - 409.1, 270.2, 284.4
+     - 478.1, 268.7, 282.1
+     - 418.6, 236.6, 237.4
+     - 409.1, 253.2, 284.4
    * - eye height, linear, with compression and lane (mV)
-     - 318.7, 203.0, 155.5
-     - 186.4, 110.8, 89.1
-     - 371.9, 281.9, 291.1
+     - 318.7, 185.3, 155.5
+     - 186.4, 105.6, 89.1
+     - 371.9, 267.2, 291.1
    * - model_error_pct, linear and with compression
-     - 105.0, 30.5
-     - 109.3, 24.4
-     - 27.8, 3.2
+     - 105.0, 19.2
+     - 109.3, 18.6
+     - 27.8, 8.2
 
-With compression the line swings come within 5 % of the lane's, and the TIA output's rms within 4 % (139 against
-137 mV at tt). After alignment the model's TIA output correlates with the lane's at 0.989, 0.994 and 0.987,
-which leaves 21, 9 and 28 mV rms of difference at tt, ss and ff. The eye is set by a few bits just after a
-transition, which the lane takes 20 to 28 mV nearer the threshold at tt. Over one PRBS7 period the lane's
-waveform divided by the symbols has cursors of about 1 mV rms from 9 to 60 UI at tt and ff, against 0.5 to
-0.6 mV in the model, and the deterministic eye adds all of them. Their cause is not found, so model_agreement
-stays open at tt and ss (signoff/pending). The codes that the logic finds on the compressed model differ from
-those of the table (section 4), and no lane has been run at them.
+With compression the line input comes within 4 % of the lane's swing and cell 1's output within 5 % at tt and
+ss and 11 % at ff, and the TIA output's rms within 2, 5 and 7 % at tt, ss and ff. After alignment the model's
+TIA output correlates with the lane's at 0.988, 0.994 and 0.987, which leaves 21, 9 and 29 mV rms of
+difference. The eye is set by a few bits just after a transition, which the lane takes about 12 mV nearer the
+threshold than the model at tt. Over one PRBS7 period the lane's waveform divided by the symbols has cursors of
+about 1 mV rms from 9 to 60 UI at tt and ff, against 0.5 to 0.6 mV in the model, and the deterministic eye adds
+all of them. Their cause is not found, and the error at tt (19.2 %) is close to the limit. The codes that the
+logic finds on the compressed model differ from those of revision 548a79e (section 4), and no lane has been run
+at them, so model_agreement stays in signoff/pending until a lane run at the new codes.
 
 The line data runs take the delay bench's 0.27 Vppd, while the lane's line input runs at about 0.35 Vppd peak
 to peak, so the model's main line is a few ps a cell faster than the lane's data. The PD's hysteresis is printed
@@ -408,11 +411,15 @@ in the statistical eye.
   the chain and line decks (about 10 s each) and in the PD ramp of 12 seeds.
 - The linear model (pulses from small-signal AC, the delay excess at the swing) gave eyes 1.3 to 2.1 times the
   lane's, model_error_pct 105.0, 109.3 and 27.8 at tt, ss and ff, because the CTLE and the cells compress the
-  PRBS7 swing 1.3 to 1.8 times. The saturations of section 1.2 bring the errors to 30.5, 24.4 and 3.2 % at the
-  same codes.
+  PRBS7 swing 1.3 to 1.8 times.
+- One level for all four cells, the median of the fits of cells 1 to 3 (184.5, 154.4 and 178.6 mV), brought the
+  line swings within 5 % of the lane's but left model_error_pct at 30.5, 24.4 and 3.2 % (eyes of 203.0, 110.8
+  and 281.9 mV). Cell 1 fits 6 to 15 % lower than the cells behind it, and the eye follows the main tap's input
+  closely, so cell 1 now keeps its own level (section 1.2), which gives 19.2, 18.6 and 8.2 %.
 - The first equivalent pulses divided by the grid step twice and came out 5e11 times too large, which the eye
   of 1e14 mV showed at once. The unit test of the uncompressed pulses against the small-signal ones holds it.
-- Three further structures were tried offline at the codes of revision 548a79e and not kept. An extra pole a
+- Three further structures were tried offline at the codes of revision 548a79e with one level for all cells and
+  not kept. An extra pole a
   cell at the swing, fitted with the level on the line data runs (up to 12 ps), lowered the tt eye to 190 mV
   only while its delay also moved the taps, and by 3 % at most once that delay was taken out of the tap
   placement. A saturation at the TIA output lowered the eye by 2 % at a level of 400 mV and by 4 % at 300 mV. A slew limit at the TIA output has nothing to fit, because the lane's TIA output slews faster than the
