@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from freda import slicing, spice
+from freda import slicing, spice, tx
 from model import characterise, decks, evaluate, eye, link, offsets
 
 PERIOD = 250e-12
@@ -123,6 +123,40 @@ def test_every_line_cell_takes_its_bias_from_the_hookup():
     assert sum(line.startswith("nfoot_absent") and "nfin=480" in line for line in lines) == 2
     with pytest.raises(decks.DeckError):
         decks.bias_hookup(SMALL_BIAS, ["i_nothing"], footers_absent=0)
+
+
+def test_ctle_swing_deck_drives_the_line_input(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SMALL_BIAS.replace("NMFOOT vssv", "NMNTAp x inp vssv vss nmos_lvt l=20n nfin=6\nNMFOOT vssv"))
+    stimulus = tx.stimulus(8, lead_in=0.1e-9)
+    text = decks.ctle_transient_deck("header.spice", netlist, 5, stimulus, 3e-9, "channel.sp")
+    lines = text.splitlines()
+    assert ".include channel.sp" in lines
+    assert "xctle inp inn ctlep ctlen c0 c1 c2 i_ctle vdd 0 ctle" in lines
+    assert {"vc0 c0 0 {vdd}", "vc1 c1 0 {0}", "vc2 c2 0 {vdd}"} <= set(lines)
+    assert {"vt0s t0s 0 {0}", "vt0m0 t0m0 0 {vdd}", "vt0m3 t0m3 0 {vdd}"} <= set(lines)
+    assert any(line.startswith("xtap0 line0p line0n sump sumn") for line in lines)
+    assert sum("nfin=6" in line and line.startswith("ncell") for line in lines) == 4
+    assert "tran 2.000e-12 3.0000e-09" in lines
+    assert any(line.startswith("wrdata ") and "v(line0p)-v(line0n)" in line for line in lines)
+    with pytest.raises(decks.DeckError):
+        decks.ctle_transient_deck("header.spice", netlist, 8, stimulus, 3e-9, "channel.sp")
+
+
+@pytest.mark.parametrize("first, later", [(0.16, 0.19), (0.21, 0.15)])
+def test_cell_saturation_keeps_cell_one_apart(first, later):
+    fits = []
+    for shift in (-0.004, 0.0, 0.003):
+        fits += [first + shift, later - shift, later + shift / 2]
+    levels = characterise.cell_saturation(fits)
+    assert levels[0] == pytest.approx(first, abs=1e-12)
+    assert levels[1:] == [pytest.approx(later, abs=2e-3)] * 3
+
+
+def test_cell_saturation_refuses_garbled_fits():
+    for fits in ([0.18] * 8, [0.18] * 8 + [np.nan], [0.18] * 8 + [-0.1]):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.cell_saturation(fits)
 
 
 # ---------------------------------------------------------------------------
