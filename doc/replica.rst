@@ -85,8 +85,9 @@ into the cell output moves the decision.
 -----------
 
 The replica (spice/replica.sp) holds rep_in, a dummy tap on the line input where tap 0 sits in the main line,
-two dcell instances each driving a dummy tap, and the PD on the output of cell 2. The dummy taps carry code 0
-and no bias, with their outputs tied to vss. Every net between cells carries {1f*cscale*dlwire}. With the stimulus and the PD delays equal, the PD samples
+two dcell instances each driving a dummy tap, one dcode for the two cells, and the PD on the output of cell 2.
+The dummy taps carry code 0 and no bias, with their outputs tied to vss. Every net between cells carries
+{1f*cscale*dlwire}, and so does each thermometer line. With the stimulus and the PD delays equal, the PD samples
 the replica output D after its own stimulus edge. The vote is high ("too long") for D between 125 and 250 ps and
 low ("too short") between 0 and 125 ps.
 

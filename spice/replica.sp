@@ -21,9 +21,10 @@ Cbias     linebias vss    {0.15f*cscale*dlwire}
 Xtap0     line0p line0n vss vss vss vss vss vss vss vss vdd vss tap
 
 * ---- two cells --------------------------------------------------------------
-Xcell1    line0p line0n line1p line1n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
+Xcode     k3 k4 k5 t1 t2 t3 t4 t5 t6 t7 vdd vss dcode
+Xcell1    line0p line0n line1p line1n k0 k1 k2 t1 t2 t3 t4 t5 t6 t7 vfoot vdd vss dcell
 Xtap1     line1p line1n vss vss vss vss vss vss vss vss vdd vss tap
-Xcell2    line1p line1n line2p line2n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
+Xcell2    line1p line1n line2p line2n k0 k1 k2 t1 t2 t3 t4 t5 t6 t7 vfoot vdd vss dcell
 Xtap2     line2p line2n vss vss vss vss vss vss vss vss vdd vss tap
 
 * ---- phase detector on ck4 rising edges -------------------------------------
@@ -39,5 +40,12 @@ Cwline1n  line1n vss {1f*cscale*dlwire}
 Cwline2p  line2p vss {1f*cscale*dlwire}
 Cwline2n  line2n vss {1f*cscale*dlwire}
 Cwfoot    vfoot  vss {2f*cscale*dlwire}
+Cwt1      t1     vss {1f*cscale*dlwire}
+Cwt2      t2     vss {1f*cscale*dlwire}
+Cwt3      t3     vss {1f*cscale*dlwire}
+Cwt4      t4     vss {1f*cscale*dlwire}
+Cwt5      t5     vss {1f*cscale*dlwire}
+Cwt6      t6     vss {1f*cscale*dlwire}
+Cwt7      t7     vss {1f*cscale*dlwire}
 
 .ends replica
