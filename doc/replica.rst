@@ -86,10 +86,18 @@ into the cell output moves the decision.
 
 The replica (spice/replica.sp) holds rep_in, a dummy tap on the line input where tap 0 sits in the main line,
 two dcell instances each driving a dummy tap, one dcode for the two cells, and the PD on the output of cell 2.
-The dummy taps carry code 0 and no bias, with their outputs tied to vss. Every net between cells carries
-{1f*cscale*dlwire}, and so does each thermometer line. With the stimulus and the PD delays equal, the PD samples
+Every net between cells carries {1f*cscale*dlwire}, and so does each thermometer line. With the stimulus and the PD delays equal, the PD samples
 the replica output D after its own stimulus edge. The vote is high ("too long") for D between 125 and 250 ps and
 low ("too short") between 0 and 125 ps.
+
+The dummy taps are the cell tap_load, which is the tap as the line sees it at code 0 with its outputs and bias
+at vss. It holds the tap's input coupling (400 fF and 5 MΩ to the trip-point reference), the unit inverters of
+the four groups, the steering switches with their gates at the off levels, the dump switches with their gates
+at the on levels and the dump load. The sign inverter and the gates that decode each group's magnitude are left
+out, because their outputs are static in a dummy and only the switch gates, now tied to the rails, reach the
+unit nodes. Every cell of the replica therefore sees the same input load as a tap of the main line at code 0,
+with 68 of the tap's 127 devices. tap_load.sch is written from tap.sch by cells/tap_load/tap_load.py and must
+be written again whenever the tap changes.
 
 2. Ports
 ========
