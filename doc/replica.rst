@@ -99,6 +99,14 @@ unit nodes. Every cell of the replica therefore sees the same input load as a ta
 with 68 of the tap's 127 devices. tap_load.sch is written from tap.sch by cells/tap_load/tap_load.py and must
 be written again whenever the tap changes.
 
+With tap_load as the dummy taps and one dcode for the two cells, the replica bench at tt gave vote code 21, a
+two-cell phase delay of 117.86 ps and a lock error of 1.801 ps a cell, against 21, 117.81 ps and 1.792 ps in the
+CI run at 548a79e, and the same power to 0.1 µW (signoff sim of the replica bench at tt, schematic, 21 December
+2026, 23 minutes). Part of the 0.05 ps is the decoder's, because the data delay of the delay bench's line, which
+the same run measures at the same codes and which has no dummy tap, moved by 0.013 ps a cell. The rest most
+likely comes from the dummy taps, whose switch gates now sit on the rails instead of on logic nets behind 1-fin
+gates. The two changes were not run apart.
+
 2. Ports
 ========
 
