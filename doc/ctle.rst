@@ -253,8 +253,8 @@ Both benches load the CTLE as the slice does. Each output drives the 2 pF line c
 through 500 kΩ from cell 1's output through 2 MΩ, and carries delay cell 1 at code 32 and tap 0 at −15, whose
 outputs go to the TIA. The load cells run from their own supply source, so the power figure stays the CTLE's,
 and their references are 20 µA/rscale each, as in the boost bench. Cell 1's outputs carry only their 1 fF wire
-loads, because cell 2 and tap 1 would add 320 devices (369 before the cell's decoder moved into the line's dcode)
-to the transient for a load that the CTLE sees only through cell 1's input.
+loads, because cell 2 and tap 1 would add 369 devices to the transient for a load that the CTLE sees only
+through cell 1's input.
 
 The ctle_r5 bench feeds a 250 MHz square whose amplitude steps from 0.05 to 1.3 Vppd at the CTLE input (seven
 steps), two periods a step, at code 7. The open-circuit source swing is scaled with rscale so that the

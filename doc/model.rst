@@ -377,8 +377,12 @@ difference. The eye is set by a few bits just after a transition, which the lane
 threshold than the model at tt. Over one PRBS7 period the lane's waveform divided by the symbols has cursors of
 about 1 mV rms from 9 to 60 UI at tt and ff, against 0.5 to 0.6 mV in the model, and the deterministic eye adds
 all of them. Their cause is not found, and the error at tt (19.2 %) is close to the limit. The codes that the
-logic finds on the compressed model differ from those of revision 548a79e (section 4), and no lane has been run
-at them, so model_agreement stays in signoff/pending until a lane run at the new codes.
+logic finds on the compressed model differ from those of revision 548a79e (section 4), with CTLE code 5 at every
+corner. At those codes the lane's front path alone (its clock-placement deck, run over 179 bits so that the eye
+covers a whole PRBS7 period) gave 235.38 mV at tt and 120.63 mV at ss against the model's 239.85 and 127.88 mV,
+1.9 and 6.0 % apart, and 312.39 mV over its usual 56 bits at ff against 284.44 mV (development runs on the
+schematic with the cells of revision c0fe02c). At the codes of 548a79e the lane's own eye over the same bits had
+stayed within 0.5 mV of that deck's.
 
 The line data runs take the delay bench's 0.27 Vppd, while the lane's line input runs at about 0.35 Vppd peak
 to peak, so the model's main line is a few ps a cell faster than the lane's data. The PD's hysteresis is printed
