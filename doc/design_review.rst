@@ -230,8 +230,11 @@ The table below lists each finding with its test and the state of that test.
        are cut, and the model rows have a bench of their own.
      - The closing note of every change gives the CI time and the lane run time at each corner.
      - Built. The lane and model benches are one script. The lane takes the logic's codes on the model fitted
-       from its own block runs, and keeps only the short clock-placement run and the lane transient. Devices that
-       carry no data are not cut yet.
+       from its own block runs, and keeps only the short clock-placement run and the lane transient. The delay
+       line's AC sweeps start each code's operating point at gmin stepping and refuse a code in the cell's second
+       solution. Devices that carry no data are not cut: a cut built to one decoder a line failed the delay bench
+       at ss and 25 °C in the whole CI run at c0fe02c (93.7 minutes) and was taken out (pending
+       lane_device_cut).
    * - L6
      - Binary tap codes are still switched in live traffic (C2).
      - Bit errors at a tap update across a binary carry.

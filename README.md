@@ -27,49 +27,55 @@ the bits to 2 GHz, and a replica of two delay cells with a sampling phase detect
 The transistor figures below come from the schematic: xschem leaf cells on the ASAP7 models, with ideal resistors
 and capacitors scaled by corner and estimated wire loads. Nothing is drawn, so none comes from an extracted layout.
 The model figures come from the NumPy link model, fitted at each corner from block runs of the same bench, and are
-marked as such. Unless a row says otherwise, every figure is from one whole `.ci/run` on a clean clone of revision
-548a79e with an empty HOME (marked CI). It ended in SIGNOFF OPEN after 107.5 minutes, 103.8 of them in the
-specification's benches. The later revisions change no circuit.
+marked as such. The lane and model tables come from one whole `.ci/run` on a clean clone of revision c0fe02c with
+an empty HOME (marked CI c0fe02c), which took 93.7 minutes and ended in SIGNOFF FAIL. That revision held a cut of
+the lane's static devices (one code decoder a delay line, load-only dummy taps in the replica, 3,464 devices in the
+lane deck against 3,833), and with it the delay bench at ss and 25 °C found codes 8 to 15 equal to codes 0 to 7,
+which failed delay_monotonic and dcell_step_near. The cut was taken back out, so the present lane deck differs
+from that run's in those static devices; every other row of that run was met or is listed in signoff/pending. The
+block table comes from the whole run on a clean clone of revision 548a79e (marked CI, SIGNOFF OPEN after 107.5
+minutes), whose cells are those of the present revision.
 
 The lane carries PRBS7 at 16 Gb/s through the 14 dB channel and pads and every block of the slice on
 transistors, on the codes that the logic found when it brought the model up at the same corner. The table gives
 its figures.
 
-| lane figure (CI, schematic) | tt | ss | ff | ss, doubled wire loads | limit |
+| lane figure (CI c0fe02c, schematic) | tt | ss | ff | ss, doubled wire loads | limit |
 |---|---|---|---|---|---|
-| bit errors over 127 checked bits (207 simulated) | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | 155.50 | 89.07 | 291.05 | 106.73 | ≥ 60 at ss |
-| eye width at the slicer input (UI) | 0.642 | 0.741 | 0.667 | 0.745 | ≥ 0.35 at ss |
-| model eye at the same codes (mV, model) | 318.73 | 186.41 | 371.85 | 207.00 | |
-| model_error_pct | 105.0 | 109.3 | 27.8 | 94.0 | ≤ 20 |
-| eye centre less the model's (ps) | 14.65 | 16.60 | 22.71 | 15.14 | |
-| delay a cell of the data on the line, data_delay_ps (ps) | 60.39 | 58.52 | 59.03 | 57.96 | |
-| line swing at the line input and the cell 1 output (mVppd) | 349.5, 282.1 | 340.8, 237.4 | 328.5, 284.4 | 340.6, 239.2 | |
-| offset at the first checked bit (mV) | −3.12 | −0.43 | −3.08 | −0.10 | |
-| energy (pJ/bit) | 0.595 | 0.626 | 0.664 | 0.626 | ≤ 1.6 at tt |
-| CTLE, FFE with TIA, replica power (mW) | 1.21, 5.19, 2.26 | 0.98, 5.68, 2.61 | 1.54, 5.77, 2.30 | 0.98, 5.68, 2.61 | |
-| CTLE code, delay code, tap codes 0 to 4, error threshold code | 7, 21, (−4, 15, −2, 3, 1), 11 | 6, 20, (−4, 15, −3, 2, 2), 10 | 7, 18, (−4, 15, −1, 1, 0), 11 | 6, 16, (−4, 15, −2, 1, 2), 11 | |
-| bench run time under the load of CI (minutes) | 61.9 | 58.8 | 75.1 | 53.6 | |
+| bit errors over 127 checked bits (183 simulated) | 0 | 0 | 0 | 0 | 0 |
+| eye height at the slicer input (mV) | 234.02 | 122.59 | 298.20 | 137.43 | ≥ 60 at ss |
+| eye width at the slicer input (UI) | 0.794 | 0.820 | 0.719 | 0.878 | ≥ 0.35 at ss |
+| model eye at the same codes (mV, model) | 239.82 | 127.87 | 294.92 | 151.54 | |
+| model_error_pct | 2.5 | 4.3 | 1.1 | 10.3 | ≤ 20 |
+| eye centre less the model's (ps) | 4.76 | 23.19 | 6.23 | 10.13 | |
+| delay a cell of the data on the line, data_delay_ps (ps) | 59.82 | 58.46 | 58.63 | 57.89 | |
+| line swing at the line input and the cell 1 output (mVppd) | 315.6, 270.3 | 323.3, 231.9 | 288.4, 268.3 | 323.1, 233.8 | |
+| offset at the first checked bit (mV) | −6.48 | −2.47 | −5.74 | −2.50 | |
+| slicer kickback at the TIA output, at the sampling instants and at its peak (mV) | 0.96, 20.91 | 0.07, 9.24 | 2.20, 29.40 | 0.14, 10.98 | |
+| energy (pJ/bit) | 0.593 | 0.627 | 0.659 | 0.627 | ≤ 1.6 at tt |
+| CTLE, FFE with TIA, replica power (mW) | 1.18, 5.19, 2.26 | 0.97, 5.67, 2.61 | 1.51, 5.72, 2.29 | 0.97, 5.68, 2.61 | |
+| CTLE code, delay code, tap codes 0 to 4, error threshold code | 5, 21, (−2, 15, 0, 2, 1), 8 | 5, 20, (−3, 15, −2, 0, 3), 7 | 5, 18, (−2, 15, 0, 1, 1), 8 | 5, 16, (−2, 15, −2, 2, 2), 8 | |
+| bench run time under the load of CI (minutes) | 65.6 | 63.6 | 69.2 | 57.5 | |
 
-The eye is more than twice that of the CI run at revision 5746628 (65.5 mV at tt), where the bench chose its own
-tap codes from superposed pulse responses, and the lane at ff no longer has the 2 errors of the CI run at f521a13
-(lane note, section 5). The delay loop locks the replica at its own stimulus, whose excess delay is about twice the
-data's, so the data see 58 to 60 ps a cell at the locked code (replica_lock, pending). The model is linear in the
-gain of the cells, the CTLE and the TIA and holds its eye twice the transistor eye at tt and ss
-(model_agreement, pending).
+The model now passes the data through the CTLE's and the cells' saturations fitted from block runs (model note,
+sections 1.2 and 5), and the logic chose CTLE code 5 at every corner on it, where it chose 7, 6 and 7 on the linear
+model; the transistor eye grew from 155.5, 89.1 and 291.1 mV (CI at 548a79e) to the figures above, and the model
+stays within 4.3 % of it. The delay loop locks the replica at its own stimulus, whose excess delay is about twice
+the data's, so the data see 58 to 60 ps a cell at the locked code (replica_lock, pending). The kickback figure
+at its peak is above the slicer's 5 mV budget (lane_kickback_budget, pending).
 
 The model bench fits the model at each corner and closes the logic on it. Its figures are estimates that assume
 the noise from .noise of the chain at the adapted codes and 10 mUI rms of random jitter, with the slicer's and the
 taps' offsets at ±3σ from 12 fixed seeds each.
 
-| model figure (CI, model) | tt | ss | ff | limit |
+| model figure (CI c0fe02c, model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| margin at 1e-12 (mV) | 218.9 | 109.7 | 271.5 | ≥ 25, stretch |
-| margin at 1e-12 (UI) | 0.543 | 0.498 | 0.570 | ≥ 0.2, stretch |
+| margin at 1e-12 (mV) | 158.1 | 63.3 | 198.3 | ≥ 25, stretch |
+| margin at 1e-12 (UI) | 0.650 | 0.480 | 0.618 | ≥ 0.2, stretch |
 | bring-up to READY with the logic (µs) | 7.56 | 7.52 | 7.44 | ≤ 100, stretch |
-| deterministic PRBS7 eye (mV, UI) | 318.7, 0.760 | 186.4, 0.762 | 371.9, 0.771 | |
-| worst tap peak time against k × 62.5 ps (UI) | 0.337 | 0.517 | 0.457 | |
-| slicer offset σ, taps' offset σ (mV) | 2.20, 4.66 | 2.43, 3.73 | 2.35, 6.61 | |
+| deterministic PRBS7 eye (mV, UI) | 239.8, 0.887 | 127.9, 0.812 | 294.9, 0.849 | |
+| worst tap peak time against k × 62.5 ps (UI) | 0.341 | 0.530 | 0.348 | |
+| slicer offset σ, taps' offset σ (mV) | 2.20, 5.08 | 2.43, 4.95 | 2.35, 7.04 | |
 
 The tap peak times move with the locked data delay, which lies 4.9 to 7.9 ps a cell short of 62.5 ps in the model
 (its line data run at the delay bench's 0.27 Vppd) and 2.1 to 4.0 ps short on transistors.
@@ -95,7 +101,7 @@ The table below gives the main block figures at each corner from the CI run.
 
 The delay figures take the small-signal delay plus the excess at the line's data swing, interpolated from
 transients at codes 0, 32 and 63, with the cells fed from the bias cell. The other block figures (TIA, slicer,
-clocks, demultiplexer, bias, replica) are in the notes of their blocks. A lane run of 207 bits proves no low error
+clocks, demultiplexer, bias, replica) are in the notes of their blocks. A lane run of 183 bits proves no low error
 rate. Every unmet row and unbuilt part is listed in signoff/pending.
 
 The block benches were also run once at four crossed corners outside CI (`make corners-crossed` at revision
