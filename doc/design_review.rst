@@ -250,8 +250,9 @@ The table below lists each finding with its test and the state of that test.
      - Built. The lane bench runs its front path twice with the pads held at a '1', once with the bench clock
        running and once with it held, and prints the difference at the sampling instants (kickback_mv) and at
        its peak. Development runs on the cells and codes of the CI run at 548a79e (schematic): 0.58 mV at tt and
-       0.14 mV at ss at the sampling instants, but 14.4 and 8.5 mV at the peak, above the 5 mV slicer budget
-       (pending lane_kickback_budget).
+       0.14 mV at ss at the sampling instants, but 14.4 and 8.5 mV at the peak. In the CI run at c0fe02c, at the
+       codes of the compressed model: 0.96, 0.07 and 2.20 mV at tt, ss and ff at the instants, 20.9, 9.2 and
+       29.4 mV at the peak, above the 5 mV slicer budget (pending lane_kickback_budget).
    * - L8
      - Library code lives in bench scripts, and channel/ imports benches/freda.
      - Three users of one code.
