@@ -115,3 +115,15 @@ def file_source(name, node, path):
     return (f"A{name} %v([{node}]) {name}_file\n"
             f".model {name}_file filesource (file=\"{Path(path).resolve()}\" amploffset=[0] amplscale=[1] "
             f"timeoffset=0 timescale=1 timerelative=false amplstep=false)")
+
+
+def channel_lines(stim):
+    """The bench transmitter behind 2 x 50 ohm into the channel ladder with a pad model at each end, driving
+    padp and padn. The deck includes the ladder (channel.ladder) and the pads subcircuit."""
+    return [pwl_source("vtxp", "txp", "0", stim.time, stim.positive),
+            pwl_source("vtxn", "txn", "0", stim.time, stim.negative),
+            "rtxp txp chp 50",
+            "rtxn txn chn 50",
+            "xpad_near chp chn pads",
+            "xchannel chp chn padp padn channel",
+            "xpad_far padp padn pads"]

@@ -316,6 +316,19 @@ def code_lines(code, vdd):
     return "".join(f"alter vk{bit} dc = {vdd if code >> bit & 1 else 0}\n" for bit in range(6))
 
 
+def input_stage_load(prefix, inp, inn, supply, fins):
+    """The dcell's input transconductors on diode loads at INP and INN (nets PREFIX+yp and PREFIX+yn), the
+    gate load of a next cell without its code devices."""
+    text = [f"n{prefix}pp {prefix}yn {inp} {supply} {supply} pmos_lvt l=20n nfin={fins}",
+            f"n{prefix}pn {prefix}yn {inp} 0 0 nmos_lvt l=20n nfin={fins}",
+            f"n{prefix}np {prefix}yp {inn} {supply} {supply} pmos_lvt l=20n nfin={fins}",
+            f"n{prefix}nn {prefix}yp {inn} 0 0 nmos_lvt l=20n nfin={fins}"]
+    for node in (f"{prefix}yp", f"{prefix}yn"):
+        text += [f"nd{node}p {node} {node} {supply} {supply} pmos_lvt l=20n nfin={fins}",
+                 f"nd{node}n {node} {node} 0 0 nmos_lvt l=20n nfin={fins}"]
+    return text
+
+
 def line_cells(netlist_text, trip, cells=CELLS, code=None):
     """Source coupling, the cells with tap stand-ins and wire loads, the next-cell stand-in and the
     start values. The first input self-biases from cell 1's output, as in the FFE assembly."""
@@ -344,13 +357,7 @@ def line_cells(netlist_text, trip, cells=CELLS, code=None):
     text += ["cwip i1p 0 {1f*cscale*dlwire}", "cwin i1n 0 {1f*cscale*dlwire}"]
 
     # next-cell stand-in: the cell's input transconductors on diode loads
-    text += [f"nlpp lyn lp vdl vdl pmos_lvt l=20n nfin={fins}",
-             f"nlpn lyn lp 0 0 nmos_lvt l=20n nfin={fins}",
-             f"nlnp lyp ln vdl vdl pmos_lvt l=20n nfin={fins}",
-             f"nlnn lyp ln 0 0 nmos_lvt l=20n nfin={fins}"]
-    for node in ("lyp", "lyn"):
-        text += [f"nd{node}p {node} {node} vdl vdl pmos_lvt l=20n nfin={fins}",
-                 f"nd{node}n {node} {node} 0 0 nmos_lvt l=20n nfin={fins}"]
+    text += input_stage_load("l", "lp", "ln", "vdl", fins)
     text.append("vdl vdl 0 {vdd}")
 
     # Start every operating point at the trip point, because from ngspice's own guess it can settle

@@ -295,13 +295,7 @@ def ctle_transient_deck(header, netlist, ctle, stimulus, stop, channel, step=2e-
             *code_sources(levels),
             "",
             "* bench source behind 2 x 50 ohm, channel and pads",
-            tx.pwl_source("vtxp", "txp", "0", stimulus.time, stimulus.positive),
-            tx.pwl_source("vtxn", "txn", "0", stimulus.time, stimulus.negative),
-            "rtxp txp chp 50",
-            "rtxn txn chn 50",
-            "xpad_near chp chn pads",
-            "xchannel chp chn padp padn channel",
-            "xpad_far padp padn pads",
+            *tx.channel_lines(stimulus),
             "",
             "* rx_term, CTLE and the line input",
             "xterm padp padn inp inn vdd 0 rx_term",
@@ -314,13 +308,7 @@ def ctle_transient_deck(header, netlist, ctle, stimulus, stop, channel, step=2e-
             "nbiasn linebias linebias 0 0 nmos_lvt l=20n nfin=2",
             "xtap0 line0p line0n sump sumn t0s t0m0 t0m1 t0m2 t0m3 i_tap0 vdd 0 tap",
             "xtia sump sumn outp outn vdd 0 tia",
-            f"ncellpp celln line0p vdd vdd pmos_lvt l=20n nfin={fins}",
-            f"ncellpn celln line0p 0 0 nmos_lvt l=20n nfin={fins}",
-            f"ncellnp cellp line0n vdd vdd pmos_lvt l=20n nfin={fins}",
-            f"ncellnn cellp line0n 0 0 nmos_lvt l=20n nfin={fins}"]
-    for node in ("cellp", "celln"):
-        text += [f"nd{node}p {node} {node} vdd vdd pmos_lvt l=20n nfin={fins}",
-                 f"nd{node}n {node} {node} 0 0 nmos_lvt l=20n nfin={fins}"]
+            *views.input_stage_load("cell", "line0p", "line0n", "vdd", fins)]
     for node in ("inp", "inn", "ctlep", "ctlen", "line0p", "line0n", "outp", "outn"):
         text.append(f"cw_{node} {node} 0 {{1f*cscale}}")
     text += ["cw_sump sump 0 {5f*cscale}", "cw_sumn sumn 0 {5f*cscale}"]
