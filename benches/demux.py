@@ -15,6 +15,8 @@ INVERTER_DELAY = 5e-12
 FIRST_RISE = 40e-12
 RELEASE = FIRST_RISE + 3.4 * PERIOD
 STATES = ((0, 0), (1, 0), (0, 1), (1, 1))
+# largest time step of the latch trees' runs; the window is read from interpolated crossings
+STEP = 2e-12
 
 
 # ---------------------------------------------------------------------------
@@ -135,7 +137,7 @@ def run_case(name, corner, folder, patterns, sent, stop, start_lines, settle):
     outputs = [f"din{i}" for i in range(8)] + [f"err{i}" for i in range(8)]
     saves = ["v(ck2g)"] + [f"v({net})" for net in outputs]
     data = folder / f"{name}.data"
-    deck = bench_deck(f"demux bench: {name}", "\n".join(sources), stop, 1e-12, saves, data.name)
+    deck = bench_deck(f"demux bench: {name}", "\n".join(sources), stop, STEP, saves, data.name)
     log = spice.run(deck, name, folder)
     if "IC on non-existent node" in log:
         raise spice.SimulationError(f"{name}: an .ic names a node that the divider does not have")

@@ -492,6 +492,9 @@ LINE_NODES   = ("i1", "i2", "i3", "i4", "l")
 DATA_SWING   = 0.27
 # Cells 2 to 4 carry the data at the line's own swing, as the lane's data_delay_ps takes them.
 DATA_CELLS   = slice(1, 4)
+# Largest time step of the line's transients: at tt, code 32, the cells' delays on the 4 GHz sine and on
+# PRBS7 came within 0.02 ps of a 1 ps run, in 60 % of its time.
+LINE_STEP    = 2e-12
 
 
 def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, data_name="sine.txt",
@@ -523,7 +526,7 @@ def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, 
             settled_ic(start, "xbias") + f" v(vfoot)={start['node_vfoot']:.6g}",
             clock_nodeset(start, "xbias"),
             ".control",
-            f"tran 1p {stop:.4g}",
+            f"tran {LINE_STEP:.3g} {stop:.4g}",
             f"wrdata {data_name} {probes} i(vdd) v(vfoot)",
             ".endc", ".end", ""]
     return "\n".join(text)
