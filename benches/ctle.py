@@ -16,8 +16,6 @@ R5_VPPD      = 0.65
 STEPS_VPPD   = (0.05, 0.35, 0.65, 0.8, 0.9, 1.0, 1.3)
 PAIR         = ("nm1", "nm2")
 LOAD_CELL_CODE = 32
-# largest time step of the 56 ns staircase; each 33 ps edge still takes 16 or more steps
-R5_STEP      = 2e-12
 
 
 # ---------------------------------------------------------------------------
@@ -223,7 +221,7 @@ def r5_deck(header, netlist):
     stop = 2 * len(STEPS_VPPD) * PERIOD
     return circuit(header, netlist, staircase(STEPS_VPPD, spice.corner()["rscale"])) + f"""
 .save v(inp) v(inn) v(outp) v(outn) v(xctle.sa) v(xctle.sb) {probes}
-.tran {R5_STEP:.3g} {stop:.4e}
+.tran 1p {stop:.4e}
 .control
 run
 wrdata r5_wave.txt v(inp)-v(inn) v(outp)-v(outn) v(outn)-v(xctle.sa) v(outp)-v(xctle.sb) v(xctle.sa) v(xctle.sb) {probes}
