@@ -199,7 +199,9 @@ logic. In the demux bench the slicer outputs come from ideal PRBS7 sources behin
 The demux bench starts the divider in each of its four states with .ic on its flip-flops, and once more from
 rstb released 0.46 ns into the run. Every run finds the right din order. The four states give word offsets of
 8, 6, 4 and 2 bits against the sent pattern, because each state is the counter one ck0 period further on, and the
-run from rstb lands on offset 20 at every corner.
+run from rstb lands on offset 20 at every corner. The runs take a largest time step of 2 ps; at tt the window,
+setup and hold moved by 0.4 ps at most against the 1 ps runs of the CI run at c0fe02c (signoff sim of the demux
+bench at tt, schematic, revision 7a94a8e).
 
 5. Notes
 ========

@@ -108,7 +108,7 @@ to the start-up question of the cell.
 The cell is slower at a large swing, so the bench also runs the line in transient at codes 0, 32 and 63
 with a 4 GHz sine of 0.27 Vppd at the line input (the CTLE's −7 dB on 0.6 Vppd) and the switched bias
 cell clocked at 2 GHz. The data delay at a code is the mean delay of the fundamental through cells 2 to 4,
-which carry the data at the line's own swing. Its excess over the small-signal delay is interpolated
+which carry the data at the line's own swing. These transients take a largest time step of 2 ps, which at tt and code 32 moved each cell's delay on the sine and on PRBS7 by 0.02 ps at most against a 1 ps run in 60 % of its time; at ss every excess and row figure of the bench stayed within 0.011 ps of the CI run at 548a79e (signoff sim of the delay bench at ss, schematic, revision 7a94a8e). Its excess over the small-signal delay is interpolated
 linearly between the three codes and added to the small-signal delay of every code, and the delay rows
 judge that sum. The same runs check the 1/(f C) view against the switched cell: the gate line moves by at most
 0.31 mV between the two at every point run.

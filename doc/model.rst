@@ -182,7 +182,7 @@ The following table lists each run, what the model takes from it and its size.
    * - line data
      - four cells on the switched bias cell, PRBS7 at 0.27 Vppd, codes 0, 32 and 63
      - the data's delay a cell at the line's swing, the cells' saturation level
-     - 3 × 5.3 ns at 1 ps
+     - 3 × 5.3 ns at 2 ps
    * - CTLE at the swing
      - bench source, channel, rx_term and CTLE at code 7 on the line input (coupling, tap 0 on the TIA, cell 1's
        input stage), 64 PRBS7 bits
