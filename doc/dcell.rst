@@ -99,10 +99,13 @@ decides which of the cell's two DC solutions it finds, though. Without KLU, or w
 node, codes 48 to 55 at tt and −10 °C settled with one section latched, 0.35 to 0.5 dB less DC gain a cell and
 3 to 4 ps more delay (development runs, schematic). The DC path holds nothing that the code switches, so the
 bench refuses a sweep in which one code's DC gain stands more than 0.05 dB off a straight line through the
-others, and runs such a sweep again with ngspice's own sequence. At ss and −10 °C the fast sequence put code 0
-0.095 dB off at both wire loads and the sweep ran again (about 22 minutes against 10 to 14 at the other points of
-ss and ff, under a load of about ten processes); every row of the delay bench at ss and ff equalled the CI run's
-to the last printed digit (signoff sim of the delay bench at ss and ff, schematic). That second solution belongs
+others. It then takes out the codes that stand off, worst first, until the rest lie on such a line, and runs only
+those again with ngspice's own sequence in a deck of their own. The whole sweep runs again when more than a quarter
+of the codes stand off or the codes run again still do. At ss and −10 °C the fast sequence put codes 48 to 55 in
+the other solution at both wire loads, which first showed as code 0 standing 0.095 dB off the line through all
+codes. Those eight codes ran again in 1.3 minutes, where the whole sweep had taken about 22 under a load of about
+ten processes, and every printed figure of both points equalled that of the whole sweep run again (signoff sim of
+the delay bench at ss and −10 °C, schematic, against the same bench at revision 7a94a8e). That second solution belongs
 to the start-up question of the cell.
 
 The cell is slower at a large swing, so the bench also runs the line in transient at codes 0, 32 and 63

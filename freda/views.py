@@ -389,17 +389,29 @@ FAST_OP = ("option noopiter", "option gminfactor=100")
 
 
 def line_sweep(header, netlist, folder, codes, start, name):
-    """AC sweep of the line over CODES (line_deck), fast operating points first. Returns the log and
-    measure_line's band, DC gain and 8 GHz gain."""
-    for options in (FAST_OP, ()):
-        log = spice.run(line_deck(header, netlist, codes, start, options=options), name, folder)
+    """AC sweep of the line over CODES (line_deck), fast operating points first. Codes that measure_line
+    refuses are run again with ngspice's own sequence in a deck of their own, and the whole sweep when that
+    still fails. Returns the log whose first operating point stands, and measure_line's band, DC gain and
+    8 GHz gain."""
+    log = spice.run(line_deck(header, netlist, codes, start, options=FAST_OP), name, folder)
+    check_convergence(log)
+    try:
+        return (log, *measure_line(folder, codes))
+    except spice.SimulationError as failure:
+        print(f"{name}: {failure}")
+    again = suspect_codes(folder, codes)
+    if 0 < len(again) <= len(codes) // 4:
+        print(f"{name}: codes {' '.join(str(code) for code in again)} again with ngspice's own operating-point sequence")
+        log = spice.run(line_deck(header, netlist, again, start), f"{name}_again", folder)
         check_convergence(log)
         try:
             return (log, *measure_line(folder, codes))
         except spice.SimulationError as failure:
-            if not options:
-                raise
-            print(f"{name}: {failure}; run again with ngspice's own operating-point sequence")
+            print(f"{name}: {failure}")
+    print(f"{name}: the whole sweep again with ngspice's own operating-point sequence")
+    log = spice.run(line_deck(header, netlist, codes, start), name, folder)
+    check_convergence(log)
+    return (log, *measure_line(folder, codes))
 
 
 def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", options=()):
@@ -455,6 +467,28 @@ def gain_step_check(codes, gains):
             raise spice.SimulationError(f"code {int(codes[index])}: DC gain {off:+.3f} dB a cell off the other codes, "
                                         "operating point suspect")
     return gains
+
+
+def suspect_codes(folder, codes, cells=CELLS, data_prefix="code"):
+    """Codes whose DC gain a cell lies outside -6 to +6 dB, then, worst first, those standing more than
+    GAIN_STEP_DB off a straight line through the codes still kept."""
+    gains = []
+    for code in codes:
+        _, response = read_line(folder, code, data_prefix)
+        gains.append(20 * np.log10(np.abs(response[0])) / cells)
+    codes = np.asarray(codes, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    kept = np.isfinite(gains) & (np.abs(gains) < 6)
+    while np.sum(kept) > 3:
+        off = np.zeros(gains.size)
+        for index in np.flatnonzero(kept):
+            others = kept & (np.arange(gains.size) != index)
+            off[index] = abs(gains[index] - np.polyval(np.polyfit(codes[others], gains[others], 1), codes[index]))
+        worst = int(np.argmax(off))
+        if off[worst] <= GAIN_STEP_DB:
+            break
+        kept[worst] = False
+    return [int(code) for code in codes[~kept]]
 
 
 def measure_line(folder, codes, cells=CELLS, data_prefix="code", band_ghz=(2.0, 4.0, 8.0)):

@@ -1,0 +1,97 @@
+# ---------------------------------------------------------------------------
+# test_line_rerun.py : refused codes of the line sweep run again alone
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from freda import spice, views
+
+FREQ = 7.8125e6 * 2 ** (np.arange(121) / 12)
+
+
+def write_line(folder, code, gain_db_a_cell):
+    response = np.exp(-2j * np.pi * FREQ * 250e-12) * 10 ** (views.CELLS * gain_db_a_cell / 20)
+    din = np.ones_like(FREQ, dtype=complex)
+    columns = [FREQ, din.real, FREQ, din.imag, FREQ, response.real, FREQ, response.imag]
+    np.savetxt(folder / f"code{code:02d}.txt", np.column_stack(columns))
+
+
+def test_suspect_codes_finds_the_codes_off_the_trend_whichever_they_are(tmp_path):
+    codes = list(range(8))
+    smooth = 0.02 + 0.004 * np.arange(8)
+    for code, gain in enumerate(smooth):
+        write_line(tmp_path, code, gain)
+    assert views.suspect_codes(tmp_path, codes) == []
+    for first, second in ((1, 6), (6, 1)):
+        stepped = smooth.copy()
+        stepped[first] -= 0.35
+        stepped[second] -= 0.095
+        for code, gain in enumerate(stepped):
+            write_line(tmp_path, code, gain)
+        assert views.suspect_codes(tmp_path, codes) == sorted((first, second))
+
+
+def test_suspect_codes_takes_an_implausible_gain(tmp_path):
+    for code, gain in enumerate([0.9, 0.9, 7.5, 0.9]):
+        write_line(tmp_path, code, gain)
+    assert views.suspect_codes(tmp_path, [0, 1, 2, 3]) == [2]
+
+
+def test_suspect_codes_fails_on_a_missing_or_garbled_file(tmp_path):
+    for code in range(3):
+        write_line(tmp_path, code, 0.9)
+    with pytest.raises(Exception):
+        views.suspect_codes(tmp_path, [0, 1, 2, 3])
+    (tmp_path / "code03.txt").write_text("1 2 three\n")
+    with pytest.raises(Exception):
+        views.suspect_codes(tmp_path, [0, 1, 2, 3])
+
+
+def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains):
+    runs = []
+
+    def deck(header, netlist, codes, start, options=()):
+        return {"codes": list(codes), "fast": bool(options)}
+
+    def run(text, name, run_folder):
+        runs.append((name, text))
+        gains = fast_gains if text["fast"] else plain_gains
+        for code in text["codes"]:
+            write_line(folder, code, gains[code])
+        return "freda_run_complete"
+
+    monkeypatch.setattr(views, "line_deck", deck)
+    monkeypatch.setattr(views.spice, "run", run)
+    return runs
+
+
+def test_line_sweep_runs_only_the_refused_code_again(tmp_path, monkeypatch):
+    fast = [0.90 + 0.001 * code for code in range(16)]
+    fast[0] -= 0.095
+    plain = [0.90 + 0.001 * code for code in range(16)]
+    runs = _fake_sweeps(monkeypatch, tmp_path, fast, plain)
+    _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, list(range(16)), {}, "line")
+    assert [(name, text["codes"], text["fast"]) for name, text in runs] == [
+        ("line", list(range(16)), True), ("line_again", [0], False)]
+    assert gain_dc == pytest.approx(plain)
+
+
+def test_line_sweep_runs_the_whole_sweep_again_when_many_codes_are_refused(tmp_path, monkeypatch):
+    fast = [0.90 + 0.001 * code for code in range(8)]
+    for code in (1, 3, 5):
+        fast[code] -= 0.35
+    plain = [0.90 + 0.001 * code for code in range(8)]
+    runs = _fake_sweeps(monkeypatch, tmp_path, fast, plain)
+    _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, list(range(8)), {}, "line")
+    assert [(name, text["fast"]) for name, text in runs] == [("line", True), ("line", False)]
+    assert gain_dc == pytest.approx(plain)
+
+
+def test_line_sweep_fails_when_the_own_sequence_also_shows_a_step(tmp_path, monkeypatch):
+    fast = [0.90 + 0.001 * code for code in range(8)]
+    fast[2] -= 0.35
+    plain = list(fast)
+    runs = _fake_sweeps(monkeypatch, tmp_path, fast, plain)
+    with pytest.raises(spice.SimulationError):
+        views.line_sweep("h", "n", tmp_path, list(range(8)), {}, "line")
+    assert [name for name, _ in runs] == ["line", "line_again", "line"]
