@@ -160,7 +160,8 @@ rbiasn linen lbias {{500k*rscale}}
 rsensp cellp lbias {{2meg*rscale}}
 rsensn celln lbias {{2meg*rscale}}
 cbias  lbias 0     {{0.15f*cscale}}
-xcell1 linep linen cellp celln k0 k1 k2 k3 k4 k5 bcell vddl 0 dcell
+xcode  k3 k4 k5 t1 t2 t3 t4 t5 t6 t7 vddl 0 dcode
+xcell1 linep linen cellp celln k0 k1 k2 t1 t2 t3 t4 t5 t6 t7 bcell vddl 0 dcell
 xtap0  linep linen sump sumn ts tm0 tm1 tm2 tm3 btap vddl 0 tap
 xtia   sump sumn tiap tian vddl 0 tia
 clinep linep 0     {{1f*cscale*dlwire}}

@@ -21,8 +21,8 @@ therefore follows the bias current, and its delay is set by node capacitance ove
 because their inputs are the same inverters.
 
 The 6-bit code switches capacitance onto all twelve signal nodes, in the same proportion on every node so
-that the shape of the response holds over the code. k5..k3 are decoded in static CMOS into seven
-thermometer lines (t1..t7), each switching a segment of 8 LSB, and k2..k0 switch 4, 2 and 1 LSB. Each
+that the shape of the response holds over the code. The cell takes k2..k0, which switch 4, 2 and 1 LSB,
+and seven thermometer lines t1..t7, each switching a segment of 8 LSB. Each
 switched capacitor has an NMOS switch from its bottom plate to vss, and its bottom-plate net carries its
 own 0.15 fF wire load, which takes away part of the swing when the switch is open. The binary groups are
 sized so that their swing with that wire load equals their weight at dlwire 1.7. The error at dlwire 1
@@ -30,26 +30,40 @@ and 2 shrinks as the capacitors grow against the wire load, which is why the cel
 gm that its delay alone would need. Putting the binary groups on fewer, larger capacitors was tried and
 rejected, because one node's share of the phase delay changes over the code and the steps then drift.
 
+The thermometer lines come from dcode, a static CMOS decoder of k5..k3. Every cell of a line takes the same
+code, so one dcode serves the line: one for the four cells of the FFE, one for the two replica cells and one
+for the delay benches' line, and one beside the single cell that loads the CTLE bench. Line tn is high when
+the code's upper three bits are at least n. The decoder holds no signal and its lines are static, so their
+edges only have to settle before the line is measured. Each line's 0.15 fF of wire inside the cell stays in
+dcell, and the assemblies and the delay benches put another 1 fF with dlwire on each line for its run along
+the cells. Each line driver has four fins against the one that drove a single cell's 576 switch fins, so a
+line of four cells sees the edge that one cell saw before.
+
 2. Ports
 ========
 
-The ports follow the architecture's table.
+The ports of the two cells are listed below in netlist order. The assemblies keep the architecture's
+ports k0..k5 and place the decoder inside.
 
-==========  =========  ==================================================================
-Port        Direction  Function
-==========  =========  ==================================================================
-inp, inn    in         differential input at the trip point, at most 0.3 Vppd
-outp, outn  out        differential output, drives the next cell and one tap input
-k0 .. k5    in         delay code, static CMOS levels, k5 most significant
-vfoot       in         footer gate line from the bias cell, 0.27 to 0.34 V
-vdd, vss    supply     0.7 V
-==========  =========  ==================================================================
+=====  ==========  =========  =============================================================
+Cell   Port        Direction  Function
+=====  ==========  =========  =============================================================
+dcell  inp, inn    in         differential input at the trip point, at most 0.3 Vppd
+dcell  outp, outn  out        differential output, drives the next cell and one tap input
+dcell  k0 .. k2    in         lower delay bits, static CMOS levels, k0 least significant
+dcell  t1 .. t7    in         thermometer lines from dcode, static CMOS levels
+dcell  vfoot       in         footer gate line from the bias cell, 0.27 to 0.34 V
+dcell  vdd, vss    supply     0.7 V
+dcode  k3 .. k5    in         upper delay bits, static CMOS levels, k5 most significant
+dcode  t1 .. t7    out        thermometer lines, tn high for a code of 8n or more
+dcode  vdd, vss    supply     0.7 V
+=====  ==========  =========  =============================================================
 
 3. Sizes
 ========
 
-The device groups and their sizes are listed below. Every device has l = 20 nm, and each size is also
-given beside its device in the schematic.
+The device groups of both cells and their sizes are listed below. Every device has l = 20 nm, and each size
+is also given beside its device in the schematic.
 
 ======================  =====================  ===========================================
 Group                   Size                   Reason
@@ -64,7 +78,8 @@ fixed capacitor         5.1 fF, 2.55 fF        code 0 delay, range top at ff, 11
 segment capacitor       4.0 fF, 2.0 fF         8 LSB, stage and section nodes
 segment switch          48 fins                bottom-plate RC far above 8 GHz
 k0, k1, k2 capacitor    0.63, 1.12, 2.09 fF    1, 2, 4 LSB with plate wire, stage nodes
-decode gates            1 fin                  static logic
+dcode gates             1 fin                  static logic, each drives one inverter
+dcode line drivers      4 fins                 switch gates of four cells, 576 fins each
 ======================  =====================  ===========================================
 
 4. Bias
@@ -89,6 +104,7 @@ input self-biased from the cell 1 outputs through 500 kΩ and 2 MΩ as in the FF
 1 fF of wire and a 2 fF stand-in for the tap input, and the fourth cell drives a copy of the cell's input
 stage. The cells hang on the gate line of the bias cell with two more footers for the replica. The phase
 delay at 4 GHz is taken from an AC sweep at every code on the bias cell's 1/(f C) view and divided by four.
+One dcode decodes the code for the four cells, and each of its thermometer lines carries 1 fF of wire.
 Every code repeats the operating point, which ngspice's direct iteration never finds on this line (the bottom
 plates behind open switches float at DC), so each went on to gmin stepping. The sweep now starts at gmin
 stepping in steps of 100 (ngspice's noopiter and gminfactor), which ran the operating points at tt and −10 °C
@@ -112,6 +128,12 @@ which carry the data at the line's own swing. Its excess over the small-signal d
 linearly between the three codes and added to the small-signal delay of every code, and the delay rows
 judge that sum. The same runs check the 1/(f C) view against the switched cell: the gate line moves by at most
 0.31 mV between the two at every point run.
+
+Moving the decoder out of the cells takes the bench's AC deck from 1,013 to 869 devices. At tt the delay bench
+then gave the same small-signal delays as the CI run at 548a79e to the last printed digit, and data delays
+within 0.025 ps of that run at all seven points, the largest at code 0 (signoff sim of the delay bench at tt,
+schematic, 21 December 2026, 14 minutes for the seven points run side by side). Every row figure is within
+0.025 ps or 0.01 mV of that run.
 
 The delay bench figures below come from schematic simulation (signoff sim of the delay bench, cell and bias
 of revision 6e4e222). The points marked "not run" were not simulated on that revision. Every point with dlwire 1

@@ -85,10 +85,27 @@ into the cell output moves the decision.
 -----------
 
 The replica (spice/replica.sp) holds rep_in, a dummy tap on the line input where tap 0 sits in the main line,
-two dcell instances each driving a dummy tap, and the PD on the output of cell 2. The dummy taps carry code 0
-and no bias, with their outputs tied to vss. Every net between cells carries {1f*cscale*dlwire}. With the stimulus and the PD delays equal, the PD samples
+two dcell instances each driving a dummy tap, one dcode for the two cells, and the PD on the output of cell 2.
+Every net between cells carries {1f*cscale*dlwire}, and so does each thermometer line. With the stimulus and the PD delays equal, the PD samples
 the replica output D after its own stimulus edge. The vote is high ("too long") for D between 125 and 250 ps and
 low ("too short") between 0 and 125 ps.
+
+The dummy taps are the cell tap_load, which is the tap as the line sees it at code 0 with its outputs and bias
+at vss. It holds the tap's input coupling (400 fF and 5 MΩ to the trip-point reference), the unit inverters of
+the four groups, the steering switches with their gates at the off levels, the dump switches with their gates
+at the on levels and the dump load. The sign inverter and the gates that decode each group's magnitude are left
+out, because their outputs are static in a dummy and only the switch gates, now tied to the rails, reach the
+unit nodes. Every cell of the replica therefore sees the same input load as a tap of the main line at code 0,
+with 68 of the tap's 127 devices. tap_load.sch is written from tap.sch by cells/tap_load/tap_load.py and must
+be written again whenever the tap changes.
+
+With tap_load as the dummy taps and one dcode for the two cells, the replica bench at tt gave vote code 21, a
+two-cell phase delay of 117.86 ps and a lock error of 1.801 ps a cell, against 21, 117.81 ps and 1.792 ps in the
+CI run at 548a79e, and the same power to 0.1 µW (signoff sim of the replica bench at tt, schematic, 21 December
+2026, 23 minutes). Part of the 0.05 ps is the decoder's, because the data delay of the delay bench's line, which
+the same run measures at the same codes and which has no dummy tap, moved by 0.013 ps a cell. The rest most
+likely comes from the dummy taps, whose switch gates now sit on the rails instead of on logic nets behind 1-fin
+gates. The two changes were not run apart.
 
 2. Ports
 ========

@@ -348,9 +348,15 @@ def line_cells(netlist_text, trip, cells=CELLS, code=None):
              "rsensep i2p linebias {2meg*rscale}",
              "rsensen i2n linebias {2meg*rscale}",
              "cbias linebias 0 {0.15f*cscale}"]
+
+    # one decoder for the line, its lines wired along the cells
+    thermometer = " ".join(f"t{line}" for line in range(1, 8))
+    text += [f"xcode k3 k4 k5 {thermometer} vdd 0 dcode"]
+    text += [f"cwt{line} t{line} 0 {{1f*cscale*dlwire}}" for line in range(1, 8)]
+
     for cell in range(1, cells + 1):
         nxt = f"i{cell + 1}" if cell < cells else "l"
-        text += [f"x{cell} i{cell}p i{cell}n {nxt}p {nxt}n k0 k1 k2 k3 k4 k5 vfoot vdd 0 dcell"]
+        text += [f"x{cell} i{cell}p i{cell}n {nxt}p {nxt}n k0 k1 k2 {thermometer} vfoot vdd 0 dcell"]
         for side in "pn":
             text += [f"ctap{cell}{side} {nxt}{side} 0 {{{TAP_INPUT_FF}f*cscale}}",
                      f"cw{cell}{side} {nxt}{side} 0 {{1f*cscale*dlwire}}"]

@@ -23,10 +23,12 @@ Cbias     linebias vss   {0.15f*cscale}
 * ---- delay line ------------------------------------------------------------
 * Every footer hangs on the bias cell's one gate line vfoot, with the two
 * replica cells, so only the footers' own mismatch separates the cells.
-Xcell1 line0p line0n line1p line1n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
-Xcell2 line1p line1n line2p line2n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
-Xcell3 line2p line2n line3p line3n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
-Xcell4 line3p line3n line4p line4n k0 k1 k2 k3 k4 k5 vfoot vdd vss dcell
+* One decoder serves the four cells, which share the code.
+Xcode  k3 k4 k5 t1 t2 t3 t4 t5 t6 t7 vdd vss dcode
+Xcell1 line0p line0n line1p line1n k0 k1 k2 t1 t2 t3 t4 t5 t6 t7 vfoot vdd vss dcell
+Xcell2 line1p line1n line2p line2n k0 k1 k2 t1 t2 t3 t4 t5 t6 t7 vfoot vdd vss dcell
+Xcell3 line2p line2n line3p line3n k0 k1 k2 t1 t2 t3 t4 t5 t6 t7 vfoot vdd vss dcell
+Xcell4 line3p line3n line4p line4n k0 k1 k2 t1 t2 t3 t4 t5 t6 t7 vfoot vdd vss dcell
 
 * ---- taps ------------------------------------------------------------------
 * the main tap is fixed at +15
@@ -52,6 +54,14 @@ Cline4p  line4p vss {1f*cscale*dlwire}
 Cline4n  line4n vss {1f*cscale*dlwire}
 * one branch of the gate line per cell
 Cfoot    vfoot  vss {4f*cscale*dlwire}
+* thermometer lines along the four cells
+Ct1      t1     vss {1f*cscale*dlwire}
+Ct2      t2     vss {1f*cscale*dlwire}
+Ct3      t3     vss {1f*cscale*dlwire}
+Ct4      t4     vss {1f*cscale*dlwire}
+Ct5      t5     vss {1f*cscale*dlwire}
+Ct6      t6     vss {1f*cscale*dlwire}
+Ct7      t7     vss {1f*cscale*dlwire}
 * one branch of the summing bus per tap
 Csum0p   sump   vss {1f*cscale}
 Csum1p   sump   vss {1f*cscale}

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_dcell.py : delay bench measurements
 # ---------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,6 +10,7 @@ import dcell_review
 import delay
 from freda import spice, views
 
+ROOT = Path(__file__).resolve().parents[1]
 FREQ = 7.8125e6 * 2 ** (np.arange(121) / 12)
 
 
@@ -296,3 +299,34 @@ def test_line_sweep_fails_when_both_sequences_show_a_step(tmp_path, monkeypatch)
     _fake_sweeps(monkeypatch, tmp_path, [0.99, 0.64, 0.99, 0.99], [0.99, 0.99, 0.64, 0.99])
     with pytest.raises(spice.SimulationError):
         views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")
+
+
+# ---------------------------------------------------------------------------
+# line netlist
+# ---------------------------------------------------------------------------
+def subckt_ports(path, name):
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return fields[2:]
+    raise AssertionError(f"no subcircuit {name} in {path}")
+
+
+def test_line_has_one_decoder_wired_to_every_cell():
+    netlist = ROOT / "build" / "xschem" / "dcell.spice"
+    lines = [line.split() for line in views.line_cells(netlist.read_text(), 0.4)]
+    decoders = [fields for fields in lines if fields[-1] == "dcode"]
+    cells = [fields for fields in lines if fields[-1] == "dcell"]
+    assert len(decoders) == 1 and len(cells) == views.CELLS
+
+    decoder_ports = subckt_ports(ROOT / "build" / "xschem" / "dcode.spice", "dcode")
+    cell_ports = subckt_ports(netlist, "dcell")
+    thermometer = [f"t{line}" for line in range(1, 8)]
+    assert decoder_ports == ["k3", "k4", "k5", *thermometer, "vdd", "vss"]
+    assert cell_ports[4:14] == ["k0", "k1", "k2", *thermometer]
+    driven = dict(zip(decoder_ports, decoders[0][1:-1]))
+    for fields in cells:
+        taken = dict(zip(cell_ports, fields[1:-1]))
+        assert [taken[line] for line in thermometer] == [driven[line] for line in thermometer]
+        assert [taken[f"k{bit}"] for bit in range(3)] == ["k0", "k1", "k2"]
+    assert [driven[f"k{bit}"] for bit in range(3, 6)] == ["k3", "k4", "k5"]

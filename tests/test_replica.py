@@ -292,3 +292,48 @@ def test_coupling_ic_carries_the_stimulus_step():
     assert line == ".ic v(xrep.line0p)=0.470000 v(xrep.line0n)=0.330000"
     swapped = dict(start, stimp=0.26, stimn=0.41)
     assert replica.coupling_ic(swapped) == ".ic v(xrep.line0p)=0.320000 v(xrep.line0n)=0.480000"
+
+
+# ---------------------------------------------------------------------------
+# dummy taps
+# ---------------------------------------------------------------------------
+def devices(path):
+    """Element name to (nets, values) of the one subcircuit in PATH."""
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "NCR":
+            continue
+        count = 4 if fields[0][0] == "N" else 2
+        found[fields[0]] = (fields[1:1 + count], fields[1 + count:])
+    return found
+
+
+def code_zero(net):
+    """Level of a tap net with the replica's dummy connections (code 0, outputs and bias at vss)."""
+    if net in ("s", "ibias", "outp", "outn") or net[:-1] in ("m", "pos", "neg", "norp", "norn"):
+        return "vss"
+    if net == "sbar" or net[:-1] in ("off", "posb", "negb"):
+        return "vdd"
+    return net
+
+
+def test_dummy_tap_is_the_tap_at_code_zero():
+    tap = devices(ROOT / "build" / "xschem" / "tap.spice")
+    dummy = devices(ROOT / "build" / "xschem" / "tap_load.spice")
+    for name, (nets, values) in dummy.items():
+        assert name in tap, name
+        assert [code_zero(net) for net in tap[name][0]] == nets, name
+        assert tap[name][1] == values, name
+    line_side = {"inp", "inn", "gatep", "gaten", "trip", "dump"}
+    for name, (nets, _) in tap.items():
+        touches = {code_zero(net) for net in nets} & line_side or any(net.startswith("unit") for net in nets)
+        assert (name in dummy) == bool(touches), name
+
+
+def test_replica_dummy_taps_are_tap_loads():
+    lines = [line.split() for line in (ROOT / "spice" / "replica.sp").read_text().splitlines()]
+    dummies = {fields[0]: fields[1:] for fields in lines if fields and fields[0].startswith("Xtap")}
+    assert dummies == {"Xtap0": ["line0p", "line0n", "vdd", "vss", "tap_load"],
+                       "Xtap1": ["line1p", "line1n", "vdd", "vss", "tap_load"],
+                       "Xtap2": ["line2p", "line2n", "vdd", "vss", "tap_load"]}
