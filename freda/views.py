@@ -394,13 +394,99 @@ def bias_nodeset(start, instance="xbias"):
 FAST_OP = ("option noopiter", "option gminfactor=100")
 
 
+# ---------------------------------------------------------------------------
+# Operating-point guard
+# ---------------------------------------------------------------------------
+# At ss, 25 C the fast sequence left the first operating point of the line with dcode's t1 at -1.7e17 V and
+# 2.9e26 A from the supply, and gmin stepping reported success. Nothing the code switches lies in the DC path,
+# so the gain-step check cannot see a wrong code line, and every fast operating point is held to its code here.
+LINE_TOLERANCE = 0.1        # of the supply
+SUPPLY_LIMIT_A = 0.1
+
+
+def expected_lines(code, scope=""):
+    """Level (0 or 1) of every line that delay code CODE drives into the cells: k0 to k2, and dcode's
+    thermometer t1 to t7 (in SCOPE), high exactly when code >> 3 >= i."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+        raise spice.SimulationError(f"delay code {code!r} is not an integer in 0..63")
+    levels = {f"k{bit}": int(code) >> bit & 1 for bit in range(3)}
+    levels |= {f"{scope}t{line}": int(int(code) >> 3 >= line) for line in range(1, 8)}
+    return levels
+
+
+def op_record(data_name, nets, supply="vdd"):
+    """Control lines that write the supply current and the voltages of NETS in the current plot, with their
+    names, to DATA_NAME."""
+    vectors = " ".join([f"i({supply})", *(f"v({net})" for net in nets)])
+    return ["set wr_vecnames", "set wr_singlescale", f"wrdata {data_name} {vectors}",
+            "unset wr_vecnames", "unset wr_singlescale"]
+
+
+def read_operating_point(path, names):
+    """Values of NAMES from a file written by op_record: one row of values under a row of names, the
+    first column being the plot's scale."""
+    try:
+        rows = [row.split() for row in Path(path).read_text().splitlines() if row.strip()]
+    except OSError as missing:
+        raise spice.SimulationError(f"{path}: operating point not written ({missing.strerror})") from None
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]) or len(rows[0]) < 2:
+        raise spice.SimulationError(f"{path}: expected one row of names and one of values")
+    columns = dict(zip(rows[0][1:], rows[1][1:]))
+    values = {}
+    for name in names:
+        if name not in columns:
+            raise spice.SimulationError(f"{path}: no column {name}")
+        try:
+            values[name] = float(columns[name])
+        except ValueError:
+            raise spice.SimulationError(f"{path}: {name} is {columns[name]!r}, not a number") from None
+    return values
+
+
+def operating_point_check(values, expected, vdd, supply="vdd"):
+    """Refuse an operating point whose supply current is not finite with a magnitude between 0 and
+    SUPPLY_LIMIT_A, or whose worst code line stands off its level (EXPECTED, 0 or 1 of VDD) by more than
+    LINE_TOLERANCE of VDD. Returns the worst line and its distance in volts."""
+    current = values[f"i({supply})"]
+    if not np.isfinite(current) or not 0 < abs(current) < SUPPLY_LIMIT_A:
+        raise spice.SimulationError(f"supply current {current:.3g} A, operating point non-physical")
+    distance = {}
+    for net, level in expected.items():
+        voltage = values[f"v({net})"]
+        distance[net] = abs(voltage - level * vdd) if np.isfinite(voltage) else np.inf
+    worst = max(sorted(distance), key=distance.get)
+    if distance[worst] > LINE_TOLERANCE * vdd:
+        raise spice.SimulationError(f"{worst} at {values[f'v({worst})']:.4g} V where it should be at "
+                                    f"{expected[worst] * vdd:.3g} V, operating point non-physical")
+    return worst, distance[worst]
+
+
+def code_operating_point(path, code, vdd, scope="", supply="vdd"):
+    """operating_point_check of the file PATH from op_record against delay code CODE."""
+    expected = expected_lines(code, scope)
+    values = read_operating_point(path, [f"i({supply})", *(f"v({net})" for net in expected)])
+    try:
+        return operating_point_check(values, expected, vdd, supply)
+    except spice.SimulationError as failure:
+        raise spice.SimulationError(f"code {code}: {failure}") from None
+
+
+def line_operating_points(folder, codes, vdd, data_prefix="code"):
+    """Every operating point of a line_deck run: the first one at code 0, then one a code."""
+    code_operating_point(Path(folder) / f"{data_prefix}_first_op.txt", 0, vdd)
+    for code in codes:
+        code_operating_point(Path(folder) / f"{data_prefix}{code:02d}_op.txt", code, vdd)
+
+
 def line_sweep(header, netlist, folder, codes, start, name):
     """AC sweep of the line over CODES (line_deck), fast operating points first. Returns the log and
     measure_line's band, DC gain and 8 GHz gain."""
+    vdd = spice.corner()["vdd"]
     for options in (FAST_OP, ()):
         log = spice.run(line_deck(header, netlist, codes, start, options=options), name, folder)
         check_convergence(log)
         try:
+            line_operating_points(folder, codes, vdd)
             return (log, *measure_line(folder, codes))
         except spice.SimulationError as failure:
             if not options:
@@ -410,9 +496,11 @@ def line_sweep(header, netlist, folder, codes, start, name):
 
 def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", options=()):
     """Four cells on the bias cell's 1/(f C) view, AC from the first input to the stand-in load at every
-    code in CODES. START is the view's operating point from bias_operating_point."""
+    code in CODES. START is the view's operating point from bias_operating_point. The first operating
+    point and the one under every code's sweep write their code lines and supply current (op_record)."""
     text_netlist = Path(netlist).read_text()
     trip = start["trip"]
+    vdd = spice.corner()["vdd"]
     text = [f"* dcell line of {cells} cells on the bias view, AC over the code",
             f".include {header}",
             f".include {netlist}",
@@ -422,14 +510,17 @@ def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", op
             "vsp sp 0 dc 0 ac 0.5",
             "vsn sn 0 dc 0 ac -0.5",
             *line_cells(text_netlist, trip, cells)]
-    vdd = spice.corner()["vdd"]
-    text += [".control", "option klu", *options, "op", "print i(vdd)", "print v(vfoot)"]
+    nets = list(expected_lines(0))
+    text += [".control", "option klu", "option keepopinfo", *options, "op", "print i(vdd)", "print v(vfoot)",
+             *op_record(f"{data_prefix}_first_op.txt", nets)]
     for code in codes:
         text.append(code_lines(code, vdd).rstrip())
         text += ["ac oct 12 7.8125e6 8e9",
                  "let din = v(i1p) - v(i1n)",
                  "let dout = v(lp) - v(ln)",
-                 f"wrdata {data_prefix}{code:02d}.txt real(din) imag(din) real(dout) imag(dout)"]
+                 f"wrdata {data_prefix}{code:02d}.txt real(din) imag(din) real(dout) imag(dout)",
+                 "setplot previous",
+                 *op_record(f"{data_prefix}{code:02d}_op.txt", nets)]
     text += [".endc", ".end", ""]
     return "\n".join(line for line in text if line != "") + "\n"
 

@@ -50,17 +50,34 @@ def run_ac(deck_text, name, folder):
 FAST_OP = ("option klu", *views.FAST_OP)
 
 
-def fast_first(deck, name, folder, measured):
+def fast_first(deck, name, folder, measured, points=(), vdd=None, scope=""):
     """Run the AC deck that DECK(options) writes with fast operating points, and again with ngspice's own
-    sequence when MEASURED() refuses what it wrote. Returns the log and what MEASURED returns."""
+    sequence when an operating point of POINTS ((data name, delay code) of op_record's files, the code lines
+    in SCOPE) or MEASURED() refuses what it wrote. Returns the log and what MEASURED returns."""
     for options in (FAST_OP, ()):
         log = run_ac(deck(options), name, folder)
         try:
+            operating_points(folder, points, vdd, scope)
             return log, measured()
         except CharacterisationError as failure:
             if not options:
                 raise
             print(f"{name}: {failure}; run again with ngspice's own operating-point sequence")
+
+
+def operating_points(folder, points, vdd, scope):
+    for data_name, code in points:
+        try:
+            views.code_operating_point(Path(folder) / data_name, code, vdd, scope)
+        except spice.SimulationError as failure:
+            raise CharacterisationError(f"{data_name}: {failure}") from None
+
+
+def deck_points(names_and_codes):
+    """POINTS of fast_first for a deck whose runs are NAMES_AND_CODES: its first operating point at the
+    first run's code, then one a run."""
+    first_name, first_code = names_and_codes[0]
+    return [(f"{first_name}_first_op.txt", first_code), *((f"{name}_op.txt", code) for name, code in names_and_codes)]
 
 
 def gain_step_check(name, codes, gains):
@@ -139,7 +156,7 @@ def line_sweep(header, netlist, vdd, folder):
         return freq, np.array(delays), np.array(responses), gain_step_check("line", LINE_CODES, gains)
 
     _, result = fast_first(lambda options: decks.chain_deck(header, netlist, runs, vdd, options=options),
-                           "line", folder, measured)
+                           "line", folder, measured, deck_points([(run[0], run[3]) for run in runs]), vdd, "xffe.")
     return result
 
 
@@ -158,7 +175,8 @@ def chain_runs(header, netlist, vdd, code, folder):
         return freq, results
 
     log, (freq, results) = fast_first(lambda options: decks.chain_deck(header, netlist, runs, vdd, options=options),
-                                      "chain", folder, measured)
+                                      "chain", folder, measured, deck_points([(run[0], run[3]) for run in runs]),
+                                      vdd, "xffe.")
     current = spice.measures(log, ["i(vdd)"])["i(vdd)"]
     return freq, results, -current
 
@@ -176,7 +194,7 @@ def replica_sweep(header, netlist, vdd, folder):
         return np.array(delays), gain_step_check("replica", REP_CODES, gains)
 
     _, result = fast_first(lambda options: decks.replica_deck(header, netlist, runs, vdd, options=options),
-                           "replica", folder, measured)
+                           "replica", folder, measured, deck_points(runs), vdd, "xrep.")
     return result
 
 

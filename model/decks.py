@@ -139,11 +139,14 @@ def chain_deck(header, netlist, runs, vdd, points=POINTS, step=STEP_HZ, options=
 
     vectors = ["v(padp)-v(padn)", "i(vsp)", "v(ctlep)-v(ctlen)", "v(yp)-v(yn)"]
     vectors += [f"v(xffe.line{cell}p)-v(xffe.line{cell}n)" for cell in range(5)]
-    control = [".control", *options, "op", "print i(vdd)"]
+    nets = list(views.expected_lines(0, "xffe."))
+    control = [".control", "option keepopinfo", *options, "op", "print i(vdd)",
+               *views.op_record(f"{runs[0][0]}_first_op.txt", nets)]
     for name, ctle, taps, delay in runs:
         control += alter_lines(run_levels(ctle, taps, delay), vdd)
         control += [f"ac lin {points} {step:g} {points * step:g}",
-                    f"wrdata {name}.txt {' '.join(vectors)}"]
+                    f"wrdata {name}.txt {' '.join(vectors)}",
+                    "setplot previous", *views.op_record(f"{name}_op.txt", nets)]
     control += [".endc", ".end"]
     return "\n".join(text + control) + "\n"
 
@@ -175,11 +178,14 @@ def replica_deck(header, netlist, delay_runs, vdd, points=POINTS, step=STEP_HZ, 
             "cwvote vote 0 {1f*cscale}",
             "cwvoteb voteb 0 {1f*cscale}"]
     line = " ".join(f"v(xrep.line{cell}p)-v(xrep.line{cell}n)" for cell in range(3))
-    control = [".control", *options, "op"]
+    nets = list(views.expected_lines(0, "xrep."))
+    control = [".control", "option keepopinfo", *options, "op",
+               *views.op_record(f"{delay_runs[0][0]}_first_op.txt", nets)]
     for name, code in delay_runs:
         control += alter_lines(delay_levels(code), vdd)
         control += [f"ac lin {points} {step:g} {points * step:g}",
-                    f"wrdata {name}.txt {line}"]
+                    f"wrdata {name}.txt {line}",
+                    "setplot previous", *views.op_record(f"{name}_op.txt", nets)]
     control += [".endc", ".end"]
     return "\n".join(text + control) + "\n"
 

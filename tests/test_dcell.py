@@ -267,16 +267,27 @@ def test_measure_line_accepts_the_spread_of_one_solution(tmp_path):
     assert gain_dc == pytest.approx([0.986, 0.993], abs=1e-6)
 
 
-def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains):
+def write_operating_point(path, code, vdd=0.7, current=-6e-3):
+    levels = views.expected_lines(code)
+    names = ["vdd", "i(vdd)", *(f"v({net})" for net in levels)]
+    values = [vdd, current, *(level * vdd for level in levels.values())]
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{value:.6e}" for value in values) + "\n")
+
+
+def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains, fast_current=-6e-3):
     decks = []
 
     def run(text, name, run_folder):
         decks.append(text)
-        gains = fast_gains if "gminfactor" in text else plain_gains
+        fast = "gminfactor" in text
+        gains = fast_gains if fast else plain_gains
+        write_operating_point(folder / "code_first_op.txt", 0, current=fast_current if fast else -6e-3)
         for code, gain in enumerate(gains):
             write_line(folder, code, pure_delay(250e-12) * 10 ** (4 * gain / 20))
+            write_operating_point(folder / f"code{code:02d}_op.txt", code)
         return "freda_run_complete"
 
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     monkeypatch.setattr(views.spice, "run", run)
     monkeypatch.setattr(views, "line_deck", lambda *args, options=(), **kw: "* line\n" + "\n".join(options))
     return decks
@@ -293,6 +304,13 @@ def test_line_sweep_runs_again_when_a_code_found_the_second_solution(tmp_path, m
     _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")
     assert len(decks) == 2 and "gminfactor" not in decks[1]
     assert gain_dc == pytest.approx([0.99, 0.99, 0.99, 0.98])
+
+
+def test_line_sweep_runs_again_when_the_first_operating_point_is_non_physical(tmp_path, monkeypatch):
+    decks = _fake_sweeps(monkeypatch, tmp_path, [0.99] * 4, [0.98] * 4, fast_current=-2.9e26)
+    _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")
+    assert len(decks) == 2 and "gminfactor" not in decks[1]
+    assert gain_dc == pytest.approx([0.98] * 4)
 
 
 def test_line_sweep_fails_when_both_sequences_show_a_step(tmp_path, monkeypatch):
