@@ -348,9 +348,15 @@ def line_cells(netlist_text, trip, cells=CELLS, code=None):
              "rsensep i2p linebias {2meg*rscale}",
              "rsensen i2n linebias {2meg*rscale}",
              "cbias linebias 0 {0.15f*cscale}"]
+
+    # one decoder for the line, its lines wired along the cells
+    thermometer = " ".join(f"t{line}" for line in range(1, 8))
+    text += [f"xcode k3 k4 k5 {thermometer} vdd 0 dcode"]
+    text += [f"cwt{line} t{line} 0 {{1f*cscale*dlwire}}" for line in range(1, 8)]
+
     for cell in range(1, cells + 1):
         nxt = f"i{cell + 1}" if cell < cells else "l"
-        text += [f"x{cell} i{cell}p i{cell}n {nxt}p {nxt}n k0 k1 k2 k3 k4 k5 vfoot vdd 0 dcell"]
+        text += [f"x{cell} i{cell}p i{cell}n {nxt}p {nxt}n k0 k1 k2 {thermometer} vfoot vdd 0 dcell"]
         for side in "pn":
             text += [f"ctap{cell}{side} {nxt}{side} 0 {{{TAP_INPUT_FF}f*cscale}}",
                      f"cw{cell}{side} {nxt}{side} 0 {{1f*cscale*dlwire}}"]
@@ -388,37 +394,146 @@ def bias_nodeset(start, instance="xbias"):
 FAST_OP = ("option noopiter", "option gminfactor=100")
 
 
+# ---------------------------------------------------------------------------
+# Operating-point guard
+# ---------------------------------------------------------------------------
+# At ss, 25 C the fast sequence left the first operating point of the line with dcode's t1 at -1.7e17 V and
+# 2.9e26 A from the supply, and gmin stepping reported success. Nothing the code switches lies in the DC path,
+# so the gain-step check cannot see a wrong code line, and every fast operating point is held to its code here.
+LINE_TOLERANCE = 0.1        # of the supply
+SUPPLY_LIMIT_A = 0.1
+
+
+def expected_lines(code, scope=""):
+    """Level (0 or 1) of every line that delay code CODE drives into the cells: k0 to k2, and dcode's
+    thermometer t1 to t7 (in SCOPE), high exactly when code >> 3 >= i."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+        raise spice.SimulationError(f"delay code {code!r} is not an integer in 0..63")
+    levels = {f"k{bit}": int(code) >> bit & 1 for bit in range(3)}
+    levels |= {f"{scope}t{line}": int(int(code) >> 3 >= line) for line in range(1, 8)}
+    return levels
+
+
+def op_record(data_name, nets, supply="vdd"):
+    """Control lines that write the supply current and the voltages of NETS in the current plot, with their
+    names, to DATA_NAME."""
+    vectors = " ".join([f"i({supply})", *(f"v({net})" for net in nets)])
+    return ["set wr_vecnames", "set wr_singlescale", f"wrdata {data_name} {vectors}",
+            "unset wr_vecnames", "unset wr_singlescale"]
+
+
+def read_operating_point(path, names):
+    """Values of NAMES from a file written by op_record: one row of values under a row of names, the
+    first column being the plot's scale."""
+    try:
+        rows = [row.split() for row in Path(path).read_text().splitlines() if row.strip()]
+    except OSError as missing:
+        raise spice.SimulationError(f"{path}: operating point not written ({missing.strerror})") from None
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]) or len(rows[0]) < 2:
+        raise spice.SimulationError(f"{path}: expected one row of names and one of values")
+    columns = dict(zip(rows[0][1:], rows[1][1:]))
+    values = {}
+    for name in names:
+        if name not in columns:
+            raise spice.SimulationError(f"{path}: no column {name}")
+        try:
+            values[name] = float(columns[name])
+        except ValueError:
+            raise spice.SimulationError(f"{path}: {name} is {columns[name]!r}, not a number") from None
+    return values
+
+
+def operating_point_check(values, expected, vdd, supply="vdd"):
+    """Refuse an operating point whose supply current is not finite with a magnitude between 0 and
+    SUPPLY_LIMIT_A, or whose worst code line stands off its level (EXPECTED, 0 or 1 of VDD) by more than
+    LINE_TOLERANCE of VDD. Returns the worst line and its distance in volts."""
+    current = values[f"i({supply})"]
+    if not np.isfinite(current) or not 0 < abs(current) < SUPPLY_LIMIT_A:
+        raise spice.SimulationError(f"supply current {current:.3g} A, operating point non-physical")
+    distance = {}
+    for net, level in expected.items():
+        voltage = values[f"v({net})"]
+        distance[net] = abs(voltage - level * vdd) if np.isfinite(voltage) else np.inf
+    worst = max(sorted(distance), key=distance.get)
+    if distance[worst] > LINE_TOLERANCE * vdd:
+        raise spice.SimulationError(f"{worst} at {values[f'v({worst})']:.4g} V where it should be at "
+                                    f"{expected[worst] * vdd:.3g} V, operating point non-physical")
+    return worst, distance[worst]
+
+
+def code_operating_point(path, code, vdd, scope="", supply="vdd"):
+    """operating_point_check of the file PATH from op_record against delay code CODE."""
+    expected = expected_lines(code, scope)
+    values = read_operating_point(path, [f"i({supply})", *(f"v({net})" for net in expected)])
+    try:
+        return operating_point_check(values, expected, vdd, supply)
+    except spice.SimulationError as failure:
+        raise spice.SimulationError(f"code {code}: {failure}") from None
+
+
+def line_operating_points(folder, codes, vdd, data_prefix="code"):
+    """Every operating point of a line_deck run: the first one at code 0, then one a code."""
+    code_operating_point(Path(folder) / f"{data_prefix}_first_op.txt", 0, vdd)
+    for code in codes:
+        code_operating_point(Path(folder) / f"{data_prefix}{code:02d}_op.txt", code, vdd)
+
+
 def line_sweep(header, netlist, folder, codes, start, name):
-    """AC sweep of the line over CODES (line_deck), fast operating points first. Codes that measure_line
-    refuses are run again with ngspice's own sequence in a deck of their own, and the whole sweep when that
-    still fails. Returns the log whose first operating point stands, and measure_line's band, DC gain and
-    8 GHz gain."""
+    """AC sweep of the line over CODES (line_deck), fast operating points first. Codes whose operating point
+    or DC gain is refused are run again with ngspice's own sequence in a deck of their own (with the first
+    operating point), and the whole sweep when more than a quarter are refused or the codes run again still
+    are. Returns the log whose first operating point stands, and measure_line's band, DC gain and 8 GHz gain."""
+    vdd = spice.corner()["vdd"]
     log = spice.run(line_deck(header, netlist, codes, start, options=FAST_OP), name, folder)
     check_convergence(log)
     try:
+        line_operating_points(folder, codes, vdd)
         return (log, *measure_line(folder, codes))
     except spice.SimulationError as failure:
         print(f"{name}: {failure}")
-    again = suspect_codes(folder, codes)
-    if 0 < len(again) <= len(codes) // 4:
-        print(f"{name}: codes {' '.join(str(code) for code in again)} again with ngspice's own operating-point sequence")
+
+    try:
+        refused = refused_codes(folder, codes, vdd)
+        again = sorted(set(refused) | set(suspect_codes(folder, [code for code in codes if code not in refused])))
+    except spice.SimulationError as failure:
+        print(f"{name}: {failure}")
+        again = list(codes)
+    if len(again) <= len(codes) // 4:
+        listed = " ".join(str(code) for code in again) or "none"
+        print(f"{name}: first operating point and codes {listed} again with ngspice's own sequence")
         log = spice.run(line_deck(header, netlist, again, start), f"{name}_again", folder)
         check_convergence(log)
         try:
+            line_operating_points(folder, codes, vdd)
             return (log, *measure_line(folder, codes))
         except spice.SimulationError as failure:
             print(f"{name}: {failure}")
+
     print(f"{name}: the whole sweep again with ngspice's own operating-point sequence")
     log = spice.run(line_deck(header, netlist, codes, start), name, folder)
     check_convergence(log)
+    line_operating_points(folder, codes, vdd)
     return (log, *measure_line(folder, codes))
+
+
+def refused_codes(folder, codes, vdd, data_prefix="code"):
+    """Codes whose operating point code_operating_point refuses, a missing or unreadable record included."""
+    refused = []
+    for code in codes:
+        try:
+            code_operating_point(Path(folder) / f"{data_prefix}{code:02d}_op.txt", code, vdd)
+        except spice.SimulationError:
+            refused.append(code)
+    return refused
 
 
 def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", options=()):
     """Four cells on the bias cell's 1/(f C) view, AC from the first input to the stand-in load at every
-    code in CODES. START is the view's operating point from bias_operating_point."""
+    code in CODES. START is the view's operating point from bias_operating_point. The first operating
+    point and the one under every code's sweep write their code lines and supply current (op_record)."""
     text_netlist = Path(netlist).read_text()
     trip = start["trip"]
+    vdd = spice.corner()["vdd"]
     text = [f"* dcell line of {cells} cells on the bias view, AC over the code",
             f".include {header}",
             f".include {netlist}",
@@ -428,14 +543,17 @@ def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", op
             "vsp sp 0 dc 0 ac 0.5",
             "vsn sn 0 dc 0 ac -0.5",
             *line_cells(text_netlist, trip, cells)]
-    vdd = spice.corner()["vdd"]
-    text += [".control", "option klu", *options, "op", "print i(vdd)", "print v(vfoot)"]
+    nets = list(expected_lines(0))
+    text += [".control", "option klu", "option keepopinfo", *options, "op", "print i(vdd)", "print v(vfoot)",
+             *op_record(f"{data_prefix}_first_op.txt", nets)]
     for code in codes:
         text.append(code_lines(code, vdd).rstrip())
         text += ["ac oct 12 7.8125e6 8e9",
                  "let din = v(i1p) - v(i1n)",
                  "let dout = v(lp) - v(ln)",
-                 f"wrdata {data_prefix}{code:02d}.txt real(din) imag(din) real(dout) imag(dout)"]
+                 f"wrdata {data_prefix}{code:02d}.txt real(din) imag(din) real(dout) imag(dout)",
+                 "setplot previous",
+                 *op_record(f"{data_prefix}{code:02d}_op.txt", nets)]
     text += [".endc", ".end", ""]
     return "\n".join(line for line in text if line != "") + "\n"
 

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_dcell.py : delay bench measurements
 # ---------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,6 +10,7 @@ import dcell_review
 import delay
 from freda import spice, views
 
+ROOT = Path(__file__).resolve().parents[1]
 FREQ = 7.8125e6 * 2 ** (np.arange(121) / 12)
 
 
@@ -264,16 +267,27 @@ def test_measure_line_accepts_the_spread_of_one_solution(tmp_path):
     assert gain_dc == pytest.approx([0.986, 0.993], abs=1e-6)
 
 
-def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains):
+def write_operating_point(path, code, vdd=0.7, current=-6e-3):
+    levels = views.expected_lines(code)
+    names = ["vdd", "i(vdd)", *(f"v({net})" for net in levels)]
+    values = [vdd, current, *(level * vdd for level in levels.values())]
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{value:.6e}" for value in values) + "\n")
+
+
+def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains, fast_current=-6e-3):
     decks = []
 
     def run(text, name, run_folder):
         decks.append(text)
-        gains = fast_gains if "gminfactor" in text else plain_gains
+        fast = "gminfactor" in text
+        gains = fast_gains if fast else plain_gains
+        write_operating_point(folder / "code_first_op.txt", 0, current=fast_current if fast else -6e-3)
         for code, gain in enumerate(gains):
             write_line(folder, code, pure_delay(250e-12) * 10 ** (4 * gain / 20))
+            write_operating_point(folder / f"code{code:02d}_op.txt", code)
         return "freda_run_complete"
 
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     monkeypatch.setattr(views.spice, "run", run)
     monkeypatch.setattr(views, "line_deck", lambda *args, options=(), **kw: "* line\n" + "\n".join(options))
     return decks
@@ -292,7 +306,45 @@ def test_line_sweep_runs_again_when_a_code_found_the_second_solution(tmp_path, m
     assert gain_dc == pytest.approx([0.99, 0.99, 0.99, 0.98])
 
 
+def test_line_sweep_runs_again_when_the_first_operating_point_is_non_physical(tmp_path, monkeypatch):
+    decks = _fake_sweeps(monkeypatch, tmp_path, [0.99] * 4, [0.98] * 4, fast_current=-2.9e26)
+    _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")
+    assert len(decks) == 2 and "gminfactor" not in decks[1]
+    assert gain_dc == pytest.approx([0.98] * 4)
+
+
 def test_line_sweep_fails_when_both_sequences_show_a_step(tmp_path, monkeypatch):
     _fake_sweeps(monkeypatch, tmp_path, [0.99, 0.64, 0.99, 0.99], [0.99, 0.99, 0.64, 0.99])
     with pytest.raises(spice.SimulationError):
         views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")
+
+
+# ---------------------------------------------------------------------------
+# line netlist
+# ---------------------------------------------------------------------------
+def subckt_ports(path, name):
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return fields[2:]
+    raise AssertionError(f"no subcircuit {name} in {path}")
+
+
+def test_line_has_one_decoder_wired_to_every_cell():
+    netlist = ROOT / "build" / "xschem" / "dcell.spice"
+    lines = [line.split() for line in views.line_cells(netlist.read_text(), 0.4)]
+    decoders = [fields for fields in lines if fields[-1] == "dcode"]
+    cells = [fields for fields in lines if fields[-1] == "dcell"]
+    assert len(decoders) == 1 and len(cells) == views.CELLS
+
+    decoder_ports = subckt_ports(ROOT / "build" / "xschem" / "dcode.spice", "dcode")
+    cell_ports = subckt_ports(netlist, "dcell")
+    thermometer = [f"t{line}" for line in range(1, 8)]
+    assert decoder_ports == ["k3", "k4", "k5", *thermometer, "vdd", "vss"]
+    assert cell_ports[4:14] == ["k0", "k1", "k2", *thermometer]
+    driven = dict(zip(decoder_ports, decoders[0][1:-1]))
+    for fields in cells:
+        taken = dict(zip(cell_ports, fields[1:-1]))
+        assert [taken[line] for line in thermometer] == [driven[line] for line in thermometer]
+        assert [taken[f"k{bit}"] for bit in range(3)] == ["k0", "k1", "k2"]
+    assert [driven[f"k{bit}"] for bit in range(3, 6)] == ["k3", "k4", "k5"]

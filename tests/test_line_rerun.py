@@ -16,6 +16,13 @@ def write_line(folder, code, gain_db_a_cell):
     np.savetxt(folder / f"code{code:02d}.txt", np.column_stack(columns))
 
 
+def write_operating_point(path, code, vdd=0.7, current=-6e-3, wrong=None):
+    levels = views.expected_lines(code)
+    names = ["vdd", "i(vdd)", *(f"v({net})" for net in levels)]
+    values = [vdd, current, *((1 - level if net == wrong else level) * vdd for net, level in levels.items())]
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{value:.6e}" for value in values) + "\n")
+
+
 def test_suspect_codes_finds_the_codes_off_the_trend_whichever_they_are(tmp_path):
     codes = list(range(8))
     smooth = 0.02 + 0.004 * np.arange(8)
@@ -56,10 +63,13 @@ def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains):
     def run(text, name, run_folder):
         runs.append((name, text))
         gains = fast_gains if text["fast"] else plain_gains
+        write_operating_point(folder / "code_first_op.txt", 0)
         for code in text["codes"]:
             write_line(folder, code, gains[code])
+            write_operating_point(folder / f"code{code:02d}_op.txt", code)
         return "freda_run_complete"
 
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     monkeypatch.setattr(views, "line_deck", deck)
     monkeypatch.setattr(views.spice, "run", run)
     return runs
@@ -95,3 +105,28 @@ def test_line_sweep_fails_when_the_own_sequence_also_shows_a_step(tmp_path, monk
     with pytest.raises(spice.SimulationError):
         views.line_sweep("h", "n", tmp_path, list(range(8)), {}, "line")
     assert [name for name, _ in runs] == ["line", "line_again", "line"]
+
+
+def test_line_sweep_runs_again_only_the_codes_whose_lines_are_off(tmp_path, monkeypatch):
+    gains = [0.90 + 0.001 * code for code in range(16)]
+    runs = _fake_sweeps(monkeypatch, tmp_path, gains, gains)
+    fast_run = views.spice.run
+
+    def run(text, name, run_folder):
+        fast_run(text, name, run_folder)
+        if text["fast"]:
+            for code in (9, 12):
+                write_operating_point(tmp_path / f"code{code:02d}_op.txt", code, wrong="t1")
+        return "freda_run_complete"
+
+    monkeypatch.setattr(views.spice, "run", run)
+    views.line_sweep("h", "n", tmp_path, list(range(16)), {}, "line")
+    assert [(name, text["codes"], text["fast"]) for name, text in runs] == [
+        ("line", list(range(16)), True), ("line_again", [9, 12], False)]
+
+
+def test_refused_codes_counts_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    write_operating_point(tmp_path / "code00_op.txt", 0)
+    write_operating_point(tmp_path / "code08_op.txt", 8, wrong="t1")
+    assert views.refused_codes(tmp_path, [0, 8, 9], 0.7) == [8, 9]
