@@ -115,7 +115,9 @@ decides which of the cell's two DC solutions it finds, though. Without KLU, or w
 node, codes 48 to 55 at tt and −10 °C settled with one section latched, 0.35 to 0.5 dB less DC gain a cell and
 3 to 4 ps more delay (development runs, schematic). The DC path holds nothing that the code switches, so the
 bench refuses a sweep in which one code's DC gain stands more than 0.05 dB off a straight line through the
-others, and runs such a sweep again with ngspice's own sequence. At ss and −10 °C the fast sequence put code 0
+others, and runs such a sweep again with ngspice's own sequence. It does the same when an operating point has a
+code line more than 10 % of the supply off its level or a supply current that is not physical (section 7). At ss
+and −10 °C the fast sequence put code 0
 0.095 dB off at both wire loads and the sweep ran again (about 22 minutes against 10 to 14 at the other points of
 ss and ff, under a load of about ten processes); every row of the delay bench at ss and ff equalled the CI run's
 to the last printed digit (signoff sim of the delay bench at ss and ff, schematic). That second solution belongs
@@ -129,11 +131,18 @@ linearly between the three codes and added to the small-signal delay of every co
 judge that sum. The same runs check the 1/(f C) view against the switched cell: the gate line moves by at most
 0.31 mV between the two at every point run.
 
-Moving the decoder out of the cells takes the bench's AC deck from 1,013 to 869 devices. At tt the delay bench
-then gave the same small-signal delays as the CI run at 548a79e to the last printed digit, and data delays
-within 0.025 ps of that run at all seven points, the largest at code 0 (signoff sim of the delay bench at tt,
-schematic, 21 December 2026, 14 minutes for the seven points run side by side). Every row figure is within
-0.025 ps or 0.01 mV of that run.
+Moving the decoder out of the cells takes the bench's AC deck from 1,013 to 869 devices. With one dcode a line
+and the operating-point check of section 7, the delay bench at tt, ss and ff (signoff sim, seven points a corner,
+schematic, 21 December 2026, line transients at a 2 ps largest step) gave the same small-signal delays, DC gains,
+spread and power as the CI run at 548a79e (1 ps step) to the last printed digit at each of that run's 19
+points. Its data-delay rows (min, max and the three steps) lie within 0.034 ps of that run, the largest at ss,
+−10 °C with dlwire 2 (max_ps). A point took 3.3 to 8.5 minutes with three run side by side, and 10 to 11
+minutes where the sweep ran twice. Those runs still carried a .nodeset on the decoder (section 7), and with it
+only ff and 25 °C ran the sweep twice, at both wire loads, after the check refused code 16. Without it, the
+points at ss and 25 °C found the non-physical first operating point of section 7 at both wire loads, the check
+ran the sweep again on ngspice's own sequence (about 10 minutes a point), while at ff and 25 °C the fast
+sequence held every code at both wire loads (4.4 and 4.9 minutes). Every row figure of these four points came out
+as in the run with the .nodeset. No point ran twice for a step in the DC gain.
 
 The delay bench figures below come from schematic simulation (signoff sim of the delay bench, cell and bias
 of revision 6e4e222). The points marked "not run" were not simulated on that revision. Every point with dlwire 1
@@ -203,8 +212,9 @@ The operating point does not converge by plain Newton iteration, so ngspice fall
 every code. On the bias view a run of 64 codes took 5 to 6 minutes on one thread at 25 °C and 110 °C, 7 to 8
 at ss and −10 °C and 17 at tt and −10 °C, on a machine shared with other runs. The three transients at the
 data swing add about one minute each. A failed operating point can also come back without an error as a
-nonsense solution, so the benches check that the DC gain holds over the code and that the phase at the
-lowest frequency is near zero.
+nonsense solution, so the benches check that the DC gain holds over the code, that the phase at the
+lowest frequency is near zero, and that every operating point of the fast sequence holds its code lines at
+their levels with a supply current between 0 and 0.1 A.
 
 The output common mode is the trip point of the starved inverters, 0.38 to 0.50 V over the corners and
 temperatures, above the 0.35 V of the level table. The tap input must be designed for it, or the starving must move to the
@@ -247,3 +257,23 @@ operating point of the switched bias with every capacitor switch on. Fix: the tr
 raises the code lines between 10 and 30 ps, which only switches capacitance in, long before the sine is
 measured from 0.5 ns on.
 
+In the whole CI run at revision c0fe02c the delay bench at ss and 25 °C gave codes 8 to 15 the small-signal
+delays of codes 0 to 7, and its power row read −4.8·10²⁸ mW. Cause: the line's first operating point on the fast
+sequence (KLU, no direct iteration, gmin stepping in steps of 100) met singular matrices at the floating bottom
+plates behind open switches, and gmin stepping reported success at a solution with dcode's t1 at −1.7·10¹⁷ V,
+the input of its driver at 2.9·10²³ V and 2.9·10²⁶ A drawn from the supply. ngspice's convergence test is
+relative to each node's own voltage, so a solution that far out passes it. The same deck cut to its first
+operating point found the working solution without KLU, with ngspice's own sequence, and with a .nodeset on
+dcode's outputs (development runs, schematic). The gain-step check could not see it, because nothing that the
+code switches lies in the DC path and a wrong code line leaves the DC gain as it is. Fix: every deck that starts
+its operating points on the fast sequence (the line sweep of the delay and review benches, the model's chain and
+replica decks) also writes k0 to k2, t1 to t7 and the supply current of its first operating point and of the one
+under every AC sweep (ngspice's keepopinfo). The bench refuses a point whose code line lies more than 10 % of the
+supply off its level for the code, or whose supply current is not finite or not between 0 and 0.1 A in
+magnitude, and runs such a deck again with ngspice's own sequence, as it does for a step in the DC gain.
+
+A .nodeset of dcode's outputs at the levels of code 0 was tried as well. It removed the wrong first operating
+point at ss and 25 °C, but at ff and 25 °C it led codes 16 to 31 into a solution with t6 at 1.3·10²⁴ V, where the
+same deck without it holds every code (development runs of the bench's deck on the fast sequence, schematic). A
+.nodeset serves every operating point of the deck while the code changes, so the line decks carry none on the
+decoder.

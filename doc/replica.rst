@@ -100,12 +100,15 @@ with 68 of the tap's 127 devices. tap_load.sch is written from tap.sch by cells/
 be written again whenever the tap changes.
 
 With tap_load as the dummy taps and one dcode for the two cells, the replica bench at tt gave vote code 21, a
-two-cell phase delay of 117.86 ps and a lock error of 1.801 ps a cell, against 21, 117.81 ps and 1.792 ps in the
-CI run at 548a79e, and the same power to 0.1 µW (signoff sim of the replica bench at tt, schematic, 21 December
-2026, 23 minutes). Part of the 0.05 ps is the decoder's, because the data delay of the delay bench's line, which
-the same run measures at the same codes and which has no dummy tap, moved by 0.013 ps a cell. The rest most
-likely comes from the dummy taps, whose switch gates now sit on the rails instead of on logic nets behind 1-fin
-gates. The two changes were not run apart.
+two-cell phase delay of 117.86 ps and a lock error of 1.791 ps a cell, against 21, 117.81 ps and 1.792 ps in the
+CI run at 548a79e, and the same power to 0.1 µW (signoff sim of the replica bench at tt, schematic, revision
+7a94a8e with the device cut, 21 December 2026, 25 minutes). The line transients of that run take a 2 ps largest
+step. The CI run at c0fe02c, with the same cells and a 1 ps step, gave the same vote code and two-cell delay and a
+lock error of 1.801 ps, because the data delay of the delay bench's line, which the replica bench measures at the
+same codes, moves by 0.009 ps a cell with the step. The two-cell delay moves by 0.05 ps against 548a79e. Part of it
+is the decoder's, because that data delay, whose line has no dummy tap, moved by 0.013 ps a cell in the run at
+c0fe02c. The rest most likely comes from the dummy taps, whose switch gates now sit on the rails instead of on
+logic nets behind 1-fin gates. The two changes were not run apart.
 
 2. Ports
 ========
