@@ -115,13 +115,15 @@ decides which of the cell's two DC solutions it finds, though. Without KLU, or w
 node, codes 48 to 55 at tt and −10 °C settled with one section latched, 0.35 to 0.5 dB less DC gain a cell and
 3 to 4 ps more delay (development runs, schematic). The DC path holds nothing that the code switches, so the
 bench refuses a sweep in which one code's DC gain stands more than 0.05 dB off a straight line through the
-others. It then takes out the codes that stand off, worst first, until the rest lie on such a line, and runs only
-those again with ngspice's own sequence in a deck of their own. The whole sweep runs again when more than a quarter
-of the codes stand off or the codes run again still do. At ss and −10 °C the fast sequence put codes 48 to 55 in
-the other solution at both wire loads, which first showed as code 0 standing 0.095 dB off the line through all
-codes. Those eight codes ran again in 1.3 minutes, where the whole sweep had taken about 22 under a load of about
-ten processes, and every printed figure of both points equalled that of the whole sweep run again (signoff sim of
-the delay bench at ss and −10 °C, schematic, against the same bench at revision 7a94a8e). That second solution belongs
+others, or in which an operating point has a code line more than 10 % of the supply off its level or a supply
+current that is not physical (section 7). It then runs again with ngspice's own sequence, in a deck of their own,
+the first operating point and the refused codes, taking out the codes that stand off the line worst first until
+the rest lie on such a line. The whole sweep runs again when more than a quarter of the codes are refused or the
+codes run again still are. On the cells without the shared decoder (revision 7a94a8e) the fast sequence put codes
+48 to 55 at ss and −10 °C in the other solution at both wire loads, which first showed as code 0 standing
+0.095 dB off the line through all codes. Those eight codes ran again in 1.3 minutes, where the whole sweep had
+taken about 22 under a load of about ten processes, and every printed figure of both points equalled that of the
+whole sweep run again (signoff sim of the delay bench at ss and −10 °C, schematic). That second solution belongs
 to the start-up question of the cell.
 
 The cell is slower at a large swing, so the bench also runs the line in transient at codes 0, 32 and 63
@@ -132,11 +134,21 @@ linearly between the three codes and added to the small-signal delay of every co
 judge that sum. The same runs check the 1/(f C) view against the switched cell: the gate line moves by at most
 0.31 mV between the two at every point run.
 
-Moving the decoder out of the cells takes the bench's AC deck from 1,013 to 869 devices. At tt the delay bench
-then gave the same small-signal delays as the CI run at 548a79e to the last printed digit, and data delays
-within 0.025 ps of that run at all seven points, the largest at code 0 (signoff sim of the delay bench at tt,
-schematic, 21 December 2026, 14 minutes for the seven points run side by side). Every row figure is within
-0.025 ps or 0.01 mV of that run.
+Moving the decoder out of the cells takes the bench's AC deck from 1,013 to 869 devices. With one dcode a line
+and the operating-point check of section 7, the delay bench at tt, ss and ff (signoff sim, seven points a corner,
+schematic, 21 December 2026, line transients at a 2 ps largest step) gave the same small-signal delays, DC gains,
+spread and power as the CI run at 548a79e (1 ps step) to the last printed digit at each of that run's 19
+points. Its data-delay rows (min, max and the three steps) lie within 0.034 ps of that run, the largest at ss,
+−10 °C with dlwire 2 (max_ps). A point took 3.3 to 8.5 minutes with three run side by side, and 10 to 11
+minutes where the sweep ran twice. Those runs still carried a .nodeset on the decoder (section 7), and with it
+only ff and 25 °C ran the sweep twice, at both wire loads, after the check refused code 16. Without it, the
+points at ss and 25 °C found the non-physical first operating point of section 7 at both wire loads, the check
+ran the sweep again on ngspice's own sequence (about 10 minutes a point), while at ff and 25 °C the fast
+sequence held every code at both wire loads (4.4 and 4.9 minutes). With only the refused codes run again, the
+points at ss and 25 °C ran the first operating point and codes 0 to 7 again in 1.1 minutes at each wire load, and
+every printed figure equalled that of the whole sweep run again (signoff sim of the delay bench at ss and ff,
+25 °C, schematic, revision 2f55db8). Every row figure of these four points came out
+as in the run with the .nodeset. No point ran twice for a step in the DC gain.
 
 The delay bench figures below come from schematic simulation (signoff sim of the delay bench, cell and bias
 of revision 6e4e222). The points marked "not run" were not simulated on that revision. Every point with dlwire 1
@@ -206,8 +218,9 @@ The operating point does not converge by plain Newton iteration, so ngspice fall
 every code. On the bias view a run of 64 codes took 5 to 6 minutes on one thread at 25 °C and 110 °C, 7 to 8
 at ss and −10 °C and 17 at tt and −10 °C, on a machine shared with other runs. The three transients at the
 data swing add about one minute each. A failed operating point can also come back without an error as a
-nonsense solution, so the benches check that the DC gain holds over the code and that the phase at the
-lowest frequency is near zero.
+nonsense solution, so the benches check that the DC gain holds over the code, that the phase at the
+lowest frequency is near zero, and that every operating point of the fast sequence holds its code lines at
+their levels with a supply current between 0 and 0.1 A.
 
 The output common mode is the trip point of the starved inverters, 0.38 to 0.50 V over the corners and
 temperatures, above the 0.35 V of the level table. The tap input must be designed for it, or the starving must move to the
@@ -250,3 +263,24 @@ operating point of the switched bias with every capacitor switch on. Fix: the tr
 raises the code lines between 10 and 30 ps, which only switches capacitance in, long before the sine is
 measured from 0.5 ns on.
 
+In the whole CI run at revision c0fe02c the delay bench at ss and 25 °C gave codes 8 to 15 the small-signal
+delays of codes 0 to 7, and its power row read −4.8·10²⁸ mW. Cause: the line's first operating point on the fast
+sequence (KLU, no direct iteration, gmin stepping in steps of 100) met singular matrices at the floating bottom
+plates behind open switches, and gmin stepping reported success at a solution with dcode's t1 at −1.7·10¹⁷ V,
+the input of its driver at 2.9·10²³ V and 2.9·10²⁶ A drawn from the supply. ngspice's convergence test is
+relative to each node's own voltage, so a solution that far out passes it. The same deck cut to its first
+operating point found the working solution without KLU, with ngspice's own sequence, and with a .nodeset on
+dcode's outputs (development runs, schematic). The gain-step check could not see it, because nothing that the
+code switches lies in the DC path and a wrong code line leaves the DC gain as it is. Fix: every deck that starts
+its operating points on the fast sequence (the line sweep of the delay and review benches, the model's chain and
+replica decks) also writes k0 to k2, t1 to t7 and the supply current of its first operating point and of the one
+under every AC sweep (ngspice's keepopinfo). The bench refuses a point whose code line lies more than 10 % of the
+supply off its level for the code, or whose supply current is not finite or not between 0 and 0.1 A in
+magnitude. The model's decks then run again whole with ngspice's own sequence, and the line sweep runs its first
+operating point and the refused codes again (section 5), as it does for a step in the DC gain.
+
+A .nodeset of dcode's outputs at the levels of code 0 was tried as well. It removed the wrong first operating
+point at ss and 25 °C, but at ff and 25 °C it led codes 16 to 31 into a solution with t6 at 1.3·10²⁴ V, where the
+same deck without it holds every code (development runs of the bench's deck on the fast sequence, schematic). A
+.nodeset serves every operating point of the deck while the code changes, so the line decks carry none on the
+decoder.
