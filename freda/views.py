@@ -484,11 +484,19 @@ def line_sweep(header, netlist, folder, codes, start, name):
     operating point), and the whole sweep when more than a quarter are refused or the codes run again still
     are. Returns the log whose first operating point stands, and measure_line's band, DC gain and 8 GHz gain."""
     vdd = spice.corner()["vdd"]
-    log = spice.run(line_deck(header, netlist, codes, start, options=FAST_OP), name, folder)
-    check_convergence(log)
-    try:
+
+    def sweep(swept, options=(), run_name=name):
+        log = spice.run(line_deck(header, netlist, swept, start, options=options), run_name, folder)
+        check_convergence(log)
+        return log
+
+    def measured(log):
         line_operating_points(folder, codes, vdd)
         return (log, *measure_line(folder, codes))
+
+    log = sweep(codes, FAST_OP)
+    try:
+        return measured(log)
     except spice.SimulationError as failure:
         print(f"{name}: {failure}")
 
@@ -501,19 +509,14 @@ def line_sweep(header, netlist, folder, codes, start, name):
     if len(again) <= len(codes) // 4:
         listed = " ".join(str(code) for code in again) or "none"
         print(f"{name}: first operating point and codes {listed} again with ngspice's own sequence")
-        log = spice.run(line_deck(header, netlist, again, start), f"{name}_again", folder)
-        check_convergence(log)
+        log = sweep(again, run_name=f"{name}_again")
         try:
-            line_operating_points(folder, codes, vdd)
-            return (log, *measure_line(folder, codes))
+            return measured(log)
         except spice.SimulationError as failure:
             print(f"{name}: {failure}")
 
     print(f"{name}: the whole sweep again with ngspice's own operating-point sequence")
-    log = spice.run(line_deck(header, netlist, codes, start), name, folder)
-    check_convergence(log)
-    line_operating_points(folder, codes, vdd)
-    return (log, *measure_line(folder, codes))
+    return measured(sweep(codes))
 
 
 def refused_codes(folder, codes, vdd, data_prefix="code"):
