@@ -231,10 +231,12 @@ The table below lists each finding with its test and the state of that test.
      - The closing note of every change gives the CI time and the lane run time at each corner.
      - Built. The lane and model benches are one script. The lane takes the logic's codes on the model fitted
        from its own block runs, and keeps only the short clock-placement run and the lane transient. The delay
-       line's AC sweeps start each code's operating point at gmin stepping and refuse a code in the cell's second
-       solution. Devices that carry no data are not cut: a cut built to one decoder a line failed the delay bench
-       at ss and 25 °C in the whole CI run at c0fe02c (93.7 minutes) and was taken out (pending
-       lane_device_cut).
+       line's AC sweeps start each code's operating point at gmin stepping, check each operating point's code
+       lines, supply current and DC gain, and run only the refused codes again on ngspice's own sequence. One
+       code decoder a line and load-only dummy taps cut the lane deck from 3,833 to 3,464 devices, and the
+       line's transients and the demultiplexer's latch trees run at a 2 ps largest step. The whole CI run at
+       8fe43b2 took 78.9 minutes (lane 56.4, 55.2 and 61.1 minutes at tt, ss and ff, 51.6 at ss with doubled
+       wire loads), where the CI run at 1d8b7ee had taken 119.2.
    * - L6
      - Binary tap codes are still switched in live traffic (C2).
      - Bit errors at a tap update across a binary carry.
@@ -250,9 +252,9 @@ The table below lists each finding with its test and the state of that test.
      - Built. The lane bench runs its front path twice with the pads held at a '1', once with the bench clock
        running and once with it held, and prints the difference at the sampling instants (kickback_mv) and at
        its peak. Development runs on the cells and codes of the CI run at 548a79e (schematic): 0.58 mV at tt and
-       0.14 mV at ss at the sampling instants, but 14.4 and 8.5 mV at the peak. In the CI run at c0fe02c, at the
-       codes of the compressed model: 0.96, 0.07 and 2.20 mV at tt, ss and ff at the instants, 20.9, 9.2 and
-       29.4 mV at the peak, above the 5 mV slicer budget (pending lane_kickback_budget).
+       0.14 mV at ss at the sampling instants, but 14.4 and 8.5 mV at the peak. In the CI run at 8fe43b2, at the
+       codes of the compressed model: 1.00, 0.03 and 2.24 mV at tt, ss and ff at the instants, 19.9, 9.2 and
+       30.3 mV at the peak, above the 5 mV slicer budget (pending lane_kickback_budget).
    * - L8
      - Library code lives in bench scripts, and channel/ imports benches/freda.
      - Three users of one code.

@@ -161,7 +161,7 @@ probed, the departure at the sampling instants held within 0.02 mV while the run
 (dlwire = 2). The model is then fitted from block runs with the same loads, and the logic's codes come from that
 model. The specification's reported rows for the eye at that point (eye_height_2x and eye_width_2x) make every
 CI run hold it as well; ``make lane-dlwire2`` runs it alone. Its figures below come from the CI run of revision
-548a79e (schematic, codes from the model).
+8fe43b2 (schematic, codes from the model).
 
 .. list-table::
    :header-rows: 1
@@ -173,19 +173,19 @@ CI run hold it as well; ``make lane-dlwire2`` runs it alone. Its figures below c
      - 0
      - 0
    * - eye height (mV) and width (UI)
-     - 89.07, 0.741
-     - 106.73, 0.745
+     - 131.51, 0.809
+     - 153.72, 0.825
    * - data_delay_ps
-     - 58.52
-     - 57.96
+     - 58.45
+     - 58.51
    * - delay code and tap codes
-     - 20, (−4, 15, −3, 2, 2)
-     - 16, (−4, 15, −2, 1, 2)
+     - 20, (−3, 15, −2, 0, 2)
+     - 17, (−2, 15, −2, 0, 1)
    * - model eye (mV) and model_error_pct
-     - 186.41, 109.3
-     - 207.00, 94.0
+     - 137.20, 4.3
+     - 158.68, 3.2
 
-The heavier loads move the delay loop four codes down and leave the data's delay within 0.6 ps a cell.
+The heavier loads move the delay loop three codes down and leave the data's delay within 0.06 ps a cell.
 
 5. Design failures
 ==================
@@ -227,3 +227,14 @@ codes, and 236.5 mV and 0.704 UI at ff (codes 7, 42, −2, +15, −1, +2, +1), i
 on the cells of revision 5746628 (schematic). Moving only the CTLE to code 4 (94.8 mV, 0.483 UI at tt) or only
 the delay code to 25, where the data saw 63.3 ps a cell (83.2 mV, 0.327 UI at tt), did not help on the search's
 taps. The fix is the joined bench of section 2: the lane runs on the logic's codes and keeps no search of its own.
+
+The CI run of revision 1d8b7ee took 119.2 minutes, one minute short of the 120 at which a landing is refused,
+where a whole run of revision c0fe02c on this machine had taken 93.7. A whole run's time follows its CPU time over
+the eight cores, and the four lane runs hold about two fifths of it; the lane at ss with doubled wire loads also
+starts only once the eighteen delay points that the locked rows list before it have all started. The fix takes CPU time out and keeps the
+figures. The line's transients (the delay bench's sine runs, the line data runs of the model and of this bench,
+the replica's swing runs) and the demultiplexer's latch trees run at a 2 ps largest step, the line sweep runs only
+the codes that its checks refuse again, the devices that carry no data are cut (3,464 devices in the lane deck
+against 3,833), and the project's own rows start their longest benches first. The whole run of revision 8fe43b2
+on a clean clone with an empty HOME took 78.9 minutes and ended in SIGNOFF OPEN; the lane at ss with doubled wire
+loads started 25.3 minutes in and finished last among the lanes, 51.6 minutes later.

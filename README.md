@@ -27,76 +27,74 @@ the bits to 2 GHz, and a replica of two delay cells with a sampling phase detect
 The transistor figures below come from the schematic: xschem leaf cells on the ASAP7 models, with ideal resistors
 and capacitors scaled by corner and estimated wire loads. Nothing is drawn, so none comes from an extracted layout.
 The model figures come from the NumPy link model, fitted at each corner from block runs of the same bench, and are
-marked as such. The lane and model tables come from one whole `.ci/run` on a clean clone of revision c0fe02c with
-an empty HOME (marked CI c0fe02c), which took 93.7 minutes and ended in SIGNOFF FAIL. That revision held a cut of
-the lane's static devices (one code decoder a delay line, load-only dummy taps in the replica, 3,464 devices in the
-lane deck against 3,833), and with it the delay bench at ss and 25 °C found codes 8 to 15 equal to codes 0 to 7,
-which failed delay_monotonic and dcell_step_near. The cut was taken back out, so the present lane deck differs
-from that run's in those static devices; every other row of that run was met or is listed in signoff/pending. The
-block table comes from the whole run on a clean clone of revision 548a79e (marked CI, SIGNOFF OPEN after 107.5
-minutes), whose cells are those of the present revision.
+marked as such. The lane, model and block tables come from one whole `.ci/run` on a clean clone of revision 8fe43b2
+with an empty HOME (marked CI 8fe43b2), which took 78.9 minutes and ended in SIGNOFF OPEN. Later revisions change
+notes and write the line sweep's steps once, with the same behaviour under the unit tests.
 
 The lane carries PRBS7 at 16 Gb/s through the 14 dB channel and pads and every block of the slice on
 transistors, on the codes that the logic found when it brought the model up at the same corner. The table gives
 its figures.
 
-| lane figure (CI c0fe02c, schematic) | tt | ss | ff | ss, doubled wire loads | limit |
+| lane figure (CI 8fe43b2, schematic) | tt | ss | ff | ss, doubled wire loads | limit |
 |---|---|---|---|---|---|
 | bit errors over 127 checked bits (183 simulated) | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | 234.02 | 122.59 | 298.20 | 137.43 | ≥ 60 at ss |
-| eye width at the slicer input (UI) | 0.794 | 0.820 | 0.719 | 0.878 | ≥ 0.35 at ss |
-| model eye at the same codes (mV, model) | 239.82 | 127.87 | 294.92 | 151.54 | |
-| model_error_pct | 2.5 | 4.3 | 1.1 | 10.3 | ≤ 20 |
-| eye centre less the model's (ps) | 4.76 | 23.19 | 6.23 | 10.13 | |
-| delay a cell of the data on the line, data_delay_ps (ps) | 59.82 | 58.46 | 58.63 | 57.89 | |
-| line swing at the line input and the cell 1 output (mVppd) | 315.6, 270.3 | 323.3, 231.9 | 288.4, 268.3 | 323.1, 233.8 | |
-| offset at the first checked bit (mV) | −6.48 | −2.47 | −5.74 | −2.50 | |
-| slicer kickback at the TIA output, at the sampling instants and at its peak (mV) | 0.96, 20.91 | 0.07, 9.24 | 2.20, 29.40 | 0.14, 10.98 | |
+| eye height at the slicer input (mV) | 246.85 | 131.51 | 278.52 | 153.72 | ≥ 60 at ss |
+| eye width at the slicer input (UI) | 0.843 | 0.809 | 0.717 | 0.825 | ≥ 0.35 at ss |
+| model eye at the same codes (mV, model) | 247.47 | 137.20 | 276.44 | 158.68 | |
+| model_error_pct | 0.3 | 4.3 | 0.7 | 3.2 | ≤ 20 |
+| eye centre less the model's (ps) | 7.93 | 20.26 | 7.81 | 10.62 | |
+| delay a cell of the data on the line, data_delay_ps (ps) | 59.11 | 58.45 | 58.60 | 58.51 | |
+| line swing at the line input and the cell 1 output (mVppd) | 315.6, 270.4 | 323.3, 231.9 | 288.4, 268.3 | 323.1, 233.4 | |
+| offset at the first checked bit (mV) | −5.68 | −2.63 | −5.21 | −2.52 | |
+| slicer kickback at the TIA output, at the sampling instants and at its peak (mV) | 1.00, 19.90 | 0.03, 9.21 | 2.24, 30.30 | 0.03, 9.59 | |
 | energy (pJ/bit) | 0.593 | 0.627 | 0.659 | 0.627 | ≤ 1.6 at tt |
 | CTLE, FFE with TIA, replica power (mW) | 1.18, 5.19, 2.26 | 0.97, 5.67, 2.61 | 1.51, 5.72, 2.29 | 0.97, 5.68, 2.61 | |
-| CTLE code, delay code, tap codes 0 to 4, error threshold code | 5, 21, (−2, 15, 0, 2, 1), 8 | 5, 20, (−3, 15, −2, 0, 3), 7 | 5, 18, (−2, 15, 0, 1, 1), 8 | 5, 16, (−2, 15, −2, 2, 2), 8 | |
-| bench run time under the load of CI (minutes) | 65.6 | 63.6 | 69.2 | 57.5 | |
+| CTLE code, delay code, tap codes 0 to 4, error threshold code | 5, 20, (−1, 15, 0, 1, 1), 8 | 5, 20, (−3, 15, −2, 0, 2), 7 | 5, 18, (−1, 15, −1, 2, 1), 9 | 5, 17, (−2, 15, −2, 0, 1), 8 | |
+| bench run time under the load of CI (minutes) | 56.4 | 55.2 | 61.1 | 51.6 | |
 
 The model now passes the data through the CTLE's and the cells' saturations fitted from block runs (model note,
 sections 1.2 and 5), and the logic chose CTLE code 5 at every corner on it, where it chose 7, 6 and 7 on the linear
-model; the transistor eye grew from 155.5, 89.1 and 291.1 mV (CI at 548a79e) to the figures above, and the model
-stays within 4.3 % of it. The delay loop locks the replica at its own stimulus, whose excess delay is about twice
-the data's, so the data see 58 to 60 ps a cell at the locked code (replica_lock, pending). The kickback figure
+model; the transistor eye went from 155.5, 89.1 and 291.1 mV (CI at 548a79e) to the figures above, and the model
+stays within 4.3 % of it. The line's transients now run at a 2 ps largest step, which moved the model's fitted
+delays by hundredths of a picosecond; that alone moved the logic's delay code at tt and with doubled wire loads,
+and some tap codes, by one step against the CI run at c0fe02c, because the bang-bang loops end between
+neighbouring codes. The delay loop locks the replica at its own stimulus, whose excess delay is about twice the
+data's, so the data see 58.4 to 59.1 ps a cell at the locked code (replica_lock, pending). The kickback figure
 at its peak is above the slicer's 5 mV budget (lane_kickback_budget, pending).
 
 The model bench fits the model at each corner and closes the logic on it. Its figures are estimates that assume
 the noise from .noise of the chain at the adapted codes and 10 mUI rms of random jitter, with the slicer's and the
 taps' offsets at ±3σ from 12 fixed seeds each.
 
-| model figure (CI c0fe02c, model) | tt | ss | ff | limit |
+| model figure (CI 8fe43b2, model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| margin at 1e-12 (mV) | 158.1 | 63.3 | 198.3 | ≥ 25, stretch |
-| margin at 1e-12 (UI) | 0.650 | 0.480 | 0.618 | ≥ 0.2, stretch |
-| bring-up to READY with the logic (µs) | 7.56 | 7.52 | 7.44 | ≤ 100, stretch |
-| deterministic PRBS7 eye (mV, UI) | 239.8, 0.887 | 127.9, 0.812 | 294.9, 0.849 | |
-| worst tap peak time against k × 62.5 ps (UI) | 0.341 | 0.530 | 0.348 | |
-| slicer offset σ, taps' offset σ (mV) | 2.20, 5.08 | 2.43, 4.95 | 2.35, 7.04 | |
+| margin at 1e-12 (mV) | 174.2 | 68.7 | 185.2 | ≥ 25, stretch |
+| margin at 1e-12 (UI) | 0.668 | 0.514 | 0.634 | ≥ 0.2, stretch |
+| bring-up to READY with the logic (µs) | 9.60 | 7.52 | 7.44 | ≤ 100, stretch |
+| deterministic PRBS7 eye (mV, UI) | 247.5, 0.886 | 137.2, 0.793 | 276.4, 0.859 | |
+| worst tap peak time against k × 62.5 ps (UI) | 0.375 | 0.528 | 0.347 | |
+| slicer offset σ, taps' offset σ (mV) | 2.20, 4.95 | 2.43, 4.61 | 2.35, 5.92 | |
 
-The tap peak times move with the locked data delay, which lies 4.9 to 7.9 ps a cell short of 62.5 ps in the model
-(its line data run at the delay bench's 0.27 Vppd) and 2.1 to 4.0 ps short on transistors.
+The tap peak times move with the locked data delay, which lies 5.0 to 7.9 ps a cell short of 62.5 ps in the model
+(its line data run at the delay bench's 0.27 Vppd) and 3.4 to 4.1 ps short on transistors.
 
 The logic bench runs 16 cases of the RTL in cocotb on Icarus around the model's word-level plant, on the tables in
 tests/cases, and all pass (CI). The reset test finds no unknown bit among 700 output bits checked after reset (CI).
 
-The table below gives the main block figures at each corner from the CI run.
+The table below gives the main block figures at each corner from the same CI run.
 
-| block figure (CI, schematic) | tt | ss | ff | limit |
+| block figure (CI 8fe43b2, schematic) | tt | ss | ff | limit |
 |---|---|---|---|---|
 | channel SDD21 loss at 8 GHz, pads excluded (dB) | 14.002 | | | 13.9 to 14.1 |
 | CTLE peaking at 8 GHz, code 7 (dB) | 10.49 | 9.48 | 10.73 | ≥ 8 |
-| CTLE DC gain (dB) | −6.90 | −7.41 | −6.62 | −8 to −6 |
+| CTLE DC gain (dB) | −6.89 | −7.41 | −6.62 | −8 to −6 |
 | CTLE least V_ds − V_dsat at 0.65 Vppd in (mV) | 95.0 | 73.1 | 116.8 | ≥ 50 |
 | CTLE and FFE boost at 8 GHz, maximum codes (dB) | | 17.11 | | ≥ 12 |
-| tap delay at code 0, worst temperature and wire load (ps) | 48.27 | 47.11 | 48.85 | ≤ 50 |
-| tap delay at code 63, worst temperature and wire load (ps) | 78.32 | 80.74 | 76.55 | ≥ 75 |
+| tap delay at code 0, worst temperature and wire load (ps) | 48.28 | 47.13 | 48.85 | ≤ 50 |
+| tap delay at code 63, worst temperature and wire load (ps) | 78.34 | 80.75 | 76.57 | ≥ 75 |
 | largest tap delay step (ps) | 0.72 | 0.79 | 0.66 | ≤ 1.5 |
 | slicer offset σ, 100 fixed seeds (mV) | 2.40 | 2.22 | 2.29 | ≤ 6 |
-| replica lock error against the data's delay (ps a cell) | 1.79 | 0.49 | 4.48 | within ±0.5 |
+| replica lock error against the data's delay (ps a cell) | 1.79 | 0.49 | 4.47 | within ±0.5 |
 | TIA bandwidth, least over corners (GHz) | | 18.3 | | ≥ 10 |
 
 The delay figures take the small-signal delay plus the excess at the line's data swing, interpolated from
