@@ -147,7 +147,9 @@ ran the sweep again on ngspice's own sequence (about 10 minutes a point), while 
 sequence held every code at both wire loads (4.4 and 4.9 minutes). With only the refused codes run again, the
 points at ss and 25 °C ran the first operating point and codes 0 to 7 again in 1.1 minutes at each wire load, and
 every printed figure equalled that of the whole sweep run again (signoff sim of the delay bench at ss and ff,
-25 °C, schematic, revision 2f55db8). Every row figure of these four points came out
+25 °C, schematic, revision 2f55db8). In the whole CI run at 8fe43b2 the check refused the first operating point at ss and
+25 °C (2.87·10²⁶ A) and at ff and −10 °C (4.9·10²⁹ A), at both wire loads, and in the review benches at ff; each
+ran its first operating point and codes 0 to 7 again, and every delay row was met. Every row figure of these four points came out
 as in the run with the .nodeset. No point ran twice for a step in the DC gain.
 
 The delay bench figures below come from schematic simulation (signoff sim of the delay bench, cell and bias
