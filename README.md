@@ -79,7 +79,8 @@ The tap peak times move with the locked data delay, which lies 5.0 to 7.9 ps a c
 (its line data run at the delay bench's 0.27 Vppd) and 3.4 to 4.1 ps short on transistors.
 
 The logic bench runs 16 cases of the RTL in cocotb on Icarus around the model's word-level plant, on the tables in
-tests/cases, and all pass (CI). The reset test finds no unknown bit among 700 output bits checked after reset (CI).
+tests/cases, and all pass (CI 8fe43b2, and `make logic` on the tables refitted after it, which equal that run's
+model tables). The reset test finds no unknown bit among 700 output bits checked after reset (CI).
 
 The table below gives the main block figures at each corner from the same CI run.
 
