@@ -570,6 +570,16 @@ def read_line(folder, code, data_prefix="code"):
 GAIN_STEP_DB = 0.05
 
 
+def line_offsets(codes, gains, kept):
+    """Signed distance of every KEPT code's gain from a straight line through the other kept codes, zero for
+    the rest."""
+    offsets = np.zeros(gains.size)
+    for index in np.flatnonzero(kept):
+        others = kept & (np.arange(gains.size) != index)
+        offsets[index] = gains[index] - np.polyval(np.polyfit(codes[others], gains[others], 1), codes[index])
+    return offsets
+
+
 def gain_step_check(codes, gains):
     """Nothing switched lies in the cell's DC path, so its DC gain follows the code smoothly. A code whose
     operating point found the cell's second solution (0.35 dB less a cell at tt, -10 C) stands off a
@@ -580,13 +590,11 @@ def gain_step_check(codes, gains):
         raise spice.SimulationError("codes and DC gains must be finite and of equal length")
     if gains.size < 3:
         return gains
-    for index in range(gains.size):
-        others = np.arange(gains.size) != index
-        line = np.polyfit(codes[others], gains[others], 1)
-        off = gains[index] - np.polyval(line, codes[index])
-        if abs(off) > GAIN_STEP_DB:
-            raise spice.SimulationError(f"code {int(codes[index])}: DC gain {off:+.3f} dB a cell off the other codes, "
-                                        "operating point suspect")
+    offsets = line_offsets(codes, gains, np.ones(gains.size, dtype=bool))
+    worst = int(np.argmax(np.abs(offsets)))
+    if abs(offsets[worst]) > GAIN_STEP_DB:
+        raise spice.SimulationError(f"code {int(codes[worst])}: DC gain {offsets[worst]:+.3f} dB a cell off the other "
+                                    "codes, operating point suspect")
     return gains
 
 
@@ -600,13 +608,10 @@ def suspect_codes(folder, codes, cells=CELLS, data_prefix="code"):
     codes = np.asarray(codes, dtype=float)
     gains = np.asarray(gains, dtype=float)
     kept = np.isfinite(gains) & (np.abs(gains) < 6)
-    while np.sum(kept) > 3:
-        off = np.zeros(gains.size)
-        for index in np.flatnonzero(kept):
-            others = kept & (np.arange(gains.size) != index)
-            off[index] = abs(gains[index] - np.polyval(np.polyfit(codes[others], gains[others], 1), codes[index]))
-        worst = int(np.argmax(off))
-        if off[worst] <= GAIN_STEP_DB:
+    while np.sum(kept) >= 3:
+        offsets = np.abs(line_offsets(codes, gains, kept))
+        worst = int(np.argmax(offsets))
+        if offsets[worst] <= GAIN_STEP_DB:
             break
         kept[worst] = False
     return [int(code) for code in codes[~kept]]

@@ -130,3 +130,14 @@ def test_refused_codes_counts_a_missing_record(tmp_path, monkeypatch):
     write_operating_point(tmp_path / "code00_op.txt", 0)
     write_operating_point(tmp_path / "code08_op.txt", 8, wrong="t1")
     assert views.refused_codes(tmp_path, [0, 8, 9], 0.7) == [8, 9]
+
+
+def test_gain_step_check_names_the_worst_code_whichever_comes_first():
+    codes = np.arange(10)
+    smooth = 0.02 + 0.004 * codes
+    for worse, other in ((2, 7), (7, 2)):
+        stepped = smooth.copy()
+        stepped[worse] -= 0.35
+        stepped[other] -= 0.12
+        with pytest.raises(spice.SimulationError, match=f"code {worse}:"):
+            views.gain_step_check(codes, stepped)
