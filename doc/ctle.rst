@@ -268,7 +268,9 @@ on one thread, against 25 seconds with the former stand-in.
 ===================
 
 Two simulator failures were met on this block. A transient with a 2 ps maximum step stopped at a breakpoint of
-the PWL source with a time step too small, while a 1 ps step with no maximum runs cleanly. The operating point
+the PWL source with a time step too small, while a 1 ps step with no maximum runs cleanly. The loaded staircase tried
+again at 2 ps stopped the same way at 18 ns (signoff sim of ctle_r5 at tt, schematic, revision 7a94a8e), so it
+stays at 1 ps. The operating point
 of the wide input devices can start on a singular matrix at a device's thermal node, which the run check reads as
 a failure, so the decks set noopiter and go straight to gmin stepping. An rshunt of 1e12 Ω does not reach the
 thermal node and does not help.
