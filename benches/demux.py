@@ -188,14 +188,14 @@ def main():
     reset = f"vrstb rstb 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {{vdd}})"
     cases.append(("reset", reset, 3.6e-9, RELEASE + 1.6e-9))
 
-    # each case is its own ngspice run in its own files, so the five run side by side
+    # each case is its own ngspice run in its own files, so outside signoff the five run side by side
     def run(case):
         name, start, stop, settle = case
         if name != "reset":
             start = "vrstb rstb 0 {vdd}\n" + start
         return name, run_case(name, corner, folder, patterns, sent, stop, start, settle)
 
-    with ThreadPoolExecutor(len(cases)) as pool:
+    with ThreadPoolExecutor(spice.pool_size(len(cases))) as pool:
         results = dict(pool.map(run, cases))
 
     for name, result in results.items():

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import datetime
 import json
-import resource
 import subprocess
 import sys
 import time as clock
@@ -16,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT)]
 
 from channel import ladder, rlgc                 # noqa: E402
-from freda import measure, spice, tx, views      # noqa: E402
+from freda import cpu, measure, spice, tx, views  # noqa: E402
 from model import characterise, decks, evaluate, eye, link, offsets, plant  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -37,9 +36,9 @@ PROBE_TAPS     = (0, 2, 3, 4)
 
 # short PRBS run on the data path that places the clock at the eye centre, its bits aligned within
 # PHASE_SEARCH_UI of the model's eye centre
-PHASE_BITS     = 112
-PHASE_FIRST    = 48
-PHASE_CHECKED  = 56
+PHASE_BITS     = 72
+PHASE_FIRST    = 24
+PHASE_CHECKED  = 40
 PHASE_SEARCH_UI = 2
 
 # kickback run: a step to the transmitter's steady '1', and the bench clock held until the step has settled
@@ -89,14 +88,15 @@ def code_sources(settings):
     return [f"Vcode_{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in code_levels(settings).items()]
 
 
-def clock_source(delay):
-    """Ideal 8 GHz differential clock behind 50 ohm per side, rail to rail."""
+def clock_source(delay, stop, vdd):
+    """Ideal 8 GHz differential clock behind 50 ohm per side, rail to rail, up to STOP."""
     period = 2 * UI
     ramp = CLOCK_EDGE / 0.6
     high = period / 2 - ramp
+    time, level = tx.clock_corners(delay, period, ramp, high, stop)
     return [
-        f"Vckp ckp_src 0 PULSE(0 {{vdd}} {delay:.6e} {ramp:.4e} {ramp:.4e} {high:.6e} {period:.6e})",
-        f"Vckn ckn_src 0 PULSE({{vdd}} 0 {delay:.6e} {ramp:.4e} {ramp:.4e} {high:.6e} {period:.6e})",
+        tx.corner_source("bckp", "ckp_src", "0", time, level * vdd),
+        tx.corner_source("bckn", "ckn_src", "0", time, (1 - level) * vdd),
         f"Rckp ckp_src ckp {CLOCK_OHMS:g}",
         f"Rckn ckn_src ckn {CLOCK_OHMS:g}",
     ]
@@ -127,7 +127,7 @@ def deck(stimulus, settings, stop, title, probes, initial, top, supplies, waves=
         *tx.channel_lines(stimulus),
         "",
         "* bench clock, reference current, reset and codes",
-        *clock_source(settings["clock_delay"]),
+        *clock_source(settings["clock_delay"], stop, spice.corner()["vdd"]),
         "Iref vbench iref {20u/rscale}",
         f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {{vdd}})",
         *code_sources(settings),
@@ -141,6 +141,7 @@ def deck(stimulus, settings, stop, title, probes, initial, top, supplies, waves=
         "set wr_vecnames",
         "option numdgt=7",
         "run",
+        "rusage all",
         f"wrdata {waves} {' '.join(probes)}",
         ".endc",
         ".end",
@@ -162,6 +163,18 @@ def front_top():
             f"+ {ports} 0 ck4 ck4b i_rep_in vfoot rx_front"]
 
 
+def run_cost(folder, name, span):
+    """CPU seconds of the transient run NAME: its operating point and set-up, and its time steps a UI over
+    SPAN (s), the run's CPU shared out as its analysis times are."""
+    try:
+        log = (folder / f"{name}.log").read_text()
+    except OSError as missing:
+        raise spice.SimulationError(f"{name}: no log to cost ({missing.strerror})") from None
+    before, steps = spice.analysis_split(log)
+    seconds = spice.run_cpu(name, folder)
+    return seconds * before, seconds * steps / (span / UI)
+
+
 def read_waves(path):
     with open(path) as handle:
         names = handle.readline().split()
@@ -180,8 +193,7 @@ def revision():
 
 
 def cpu_minutes():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+    return cpu.process_seconds() / 60
 
 
 def bringup(table_path, folder):
@@ -242,7 +254,7 @@ def trained_model(corner, header, netlist, folder):
 
 def model_margins(corner, header, netlist, folder, slice_, codes):
     """Noise, offsets, wander, the statistical eye and the tap timing at the logic's codes."""
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(spice.pool_size(2)) as pool:
         noise = pool.submit(spice.run, decks.noise_deck(header, netlist, codes.ctle,
                                                         dict(zip((0, 2, 3, 4), np.array(codes.taps)[[0, 2, 3, 4]])),
                                                         codes.dcode_main, corner["vdd"]), "noise", folder)
@@ -299,12 +311,16 @@ def bias_start(values, instance):
     return views.settled_ic(values, instance)
 
 
+def phase_stop(centre):
+    return LEAD_IN + centre + (PHASE_SEARCH_UI + 1) * UI + PHASE_BITS * UI
+
+
 def eye_phase(settings, folder, corner, initial, centre):
     """Eye of a short PRBS7 run on the data path at the codes, searched over bit alignments within
     PHASE_SEARCH_UI of the model's eye centre CENTRE (time after a bit's start at the transmitter). Returns
     the transistor eye's centre on the same time axis, the eye, and the ck0 rising edges."""
     stim = tx.stimulus(PHASE_BITS, lead_in=LEAD_IN)
-    stop = LEAD_IN + centre + (PHASE_SEARCH_UI + 1) * UI + PHASE_BITS * UI
+    stop = phase_stop(centre)
     text = deck(stim, settings, stop, f"FREDA lane eye phase, {corner['name']}", ["v(yp)", "v(yn)", "v(ck0)"],
                 initial, front_top(), FRONT_SUPPLIES)
     spice.run(text, "lane_phase", folder)
@@ -406,9 +422,10 @@ def main(mode):
 
     # the model, the logic's codes and the bias start, side by side
     ladder.write_ladder(folder / "channel.sp")
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(spice.pool_size(2)) as pool:
+        trained = pool.submit(trained_model, corner, header, netlist, folder)
         bias = pool.submit(settled_bias, folder)
-        _, slice_, codes = trained_model(corner, header, netlist, folder)
+        _, slice_, codes = trained.result()
         values = bias.result()
     print(f"footer_ua = {values['foot0'] * 1e6:.3f}")
     model_found, model_centre = model_eye(slice_, codes)
@@ -425,6 +442,9 @@ def main(mode):
     edge = ck0[ck0 > RESET_RELEASE][0]
     settings["clock_delay"] = (LEAD_IN + centre - edge) % UI
     print(f"clock_delay_ps = {settings['clock_delay'] * 1e12:.2f}")
+    front_op, front_ui = run_cost(folder, "lane_phase", phase_stop(model_centre))
+    print(f"front_op_cpu_s = {front_op:.1f}")
+    print(f"front_cpu_s_per_ui = {front_ui:.3f}")
     latency = centre
 
     # the lane, with the kickback runs beside it
@@ -432,12 +452,16 @@ def main(mode):
     stim = tx.stimulus(count, lead_in=LEAD_IN)
     stop = LEAD_IN + latency + (FLIGHT_BITS + CHECKED_BITS) * UI + DEMUX_LATENCY
     probes = ["v(yp)", "v(yn)", "v(ck2g)", *DIN, *LINE.values(), "i(vdd)", *[f"i(vam_{name})" for name in SUPPLIES]]
-    with ThreadPoolExecutor(1) as pool:
+    with ThreadPoolExecutor(spice.pool_size(2)) as pool:
+        lane = pool.submit(spice.run, deck(stim, settings, stop, f"FREDA lane, {corner['name']}", probes,
+                                           [bias_start(values, "xrx.xfront.xbias")], lane_top(), SUPPLIES),
+                           "lane", folder)
         kick = pool.submit(kickback_run, dict(settings), folder, corner, [bias_start(values, "xrx.xbias")])
-        spice.run(deck(stim, settings, stop, f"FREDA lane, {corner['name']}", probes,
-                       [bias_start(values, "xrx.xfront.xbias")], lane_top(), SUPPLIES),
-                  "lane", folder)
+        lane.result()
     waves = read_waves(folder / "waves.txt")
+    lane_op, lane_ui = run_cost(folder, "lane", stop)
+    print(f"lane_op_cpu_s = {lane_op:.1f}")
+    print(f"lane_cpu_s_per_ui = {lane_ui:.3f}")
 
     # energy and block power over the checked bits
     time, diff = waves["time"], waves["v(yp)"] - waves["v(yn)"]

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from channel import verify                                # noqa: E402
+from freda import cpu  # noqa: E402,F401  prints the CPU figures at exit under signoff
 
 
 def main():

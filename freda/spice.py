@@ -4,9 +4,12 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
+
+from . import cpu
 
 ROOT = Path(__file__).resolve().parents[1]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -47,6 +50,39 @@ def run_folder():
     return folder
 
 
+def pool_size(wanted):
+    """ngspice runs a bench may hold at once. signoff gives each command bench one core and runs as many
+    benches as there are cores, so under signoff a bench runs one at a time; elsewhere WANTED."""
+    if isinstance(wanted, bool) or not isinstance(wanted, int) or wanted < 1:
+        raise ValueError(f"a pool needs a whole number of runs, not {wanted!r}")
+    return 1 if os.environ.get("SIGNOFF_DIR") else wanted
+
+
+# ---------------------------------------------------------------------------
+# CPU figures
+# ---------------------------------------------------------------------------
+def run_cpu(name, folder=None):
+    """CPU seconds of the last ngspice run NAME in FOLDER."""
+    try:
+        return cpu.run_seconds(name, folder or run_folder())
+    except KeyError as missing:
+        raise SimulationError(str(missing).strip("'\"")) from None
+
+
+def analysis_split(log_text):
+    """Shares of an ngspice run's analysis time (from rusage all) spent before and in its transient: the
+    operating point and set-up, then the time steps."""
+    found = {}
+    for key, pattern in (("total", r"Total analysis time \(seconds\)"), ("tran", r"Transient analysis time")):
+        match = re.search(rf"(?m)^\s*{pattern}\s*=\s*({NUMBER})\s*$", log_text)
+        if not match:
+            raise SimulationError(f"the log gives no '{pattern.replace(chr(92), '')}' line; run rusage all after the transient")
+        found[key] = float(match[1])
+    if not 0 < found["tran"] <= found["total"]:
+        raise SimulationError(f"transient time {found['tran']} s does not lie within the total {found['total']} s")
+    return 1 - found["tran"] / found["total"], found["tran"] / found["total"]
+
+
 # ---------------------------------------------------------------------------
 # run
 # ---------------------------------------------------------------------------
@@ -64,14 +100,19 @@ def run(deck_text, name, folder=None):
     deck.write_text(deck_text)
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    started = time.monotonic()
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu.record(name, folder, usage.ru_utime + usage.ru_stime, time.monotonic() - started)
+    text = log.read_text(errors="replace")
     failures = [line for line in text.splitlines()
                 if re.search(r"(?i)\berror\b|doAnalyses|simulation interrupted|aborted|timestep too small|non-existent node", line)
                 and "no error" not in line.lower()]
-    if done.returncode != 0 or failures or "freda_run_complete" not in text:
-        detail = "; ".join(failures[:3]) or f"exit {done.returncode}, no end of run in the log"
+    if process.returncode != 0 or failures or "freda_run_complete" not in text:
+        detail = "; ".join(failures[:3]) or f"exit {process.returncode}, no end of run in the log"
         raise SimulationError(f"{deck.name}: {detail} (log {log})")
     return text
 

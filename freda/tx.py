@@ -108,6 +108,40 @@ def pwl_source(name, plus, minus, time, value):
     return "\n".join(lines)
 
 
+def corner_source(name, plus, minus, time, value):
+    """Ideal voltage source playing the same corners as pwl_source, as a B source on pwl(time, ...).
+
+    ngspice puts a breakpoint at every corner of a PWL or PULSE source and restarts its step there, which
+    in the lane's transients costs about twelve time points a UI beyond the 31 that a 2 ps step sets. The
+    B source's table sets none, and a 2 ps step still resolves a 33 ps edge."""
+    pairs = [pair.split() for pair in pwl_pairs(time, value).splitlines()]
+    lines = [f"{name} {plus} {minus} v=pwl(time,"]
+    lines += [f"+ {t},{v}," for t, v in pairs[:-1]]
+    lines.append(f"+ {pairs[-1][0]},{pairs[-1][1]})")
+    return "\n".join(lines)
+
+
+def clock_corners(delay, period, ramp, high, stop, low_first=True):
+    """Corners of a PULSE(0 1 DELAY RAMP RAMP HIGH PERIOD) clock up to STOP, as 0 and 1 levels (inverted
+    when LOW_FIRST is false), for corner_source. A clock whose DELAY lies past STOP stays low."""
+    if period <= 0 or ramp <= 0 or high < 0 or 2 * ramp + high >= period or delay < 0 or stop <= 0:
+        raise ValueError("the clock needs a positive period longer than its two ramps and high time")
+    time, level = [0.0], [0.0]
+    start = delay
+    while start < stop:
+        for at, value in ((start, 0.0), (start + ramp, 1.0), (start + ramp + high, 1.0),
+                          (start + 2 * ramp + high, 0.0)):
+            if at > time[-1]:
+                time.append(at)
+                level.append(value)
+        start += period
+    if time[-1] < stop:
+        time.append(stop)
+        level.append(level[-1])
+    level = np.array(level)
+    return np.array(time), (level if low_first else 1.0 - level)
+
+
 def file_source(name, node, path):
     """XSPICE source that plays one leg's PWL file into NODE against ground.
 
@@ -120,8 +154,8 @@ def file_source(name, node, path):
 def channel_lines(stim):
     """The bench transmitter behind 2 x 50 ohm into the channel ladder with a pad model at each end, driving
     padp and padn. The deck includes the ladder (channel.ladder) and the pads subcircuit."""
-    return [pwl_source("vtxp", "txp", "0", stim.time, stim.positive),
-            pwl_source("vtxn", "txn", "0", stim.time, stim.negative),
+    return [corner_source("btxp", "txp", "0", stim.time, stim.positive),
+            corner_source("btxn", "txn", "0", stim.time, stim.negative),
             "rtxp txp chp 50",
             "rtxn txn chn 50",
             "xpad_near chp chn pads",

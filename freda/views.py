@@ -755,8 +755,8 @@ def data_prbs_run(header, netlist, folder, code, start, swing=DATA_SWING, name=N
     name = name or f"prbs{code:02d}"
     stim = tx.stimulus(PRBS_BITS, swing_vppd=swing / 2, deemphasis_db=0, edge_2080=0.6 * PRBS_EDGE,
                        lead_in=PRBS_START)
-    sources = [tx.pwl_source("vsp", "sp", "0", stim.time, stim.positive),
-               tx.pwl_source("vsn", "sn", "0", stim.time, stim.negative)]
+    sources = [tx.corner_source("bsp", "sp", "0", stim.time, stim.positive),
+               tx.corner_source("bsn", "sn", "0", stim.time, stim.negative)]
     stop = float(stim.time[-1])
     deck = line_transient_deck(header, netlist, code, start["trip"], swing, start, data_name=f"{name}.txt",
                                sources=sources, stop=stop)

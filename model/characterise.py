@@ -285,7 +285,7 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, t
     """Run the blocks at CORNER and return the model's table for it."""
     vdd = corner["vdd"]
     start = views.bias_operating_point(header, netlist, folder)
-    with ThreadPoolExecutor(threads) as pool:
+    with ThreadPoolExecutor(spice.pool_size(threads)) as pool:
         line = pool.submit(line_sweep, header, netlist, vdd, folder)
         replica = pool.submit(replica_sweep, header, netlist, vdd, folder)
         stimulus = [pool.submit(replica_transient, header, netlist, code, folder, name=f"replica_c{code:02d}")

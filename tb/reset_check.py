@@ -10,6 +10,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from freda import cpu  # noqa: E402,F401  prints the CPU figures at exit under signoff
 RTL_ORDER = ["gearbox", "prbs_gen", "prbs_chk", "dll", "lms", "dlev", "seq", "regs", "top"]
 END_MARK = "end of reset test"
 

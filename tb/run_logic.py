@@ -14,6 +14,10 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from freda import cpu  # noqa: E402,F401  prints the CPU figures at exit under signoff
+
 TB = ROOT / "tb"
 RTL_ORDER = ["gearbox", "prbs_gen", "prbs_chk", "dll", "lms", "dlev", "seq", "regs", "top"]
 

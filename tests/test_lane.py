@@ -112,8 +112,11 @@ def test_best_alignment_refuses_a_garbled_wave():
 # slicer kickback
 # ---------------------------------------------------------------------------
 def _pulse_delay(text):
-    match = re.search(r"^Vckp ckp_src 0 PULSE\(0 \{vdd\} (\S+) ", text, re.M)
-    return float(match[1])
+    """Start of the first rising ramp of the bench clock's positive side, inf for a clock that never starts."""
+    block = re.search(r"^bckp ckp_src 0 v=pwl\(time,\n((?:\+ .*\n)+)", text, re.M)[1]
+    corners = [tuple(map(float, line[2:].strip(",)").split(","))) for line in block.splitlines()]
+    rising = [before[0] for before, after in zip(corners, corners[1:]) if after[1] > before[1]]
+    return rising[0] if rising else np.inf
 
 
 def _stop(text):
@@ -174,3 +177,23 @@ def test_kickback_run_fails_with_its_simulation(tmp_path, monkeypatch):
     settings = {"ctle": 7, "delay": 21, "taps": [-4, 15, -2, 3, 1], "edac": 11, "clock_delay": 0.0}
     with pytest.raises(lane.spice.SimulationError):
         lane.kickback_run(settings, tmp_path, {"name": "tt", "vdd": 0.7}, [])
+
+
+# ---------------------------------------------------------------------------
+# run cost
+# ---------------------------------------------------------------------------
+def test_run_cost_shares_the_cpu_by_analysis_time(tmp_path, monkeypatch):
+    (tmp_path / "lane.log").write_text("Total analysis time (seconds) = 200\nTransient analysis time = 150\n")
+    monkeypatch.setattr(lane.spice, "run_cpu", lambda name, folder: {"lane": 100.0}[name])
+    operating_point, per_ui = lane.run_cost(tmp_path, "lane", 10 * lane.UI)
+    assert operating_point == pytest.approx(25.0)
+    assert per_ui == pytest.approx(7.5)
+
+
+def test_run_cost_fails_without_the_analysis_times(tmp_path, monkeypatch):
+    (tmp_path / "lane.log").write_text("Transient analysis time = 150\n")
+    monkeypatch.setattr(lane.spice, "run_cpu", lambda name, folder: 100.0)
+    with pytest.raises(lane.spice.SimulationError):
+        lane.run_cost(tmp_path, "lane", 10 * lane.UI)
+    with pytest.raises(lane.spice.SimulationError):
+        lane.run_cost(tmp_path, "missing", 10 * lane.UI)

@@ -137,3 +137,55 @@ meas tran vd find vdiff at={probe:.6e}
     log = spice.run(deck, "pwl_file", tmp_path)
     expected = np.interp(probe, stim.time, stim.differential)
     assert spice.measures(log, ["vd"])["vd"] == pytest.approx(expected, abs=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# sources without breakpoints
+# ---------------------------------------------------------------------------
+def test_corner_source_plays_the_pwl_corners_with_fewer_time_points(tmp_path):
+    from freda import spice
+    stim = tx.stimulus(24, lead_in=0.2e-9)
+    probes = [stim.centres[5], stim.centres[11] - tx.UI / 2 + 5e-12, stim.centres[20]]
+    results = {}
+    for kind, source in (("pwl", tx.pwl_source), ("corner", tx.corner_source)):
+        name = "vtx" if kind == "pwl" else "btx"
+        deck = "\n".join([f"* {kind} source", source(name, "a", "0", stim.time, stim.differential),
+                          "Ra a b 50", "Cb b 0 100f", ".control", f"tran 2p {stim.time[-1]:.6e}",
+                          *[f"meas tran v{index} find v(a) at={at:.6e}" for index, at in enumerate(probes)],
+                          "rusage all", ".endc", ".end", ""])
+        log = spice.run(deck, kind, tmp_path)
+        points = float(spice.measures(log, ["Transient timepoints"])["Transient timepoints"])
+        results[kind] = (spice.measures(log, [f"v{index}" for index in range(3)]), points)
+    for index, at in enumerate(probes):
+        expected = np.interp(at, stim.time, stim.differential)
+        assert results["corner"][0][f"v{index}"] == pytest.approx(expected, abs=1e-4)
+        assert results["pwl"][0][f"v{index}"] == pytest.approx(expected, abs=1e-4)
+    assert results["corner"][1] < 0.95 * results["pwl"][1]
+
+
+def test_corner_source_lines():
+    text = tx.corner_source("bsp", "sp", "0", [0.0, 1e-11, 3e-11], [0.0, 0.2, -0.2])
+    assert text.splitlines() == ["bsp sp 0 v=pwl(time,", "+ 0.000000e+00,0.000000,", "+ 1.000000e-11,0.200000,",
+                                 "+ 3.000000e-11,-0.200000)"]
+    with pytest.raises(ValueError):
+        tx.corner_source("bsp", "sp", "0", [0.0, 2e-11, 1e-11], [0.0, 0.2, 0.1])
+
+
+def test_clock_corners_follow_the_pulse():
+    time, level = tx.clock_corners(10e-12, 125e-12, 25e-12, 37.5e-12, 261e-12)
+    rising = time[1:][np.diff(level) > 0] - 25e-12
+    falling = time[1:][np.diff(level) < 0] - 25e-12
+    assert rising == pytest.approx([10e-12, 135e-12, 260e-12], abs=1e-18)
+    assert falling == pytest.approx([72.5e-12, 197.5e-12, 322.5e-12], abs=1e-18)
+    assert level[0] == 0 and set(level) == {0.0, 1.0}
+    _, inverted = tx.clock_corners(10e-12, 125e-12, 25e-12, 37.5e-12, 261e-12, low_first=False)
+    assert np.array_equal(inverted, 1 - level)
+
+
+def test_clock_corners_hold_a_late_clock_low_and_refuse_a_bad_pulse():
+    time, level = tx.clock_corners(1e-9, 125e-12, 25e-12, 37.5e-12, 0.5e-9)
+    assert time.tolist() == [0.0, 0.5e-9] and level.tolist() == [0.0, 0.0]
+    with pytest.raises(ValueError):
+        tx.clock_corners(0.0, 125e-12, 50e-12, 37.5e-12, 1e-9)
+    with pytest.raises(ValueError):
+        tx.clock_corners(0.0, 125e-12, 25e-12, 37.5e-12, 0.0)
