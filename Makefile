@@ -10,7 +10,7 @@ XSCHEM      := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlist spiceinit lane lane-dlwire2 lane-behavioural model-tables logic reset corners-crossed unit test signoff clean
+.PHONY: all deps netlist spiceinit lane lane-dlwire2 lane-behavioural lane-cost model-tables logic reset corners-crossed unit test signoff cpu-table clean
 all: netlist
 
 # ---------------------------------------------------------------------------
@@ -60,6 +60,12 @@ lane-dlwire2: deps netlist
 lane-behavioural: deps
 	$(PY) benches/lane_behavioural.py
 
+# CPU a simulated UI of the lane at tt, split into operating point, front path, demultiplexers and replica.
+lane-cost: deps netlist
+	signoff sim --out build/signoff/lane_cost signoff/freda.toml lane_cost --corner tt
+	@mkdir -p build/lane_cost
+	cp build/signoff/lane_cost/spec/lane_cost/tt/lane_cost.json build/lane_cost/lane_cost.json
+
 # The logic bench reads the model's tables from tests/cases, each written by the model bench in its run
 # folder. signoff sim exits non-zero while a model row is unmeasured, so the copy decides the status.
 model-tables: deps netlist
@@ -93,6 +99,11 @@ unit: deps netlist
 
 signoff: deps netlist
 	signoff run signoff/freda.toml
+
+# CPU table of the last whole sign-off run in doc/cpu.rst. LANE_COST=FILE adds the split of a lane UI
+# from that lane-cost JSON file.
+cpu-table: deps
+	$(PY) benches/cpu_table.py build/signoff/freda --out doc/cpu.rst $(if $(LANE_COST),--lane-cost $(LANE_COST))
 
 test: deps netlist
 	$(PY) -m pytest -q tests

@@ -285,6 +285,7 @@ def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains, fast_current=-6e-
         for code, gain in enumerate(gains):
             write_line(folder, code, pure_delay(250e-12) * 10 ** (4 * gain / 20))
             write_operating_point(folder / f"code{code:02d}_op.txt", code)
+            (folder / f"code{code:02d}_nodes.txt").write_text("".join(f"x1.n{node} = 0.3\n" for node in range(12)))
         return "freda_run_complete"
 
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
@@ -296,20 +297,20 @@ def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains, fast_current=-6e-
 def test_line_sweep_keeps_the_fast_sweep_when_it_holds(tmp_path, monkeypatch):
     decks = _fake_sweeps(monkeypatch, tmp_path, [0.98, 0.99, 0.99, 0.99], [0.5, 0.5, 0.5, 0.5])
     _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")
-    assert len(decks) == 1 and gain_dc == pytest.approx([0.98, 0.99, 0.99, 0.99])
+    assert len(decks) == 4 and gain_dc == pytest.approx([0.98, 0.99, 0.99, 0.99])
 
 
 def test_line_sweep_runs_again_when_a_code_found_the_second_solution(tmp_path, monkeypatch):
     decks = _fake_sweeps(monkeypatch, tmp_path, [0.99, 0.99, 0.64, 0.99], [0.99, 0.99, 0.99, 0.98])
     _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")
-    assert len(decks) == 2 and "gminfactor" not in decks[1]
+    assert len(decks) == 5 and "gminfactor" not in decks[4]
     assert gain_dc == pytest.approx([0.99, 0.99, 0.99, 0.98])
 
 
 def test_line_sweep_runs_again_when_the_first_operating_point_is_non_physical(tmp_path, monkeypatch):
     decks = _fake_sweeps(monkeypatch, tmp_path, [0.99] * 4, [0.98] * 4, fast_current=-2.9e26)
     _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, [0, 1, 2, 3], {}, "line")
-    assert len(decks) == 2 and "gminfactor" not in decks[1]
+    assert len(decks) == 5 and "gminfactor" not in decks[4]
     assert gain_dc == pytest.approx([0.98] * 4)
 
 

@@ -54,11 +54,22 @@ def test_suspect_codes_fails_on_a_missing_or_garbled_file(tmp_path):
         views.suspect_codes(tmp_path, [0, 1, 2, 3])
 
 
+def write_nodes(folder, code):
+    (folder / f"code{code:02d}_nodes.txt").write_text("".join(f"x1.n{node} = {0.3 + node * 1e-3:.6e}\n"
+                                                              for node in range(12)))
+
+
 def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains):
     runs = []
 
-    def deck(header, netlist, codes, start, options=()):
-        return {"codes": list(codes), "fast": bool(options)}
+    class Deck(str):
+        def __getitem__(self, key):
+            return self.fields[key]
+
+    def deck(header, netlist, codes, start, options=(), **chain):
+        text = Deck("* line\nvdd vdd 0 0.7\n")
+        text.fields = {"codes": list(codes), "fast": bool(options)}
+        return text
 
     def run(text, name, run_folder):
         runs.append((name, text))
@@ -67,6 +78,7 @@ def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains):
         for code in text["codes"]:
             write_line(folder, code, gains[code])
             write_operating_point(folder / f"code{code:02d}_op.txt", code)
+            write_nodes(folder, code)
         return "freda_run_complete"
 
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
@@ -82,7 +94,7 @@ def test_line_sweep_runs_only_the_refused_code_again(tmp_path, monkeypatch):
     runs = _fake_sweeps(monkeypatch, tmp_path, fast, plain)
     _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, list(range(16)), {}, "line")
     assert [(name, text["codes"], text["fast"]) for name, text in runs] == [
-        ("line", list(range(16)), True), ("line_again", [0], False)]
+        *((f"line_c{code:02d}", [code], True) for code in range(16)), ("line_again", [0], False)]
     assert gain_dc == pytest.approx(plain)
 
 
@@ -93,7 +105,8 @@ def test_line_sweep_runs_the_whole_sweep_again_when_many_codes_are_refused(tmp_p
     plain = [0.90 + 0.001 * code for code in range(8)]
     runs = _fake_sweeps(monkeypatch, tmp_path, fast, plain)
     _, _, gain_dc, _ = views.line_sweep("h", "n", tmp_path, list(range(8)), {}, "line")
-    assert [(name, text["fast"]) for name, text in runs] == [("line", True), ("line", False)]
+    assert [(name, text["fast"]) for name, text in runs] == [
+        *((f"line_c{code:02d}", True) for code in range(8)), ("line", False)]
     assert gain_dc == pytest.approx(plain)
 
 
@@ -104,7 +117,7 @@ def test_line_sweep_fails_when_the_own_sequence_also_shows_a_step(tmp_path, monk
     runs = _fake_sweeps(monkeypatch, tmp_path, fast, plain)
     with pytest.raises(spice.SimulationError):
         views.line_sweep("h", "n", tmp_path, list(range(8)), {}, "line")
-    assert [name for name, _ in runs] == ["line", "line_again", "line"]
+    assert [name for name, _ in runs] == [*(f"line_c{code:02d}" for code in range(8)), "line_again", "line"]
 
 
 def test_line_sweep_runs_again_only_the_codes_whose_lines_are_off(tmp_path, monkeypatch):
@@ -122,7 +135,7 @@ def test_line_sweep_runs_again_only_the_codes_whose_lines_are_off(tmp_path, monk
     monkeypatch.setattr(views.spice, "run", run)
     views.line_sweep("h", "n", tmp_path, list(range(16)), {}, "line")
     assert [(name, text["codes"], text["fast"]) for name, text in runs] == [
-        ("line", list(range(16)), True), ("line_again", [9, 12], False)]
+        *((f"line_c{code:02d}", [code], True) for code in range(16)), ("line_again", [9, 12], False)]
 
 
 def test_refused_codes_counts_a_missing_record(tmp_path, monkeypatch):
@@ -141,3 +154,83 @@ def test_gain_step_check_names_the_worst_code_whichever_comes_first():
         stepped[other] -= 0.12
         with pytest.raises(spice.SimulationError, match=f"code {worse}:"):
             views.gain_step_check(codes, stepped)
+
+
+# ---------------------------------------------------------------------------
+# chained operating points
+# ---------------------------------------------------------------------------
+NODES = """clk = 0.0000000000e+00
+i1p = 4.4098652233e-01
+o_i_ctle = 2.1e-01
+t_i_ctle = 2.1e-01
+vdd = 7.0e-01
+k3 = 7.0e-01
+t1 = 0.0e+00
+t2 = 0.0e+00
+xbias.vbp = 4.1926254700e-01
+n.x1.nmfoot#di = 1.3298521734e-06
+i(vdd) = -5.3e-03
+x1.xa = 3.1e-01
+x2.xa = 3.2e-01
+x3.xa = 3.3e-01
+x4.xa = 3.4e-01
+lp = 4.0e-01
+ln = 4.0e-01
+l1 = 4.1e-01
+"""
+DECK = """* line
+vdd vdd 0 {vdd}
+vclk clk 0 0
+vm_i_ctle o_i_ctle t_i_ctle 0
+vk3 k3 0 0
+"""
+
+
+def test_chain_nodeset_keeps_the_named_nodes_and_sets_the_next_code_lines(tmp_path):
+    (tmp_path / "nodes.txt").write_text(NODES)
+    voltages = views.chain_nodeset(tmp_path / "nodes.txt", DECK, 8, 0.7)
+    assert voltages["i1p"] == pytest.approx(0.44098652233)
+    assert voltages["xbias.vbp"] == pytest.approx(0.419262547)
+    assert voltages["t1"] == pytest.approx(0.7) and voltages["t2"] == 0.0
+    assert not {"clk", "o_i_ctle", "t_i_ctle", "vdd", "k3", "i(vdd)"} & set(voltages)
+    assert not any("#" in node for node in voltages)
+    down = views.chain_nodeset(tmp_path / "nodes.txt", DECK, 7, 0.7)
+    assert down["t1"] == 0.0
+
+
+def test_chain_nodeset_refuses_a_missing_or_garbled_operating_point(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        views.chain_nodeset(tmp_path / "none.txt", DECK, 1, 0.7)
+    (tmp_path / "nodes.txt").write_text("i1p = 0.44\nx1.xa = nan volts\n")
+    with pytest.raises(spice.SimulationError):
+        views.chain_nodeset(tmp_path / "nodes.txt", DECK, 1, 0.7)
+
+
+def test_chained_sweep_starts_at_code_zero_and_rises(tmp_path):
+    for codes in ([1, 2, 3], [0, 2, 1], [], [0, 0, 1]):
+        with pytest.raises(spice.SimulationError):
+            views.chained_sweep("h", "n", tmp_path, codes, {}, "line")
+
+
+def test_chained_sweep_hands_each_operating_point_to_the_next_code(tmp_path, monkeypatch):
+    calls = []
+
+    def deck(header, netlist, codes, start, options=(), nodeset=None, first_op=True, **rest):
+        calls.append((list(codes), tuple(options), None if nodeset is None else dict(nodeset), first_op))
+        return f"* line at {codes[0]}\nvdd vdd 0 0.7\n"
+
+    def run(text, name, folder):
+        code = int(name[-2:])
+        (tmp_path / f"code{code:02d}_nodes.txt").write_text(
+            "".join(f"x1.n{node} = {code + node / 100:.3f}\n" for node in range(12)) + "t1 = 0.7\n")
+        return f"log {name}"
+
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setattr(views, "line_deck", deck)
+    monkeypatch.setattr(views.spice, "run", run)
+    assert views.chained_sweep("h", "n", tmp_path, [0, 1, 2], {}, "line") == "log line_c00"
+    assert [call[0] for call in calls] == [[0], [1], [2]]
+    assert calls[0][1] == views.FAST_OP and calls[0][2] is None and calls[0][3]
+    assert calls[1][1] == views.CHAIN_OP and not calls[1][3]
+    assert calls[1][2]["x1.n3"] == pytest.approx(0.03) and calls[2][2]["x1.n3"] == pytest.approx(1.03)
+    assert calls[2][2]["t1"] == 0.0
