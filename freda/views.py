@@ -547,16 +547,19 @@ def chained_sweep(header, netlist, folder, codes, start, name, data_prefix="code
 
 def chain_nodeset(path, deck, code, vdd):
     """Node voltages of a run's operating point (ngspice's print all), as the .nodeset of the next code's
-    run: every named node but those of the deck's voltage sources, with dcode's lines at CODE's levels."""
+    run: every named node but those that the deck's voltage sources hold, with dcode's lines at CODE's
+    levels. An ammeter's own side keeps its start value, because without the bias outputs behind the
+    ammeters the direct iteration failed at every code at tt and 25 C."""
     try:
         text = Path(path).read_text()
     except OSError as missing:
         raise spice.SimulationError(f"{path}: operating point not written ({missing.strerror})") from None
     driven = set()
     for line in deck.splitlines():
-        fields = line.split()
-        if len(fields) > 2 and fields[0][0] in "vV":
-            driven.update(field.lower() for field in fields[1:3])
+        fields = [field.lower() for field in line.split()[:3]]
+        if len(fields) == 3 and fields[0][0] == "v":
+            plus, minus = fields[1:]
+            driven.add(plus if minus == "0" else minus)
     voltages = {}
     for line in text.splitlines():
         match = re.match(rf"^\s*([\w.]+)\s*=\s*({spice.NUMBER})\s*$", line)

@@ -192,7 +192,8 @@ def test_chain_nodeset_keeps_the_named_nodes_and_sets_the_next_code_lines(tmp_pa
     assert voltages["i1p"] == pytest.approx(0.44098652233)
     assert voltages["xbias.vbp"] == pytest.approx(0.419262547)
     assert voltages["t1"] == pytest.approx(0.7) and voltages["t2"] == 0.0
-    assert not {"clk", "o_i_ctle", "t_i_ctle", "vdd", "k3", "i(vdd)"} & set(voltages)
+    assert voltages["o_i_ctle"] == pytest.approx(0.21)
+    assert not {"clk", "t_i_ctle", "vdd", "k3", "i(vdd)"} & set(voltages)
     assert not any("#" in node for node in voltages)
     down = views.chain_nodeset(tmp_path / "nodes.txt", DECK, 7, 0.7)
     assert down["t1"] == 0.0
