@@ -68,9 +68,12 @@ lane-cost: deps netlist
 
 # The logic bench reads the model's tables from tests/cases, each written by the model bench in its run
 # folder. signoff sim exits non-zero while a model row is unmeasured, so the copy decides the status.
+# The three corners run side by side, because under signoff each bench runs its ngspice runs one at a time.
 model-tables: deps netlist
 	for corner in tt ss ff; do \
-	  signoff sim --out build/signoff/model_$$corner signoff/freda.toml model --corner $$corner; \
+	  signoff sim --out build/signoff/model_$$corner signoff/freda.toml model --corner $$corner & \
+	done; wait
+	for corner in tt ss ff; do \
 	  cp build/signoff/model_$$corner/spec/model/$$corner/model_$$corner.json tests/cases/ || exit 1; \
 	done
 
@@ -100,10 +103,11 @@ unit: deps netlist
 signoff: deps netlist
 	signoff run signoff/freda.toml
 
-# CPU table of the last whole sign-off run in doc/cpu.rst. LANE_COST=FILE adds the split of a lane UI
-# from that lane-cost JSON file.
+# CPU table of the last whole sign-off run in doc/cpu.rst, with the split of a lane UI from the last
+# make lane-cost where it has been run.
+LANE_COST ?= build/lane_cost/lane_cost.json
 cpu-table: deps
-	$(PY) benches/cpu_table.py build/signoff/freda --out doc/cpu.rst $(if $(LANE_COST),--lane-cost $(LANE_COST))
+	$(PY) benches/cpu_table.py build/signoff/freda --out doc/cpu.rst $(if $(wildcard $(LANE_COST)),--lane-cost $(LANE_COST))
 
 test: deps netlist
 	$(PY) -m pytest -q tests

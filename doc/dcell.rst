@@ -105,26 +105,26 @@ input self-biased from the cell 1 outputs through 500 kΩ and 2 MΩ as in the FF
 stage. The cells hang on the gate line of the bias cell with two more footers for the replica. The phase
 delay at 4 GHz is taken from an AC sweep at every code on the bias cell's 1/(f C) view and divided by four.
 One dcode decodes the code for the four cells, and each of its thermometer lines carries 1 fF of wire.
-Every code repeats the operating point, which ngspice's direct iteration never finds on this line (the bottom
-plates behind open switches float at DC), so each went on to gmin stepping. The sweep now starts at gmin
-stepping in steps of 100 (ngspice's noopiter and gminfactor), which ran the operating points at tt and −10 °C
-4.5 times faster with the same solution at codes 0, 1, 32, 48 and 63, and gave every row of the delay bench at
-tt, at each temperature and wire load, to the last printed digit of the CI run at 548a79e (signoff sim of the
-delay bench at tt, schematic, 6.5 to 8 minutes a point against 15 to 25 in that CI run). The solver's path
-decides which of the cell's two DC solutions it finds, though. Without KLU, or with a 1 TΩ shunt on every
-node, codes 48 to 55 at tt and −10 °C settled with one section latched, 0.35 to 0.5 dB less DC gain a cell and
-3 to 4 ps more delay (development runs, schematic). The DC path holds nothing that the code switches, so the
-bench refuses a sweep in which one code's DC gain stands more than 0.05 dB off a straight line through the
-others, or in which an operating point has a code line more than 10 % of the supply off its level or a supply
-current that is not physical (section 7). It then runs again with ngspice's own sequence, in a deck of their own,
-the first operating point and the refused codes, taking out the codes that stand off the line worst first until
-the rest lie on such a line. The whole sweep runs again when more than a quarter of the codes are refused or the
-codes run again still are. On the cells without the shared decoder (revision 7a94a8e) the fast sequence put codes
-48 to 55 at ss and −10 °C in the other solution at both wire loads, which first showed as code 0 standing
-0.095 dB off the line through all codes. Those eight codes ran again in 1.3 minutes, where the whole sweep had
-taken about 22 under a load of about ten processes, and every printed figure of both points equalled that of the
-whole sweep run again (signoff sim of the delay bench at ss and −10 °C, schematic). That second solution belongs
-to the start-up question of the cell.
+Every code repeats the operating point. From ngspice's own guess the direct iteration never converges on
+this line, so code 0 starts at gmin stepping in steps of 100 (ngspice's noopiter and gminfactor). Each later
+code runs in a deck of its own whose .nodeset holds every named node of the code before it, the thermometer
+lines at the new code's levels, and only the nodes that a voltage source holds are left out. The direct
+iteration then converges in a few iterations at every code but the first of each thermometer group, where
+gmin stepping takes over. At tt and 25 °C the 64 codes took 58 CPU seconds against 120 for gmin stepping at
+every code in one deck (that deck of the CI run at 9ada320, run alone), and at every temperature and both wire
+loads every row figure equalled that of the CI run at 9ada320 to the last printed digit (signoff sim of the
+delay bench at tt, schematic, revision e00c67f).
+The bias outputs behind their 0 V ammeters must stay in the .nodeset, because without them the direct
+iteration failed at every code at 25 and 110 °C. The solver's path decides which of the cell's two DC
+solutions it finds, though. Without KLU, or with a 1 TΩ shunt on every node, codes 48 to 55 at tt and
+−10 °C settled with one section latched, 0.35 to 0.5 dB less DC gain a cell and 3 to 4 ps more delay
+(development runs, schematic). The DC path holds nothing that the code switches, so the bench refuses a
+sweep in which one code's DC gain stands more than 0.05 dB off a straight line through the others, or in
+which an operating point has a code line more than 10 % of the supply off its level or a supply current that
+is not physical (section 7). It then runs again with ngspice's own sequence, in a deck of their own, the first
+operating point and the refused codes, taking out the codes that stand off the line worst first until the rest
+lie on such a line. The whole sweep runs again when more than a quarter of the codes are refused or the codes
+run again still are. That second solution belongs to the start-up question of the cell.
 
 The cell is slower at a large swing, so the bench also runs the line in transient at codes 0, 32 and 63
 with a 4 GHz sine of 0.27 Vppd at the line input (the CTLE's −7 dB on 0.6 Vppd) and the switched bias
@@ -216,10 +216,9 @@ cell. The benches now start every operating point at the trip point with .nodese
 whose DC gain moves by more than 1 dB over the code. Whether the second solution is stable, and so
 whether the cell can power up latched, has not been checked with a transient start-up run.
 
-The operating point does not converge by plain Newton iteration, so ngspice falls back on gmin stepping at
-every code. On the bias view a run of 64 codes took 5 to 6 minutes on one thread at 25 °C and 110 °C, 7 to 8
-at ss and −10 °C and 17 at tt and −10 °C, on a machine shared with other runs. The three transients at the
-data swing add about one minute each. A failed operating point can also come back without an error as a
+The operating point does not converge by plain Newton iteration from ngspice's own guess, so each code
+starts from the one before it (section 5). A point of the delay bench then takes about 160 CPU seconds at
+tt, of which the three transients at the data swing take about 100. A failed operating point can also come back without an error as a
 nonsense solution, so the benches check that the DC gain holds over the code, that the phase at the
 lowest frequency is near zero, and that every operating point of the fast sequence holds its code lines at
 their levels with a supply current between 0 and 0.1 A.

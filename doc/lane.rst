@@ -16,7 +16,12 @@ each group beside the energy per bit.
 The transmitter sends PRBS7 at 16 Gb/s with a fixed 2 dB de-emphasis, 0.8 Vppd at a transition into 100 Ω behind
 2 × 50 Ω and 20 ps edges. It holds 0 V differential for 0.25 ns before the first bit, so both coupling
 capacitors start balanced. The divider is held in reset for 0.3 ns and released on ck0, which fixes the bit
-order. The bias loop starts at the voltages that a bias-only run from zero current settles to at the same
+order. The transmitter and the 8 GHz clock are ideal voltage sources on ngspice's B source with a pwl(time)
+table of the same corners as a PWL or PULSE source. ngspice sets a breakpoint at every corner of a PWL or PULSE
+source and restarts its time step there, which cost about twelve time points a UI beyond the 31 that the 2 ps
+largest step sets. The table sets none, and at tt the front path's TIA output of a 2.5 ns run moved by 0.37 mV
+at most and the ck0 edges by 0.07 ps against the PWL and PULSE sources, with 21 % fewer time points and 28 %
+fewer Newton iterations (development runs of the clock-placement deck, schematic). The bias loop starts at the voltages that a bias-only run from zero current settles to at the same
 corner.
 
 2. Codes and sampling phase
@@ -33,10 +38,10 @@ replica's two-cell delay at the swing of its own stimulus and the main line's de
 data swing, each as the small-signal delay plus the excess measured in transients at codes 0, 32 and 63. The lane
 therefore runs where the replica locks, and data_delay_ps shows how far the data's delay lies from 62.5 ps there.
 
-The slice has no clock recovery, so the bench places its clock as one would. A short PRBS run of the data path
+The slice has no clock recovery, so the bench places its clock as one would. A PRBS run of 72 bits of the data path
 (``rx_front``: rx_term to the slicers, with clock buffer, divider and bias) at the logic's codes gives the eye at
-the TIA output. Its bits are aligned within two UI of the model's eye centre, the alignment with the highest eye is
-kept, and the clock source is delayed so that a ck0 or ck180 edge falls on that eye's centre. The distance of this
+the TIA output over 40 bits after 24 of fill (the runs before revision e0c4962 took 56 after 48). Its bits are
+aligned within two UI of the model's eye centre, the alignment with the highest eye is kept, and the clock source is delayed so that a ck0 or ck180 edge falls on that eye's centre. The distance of this
 centre from the model's is printed as eye_centre_distance_ps.
 
 As the model bench the script stops after the model's margins and never runs a transient of the slice, so a fault
@@ -79,6 +84,14 @@ The bench prints the figures below beside the model bench's figures of its chara
      - the logic's codes after its bring-up on the model
    * - bits_simulated, run_minutes
      - bits sent in the lane run and the bench's own run time
+   * - lane_op_cpu_s, lane_cpu_s_per_ui
+     - CPU seconds of the lane transient's operating point and set-up, and of its time steps a simulated UI,
+       the run's CPU shared out as ngspice's own analysis times are
+   * - front_op_cpu_s, front_cpu_s_per_ui
+     - the same for the clock-placement run of the front path
+   * - cpu_s, ngspice_cpu_s, ngspice_runs
+     - CPU seconds of the whole bench and of its ngspice runs, and the count of those runs, printed by every
+       bench under signoff
    * - kickback_mv
      - largest departure of the TIA output from the twin run without clocks at the sampling instants, with a
        steady '1' at the pads (section 3.1)
