@@ -5,6 +5,7 @@ import json
 import math
 import re
 import sys
+import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,6 +26,7 @@ ARRIVAL  = 2.5e-9        # s from the end of the lead-in to the first bit at the
 STOP     = lane.LEAD_IN + ARRIVAL + (lane.PHASE_SEARCH_UI + 1) * UI + BITS * UI
 SETTINGS = {"ctle": 5, "delay": 20, "taps": [-1, 15, 0, 1, 1], "edac": 8, "clock_delay": 0.0}
 PROBES   = ["v(yp)", "v(yn)"]
+KEEPER   = "1g"          # ohm to ground on a slice output left without its driver
 RX_SP    = ROOT / "spice" / "rx.sp"
 
 # blocks left out of rx, as subcircuit and instance count
@@ -49,6 +51,10 @@ def statements(lines):
     return groups
 
 
+def fields_of(group):
+    return " ".join(line.lstrip("+") for line in group).split()
+
+
 def variant_text(rx_text, name, dropped):
     """Subcircuit NAME: rx from RX_TEXT without its instances of the subcircuits in DROPPED, each of which
     must be found exactly as often as DROPPED gives."""
@@ -58,7 +64,7 @@ def variant_text(rx_text, name, dropped):
     found = dict.fromkeys(dropped, 0)
     kept = []
     for group in statements(match[0].splitlines()):
-        fields = " ".join(line.lstrip("+") for line in group).split()
+        fields = fields_of(group)
         if fields and fields[0][0].lower() == "x" and fields[-1] in dropped:
             found[fields[-1]] += 1
             continue
@@ -69,6 +75,40 @@ def variant_text(rx_text, name, dropped):
     kept[0] = re.sub(r"^\.subckt\s+rx\s", f".subckt {name} ", kept[0])
     kept[-1] = f".ends {name}"
     return "\n".join(kept) + "\n"
+
+
+def undriven(variant):
+    """Ports of the subcircuit VARIANT that only capacitors still reach, in port order."""
+    groups = statements(variant.splitlines())
+    ports = fields_of(groups[0])[2:]
+    kinds = {}
+    for group in groups[1:-1]:
+        fields = fields_of(group)
+        if not fields or fields[0][0] == "*":
+            continue
+        kind = fields[0][0].lower()
+        if kind == "x":
+            nodes = [node for node in fields[1:-1] if "=" not in node]
+        elif kind in "cr":
+            nodes = fields[1:3]
+        else:
+            raise ValueError(f"no rule for the nodes of {fields[0]}")
+        for node in nodes:
+            kinds.setdefault(node, set()).add(kind)
+    floating = {node for node, reached in kinds.items() if reached == {"c"}}
+    if floating - set(ports):
+        raise ValueError(f"inner nets {sorted(floating - set(ports))} are left without a DC path")
+    return [port for port in ports if port in floating]
+
+
+def keepers(variant, top):
+    """Resistors to ground on the top nets of VARIANT's undriven ports, through the instance TOP."""
+    ports = fields_of(statements(variant.splitlines())[0])[2:]
+    nets = fields_of(top)[1:-1]
+    if len(nets) != len(ports):
+        raise ValueError(f"the rx instance names {len(nets)} nets for {len(ports)} ports")
+    connected = dict(zip(ports, nets))
+    return [f"Rkeep_{connected[port]} {connected[port]} 0 {KEEPER}" for port in undriven(variant)]
 
 
 def variant_top(name):
@@ -91,9 +131,14 @@ def variant_deck(variant, stimulus, bias, folder):
     if variant == "whole":
         return lane.deck(stimulus, SETTINGS, STOP, title, PROBES, start, lane.lane_top(), lane.SUPPLIES, waves=waves)
 
+    # Outputs of a dropped block keep only their wire capacitance, which leaves the operating point singular.
+    # Each is held to ground through KEEPER, whose time constant is far longer than the run.
     name = f"rx_{variant}"
-    (folder / f"{name}.sp").write_text(variant_text(RX_SP.read_text(), name, DROPPED[variant]))
-    text = lane.deck(stimulus, SETTINGS, STOP, title, PROBES, start, variant_top(name), lane.SUPPLIES, waves=waves)
+    variant_rx = variant_text(RX_SP.read_text(), name, DROPPED[variant])
+    (folder / f"{name}.sp").write_text(variant_rx)
+    instance = variant_top(name)
+    top = [*instance, "", "* undriven slice outputs", *keepers(variant_rx, instance)]
+    text = lane.deck(stimulus, SETTINGS, STOP, title, PROBES, start, top, lane.SUPPLIES, waves=waves)
     include = f".include {RX_SP}\n"
     if text.count(include) != 1:
         raise ValueError(f"the lane deck includes {RX_SP} {text.count(include)} times, not once")
@@ -143,15 +188,21 @@ def main():
     stimulus = tx.stimulus(BITS, lead_in=lane.LEAD_IN)
     decks = {variant: variant_deck(variant, stimulus, bias, folder) for variant in VARIANTS}
 
-    with ThreadPoolExecutor(spice.pool_size(len(VARIANTS))) as pool:
-        runs = [pool.submit(spice.run, text, f"lane_cost_{variant}", folder) for variant, text in decks.items()]
+    # A failed run skips those still queued, because their figures no longer add up to a split.
+    failed = threading.Event()
+
+    def run(variant):
+        if failed.is_set():
+            raise spice.SimulationError(f"lane_cost_{variant} skipped after a failed run")
         try:
-            for run in runs:
-                run.result()
+            spice.run(decks[variant], f"lane_cost_{variant}", folder)
         except Exception:
-            # Drop the queued runs, because their figures no longer add up to a split.
-            pool.shutdown(cancel_futures=True)
+            failed.set()
             raise
+
+    with ThreadPoolExecutor(spice.pool_size(len(VARIANTS))) as pool:
+        for done in [pool.submit(run, variant) for variant in VARIANTS]:
+            done.result()
 
     # cost by variant and by block
     costs = run_costs(folder)

@@ -59,6 +59,27 @@ def test_a_slice_without_the_blocks_is_refused():
                                lane_cost.DROPPED["no_demux"])
 
 
+def test_undriven_outputs_are_the_dropped_blocks_outputs():
+    no_replica = lane_cost.variant_text(RX_TEXT, "rx_no_replica", lane_cost.DROPPED["no_replica"])
+    no_demux = lane_cost.variant_text(RX_TEXT, "rx_no_demux", lane_cost.DROPPED["no_demux"])
+    assert lane_cost.undriven(no_replica) == ["vote"]
+    assert lane_cost.undriven(no_demux) == [f"din{bit}" for bit in range(8)] + [f"err{bit}" for bit in range(8)]
+    assert lane_cost.undriven(lane_cost.variant_text(RX_TEXT, "rx_same", {})) == []
+
+
+def test_keepers_follow_the_instance_nets():
+    variant = "\n".join([".subckt rx_cut a b out vss", "Xkeep a b vss cell", "Cw_out out vss 1f", ".ends rx_cut", ""])
+    assert lane_cost.keepers(variant, ["Xrx pa pb", "+ q 0 rx_cut"]) == [f"Rkeep_q q 0 {lane_cost.KEEPER}"]
+    with pytest.raises(ValueError):
+        lane_cost.keepers(variant, ["Xrx pa pb 0 rx_cut"])
+
+
+def test_an_inner_net_left_floating_is_refused():
+    variant = "\n".join([".subckt rx_cut a vss", "Xkeep a mid vss cell", "Cw_inner inner vss 1f", ".ends rx_cut", ""])
+    with pytest.raises(ValueError):
+        lane_cost.undriven(variant)
+
+
 def test_variant_deck_includes_its_rx_after_the_slice(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
@@ -70,8 +91,10 @@ def test_variant_deck_includes_its_rx_after_the_slice(tmp_path, monkeypatch):
     rx = deck.index(f".include {lane_cost.RX_SP}")
     assert deck[rx + 1] == ".include rx_no_replica.sp"
     assert (tmp_path / "rx_no_replica.sp").read_text().startswith(".subckt rx_no_replica ")
-    assert deck[rx + 2:] != whole[rx + 1:]
-    assert [line.replace("rx_no_replica", "rx") for line in deck[rx + 2:]] == \
+    keeper = deck.index(f"Rkeep_vote vote 0 {lane_cost.KEEPER}")
+    assert deck[keeper - 1] == "* undriven slice outputs"
+    kept = deck[rx + 2:keeper - 2] + deck[keeper + 1:]
+    assert [line.replace("rx_no_replica", "rx") for line in kept] == \
         [line.replace("lane_cost_whole", "lane_cost_no_replica") for line in whole[rx + 1:]]
 
 

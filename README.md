@@ -124,8 +124,15 @@ views in spice/behavioural/, which is the fast view of the IP. `make logic` and 
 and the reset test, `make model-tables` refits the model at tt, ss and ff and writes the tables that the logic
 bench reads (tests/cases/model_*.json), `make lane-dlwire2` runs the lane alone at ss with the delay line's wire
 loads doubled (CI runs it too, for the specification's reported rows at that point), and `make corners-crossed`
-runs the block benches at the crossed corners outside CI (doc/lane.rst, doc/corners.rst). CI runs .ci/run, which
-checks the tools and calls `make test`.
+runs the block benches at the crossed corners outside CI (doc/lane.rst, doc/corners.rst). `make lane-cost`
+measures the lane's CPU a simulated UI at tt, split into its operating point, front path, demultiplexers and
+replica, and `make cpu-table` writes the CPU note (doc/cpu.rst) from the last whole sign-off run and the last
+lane-cost run. CI runs .ci/run, which checks the tools and calls `make test`.
+
+Under signoff every bench runs its ngspice runs one at a time, because signoff gives each bench one core and
+runs as many benches as there are cores, so a whole run never holds more ngspice runs than cores. Every bench
+prints its CPU seconds (cpu_s) and those of its ngspice runs when it exits, and each run folder keeps a cpu.tsv
+line a run. Outside signoff (make corners-crossed) the benches may use the machine.
 
 ## 4. Tools
 
