@@ -181,6 +181,7 @@ def main():
     started = clock.time()
     corner = spice.corner()
     folder = spice.run_folder()
+    revision = lane.revision()
 
     # channel, bias start and the four decks
     ladder.write_ladder(folder / "channel.sp")
@@ -212,7 +213,7 @@ def main():
     for part, per_ui in split(costs).items():
         print(f"{part}_per_ui = {per_ui:.3f}")
 
-    result = {"corner": corner["name"], "revision": lane.revision(), "bits": BITS}
+    result = {"corner": corner["name"], "revision": revision, "bits": BITS}
     result |= {variant: {"op_cpu_s": operating_point, "cpu_s_per_ui": per_ui}
                for variant, (operating_point, per_ui) in costs.items()}
     (folder / "lane_cost.json").write_text(json.dumps(result, indent=1) + "\n")
