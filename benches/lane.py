@@ -29,9 +29,6 @@ CHECKED_BITS   = 127
 TAIL_BITS      = 16          # bits still in the slice when the run stops
 DEMUX_LATENCY  = 1.5e-9      # s from a cursor to its word at the demultiplexer outputs
 STEP           = 2e-12     # s, largest time step: within 3 mV of a 1 ps run over a 387 mV swing at tt, 1.6x faster
-# The whole slice's lane run takes 3 ps: at tt its eye moved by 0.44 mV and 0.001 UI and its energy by 0.02 %
-# against 2 ps, with the same bits, in 22 % less CPU.
-LANE_STEP      = 3e-12
 CLOCK_EDGE     = 15e-12      # bench clock 20..80 % edge
 CLOCK_OHMS     = 50.0
 RESET_RELEASE  = 0.30e-9
@@ -108,7 +105,7 @@ def clock_source(delay, stop, vdd):
 # ---------------------------------------------------------------------------
 # decks
 # ---------------------------------------------------------------------------
-def deck(stimulus, settings, stop, title, probes, initial, top, supplies, waves="waves.txt", step=STEP):
+def deck(stimulus, settings, stop, title, probes, initial, top, supplies, waves="waves.txt"):
     """Transmitter, channel and pads, bench clock, reference current, reset and codes around TOP."""
     header, netlist = spice.header_and_netlist()
     lines = [
@@ -138,7 +135,7 @@ def deck(stimulus, settings, stop, title, probes, initial, top, supplies, waves=
         *top,
         "",
         *initial,
-        f".tran {step:.3e} {stop:.6e}",
+        f".tran {STEP:.3e} {stop:.6e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -457,8 +454,7 @@ def main(mode):
     probes = ["v(yp)", "v(yn)", "v(ck2g)", *DIN, *LINE.values(), "i(vdd)", *[f"i(vam_{name})" for name in SUPPLIES]]
     with ThreadPoolExecutor(spice.pool_size(2)) as pool:
         lane = pool.submit(spice.run, deck(stim, settings, stop, f"FREDA lane, {corner['name']}", probes,
-                                           [bias_start(values, "xrx.xfront.xbias")], lane_top(), SUPPLIES,
-                                           step=LANE_STEP),
+                                           [bias_start(values, "xrx.xfront.xbias")], lane_top(), SUPPLIES),
                            "lane", folder)
         kick = pool.submit(kickback_run, dict(settings), folder, corner, [bias_start(values, "xrx.xbias")])
         lane.result()

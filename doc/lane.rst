@@ -21,11 +21,11 @@ table of the same corners as a PWL or PULSE source. ngspice sets a breakpoint at
 source and restarts its time step there, which cost about twelve time points a UI beyond the 31 that the 2 ps
 largest step sets. The table sets none, and at tt the front path's TIA output of a 2.5 ns run moved by 0.37 mV
 at most and the ck0 edges by 0.07 ps against the PWL and PULSE sources, with 21 % fewer time points and 28 %
-fewer Newton iterations (development runs of the clock-placement deck, schematic). The lane run of the whole
-slice takes a 3 ps largest step, the front path's runs 2 ps. At tt, on the same deck, codes and clock, the
-3 ps run gave an eye of 256.83 mV and 0.798 UI against 257.27 mV and 0.797 UI, 0.5934 against 0.5933 pJ/bit,
-the TIA output within 4.7 mV (1.0 mV rms) and the same 127 checked bits without error, in 822 CPU seconds
-against 1,058 (development runs of the lane deck of revision 2cee828, schematic). The bias loop starts at the voltages that a bias-only run from zero current settles to at the same
+fewer Newton iterations (development runs of the clock-placement deck, schematic). Every transient of the
+lane bench takes a 2 ps largest step. A 3 ps step for the whole slice's lane run was tried: at tt, on the same deck, codes and clock, it gave an eye of 256.83 mV
+and 0.798 UI against 257.27 mV and 0.797 UI and the same 127 checked bits without error in 22 % less CPU, but at
+ff in the whole run of revision 61fe485 it stopped at 0.88 ns with the time step too small at the far pad
+(padp), where the 2 ps phase run of the same sources had passed. The bias loop starts at the voltages that a bias-only run from zero current settles to at the same
 corner.
 
 2. Codes and sampling phase
