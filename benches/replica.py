@@ -150,12 +150,11 @@ def too_long(votes):
 
 def first_long_code(vote_of_code, codes=CODES):
     """First code whose vote is 'too long', by bisection, assuming the vote changes sign once. Returns
-    0 when code 0 already votes too long and CODES when no code does."""
-    if vote_of_code(0):
-        return 0
-    if not vote_of_code(codes - 1):
-        return codes
-    low, high = 0, codes - 1
+    0 when code 0 already votes too long and CODES when no code does.
+
+    The ends of the range are not run on their own: the search starts from a virtual 'short' below code 0
+    and a virtual 'long' at CODES, so it takes 7 runs at most where checking both ends first took 8."""
+    low, high = -1, codes
     while high - low > 1:
         middle = (low + high) // 2
         if vote_of_code(middle):

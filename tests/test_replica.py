@@ -214,7 +214,8 @@ def test_first_long_code(threshold, expected):
         return code >= threshold
 
     assert replica.first_long_code(vote) == expected
-    assert len(asked) <= 8
+    assert len(asked) <= 7
+    assert all(0 <= code < replica.CODES for code in asked)
 
 
 def test_code_levels():
