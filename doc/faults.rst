@@ -1,0 +1,143 @@
+..
+   -------------------------------------------------------------------------
+   faults.rst : planted faults and the rows that catch them
+   -------------------------------------------------------------------------
+
+1. Design
+=========
+
+A planted fault is a patch in tests/faults that signoff applies to a copy of the project. signoff rebuilds the
+netlists in that copy with ``make netlist``, reruns the one row that the fault names at every corner of that row,
+and counts the fault as caught when the row fails there and passes on the clean project. A bench that stops
+without a figure does not count as a catch. Every patch opens with the words "deliberate test bug" and is never
+applied to the product.
+
+The slice carries three planted faults. One is in the RTL and is caught by the logic bench. The other two are
+slips in leaf cell schematics, one caught by a block bench and one by a row of the model bench.
+
+2. Model design rows
+====================
+
+The model bench fits the link model from block runs at its corner, brings the logic up on it and prints the
+deterministic PRBS7 eye at the logic's codes over the 127 checked bits. The FREDA architecture (section 4) sets
+a design target at the slow corner of at least 90 mV and 0.40 UI for this eye. It lies above the lane's 60 mV and
+0.35 UI floor because the 1e-12 margin still has to hold the slicers' offsets, noise and jitter. The two rows
+below hold the target, and they gate the sign-off where the model's margin rows are stretch rows.
+
+The rows are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 10 26
+
+   * - Row
+     - Figure
+     - Limit
+     - Corner
+     - Clean figure (model)
+   * - model_eye_height_design
+     - model.eye_height_mv
+     - ≥ 90 mV
+     - ss
+     - 137.21 mV
+   * - model_eye_width_design
+     - model.eye_width_ui
+     - ≥ 0.40 UI
+     - ss
+     - 0.793 UI
+
+The clean figures come from ``signoff sim signoff/freda.toml model --corner ss`` at revision c01fe32 with the
+rows of this note added, before they were committed. They equal those of the CI run at 8fe43b2.
+
+3. Planted faults
+=================
+
+Each fault, its slip, the row that catches it and the figures of that row are given in the table below. Every
+figure is from a run of the bench under signoff at the corners shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 18 20 20
+
+   * - Fault
+     - Slip
+     - Bench and row
+     - Clean figure
+     - Faulted figure
+   * - tia_feedback
+     - both TIA feedback resistors (R1, R2 of tia) entered as 500 Ω in place of 1 kΩ
+     - model, model_eye_height_design (ss)
+     - 137.21 mV (model)
+     - 68.52 mV (model)
+   * - ctle_load_digits
+     - the CTLE's R2 load entered as 29 Ω, the digits of R1's 92 Ω transposed
+     - ctle, ctle_dc_gain (tt, ss, ff)
+     - −6.895, −7.411, −6.622 dB (schematic)
+     - −10.518, −11.035, −10.244 dB (schematic)
+   * - lms_step_sign
+     - the LMS steps each tap with the sign of the correlation instead of against it
+     - logic, logic_failures (tt)
+     - 0 of 16 cases
+     - 6 of 16 cases
+
+The faulted figures of tia_feedback and ctle_load_digits come from signoff's own faults check
+(``signoff run signoff/freda.toml --only faults``) at revision c01fe32 with this note's rows and faults added,
+before they were committed. signoff planted each patch in its own copy, rebuilt the netlists and ran the named
+row alone. The same figures came from ``signoff sim`` of each bench in a copy of the tree with the patch applied
+by hand. The clean figures come from ``signoff sim`` of the model bench at ss and of the ctle bench at tt, ss and
+ff, each corner run alone, on the same tree without a patch. The lms_step_sign figures are those of the logic
+design note (section 7).
+
+4. Effect of each fault
+=======================
+
+tia_feedback halves the transimpedance behind the taps, which the model sees through its chain runs of the FFE
+with the TIA. The main cursor at the slicer input falls from 88.76 to 40.07 mV and the deterministic eye from
+137.21 to 68.52 mV. The logic still reaches READY, with tap codes (−2, 15, −2, 1, 2) and dlev code 4 against
+(−3, 15, −2, 0, 2) and 7. The eye width grows from 0.793 to 0.841 UI, so model_eye_width_design stays met and
+only the height row catches this fault. The stretch row margin_mv falls from 68.71 to 29.98 mV and still passes
+its 25 mV bound.
+
+ctle_load_digits loads one side of the pair at a third of the other, which lowers the differential DC gain by
+3.6 dB at every corner and raises the output common mode by 24 mV at ss. The peaking at 8 GHz is a ratio of two
+gains and moves by less than 0.1 dB. ctle_peaking therefore stays met, and ctle_power moves by 4 µW at most.
+ctle_dc_gain_fast_rc fails as well (−11.294 dB at ss with fast passives).
+
+5. Run cost
+===========
+
+Each fault reruns its row at every corner of that row. The CPU seconds below are the cpu_s figures that the
+benches print under signoff, for the runs of section 3 on the shared machine. The faults check ran the model
+bench of tia_feedback in 503.7 s and the three ctle runs of ctle_load_digits in 24.0 s of wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 22 22 22
+
+   * - Fault
+     - Runs
+     - Faulted, faults check (CPU)
+     - Faulted, patched copy (CPU)
+     - Clean (CPU)
+   * - tia_feedback
+     - model at ss
+     - 499.4 s (8.3 min)
+     - 456.1 s (7.6 min)
+     - 476.9 s (7.9 min)
+   * - ctle_load_digits
+     - ctle at tt, ss, ff
+     - 6.2, 7.6, 9.9 s (0.40 min)
+     - 3.9, 7.6, 9.7 s (0.35 min)
+     - 6.8, 9.7, 9.2 s (0.43 min)
+
+6. Limits of these runs
+=======================
+
+Beside the planted copies, the faults check runs the specification on the clean project with no row named
+(``signoff run signoff/freda.toml --only =spec --items=``), and that run starts with the lane bench. A run of the
+faults check alone therefore costs about as much as a whole sign-off run. The clean run was stopped after about
+10 minutes, so the faults check gave no verdict, and lms_step_sign had not been planted by then.
+
+tia_feedback was run at ss only, the one corner of its row. Neither circuit fault was run through the lane on
+transistors, so their effect on the locked lane rows is not known. ctle_load_digits was not run through the
+model bench. No whole sign-off run has been made with these rows and faults.
