@@ -46,8 +46,7 @@ The rows are listed in the following table.
      - ss
      - 0.793 UI
 
-The clean figures come from ``signoff sim signoff/freda.toml model --corner ss`` at revision c01fe32 with the
-rows of this note added, before they were committed. They equal those of the CI run at 8fe43b2.
+The clean figures come from the whole CI run of revision cdaf2b7, where both rows are met.
 
 3. Planted faults
 =================
@@ -80,13 +79,11 @@ figure is from a run of the bench under signoff at the corners shown.
      - 0 of 16 cases
      - 6 of 16 cases
 
-The faulted figures of tia_feedback and ctle_load_digits come from signoff's own faults check
-(``signoff run signoff/freda.toml --only faults``) at revision c01fe32 with this note's rows and faults added,
-before they were committed. signoff planted each patch in its own copy, rebuilt the netlists and ran the named
-row alone. The same figures came from ``signoff sim`` of each bench in a copy of the tree with the patch applied
-by hand. The clean figures come from ``signoff sim`` of the model bench at ss and of the ctle bench at tt, ss and
-ff, each corner run alone, on the same tree without a patch. The lms_step_sign figures are those of the logic
-design note (section 7).
+The figures come from the whole CI run of revision cdaf2b7 (``.ci/run`` on a clean clone with an empty HOME),
+in which the faults check passed all three faults in 432 s of wall time. signoff planted each patch in its own
+copy, rebuilt the netlists and ran the named row alone. The clean figures are those of the same run's
+specification check. The lms_step_sign figures are those of the logic design note (section 7) and were found
+again in that run.
 
 4. Effect of each fault
 =======================
@@ -106,38 +103,32 @@ ctle_dc_gain_fast_rc fails as well (−11.294 dB at ss with fast passives).
 5. Run cost
 ===========
 
-Each fault reruns its row at every corner of that row. The CPU seconds below are the cpu_s figures that the
-benches print under signoff, for the runs of section 3 on the shared machine. The faults check ran the model
-bench of tia_feedback in 503.7 s and the three ctle runs of ctle_load_digits in 24.0 s of wall time.
+Each fault reruns its row at every corner of that row. The table below gives the CPU seconds that the benches
+printed under signoff in the CI run of revision cdaf2b7.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 16 22 22 22
+   :widths: 22 30 24
 
    * - Fault
      - Runs
-     - Faulted, faults check (CPU)
-     - Faulted, patched copy (CPU)
-     - Clean (CPU)
+     - CPU (s)
    * - tia_feedback
      - model at ss
-     - 499.4 s (8.3 min)
-     - 456.1 s (7.6 min)
-     - 476.9 s (7.9 min)
+     - 428.6
    * - ctle_load_digits
      - ctle at tt, ss, ff
-     - 6.2, 7.6, 9.9 s (0.40 min)
-     - 3.9, 7.6, 9.7 s (0.35 min)
-     - 6.8, 9.7, 9.2 s (0.43 min)
+     - 4.6, 8.5, 12.8
+   * - lms_step_sign
+     - logic
+     - 47.2
+
+The two circuit faults add 7.6 CPU minutes to a whole run.
 
 6. Limits of these runs
 =======================
 
-Beside the planted copies, the faults check runs the specification on the clean project with no row named
-(``signoff run signoff/freda.toml --only =spec --items=``), and that run starts with the lane bench. A run of the
-faults check alone therefore costs about as much as a whole sign-off run. The clean run was stopped after about
-10 minutes, so the faults check gave no verdict, and lms_step_sign had not been planted by then.
-
-tia_feedback was run at ss only, the one corner of its row. Neither circuit fault was run through the lane on
-transistors, so their effect on the locked lane rows is not known. ctle_load_digits was not run through the
-model bench. No whole sign-off run has been made with these rows and faults.
+Run on its own (``signoff run signoff/freda.toml --only faults``), the faults check also runs the specification
+on the clean project with no row named, so it costs about as much as a whole sign-off run. tia_feedback runs at
+ss only, the one corner of its row. Neither circuit fault was run through the lane on transistors, so their
+effect on the locked lane rows is not known, and ctle_load_digits was not run through the model bench.

@@ -27,31 +27,35 @@ the bits to 2 GHz, and a replica of two delay cells with a sampling phase detect
 The transistor figures below come from the schematic: xschem leaf cells on the ASAP7 models, with ideal resistors
 and capacitors scaled by corner and estimated wire loads. Nothing is drawn, so none comes from an extracted layout.
 The model figures come from the NumPy link model, fitted at each corner from block runs of the same bench, and are
-marked as such. The lane, model and block tables come from one whole `.ci/run` on a clean clone of revision 8fe43b2
-with an empty HOME (marked CI 8fe43b2), which took 78.9 minutes and ended in SIGNOFF OPEN. Later revisions change
-notes and write the line sweep's steps once, with the same behaviour under the unit tests.
+marked as such. The lane, model and block tables come from one whole `.ci/run` on a clean clone of revision
+cdaf2b7 with an empty HOME (marked CI cdaf2b7), which took 38.6 minutes and 241.1 CPU minutes on 8 cores and
+ended in SIGNOFF OPEN (section 2.1).
 
 The lane carries PRBS7 at 16 Gb/s through the 14 dB channel and pads and every block of the slice on
 transistors, on the codes that the logic found when it brought the model up at the same corner. The table gives
 its figures.
 
-| lane figure (CI 8fe43b2, schematic) | tt | ss | ff | ss, doubled wire loads | limit |
+| lane figure (CI cdaf2b7, schematic) | tt | ss | ff | ss, doubled wire loads | limit |
 |---|---|---|---|---|---|
 | bit errors over 127 checked bits (183 simulated) | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | 246.85 | 131.51 | 278.52 | 153.72 | ≥ 60 at ss |
-| eye width at the slicer input (UI) | 0.843 | 0.809 | 0.717 | 0.825 | ≥ 0.35 at ss |
-| model eye at the same codes (mV, model) | 247.47 | 137.20 | 276.44 | 158.68 | |
-| model_error_pct | 0.3 | 4.3 | 0.7 | 3.2 | ≤ 20 |
-| eye centre less the model's (ps) | 7.93 | 20.26 | 7.81 | 10.62 | |
-| delay a cell of the data on the line, data_delay_ps (ps) | 59.11 | 58.45 | 58.60 | 58.51 | |
-| line swing at the line input and the cell 1 output (mVppd) | 315.6, 270.4 | 323.3, 231.9 | 288.4, 268.3 | 323.1, 233.4 | |
-| offset at the first checked bit (mV) | −5.68 | −2.63 | −5.21 | −2.52 | |
-| slicer kickback at the TIA output, at the sampling instants and at its peak (mV) | 1.00, 19.90 | 0.03, 9.21 | 2.24, 30.30 | 0.03, 9.59 | |
+| eye height at the slicer input (mV) | 257.26 | 131.75 | 298.16 | 153.67 | ≥ 60 at ss |
+| eye width at the slicer input (UI) | 0.797 | 0.835 | 0.718 | 0.826 | ≥ 0.35 at ss |
+| model eye at the same codes (mV, model) | 264.14 | 137.21 | 294.92 | 158.68 | |
+| model_error_pct | 2.7 | 4.1 | 1.1 | 3.3 | ≤ 20 |
+| eye centre less the model's (ps) | 7.81 | 16.48 | 6.23 | 9.77 | |
+| delay a cell of the data on the line, data_delay_ps (ps) | 59.12 | 58.45 | 58.64 | 58.51 | |
+| line swing at the line input and the cell 1 output (mVppd) | 315.6, 270.5 | 323.3, 231.9 | 288.4, 268.3 | 323.1, 233.4 | |
+| offset at the first checked bit (mV) | −4.66 | −2.69 | −5.74 | −2.49 | |
+| slicer kickback at the TIA output, at the sampling instants and at its peak (mV) | 0.92, 17.00 | 0.06, 9.24 | 2.30, 29.29 | 0.07, 9.66 | |
 | energy (pJ/bit) | 0.593 | 0.627 | 0.659 | 0.627 | ≤ 1.6 at tt |
-| CTLE, FFE with TIA, replica power (mW) | 1.18, 5.19, 2.26 | 0.97, 5.67, 2.61 | 1.51, 5.72, 2.29 | 0.97, 5.68, 2.61 | |
-| CTLE code, delay code, tap codes 0 to 4, error threshold code | 5, 20, (−1, 15, 0, 1, 1), 8 | 5, 20, (−3, 15, −2, 0, 2), 7 | 5, 18, (−1, 15, −1, 2, 1), 9 | 5, 17, (−2, 15, −2, 0, 1), 8 | |
-| bench run time under the load of CI (minutes) | 56.4 | 55.2 | 61.1 | 51.6 | |
+| CTLE, FFE with TIA, replica power (mW) | 1.18, 5.19, 2.26 | 0.97, 5.68, 2.61 | 1.51, 5.72, 2.29 | 0.97, 5.68, 2.61 | |
+| CTLE code, delay code, tap codes 0 to 4, error threshold code | 5, 20, (−2, 15, −1, 1, 0), 8 | 5, 20, (−3, 15, −2, 0, 2), 7 | 5, 18, (−2, 15, 0, 1, 1), 8 | 5, 17, (−2, 15, −2, 0, 1), 8 | |
+| bench run time in the whole run, one ngspice run at a time (minutes) | 24.9 | 24.5 | 27.1 | 23.3 | |
 
+Against the whole run of revision 9ada320 on the same machine, the logic's tap codes at tt and ff moved by one
+step, because the sign-sign loops end between neighbouring codes and the model's tables moved by hundredths of a
+millivolt when the line data runs took their sources without breakpoints (lane note, section 1). The transistor
+eye at tt went from 246.82 mV and 0.843 UI to the figures above, and at ff from 278.51 mV to 298.16 mV.
 The model now passes the data through the CTLE's and the cells' saturations fitted from block runs (model note,
 sections 1.2 and 5), and the logic chose CTLE code 5 at every corner on it, where it chose 7, 6 and 7 on the linear
 model; the transistor eye went from 155.5, 89.1 and 291.1 mV (CI at 548a79e) to the figures above, and the model
@@ -66,25 +70,25 @@ The model bench fits the model at each corner and closes the logic on it. Its fi
 the noise from .noise of the chain at the adapted codes and 10 mUI rms of random jitter, with the slicer's and the
 taps' offsets at ±3σ from 12 fixed seeds each.
 
-| model figure (CI 8fe43b2, model) | tt | ss | ff | limit |
+| model figure (CI cdaf2b7, model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| margin at 1e-12 (mV) | 174.2 | 68.7 | 185.2 | ≥ 25, stretch |
-| margin at 1e-12 (UI) | 0.668 | 0.514 | 0.634 | ≥ 0.2, stretch |
+| margin at 1e-12 (mV) | 179.0 | 68.7 | 198.3 | ≥ 25, stretch |
+| margin at 1e-12 (UI) | 0.616 | 0.514 | 0.618 | ≥ 0.2, stretch |
 | bring-up to READY with the logic (µs) | 9.60 | 7.52 | 7.44 | ≤ 100, stretch |
-| deterministic PRBS7 eye (mV, UI) | 247.5, 0.886 | 137.2, 0.793 | 276.4, 0.859 | |
+| deterministic PRBS7 eye (mV, UI) | 264.1, 0.816 | 137.2, 0.793 | 294.9, 0.849 | ≥ 90, ≥ 0.40 at ss |
 | worst tap peak time against k × 62.5 ps (UI) | 0.375 | 0.528 | 0.347 | |
-| slicer offset σ, taps' offset σ (mV) | 2.20, 4.95 | 2.43, 4.61 | 2.35, 5.92 | |
+| slicer offset σ, taps' offset σ (mV) | 2.20, 5.70 | 2.43, 4.61 | 2.35, 7.04 | |
 
 The tap peak times move with the locked data delay, which lies 5.0 to 7.9 ps a cell short of 62.5 ps in the model
 (its line data run at the delay bench's 0.27 Vppd) and 3.4 to 4.1 ps short on transistors.
 
 The logic bench runs 16 cases of the RTL in cocotb on Icarus around the model's word-level plant, on the tables in
-tests/cases, and all pass (CI 8fe43b2, and `make logic` on the tables refitted after it, which equal that run's
-model tables). The reset test finds no unknown bit among 700 output bits checked after reset (CI).
+tests/cases, and all pass (CI cdaf2b7). The reset test finds no unknown bit among 700 output bits checked after
+reset (CI cdaf2b7).
 
 The table below gives the main block figures at each corner from the same CI run.
 
-| block figure (CI 8fe43b2, schematic) | tt | ss | ff | limit |
+| block figure (CI cdaf2b7, schematic) | tt | ss | ff | limit |
 |---|---|---|---|---|
 | channel SDD21 loss at 8 GHz, pads excluded (dB) | 14.002 | | | 13.9 to 14.1 |
 | CTLE peaking at 8 GHz, code 7 (dB) | 10.49 | 9.48 | 10.73 | ≥ 8 |
@@ -107,6 +111,28 @@ The block benches were also run once at four crossed corners outside CI (`make c
 73ca71f, schematic, corners note section 5). The clocks and demultiplexer decks find no operating point at slow
 and cold with low supply, the boost search runs past its allowance there and at fast with slow passives, and the
 replica deck does not start at fast and hot with low supply. Each is listed in signoff/pending.
+
+### 2.1 Run time and CPU
+
+The whole run of revision cdaf2b7 and that of revision 9ada320 were each made on a clean clone with an empty
+HOME on the same 8-core machine, one after the other. The table below gives their time and CPU (the time
+command's user figure for .ci/run).
+
+| whole `.ci/run` | wall (min) | CPU (min) | verdict |
+|---|---|---|---|
+| revision 9ada320 | 49.1 | 305.0 | SIGNOFF OPEN |
+| revision cdaf2b7 | 38.6 | 241.1 | SIGNOFF OPEN |
+| ratio | 0.79 | 0.79 | |
+
+The run of 9ada320 shared the machine with OpenROAD runs of one to three threads during its first 25 minutes, so
+its figures are somewhat high. Under signoff every bench now runs its ngspice runs one at a time, the line sweeps
+chain each code's operating point from the code before, the lane's phase run is 72 bits, the replica bench
+bisects its code range without running the ends, and the lane's sources play their corners without breakpoints.
+The run of cdaf2b7 also carries the two circuit faults of the faults note, which add 7.6 CPU minutes. The aim of
+60 % of the CPU and 75 % of the wall time of 9ada320 is not met, and the specification's aim of 30 minutes is not
+met either (signoff/pending, ci_time). The four lane runs take 23 to 27 minutes each on one core and set the
+length of the run. The lane bench at tt alone on the otherwise idle machine took 22.9 CPU minutes at c01fe32 and
+24.9 in the whole run. The CPU of each bench at each point is in the CPU note (doc/cpu.rst).
 
 ## 3. Set-up and use
 
