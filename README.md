@@ -132,7 +132,10 @@ The run of cdaf2b7 also carries the two circuit faults of the faults note, which
 60 % of the CPU and 75 % of the wall time of 9ada320 is not met, and the specification's aim of 30 minutes is not
 met either (signoff/pending, ci_time). The four lane runs take 23 to 27 minutes each on one core and set the
 length of the run. The lane bench at tt alone on the otherwise idle machine took 22.9 CPU minutes at c01fe32 and
-24.9 in the whole run. The CPU of each bench at each point is in the CPU note (doc/cpu.rst).
+24.9 in the whole run. The CPU of each bench at each point is in the CPU note (doc/cpu.rst), written by
+`make cpu-table` from the whole run. Its split of a lane UI comes from `make lane-cost` at cdaf2b7 (tt, 32 bits),
+run while OpenROAD runs of up to four threads shared the machine: 2.53 CPU s a UI for the whole slice, of which
+1.35 for the front path, 0.47 for the demultiplexers and 0.46 for the replica.
 
 ## 3. Set-up and use
 
