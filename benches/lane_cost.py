@@ -22,7 +22,7 @@ from freda import spice, tx      # noqa: E402
 # ---------------------------------------------------------------------------
 UI       = lane.UI
 BITS     = 32
-ARRIVAL  = 2.5e-9        # s from the end of the lead-in to the first bit at the TIA, tt
+ARRIVAL  = 2.5e-9        # s, channel and front-path latency to the TIA output at the typical corner
 STOP     = lane.LEAD_IN + ARRIVAL + (lane.PHASE_SEARCH_UI + 1) * UI + BITS * UI
 SETTINGS = {"ctle": 5, "delay": 20, "taps": [-1, 15, 0, 1, 1], "edac": 8, "clock_delay": 0.0}
 PROBES   = ["v(yp)", "v(yn)"]

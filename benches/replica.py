@@ -150,10 +150,8 @@ def too_long(votes):
 
 def first_long_code(vote_of_code, codes=CODES):
     """First code whose vote is 'too long', by bisection, assuming the vote changes sign once. Returns
-    0 when code 0 already votes too long and CODES when no code does.
-
-    The ends of the range are not run on their own: the search starts from a virtual 'short' below code 0
-    and a virtual 'long' at CODES, so it takes 7 runs at most where checking both ends first took 8."""
+    0 when code 0 already votes too long and CODES when no code does. The search starts from a virtual
+    'short' below code 0 and a virtual 'long' at CODES, so neither end is run for its own sake."""
     low, high = -1, codes
     while high - low > 1:
         middle = (low + high) // 2
