@@ -10,7 +10,7 @@ XSCHEM      := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlist spiceinit lane lane-dlwire2 lane-behavioural lane-cost model-tables logic reset corners-crossed unit test signoff cpu-table clean
+.PHONY: all deps netlist spiceinit lane lane-dlwire2 lane-behavioural lane-cost model-tables logic reset flow corners-crossed unit test signoff cpu-table clean
 all: netlist
 
 # ---------------------------------------------------------------------------
@@ -85,6 +85,14 @@ logic: deps
 
 reset: deps
 	signoff sim signoff/freda.toml reset --corner tt
+
+# ---------------------------------------------------------------------------
+# Stock OpenROAD flow
+# ---------------------------------------------------------------------------
+# The routed logic at the slow and fast Liberty corners, one thread, as sign-off runs it. The run also
+# draws doc/plots/flow_layout.png from its GDS.
+flow: deps
+	signoff sim signoff/freda.toml flow --corner tt
 
 # ---------------------------------------------------------------------------
 # Crossed corners

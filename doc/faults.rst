@@ -12,8 +12,10 @@ and counts the fault as caught when the row fails there and passes on the clean 
 without a figure does not count as a catch. Every patch opens with the words "deliberate test bug" and is never
 applied to the product.
 
-The slice carries three planted faults. One is in the RTL and is caught by the logic bench. The other two are
-slips in leaf cell schematics, one caught by a block bench and one by a row of the model bench.
+The slice carries four planted faults in the whole run. One is in the RTL and is caught by the logic bench. Two
+are slips in leaf cell schematics, one caught by a block bench and one by a row of the model bench. The fourth,
+derate_swapped, is a slip in the sign-off timing script of the routed logic, caught by the flow bench; it and
+the release-only fault word_clock_divide are described in the flow note (section 5).
 
 2. Model design rows
 ====================
@@ -78,12 +80,18 @@ figure is from a run of the bench under signoff at the corners shown.
      - logic, logic_failures (tt)
      - 0 of 16 cases
      - 6 of 16 cases
+   * - derate_swapped
+     - the sign-off timing script gives the early and the late derate each other's factor
+     - flow, flow_derate (tt, no corner)
+     - 5 %
+     - −5 %
 
 The figures come from the whole CI run of revision cdaf2b7 (``.ci/run`` on a clean clone with an empty HOME),
 in which the faults check passed all three faults in 432 s of wall time. signoff planted each patch in its own
 copy, rebuilt the netlists and ran the named row alone. The clean figures are those of the same run's
 specification check. The lms_step_sign figures are those of the logic design note (section 7) and were found
-again in that run.
+again in that run. The derate_swapped figures come from ``signoff run --only faults`` on a copy of the project
+before commit, with the layout that the signoff sim of the flow bench had made (flow note, section 6).
 
 4. Effect of each fault
 =======================

@@ -19,15 +19,15 @@ module gearbox (
     logic [2:0]  vote_fill;
 
     // beat counter and word clock
-    // The word registers load on the edge that lowers clk_word, so they are stable for two clk2g cycles
-    // on either side of the word clock's rising edge.
+    // clk_word rises three clk2g cycles after the word registers load, one cycle before the next load, so
+    // the logic behind a word has 1500 ps to the edge that takes it.
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
             beat     <= 2'd0;
             clk_word <= 1'b0;
         end else begin
             beat     <= beat + 2'd1;
-            clk_word <= (beat == 2'd1) || (beat == 2'd2);
+            clk_word <= (beat == 2'd2) || (beat == 2'd3);
         end
     end
 

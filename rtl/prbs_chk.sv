@@ -20,6 +20,7 @@ module prbs_chk #(
     logic [31:0] expected;
     logic [31:0] mismatch;
     logic [5:0]  errors;
+    logic [5:0]  counted_errors;
     logic [2:0]  good_words;
 
     prbs_gen generator (
@@ -48,19 +49,22 @@ module prbs_chk #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            seeded      <= 1'b0;
-            locked      <= 1'b0;
-            good_words  <= '0;
-            word_errors <= '0;
-            error_count <= '0;
+            seeded         <= 1'b0;
+            locked         <= 1'b0;
+            good_words     <= '0;
+            word_errors    <= '0;
+            counted_errors <= '0;
+            error_count    <= '0;
         end else if (!enable) begin
-            seeded      <= 1'b0;
-            locked      <= 1'b0;
-            good_words  <= '0;
-            word_errors <= '0;
-            error_count <= '0;
+            seeded         <= 1'b0;
+            locked         <= 1'b0;
+            good_words     <= '0;
+            word_errors    <= '0;
+            counted_errors <= '0;
+            error_count    <= '0;
         end else begin
-            word_errors <= seeded ? errors : 6'd0;
+            word_errors    <= seeded ? errors : 6'd0;
+            counted_errors <= locked ? errors : 6'd0;
 
             // seed, then lock after clean words
             if (load) begin
@@ -74,13 +78,12 @@ module prbs_chk #(
                     good_words <= good_words + 3'd1;
             end
 
-            // count while locked, saturating
-            if (locked) begin
-                if (error_count > 32'hffffffff - {26'b0, errors})
-                    error_count <= 32'hffffffff;
-                else
-                    error_count <= error_count + {26'b0, errors};
-            end
+            // Words taken while locked are added one word later, so the popcount and the 32-bit saturating
+            // add are timed in separate word periods.
+            if (error_count > 32'hffffffff - {26'b0, counted_errors})
+                error_count <= 32'hffffffff;
+            else
+                error_count <= error_count + {26'b0, counted_errors};
         end
     end
 

@@ -29,7 +29,7 @@ and capacitors scaled by corner and estimated wire loads. Nothing is drawn, so n
 The model figures come from the NumPy link model, fitted at each corner from block runs of the same bench, and are
 marked as such. The lane, model and block tables come from one whole `.ci/run` on a clean clone of revision
 cdaf2b7 with an empty HOME (marked CI cdaf2b7), which took 38.6 minutes and 241.1 CPU minutes on 8 cores and
-ended in SIGNOFF OPEN (section 2.1).
+ended in SIGNOFF OPEN (section 2.2).
 
 The lane carries PRBS7 at 16 Gb/s through the 14 dB channel and pads and every block of the slice on
 transistors, on the codes that the logic found when it brought the model up at the same corner. The table gives
@@ -112,7 +112,29 @@ The block benches were also run once at four crossed corners outside CI (`make c
 and cold with low supply, the boost search runs past its allowance there and at fast with slow passives, and the
 replica deck does not start at fast and hot with low supply. Each is listed in signoff/pending.
 
-### 2.1 Run time and CPU
+### 2.1 The logic on the kit
+
+The logic goes through the stock OpenROAD flow for asap7 (flow/, `make flow`) and is timed with a 5 % derate
+at the kit's slow and fast Liberty corners, each loaded alone. The figures below come from the signoff sim of
+the flow bench before commit, on a branch revision (8d3231f) that the commit squashes, one thread (flow note,
+section 6), from the routed layout; the picture below is that run's, and its title names that revision.
+
+| routed logic (flow bench, routed layout) | slow corner | fast corner | limit |
+|---|---|---|---|
+| worst setup slack (ps) | 8.5 | 260 | ≥ 0 |
+| worst hold slack (ps) | 18.5 | 17.2 | ≥ 0 |
+| total power, OpenSTA's default activity (mW) | 2.97 | 5.44 | |
+| clocks as constrained (MHz) | 2000 and 500 | 2000 and 500 | ≥ 2000 and ≥ 500 |
+
+The block has 1100 um² of cells in 8737 logic cells. The detailed router and the antenna check end with no
+violation, but the kit's KLayout deck, run whole in flat mode, reports 15,428: 8,236 inside kit cells (9 in
+each instance of the register with asynchronous set and reset), 6,999 at the stock power grid's via stacks,
+and 193 at pin access and short M4 jogs, so the row flow_violations is missed and listed. The bench took
+54.7 minutes on one thread, 31.5 of them in the DRC.
+
+![routed logic](doc/plots/flow_layout.png)
+
+### 2.2 Run time and CPU
 
 The whole run of revision cdaf2b7 and that of revision 9ada320 were each made on a clean clone with an empty
 HOME on the same 8-core machine, one after the other. The table below gives their time and CPU (the time
@@ -167,7 +189,8 @@ line a run. Outside signoff (make corners-crossed) the benches may use the machi
 
 The project needs the machine's ngspice 45 with the ASAP7 BSIM-CMG models under $PDK_ROOT/asap7, xschem, Icarus
 Verilog 13, Yosys with read_slang, Python 3 with NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb 2
-(installed by `make deps`), and `signoff`, the sign-off command. `signoff run signoff/freda.toml` runs every bench of the project at the typical, slow and fast corners
+(installed by `make deps`), OpenROAD with the OpenROAD flow scripts for asap7 under $FLOW_HOME, KLayout with
+the Python module of $PYTHON_EXE, Tcl, and `signoff`, the sign-off command. `signoff run signoff/freda.toml` runs every bench of the project at the typical, slow and fast corners
 and holds each figure to the locked limits in signoff/freda.limits.toml. Its last line decides: only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI
 prints and which holds every row, cell and fault not yet built or met, with its reason.
@@ -185,6 +208,7 @@ The repository is laid out as follows.
 | model/ | the NumPy link model: block fits, pulse responses, statistical eye and the word-level plant |
 | benches/ | ngspice benches and their Python scripts, and the model bench |
 | rtl/ | the SystemVerilog logic, one module a file |
+| flow/ | the logic through the stock OpenROAD flow: config.mk, constraint.sdc, the flow script and its steps |
 | tb/ | the cocotb logic bench, its bring-up runner and the Icarus reset test |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, with tests/cases (inputs written here, the model tables among them), tests/fixtures (inputs taken from elsewhere) and tests/faults (planted faults) |
