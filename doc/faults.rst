@@ -90,8 +90,9 @@ The figures come from the whole CI run of revision cdaf2b7 (``.ci/run`` on a cle
 in which the faults check passed all three faults in 432 s of wall time. signoff planted each patch in its own
 copy, rebuilt the netlists and ran the named row alone. The clean figures are those of the same run's
 specification check. The lms_step_sign figures are those of the logic design note (section 7) and were found
-again in that run. The derate_swapped figures come from ``signoff run --only faults`` on a copy of the project
-before commit, with the layout that the signoff sim of the flow bench had made (flow note, section 6).
+again in that run. The whole CI run of revision f3bff0c planted the same three faults and derate_swapped, found the
+same faulted figures for the three, read −5 % for derate_swapped against the clean 5 %, and passed all four in
+523 s of wall time.
 
 4. Effect of each fault
 =======================
@@ -112,26 +113,35 @@ ctle_dc_gain_fast_rc fails as well (−11.294 dB at ss with fast passives).
 ===========
 
 Each fault reruns its row at every corner of that row. The table below gives the CPU seconds that the benches
-printed under signoff in the CI run of revision cdaf2b7.
+printed under signoff in the CI runs of revisions cdaf2b7 and f3bff0c.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 24
+   :widths: 20 30 20 20
 
    * - Fault
      - Runs
-     - CPU (s)
+     - CPU, cdaf2b7 (s)
+     - CPU, f3bff0c (s)
    * - tia_feedback
      - model at ss
      - 428.6
+     - 517.9
    * - ctle_load_digits
      - ctle at tt, ss, ff
      - 4.6, 8.5, 12.8
+     - 5.5, 8.2, 12.7
    * - lms_step_sign
      - logic
      - 47.2
+     - 57.7
+   * - derate_swapped
+     - flow, timing of the run's layout
+     -
+     - 17.6
 
-The two circuit faults add 7.6 CPU minutes to a whole run.
+The two circuit faults add 7.6 to 9.1 CPU minutes to a whole run. derate_swapped does not remake the layout,
+because its slip is in a script that the layout stages don't read (flow note, section 1).
 
 6. Limits of these runs
 =======================

@@ -66,9 +66,9 @@ with every rule. The script writes the run's copy of it into the layout folder, 
 mode where the deck asks for hierarchical (deep) mode, and the run's one thread where it asks for eight. In
 deep mode the latch-up rule ACTIVE.LUP.1 had not ended on this block after ten minutes; in flat mode it ends
 in four. Flat mode reports a violation inside a kit cell or a via cell at every instance of the cell, where
-deep mode reports it once in the cell. The whole deck took 31.5 minutes on this block in flat mode on one
-thread, about half of it in the rules on V1's enclosure by M1 and M2 and four minutes in the latch-up
-rule (KLayout's own timing in the log of the same deck run alone on the same layout).
+deep mode reports it once in the cell. The whole deck took 34.9 minutes on this block in flat mode on one
+thread in the CI run of f3bff0c. Run alone on the same layout, KLayout's own log puts about half of its time
+in the rules on V1's enclosure by M1 and M2 and four minutes in the latch-up rule.
 
 3. Clocks and the crossing
 ==========================
@@ -140,11 +140,10 @@ slack and 23.1 ps of hold slack. signoff has not planted it.
 6. Results
 ==========
 
-The figures below come from the signoff sim of the flow bench (make flow) before commit, on a branch
-revision (8d3231f) that the commit squashes, one thread, which made the layout from an empty folder. The
-picture doc/plots/flow_layout.png is that run's. It took 54.7 min of wall time
-and 3288 s of CPU time. The whole CI run makes the same layout from the same inputs; its figures are in the
-README.
+The figures below come from the flow bench in the whole CI run of revision f3bff0c (``.ci/run`` on a clean
+clone with an empty HOME), one thread, which made the layout from an empty folder. The bench took 60.0 min
+of wall time and 3603 s of CPU time. The signoff sim of the flow bench before commit made the same layout and
+printed the same figures in 54.7 min. The picture doc/plots/flow_layout.png is the CI run's.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +204,7 @@ The attempts on the figure, each a whole flow run on one thread with the deck in
      - Run
    * - utilisation 45 % to 30 %, density 0.60 to 0.45 (first-pass router violations 1,877 to 1,543)
      - 15,428
-     - the bench's run above
+     - the CI run of f3bff0c
    * - one site of padding a side in global and detailed placement
      - 15,425
      - flow script outside sign-off on a copy, before commit
@@ -216,7 +215,7 @@ The attempts on the figure, each a whole flow run on one thread with the deck in
 Padding moves only the third group, by a few. The two groups of the kit's cells and of the stock grid make up
 99 % of the figure.
 
-The stage times of the bench's run are listed below.
+The stage times of the bench in the CI run are listed below, from the logs of ORFS and KLayout.
 
 .. list-table::
    :header-rows: 1
@@ -225,23 +224,23 @@ The stage times of the bench's run are listed below.
    * - Stage
      - Wall time
    * - synthesis, floorplan and placement
-     - 1.5 min
+     - 1.6 min
    * - clock tree with its repair
-     - 1.1 min
+     - 1.2 min
    * - global routing with its repair
      - 2.8 min
    * - detailed routing
-     - 16.3 min
+     - 18.0 min
    * - fill, GDS and final report
-     - 0.7 min
+     - 0.8 min
    * - KLayout DRC, the kit's deck in flat mode
-     - 31.5 min
+     - 34.9 min
    * - timing at both corners and the layout picture
-     - 0.5 min
+     - 0.3 min
 
 Detailed routing started from 1,543 violations on its first pass and ended with none after four passes. Most
 of the first-pass violations are end-of-line keep-outs on M2 at the cell pins.
 
 The report parsers, the DRC report's rule counts and the layout stamp are tested on typed-in inputs
-(tests/test_flow.py). The fault derate_swapped was run through signoff on a copy of the flow branch
-before commit, with the layout of the bench's run: it read −5 % and failed flow_derate.
+(tests/test_flow.py). In the CI run the fault derate_swapped timed the run's layout again in 17.1 s, read
+−5 % and failed flow_derate, and the faults check passed.

@@ -115,11 +115,10 @@ replica deck does not start at fast and hot with low supply. Each is listed in s
 ### 2.1 The logic on the kit
 
 The logic goes through the stock OpenROAD flow for asap7 (flow/, `make flow`) and is timed with a 5 % derate
-at the kit's slow and fast Liberty corners, each loaded alone. The figures below come from the signoff sim of
-the flow bench before commit, on a branch revision (8d3231f) that the commit squashes, one thread (flow note,
-section 6), from the routed layout; the picture below is that run's, and its title names that revision.
+at the kit's slow and fast Liberty corners, each loaded alone. The figures below come from the flow bench in the
+whole CI run of revision f3bff0c (one thread, flow note section 6), from the routed layout.
 
-| routed logic (flow bench, routed layout) | slow corner | fast corner | limit |
+| routed logic (CI f3bff0c, routed layout) | slow corner | fast corner | limit |
 |---|---|---|---|
 | worst setup slack (ps) | 8.5 | 260 | ≥ 0 |
 | worst hold slack (ps) | 18.5 | 17.2 | ≥ 0 |
@@ -130,21 +129,33 @@ The block has 1100 um² of cells in 8737 logic cells. The detailed router and th
 violation, but the kit's KLayout deck, run whole in flat mode, reports 15,428: 8,236 inside kit cells (9 in
 each instance of the register with asynchronous set and reset), 6,999 at the stock power grid's via stacks,
 and 193 at pin access and short M4 jogs, so the row flow_violations is missed and listed. The bench took
-54.7 minutes on one thread, 31.5 of them in the DRC.
+60.0 minutes on one thread in the whole run, 34.9 of them in the DRC. The picture below was drawn by that
+bench in that run; its title names the revision, and its command label reads "signoff sim flow", the label
+that revision gives the bench under any signoff command.
 
 ![routed logic](doc/plots/flow_layout.png)
 
 ### 2.2 Run time and CPU
 
-The whole run of revision cdaf2b7 and that of revision 9ada320 were each made on a clean clone with an empty
-HOME on the same 8-core machine, one after the other. The table below gives their time and CPU (the time
-command's user figure for .ci/run).
+The whole runs of revisions 9ada320, cdaf2b7 and f3bff0c were each made on a clean clone with an empty HOME on
+the same 8-core machine, the first two one after the other and the third a day later. The table below gives
+their time and CPU (the time command's user figure for .ci/run). During the last 40 minutes of the run of
+f3bff0c one single-thread flow run outside it shared the machine.
 
 | whole `.ci/run` | wall (min) | CPU (min) | verdict |
 |---|---|---|---|
 | revision 9ada320 | 49.1 | 305.0 | SIGNOFF OPEN |
 | revision cdaf2b7 | 38.6 | 241.1 | SIGNOFF OPEN |
-| ratio | 0.79 | 0.79 | |
+| ratio of cdaf2b7 to 9ada320 | 0.79 | 0.79 | |
+| revision f3bff0c, with the flow bench | 78.6 | 290.4 | SIGNOFF OPEN |
+
+The run of f3bff0c adds the logic's flow bench and its fault, and gave the same figure as the run of cdaf2b7 in
+every other bench. The flow bench runs on one core for 60.0 minutes, beside the 38 minutes of the other benches,
+so the specification check took 69.1 minutes, and the four faults 8.7 minutes after it. The flow's fault times
+the run's layout again and took 17.6 CPU seconds. The run's CPU rose by 49.3 minutes against cdaf2b7, about the
+flow bench's 60.1, and the other benches took 11.3 CPU minutes less than in the run of cdaf2b7 (CPU note), a
+difference that these runs do not explain.
+The CPU note (doc/cpu.rst) is the run of f3bff0c.
 
 The run of 9ada320 shared the machine with OpenROAD runs of one to three threads during its first 25 minutes, so
 its figures are somewhat high. Under signoff every bench now runs its ngspice runs one at a time, the line sweeps
@@ -155,7 +166,7 @@ The run of cdaf2b7 also carries the two circuit faults of the faults note, which
 met either (signoff/pending, ci_time). The four lane runs take 23 to 27 minutes each on one core and set the
 length of the run. The lane bench at tt alone on the otherwise idle machine took 22.9 CPU minutes at c01fe32 and
 24.9 in the whole run. The CPU of each bench at each point is in the CPU note (doc/cpu.rst), written by
-`make cpu-table` from the whole run. Its split of a lane UI comes from `make lane-cost` at cdaf2b7 (tt, 32 bits),
+`make cpu-table` from the whole run of f3bff0c. Its split of a lane UI comes from `make lane-cost` at cdaf2b7 (tt, 32 bits),
 run while OpenROAD runs of up to four threads shared the machine: 2.53 CPU s a UI for the whole slice, of which
 1.35 for the front path, 0.47 for the demultiplexers and 0.46 for the replica.
 
