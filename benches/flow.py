@@ -15,7 +15,6 @@ sys.path[:0] = [str(ROOT)]
 
 from freda import cpu  # noqa: E402
 
-TIME_LIMIT = 3 * 3600      # s, beyond any allowance of the bench
 CORNERS    = ("slow", "fast")
 UNITS      = {"ps": 1e-3, "ns": 1.0}
 POWERS     = {"Watts": 1.0, "W": 1.0, "mW": 1e-3, "uW": 1e-6}
@@ -198,9 +197,6 @@ def drc_count(text):
 
 
 # ---------------------------------------------------------------------------
-# Bench
-# ---------------------------------------------------------------------------
-# ---------------------------------------------------------------------------
 # Layout folder
 # ---------------------------------------------------------------------------
 # Everything that the stages from synthesis to the kit's DRC read. The timing script, the picture and
@@ -232,6 +228,9 @@ def layout_mode(stamp_file, stamp):
     return "reuse" if stamp_file.is_file() and stamp_file.read_text().strip() == stamp else "build"
 
 
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
 def revision():
     run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     return run.stdout.strip() if run.returncode == 0 else "unknown"
@@ -277,9 +276,9 @@ def main():
     signoff = os.environ.get("SIGNOFF_DIR")
     folder = Path(signoff) if signoff else ROOT / "build" / "flow" / "run"
     threads = 1 if signoff else int(os.environ.get("FLOW_THREADS", "3"))
-    command = "signoff sim flow" if signoff else "benches/flow.py"
+    command = "under signoff" if signoff else "benches/flow.py"
     title = f"FREDA logic, routed: revision {revision()}, {command}"
-    for tool in ("tclsh", "make", "openroad", "yosys"):
+    for tool in ("tclsh", "make", "openroad", "yosys", "klayout"):
         if subprocess.run(["which", tool], capture_output=True).returncode != 0:
             sys.exit(f"flow: {tool} not on PATH")
     for variable in ("FLOW_HOME", "PYTHON_EXE"):
@@ -298,11 +297,9 @@ def main():
         stamp_file.unlink(missing_ok=True)
 
     start = clock.time()
-    try:
-        run = subprocess.run(["tclsh", str(ROOT / "flow" / "flow.tcl"), str(layout), str(folder), str(threads),
-                              title, mode], cwd=ROOT, timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"flow: no result within {TIME_LIMIT} s")
+    # signoff's allowance for the bench bounds its time
+    run = subprocess.run(["tclsh", str(ROOT / "flow" / "flow.tcl"), str(layout), str(folder), str(threads),
+                          title, mode], cwd=ROOT)
     wall = clock.time() - start
     if run.returncode != 0:
         sys.exit(f"flow: flow.tcl exited with {run.returncode}")

@@ -113,34 +113,29 @@ ctle_dc_gain_fast_rc fails as well (−11.294 dB at ss with fast passives).
 ===========
 
 Each fault reruns its row at every corner of that row. The table below gives the CPU seconds that the benches
-printed under signoff in the CI runs of revisions cdaf2b7 and f3bff0c.
+printed under signoff in the CI run of revision f3bff0c.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 30 20 20
+   :widths: 22 30 24
 
    * - Fault
      - Runs
-     - CPU, cdaf2b7 (s)
-     - CPU, f3bff0c (s)
+     - CPU (s)
    * - tia_feedback
      - model at ss
-     - 428.6
      - 517.9
    * - ctle_load_digits
      - ctle at tt, ss, ff
-     - 4.6, 8.5, 12.8
      - 5.5, 8.2, 12.7
    * - lms_step_sign
      - logic
-     - 47.2
      - 57.7
    * - derate_swapped
      - flow, timing of the run's layout
-     -
      - 17.6
 
-The two circuit faults add 7.6 to 9.1 CPU minutes to a whole run. derate_swapped does not remake the layout,
+The two circuit faults add 9.1 CPU minutes to a whole run. derate_swapped does not remake the layout,
 because its slip is in a script that the layout stages don't read (flow note, section 1).
 
 6. Limits of these runs

@@ -142,8 +142,7 @@ slack and 23.1 ps of hold slack. signoff has not planted it.
 
 The figures below come from the flow bench in the whole CI run of revision f3bff0c (``.ci/run`` on a clean
 clone with an empty HOME), one thread, which made the layout from an empty folder. The bench took 60.0 min
-of wall time and 3603 s of CPU time. The signoff sim of the flow bench before commit made the same layout and
-printed the same figures in 54.7 min. The picture doc/plots/flow_layout.png is the CI run's.
+of wall time and 3603 s of CPU time. The picture doc/plots/flow_layout.png is the CI run's.
 
 .. list-table::
    :header-rows: 1

@@ -131,7 +131,7 @@ each instance of the register with asynchronous set and reset), 6,999 at the sto
 and 193 at pin access and short M4 jogs, so the row flow_violations is missed and listed. The bench took
 60.0 minutes on one thread in the whole run, 34.9 of them in the DRC. The picture below was drawn by that
 bench in that run; its title names the revision, and its command label reads "signoff sim flow", the label
-that revision gives the bench under any signoff command.
+that revision gave the bench under any signoff command (later revisions write "under signoff").
 
 ![routed logic](doc/plots/flow_layout.png)
 
