@@ -110,6 +110,7 @@ unit: deps netlist
 
 signoff: deps netlist
 	signoff run signoff/freda.toml
+	signoff run signoff/crossed.toml
 
 # CPU table of the last whole sign-off run in doc/cpu.rst, with the split of a lane UI from the last
 # make lane-cost where it has been run.
@@ -121,6 +122,7 @@ test: deps netlist
 	$(PY) -m pytest -q tests
 	cat signoff/pending
 	signoff run signoff/freda.toml
+	signoff run signoff/crossed.toml
 
 clean:
 	rm -rf build

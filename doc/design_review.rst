@@ -315,3 +315,146 @@ The table below lists each finding with its test and the state of that test.
      - Keep the tap gain rise small and hold tia_bandwidth at every corner after any change.
      - ffe bench at every corner.
      - Held. The taps' gain was not changed.
+   * - L17
+     - The replica locks on about twice the data's excess delay, so the data run 3.4 to 4.1 ps a cell short of
+       62.5 ps in the lane.
+     - drift_delay and the FFE's tap timing.
+     - A stimulus that gives the cells the data's excess, a DLL trim reset from the model at typical, and linear
+       range in the cell where the residue stays above 0.5 ps a cell.
+     - The lane's data_delay_ps within 62.5 ± 0.5 ps at tt, ss, ff and ss with doubled wire loads.
+     - Open (pending replica_lock).
+   * - L18
+     - Without chopping, the PD's offset moves the ss lock by 6.5 ps a cell at 3σ.
+     - drift_delay at ss.
+     - Chop the stimulus polarity and the PD's clock edge, and null the offset with a small DAC at the PD.
+     - As L26.
+     - Open (pending replica_chop).
+   * - L19
+     - The slice feeds one delay code to the line and the replica and binary groups to the taps, while the logic
+       drives dcode_main, dcode_rep, a sign and 15 thermometer lines.
+     - The lane does not prove the trained slice.
+     - Two code decoders and thermometer taps.
+     - The lane applies the logic's codes and lines bit for bit.
+     - Open (pending review_l19_slice_codes).
+   * - L20
+     - The model and the delay bench drive the line from a bench source at 0.27 Vppd, and report the data's delay
+       1.1 to 3.8 ps a cell short of the lane's.
+     - drift_delay, and delay rows on a figure that the data don't see.
+     - The line runs of the model and the delay bench take their input from the CTLE's output.
+     - A project row of the model's data delay within 0.5 ps a cell of the lane's data_delay_ps.
+     - Open (pending dcell_source).
+   * - L22
+     - The kickback budget had no instant.
+     - A met figure stayed pending.
+     - The budget holds at every slicer's sampling instant, and the peak is reported.
+     - The lane's kickback at the sampling instants.
+     - Partly built. The lane prints both figures. The row is not written (pending lane_kickback_budget).
+   * - L23
+     - The CTLE code leaves reset at 7, where the model chooses 5 at tt, ss and ff.
+     - A part out of reset starts on a code that the training never chose.
+     - The reset values of the CTLE code and the DLL trim come from the model at typical.
+     - The reset test prints both values against the model's typical table.
+     - Open (pending review_l23_reset_codes).
+   * - L24
+     - The eye plots show an older run than the README.
+     - A reader cannot trust a figure.
+     - Every plot is written by the run that the README names, and its title names that run.
+     - Read at the next review.
+     - Partly built. The layout picture is drawn by the flow bench of the run that the README names. The eye plots
+       are still those of the run of 548a79e (pending review_l24_plots).
+   * - L25
+     - CI runs about twice as many ngspice processes as it has cores.
+     - A landing past 120 minutes lands nothing.
+     - A bench's pool shares the cores that signoff leaves it, a CPU table by bench chooses the next cut, and the
+       lane's cost a bit is profiled.
+     - The closing note of each change gives the whole run's time.
+     - Built. Every bench runs its ngspice runs one at a time under signoff, doc/cpu.rst gives the CPU by bench,
+       and make lane-cost splits the lane's CPU a UI. The whole run is still above its aim (pending ci_time).
+
+1.4 Findings of the review of the revised lock scheme
+-----------------------------------------------------
+
+The lock scheme revised after L17 to L25 was reviewed by reading and arithmetic on the measured figures (*FREDA
+design review of the architecture*, review of the revised lock scheme). The table below lists each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 14 25 22 8
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - L26
+     - Hard votes chopped on alternate windows leave a dead band as wide as the PD's offset, ±2.2 ps a cell at
+       1σ at ss.
+     - drift_delay at ss on most parts.
+     - A threshold pair at the PD with a small signed DAC, stepped toward the null by chop phases that disagree.
+     - Replica and logic benches lock within 0.3 ps a cell of 62.5 ps with the offset at −3σ, 0 and +3σ, from
+       codes 0 and 63, dragged both ways by a temperature ramp.
+     - Open (pending review_l26_offset_null).
+   * - L27
+     - A bang-bang replica code resolves only to a whole step, and the trim is rounded a second time.
+     - drift_delay in ordinary lock.
+     - A zero-mean dither through the PD's DAC, and the trim kept in quarter codes before one rounding.
+     - Logic bench cases with 125 ps at 0.1, 0.5 and 0.9 of a step.
+     - Open (pending review_l27_dither).
+   * - L28
+     - The lock measures one half of ck4, so ck4's duty error (1.5 to 1.75 ps) goes into the line.
+     - drift_delay on a real divider.
+     - A second chop bit swaps the PD's clock edge in alternate phases.
+     - Replica bench with ck4's duty forced to ±2 ps locks within 0.3 ps a cell.
+     - Open (pending review_l28_ck4_duty).
+   * - L29
+     - A trim set at typical can't follow a replica-to-data ratio of 1.48 to 3.23 over corners.
+     - drift_delay at ss and the lane's data delay.
+     - Linear range sized from the residue's spread, the trim at the middle of it, and excess tables at −10, 25
+       and 110 °C in the model.
+     - Drift runs at tt, ss and ff with the trim at its reset value, printing the replica term.
+     - Open (pending dcell_linearity and model_drift).
+   * - L30
+     - A sine at the data's rms swing gives more excess than the square it replaces.
+     - The trim is left 9.5 to 13.5 ps a cell.
+     - rep_in's target is the replica's two-cell excess equal to twice the data's within 0.25 ps a cell.
+     - The replica bench prints its excess beside the data's at the lock code at each corner.
+     - Open (pending review_l30_stimulus_excess).
+   * - L31
+     - The delay range leans on the excess delay (small-signal 38.50 to 70.37 ps at ff).
+     - Linear range alone trades drift_delay for delay_high.
+     - The range is re-set together with the linear range.
+     - The delay rows at every corner on the CTLE-fed line after any change to the cell.
+     - Open (pending dcell_linearity and dcell_source).
+
+1.5 Findings of the review of the plan of work
+----------------------------------------------
+
+The plan of work was read item by item for a part that cannot land or be finished as written (*FREDA design review
+of the architecture*, review of the plan of work). The table below lists each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 14 25 22 8
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - L32
+     - The lane's ±0.5 ps a cell holds the replica term, half a code step and ck4's duty, and fails by where the
+       code steps fall.
+     - A row that passes or fails by chance.
+     - The replica bench holds the replica against the data within 0.5 ps a cell, interpolated between codes, and
+       the lane holds data_delay_ps within 62.5 ± 0.95 ps.
+     - Both rows at every corner.
+     - Open (pending review_l32_lane_delay_row).
+   * - L33
+     - A circuit fault on the model needs a model row that gates.
+     - The model's circuit fault cannot be caught.
+     - A project row of the model bench that gates.
+     - The fault's run.
+     - Built. The model bench holds model_eye_height_design and model_eye_width_design at ss, and the fault
+       tia_feedback fails the first.
