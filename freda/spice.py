@@ -100,14 +100,19 @@ def run(deck_text, name, folder=None):
     deck.write_text(deck_text)
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
+    # stderr goes to a file of its own, because ngspice's notes there can land inside a half-flushed line of
+    # its printed values, and is appended to the log after the run
+    notes = folder / f"{name}.err"
     started = time.monotonic()
-    with open(log, "w") as output:
+    with open(log, "w") as output, open(notes, "w") as errors:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=output,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                   stderr=errors, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu.record(name, folder, usage.ru_utime + usage.ru_stime, time.monotonic() - started)
-    text = log.read_text(errors="replace")
+    text = log.read_text(errors="replace") + "\n" + notes.read_text(errors="replace")
+    log.write_text(text)
+    notes.unlink()
     failures = [line for line in text.splitlines()
                 if re.search(r"(?i)\berror\b|doAnalyses|simulation interrupted|aborted|timestep too small|non-existent node", line)
                 and "no error" not in line.lower()]
@@ -118,10 +123,11 @@ def run(deck_text, name, folder=None):
 
 
 def measures(log_text, names):
-    """Values printed by .meas or print as 'name = value'. A missing or failed measure raises."""
+    """Values printed by .meas or print as 'name = value'. A missing or failed measure raises, and so does a
+    value run into other text."""
     found = {}
     for name in names:
-        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*({NUMBER})", log_text)
+        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*({NUMBER})(?=[\s,]|$)", log_text)
         if not match:
             raise SimulationError(f"measure {name} missing or failed")
         found[name] = float(match[1])

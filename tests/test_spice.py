@@ -80,3 +80,37 @@ def test_run_fails_on_an_error_and_still_records_it(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nx1 a 0 nosuch\n.control\nop\n.endc\n.end\n", "broken", tmp_path)
     assert (tmp_path / "cpu.tsv").read_text().startswith("broken\t")
+
+
+# ---------------------------------------------------------------------------
+# measures
+# ---------------------------------------------------------------------------
+def test_measures_read_printed_and_measured_values():
+    log = "gain3 = -1.25e-01\ntdelay = 1.5e-11 targ= 2.0e-11 trig= 5.0e-12\nv(a) = 3.0e-01,2.0e-02\n"
+    values = spice.measures(log, ["gain3", "tdelay", "v(a)"])
+    assert values == {"gain3": -0.125, "tdelay": 1.5e-11, "v(a)": 0.3}
+
+
+@pytest.mark.parametrize("log", ["cin23 = 2.020Note: Starting dynamic gmin stepping\n", "cin2 = 2.0e-15\n",
+                                 "cin23 = \n", ""])
+def test_measures_refuse_a_value_run_into_text_or_missing(log):
+    with pytest.raises(spice.SimulationError):
+        spice.measures(log, ["cin23"])
+
+
+def test_run_keeps_the_printed_lines_whole_and_the_notes_after_them(tmp_path):
+    deck = """* printed values with a singular start
+r1 a 0 1k
+i1 0 a 1m
+c1 b 0 1p
+.control
+op
+print v(a)
+.endc
+.end
+"""
+    log = spice.run(deck, "notes", tmp_path)
+    assert spice.measures(log, ["v(a)"])["v(a)"] == pytest.approx(1.0, rel=1e-6)
+    assert log.index("v(a) = ") < log.index("Starting dynamic gmin stepping")
+    assert (tmp_path / "notes.log").read_text() == log
+    assert not (tmp_path / "notes.err").exists()
