@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # boost.py : CTLE plus FFE boost at 8 GHz over DC
 # ---------------------------------------------------------------------------
+import math
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 from freda import spice, views
 from freda.measure import MeasurementError as PhaseError
 from freda.measure import phase_delay
-from ffe import FULL_SCALE, SLICER_INPUT_FF, SLICER_LOADS, MeasurementError, code_levels
+from ffe import FULL_SCALE, MeasurementError, code_levels, slicer_lines
 
 CTLE_CODE = 7
 DELAY_BITS = 6
@@ -21,7 +22,9 @@ BOOST_FREQUENCY = 8e9
 LOW_FREQUENCY = 10e6
 # pre-cursor, main (tied inside the FFE), three post-cursors
 TAP_CODES = {0: -FULL_SCALE, 2: -FULL_SCALE, 3: FULL_SCALE, 4: -FULL_SCALE}
-COARSE_STEP = 8
+# Each operating point takes ngspice's own sequence without its transient fallback. On the delay cell of
+# 73ca71f at ss, -10 C every stepping failed at code 48 and the 10 us fallback ran on for minutes there.
+OPERATING_POINT = ["optran 1 1 1 0 0 0"]
 VECTORS = ["line0_re", "line0_im", "line4_re", "line4_im", "ctle_re", "ctle_im", "out_re", "out_im"]
 
 
@@ -48,14 +51,51 @@ def boost_db(freq, magnitude, low_hz, high_hz):
     return float(high - low)
 
 
-def nearest_code(delays, target):
-    """Index of the delay nearest target; the lower code wins a tie."""
-    delays = np.asarray(delays, dtype=float) if delays is not None else None
-    if delays is None or delays.ndim != 1 or delays.size == 0:
-        raise MeasurementError("delays must be a non-empty vector")
-    if not np.all(np.isfinite(delays)):
-        raise MeasurementError("delays hold NaN or infinite values")
-    return int(np.argmin(np.abs(delays - target)))
+def search_runs(low, high):
+    """Most codes that bisect_code runs over low..high: both ends, then one a halving."""
+    return 2 + math.ceil(math.log2(high - low)) if high - low > 1 else high - low + 1
+
+
+def bisect_code(delay_at, target, low, high):
+    """Code in low..high whose delay lies nearest target, for a delay that rises with the code.
+
+    delay_at(code) gives the delay at one code. The end codes must bracket target, and every code
+    visited must lie between the delays of the bracket it halves; otherwise the search raises rather
+    than return a code. Returns the code and the delays of every code visited."""
+    if isinstance(low, bool) or isinstance(high, bool) or not (isinstance(low, int) and isinstance(high, int)):
+        raise MeasurementError(f"code range {low!r}..{high!r} is not a pair of integers")
+    if high <= low:
+        raise MeasurementError(f"code range {low}..{high} is empty")
+    if not math.isfinite(target):
+        raise MeasurementError(f"target delay {target!r} is not finite")
+    delays = {}
+
+    def visit(code):
+        value = float(delay_at(code))
+        if not math.isfinite(value):
+            raise MeasurementError(f"delay at code {code} is {value}")
+        delays[code] = value
+        return value
+
+    if visit(high) <= visit(low):
+        raise MeasurementError(f"delay falls from {delays[low] * 1e12:.2f} ps at code {low} to "
+                               f"{delays[high] * 1e12:.2f} ps at code {high}")
+    if not delays[low] <= target <= delays[high]:
+        raise MeasurementError(f"codes {low} to {high} delay {delays[low] * 1e12:.2f} to {delays[high] * 1e12:.2f} ps, "
+                               f"so they cannot bracket {target * 1e12:.2f} ps")
+    while high - low > 1:
+        middle = (low + high) // 2
+        value = visit(middle)
+        if not delays[low] <= value <= delays[high]:
+            raise MeasurementError(f"delay {value * 1e12:.2f} ps at code {middle} lies outside its bracket, "
+                                   f"{delays[low] * 1e12:.2f} ps at code {low} to {delays[high] * 1e12:.2f} ps "
+                                   f"at code {high}")
+        if value < target:
+            low = middle
+        else:
+            high = middle
+    code = low if target - delays[low] <= delays[high] - target else high
+    return code, delays
 
 
 # ---------------------------------------------------------------------------
@@ -111,69 +151,60 @@ def deck(header, netlist, control):
         "cwoutp outp 0 {1f*cscale}",
         "cwoutn outn 0 {1f*cscale}",
     ]
-    for load in range(SLICER_LOADS):
-        lines += [f"cslicerp{load} outp 0 {{{SLICER_INPUT_FF}f*cscale}}",
-                  f"cslicern{load} outn 0 {{{SLICER_INPUT_FF}f*cscale}}"]
+    lines += ["", *slicer_lines("outp", "outn")]
     lines += ["", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def sweep_control(codes, vdd):
-    control = []
-    for code in codes:
-        control += [f"alter vk{bit} = {((code >> bit) & 1) * vdd:g}" for bit in range(DELAY_BITS)]
-        control += ["ac dec 10 10meg 10g",
-                    "let line0 = v(xffe.line0p) - v(xffe.line0n)",
-                    "let line4 = v(xffe.line4p) - v(xffe.line4n)",
-                    "let ctle = v(ctlep) - v(ctlen)",
-                    "let out = v(outp) - v(outn)"]
-        for vector in ("line0", "line4", "ctle", "out"):
-            control += [f"let {vector}_re = real({vector})", f"let {vector}_im = imag({vector})"]
-        control.append(f"wrdata boost{code}.txt " + " ".join(VECTORS))
+def code_control(code, vdd):
+    control = [f"alter vk{bit} = {((code >> bit) & 1) * vdd:g}" for bit in range(DELAY_BITS)]
+    control += ["ac dec 10 10meg 10g",
+                "let line0 = v(xffe.line0p) - v(xffe.line0n)",
+                "let line4 = v(xffe.line4p) - v(xffe.line4n)",
+                "let ctle = v(ctlep) - v(ctlen)",
+                "let out = v(outp) - v(outn)"]
+    for vector in ("line0", "line4", "ctle", "out"):
+        control += [f"let {vector}_re = real({vector})", f"let {vector}_im = imag({vector})"]
+    control.append(f"wrdata boost{code}.txt " + " ".join(VECTORS))
     return control
 
 
-def sweep(header, netlist, codes, name):
-    """Cell delay, chain boost and CTLE boost at each delay code."""
-    corner = spice.corner()
-    spice.run(deck(header, netlist, sweep_control(codes, corner["vdd"])), name)
-    results = {}
-    for code in codes:
-        data = spice.read_wrdata(spice.run_folder() / f"boost{code}.txt", VECTORS)
-        line = (data["line4_re"] + 1j * data["line4_im"]) / (data["line0_re"] + 1j * data["line0_im"])
-        delay = phase_delay(data["x"], line, DELAY_FREQUENCY) / LINE_CELLS
-        chain = boost_db(data["x"], np.hypot(data["out_re"], data["out_im"]), LOW_FREQUENCY, BOOST_FREQUENCY)
-        ctle = boost_db(data["x"], np.hypot(data["ctle_re"], data["ctle_im"]), LOW_FREQUENCY, BOOST_FREQUENCY)
-        results[code] = (delay, chain, ctle)
-    return results
+def code_response(header, netlist, code):
+    """Cell delay, chain boost and CTLE boost at one delay code, from a run of its own."""
+    spice.run(deck(header, netlist, [*OPERATING_POINT, *code_control(code, spice.corner()["vdd"])]),
+              f"boost_code{code:02d}")
+    data = spice.read_wrdata(spice.run_folder() / f"boost{code}.txt", VECTORS)
+    line = (data["line4_re"] + 1j * data["line4_im"]) / (data["line0_re"] + 1j * data["line0_im"])
+    delay = phase_delay(data["x"], line, DELAY_FREQUENCY) / LINE_CELLS
+    chain = boost_db(data["x"], np.hypot(data["out_re"], data["out_im"]), LOW_FREQUENCY, BOOST_FREQUENCY)
+    ctle = boost_db(data["x"], np.hypot(data["ctle_re"], data["ctle_im"]), LOW_FREQUENCY, BOOST_FREQUENCY)
+    return delay, chain, ctle
 
 
 def main():
     header, netlist = spice.header_and_netlist()
     top = (1 << DELAY_BITS) - 1
+    results = {}
+
+    def delay_at(code):
+        results[code] = code_response(header, netlist, code)
+        return results[code][0]
+
     try:
-        # coarse codes first, then every code around the nearest one
-        coarse = sweep(header, netlist, sorted(set(range(0, top, COARSE_STEP)) | {top}), "boost_coarse")
-        codes = list(coarse)
-        near = codes[nearest_code([coarse[code][0] for code in codes], TARGET_DELAY)]
-        fine_codes = [code for code in range(max(near - COARSE_STEP + 1, 0), min(near + COARSE_STEP, top + 1))
-                      if code not in coarse]
-        results = {**coarse, **sweep(header, netlist, fine_codes, "boost_fine")}
-        codes = sorted(results)
-        code = codes[nearest_code([results[code][0] for code in codes], TARGET_DELAY)]
+        code, _ = bisect_code(delay_at, TARGET_DELAY, 0, top)
     except (spice.SimulationError, MeasurementError, PhaseError, OSError) as error:
         print(f"boost bench failed: {error}", file=sys.stderr)
         return 1
 
     delay, chain, ctle = results[code]
-    print(f"slicer_load_ff = {SLICER_INPUT_FF}  (stand-in capacitor per slicer input, {SLICER_LOADS} per output)")
     print(f"ctle_code = {CTLE_CODE}")
     print(f"delay_code = {code}")
     print(f"delay_ps = {delay * 1e12:.2f}")
     print(f"boost_db = {chain:.3f}")
     print(f"ctle_boost_db = {ctle:.3f}")
     print(f"ffe_boost_db = {chain - ctle:.3f}")
-    print(f"codes_simulated = {len(codes)}")
+    print(f"codes_simulated = {len(results)}")
+    print(f"codes_allowed = {search_runs(0, top)}")
     return 0
 
 

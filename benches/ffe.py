@@ -16,8 +16,8 @@ INL_FREQUENCY = 100e6
 SINE_FREQUENCY = 1e9
 SMALL_VPPD = 0.02
 LARGE_VPPD = 0.3
-SLICER_LOADS = 4
-SLICER_INPUT_FF = 4
+# edac code of the error slicers, near the data-1 level at every corner
+ERROR_THRESHOLD_CODE = 12
 MISMATCH_SEEDS = range(1, 31)
 SIGMA_VT_ONE_FIN = 0.012
 # alternating signs around the main tap give the most gain at 8 GHz
@@ -157,6 +157,41 @@ def code_levels(code, negative=None):
 # ---------------------------------------------------------------------------
 # deck
 # ---------------------------------------------------------------------------
+def clock_driver(phase, level):
+    """Clock line ck{phase} held at LEVEL (0 or 1) through two inverters, as the clock buffer drives it."""
+    return [f"vck{phase} ckideal{phase} 0 {{{int(level)}*vdd}}",
+            f"rck{phase} ckideal{phase} ckin{phase} 50",
+            f"nck{phase}ap ckm{phase} ckin{phase} vslicers vslicers pmos_lvt l=20n nfin=3",
+            f"nck{phase}an ckm{phase} ckin{phase} 0 0 nmos_lvt l=20n nfin=2",
+            f"nck{phase}bp ck{phase} ckm{phase} vslicers vslicers pmos_lvt l=20n nfin=8",
+            f"nck{phase}bn ck{phase} ckm{phase} 0 0 nmos_lvt l=20n nfin=5",
+            f"cwck{phase} ck{phase} 0 {{1f*cscale}}"]
+
+
+def slicer_lines(outp, outn):
+    """The lane's data and error slicers of both phases on the TIA outputs, with the error slicers' edac.
+
+    The small-signal load is taken at the even phase's sampling instant: ck0 is held high, so the even
+    slicers evaluate, and ck180 is held low, so the odd slicers precharge."""
+    lines = ["* data and error slicers of both phases, on a supply of their own",
+             "vslicers vslicers 0 {vdd}",
+             *clock_driver(0, 1),
+             *clock_driver(180, 0)]
+    lines += [f"vth{bit} th{bit} 0 {{{(ERROR_THRESHOLD_CODE >> bit) & 1}*vdd}}" for bit in range(5)]
+    lines += ["ithref vslicers thref {20u/rscale}",
+              "xedac th0 th1 th2 th3 th4 thref thp thn vslicers 0 edac",
+              "cwthp thp 0 {1f*cscale}",
+              "cwthn thn 0 {1f*cscale}"]
+    for name, phase, thresholds in (("deven", 0, "0 0"), ("dodd", 180, "0 0"),
+                                    ("eeven", 0, "thp thn"), ("eodd", 180, "thp thn")):
+        lines += [f"vin{name}p {outp} {name}p 0",
+                  f"vin{name}n {outn} {name}n 0",
+                  f"x{name} {name}p {name}n ck{phase} {name} {name}b {thresholds} vslicers 0 slicer",
+                  f"cw{name} {name} 0 {{1f*cscale}}",
+                  f"cw{name}b {name}b 0 {{1f*cscale}}"]
+    return lines
+
+
 def code_sources(tap, code):
     names = ["s"] + [f"m{bit}" for bit in range(MAGNITUDE_BITS)]
     return [f"v{name}{tap} {name}{tap} 0 {{{level}*vdd}}" for name, level in zip(names, code_levels(code))]
@@ -215,15 +250,13 @@ def deck(header, netlist, codes, control, stimulus_tap=None, inject=False, sine_
                   f"cwsumn{tap} sumn 0 {{1f*cscale}}"]
     lines += [
         "",
-        "* tia and slicer loads",
+        "* tia and slicers",
         f"iinject sump sumn dc 0 ac {1 if inject else 0}",
         "xtia sump sumn outp outn vddtia 0 tia",
         "cwoutp outp 0 {1f*cscale}",
         "cwoutn outn 0 {1f*cscale}",
     ]
-    for load in range(SLICER_LOADS):
-        lines += [f"cslicerp{load} outp 0 {{{SLICER_INPUT_FF}f*cscale}}",
-                  f"cslicern{load} outn 0 {{{SLICER_INPUT_FF}f*cscale}}"]
+    lines += ["", *slicer_lines("outp", "outn")]
     lines += ["", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -244,6 +277,9 @@ def linearity(header, netlist):
                     f"let cin{index} = imag(admittance) / (2 * pi * {INL_FREQUENCY:g})",
                     f"print cin{index}"]
         if code == FULL_SCALE:
+            for name, phase in (("deven", "sampling"), ("dodd", "precharge")):
+                control += [f"let slicer_{phase} = imag(i(vin{name}p) / v(outp)) / (2 * pi * {INL_FREQUENCY:g})",
+                            f"print slicer_{phase}"]
             control += ["op",
                         "let tap_current = -i(vddtap)",
                         "let tia_current = -i(vddtia)",
@@ -252,7 +288,8 @@ def linearity(header, netlist):
     log = spice.run(deck(header, netlist, codes, control, stimulus_tap=MAIN_TAP), "linearity")
     names = [f"gain{index}" for index in range(len(sweep))]
     capacitances = [f"cin{index}" for index in range(len(sweep))]
-    values = spice.measures(log, names + capacitances + ["tap_current", "tia_current"])
+    values = spice.measures(log, names + capacitances + ["tap_current", "tia_current", "slicer_sampling",
+                                                         "slicer_precharge"])
     gains = [values[name] for name in names]
     values["cin"] = [values[name] for name in capacitances]
     return [code for code, _ in sweep], gains, values
@@ -331,7 +368,6 @@ def main():
         return 1
 
     lsb = (gains[-1] - gains[0]) / (2 * FULL_SCALE)
-    print(f"slicer_load_ff = {SLICER_INPUT_FF}  (stand-in capacitor per slicer input, {SLICER_LOADS} per output)")
     print(f"inl_lsb = {inl:.4f}")
     print(f"gain_full_scale = {gains[-1]:.4f}")
     print(f"gain_lsb = {lsb:.5f}")
@@ -341,6 +377,8 @@ def main():
     print(f"out_cm_v = {out_cm:.4f}")
     print(f"tap_cin_min_ff = {min(values['cin']) * 1e15:.3f}")
     print(f"tap_cin_max_ff = {max(values['cin']) * 1e15:.3f}")
+    print(f"slicer_cin_sampling_ff = {values['slicer_sampling'] * 1e15:.3f}")
+    print(f"slicer_cin_precharge_ff = {values['slicer_precharge'] * 1e15:.3f}")
     print(f"compression_db = {squeeze:.3f}")
     print(f"main_swing_mv = {half_swing(waves['large']['out']) * 1e3:.1f}")
     print(f"tap_power_mw = {values['tap_current'] * corner['vdd'] * 1e3:.4f}")

@@ -6,9 +6,9 @@ import re
 import numpy as np
 import pytest
 
-from boost import boost_db, nearest_code
+from boost import bisect_code, boost_db, search_runs
 from ffe import (MeasurementError, bandwidth_hz, code_levels, compression_db, group_linearity, half_swing,
-                 inl_lsb, mismatched)
+                 inl_lsb, mismatched, slicer_lines)
 
 CODES = np.arange(-15, 16)
 
@@ -192,7 +192,7 @@ def test_code_levels_raises_on_bad_code(code, negative):
 
 
 # ---------------------------------------------------------------------------
-# boost_db and nearest_code
+# boost_db
 # ---------------------------------------------------------------------------
 def test_boost_of_a_known_zero():
     freq = np.logspace(7, 10, 301)
@@ -214,12 +214,98 @@ def test_boost_raises_on_bad_input(freq, magnitude, low, high):
         boost_db(freq, magnitude, low, high)
 
 
-def test_nearest_code_in_either_order():
-    assert nearest_code([50e-12, 61e-12, 63e-12, 75e-12], 62.5e-12) == 2
-    assert nearest_code([75e-12, 63e-12, 61e-12, 50e-12], 62.5e-12) == 1
+# ---------------------------------------------------------------------------
+# bisect_code
+# ---------------------------------------------------------------------------
+class Line:
+    """Delay table of a line, counting the codes asked for."""
+
+    def __init__(self, delays):
+        self.delays = list(delays)
+        self.asked = []
+
+    def __call__(self, code):
+        self.asked.append(code)
+        return self.delays[code]
 
 
-def test_nearest_code_raises_on_bad_input():
-    for delays in (None, [], [1e-12, float("nan")]):
-        with pytest.raises(MeasurementError):
-            nearest_code(delays, 62.5e-12)
+RISING = [37.5e-12 + 0.63e-12 * code for code in range(64)]
+
+
+def test_bisection_finds_the_nearest_code_within_its_count():
+    line = Line(RISING)
+    code, delays = bisect_code(line, 62.5e-12, 0, 63)
+    expected = min(range(64), key=lambda k: abs(RISING[k] - 62.5e-12))
+    assert code == expected == 40
+    assert len(line.asked) == len(set(line.asked)) == len(delays) <= search_runs(0, 63) == 8
+
+
+def test_bisection_picks_the_nearer_side_of_the_bracket():
+    below = Line([50e-12, 55e-12, 62.0e-12, 64.0e-12, 70e-12])
+    assert bisect_code(below, 62.5e-12, 0, 4)[0] == 2
+    above = Line([50e-12, 55e-12, 61.0e-12, 62.9e-12, 70e-12])
+    assert bisect_code(above, 62.5e-12, 0, 4)[0] == 3
+
+
+def test_bisection_takes_an_end_code_that_lands_on_the_target():
+    assert bisect_code(Line(RISING), RISING[0], 0, 63)[0] == 0
+    assert bisect_code(Line(RISING), RISING[63], 0, 63)[0] == 63
+
+
+@pytest.mark.parametrize("target", [30e-12, 90e-12])
+def test_bisection_that_cannot_bracket_raises(target):
+    with pytest.raises(MeasurementError, match="cannot bracket"):
+        bisect_code(Line(RISING), target, 0, 63)
+
+
+def test_bisection_raises_on_a_falling_line():
+    with pytest.raises(MeasurementError, match="falls"):
+        bisect_code(Line(RISING[::-1]), 62.5e-12, 0, 63)
+
+
+def test_bisection_raises_where_a_code_leaves_its_bracket():
+    bent = list(RISING)
+    bent[31] = 80e-12
+    with pytest.raises(MeasurementError, match="outside its bracket"):
+        bisect_code(Line(bent), 62.5e-12, 0, 63)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_bisection_raises_on_a_delay_that_is_not_finite(value):
+    broken = list(RISING)
+    broken[31] = value
+    with pytest.raises(MeasurementError):
+        bisect_code(Line(broken), 62.5e-12, 0, 63)
+
+
+@pytest.mark.parametrize("low, high, target", [(5, 5, 62.5e-12), (6, 2, 62.5e-12), (0.0, 63, 62.5e-12),
+                                               (0, 63, float("nan"))])
+def test_bisection_raises_on_a_bad_range(low, high, target):
+    with pytest.raises(MeasurementError):
+        bisect_code(Line(RISING), target, low, high)
+
+
+def test_search_runs_counts_the_ends_and_each_halving():
+    assert [search_runs(0, high) for high in (1, 2, 3, 4, 63, 64)] == [2, 3, 4, 4, 8, 8]
+
+
+# ---------------------------------------------------------------------------
+# slicer loads
+# ---------------------------------------------------------------------------
+def test_slicers_hang_on_the_tia_with_one_phase_sampling():
+    lines = slicer_lines("outp", "outn")
+    slicers = [line.split() for line in lines if line.split()[-1:] == ["slicer"]]
+    assert len(slicers) == 4
+    ammeters = {fields[0]: fields[1:4] for fields in (line.split() for line in lines) if fields[0].startswith("vin")}
+    for fields in slicers:
+        name = fields[0][1:]
+        assert fields[1:3] == [f"{name}p", f"{name}n"]
+        assert ammeters[f"vin{name}p"] == ["outp", f"{name}p", "0"]
+        assert ammeters[f"vin{name}n"] == ["outn", f"{name}n", "0"]
+    clocks = {fields[0]: fields[3] for fields in slicers}
+    assert clocks == {"xdeven": "ck0", "xeeven": "ck0", "xdodd": "ck180", "xeodd": "ck180"}
+    thresholds = {fields[0]: fields[6:8] for fields in slicers}
+    assert thresholds["xdeven"] == thresholds["xdodd"] == ["0", "0"]
+    assert thresholds["xeeven"] == thresholds["xeodd"] == ["thp", "thn"]
+    assert "vck0 ckideal0 0 {1*vdd}" in lines and "vck180 ckideal180 0 {0*vdd}" in lines
+    assert not any(line.startswith("c") and "outp" in line.split()[1:3] for line in lines)
