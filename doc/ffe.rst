@@ -87,11 +87,18 @@ The ports are listed below in netlist order, as in the block table of the FREDA 
 3. Results
 ==========
 
-The figures below come from the schematic through the ffe bench. Each tap input is driven from a 1 kΩ source per
-side through 2 pF, biased like the delay line. Each TIA output carries 1 fF of wire and four stand-in capacitors
-of 4 fF for the two data and two error slicers. Tap linearity is the small-signal gain of the main tap at 100 MHz
-over the 32 codes from −15 to +15 (code 0 with both signs), against the line through the end codes. The bandwidth
-is that of the transimpedance, driven by a current into the sum nodes with all five taps at full scale.
+The figures below come from the schematic through the ffe bench (``signoff sim`` at revision e1d7b10). Each tap
+input is driven from a 1 kΩ source per side through 2 pF, biased like the delay line. Each TIA output carries 1 fF
+of wire and the four slicer cells that the lane hangs on it (the data and error slicers of both phases, the error
+slicers' thresholds from an edac at code 12). The AC analyses need one operating point, so the slicers are held in
+the state they have at the even phase's sampling instant. The even clock is held high and the odd clock low, each
+through two inverters behind 50 Ω as the clock buffer drives them, so the even slicers evaluate and the odd slicers
+precharge. An evaluating StrongARM loads its input with the gate capacitance of a conducting pair, about twice what
+it shows in precharge (table below), and the odd phase's sampling instant is the mirror image of the even one.
+
+Tap linearity is the small-signal gain of the main tap at 100 MHz over the 32 codes from −15 to +15 (code 0 with
+both signs), against the line through the end codes. The bandwidth is that of the transimpedance, driven by a
+current into the sum nodes with all five taps at full scale.
 
 .. list-table::
    :header-rows: 1
@@ -111,9 +118,9 @@ is that of the transimpedance, driven by a current into the sum nodes with all f
      - LSB
    * - TIA bandwidth, five taps on its inputs
      - above 10
-     - 23.2
-     - 18.3
-     - 28.1
+     - 24.0
+     - 19.9
+     - 27.8
      - GHz
    * - TIA output common mode, five taps at full scale
      - 0.30 to 0.40
@@ -147,8 +154,8 @@ is that of the transimpedance, driven by a current into the sum nodes with all f
      - kΩ
    * - transimpedance peaking
      -
-     - 0.05
-     - 0.08
+     - 0.00
+     - 0.00
      - 0.00
      - dB
    * - tap input capacitance over all codes, each side
@@ -156,6 +163,18 @@ is that of the transimpedance, driven by a current into the sum nodes with all f
      - 1.74 to 1.85
      - 1.57 to 1.66
      - 1.99 to 2.12
+     - fF
+   * - slicer input capacitance at 100 MHz, evaluating
+     -
+     - 4.01
+     - 3.42
+     - 4.86
+     - fF
+   * - slicer input capacitance at 100 MHz, precharging
+     -
+     - 1.81
+     - 1.69
+     - 1.92
      - fF
    * - gain change at 0.3 Vppd, 1 GHz, against 20 mVppd
      -
@@ -191,12 +210,16 @@ signs, and the 31 codes are built from those gains. The worst figures over the s
      - 0.34
      - LSB
 
-The boost bench runs the AC response from the pads through rx_term, the CTLE at code 7 and the FFE to the TIA
-output. The taps are set to −15, +15, −15, +15, −15 from tap 0 to tap 4, which adds every tap in phase at 8 GHz
-when the cells delay 62.5 ps. The delay code is the one whose phase delay at 4 GHz, measured over the four cells,
-lies nearest 62.5 ps a cell. The bench first runs every eighth code and then every code around the nearest one.
-The bench prints the boost of the whole chain and the share of the CTLE, both at 8 GHz over 10 MHz. Its figures
-are listed below.
+The boost bench (``signoff sim`` at revision e1d7b10) runs the AC response from the pads through rx_term, the CTLE
+at code 7 and the FFE to the TIA output. The taps are set to −15, +15, −15, +15, −15 from tap 0 to tap 4, which
+adds every tap in phase at 8 GHz when the cells delay 62.5 ps. The delay code is the one whose phase delay at 4
+GHz, measured over the four cells, lies nearest 62.5 ps a cell. The delay rises with the code, so the code is found
+by bisection over codes 0 to 63, each code in a run of its own: the two end codes and then one code a halving,
+eight runs at most. The bench fails when the end codes do not bracket 62.5 ps, or when a code's delay lies outside
+the bracket it halves. Each operating point takes ngspice's direct iteration, gmin stepping and source stepping,
+but not its transient fallback, so a code whose operating point cannot be found stops the run with an error. The
+TIA outputs carry the slicers as in the ffe bench. The bench prints the boost of the whole chain and the share of
+the CTLE, both at 8 GHz over 10 MHz. Its figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -210,33 +233,76 @@ are listed below.
      - Unit
    * - boost at 8 GHz over DC, CTLE and FFE
      - at least 12 (ss)
-     - 16.8
-     - 17.5
-     - 15.7
+     - 17.79
+     - 16.86
+     - 18.28
      - dB
    * - share of the CTLE
      -
-     - 8.8
-     - 8.3
-     - 8.3
+     - 10.31
+     - 9.21
+     - 10.64
      - dB
    * - delay code used
      -
-     - 35
-     - 8
-     - 63
+     - 42
+     - 37
+     - 47
      -
    * - phase delay a cell at 4 GHz at that code
      -
-     - 62.4
-     - 62.9
-     - 58.2
+     - 62.30
+     - 62.80
+     - 62.43
      - ps
+   * - codes run
+     - at most 8
+     - 8
+     - 8
+     - 8
+     -
 
-At ff the line does not reach 62.5 ps at code 63, so the taps are slightly out of phase at 8 GHz there.
 
 4. Special cases
 ================
+
+On the delay cell of revision 73ca71f the boost bench never ended at ss_cold and ff_slow_rc. At ss_cold the
+operating point of code 48 failed in direct iteration, in both kinds of gmin stepping and in source stepping
+(singular at ibias_ctle and at the footer gate line), and ngspice then fell back on its transient operating
+point, 10 µs of transient from zero at a 100 ns step, which ran on for minutes at that one code. The present
+delay cell reaches every code's operating point by gmin stepping at all four crossings. The bench now refuses the
+transient fallback and bounds its search by the number of codes, so it ends at every corner. The crossed
+configuration holds the bench with a row of at least 12 dB at each crossing, and its figures are listed below
+(``signoff sim`` at revision e1d7b10, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+     - Unit
+   * - boost at 8 GHz over DC, CTLE and FFE
+     - 17.17
+     - 17.50
+     - 16.39
+     - 18.92
+     - dB
+   * - share of the CTLE
+     - 10.36
+     - 9.13
+     - 8.30
+     - 11.87
+     - dB
+   * - delay code used
+     - 39
+     - 38
+     - 35
+     - 50
+     -
 
 Tap 0 sits on the line input, and in the assembly at tt its gates settle 7 mV below the reference of its own
 coupling, while the other taps settle within 1 mV. The TIA output common mode in the assembly is 0.329 V at tt
