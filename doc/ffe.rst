@@ -268,14 +268,13 @@ the CTLE, both at 8 GHz over 10 MHz. Its figures are listed below.
 
 On the delay cell of revision 73ca71f the boost bench never ended at ss_cold and ff_slow_rc. At ss_cold the
 operating point of code 48 failed in direct iteration, in both kinds of gmin stepping and in source stepping
-(singular at ibias_ctle and at the footer gate line), and ngspice then fell back on its transient operating
-point, 10 µs of transient from zero at a 100 ns step, which ran on for minutes at that one code. The present
-delay cell reaches every code's operating point by gmin stepping at all four crossings. The bench now refuses the
-transient fallback and bounds its search by the number of codes, so it ends at every corner. Run on the cells of
-73ca71f at ss_cold, the present bench stops at its first code (63) with the failed operating point after 28 CPU
-seconds. The crossed
-configuration holds the bench with a row of at least 12 dB at each crossing, and its figures are listed below
-(``signoff sim`` at revision e1d7b10, schematic).
+(singular at ibias_ctle and at the footer gate line), and ngspice then fell back on its transient operating point,
+10 µs of transient from zero at a 100 ns step, which was still running when it was stopped after two minutes at
+that one code. The present delay cell reaches every code's operating point by gmin stepping at all four crossings.
+The bench now refuses the transient fallback and bounds its search by the number of codes, so it ends at every
+corner. Run on the cells of 73ca71f at ss_cold, the present bench stops at its first code (63) with the failed
+operating point after 28 CPU seconds. The crossed configuration holds the bench with a row of at least 12 dB at
+each crossing, and its figures are listed below (``signoff sim`` at revision e1d7b10, schematic).
 
 .. list-table::
    :header-rows: 1
