@@ -3,10 +3,12 @@
 # ---------------------------------------------------------------------------
 import sys
 
-import numpy as np
-
 from freda import spice
-from freda.clocking import PERIOD, SUPPLIES, bench_deck, clock_sources, duty_and_skew, mean_power, prbs7, pwl_bits
+from freda.clocking import (PERIOD, POWER_UP, RAMP, SUPPLIES, bench_deck, clock_sources, duty_and_skew,
+                            mean_power, prbs7, slicer_front, stream_levels)
+
+# ck0 insertion delay assumed when the data edges are placed; the slicers sample mid-bit within +-15 ps of it
+INSERTION = 25e-12
 
 
 # ---------------------------------------------------------------------------
@@ -15,21 +17,23 @@ from freda.clocking import PERIOD, SUPPLIES, bench_deck, clock_sources, duty_and
 def main():
     corner = spice.corner()
     folder = spice.run_folder()
-    first_rise = 50e-12
+
+    # The deck starts unpowered and ramps every supply, because the assembly's operating point at full
+    # supply is not found by the solver at ss, -10 C.
+    first_rise = POWER_UP + 50e-12
+    release = first_rise + 3.4 * PERIOD
     cycles = 24
     stop = first_rise + cycles * PERIOD
-    bits = prbs7(127)
+    bits = 2 * cycles + 2
+    levels = stream_levels(prbs7(bits), prbs7(bits, seed=0x35))
     body = "\n".join([
-        clock_sources(first_rise),
-        "vrstb rstb 0 {vdd}",
-        *(f"vpat_{net} pat_{net} 0 pwl({pwl_bits([1 - bit for bit in np.roll(bits, shift)[:cycles]], first_rise + offset, PERIOD, '{vdd}')})"
-          for net, shift, offset in (("deven", 0, 55e-12), ("eeven", 40, 55e-12), ("dodd", 80, 117.5e-12), ("eodd", 120, 117.5e-12))),
-        *(f"Nsp_{net} {net} pat_{net} vdd vdd pmos_lvt l=20n nfin=2\nNsn_{net} {net} pat_{net} 0 0 nmos_lvt l=20n nfin=2"
-          for net in ("deven", "eeven", "dodd", "eodd")),
+        clock_sources(first_rise, held=True),
+        f"vrstb rstb 0 pwl(0 0 {release:.4e} 0 {release + 15e-12:.4e} {{vdd}})",
+        slicer_front(levels, first_rise + INSERTION - PERIOD / 4, RAMP),
     ])
     saves = ["v(ck0)", "v(ck180)"] + [f"i(v{name})" for name in SUPPLIES]
     data = folder / "clocks.data"
-    deck = bench_deck("clocks bench: duty, skew and power", body, stop, 0.5e-12, saves, data.name)
+    deck = bench_deck("clocks bench: duty, skew and power", body, stop, 0.5e-12, saves, data.name, power_up=True)
     spice.run(deck, "clocks", folder)
     waves = spice.read_wrdata(data, ["ck0", "ck180"] + list(SUPPLIES))
     level = corner["vdd"] / 2

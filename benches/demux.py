@@ -7,11 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from freda import spice
-from freda.clocking import EDGE, PERIOD, bench_deck, clock_sources, crossings, prbs7, pwl_bits
+from freda.clocking import (EDGE, PERIOD, TIA_CM, TIA_OHMS, bench_deck, clock_sources, crossings, expected_error,
+                            prbs7, slicer_front, stream_levels)
 
-DATA_SLICER_DELAY = 20e-12
-ERROR_SLICER_DELAY = 50e-12
-INVERTER_DELAY = 5e-12
 FIRST_RISE = 40e-12
 RELEASE = FIRST_RISE + 3.4 * PERIOD
 STATES = ((0, 0), (1, 0), (0, 1), (1, 1))
@@ -77,7 +75,8 @@ def find_offset(stream, pattern):
 # one run
 # ---------------------------------------------------------------------------
 def clock_edges(corner, folder):
-    """Rising edges of ck0 and ck180 from a short run of clkbuf with the assembly's loads."""
+    """Rising edges of ck0 and ck180 from a short run of clkbuf with the lane's slicers and the assembly's
+    input inverters."""
     header, netlist = spice.header_and_netlist()
     stop = FIRST_RISE + 6 * PERIOD
     data = folder / "edges.data"
@@ -89,8 +88,14 @@ vdd vdd 0 {{vdd}}
 xclkbuf ckp ckn ck0 ck180 vdd 0 clkbuf
 cw0 ck0 0 {{1f*cscale}}
 cw1 ck180 0 {{1f*cscale}}
-cl0 ck0 0 {{9f*cscale}}
-cl1 ck180 0 {{9f*cscale}}
+vyp yp_src 0 {TIA_CM + 0.05}
+vyn yn_src 0 {TIA_CM - 0.05}
+ryp yp_src yp {{{TIA_OHMS}*rscale}}
+ryn yn_src yn {{{TIA_OHMS}*rscale}}
+xs0 yp yn ck0 q0 qb0 0 0 vdd 0 slicer
+xs1 yp yn ck0 q1 qb1 0 0 vdd 0 slicer
+xs2 yp yn ck180 q2 qb2 0 0 vdd 0 slicer
+xs3 yp yn ck180 q3 qb3 0 0 vdd 0 slicer
 Nd0p d0 ck0 vdd vdd pmos_lvt l=20n nfin=4
 Nd0n d0 ck0 0 0 nmos_lvt l=20n nfin=4
 Nd1p d1 ck0 vdd vdd pmos_lvt l=20n nfin=4
@@ -126,14 +131,9 @@ def divider_state(q4, q2, vdd):
     return "\n".join(lines)
 
 
-def run_case(name, corner, folder, patterns, sent, stop, start_lines, settle):
+def run_case(name, corner, folder, levels, first_edge, sent, stop, start_lines, settle):
     vdd = corner["vdd"]
-    sources = [clock_sources(FIRST_RISE), start_lines]
-    for net, (bits, phase_delay) in patterns.items():
-        first = FIRST_RISE + phase_delay - INVERTER_DELAY
-        sources.append(f"vpat_{net} pat_{net} 0 pwl({pwl_bits([1 - bit for bit in bits], first, PERIOD, '{vdd}', 10e-12)})")
-        sources.append(f"Nsp_{net} {net} pat_{net} vdd vdd pmos_lvt l=20n nfin=2")
-        sources.append(f"Nsn_{net} {net} pat_{net} 0 0 nmos_lvt l=20n nfin=2")
+    sources = [clock_sources(FIRST_RISE), start_lines, slicer_front(levels, first_edge)]
     outputs = [f"din{i}" for i in range(8)] + [f"err{i}" for i in range(8)]
     saves = ["v(ck2g)"] + [f"v({net})" for net in outputs]
     data = folder / f"{name}.data"
@@ -170,19 +170,15 @@ def main():
     insertion0, insertion180 = clock_edges(corner, folder)
     print(f"ck0_insertion_ps = {insertion0 * 1e12:.2f}")
     print(f"ck180_insertion_ps = {insertion180 * 1e12:.2f}")
-    print(f"data_slicer_delay_ps = {DATA_SLICER_DELAY * 1e12:.1f}")
-    print(f"error_slicer_delay_ps = {ERROR_SLICER_DELAY * 1e12:.1f}")
 
-    bits = prbs7(127) * 2
-    error_bits = prbs7(127, seed=0x35) * 2
+    # Bit k is centred on the k-th sampling edge, ck0 for even bits and ck180 for odd ones. The large bits
+    # set the size of each bit, so the error slicers' words differ from the data.
     cycles = 48
-    patterns = {
-        "deven": (bits[0:2 * cycles:2], insertion0 + DATA_SLICER_DELAY),
-        "dodd": (bits[1:2 * cycles:2], PERIOD / 2 + insertion180 + DATA_SLICER_DELAY),
-        "eeven": (error_bits[0:2 * cycles:2], insertion0 + ERROR_SLICER_DELAY),
-        "eodd": (error_bits[1:2 * cycles:2], PERIOD / 2 + insertion180 + ERROR_SLICER_DELAY),
-    }
-    sent = {"data": prbs7(127), "error": prbs7(127, seed=0x35)}
+    bits = (prbs7(127) * 2)[:2 * cycles]
+    large = (prbs7(127, seed=0x35) * 2)[:2 * cycles]
+    levels = stream_levels(bits, large)
+    first_edge = FIRST_RISE + (insertion0 + insertion180) / 2 - PERIOD / 4
+    sent = {"data": prbs7(127), "error": list(expected_error(prbs7(127), prbs7(127, seed=0x35)))}
 
     cases = [(f"state{q4}{q2}", divider_state(q4, q2, vdd), 2.8e-9, 1.3e-9) for q4, q2 in STATES]
     reset = f"vrstb rstb 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {{vdd}})"
@@ -193,7 +189,7 @@ def main():
         name, start, stop, settle = case
         if name != "reset":
             start = "vrstb rstb 0 {vdd}\n" + start
-        return name, run_case(name, corner, folder, patterns, sent, stop, start, settle)
+        return name, run_case(name, corner, folder, levels, first_edge, sent, stop, start, settle)
 
     with ThreadPoolExecutor(spice.pool_size(len(cases))) as pool:
         results = dict(pool.map(run, cases))

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from demux import find_offset, interleave, sample_bits, valid_window
-from freda.clocking import crossings, duty_and_skew, mean_power, prbs7, pwl_bits
+from freda.clocking import (LARGE_SWING, SMALL_SWING, clock_sources, crossings, duty_and_skew, expected_error,
+                            held_level, mean_power, prbs7, pwl_bits, pwl_levels, stream_levels)
 
 PS = 1e-12
 STEP = 0.1 * PS
@@ -114,6 +115,67 @@ def test_pwl_bits_places_each_change_on_its_bit():
     times, levels = values[0::2], values[1::2]
     assert times == pytest.approx([0, 108 * PS, 112 * PS, 308 * PS, 312 * PS])
     assert levels == [0, 0, 0.7, 0.7, 0]
+
+
+def pairs(text):
+    values = [float(word) for word in text.split()]
+    return values[0::2], values[1::2]
+
+
+def test_pwl_bits_at_power_up_rises_from_zero_first():
+    times, levels = pairs(pwl_bits([1, 0], 10 * PS, 100 * PS, 0.7, edge=4 * PS, ramp=50 * PS))
+    assert times == pytest.approx([0, 50 * PS, 108 * PS, 112 * PS])
+    assert levels == [0, 0.7, 0.7, 0]
+
+
+def test_pwl_levels_places_each_level_on_its_bit():
+    times, levels = pairs(pwl_levels([0.1, -0.2, -0.2, 0.3], 10 * PS, 100 * PS, edge=4 * PS))
+    assert times == pytest.approx([0, 108 * PS, 112 * PS, 308 * PS, 312 * PS])
+    assert levels == pytest.approx([0.1, 0.1, -0.2, -0.2, 0.3])
+
+
+def test_pwl_levels_at_power_up_starts_from_zero():
+    times, levels = pairs(pwl_levels([0.3, 0.4], 100 * PS, 100 * PS, edge=4 * PS, ramp=60 * PS))
+    assert times == pytest.approx([0, 60 * PS, 198 * PS, 202 * PS])
+    assert levels == pytest.approx([0, 0.3, 0.3, 0.4])
+
+
+@pytest.mark.parametrize("values, ramp", [([], None), ([0.1, 0.2], 300 * PS), ([0.1, 0.2], 0.0)])
+def test_pwl_levels_rejects_no_levels_or_a_late_ramp(values, ramp):
+    with pytest.raises(ValueError):
+        pwl_levels(values, 10 * PS, 100 * PS, edge=4 * PS, ramp=ramp)
+
+
+def test_held_level_ramps_only_at_power_up():
+    assert held_level("{vdd}") == "{vdd}"
+    assert held_level(0.34, 400 * PS) == "pwl(0 0 4.0000e-10 0.34)"
+
+
+def test_held_clock_starts_both_sides_low_and_complementary():
+    lines = clock_sources(500 * PS, held=True).splitlines()
+    positive, negative = lines[0].split("pulse(")[1].split(), lines[1].split("pulse(")[1].split()
+    assert positive[:3] == ["0", "{vdd}", "5.0000e-10"]
+    assert negative[:3] == ["0", "{vdd}", "5.6250e-10"]
+    assert clock_sources(500 * PS).splitlines()[1].split("pulse(")[1].split()[:2] == ["{vdd}", "0"]
+
+
+def test_stream_levels_put_data_in_the_sign_and_large_in_the_size():
+    levels = stream_levels([1, 0, 1, 0], [1, 1, 0, 0])
+    assert levels == pytest.approx([LARGE_SWING / 2, -LARGE_SWING / 2, SMALL_SWING / 2, -SMALL_SWING / 2])
+    assert LARGE_SWING > 2 * SMALL_SWING
+
+
+@pytest.mark.parametrize("data, large", [([1, 0], [1]), ([1, 2], [0, 1]), ([], [])])
+def test_stream_levels_rejects_unequal_or_garbled_bits(data, large):
+    with pytest.raises(ValueError):
+        stream_levels(data, large)
+
+
+def test_expected_error_is_one_only_on_a_large_one():
+    assert list(expected_error([1, 1, 0, 0], [1, 0, 1, 0])) == [1, 0, 0, 0]
+    assert list(expected_error([0, 1], [1, 1])) == [0, 1]
+    with pytest.raises(ValueError):
+        expected_error([1, 0], [1])
 
 
 def test_prbs7_has_its_period_and_balance():
