@@ -7,12 +7,13 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from freda import spice
-from freda.clocking import (EDGE, PERIOD, TIA_CM, TIA_OHMS, bench_deck, clock_sources, crossings, expected_error,
-                            prbs7, slicer_front, stream_levels)
+from freda.clocking import (EDGE, PERIOD, POWER_UP, RAMP, TIA_CM, TIA_OHMS, bench_deck, clock_sources, crossings,
+                            expected_error, prbs7, slicer_front, stream_levels)
 
-FIRST_RISE = 40e-12
+EDGES_FIRST_RISE = 40e-12
+FIRST_RISE = POWER_UP + 50e-12
 RELEASE = FIRST_RISE + 3.4 * PERIOD
-STATES = ((0, 0), (1, 0), (0, 1), (1, 1))
+STATES = 4
 # largest time step of the latch trees' runs; the window is read from interpolated crossings
 STEP = 2e-12
 
@@ -78,13 +79,13 @@ def clock_edges(corner, folder):
     """Rising edges of ck0 and ck180 from a short run of clkbuf with the lane's slicers and the assembly's
     input inverters."""
     header, netlist = spice.header_and_netlist()
-    stop = FIRST_RISE + 6 * PERIOD
+    stop = EDGES_FIRST_RISE + 6 * PERIOD
     data = folder / "edges.data"
     deck = f"""* demux bench: clock edges
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}
-{clock_sources(FIRST_RISE)}
+{clock_sources(EDGES_FIRST_RISE)}
 xclkbuf ckp ckn ck0 ck180 vdd 0 clkbuf
 cw0 ck0 0 {{1f*cscale}}
 cw1 ck180 0 {{1f*cscale}}
@@ -116,31 +117,20 @@ wrdata {data.name} v(ck0) v(ck180)
     rise180 = crossings(waves["x"], waves["ck180"], level, "rise")
     if rise0.size < 3 or rise180.size < 3:
         raise spice.SimulationError("clkbuf did not toggle in the edge run")
-    return rise0[1] - FIRST_RISE - PERIOD, rise180[1] - FIRST_RISE - 1.5 * PERIOD
+    return rise0[1] - EDGES_FIRST_RISE - PERIOD, rise180[1] - EDGES_FIRST_RISE - 1.5 * PERIOD
 
 
-def divider_state(q4, q2, vdd):
-    """.ic lines that start the divider in one state, released from reset. Masters follow, since
-    the clock starts low and they are transparent."""
-    path = "xclk.xdiv"
-    level = {1: vdd, 0: 0.0}
-    lines = []
-    for latch, value in (("x2", 1), ("x4", 1), ("x6", q4), ("x8", q2)):
-        lines.append(f".ic v({path}.{latch}.a)={level[value]} v({path}.{latch}.b)={level[1 - value]}")
-    lines.append(f".ic v({path}.s1)={vdd} v({path}.run)={vdd} v({path}.q4)={level[q4]} v({path}.q2)={level[q2]}")
-    return "\n".join(lines)
-
-
-def run_case(name, corner, folder, levels, first_edge, sent, stop, start_lines, settle):
+def run_case(name, corner, folder, levels, first_edge, sent, release):
     vdd = corner["vdd"]
-    sources = [clock_sources(FIRST_RISE), start_lines, slicer_front(levels, first_edge)]
+    settle = release + 1.6e-9
+    stop = release + 3.15e-9
+    sources = [clock_sources(FIRST_RISE, held=True), f"vrstb rstb 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
+               slicer_front(levels, first_edge, RAMP)]
     outputs = [f"din{i}" for i in range(8)] + [f"err{i}" for i in range(8)]
     saves = ["v(ck2g)"] + [f"v({net})" for net in outputs]
     data = folder / f"{name}.data"
-    deck = bench_deck(f"demux bench: {name}", "\n".join(sources), stop, STEP, saves, data.name)
-    log = spice.run(deck, name, folder)
-    if "IC on non-existent node" in log:
-        raise spice.SimulationError(f"{name}: an .ic names a node that the divider does not have")
+    deck = bench_deck(f"demux bench: {name}", "\n".join(sources), stop, STEP, saves, data.name, power_up=True)
+    spice.run(deck, name, folder)
     waves = spice.read_wrdata(data, ["ck2g"] + outputs)
     time, level = waves["x"], vdd / 2
     captures = crossings(time, waves["ck2g"], level, "rise")
@@ -166,7 +156,6 @@ def run_case(name, corner, folder, levels, first_edge, sent, stop, start_lines, 
 def main():
     corner = spice.corner()
     folder = spice.run_folder()
-    vdd = corner["vdd"]
     insertion0, insertion180 = clock_edges(corner, folder)
     print(f"ck0_insertion_ps = {insertion0 * 1e12:.2f}")
     print(f"ck180_insertion_ps = {insertion180 * 1e12:.2f}")
@@ -180,16 +169,14 @@ def main():
     first_edge = FIRST_RISE + (insertion0 + insertion180) / 2 - PERIOD / 4
     sent = {"data": prbs7(127), "error": list(expected_error(prbs7(127), prbs7(127, seed=0x35)))}
 
-    cases = [(f"state{q4}{q2}", divider_state(q4, q2, vdd), 2.8e-9, 1.3e-9) for q4, q2 in STATES]
-    reset = f"vrstb rstb 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {{vdd}})"
-    cases.append(("reset", reset, 3.6e-9, RELEASE + 1.6e-9))
+    # Every run starts from power-up and releases rstb on a later ck0 edge than the one before, so the four
+    # runs meet the data in each of the divider's four states.
+    cases = [(f"release{k}", RELEASE + k * PERIOD) for k in range(STATES)]
 
-    # each case is its own ngspice run in its own files, so outside signoff the five run side by side
+    # each case is its own ngspice run in its own files, so outside signoff they run side by side
     def run(case):
-        name, start, stop, settle = case
-        if name != "reset":
-            start = "vrstb rstb 0 {vdd}\n" + start
-        return name, run_case(name, corner, folder, levels, first_edge, sent, stop, start, settle)
+        name, release = case
+        return name, run_case(name, corner, folder, levels, first_edge, sent, release)
 
     with ThreadPoolExecutor(spice.pool_size(len(cases))) as pool:
         results = dict(pool.map(run, cases))
@@ -203,12 +190,12 @@ def main():
         print(f"{name}_setup_ps = {result['setup'] * 1e12:.1f}")
         print(f"{name}_hold_ps = {result['hold'] * 1e12:.1f}")
     orders = [int(r["data_offset"] is not None and r["error_offset"] is not None) for r in results.values()]
-    offsets = {results[f"state{q4}{q2}"]["data_offset"] for q4, q2 in STATES}
-    print(f"order_reset = {orders[-1]}")
+    offsets = {result["data_offset"] for result in results.values()}
+    print(f"order_reset = {orders[0]}")
 
-    # Four distinct word offsets show that each .ic really set its own divider state.
-    print(f"states_distinct = {int(len(offsets) == len(STATES))}")
-    print(f"order_states = {int(min(orders[:-1]) == 1 and len(offsets) == len(STATES))}")
+    # Four distinct word offsets show that each release really met the data in its own divider state.
+    print(f"states_distinct = {int(len(offsets) == STATES)}")
+    print(f"order_states = {int(min(orders) == 1 and len(offsets) == STATES)}")
     print(f"window_ps = {min(r['window'] for r in results.values()) * 1e12:.1f}")
     print(f"setup_ps = {min(r['setup'] for r in results.values()) * 1e12:.1f}")
     print(f"hold_ps = {min(r['hold'] for r in results.values()) * 1e12:.1f}")
