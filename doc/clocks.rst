@@ -9,9 +9,10 @@
 clkbuf turns the differential 8 GHz bench clock into the two slicer clocks. Each side is a chain of four
 inverters (2, 4, 8 and 16 fins of NMOS, with 18 fins of PMOS in the last stage), so ck0 follows ckp and ck180
 follows ckn. Cross-coupled inverter pairs after stages 2 and 3 hold the two chains complementary. The last stage
-drives two slicer clock tails per phase, the divider or one demultiplexer, and one further slicer-sized load on
-each phase that the clock budget holds for rep_in and the PD clock path. The wider PMOS of the last stage centres the duty cycle over the
-three corners.
+drives the two slicers of its phase (one data and one error slicer) and the divider or one demultiplexer. rep_in
+and the PD take ck4 and ck4b, not the slicer clocks. The last stage was sized for a further slicer-sized load on
+each phase, and its wider PMOS centred the duty cycle on that load. On the lane's own loads the high phase is
+about 1 to 1.3 ps long at every corner, within the 2.5 ps row.
 
 div is a synchronous two-bit counter of static master-slave flip-flops on the rising edge of ck0. ck4 toggles on
 every edge, and ck2g toggles on the edges where ck4 falls, so every ck2g edge comes with a falling edge of ck4.
@@ -122,14 +123,35 @@ vddodd) let the bench measure each block and are tied to vdd in the lane.
 4. Results
 ==========
 
-The figures below come from the schematic through the clocks and demux benches. The clock enters from an ideal
-differential source of 0 V to vdd with 15 ps edges behind 50 Ω per side. Each phase carries two 3 fF capacitors as
-slicer clock tails and one more for rep_in or the PD path. The slicer cell as it stands draws about 0.87 fC from
-its clock on each edge at tt (1.2 fF), so the stand-ins are on the heavy side. Every word bit drives a 2-fin
-inverter as the logic input. ck4 and ck4b each drive two inverters the size of rep_in's clock input (rep_in and its
-copy in the PD path), and ck2g drives a stand-in for the bias block's clock input and a 4-fin inverter for the
-logic. In the demux bench the slicer outputs come from ideal PRBS7 sources behind a 2-fin inverter and change 20 ps
-(data) and 50 ps (error) after their clock edge at the slicer.
+4.1 Testbenches
+---------------
+
+Both benches load the assembly as the lane does. The clock enters from a differential source of 0 V to vdd with
+15 ps edges behind 50 Ω per side. Each phase clocks the lane's two slicer cells, a data slicer with its threshold
+pair off and an error slicer whose thp and thn sit at vdd − 0.34 V ± 32 mV behind 2 kΩ and 50 fF, as the edac
+drives them at code 4. The slicers share one TIA output, a PRBS7 stream at 16 Gb/s from a source at 0.33 V common
+mode behind 500 Ω per side with 20 ps edges. The sign of each bit carries the data, and its size (0.4 or 0.04 Vppd)
+carries a second PRBS7. The error threshold at code 4 (about 50 to 95 mV over the corners, scaled from the
+slicer bench's figures at code 16) lies between the two sizes, so the error slicers decide 1 only on the large ones and
+the error words differ from the data words. Every word bit drives a 2-fin inverter as the logic input. ck4 and
+ck4b clock rep_in and the PD as in the replica (rep_in biased through 20 kΩ from vdd, the PD inputs held 20 mV
+apart), and ck2g drives a stand-in for the bias block's clock input and a 4-fin inverter for the logic.
+
+Both benches start the part from power-up (section 5). Every supply and bench level rises from 0 V over 400 ps,
+both clock inputs stay low until 550 ps, and rstb is released 3.4 periods after the first clock edge. The clocks
+bench averages duty and skew over the cycles from the ninth clock edge on, and power over the last 16 periods.
+
+The demux bench places the centre of bit k on the k-th sampling edge, using the clock insertion delay of a short
+run of clkbuf on the same slicer loads (30.3 ps at tt, 36.7 ps at ss, 26.5 ps at ff). It makes four runs, each
+releasing rstb one ck0 period later than the one before, so the divider meets the data in each of its four
+states. The first run gives the order after reset. The four runs give word offsets of 20, 22, 24 and 26 bits
+against the sent pattern at every corner, and four distinct offsets are required. Words are read from 1.6 ns after the release on, and the runs take a
+largest time step of 2 ps.
+
+4.2 Figures
+-----------
+
+The figures below come from the schematic through signoff sim of the clocks and demux benches at revision 0ab9ed3.
 
 .. list-table::
    :header-rows: 1
@@ -143,39 +165,39 @@ logic. In the demux bench the slicer outputs come from ideal PRBS7 sources behin
      - Unit
    * - duty error, worse phase
      - at most 2.5
-     - 0.39
-     - 0.08
-     - 0.47
+     - 1.06
+     - 1.34
+     - 0.96
      - ps
    * - skew of ck180 from half a period
      - at most 2
+     - 0.22
+     - 0.28
      - 0.20
-     - 0.27
-     - 0.17
      - ps
    * - clkbuf power
      - at most 1.5 (tt)
-     - 0.143
-     - 0.132
-     - 0.159
+     - 0.095
+     - 0.080
+     - 0.120
      - mW
    * - div power
      -
-     - 0.042
-     - 0.037
-     - 0.049
+     - 0.044
+     - 0.039
+     - 0.053
      - mW
    * - demux4 power, busier cell
      - at most 0.8 (tt)
-     - 0.072
-     - 0.065
-     - 0.086
+     - 0.075
+     - 0.067
+     - 0.089
      - mW
    * - valid window around the capture edge, worst run
      - at least 150
-     - 496
-     - 494
-     - 497
+     - 496.1
+     - 494.2
+     - 497.2
      - ps
    * - setup and hold of that window
      -
@@ -196,19 +218,67 @@ logic. In the demux bench the slicer outputs come from ideal PRBS7 sources behin
      - right
      -
 
-The demux bench starts the divider in each of its four states with .ic on its flip-flops, and once more from
-rstb released 0.46 ns into the run. Every run finds the right din order. The four states give word offsets of
-8, 6, 4 and 2 bits against the sent pattern, because each state is the counter one ck0 period further on, and the
-run from rstb lands on offset 20 at every corner. The runs take a largest time step of 2 ps; at tt the window,
-setup and hold moved by 0.4 ps at most against the 1 ps runs of the CI run at c0fe02c (signoff sim of the demux
-bench at tt, schematic, revision 7a94a8e).
+Both benches also run at the four crossed corners (signoff sim of the crossed configuration, same revision). The
+rows hold there as at the locked corners.
 
-5. Notes
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+     - Unit
+   * - duty error, worse phase
+     - 1.18
+     - 1.10
+     - 1.34
+     - 0.96
+     - ps
+   * - skew of ck180 from half a period
+     - 0.24
+     - 0.23
+     - 0.28
+     - 0.19
+     - ps
+   * - clkbuf power
+     - 0.076
+     - 0.098
+     - 0.078
+     - 0.122
+     - mW
+   * - valid window around the capture edge, worst run
+     - 495.0
+     - 496.3
+     - 494.5
+     - 497.0
+     - ps
+   * - din order after rstb and from each divider state
+     - right
+     - right
+     - right
+     - right
+     -
+
+5. Start-up
+===========
+
+At ss, −10 °C, 0.665 V (rscale 1.15, cscale 1.10) ngspice finds no operating point for the assembly at full
+supply ("time step too small"). Dynamic and true gmin stepping and source stepping all fail, every node ends as
+NaN, and the node that the log names (xclk.xclkbuf.p1) is only the first in its list. Setting the divider states
+with .ic at full supply fails the same way. The circuit is not at fault. clkbuf with its loads, div and one demux4
+each reach their operating points alone at that corner, the whole deck reaches its own with gmin raised to
+1e-10 S (and itl1 2000), and a transient from 0 V on every supply with no .nodeset or .ic runs through. In that
+power-up run the clock buffer toggles from the first clock edge and the divider leaves reset and counts.
+
+The clocks and demux benches therefore start the way the part does at every corner, from a supply ramp, and
+take no operating point other than the unpowered one.
+
+6. Notes
 ========
 
 The error outputs of demux4 are named eq0 to eq3. They netlist as ordinary ports and the assembly connects them
 to err0 to err7, so no net named eq appears anywhere, and a deck that probes eq0 to eq3 directly simulates
 without trouble.
-
-The slicer clock tails are capacitors in both benches. The slicer cell can replace them once its ports are
-stable, at the cost of biasing its inputs in the bench.
