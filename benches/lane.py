@@ -258,11 +258,10 @@ def model_margins(corner, header, netlist, folder, slice_, codes):
         noise = pool.submit(spice.run, decks.noise_deck(header, netlist, codes.ctle,
                                                         dict(zip((0, 2, 3, 4), np.array(codes.taps)[[0, 2, 3, 4]])),
                                                         codes.dcode_main, corner["vdd"]), "noise", folder)
-        slicer = pool.submit(offsets.comparator_offsets, header, netlist, "slicer", list(SLICER_SEEDS),
-                             2 * link.UI, folder)
+        slicer = pool.submit(offsets.slicer_offsets, header, netlist, list(SLICER_SEEDS), folder)
         taps = pool.submit(offsets.tap_offsets, header, netlist, codes.taps, list(TAP_SEEDS), folder)
         noise_v = spice.measures(noise.result(), ["onoise_total"])["onoise_total"]
-        slicer_offsets, _ = slicer.result()
+        slicer_offsets = slicer.result()
         tap_offsets = taps.result()
     slicer_sigma = float(np.std(slicer_offsets, ddof=1))
     tap_sigma = float(np.std(tap_offsets, ddof=1))

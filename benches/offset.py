@@ -6,51 +6,34 @@ import sys
 import numpy as np
 
 from freda import spice
-from freda.slicing import (clock_lines, clock_source, load_lines, subckt_text, track_time, tracked_threshold,
-                           tracker_lines, with_mismatch)
+from freda.slicing import front_deck, front_thresholds, mismatched_slicers
 
 SAMPLES = 100
 BATCH = 25
+# Each copy carries a tap and a TIA, so the search stops after 14 cycles, where the tracker's step has
+# come down to 0.05 mV at the tap's input. At tt the 12 seeds that the model bench runs with 20 cycles
+# came out within 0.1 mV of this.
+CYCLES = 14
 
 
 # ---------------------------------------------------------------------------
 # run
 # ---------------------------------------------------------------------------
-def batch_deck(header, subckts, tags):
-    body = [f"slicer offset batch {tags[0]} to {tags[-1]}", f".include {header}"]
-    body += subckts
-    body += ["VDD vdd 0 {vdd}", clock_source()]
-    for tag in tags:
-        body.append(clock_lines(tag))
-        body.append(tracker_lines(tag, 0.0))
-        body.append(f"XS{tag} inp{tag} inn{tag} ck{tag} q{tag} qb{tag} 0 0 vdd 0 slicer_s{tag}")
-        body.append(load_lines(tag))
-    vectors = " ".join(f"v(acc{tag}) v(q{tag}) v(qb{tag})" for tag in tags)
-    body.append(f""".option method=gear
-.control
-tran 1p {track_time():.4e}
-wrdata batch_{tags[0]}.txt {vectors}
-.endc
-.end
-""")
-    return "\n".join(body)
+def batch_offsets(header, netlist, folder, seeds, vdd):
+    """Input offset in V of the slicer copies at SEEDS, each behind its own tap and TIA."""
+    subckts, instances = mismatched_slicers(netlist.read_text(), seeds)
+    name = f"batch_{seeds[0]}"
+    spice.run(front_deck(header, netlist, instances, name, extra=subckts, cycles=CYCLES), name, folder)
+    return front_thresholds(folder, name, seeds, vdd, CYCLES)
 
 
 def main():
     header, netlist = spice.header_and_netlist()
     folder = spice.run_folder()
-    slicer = subckt_text(netlist.read_text(), "slicer")
+    vdd = spice.corner()["vdd"]
     offsets = []
     for first in range(0, SAMPLES, BATCH):
-        tags = list(range(first, min(first + BATCH, SAMPLES)))
-        subckts = [with_mismatch(slicer, f"slicer_s{tag}", seed=tag) for tag in tags]
-        spice.run(batch_deck(header, subckts, tags), f"batch_{first}", folder)
-        columns = []
-        for tag in tags:
-            columns += [f"acc{tag}", f"q{tag}", f"qb{tag}"]
-        data = spice.read_wrdata(folder / f"batch_{first}.txt", columns)
-        for tag in tags:
-            offsets.append(tracked_threshold(data["x"], data[f"acc{tag}"], data[f"q{tag}"], data[f"qb{tag}"]))
+        offsets += batch_offsets(header, netlist, folder, list(range(first, min(first + BATCH, SAMPLES))), vdd)
     offsets_mv = np.array(offsets) * 1e3
     print(f"samples = {offsets_mv.size}")
     print(f"sigma_mv = {np.std(offsets_mv, ddof=1):.4f}")

@@ -67,8 +67,9 @@ as the slice's response at the swing, so the compression enters the statistical 
 the error-rate estimate assumes that other patterns compress as PRBS7 does.
 
 :math:`L_c` is fitted on a transient of 64 PRBS7 bits from the bench source through the channel into rx_term and
-the CTLE at code 7, which drives the line input as in the FFE: the coupling, tap 0 at full scale on the TIA, and
-cell 1's input transconductors on diode loads. The pad voltage of that run through the chain run's
+the CTLE at code 7, which drives the front of the FFE as in the lane. The coupling takes its bias from cell 1's
+output, cells 1 and 2 run with the decoder at the reference code, taps 0 and 1 at +15 and tap 2 at 0 sum into
+the TIA, and cell 3's input transconductors on diode loads follow cell 2. The pad voltage of that run through the chain run's
 :math:`V_0/V_{pad}` at code 7 gives the linear line input, which is shifted by the lag of the best
 cross-correlation (within ±30 ps) and compared with the line input by least squares over the bits after the
 16th. The same fit is made on cells 1 to 3 of the three line data runs (section 1.3), each cell against the
@@ -184,8 +185,8 @@ The following table lists each run, what the model takes from it and its size.
      - the data's delay a cell at the line's swing, the cells' saturation level
      - 3 × 5.3 ns at 2 ps
    * - CTLE at the swing
-     - bench source, channel, rx_term and CTLE at code 7 on the line input (coupling, tap 0 on the TIA, cell 1's
-       input stage), 64 PRBS7 bits
+     - bench source, channel, rx_term and CTLE at code 7 on the FFE's front (coupling, cells 1 and 2 at the
+       reference code, taps 0 to 2 on the TIA), 64 PRBS7 bits
      - the CTLE's saturation level
      - 1 × 6.6 ns at 2 ps
    * - error threshold
@@ -197,7 +198,7 @@ The following table lists each run, what the model takes from it and its size.
      - offset and hysteresis
      - 12 seeds
    * - slicer offset
-     - data slicer over fixed seeds, ramp at 8 GHz
+     - data slicer over fixed seeds behind its own tap and TIA, tracker at the tap's input at 8 GHz
      - offset at ±3σ in the margin
      - 12 seeds
    * - tap offset
@@ -209,9 +210,17 @@ The following table lists each run, what the model takes from it and its size.
      - rms noise at the slicer input
      - 1 operating point
 
-Thresholds are ramped rather than tracked for the two comparators, because the PD holds its last decision over
-a band of about 7 mV and the data slicer's decisions alternate over a band of a few mV near its threshold. The
-offset is the middle of the two switching points (each bracketed by the first and the last change on its ramp).
+The data slicer is driven as in the lane. Each mismatched copy takes the output of its own TIA, which sums tap 1
+at +15, and a tracker (first step 8 mV, ratio 0.7, floor 0.1 mV, 20 cycles) drives the tap's input through
+500 Ω a side. The copy's offset is the TIA's differential output at the slicer's rising clock edges, averaged
+over the last 4 cycles, so the tap and TIA gain does not enter it. The offset bench uses the same deck
+(slicer note, section 3).
+
+The PD's threshold is ramped rather than tracked, because the PD holds its last decision over a band of about
+7 mV. The offset is the middle of the two switching points (each bracketed by the first and the last change on
+its ramp). The error slicer's thresholds are still tracked with the edac behind 500 Ω a side, because behind a
+tap and the TIA the slicer's input reached only 301 mV at tt with 0.45 Vppd at the tap's input, below the
+threshold at code 31 (529 mV).
 
 3. Plant for the logic bench
 ============================

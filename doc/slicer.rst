@@ -98,10 +98,14 @@ The slicer bench (benches/slicer.py) runs these measurements:
   rise.
 
 The offset bench (benches/offset.py) copies the slicer subcircuit 100 times and appends to every device a
-delvtrand drawn from N(0, 12 mV/√nfin), with numpy's default_rng seeded by the sample index. Each copy has its
-own clock buffer, source and tracking loop (first step 8 mV, ratio 0.7, floor 0.1 mV, 20 cycles), and the copies
-run in four decks of 25. The offset of a sample is the mean input over its last cycle, and sigma_mv is the
-sample standard deviation. Note that a positive delvtrand lowers a device's threshold, so a stronger inp device
+delvtrand drawn from N(0, 12 mV/√nfin), with numpy's default_rng seeded by the sample index. Each copy is driven
+as in the lane, from the output of its own TIA, which sums the current of tap 1 at +15. The tap's bias comes
+from a bias cell in its 1/(f C) view, one for every five copies. A tracking loop (first step 8 mV, ratio 0.7,
+floor 0.1 mV, 14 cycles) drives the tap's input through 500 Ω a side about the trip point of a self-biased
+inverter. Each copy has its own clock buffer, and the copies run in four decks of 25. The offset of a sample is
+the TIA's differential output at the slicer's rising clock edge, averaged over the last 4 edges, and the
+decisions of the last 7 cycles must include both values. sigma_mv is the sample standard deviation. Only the
+slicers carry mismatch. Note that a positive delvtrand lowers a device's threshold, so a stronger inp device
 gives a negative offset.
 
 4. Results

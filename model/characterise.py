@@ -237,18 +237,37 @@ def replica_transient(header, netlist, code, folder, stop=1.0e-9, settle=0.5e-9,
 # ---------------------------------------------------------------------------
 # compression at the swing
 # ---------------------------------------------------------------------------
-def ctle_transient(header, netlist, folder, ctle=PROBE_CTLE, bits=CTLE_BITS, name="ctle_swing"):
-    """The bench source's PRBS7 through the channel into the CTLE and the line input. Returns the time,
-    the pad voltage and the line input voltage (both differential) and the start of the fitted window."""
+def ctle_transient(header, netlist, folder, code, trip, ctle=PROBE_CTLE, bits=CTLE_BITS, name="ctle_swing"):
+    """The bench source's PRBS7 through the channel into the CTLE and the line's first two cells at delay
+    code CODE. Returns the time, the pad voltage and the line input voltage (both differential) and the
+    start of the fitted window."""
     folder = Path(folder)
     channel = ladder.write_ladder(folder / f"{name}_channel.sp")
     stimulus = tx.stimulus(bits, lead_in=CTLE_LEAD_IN)
     stop = CTLE_LEAD_IN + rlgc.flight_time() + (bits + 2) * UI
     data_name = f"{name}_wave.txt"
-    spice.run(decks.ctle_transient_deck(header, netlist, ctle, stimulus, stop, channel.resolve(),
-                                        data_name=data_name), name, folder)
-    wave = spice.read_wrdata(folder / data_name, ["pad", "ctle", "line0"])
-    return wave["x"], wave["pad"], wave["line0"], CTLE_LEAD_IN + rlgc.flight_time() + CTLE_SKIP * UI
+    log = spice.run(decks.ctle_transient_deck(header, netlist, ctle, stimulus, stop, channel.resolve(), code, trip,
+                                              data_name=data_name), name, folder)
+    views.check_convergence(log)
+    wave = spice.read_wrdata(folder / data_name, ["pad", "ctle", "line0", "line1"])
+    start = CTLE_LEAD_IN + rlgc.flight_time() + CTLE_SKIP * UI
+    cell_follows(wave["x"], wave["line0"], wave["line1"], start)
+    return wave["x"], wave["pad"], wave["line0"], start
+
+
+def cell_follows(time, before, after, start):
+    """Refuses a run whose cell output AFTER, from START on, swings less than a tenth of its input BEFORE or
+    sits off centre by more than a quarter of its own swing, as a cell with a section latched would."""
+    time, before, after = (np.asarray(values, dtype=float) for values in (time, before, after))
+    if time.ndim != 1 or not (time.size == before.size == after.size) or not np.all(np.isfinite(before + after)):
+        raise CharacterisationError("cell trace is empty, of unequal columns or not finite")
+    window = time >= start
+    if np.count_nonzero(window) < 10:
+        raise CharacterisationError("cell trace ends before the fitted window")
+    swing = float(np.ptp(after[window]))
+    if swing < 0.1 * float(np.ptp(before[window])) or abs(float(np.mean(after[window]))) > 0.25 * swing:
+        raise CharacterisationError(f"cell 1 swings {swing * 1e3:.1f} mV about {np.mean(after[window]) * 1e3:.1f} mV, "
+                                    "operating point suspect")
 
 
 def cell_levels(folder, freq, responses):
@@ -292,13 +311,13 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, t
                     for code in SWING_CODES]
         data = [pool.submit(views.data_prbs_run, header, netlist, folder, code, start) for code in SWING_CODES]
         thresholds = pool.submit(offsets.error_thresholds, header, netlist, DLEV_CODES, 2 * UI, folder)
-        ctle_swing = pool.submit(ctle_transient, header, netlist, folder)
         pd = pool.submit(offsets.comparator_offsets, header, netlist, "pd", list(seeds), PD_PERIOD, folder,
                          PD_SPAN, PD_CYCLES)
         freq, line_delays, line_responses, line_gains = line.result()
         reference = int(np.argmin(np.abs(np.interp(np.arange(64), LINE_CODES, line_delays) - TARGET_PS)))
         chain = pool.submit(chain_runs, header, netlist, vdd, reference, folder)
         large = pool.submit(replica_transient, header, netlist, reference, folder)
+        ctle_swing = pool.submit(ctle_transient, header, netlist, folder, reference, start["trip"])
         rep_delays, rep_gains = replica.result()
         chain_freq, results, current = chain.result()
         levels, (pd_offsets, pd_hysteresis), swing = thresholds.result(), pd.result(), large.result()
@@ -356,7 +375,8 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, t
         "chain_supply_ma": round(float(current) * 1e3, 4),
         "saturation_kind": (f"level * tanh(v / level) after the linear response, fitted by least squares: the "
                             f"CTLE's at the line input from a transient of {CTLE_BITS} PRBS7 bits of the bench "
-                            f"source through the channel at CTLE code {PROBE_CTLE}, cell 1's as the median of its "
+                            f"source through the channel at CTLE code {PROBE_CTLE} into cells 1 and 2 at the "
+                            f"reference code with taps 0 to 2 on the TIA, cell 1's as the median of its "
                             f"fits in the line data runs, cells 2 to 4's as the median of the fits of cells 2 and "
                             f"3; cell_fits_mv by code of SWING_CODES, then cell"),
         "saturation": {"ctle_mv": round(ctle_level * 1e3, 2),

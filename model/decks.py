@@ -282,42 +282,72 @@ def tap_offset_deck(header, netlist, mismatched, codes, seeds):
 
 
 # ---------------------------------------------------------------------------
-# CTLE at the channel's swing: channel, rx_term, CTLE and the line input
+# CTLE at the channel's swing: channel, rx_term, CTLE and the line's first two cells
 # ---------------------------------------------------------------------------
-def ctle_transient_deck(header, netlist, ctle, stimulus, stop, channel, step=2e-12, data_name="ctle_wave.txt"):
-    """Transient of the bench source through the channel into rx_term and the CTLE at code CTLE. The CTLE
-    drives the line input as in the FFE: the coupling, tap 0 at full scale on the TIA, and cell 1's input
-    transconductors on diode loads, which give the cell's gate load without its 240 code devices."""
-    netlist_text = Path(netlist).read_text()
-    bias, _ = bias_hookup(netlist_text, ["i_ctle", "i_tap0"], footers_absent=6)
+def ctle_line_load(netlist_text, code, trip):
+    """The FFE's front as the CTLE sees it: the coupling and the line bias sensed at cell 1's output,
+    cells 1 and 2 with the decoder at CODE, taps 0 to 2 on the TIA (0 and 1 at +15, 2 at 0) and the
+    input transconductors of cell 3 on diode loads after cell 2. The code lines rise after the first
+    operating point and every line node starts at the trip point, as in the line's own transients."""
     fins = views.input_fins(netlist_text)
-    levels = ctle_levels(ctle) | tap_levels(0, TAP_FULL)
+    thermometer = " ".join(f"t{line}" for line in range(1, 8))
+    levels = tap_levels(0, TAP_FULL) | tap_levels(2, 0)
+    text = [f"vk{bit} k{bit} 0 pwl(0 0 10p 0 30p {{{code >> bit & 1}*vdd}})" for bit in range(6)]
+    text += code_sources(levels)
+    text += ["ccouplep ctlep line0p {2p*cscale}",
+             "ccouplen ctlen line0n {2p*cscale}",
+             "rbiasp line0p linebias {500k*rscale}",
+             "rbiasn line0n linebias {500k*rscale}",
+             "rsensep line1p linebias {2meg*rscale}",
+             "rsensen line1n linebias {2meg*rscale}",
+             "cbias linebias 0 {0.15f*cscale}",
+             f"xcode k3 k4 k5 {thermometer} vdd 0 dcode",
+             f"xcell1 line0p line0n line1p line1n k0 k1 k2 {thermometer} vfoot vdd 0 dcell",
+             f"xcell2 line1p line1n line2p line2n k0 k1 k2 {thermometer} vfoot vdd 0 dcell",
+             "xtap0 line0p line0n sump sumn t0s t0m0 t0m1 t0m2 t0m3 i_tap0 vdd 0 tap",
+             "xtap1 line1p line1n sump sumn 0 vdd vdd vdd vdd i_tap1 vdd 0 tap",
+             "xtap2 line2p line2n sump sumn t2s t2m0 t2m1 t2m2 t2m3 i_tap2 vdd 0 tap",
+             "xtia sump sumn outp outn vdd 0 tia",
+             *views.input_stage_load("cell3", "line2p", "line2n", "vdd", fins)]
+    text += [f"cwt{line} t{line} 0 {{1f*cscale*dlwire}}" for line in range(1, 8)]
+    text += [f"cw_line{cell}{side} line{cell}{side} 0 {{1f*cscale*dlwire}}" for cell in range(3) for side in "pn"]
+    text += ["cw_sump sump 0 {3f*cscale}", "cw_sumn sumn 0 {3f*cscale}"]
+
+    # Start at the trip point, because from ngspice's own guess a cell can settle with a section latched.
+    signal, plates = views.start_nets(netlist_text)
+    starts = [f"v(line{cell}{side})={trip:.4f}" for cell in range(3) for side in "pn"]
+    starts.append(f"v(linebias)={trip:.4f}")
+    for cell in (1, 2):
+        starts += [f"v(xcell{cell}.{net})={trip:.4f}" for net in signal]
+        starts += [f"v(xcell{cell}.{net})=0" for net in plates]
+    text += [".nodeset " + " ".join(starts[index:index + 8]) for index in range(0, len(starts), 8)]
+    return text
+
+
+def ctle_transient_deck(header, netlist, ctle, stimulus, stop, channel, code, trip, step=2e-12,
+                        data_name="ctle_wave.txt"):
+    """Transient of the bench source through the channel into rx_term and the CTLE at code CTLE, which
+    drives the FFE's first two cells at delay code CODE with their taps on the TIA (ctle_line_load)."""
+    netlist_text = Path(netlist).read_text()
+    delay_levels(code)
+    bias, _ = bias_hookup(netlist_text, ["i_ctle", "i_tap0", "i_tap1", "i_tap2"], footers_absent=views.FOOTERS - 2)
     text = [f"* FREDA model CTLE at code {ctle} on the channel, transient",
             f".include {header}",
             f".include {netlist}",
             f".include {channel}",
             "vdd vdd 0 {vdd}",
             *bias,
-            *code_sources(levels),
+            *code_sources(ctle_levels(ctle)),
             "",
             "* bench source behind 2 x 50 ohm, channel and pads",
             *tx.channel_lines(stimulus),
             "",
-            "* rx_term, CTLE and the line input",
+            "* rx_term, CTLE and the line's front",
             "xterm padp padn inp inn vdd 0 rx_term",
             "xctle inp inn ctlep ctlen c0 c1 c2 i_ctle vdd 0 ctle",
-            "ccouplep ctlep line0p {2p*cscale}",
-            "ccouplen ctlen line0n {2p*cscale}",
-            "rbiasp line0p linebias {500k*rscale}",
-            "rbiasn line0n linebias {500k*rscale}",
-            "nbiasp linebias linebias vdd vdd pmos_lvt l=20n nfin=2",
-            "nbiasn linebias linebias 0 0 nmos_lvt l=20n nfin=2",
-            "xtap0 line0p line0n sump sumn t0s t0m0 t0m1 t0m2 t0m3 i_tap0 vdd 0 tap",
-            "xtia sump sumn outp outn vdd 0 tia",
-            *views.input_stage_load("cell", "line0p", "line0n", "vdd", fins)]
-    for node in ("inp", "inn", "ctlep", "ctlen", "line0p", "line0n", "outp", "outn"):
+            *ctle_line_load(netlist_text, code, trip)]
+    for node in ("inp", "inn", "ctlep", "ctlen", "outp", "outn"):
         text.append(f"cw_{node} {node} 0 {{1f*cscale}}")
-    text += ["cw_sump sump 0 {5f*cscale}", "cw_sumn sumn 0 {5f*cscale}"]
-    vectors = "v(padp)-v(padn) v(ctlep)-v(ctlen) v(line0p)-v(line0n)"
+    vectors = "v(padp)-v(padn) v(ctlep)-v(ctlen) v(line0p)-v(line0n) v(line1p)-v(line1n)"
     control = [".control", f"tran {step:.3e} {stop:.4e}", f"wrdata {data_name} {vectors}", ".endc", ".end"]
     return "\n".join(text + control) + "\n"

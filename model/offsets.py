@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from freda import spice
-from freda.slicing import load_lines, subckt_text, tracker_lines, with_mismatch
+from freda.slicing import (front_deck, front_thresholds, load_lines, mismatched_slicers, subckt_text, tracker_lines,
+                           with_mismatch)
 
 from . import decks
 
@@ -174,6 +175,13 @@ X{code} inp{code} inn{code} ckp q{code} qb{code} thp{code} thn{code} vdd 0 slice
     data = run_batch(header, body, list(codes), period, "error_threshold", folder, cycles)
     return np.array([threshold(data["x"], data[f"acc{code}"], data[f"q{code}"], data[f"qb{code}"], period,
                                cycles // 3, 8) for code in codes])
+
+
+def slicer_offsets(header, netlist, seeds, folder):
+    """Input offset in V of the data slicer at each of SEEDS, each copy behind its own tap and TIA."""
+    subckts, instances = mismatched_slicers(Path(netlist).read_text(), seeds)
+    spice.run(front_deck(header, netlist, instances, "slicer_offset", extra=subckts), "slicer_offset", folder)
+    return np.array(front_thresholds(folder, "slicer_offset", list(seeds), spice.corner()["vdd"]))
 
 
 def tap_offsets(header, netlist, codes, seeds, folder):

@@ -125,22 +125,52 @@ def test_every_line_cell_takes_its_bias_from_the_hookup():
         decks.bias_hookup(SMALL_BIAS, ["i_nothing"], footers_absent=0)
 
 
-def test_ctle_swing_deck_drives_the_line_input(tmp_path):
+def test_ctle_swing_deck_drives_the_line_front(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(SMALL_BIAS.replace("NMFOOT vssv", "NMNTAp x inp vssv vss nmos_lvt l=20n nfin=6\nNMFOOT vssv"))
+    netlist.write_text(SMALL_BIAS.replace("NMFOOT vssv", "NMNTAp an inp vssv vss nmos_lvt l=20n nfin=6\n"
+                                          "NMNTBp bn ap vssv vss nmos_lvt l=20n nfin=6\n"
+                                          "NMSa plate k0 vss vss nmos_lvt l=20n nfin=1\nNMFOOT vssv"))
     stimulus = tx.stimulus(8, lead_in=0.1e-9)
-    text = decks.ctle_transient_deck("header.spice", netlist, 5, stimulus, 3e-9, "channel.sp")
+    text = decks.ctle_transient_deck("header.spice", netlist, 5, stimulus, 3e-9, "channel.sp", 37, 0.41)
     lines = text.splitlines()
     assert ".include channel.sp" in lines
     assert "xctle inp inn ctlep ctlen c0 c1 c2 i_ctle vdd 0 ctle" in lines
     assert {"vc0 c0 0 {vdd}", "vc1 c1 0 {0}", "vc2 c2 0 {vdd}"} <= set(lines)
-    assert {"vt0s t0s 0 {0}", "vt0m0 t0m0 0 {vdd}", "vt0m3 t0m3 0 {vdd}"} <= set(lines)
-    assert any(line.startswith("xtap0 line0p line0n sump sumn") for line in lines)
-    assert sum("nfin=6" in line and line.startswith("ncell") for line in lines) == 4
+    assert {"vt0s t0s 0 {0}", "vt0m0 t0m0 0 {vdd}", "vt0m3 t0m3 0 {vdd}", "vt2m0 t2m0 0 {0}"} <= set(lines)
+    assert "vk0 k0 0 pwl(0 0 10p 0 30p {1*vdd})" in lines and "vk1 k1 0 pwl(0 0 10p 0 30p {0*vdd})" in lines
+    assert any(line.startswith("xcell1 line0p line0n line1p line1n k0 k1 k2 t1 ") for line in lines)
+    assert any(line.startswith("xcell2 line1p line1n line2p line2n k0 k1 k2 t1 ") for line in lines)
+    assert any(line.startswith("xcode k3 k4 k5 t1 ") and line.endswith(" dcode") for line in lines)
+    for tap in range(3):
+        assert any(line.startswith(f"xtap{tap} line{tap}p line{tap}n sump sumn") for line in lines)
+    assert "rsensep line1p linebias {2meg*rscale}" in lines
+    assert not any(line.startswith("nbias") for line in lines)
+    # cell 3's input transconductors after cell 2, none on the line input
+    assert sum("nfin=6" in line and line.startswith("ncell3") for line in lines) == 4
+    assert not any(line.split()[:1] and line.split()[0].startswith("ncell") and " line0" in line for line in lines)
+    assert sum(line.startswith("nfoot_absent") for line in lines) == 4
+    nodesets = " ".join(line for line in lines if line.startswith(".nodeset"))
+    assert "v(line0p)=0.4100" in nodesets and "v(xcell2.an)=0.4100" in nodesets and "v(xcell1.plate)=0" in nodesets
     assert "tran 2.000e-12 3.0000e-09" in lines
     assert any(line.startswith("wrdata ") and "v(line0p)-v(line0n)" in line for line in lines)
     with pytest.raises(decks.DeckError):
-        decks.ctle_transient_deck("header.spice", netlist, 8, stimulus, 3e-9, "channel.sp")
+        decks.ctle_transient_deck("header.spice", netlist, 8, stimulus, 3e-9, "channel.sp", 37, 0.41)
+    with pytest.raises(decks.DeckError):
+        decks.ctle_transient_deck("header.spice", netlist, 5, stimulus, 3e-9, "channel.sp", 64, 0.41)
+
+
+def test_cell_follows_refuses_a_latched_or_silent_cell():
+    time = np.arange(0, 4e-9, 1e-12)
+    before = 0.18 * np.sign(np.sin(2 * np.pi * 1e9 * time + 0.1))
+    characterise.cell_follows(time, before, 0.7 * before, 1e-9)
+    characterise.cell_follows(time, before, -0.7 * before + 0.02, 1e-9)
+    for after in (0.7 * before + 0.2, 0.01 * before, np.full_like(time, -0.3)):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.cell_follows(time, before, after, 1e-9)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.cell_follows(time, before, 0.7 * before, 5e-9)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.cell_follows(time[:-1], before, before, 1e-9)
 
 
 @pytest.mark.parametrize("first, later", [(0.16, 0.19), (0.21, 0.15)])

@@ -38,6 +38,19 @@ def toggling_output(time, delay, rise=8e-12, start_high=True):
     return level
 
 
+def sampled_trace(threshold, cycles=20, kick=6e-3):
+    """Slicer input that dithers about THRESHOLD at the rising clock edges, a kickback of KICK between
+    them, and decisions that alternate at the end and are held while the clock is high."""
+    time = np.arange(0, cycles * PERIOD, 0.25e-12)
+    ck = clock(time, delay=-5e-12)
+    cycle = np.floor((time + 5e-12) / PERIOD)
+    dither = 0.4e-3 * np.where(cycle % 2 == 0, 1, -1)
+    phase = np.mod(time + 5e-12, PERIOD)
+    level = threshold + dither + kick * ((phase > 0.3 * PERIOD) & (phase < 0.8 * PERIOD))
+    q = VDD * (cycle % 2 == 0)
+    return time, ck, level, q, VDD - q
+
+
 def tracker_trace(threshold, cycles=20):
     """Accumulator settling on THRESHOLD with decisions that alternate at the end."""
     time = np.linspace(0, cycles * PERIOD, cycles * 250 + 1)
@@ -163,6 +176,54 @@ def test_tracked_threshold_raises_on_garbled_input():
         slicing.tracked_threshold([], [], [], [])
 
 
+@pytest.mark.parametrize("threshold", [3.2e-3, -3.2e-3])
+def test_sampled_threshold_reads_the_input_at_the_rising_edges(threshold):
+    time, ck, level, q, qb = sampled_trace(threshold)
+    assert slicing.sampled_threshold(time, ck, level, q, qb, VDD) == pytest.approx(threshold, abs=0.05e-3)
+    # at the falling edges the kickback would add 6 mV
+    inverted = VDD - ck
+    assert slicing.sampled_threshold(time, inverted, level, q, qb, VDD) == pytest.approx(threshold + 6e-3,
+                                                                                        abs=0.05e-3)
+    assert slicing.sampled_threshold(time, ck, 2 * level, q, qb, VDD) == pytest.approx(2 * threshold, abs=0.1e-3)
+
+
+def test_sampled_threshold_raises_when_out_of_range():
+    time, ck, level, q, qb = sampled_trace(3e-3)
+    with pytest.raises(ValueError):
+        slicing.sampled_threshold(time, ck, level, np.full_like(q, VDD), np.zeros_like(qb), VDD)
+
+
+def test_sampled_threshold_raises_on_garbled_input():
+    time, ck, level, q, qb = sampled_trace(3e-3)
+    with pytest.raises(ValueError):
+        slicing.sampled_threshold(time, ck[:-1], level, q, qb, VDD)
+    with pytest.raises(ValueError):
+        slicing.sampled_threshold(time, np.zeros_like(ck), level, q, qb, VDD)
+    level[-3] = np.nan
+    with pytest.raises(ValueError):
+        slicing.sampled_threshold(time, ck, level, q, qb, VDD)
+    with pytest.raises(ValueError):
+        slicing.sampled_threshold([], [], [], [], [], VDD)
+
+
+BIAS_PORTS = ".subckt bias iref clk i_ctle i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 i_edac i_rep_in vfoot vdd vss"
+
+
+def test_front_gives_every_tap_its_own_bias_output():
+    text = "\n".join([BIAS_PORTS, "NMsw1 vs ph1 sc vss nmos_lvt l=20n nfin=16",
+                      "NMsw2 sc ph2 vss vss nmos_lvt l=20n nfin=16", "Csc sc vss {112f*cscale} m=1", ".ends",
+                      ".subckt dcell inp inn outp outn vfoot vdd vss",
+                      "NMFOOT vssv vfoot vss vss nmos_lvt l=20n nfin=480", ".ends"])
+    lines = "\n".join(slicing.front_tracker_lines(text, list(range(12)))).splitlines()
+    taps = [line.split()[10] for line in lines if line.startswith("XTAP")]
+    assert len(taps) == 12 and len(set(taps)) == 12
+    assert sum(line.startswith("XBIAS_b") for line in lines) == 3
+    assert sum(line.startswith(".subckt bias_ac") for line in lines) == 1
+    assert "XTIA7 sump7 sumn7 yp7 yn7 vdd 0 tia" in lines
+    assert "RSP7 sp7 tapp7 {500*rscale}" in lines
+    assert "BSP7 sp7 0 V = v(vline) + v(acc7) / 2" in lines
+
+
 SUBCKT = """.subckt pair a b vss
 NM1 a b vss vss nmos_lvt l=20n nfin=4
 NM2 b a vss vss nmos_lvt l=20n nfin=16
@@ -195,23 +256,28 @@ def test_mismatch_raises_on_device_without_fins():
 # offset bench on the netlisted slicer
 # ---------------------------------------------------------------------------
 NETLIST = ROOT / "build" / "xschem" / "slicer.spice"
+FRONT = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("slicer", "tap", "tia", "bias", "dcell")]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
 
 
 def injected_offset(folder, device, shift):
-    """Offset found by the bench's tracker with one input device's threshold moved by SHIFT."""
+    """Offset found by the bench's tracker behind the tap and TIA with one input device's threshold moved
+    by SHIFT and no other mismatch."""
     header = folder / "header.spice"
     header.write_text(f".include {MODELS}\n.temp 25\n.param vdd=0.7\n.param rscale=1\n.param cscale=1\n"
                       ".param dlwire=1\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in FRONT))
     lines = slicing.subckt_text(NETLIST.read_text(), "slicer").splitlines()
     lines[0] = lines[0].replace("slicer", "slicer_s0", 1)
     lines = [f"{line} delvtrand={shift}" if line.startswith(f"{device} ") else line for line in lines]
-    spice.run(offset.batch_deck(header, ["\n".join(lines)], [0]), "batch_0", folder)
-    data = spice.read_wrdata(folder / "batch_0.txt", ["acc0", "q0", "qb0"])
-    return slicing.tracked_threshold(data["x"], data["acc0"], data["q0"], data["qb0"])
+    instances = {0: "XS0 yp0 yn0 ck0 q0 qb0 0 0 vdd 0 slicer_s0"}
+    spice.run(slicing.front_deck(header, netlist, instances, "batch_0", extra=["\n".join(lines)]), "batch_0",
+              folder)
+    return slicing.front_thresholds(folder, "batch_0", [0], VDD)[0]
 
 
-@pytest.mark.skipif(not NETLIST.exists() or shutil.which("ngspice") is None,
+@pytest.mark.skipif(not all(path.exists() for path in FRONT) or shutil.which("ngspice") is None,
                     reason="needs make netlist and ngspice")
 def test_offset_bench_finds_injected_offset(tmp_path):
     # A positive delvtrand lowers the threshold, so a stronger inp device gives a negative offset.
