@@ -153,28 +153,26 @@ NLINEN vline vline 0 0 nmos_lvt l=20n nfin=4
 """
 
 
-def front_tracker_lines(netlist_text, tags, search=None):
+def front_tracker_lines(netlist_text, tags):
     """Tracker, tap and TIA of every copy in TAGS, with the bias cells and the taps' common mode. Each
-    comparator then takes yp{tag} and yn{tag} as its input. SEARCH holds tracker_lines's start and
-    steps, in V at the tap's input."""
-    search = {"start": 0.0, **(search or {})}
+    comparator then takes yp{tag} and yn{tag} as its input, and the tracker's steps apply at the tap's
+    input."""
     lines = [views.ac_view(netlist_text), line_level_lines()]
     for group in range((len(tags) + TAPS_PER_BIAS - 1) // TAPS_PER_BIAS):
         lines += bias_lines(netlist_text, group)
     for index, tag in enumerate(tags):
-        lines.append(tracker_lines(tag, common="v(vline)", nodes=("tapp", "tapn"), **search))
+        lines.append(tracker_lines(tag, 0.0, common="v(vline)", nodes=("tapp", "tapn")))
         lines.append(front_lines(tag, index))
     return lines
 
 
-def front_deck(header, netlist, comparators, name, extra=(), search=None, cycles=SEARCH_CYCLES):
+def front_deck(header, netlist, comparators, name, extra=(), cycles=SEARCH_CYCLES):
     """Transient of the comparators (tag: instance line with its input on yp{tag} and yn{tag}), each
     behind its own tap and TIA with the tracker at the tap's input, clocked as the slicers are and loaded
-    by one inverter a side. EXTRA holds subcircuits and other lines of the deck, SEARCH the tracker's
-    settings (front_tracker_lines)."""
+    by one inverter a side. EXTRA holds subcircuits and other lines of the deck."""
     tags = list(comparators)
     body = [f"* {name}", f".include {header}", f".include {netlist}", *extra, "VDD vdd 0 {vdd}", clock_source()]
-    body += front_tracker_lines(Path(netlist).read_text(), tags, search)
+    body += front_tracker_lines(Path(netlist).read_text(), tags)
     for tag in tags:
         body += [clock_lines(tag), comparators[tag], load_lines(tag)]
     vectors = " ".join(f"v(ck{tag}) v(yp{tag},yn{tag}) v(q{tag}) v(qb{tag})" for tag in tags)
@@ -188,14 +186,14 @@ wrdata {name}.txt {vectors}
     return "\n".join(body)
 
 
-def front_thresholds(folder, name, tags, vdd, cycles=SEARCH_CYCLES, average_cycles=4):
+def front_thresholds(folder, name, tags, vdd, cycles=SEARCH_CYCLES):
     """Threshold of each comparator of front_deck's run NAME at its input, in V."""
     columns = []
     for tag in tags:
         columns += [f"ck{tag}", f"y{tag}", f"q{tag}", f"qb{tag}"]
     data = spice.read_wrdata(Path(folder) / f"{name}.txt", columns)
     return [sampled_threshold(data["x"], data[f"ck{tag}"], data[f"y{tag}"], data[f"q{tag}"], data[f"qb{tag}"], vdd,
-                              settle_cycles=cycles // 2, average_cycles=average_cycles) for tag in tags]
+                              settle_cycles=cycles // 2) for tag in tags]
 
 
 def mismatched_slicers(netlist_text, seeds):
