@@ -258,10 +258,9 @@ model-tables``). The keyword arguments of ``from_table`` are listed below.
 4. Figures
 ==========
 
-The figures below are model figures from the model bench on the schematic at tt, ss and ff, run by make
-model-tables on 2026-12-21 with the code of revision 62b65bb, which was not yet committed then, so the tables
-in tests/cases record 3ba78ec-dirty. The codes are those the logic reached in its bring-up on the model. The
-1e-12 margins are estimates that assume the noise, jitter and offsets listed with them.
+The figures below are model figures from the model bench on the schematic at tt, ss and ff, each run alone
+with signoff sim on the code of revision 175be70 on the shared machine. The codes are those the logic reached
+in its bring-up on the model. The 1e-12 margins are estimates that assume the noise, jitter and offsets listed with them.
 
 .. list-table::
    :header-rows: 1
@@ -273,68 +272,71 @@ in tests/cases record 3ba78ec-dirty. The codes are those the logic reached in it
    * - reference code (small signal nearest 62.5 ps)
      - 42
      - 36
-     - 43
+     - 47
    * - main line's excess at codes 0, 32, 63 on PRBS7 (ps a cell)
      - 8.0, 6.7, 8.0
      - 3.2, 2.3, 3.2
      - 10.3, 9.1, 9.9
    * - replica's excess at codes 0, 32, 63 at its stimulus (ps a cell)
-     - 9.9, 13.0, 15.8
+     - 9.8, 13.0, 15.8
      - 7.2, 9.3, 11.5
-     - 12.3, 15.8, 19.9
+     - 12.2, 15.8, 19.9
    * - saturation levels of the CTLE, cell 1 and cells 2 to 4 (mV)
-     - 240.5, 165.3, 186.9
-     - 232.2, 145.9, 155.7
-     - 273.1, 156.0, 183.0
+     - 240.5, 165.2, 187.0
+     - 232.0, 145.9, 155.7
+     - 273.7, 156.0, 183.0
    * - dcode_main, dcode_rep from the logic
-     - 21, 20
+     - 20, 21
      - 20, 19
      - 18, 17
    * - main line's data delay at dcode_main (ps a cell)
-     - 57.6
+     - 57.1
      - 54.6
      - 57.5
    * - CTLE code, tap codes 0 to 4, dlev code
-     - 5, (−2, 15, 0, 2, 1), 8
-     - 5, (−3, 15, −2, 0, 3), 7
-     - 5, (−2, 15, −1, 1, 1), 8
+     - 5, (−1, 15, 0, 1, 1), 8
+     - 5, (−3, 15, −2, 0, 2), 7
+     - 5, (−2, 15, 0, 1, 1), 8
    * - PRBS7 eye height (mV) and width (UI), deterministic
-     - 239.9, 0.887
-     - 127.9, 0.812
-     - 284.4, 0.841
+     - 247.5, 0.886
+     - 137.2, 0.793
+     - 295.0, 0.849
    * - noise at the slicer input, 10 MHz to 40 GHz (mV rms)
-     - 2.63
-     - 2.45
-     - 2.97
+     - 2.60
+     - 2.42
+     - 2.95
    * - data slicer offset σ, taps' offset σ, 12 seeds each (mV)
-     - 2.20, 5.08
-     - 2.43, 4.95
-     - 2.35, 7.63
+     - 2.34, 4.95
+     - 2.16, 4.61
+     - 2.29, 7.04
    * - PRBS31 wander (mV rms)
-     - 1.39
-     - 0.61
-     - 1.68
+     - 1.40
+     - 0.57
+     - 1.80
    * - margin_mv, margin_ui at 1e-12, offset at ±3σ
-     - 158.2, 0.650
-     - 63.3, 0.480
-     - 190.8, 0.610
+     - 173.8, 0.668
+     - 69.4, 0.517
+     - 198.4, 0.618
    * - tap_timing_ui (worst tap peak against k × 62.5 ps)
-     - 0.342
-     - 0.530
-     - 0.455
+     - 0.374
+     - 0.528
+     - 0.347
    * - bring-up to READY (µs)
-     - 7.56
+     - 9.60
      - 7.52
      - 7.44
    * - bench run time on the shared machine, wall and CPU (minutes)
-     - 11.3, 27.3
-     - 10.5, 25.3
-     - 20.8, 45.4
+     - 10.1, 8.8
+     - 9.5, 9.1
+     - 9.8, 9.8
 
-The CTLE run at the swing takes 23 to 25 s of CPU a corner, the fits and the compressed pulses about 2 s more.
-On the compressed model the logic settles on CTLE code 5 at every corner (7, 6 and 7 on the linear model),
-where the model's eye is larger than at the codes of the linear model (239.9, 127.9 and 284.4 against 185.3,
-105.6 and 267.2 mV, section 5).
+The CTLE run at the swing takes 39, 42 and 50 s of CPU at tt, ss and ff, and the data slicer's offsets behind
+their taps and TIAs take 117, 119 and 127 s. The same bench at revision ccc4b94, with cell 1's input stage as
+the CTLE's only load and the slicers behind 500 Ω, took 11, 9 and 10 s and 31, 35 and 30 s on the same machine.
+With the real cells behind it the CTLE's level moved by −0.03, −0.16 and +0.57 mV. At ss and ff the logic kept its codes, but at tt its taps 0, 2 and 4 settled one step off, at (−1,
+15, 0, 1, 1) instead of (−2, 15, −1, 1, 0), which moved the tt eye from 264.1 to 247.5 mV and margin_mv from
+179.0 to 173.8 mV. On the compressed model the logic settles on CTLE code 5 at every corner (7, 6 and 7 on the
+linear model of revision 548a79e).
 
 The replica's excess at its stimulus is about twice the main line's on data, so the loop settles where the
 replica's two cells make 125 ps and the data's cells run 4.9 to 7.9 ps short in the model. The lane at the

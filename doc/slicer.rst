@@ -111,7 +111,8 @@ gives a negative offset.
 4. Results
 ==========
 
-The figures below are from the schematic at the three corners.
+The figures below are from the schematic at the three corners. The offset sigma comes from the offset bench at
+revision 175be70, each corner run alone with signoff sim.
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +149,9 @@ The figures below are from the schematic at the three corners.
      - 0.60
      - below 1
    * - offset sigma, 100 seeds (mV)
-     - 2.40
-     - 2.22
-     - 2.29
+     - 2.26
+     - 2.35
+     - 2.23
      - at most 6
    * - threshold at code 0 (mV)
      - 0.2
@@ -182,6 +183,11 @@ The figures below are from the schematic at the three corners.
      - 0.131
      - 0.207
      - not a row
+
+Behind 500 Ω a side, as the offset bench drove the slicers before, the same seeds gave 2.40, 2.22 and 2.29 mV
+in 179, 161 and 171 CPU s. Behind the tap and the TIA the bench takes 927, 1063 and 962 CPU s (15 to 18 minutes
+on one core), because every copy carries 127 tap devices and 12 TIA devices beside its 25. The worst sample
+reaches 6.7, 7.3 and 6.5 mV.
 
 The table holds the input common mode at 0.35 V. At ss the resolve time is 37.6 ps at 0.30 V and 30.1 ps at
 0.40 V, with noise estimates of 1.03 and 0.98 mV.
@@ -231,3 +237,7 @@ The failures below were met while sizing the cells, with their fixes.
        only the level of thp matters.
    * - The tracking loop started while the edac was still charging, after a transient with uic.
      - The threshold deck starts from the operating point with the loop node set by .ic.
+   * - The offset decks with each slicer behind its own tap and TIA stopped at 1.8 ns with the time step too
+       small at q0 when run at a 2 ps largest step.
+     - They run at 1 ps, and the search stops after 14 cycles instead of 20, which moved the offsets of 12
+       seeds at tt by 0.05 mV at most.
