@@ -184,9 +184,9 @@ revision 175be70, each corner run alone with signoff sim.
      - 0.207
      - not a row
 
-Behind 500 Ω a side, as the offset bench drove the slicers before, the same seeds gave 2.40, 2.22 and 2.29 mV
-in 179, 161 and 171 CPU s. Behind the tap and the TIA the bench takes 927, 1063 and 962 CPU s (15 to 18 minutes
-on one core), because every copy carries 127 tap devices and 12 TIA devices beside its 25. The worst sample
+Behind 500 Ω a side, as the offset bench of revision ccc4b94 drove the slicers, the same seeds gave 2.40, 2.22
+and 2.29 mV in 179, 161 and 171 CPU s on the same machine. Behind the tap and the TIA the bench takes 927, 1063
+and 962 CPU s (16 to 18 minutes on one core), because every copy carries 127 tap devices and 12 TIA devices beside its 25. The worst sample
 reaches 6.7, 7.3 and 6.5 mV.
 
 The table holds the input common mode at 0.35 V. At ss the resolve time is 37.6 ps at 0.30 V and 30.1 ps at
