@@ -67,8 +67,9 @@ as the slice's response at the swing, so the compression enters the statistical 
 the error-rate estimate assumes that other patterns compress as PRBS7 does.
 
 :math:`L_c` is fitted on a transient of 64 PRBS7 bits from the bench source through the channel into rx_term and
-the CTLE at code 7, which drives the line input as in the FFE: the coupling, tap 0 at full scale on the TIA, and
-cell 1's input transconductors on diode loads. The pad voltage of that run through the chain run's
+the CTLE at code 7, which drives the front of the FFE as in the lane. The coupling takes its bias from cell 1's
+output, cells 1 and 2 run with the decoder at the reference code, taps 0 and 1 at +15 and tap 2 at 0 sum into
+the TIA, and cell 3's input transconductors on diode loads follow cell 2. The pad voltage of that run through the chain run's
 :math:`V_0/V_{pad}` at code 7 gives the linear line input, which is shifted by the lag of the best
 cross-correlation (within ±30 ps) and compared with the line input by least squares over the bits after the
 16th. The same fit is made on cells 1 to 3 of the three line data runs (section 1.3), each cell against the
@@ -184,8 +185,8 @@ The following table lists each run, what the model takes from it and its size.
      - the data's delay a cell at the line's swing, the cells' saturation level
      - 3 × 5.3 ns at 2 ps
    * - CTLE at the swing
-     - bench source, channel, rx_term and CTLE at code 7 on the line input (coupling, tap 0 on the TIA, cell 1's
-       input stage), 64 PRBS7 bits
+     - bench source, channel, rx_term and CTLE at code 7 on the FFE's front (coupling, cells 1 and 2 at the
+       reference code, taps 0 to 2 on the TIA), 64 PRBS7 bits
      - the CTLE's saturation level
      - 1 × 6.6 ns at 2 ps
    * - error threshold
@@ -197,7 +198,7 @@ The following table lists each run, what the model takes from it and its size.
      - offset and hysteresis
      - 12 seeds
    * - slicer offset
-     - data slicer over fixed seeds, ramp at 8 GHz
+     - data slicer over fixed seeds behind its own tap and TIA, tracker at the tap's input at 8 GHz
      - offset at ±3σ in the margin
      - 12 seeds
    * - tap offset
@@ -209,9 +210,17 @@ The following table lists each run, what the model takes from it and its size.
      - rms noise at the slicer input
      - 1 operating point
 
-Thresholds are ramped rather than tracked for the two comparators, because the PD holds its last decision over
-a band of about 7 mV and the data slicer's decisions alternate over a band of a few mV near its threshold. The
-offset is the middle of the two switching points (each bracketed by the first and the last change on its ramp).
+The data slicer is driven as in the lane. Each mismatched copy takes the output of its own TIA, which sums tap 1
+at +15, and a tracker (first step 8 mV, ratio 0.7, floor 0.1 mV, 20 cycles) drives the tap's input through
+500 Ω a side. The copy's offset is the TIA's differential output at the slicer's rising clock edges, averaged
+over the last 4 cycles, so the tap and TIA gain does not enter it. The offset bench uses the same deck
+(slicer note, section 3).
+
+The PD's threshold is ramped rather than tracked, because the PD holds its last decision over a band of about
+7 mV. The offset is the middle of the two switching points (each bracketed by the first and the last change on
+its ramp). The error slicer's thresholds are still tracked with the edac behind 500 Ω a side, because behind a
+tap and the TIA the slicer's input reached only 301 mV at tt with 0.45 Vppd at the tap's input, below the
+threshold at code 31 (529 mV).
 
 3. Plant for the logic bench
 ============================
@@ -249,10 +258,9 @@ model-tables``). The keyword arguments of ``from_table`` are listed below.
 4. Figures
 ==========
 
-The figures below are model figures from the model bench on the schematic at tt, ss and ff, run by make
-model-tables on 2026-12-21 with the code of revision 62b65bb, which was not yet committed then, so the tables
-in tests/cases record 3ba78ec-dirty. The codes are those the logic reached in its bring-up on the model. The
-1e-12 margins are estimates that assume the noise, jitter and offsets listed with them.
+The figures below are model figures from the model bench on the schematic at tt, ss and ff, each run alone
+with signoff sim on the code of revision 175be70 on the shared machine. The codes are those the logic reached
+in its bring-up on the model. The 1e-12 margins are estimates that assume the noise, jitter and offsets listed with them.
 
 .. list-table::
    :header-rows: 1
@@ -264,68 +272,71 @@ in tests/cases record 3ba78ec-dirty. The codes are those the logic reached in it
    * - reference code (small signal nearest 62.5 ps)
      - 42
      - 36
-     - 43
+     - 47
    * - main line's excess at codes 0, 32, 63 on PRBS7 (ps a cell)
      - 8.0, 6.7, 8.0
      - 3.2, 2.3, 3.2
      - 10.3, 9.1, 9.9
    * - replica's excess at codes 0, 32, 63 at its stimulus (ps a cell)
-     - 9.9, 13.0, 15.8
+     - 9.8, 13.0, 15.8
      - 7.2, 9.3, 11.5
-     - 12.3, 15.8, 19.9
+     - 12.2, 15.8, 19.9
    * - saturation levels of the CTLE, cell 1 and cells 2 to 4 (mV)
-     - 240.5, 165.3, 186.9
-     - 232.2, 145.9, 155.7
-     - 273.1, 156.0, 183.0
+     - 240.5, 165.2, 187.0
+     - 232.0, 145.9, 155.7
+     - 273.7, 156.0, 183.0
    * - dcode_main, dcode_rep from the logic
-     - 21, 20
+     - 20, 21
      - 20, 19
      - 18, 17
    * - main line's data delay at dcode_main (ps a cell)
-     - 57.6
+     - 57.1
      - 54.6
      - 57.5
    * - CTLE code, tap codes 0 to 4, dlev code
-     - 5, (−2, 15, 0, 2, 1), 8
-     - 5, (−3, 15, −2, 0, 3), 7
-     - 5, (−2, 15, −1, 1, 1), 8
+     - 5, (−1, 15, 0, 1, 1), 8
+     - 5, (−3, 15, −2, 0, 2), 7
+     - 5, (−2, 15, 0, 1, 1), 8
    * - PRBS7 eye height (mV) and width (UI), deterministic
-     - 239.9, 0.887
-     - 127.9, 0.812
-     - 284.4, 0.841
+     - 247.5, 0.886
+     - 137.2, 0.793
+     - 295.0, 0.849
    * - noise at the slicer input, 10 MHz to 40 GHz (mV rms)
-     - 2.63
-     - 2.45
-     - 2.97
+     - 2.60
+     - 2.42
+     - 2.95
    * - data slicer offset σ, taps' offset σ, 12 seeds each (mV)
-     - 2.20, 5.08
-     - 2.43, 4.95
-     - 2.35, 7.63
+     - 2.34, 4.95
+     - 2.16, 4.61
+     - 2.29, 7.04
    * - PRBS31 wander (mV rms)
-     - 1.39
-     - 0.61
-     - 1.68
+     - 1.40
+     - 0.57
+     - 1.80
    * - margin_mv, margin_ui at 1e-12, offset at ±3σ
-     - 158.2, 0.650
-     - 63.3, 0.480
-     - 190.8, 0.610
+     - 173.8, 0.668
+     - 69.4, 0.517
+     - 198.4, 0.618
    * - tap_timing_ui (worst tap peak against k × 62.5 ps)
-     - 0.342
-     - 0.530
-     - 0.455
+     - 0.374
+     - 0.528
+     - 0.347
    * - bring-up to READY (µs)
-     - 7.56
+     - 9.60
      - 7.52
      - 7.44
    * - bench run time on the shared machine, wall and CPU (minutes)
-     - 11.3, 27.3
-     - 10.5, 25.3
-     - 20.8, 45.4
+     - 10.1, 8.8
+     - 9.5, 9.1
+     - 9.8, 9.8
 
-The CTLE run at the swing takes 23 to 25 s of CPU a corner, the fits and the compressed pulses about 2 s more.
-On the compressed model the logic settles on CTLE code 5 at every corner (7, 6 and 7 on the linear model),
-where the model's eye is larger than at the codes of the linear model (239.9, 127.9 and 284.4 against 185.3,
-105.6 and 267.2 mV, section 5).
+The CTLE run at the swing takes 39, 42 and 50 s of CPU at tt, ss and ff, and the data slicer's offsets behind
+their taps and TIAs take 117, 119 and 127 s. The same bench at revision ccc4b94, with cell 1's input stage as
+the CTLE's only load and the slicers behind 500 Ω, took 11, 9 and 10 s and 31, 35 and 30 s on the same machine.
+With the real cells behind it the CTLE's level moved by −0.03, −0.16 and +0.57 mV. At ss and ff the logic kept its codes, but at tt its taps 0, 2 and 4 settled one step off, at (−1,
+15, 0, 1, 1) instead of (−2, 15, −1, 1, 0), which moved the tt eye from 264.1 to 247.5 mV and margin_mv from
+179.0 to 173.8 mV. On the compressed model the logic settles on CTLE code 5 at every corner (7, 6 and 7 on the
+linear model of revision 548a79e).
 
 The replica's excess at its stimulus is about twice the main line's on data, so the loop settles where the
 replica's two cells make 125 ps and the data's cells run 4.9 to 7.9 ps short in the model. The lane at the

@@ -98,16 +98,21 @@ The slicer bench (benches/slicer.py) runs these measurements:
   rise.
 
 The offset bench (benches/offset.py) copies the slicer subcircuit 100 times and appends to every device a
-delvtrand drawn from N(0, 12 mV/√nfin), with numpy's default_rng seeded by the sample index. Each copy has its
-own clock buffer, source and tracking loop (first step 8 mV, ratio 0.7, floor 0.1 mV, 20 cycles), and the copies
-run in four decks of 25. The offset of a sample is the mean input over its last cycle, and sigma_mv is the
-sample standard deviation. Note that a positive delvtrand lowers a device's threshold, so a stronger inp device
+delvtrand drawn from N(0, 12 mV/√nfin), with numpy's default_rng seeded by the sample index. Each copy is driven
+as in the lane, from the output of its own TIA, which sums the current of tap 1 at +15. The tap's bias comes
+from a bias cell in its 1/(f C) view, one for every five copies. A tracking loop (first step 8 mV, ratio 0.7,
+floor 0.1 mV, 14 cycles) drives the tap's input through 500 Ω a side about the trip point of a self-biased
+inverter. Each copy has its own clock buffer, and the copies run in four decks of 25. The offset of a sample is
+the TIA's differential output at the slicer's rising clock edge, averaged over the last 4 edges, and the
+decisions of the last 7 cycles must include both values. sigma_mv is the sample standard deviation. Only the
+slicers carry mismatch. Note that a positive delvtrand lowers a device's threshold, so a stronger inp device
 gives a negative offset.
 
 4. Results
 ==========
 
-The figures below are from the schematic at the three corners.
+The figures below are from the schematic at the three corners. The offset sigma comes from the offset bench at
+revision 175be70, each corner run alone with signoff sim.
 
 .. list-table::
    :header-rows: 1
@@ -144,9 +149,9 @@ The figures below are from the schematic at the three corners.
      - 0.60
      - below 1
    * - offset sigma, 100 seeds (mV)
-     - 2.40
-     - 2.22
-     - 2.29
+     - 2.26
+     - 2.35
+     - 2.23
      - at most 6
    * - threshold at code 0 (mV)
      - 0.2
@@ -178,6 +183,11 @@ The figures below are from the schematic at the three corners.
      - 0.131
      - 0.207
      - not a row
+
+Behind 500 Ω a side, as the offset bench of revision ccc4b94 drove the slicers, the same seeds gave 2.40, 2.22
+and 2.29 mV in 179, 161 and 171 CPU s on the same machine. Behind the tap and the TIA the bench takes 927, 1063
+and 962 CPU s (16 to 18 minutes on one core), because every copy carries 127 tap devices and 12 TIA devices beside its 25. The worst sample
+reaches 6.7, 7.3 and 6.5 mV.
 
 The table holds the input common mode at 0.35 V. At ss the resolve time is 37.6 ps at 0.30 V and 30.1 ps at
 0.40 V, with noise estimates of 1.03 and 0.98 mV.
@@ -227,3 +237,7 @@ The failures below were met while sizing the cells, with their fixes.
        only the level of thp matters.
    * - The tracking loop started while the edac was still charging, after a transient with uic.
      - The threshold deck starts from the operating point with the loop node set by .ic.
+   * - The offset decks with each slicer behind its own tap and TIA stopped at 1.8 ns with the time step too
+       small at q0 when run at a 2 ps largest step.
+     - They run at 1 ps, and the search stops after 14 cycles instead of 20, which moved the offsets of 12
+       seeds at tt by 0.05 mV at most.
