@@ -19,6 +19,15 @@ TARGET       = 125e-12
 VOTE_LAG     = 100e-12
 CODES        = 64
 SUPPLIES     = ("vdd_stim", "vdd_line", "vdd_pd")
+# Power-up with a static clock. The line input's common mode settles through the self-bias resistors and
+# the cell with a time constant of about 8 us at ff_hot_low, so the run holds 120 us at a 20 ns largest step.
+RAMP          = 1e-6
+POWER_UP      = 120e-6
+POWER_STEP    = 20e-9
+SETTLE_WINDOW = 5e-6
+SETTLED_V     = 0.1e-3
+# largest difference between the powered-up levels and a run's own operating point
+AGREE_V       = 1e-3
 SIGNALS      = ("ckp", "ckn", "stimp", "stimn", "line0p", "line0n", "line1p", "line1n",
                 "line2p", "line2n", "cks", "vote", "vdd_stim", "vdd_line", "vdd_pd")
 
@@ -195,12 +204,13 @@ def split_supplies(text):
     return "\n".join(lines) + "\n"
 
 
-def clock_pwl(phase, stop=STOP):
-    """ck4 (phase 0) or ck4b (phase 1), at a rail until the first edge at START."""
+def clock_pwl(phase, stop=STOP, first=START, ramp=None):
+    """ck4 (phase 0) or ck4b (phase 1), at a rail until the first edge at FIRST. With RAMP the high
+    rail rises from 0 V with the supply over RAMP."""
     high = phase != 0
     level = 1.0 if high else 0.0
-    points = [(0.0, level)]
-    time = START
+    points = [(0.0, 0.0), (ramp, level)] if ramp else [(0.0, level)]
+    time = first
     while time < stop:
         level = 0.0 if high else 1.0
         points += [(time, 1.0 - level), (time + EDGE / 0.6, level)]
@@ -220,34 +230,86 @@ def coupling_ic(start):
     return f".ic v(xrep.line0p)={values['p']:.6f} v(xrep.line0n)={values['n']:.6f}"
 
 
-def deck(header, netlist, code, data_name, start=None, stop=STOP):
-    """One transient of the replica at CODE, its coupling capacitors charged from START when given."""
+def ramped(lines, ramp):
+    """Source lines with every DC value of a supply, reference or code line rising from zero over RAMP,
+    as they do when the part powers up. A line that is not a source with a braced value is kept."""
+    result = []
+    for line in lines:
+        fields = line.split()
+        if (len(fields) == 4 and fields[0][0].lower() in "vi" and fields[3].startswith("{")
+                and fields[3].endswith("}")):
+            line = f"{' '.join(fields[:3])} pwl(0 0 {ramp:.4e} {fields[3]})"
+        result.append(line)
+    return result
+
+
+def power_up_state(time, waves, clock_on=POWER_UP, settle=SETTLE_WINDOW, tolerance=SETTLED_V):
+    """Levels of WAVES (name to signal) at CLOCK_ON, the end of a power-up with a static clock. Each must
+    have moved by less than TOLERANCE over the SETTLE before it, or the power-up has not settled."""
+    state = {}
+    for name, signal in waves.items():
+        time, signal = _waveform(time, signal)
+        if not (time[0] <= clock_on - settle and clock_on <= time[-1] * (1 + 1e-9)):
+            raise MeasurementError("power-up record does not cover the settling window")
+        before, at = np.interp([clock_on - settle, clock_on], time, signal)
+        if abs(at - before) >= tolerance:
+            raise MeasurementError(f"{name} moved by {(at - before) * 1e3:.2f} mV in the last "
+                                   f"{settle * 1e6:.1f} us before the clock started")
+        state[name] = float(at)
+    return state
+
+
+def agreement(state, start, tolerance=AGREE_V):
+    """Largest difference between the powered-up levels STATE and the operating point START of the same
+    nets. A larger one than TOLERANCE means the operating point is not the state the part powers up to."""
+    names = ("line0", "stimp", "stimn")
+    missing = [name for name in names if name not in state or name not in start]
+    if missing:
+        raise MeasurementError(f"levels missing: {', '.join(missing)}")
+    worst = max(abs(state[name] - start[name]) for name in names)
+    if worst > tolerance:
+        raise MeasurementError(f"operating point lies {worst * 1e3:.2f} mV from the powered-up state")
+    return worst
+
+
+def deck(header, netlist, code, data_name, start=None, stop=STOP, power_up=False):
+    """One transient of the replica at CODE, its coupling capacitors charged from START when given. With
+    POWER_UP every supply, reference and code line rises from 0 V with every node at 0 V and the bias at
+    zero current, and the clock stays at its rails."""
     assembly = split_supplies(ASSEMBLY.read_text())
     initial = coupling_ic(start) if start else ""
+    ramp = RAMP if power_up else None
+    first = stop if power_up else START
+    analysis = f"tran {POWER_STEP:.4g} {stop:.9e} uic" if power_up else f"tran 0.5p {stop:.4e}"
     codes = "\n".join(f"vk{bit} k{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(code_levels(code)))
     bias = "\n".join(views.bias_view_lines(Path(netlist).read_text(), footers=views.FOOTERS - 2))
     saves = " ".join(["v(ckp)", "v(ckn)"] + [f"v(xrep.{name})" for name in SIGNALS[2:10]]
                      + ["v(xrep.xpd.cks)", "v(vote)"] + [f"i({name})" for name in SUPPLIES])
+    sources = "\n".join(ramped(["vdd_line vdd_line 0 {vdd}", "vdd_stim vdd_stim 0 {vdd}",
+                                   "vdd_pd   vdd_pd   0 {vdd}"], ramp) if ramp else
+                        ["vdd_line vdd_line 0 {vdd}", "vdd_stim vdd_stim 0 {vdd}", "vdd_pd   vdd_pd   0 {vdd}"])
+    references = ["vbias vbias 0 {vdd}", "ibstim vbias ib_stim {20u/rscale}", *codes.splitlines()]
+    load = ["vload vload 0 {vdd}"]
+    if ramp:
+        references, load = ramped(references, ramp), ramped(load, ramp)
+        bias = "\n".join(power_up_view(bias, ramp))
+    references = "\n".join(references)
     return f"""* replica at delay code {code}
 .include {header}
 .include {netlist}
 {assembly}
-vdd_line vdd_line 0 {{vdd}}
-vdd_stim vdd_stim 0 {{vdd}}
-vdd_pd   vdd_pd   0 {{vdd}}
+{sources}
 
 * ck4 from a 50 ohm source with 15 ps edges
-vckp ckps 0 pwl({clock_pwl(0, stop)})
-vckn ckns 0 pwl({clock_pwl(1, stop)})
+vckp ckps 0 pwl({clock_pwl(0, stop, first, ramp)})
+vckn ckns 0 pwl({clock_pwl(1, stop, first, ramp)})
 rckp ckps ckp 50
 rckn ckns ckn 50
 cwckp ckp 0 {{1f*cscale}}
 cwckn ckn 0 {{1f*cscale}}
 
 * bias and code
-vbias vbias 0 {{vdd}}
-ibstim vbias ib_stim {{20u/rscale}}
-{codes}
+{references}
 
 * the replica's footers on the bias cell's gate line, beside the four of the main line
 {bias}
@@ -255,7 +317,7 @@ ibstim vbias ib_stim {{20u/rscale}}
 xrep ckp ckn k0 k1 k2 k3 k4 k5 ib_stim vfoot vote voteb vdd_line 0 vdd_stim vdd_pd replica
 
 * logic input on the vote
-vload vload 0 {{vdd}}
+{load[0]}
 Nvp vote_in vote vload vload pmos_lvt l=20n nfin=2
 Nvn vote_in vote 0 0 nmos_lvt l=20n nfin=2
 cwvote vote 0 {{1f*cscale}}
@@ -263,11 +325,25 @@ cwvoteb voteb 0 {{1f*cscale}}
 {initial}
 
 .control
-tran 0.5p {stop:.4e}
+{analysis}
 wrdata {data_name} {saves}
 .endc
 .end
 """
+
+
+def power_up_view(text, ramp):
+    """The bias view's lines with its supply and reference ramped, its subcircuit kept as it is."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = True
+        kept = line if inside else ramped([line], ramp)[0]
+        if fields and fields[0].lower().startswith(".ends"):
+            inside = False
+        lines.append(kept)
+    return lines
 
 
 # ---------------------------------------------------------------------------
@@ -281,13 +357,25 @@ class Replica:
         self.waves = {}
         self.start = None
 
+    def power_up(self):
+        """Levels of the line input and the stimulus after a power-up from 0 V at code 0."""
+        name = "replica_power_up"
+        spice.run(deck(self.header, self.netlist, 0, f"{name}.txt", stop=POWER_UP, power_up=True), name,
+                  self.folder)
+        wave = spice.read_wrdata(self.folder / f"{name}.txt", SIGNALS)
+        state = power_up_state(wave["x"], {net: wave[net] for net in ("line0p", "line0n", "stimp", "stimn")})
+        return {"line0": state["line0p"], "stimp": state["stimp"], "stimn": state["stimn"]}
+
     def stimulus_start(self):
-        """Operating point and running means of the stimulus, from three periods of ck4 at code 0."""
+        """Operating point and running means of the stimulus, from three periods of ck4 at code 0, checked
+        against the levels the replica powers up to."""
+        state = self.power_up()
         name = "replica_start"
         stop = START + 3 * PERIOD
         spice.run(deck(self.header, self.netlist, 0, f"{name}.txt", stop=stop), name, self.folder)
         wave = spice.read_wrdata(self.folder / f"{name}.txt", SIGNALS)
         start = {"line0": wave["line0p"][0], "stimp": wave["stimp"][0], "stimn": wave["stimn"][0]}
+        self.agreement = agreement(state, start)
         for side in ("p", "n"):
             start[f"mean_{side}"] = time_mean(wave["x"], wave[f"stim{side}"], stop - 2 * PERIOD, stop)
         return start
@@ -335,8 +423,21 @@ class Replica:
         return {name: -time_mean(wave["x"], wave[name], STEADY, stop) * self.vdd for name in SUPPLIES}
 
 
-def main():
+def start_figures(replica):
+    start = replica.stimulus_start()
+    print(f"started = 1")
+    print(f"line0_v = {start['line0']:.5f}")
+    print(f"start_agreement_mv = {replica.agreement * 1e3:.4f}")
+
+
+def main(arguments):
     replica = Replica()
+    if arguments == ["--start"]:
+        start_figures(replica)
+        return 0
+    if arguments:
+        raise MeasurementError(f"unknown arguments {' '.join(arguments)}; the only option is --start")
+    start_figures(replica)
     code = first_long_code(replica.too_long)
     print(f"vote_code = {code}")
     if code in (0, CODES):
@@ -383,7 +484,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (spice.SimulationError, MeasurementError) as error:
         print(f"replica bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -338,3 +338,93 @@ def test_replica_dummy_taps_are_tap_loads():
     assert dummies == {"Xtap0": ["line0p", "line0n", "vdd", "vss", "tap_load"],
                        "Xtap1": ["line1p", "line1n", "vdd", "vss", "tap_load"],
                        "Xtap2": ["line2p", "line2n", "vdd", "vss", "tap_load"]}
+
+
+# ---------------------------------------------------------------------------
+# Power-up start
+# ---------------------------------------------------------------------------
+def test_ramped_sources_rise_from_zero():
+    lines = ["vdd_line vdd_line 0 {vdd}", "iref vref iref {20u/rscale}", "vclk clk 0 0",
+             "vm_foot0 rail f_0 0", "Rbias a b {500k*rscale}", "* vdd vdd 0 {vdd}"]
+    result = replica.ramped(lines, 1e-6)
+    assert result[0] == "vdd_line vdd_line 0 pwl(0 0 1.0000e-06 {vdd})"
+    assert result[1] == "iref vref iref pwl(0 0 1.0000e-06 {20u/rscale})"
+    assert result[2:] == lines[2:]
+
+
+def test_power_up_view_keeps_the_subcircuit():
+    text = "\n".join([".subckt bias_ac a b", "vx a b {vdd}", ".ends bias_ac", "vddbias vddbias 0 {vdd}"])
+    lines = replica.power_up_view(text, 2e-6)
+    assert lines[1] == "vx a b {vdd}"
+    assert lines[3] == "vddbias vddbias 0 pwl(0 0 2.0000e-06 {vdd})"
+
+
+def test_power_up_deck_starts_from_zero_with_a_static_clock(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in ("bias", "dcell")))
+    text = replica.deck("header.spice", netlist, 5, "wave.txt", stop=replica.POWER_UP, power_up=True)
+    assert "uic" in text and ".ic " not in text and ".nodeset" not in text
+    assert "vk0 k0 0 pwl(0 0 1.0000e-06 {1*vdd})" in text
+    assert "vk1 k1 0 pwl(0 0 1.0000e-06 {0*vdd})" in text
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0][0] in "vi" and fields[3].startswith("{"):
+            raise AssertionError(f"source without a ramp: {line}")
+    clock = text.split("vckn ckns 0 pwl(")[1].split(")")[0].split()
+    assert clock == ["0.0000e+00", "{0.0*vdd}", "1.0000e-06", "{1.0*vdd}"]
+
+
+def test_clock_ramps_with_the_supply_before_its_first_edge():
+    fields = replica.clock_pwl(1, stop=1e-9, first=0.5e-9, ramp=0.2e-9).split()
+    assert fields[:4] == ["0.0000e+00", "{0.0*vdd}", "2.0000e-10", "{1.0*vdd}"]
+    assert float(fields[4]) == pytest.approx(0.5e-9) and fields[7] == "{0.0*vdd}"
+
+
+def settling(tau, final=0.45, stop=120e-6):
+    time = np.linspace(0, stop, 12001)
+    return time, final - 0.2 * np.exp(-time / tau)
+
+
+def test_power_up_state_of_settled_levels():
+    time, line = settling(8e-6)
+    _, stim = settling(8e-6, final=0.26)
+    state = replica.power_up_state(time, {"line0p": line, "stimp": 0.26 - (stim - 0.26)})
+    assert state["line0p"] == pytest.approx(0.45, abs=1e-6)
+    assert state["stimp"] == pytest.approx(0.26, abs=1e-6)
+
+
+def test_power_up_state_refuses_a_drifting_level():
+    time, line = settling(30e-6)
+    with pytest.raises(replica.MeasurementError, match="line0p moved"):
+        replica.power_up_state(time, {"line0p": line})
+    falling = 0.9 - line
+    with pytest.raises(replica.MeasurementError, match="moved by -"):
+        replica.power_up_state(time, {"line0p": falling})
+
+
+@pytest.mark.parametrize("time, signal", [
+    (np.linspace(0, 100e-6, 100), np.ones(100)),
+    (np.linspace(0, 120e-6, 100), np.full(100, np.nan)),
+    (np.linspace(0, 120e-6, 100), np.ones(99)),
+])
+def test_power_up_state_refuses_short_or_garbled_input(time, signal):
+    with pytest.raises(replica.MeasurementError):
+        replica.power_up_state(time, {"line0p": signal})
+
+
+def test_agreement_of_operating_point_and_power_up():
+    state = {"line0": 0.4587, "stimp": 0.2582, "stimn": 0.3863}
+    close = {"line0": 0.4588, "stimp": 0.2580, "stimn": 0.3863}
+    assert replica.agreement(state, close) == pytest.approx(0.2e-3, abs=1e-9)
+    assert replica.agreement(close, state) == pytest.approx(0.2e-3, abs=1e-9)
+    false_solution = dict(close, stimn=-3.5e23)
+    with pytest.raises(replica.MeasurementError, match="operating point"):
+        replica.agreement(state, false_solution)
+    with pytest.raises(replica.MeasurementError, match="missing"):
+        replica.agreement(state, {"line0": 0.4587})
+
+
+def test_bench_refuses_unknown_arguments(monkeypatch):
+    monkeypatch.setattr(replica, "Replica", lambda: None)
+    with pytest.raises(replica.MeasurementError, match="--start"):
+        replica.main(["--capture"])
