@@ -20,11 +20,12 @@ VOTE_LAG     = 100e-12
 CODES        = 64
 SUPPLIES     = ("vdd_stim", "vdd_line", "vdd_pd")
 # Power-up with a static clock. The line input's common mode settles through the self-bias resistors and
-# the cell with a time constant of about 8 us at ff_hot_low, so the run holds 120 us at a 20 ns largest step.
+# the cell with a time constant of 8 us at ff_hot_low and 20 us at tt, so the run holds 400 us at a 100 ns
+# largest step.
 RAMP          = 1e-6
-POWER_UP      = 120e-6
-POWER_STEP    = 20e-9
-SETTLE_WINDOW = 5e-6
+POWER_UP      = 400e-6
+POWER_STEP    = 100e-9
+SETTLE_WINDOW = 20e-6
 SETTLED_V     = 0.1e-3
 # largest difference between the powered-up levels and a run's own operating point
 AGREE_V       = 1e-3

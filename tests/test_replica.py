@@ -380,7 +380,7 @@ def test_clock_ramps_with_the_supply_before_its_first_edge():
     assert float(fields[4]) == pytest.approx(0.5e-9) and fields[7] == "{0.0*vdd}"
 
 
-def settling(tau, final=0.45, stop=120e-6):
+def settling(tau, final=0.45, stop=replica.POWER_UP):
     time = np.linspace(0, stop, 12001)
     return time, final - 0.2 * np.exp(-time / tau)
 
@@ -394,7 +394,7 @@ def test_power_up_state_of_settled_levels():
 
 
 def test_power_up_state_refuses_a_drifting_level():
-    time, line = settling(30e-6)
+    time, line = settling(200e-6)
     with pytest.raises(replica.MeasurementError, match="line0p moved"):
         replica.power_up_state(time, {"line0p": line})
     falling = 0.9 - line
@@ -403,9 +403,9 @@ def test_power_up_state_refuses_a_drifting_level():
 
 
 @pytest.mark.parametrize("time, signal", [
-    (np.linspace(0, 100e-6, 100), np.ones(100)),
-    (np.linspace(0, 120e-6, 100), np.full(100, np.nan)),
-    (np.linspace(0, 120e-6, 100), np.ones(99)),
+    (np.linspace(0, 0.9 * replica.POWER_UP, 100), np.ones(100)),
+    (np.linspace(0, replica.POWER_UP, 100), np.full(100, np.nan)),
+    (np.linspace(0, replica.POWER_UP, 100), np.ones(99)),
 ])
 def test_power_up_state_refuses_short_or_garbled_input(time, signal):
     with pytest.raises(replica.MeasurementError):
