@@ -25,6 +25,7 @@ SUPPLIES     = ("vdd_stim", "vdd_line", "vdd_pd")
 RAMP          = 1e-6
 POWER_UP      = 400e-6
 POWER_STEP    = 100e-9
+RAMP_POINTS   = 50
 SETTLE_WINDOW = 20e-6
 SETTLED_V     = 0.1e-3
 # largest difference between the powered-up levels and a run's own operating point
@@ -233,13 +234,17 @@ def coupling_ic(start):
 
 def ramped(lines, ramp):
     """Source lines with every DC value of a supply, reference or code line rising from zero over RAMP,
-    as they do when the part powers up. A line that is not a source with a braced value is kept."""
+    as they do when the part powers up. A line that is not a source with a braced value is kept. The ramp
+    has RAMP_POINTS corners, because ngspice loses the start-up at a 100 ns step unless the corners hold
+    its steps to 20 ns while the supply rises."""
     result = []
     for line in lines:
         fields = line.split()
         if (len(fields) == 4 and fields[0][0].lower() in "vi" and fields[3].startswith("{")
                 and fields[3].endswith("}")):
-            line = f"{' '.join(fields[:3])} pwl(0 0 {ramp:.4e} {fields[3]})"
+            points = " ".join(f"{ramp * k / RAMP_POINTS:.4e} {{{k / RAMP_POINTS:g}*{fields[3][1:-1]}}}"
+                              for k in range(1, RAMP_POINTS + 1))
+            line = f"{' '.join(fields[:3])} pwl(0 0 {points})"
         result.append(line)
     return result
 

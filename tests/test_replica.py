@@ -347,8 +347,14 @@ def test_ramped_sources_rise_from_zero():
     lines = ["vdd_line vdd_line 0 {vdd}", "iref vref iref {20u/rscale}", "vclk clk 0 0",
              "vm_foot0 rail f_0 0", "Rbias a b {500k*rscale}", "* vdd vdd 0 {vdd}"]
     result = replica.ramped(lines, 1e-6)
-    assert result[0] == "vdd_line vdd_line 0 pwl(0 0 1.0000e-06 {vdd})"
-    assert result[1] == "iref vref iref pwl(0 0 1.0000e-06 {20u/rscale})"
+    fields = result[0].split()
+    assert fields[:5] == ["vdd_line", "vdd_line", "0", "pwl(0", "0"]
+    times = [float(value) for value in fields[5::2]]
+    assert len(times) == replica.RAMP_POINTS and times[-1] == pytest.approx(1e-6)
+    assert np.allclose(np.diff(times), 1e-6 / replica.RAMP_POINTS)
+    assert fields[6] == "{0.02*vdd}" and fields[-1] == "{1*vdd})"
+    assert result[1].startswith("iref vref iref pwl(0 0 2.0000e-08 {0.02*20u/rscale}")
+    assert result[1].endswith("1.0000e-06 {1*20u/rscale})")
     assert result[2:] == lines[2:]
 
 
@@ -356,7 +362,7 @@ def test_power_up_view_keeps_the_subcircuit():
     text = "\n".join([".subckt bias_ac a b", "vx a b {vdd}", ".ends bias_ac", "vddbias vddbias 0 {vdd}"])
     lines = replica.power_up_view(text, 2e-6)
     assert lines[1] == "vx a b {vdd}"
-    assert lines[3] == "vddbias vddbias 0 pwl(0 0 2.0000e-06 {vdd})"
+    assert lines[3].startswith("vddbias vddbias 0 pwl(0 0 4.0000e-08 {0.02*vdd}")
 
 
 def test_power_up_deck_starts_from_zero_with_a_static_clock(tmp_path):
@@ -364,8 +370,8 @@ def test_power_up_deck_starts_from_zero_with_a_static_clock(tmp_path):
     netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in ("bias", "dcell")))
     text = replica.deck("header.spice", netlist, 5, "wave.txt", stop=replica.POWER_UP, power_up=True)
     assert "uic" in text and ".ic " not in text and ".nodeset" not in text
-    assert "vk0 k0 0 pwl(0 0 1.0000e-06 {1*vdd})" in text
-    assert "vk1 k1 0 pwl(0 0 1.0000e-06 {0*vdd})" in text
+    assert "vk0 k0 0 pwl(0 0 2.0000e-08 {0.02*1*vdd}" in text
+    assert "vk1 k1 0 pwl(0 0 2.0000e-08 {0.02*0*vdd}" in text
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 4 and fields[0][0] in "vi" and fields[3].startswith("{"):
