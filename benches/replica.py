@@ -20,11 +20,13 @@ VOTE_LAG     = 100e-12
 CODES        = 64
 SUPPLIES     = ("vdd_stim", "vdd_line", "vdd_pd")
 # Power-up with a static clock. The line input's common mode settles through the self-bias resistors and
-# the cell with a time constant of 8 us at ff_hot_low and 20 us at tt, so the run holds 400 us at a 100 ns
-# largest step.
+# the cell with a time constant of 8 us at ff_hot_low, 20 us at tt and about 150 us at ss_cold, so the run
+# holds 2 ms at a 200 ns largest step.
 RAMP          = 1e-6
-POWER_UP      = 400e-6
-POWER_STEP    = 100e-9
+POWER_UP      = 2e-3
+POWER_STEP    = 200e-9
+SETTLE_WINDOW = 50e-6
+SETTLED_V     = 0.1e-3
 RAMP_POINTS   = 50
 SETTLE_WINDOW = 20e-6
 SETTLED_V     = 0.1e-3
@@ -433,7 +435,7 @@ def start_figures(replica):
     start = replica.stimulus_start()
     print(f"started = 1")
     print(f"line0_v = {start['line0']:.5f}")
-    print(f"start_agreement_mv = {replica.agreement * 1e3:.4f}")
+    print(f"start_agreement_mv = {replica.agreement * 1e3:.4g}")
 
 
 def main(arguments):

@@ -400,7 +400,7 @@ def test_power_up_state_of_settled_levels():
 
 
 def test_power_up_state_refuses_a_drifting_level():
-    time, line = settling(200e-6)
+    time, line = settling(2e-3)
     with pytest.raises(replica.MeasurementError, match="line0p moved"):
         replica.power_up_state(time, {"line0p": line})
     falling = 0.9 - line
