@@ -68,6 +68,17 @@ bench therefore measures the operating point and the running mean of each stimul
 and starts every later run with ``.ic`` on line0p and line0n at the self-bias level plus the step from the running
 mean to the static level.
 
+Before that run the bench powers the replica up as the part starts. Every supply, the reference currents and the
+code lines rise from 0 V in 50 steps over 1 µs with every node at 0 V (``uic``) and the bias loop at zero
+current, and the clock is held at its rails for 2 ms. The line input's common mode settles through the self-bias
+resistors and the cell with a time constant of about 8 µs at ff_hot_low, 20 µs at tt and 150 µs at ss_cold,
+so the bench requires line0p, line0n, stimp and stimn to move by less than 0.1 mV over the last 50 µs. The
+operating point of the first clocked run must then lie within 1 mV of these levels, or the bench fails. The
+short variant ``replica.py --start`` stops there and prints started and start_agreement_mv, which the crossed
+configuration judges at the four crossed corners. Note that the ramp needs its 20 ns steps, because ngspice
+stops with a time step too small while the supply rises when the ramp is one straight segment taken at a
+100 ns largest step.
+
 1.4 Phase detector (pd)
 -----------------------
 
@@ -296,6 +307,52 @@ run yet.
 The replica now captures at ss, where on the NMOS constant-gm loop and the 0.29 Vppd stimulus two cells took
 more than 125 ps at code 0.
 
+3.3 Start-up at the crossed corners
+-----------------------------------
+
+The figures below come from ``signoff sim signoff/crossed.toml replica_start`` (schematic, revision d1db788).
+The difference is the largest one between the powered-up levels and the operating point of the first clocked
+run, over line0p, stimp and stimn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 14 14 8
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+     - Unit
+   * - Started
+     - 1
+     - 1
+     - 1
+     - 1
+     -
+   * - Line input level after power-up
+     - 0.38007
+     - 0.45868
+     - 0.43082
+     - 0.46698
+     - V
+   * - Difference from the operating point
+     - 0.00011
+     - 0.0000026
+     - 0.0000033
+     - 0.0000018
+     - mV
+   * - CPU of the bench
+     - 89.2
+     - 78.9
+     - 84.3
+     - 80.9
+     - s
+
+The whole replica bench at ff_hot_low captures at code 26 with a lock error of 2.306 ps a cell and 2.539 mW
+(benches/corners_crossed.py on revision ccc4b94, schematic, 428 CPU s). Its clocked runs are the same decks as
+on the present revision.
+
 4. Open points
 ==============
 
@@ -347,6 +404,16 @@ The following failures were met while designing and are fixed in the present cel
    * - PD sampling instant from an ideal-source bench was 10 ps late
      - Most likely the kickback of the input pair into the cell output, which ideal sources do not show
      - The sampling instant is read in the replica where the vote changes sign
+   * - Replica start transient stopped at its first time point at ff_hot_low (time step too small at
+       xrep.xcell2.t1b) when each cell held its own code decoder
+     - The solver, not the circuit. Dynamic gmin stepping ended on a false operating point with the decoder
+       output t1 of cell 1 at −3.5e23 V. The same deck powered up from 0 V for 120 µs settles to the levels of
+       the present cells (line0 0.4587 V, stimulus 0.2582 and 0.3863 V), and its operating point is right with
+       ``.option noopiter`` or with source stepping. One cell with its decoder, and the decoder alone, also
+       solve correctly (isolating runs on the cells of revision 73ca71f, schematic)
+     - On the present replica, whose two cells share one dcode, the operating point of the first clocked run
+       agrees with the powered-up levels within 0.03 mV at ff_hot_low. The bench powers up first and checks
+       that run against it, so a false operating point fails the bench with its cause
    * - Replica never captured at ss
      - The NMOS constant-gm loop gave the cells 22.45 µA at ss, 110 °C against the 34.3 µA their own gm needs,
        and the 0.29 Vppd stimulus added its large-signal excess, so two cells took more than 125 ps at code 0
