@@ -288,7 +288,10 @@ def deck(header, netlist, code, data_name, start=None, stop=STOP, power_up=False
     initial = coupling_ic(start) if start else ""
     ramp = RAMP if power_up else None
     first = stop if power_up else START
-    analysis = f"tran {POWER_STEP:.4g} {stop:.9e} uic" if power_up else f"tran 0.5p {stop:.4e}"
+    # Gear integration damps the stiff nodes (ck4 behind 50 ohm on 1 fF) that ring under the trapezoidal
+    # rule at the power-up's long steps.
+    analysis = (f".option method=gear\n.control\ntran {POWER_STEP:.4g} {stop:.9e} uic" if power_up
+                else f".control\ntran 0.5p {stop:.4e}")
     codes = "\n".join(f"vk{bit} k{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(code_levels(code)))
     bias = "\n".join(views.bias_view_lines(Path(netlist).read_text(), footers=views.FOOTERS - 2))
     saves = " ".join(["v(ckp)", "v(ckn)"] + [f"v(xrep.{name})" for name in SIGNALS[2:10]]
@@ -332,7 +335,6 @@ cwvote vote 0 {{1f*cscale}}
 cwvoteb voteb 0 {{1f*cscale}}
 {initial}
 
-.control
 {analysis}
 wrdata {data_name} {saves}
 .endc

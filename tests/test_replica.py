@@ -358,6 +358,14 @@ def test_ramped_sources_rise_from_zero():
     assert result[2:] == lines[2:]
 
 
+def test_clocked_deck_keeps_the_trapezoidal_rule(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in ("bias", "dcell")))
+    text = replica.deck("header.spice", netlist, 5, "wave.txt")
+    assert "method=gear" not in text and "uic" not in text
+    assert ".control\ntran 0.5p 2.5000e-09\n" in text
+
+
 def test_power_up_view_keeps_the_subcircuit():
     text = "\n".join([".subckt bias_ac a b", "vx a b {vdd}", ".ends bias_ac", "vddbias vddbias 0 {vdd}"])
     lines = replica.power_up_view(text, 2e-6)
@@ -370,6 +378,7 @@ def test_power_up_deck_starts_from_zero_with_a_static_clock(tmp_path):
     netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in ("bias", "dcell")))
     text = replica.deck("header.spice", netlist, 5, "wave.txt", stop=replica.POWER_UP, power_up=True)
     assert "uic" in text and ".ic " not in text and ".nodeset" not in text
+    assert ".option method=gear\n.control\ntran " in text
     assert "vk0 k0 0 pwl(0 0 2.0000e-08 {0.02*1*vdd}" in text
     assert "vk1 k1 0 pwl(0 0 2.0000e-08 {0.02*0*vdd}" in text
     for line in text.splitlines():
