@@ -237,8 +237,7 @@ def coupling_ic(start):
 def ramped(lines, ramp):
     """Source lines with every DC value of a supply, reference or code line rising from zero over RAMP,
     as they do when the part powers up. A line that is not a source with a braced value is kept. The ramp
-    has RAMP_POINTS corners, because ngspice loses the start-up at a 100 ns step unless the corners hold
-    its steps to 20 ns while the supply rises."""
+    has RAMP_POINTS corners, which hold ngspice's steps to 20 ns while the supply rises."""
     result = []
     for line in lines:
         fields = line.split()

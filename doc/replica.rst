@@ -75,9 +75,10 @@ resistors and the cell with a time constant of about 8 µs at ff_hot_low, 20 µs
 so the bench requires line0p, line0n, stimp and stimn to move by less than 0.1 mV over the last 50 µs. The
 operating point of the first clocked run must then lie within 1 mV of these levels, or the bench fails. The
 short variant ``replica.py --start`` stops there and prints started and start_agreement_mv, which the crossed
-configuration judges at the four crossed corners. Note that the ramp needs its 20 ns steps, because ngspice
-stops with a time step too small while the supply rises when the ramp is one straight segment taken at a
-100 ns largest step.
+configuration judges at the four crossed corners. Note that the power-up is integrated with the Gear rule and
+its ramp has corners every 20 ns. With the trapezoidal rule or a straight ramp at its 200 ns largest step,
+ngspice stops with a time step too small while the supply rises (at ck4, whose 50 Ω and 1 fF ring at long
+steps).
 
 1.4 Phase detector (pd)
 -----------------------
@@ -310,7 +311,7 @@ more than 125 ps at code 0.
 3.3 Start-up at the crossed corners
 -----------------------------------
 
-The figures below come from ``signoff sim signoff/crossed.toml replica_start`` (schematic, revision d1db788).
+The figures below come from ``signoff sim signoff/crossed.toml replica_start`` (schematic, revision 693058e).
 The difference is the largest one between the powered-up levels and the operating point of the first clocked
 run, over line0p, stimp and stimn.
 
@@ -338,20 +339,20 @@ run, over line0p, stimp and stimn.
      - V
    * - Difference from the operating point
      - 0.00011
-     - 0.0000026
-     - 0.0000033
-     - 0.0000018
+     - 0.0000014
+     - 0.0000005
+     - 0.0000008
      - mV
    * - CPU of the bench
-     - 89.2
-     - 78.9
-     - 84.3
-     - 80.9
+     - 87.5
+     - 84.1
+     - 87.1
+     - 84.0
      - s
 
 The whole replica bench at ff_hot_low captures at code 26 with a lock error of 2.306 ps a cell and 2.539 mW
 (benches/corners_crossed.py on revision ccc4b94, schematic, 428 CPU s). Its clocked runs are the same decks as
-on the present revision.
+on the present revision, whose power-up adds about 90 CPU s to the whole bench at each corner.
 
 4. Open points
 ==============
