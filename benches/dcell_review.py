@@ -50,7 +50,7 @@ def main(kind):
 
     start = views.bias_operating_point(header, netlist, folder)
     print(f"bias view: loop {start['loop_ua']:.2f} uA a branch, vfoot {start['node_vfoot']:.4f} V")
-    print(f"stand-in: tap input {views.TAP_INPUT_FF} fF a side, next cell is a copy of the dcell input stage")
+    print(f"loads: a tap cell on each of the {views.CELLS + 1} line nodes, tap {views.MAIN_TAP} at +15 into the TIA")
 
     log, band, gain_dc, gain_8 = views.line_sweep(header, netlist, folder, CODES, start, "review_line")
     current = spice.measures(log, ["i(vdd)"])["i(vdd)"]

@@ -70,7 +70,7 @@ def main():
     print(f"bias view: loop {start['loop_ua']:.2f} uA a branch, vfoot {start['node_vfoot']:.4f} V, "
           f"cell trip point {start['trip']:.4f} V")
     print(f"loop_ua = {start['loop_ua']:.3f}")
-    print(f"stand-in: tap input {views.TAP_INPUT_FF} fF a side, next cell is a copy of the dcell input stage")
+    print(f"loads: a tap cell on each of the {views.CELLS + 1} line nodes, tap {views.MAIN_TAP} at +15 into the TIA")
 
     log, band, gain_dc, gain_8 = views.line_sweep(header, netlist, folder, CODES, start, "delay_line")
     values = spice.measures(log, ["i(vdd)", "v(vfoot)"])

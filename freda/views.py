@@ -51,14 +51,16 @@ def bias_instance(netlist_text, instance, subckt="bias", clk="clk", vdd="vdd", v
     return f"{instance} " + " ".join(nets.get(port, f"o_{port}") for port in ports) + f" {subckt}"
 
 
-def output_loads(footer, vfoot="vfoot", footers=FOOTERS, ammeters=True):
+def output_loads(footer, vfoot="vfoot", footers=FOOTERS, ammeters=True, taken=()):
     """Each current output into a diode NMOS, as its block takes it, and the gate line loaded by the
-    footers of the line and the replica."""
+    footers of the line and the replica. The outputs in TAKEN end at t_NAME, where the deck places the
+    block's own cell."""
     lines = []
     for name in OUTPUTS:
         lines += [f"cw_{name} o_{name} 0 {{1f*cscale}}",
-                  f"vm_{name} o_{name} t_{name} 0",
-                  f"nd_{name} t_{name} t_{name} 0 0 nmos_lvt l=20n nfin=2"]
+                  f"vm_{name} o_{name} t_{name} 0"]
+        if name not in taken:
+            lines.append(f"nd_{name} t_{name} t_{name} 0 0 nmos_lvt l=20n nfin=2")
     lines += [f"cw_vfoot {vfoot} 0 {{{footers}f*cscale}}"]
     for cell in range(footers):
         if ammeters:
@@ -186,17 +188,17 @@ def drop_clock_logic(lines, gates, rails=("vdd", "vss")):
     return kept
 
 
-def bias_view_lines(netlist_text, instance="xbias", footers=FOOTERS - 4):
+def bias_view_lines(netlist_text, instance="xbias", footers=FOOTERS - 4, taken=()):
     """The 1/(f C) view of the bias cell on its own supply vddbias, with its reference, a static clock,
-    its output loads and FOOTERS footers on vfoot for the cells that the deck leaves out (by default the
-    two replica cells beside a deck of the four main cells)."""
+    its output loads (but those in TAKEN, see output_loads) and FOOTERS footers on vfoot for the cells that
+    the deck leaves out (by default the two replica cells beside a deck of the four main cells)."""
     return [ac_view(netlist_text),
             "vddbias vddbias 0 {vdd}",
             "vrefsup vref 0 {vdd}",
             "iref vref iref {20u/rscale}",
             "vclk clk 0 0",
             bias_instance(netlist_text, instance, subckt="bias_ac", vdd="vddbias"),
-            *output_loads(footer_fins(netlist_text), footers=footers, ammeters=False)]
+            *output_loads(footer_fins(netlist_text), footers=footers, ammeters=False, taken=taken)]
 
 
 def bias_operating_point(header, netlist, folder=None, instance="xbias"):
@@ -231,8 +233,10 @@ def switched_farads(netlist_text):
 # Delay line
 # ---------------------------------------------------------------------------
 CELLS        = 4
-TAP_INPUT_FF = 2.0
 SOURCE_OHM   = 200
+# The FFE's taps hang on line nodes 0 to 4, the main tap (tap 1) at +15 and the others at code 0.
+TAP_BIASES   = tuple(f"i_tap{tap}" for tap in range(CELLS + 1))
+MAIN_TAP     = 1
 
 
 def phase_delay(freq, response, at):
@@ -329,12 +333,34 @@ def input_stage_load(prefix, inp, inn, supply, fins):
     return text
 
 
-def line_cells(netlist_text, trip, cells=CELLS, code=None):
-    """Source coupling, the cells with tap stand-ins and wire loads, the next-cell stand-in and the
-    start values. The first input self-biases from cell 1's output, as in the FFE assembly."""
-    fins = input_fins(netlist_text)
+def tap_loads(nodes, supply):
+    """One tap cell on each line node of NODES, wired as in the FFE onto a summing bus into the TIA, all on
+    SUPPLY. Each tap's ibias takes the bias view's output t_i_tapN (output_loads with TAP_BIASES taken)."""
+    text = []
+    for tap, node in enumerate(nodes):
+        sign, magnitude = ("0", supply) if tap == MAIN_TAP else ("0", "0")
+        text += [f"xtap{tap} {node}p {node}n sump sumn {sign} {' '.join([magnitude] * 4)} t_i_tap{tap} "
+                 f"{supply} 0 tap",
+                 f"csum{tap}p sump 0 {{1f*cscale}}",
+                 f"csum{tap}n sumn 0 {{1f*cscale}}"]
+    text += [f"xtia sump sumn tiap tian {supply} 0 tia",
+             "ctiap tiap 0 {1f*cscale}",
+             "ctian tian 0 {1f*cscale}"]
+    return text
+
+
+def line_cells(netlist_text, trip, cells=CELLS, code=None, supply="vdd", tap_supply="vdt", start_values=True):
+    """Source coupling, the cells with their taps and wire loads, and the start values (left out when
+    START_VALUES is false). The first input self-biases from cell 1's output, as in the FFE assembly. CODE
+    None gives code sources for alter, an integer code lines that rise to CODE after the first operating
+    point, and a string of six characters 0 and 1 (k5 first) code lines tied to the rails. The taps and TIA
+    sit on TAP_SUPPLY, so the supply current of SUPPLY is the cells'."""
     if code is None:
         text = [f"vk{bit} k{bit} 0 0" for bit in range(6)]
+    elif isinstance(code, str):
+        if len(code) != 6 or set(code) - {"0", "1"}:
+            raise ValueError(f"code {code!r} is not six bits")
+        text = [f"rk{bit} k{bit} {supply if code[5 - bit] == '1' else 0} 1" for bit in range(6)]
     else:
         # The code lines rise after the first operating point, which at ss, -10 C and code 63 ran into NaN.
         # Only capacitance switches in, so the line is settled long before the sine is measured.
@@ -351,26 +377,26 @@ def line_cells(netlist_text, trip, cells=CELLS, code=None):
 
     # one decoder for the line, its lines wired along the cells
     thermometer = " ".join(f"t{line}" for line in range(1, 8))
-    text += [f"xcode k3 k4 k5 {thermometer} vdd 0 dcode"]
+    text += [f"xcode k3 k4 k5 {thermometer} {supply} 0 dcode"]
     text += [f"cwt{line} t{line} 0 {{1f*cscale*dlwire}}" for line in range(1, 8)]
 
+    nodes = [f"i{cell}" for cell in range(1, cells + 1)] + ["l"]
     for cell in range(1, cells + 1):
-        nxt = f"i{cell + 1}" if cell < cells else "l"
-        text += [f"x{cell} i{cell}p i{cell}n {nxt}p {nxt}n k0 k1 k2 {thermometer} vfoot vdd 0 dcell"]
-        for side in "pn":
-            text += [f"ctap{cell}{side} {nxt}{side} 0 {{{TAP_INPUT_FF}f*cscale}}",
-                     f"cw{cell}{side} {nxt}{side} 0 {{1f*cscale*dlwire}}"]
-    text += ["cwip i1p 0 {1f*cscale*dlwire}", "cwin i1n 0 {1f*cscale*dlwire}"]
+        text += [f"x{cell} {nodes[cell - 1]}p {nodes[cell - 1]}n {nodes[cell]}p {nodes[cell]}n k0 k1 k2 "
+                 f"{thermometer} vfoot {supply} 0 dcell"]
+    text += [f"cw{node}{side} {node}{side} 0 {{1f*cscale*dlwire}}" for node in nodes for side in "pn"]
 
-    # next-cell stand-in: the cell's input transconductors on diode loads
-    text += input_stage_load("l", "lp", "ln", "vdl", fins)
-    text.append("vdl vdl 0 {vdd}")
+    # the line ends in the last tap alone, as in the FFE
+    text += tap_loads(nodes, tap_supply)
+    if tap_supply != supply:
+        text.append(f"v{tap_supply} {tap_supply} 0 {{vdd}}")
+    if not start_values:
+        return text
 
     # Start every operating point at the trip point, because from ngspice's own guess it can settle
     # in a second solution with one section's X node near vdd.
     signal, plates = start_nets(netlist_text)
-    starts = [f"v(i{cell}{side})={trip:.4f}" for cell in range(1, cells + 1) for side in "pn"]
-    starts += [f"v(l{side})={trip:.4f}" for side in "pn"]
+    starts = [f"v({node}{side})={trip:.4f}" for node in nodes for side in "pn"]
     starts.append(f"v(linebias)={trip:.4f}")
     for cell in range(1, cells + 1):
         starts += [f"v(x{cell}.{net})={trip:.4f}" for net in signal]
@@ -605,7 +631,7 @@ def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", op
             f".include {header}",
             f".include {netlist}",
             "vdd vdd 0 {vdd}",
-            *bias_view_lines(text_netlist),
+            *bias_view_lines(text_netlist, taken=TAP_BIASES),
             "vsp sp 0 dc 0 ac 0.5",
             "vsn sn 0 dc 0 ac -0.5",
             *cells_text,
@@ -746,7 +772,7 @@ def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, 
             "cclk clk 0 {1f*cscale}",
             "vddbias vddbias 0 {vdd}",
             bias_instance(text_netlist, "xbias", vdd="vddbias"),
-            *output_loads(footer_fins(text_netlist), footers=FOOTERS - 4, ammeters=False),
+            *output_loads(footer_fins(text_netlist), footers=FOOTERS - 4, ammeters=False, taken=TAP_BIASES),
             *sources,
             *line_cells(text_netlist, trip, cells, code=code),
             settled_ic(start, "xbias") + f" v(vfoot)={start['node_vfoot']:.6g}",

@@ -349,3 +349,40 @@ def test_line_has_one_decoder_wired_to_every_cell():
         assert [taken[line] for line in thermometer] == [driven[line] for line in thermometer]
         assert [taken[f"k{bit}"] for bit in range(3)] == ["k0", "k1", "k2"]
     assert [driven[f"k{bit}"] for bit in range(3, 6)] == ["k3", "k4", "k5"]
+
+
+def test_every_line_node_carries_one_tap_and_the_line_ends_in_the_last():
+    netlist = ROOT / "build" / "xschem" / "dcell.spice"
+    lines = [line.split() for line in views.line_cells(netlist.read_text(), 0.4)]
+    tap_ports = subckt_ports(ROOT / "build" / "xschem" / "tap.spice", "tap")
+    taps = [dict(zip(tap_ports, fields[1:-1])) for fields in lines if fields[-1] == "tap"]
+    nodes = [f"i{cell}" for cell in range(1, views.CELLS + 1)] + ["l"]
+    assert [(tap["inp"], tap["inn"]) for tap in taps] == [(f"{node}p", f"{node}n") for node in nodes]
+    assert [tap["ibias"] for tap in taps] == [f"t_{name}" for name in views.TAP_BIASES]
+    assert all(tap["vdd"] == "vdt" and (tap["outp"], tap["outn"]) == ("sump", "sumn") for tap in taps)
+    magnitudes = [[tap[f"m{bit}"] for bit in range(4)] for tap in taps]
+    assert magnitudes[views.MAIN_TAP] == ["vdt"] * 4
+    assert all(magnitude == ["0"] * 4 for index, magnitude in enumerate(magnitudes) if index != views.MAIN_TAP)
+    # the last node drives nothing but its tap and its wire
+    loads = [fields for fields in lines if "lp" in fields[1:-1] or "ln" in fields[1:-1]]
+    assert sorted(fields[-1] for fields in loads if fields[0][0] == "x") == ["dcell", "tap"]
+    assert sorted(fields[0][0] for fields in loads) == ["c", "c", "x", "x"]
+    assert [fields[-1] for fields in lines if fields[-1] in ("tia", "dcell")].count("tia") == 1
+
+
+def test_taken_bias_outputs_lose_their_diode_stand_in():
+    lines = views.output_loads(48, taken=views.TAP_BIASES)
+    diodes = [line.split()[0] for line in lines if line.startswith("nd_")]
+    assert diodes == [f"nd_{name}" for name in views.OUTPUTS if name not in views.TAP_BIASES]
+    assert all(f"vm_{name} o_{name} t_{name} 0" in lines for name in views.OUTPUTS)
+
+
+def test_code_tied_to_the_rails_and_refused_when_garbled():
+    netlist = (ROOT / "build" / "xschem" / "dcell.spice").read_text()
+    lines = views.line_cells(netlist, 0.4, code="110000", tap_supply="vdd", start_values=False)
+    ties = {fields[1]: fields[2] for fields in (line.split() for line in lines) if fields[0].startswith("rk")}
+    assert ties == {"k0": "0", "k1": "0", "k2": "0", "k3": "0", "k4": "vdd", "k5": "vdd"}
+    assert not any(line.startswith(".nodeset") for line in lines)
+    for code in ("11000", "11000x"):
+        with pytest.raises(ValueError):
+            views.line_cells(netlist, 0.4, code=code)
