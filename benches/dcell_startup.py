@@ -22,6 +22,7 @@ WINDOW       = 4e-9
 STEP_V       = 0.01         # differential step at the source, each way
 STEP_EDGE    = 20e-12
 SETTLE_STEP  = 2e-9         # left out after each step edge
+WINDOW_STEP  = 25e-12
 FIRST_STEP   = 10e-12
 START_STEP   = 100e-12
 START_END    = 20e-9
@@ -119,10 +120,20 @@ def windows():
 
 
 def step_source(name, node, sign):
+    """Half of the differential step at the line source. Its points every WINDOW_STEP through both step
+    windows are breakpoints, because with a free time step the steps grew to 1.6 ns after each edge and
+    the trapezoidal rule rang by 2 mV at the cell outputs."""
     level = sign * STEP_V / 4
-    times = [0, SETTLED, SETTLED + STEP_EDGE, SETTLED + WINDOW, SETTLED + WINDOW + STEP_EDGE]
-    values = [0, 0, level, level, -level]
-    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.10g} {v:.6g}" for t, v in zip(times, values)) + ")"
+    times = [0.0, SETTLED]
+    values = [0.0, 0.0]
+    for start, value in ((SETTLED, level), (SETTLED + WINDOW, -level)):
+        grid = start + STEP_EDGE + np.arange(0, WINDOW - STEP_EDGE + WINDOW_STEP / 2, WINDOW_STEP)
+        times += list(grid)
+        values += [value] * grid.size
+    points = [f"{t:.12g} {v:.6g}" for t, v in zip(times, values)]
+    lines = [f"{name} {node} 0 pwl({' '.join(points[:8])}"]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(8, len(points), 8)]
+    return "\n".join(lines) + ")"
 
 
 def supply_source(vdd):

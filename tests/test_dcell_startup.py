@@ -175,3 +175,18 @@ def test_skew_refuses_a_cell_without_its_pairs():
                        .replace("NMPCY1p", "NMPTY1p"), "dcell_m1")
     with pytest.raises(ValueError):
         startup.skewed("", "dcell_m1")
+
+
+def test_step_source_rises_in_time_and_holds_each_level_through_its_window():
+    text = startup.step_source("vsp", "sp", 1).replace("\n+", " ")
+    numbers = [float(field) for field in text.split("pwl(")[1].rstrip(")").split()]
+    times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) > 0)
+    assert np.max(np.diff(times[times > startup.SETTLED])) <= startup.WINDOW_STEP * 1.001
+    plus = (times > STEPS[0][0]) & (times < STEPS[0][1])
+    minus = (times > STEPS[1][0]) & (times <= STEPS[1][1])
+    assert np.all(values[plus] == pytest.approx(startup.STEP_V / 4))
+    assert np.all(values[minus] == pytest.approx(-startup.STEP_V / 4))
+    assert times[-1] == pytest.approx(STEPS[1][1])
+    negative = startup.step_source("vsn", "sn", -1).replace("\n+", " ")
+    assert float(negative.split("pwl(")[1].split()[-1].rstrip(")")) == pytest.approx(startup.STEP_V / 4)
