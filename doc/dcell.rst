@@ -100,9 +100,11 @@ running. The four main cells and the footers of the two replica cells hang on vf
 ==========
 
 The delay bench drives a line of four cells through 200 Ω and a 2 pF coupling capacitor, with the first
-input self-biased from the cell 1 outputs through 500 kΩ and 2 MΩ as in the FFE. Each cell output carries
-1 fF of wire and a 2 fF stand-in for the tap input, and the fourth cell drives a copy of the cell's input
-stage. The cells hang on the gate line of the bias cell with two more footers for the replica. The phase
+input self-biased from the cell 1 outputs through 500 kΩ and 2 MΩ as in the FFE. Every line node, the line
+input included, carries 1 fF of wire and the tap cell that the FFE hangs there, so the fourth cell drives its
+tap alone. The main tap (tap 1, on the cell 1 output) is held at +15 and the others at code 0, all onto one
+summing bus with the TIA behind it. Each tap takes its ibias from the bias cell's own output for it, and the
+taps and the TIA sit on a supply of their own, so that the power row reads the cells alone. The cells hang on the gate line of the bias cell with two more footers for the replica. The phase
 delay at 4 GHz is taken from an AC sweep at every code on the bias cell's 1/(f C) view and divided by four.
 One dcode decodes the code for the four cells, and each of its thermometer lines carries 1 fF of wire.
 Every code repeats the operating point. From ngspice's own guess the direct iteration never converges on
@@ -121,7 +123,7 @@ solutions it finds, though. Without KLU, or with a 1 TΩ shunt on every node, co
 (development runs, schematic). The DC path holds nothing that the code switches, so the bench refuses a
 sweep in which one code's DC gain stands more than 0.05 dB off a straight line through the others, or in
 which an operating point has a code line more than 10 % of the supply off its level or a supply current that
-is not physical (section 7). It then runs again with ngspice's own sequence, in a deck of their own, the first
+is not physical (section 8). It then runs again with ngspice's own sequence, in a deck of their own, the first
 operating point and the refused codes, taking out the codes that stand off the line worst first until the rest
 lie on such a line. The whole sweep runs again when more than a quarter of the codes are refused or the codes
 run again still are. That second solution belongs to the start-up question of the cell.
@@ -135,14 +137,14 @@ judge that sum. The same runs check the 1/(f C) view against the switched cell: 
 0.31 mV between the two at every point run.
 
 Moving the decoder out of the cells takes the bench's AC deck from 1,013 to 869 devices. With one dcode a line
-and the operating-point check of section 7, the delay bench at tt, ss and ff (signoff sim, seven points a corner,
+and the operating-point check of section 8, the delay bench at tt, ss and ff (signoff sim, seven points a corner,
 schematic, 21 December 2026, line transients at a 2 ps largest step) gave the same small-signal delays, DC gains,
 spread and power as the CI run at 548a79e (1 ps step) to the last printed digit at each of that run's 19
 points. Its data-delay rows (min, max and the three steps) lie within 0.034 ps of that run, the largest at ss,
 −10 °C with dlwire 2 (max_ps). A point took 3.3 to 8.5 minutes with three run side by side, and 10 to 11
-minutes where the sweep ran twice. Those runs still carried a .nodeset on the decoder (section 7), and with it
+minutes where the sweep ran twice. Those runs still carried a .nodeset on the decoder (section 8), and with it
 only ff and 25 °C ran the sweep twice, at both wire loads, after the check refused code 16. Without it, the
-points at ss and 25 °C found the non-physical first operating point of section 7 at both wire loads, the check
+points at ss and 25 °C found the non-physical first operating point of section 8 at both wire loads, the check
 ran the sweep again on ngspice's own sequence (about 10 minutes a point), while at ff and 25 °C the fast
 sequence held every code at both wire loads (4.4 and 4.9 minutes). With only the refused codes run again, the
 points at ss and 25 °C ran the first operating point and codes 0 to 7 again in 1.1 minutes at each wire load, and
@@ -152,38 +154,41 @@ every printed figure equalled that of the whole sweep run again (signoff sim of 
 ran its first operating point and codes 0 to 7 again, and every delay row was met. Every row figure of these four points came out
 as in the run with the .nodeset. No point ran twice for a step in the DC gain.
 
-The delay bench figures below come from schematic simulation (signoff sim of the delay bench, cell and bias
-of revision 6e4e222). The points marked "not run" were not simulated on that revision. Every point with dlwire 1
-except ss at −10 °C ran its transients with the code applied from the start (ff at 110 °C also with a 1 TΩ
-shunt on every node), the others with the code raised after the first operating point, on the same cell and
-bias. Code 0 and code 63 are small-signal delays of one cell, the excess columns give
-the data delay less the small-signal delay at codes 0, 32 and 63, and the rows' figures (min, max, steps)
-are taken on the delay at the data swing. The near step is the largest within 3 ps of 62.5 ps, the spread is
-the largest distance of the 2 and 8 GHz phase delay from the 4 GHz one over the codes between 50 and 75 ps,
-and the power is that of one cell with its footer current.
+The delay bench figures below come from schematic simulation (signoff sim of the delay bench at revision
+77f3e96, the line loaded by its tap cells, one point at a time beside other benches), with the CPU seconds of
+each point. The transients raise the code after the first operating point. Code 0 and code 63 are small-signal
+delays of one cell, the excess columns give the data delay less the small-signal delay at codes 0, 32 and 63,
+and the rows' figures (min, max, steps) are taken on the delay at the data swing. The near step is the largest
+within 3 ps of 62.5 ps, the spread is the largest distance of the 2 and 8 GHz phase delay from the 4 GHz one
+over the codes between 50 and 75 ps, and the power is that of one cell with its footer current. Against the
+earlier loads (a 2 fF capacitor for each tap input and a copy of the input stage behind the fourth cell, cell
+and bias of revision 6e4e222), the tap cells shorten the shortest delay by 0.29 to 0.50 ps and the longest by
+0.05 to 0.55 ps, move every step by at most 0.03 ps and widen the spread by 0.04 to 0.22 ps, while the loop
+current and the power stay as they were. The DC gain at ss and −10 °C is 1.18 dB a cell with either load. The smallest margin is that of the longest delay at ff
+and 110 °C, 76.19 ps at dlwire 1 (76.52 before) against the 75 ps of delay_high.
 
-======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========
-Corner  Temp (°C)  dlwire  Loop (µA)  Code 0 (ps)  Code 63 (ps)  Excess 0/32/63 (ps)  Min (ps)  Max (ps)  Step max (ps)  Step min (ps)  Near step (ps)  Spread (ps)  Power (mW)
-======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========
-tt      -10        1       18.12      37.71        73.17         7.79 9.97 8.32       45.49     81.49     0.723          0.309          0.700           1.65         0.829
-tt      25         1       20.51      38.25        74.06         5.07 7.04 6.03       43.33     80.09     0.723          0.333          0.695           1.67         0.931
-tt      110        1       26.29      39.60        76.11         1.51 2.28 2.17       41.11     78.29     0.697          0.371          0.665           1.60         1.182
-ss      -10        1       20.81      37.73        77.47         6.34 8.23 6.63       44.07     84.10     0.794          0.367          0.763           1.85         0.850
-ss      25         1       23.66      37.95        77.76         4.20 5.82 4.59       42.16     82.35     0.786          0.380          0.750           1.84         0.968
-ss      110        1       30.64      38.86        79.02         1.42 2.01 1.73       40.28     80.75     0.759          0.416          0.718           1.72         1.255
-ff      -10        1       15.48      38.50        70.37         7.90 9.98 9.02       46.40     79.39     0.655          0.282          0.635           1.27         0.795
-ff      25         1       17.50      39.26        71.62         5.17 7.17 6.67       44.43     78.29     0.662          0.301          0.639           1.30         0.885
-ff      110        1       22.36      40.95        74.19         1.41 2.22 2.34       42.36     76.52     0.639          0.331          0.590           1.35         1.108
-tt      -10        2       18.12      39.78        73.60         8.49 10.23 8.79      48.27     82.39     0.689          0.434          0.672           1.62         0.829
-tt      25         2       20.51      40.35        74.50         5.58 7.23 6.34       45.93     80.84     0.692          0.457          0.676           1.64         0.931
-tt      110        2       26.29      41.76        76.58         1.68 2.35 2.24       43.44     78.81     0.674          0.492          0.649           1.48         1.182
-ss      -10        2       20.81      40.10        77.95         7.01 8.44 6.67       47.11     84.62     0.779          0.471          0.757           1.77         0.850
-ss      25         2       23.66      40.34        78.24         4.67 5.90 4.76       45.01     83.00     0.774          0.492          0.752           1.77         0.968
-ss      110        2       30.64      41.28        79.52         1.58 2.03 1.73       42.86     81.25     0.756          0.524          0.724           1.65         1.255
-ff      -10        2       not run
-ff      25         2       17.50      41.13        72.02         5.63 7.38 6.94       46.75     78.96     0.614          0.433          0.601           1.28         0.885
-ff      110        2       22.36      42.88        74.62         1.56 2.30 2.39       44.44     77.01     0.596          0.463          0.577           1.32         1.108
-======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========
+======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========  =======
+Corner  Temp (°C)  dlwire  Loop (µA)  Code 0 (ps)  Code 63 (ps)  Excess 0/32/63 (ps)  Min (ps)  Max (ps)  Step max (ps)  Step min (ps)  Near step (ps)  Spread (ps)  Power (mW)  CPU (s)
+======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========  =======
+tt      -10        1       18.12      37.48        72.90         7.53 9.73 8.54       45.02     81.44     0.723          0.323          0.697           1.71         0.829       154
+tt      25         1       20.51      38.02        73.78         4.92 6.84 6.13       42.94     79.91     0.721          0.342          0.692           1.73         0.931       166
+tt      110        1       26.29      39.34        75.81         1.44 2.17 2.11       40.78     77.92     0.695          0.372          0.636           1.66         1.182       136
+ss      -10        1       20.81      37.47        77.14         6.13 7.98 6.44       43.60     83.58     0.792          0.368          0.758           1.98         0.850       227
+ss      25         1       23.66      37.69        77.42         4.06 5.56 4.57       41.75     82.00     0.782          0.387          0.745           1.92         0.968       158
+ss      110        1       30.64      38.57        78.66         1.34 1.87 1.62       39.91     80.28     0.756          0.416          0.714           1.94         1.255       161
+ff      -10        1       15.48      38.31        70.14         7.63 9.78 9.20       45.94     79.34     0.656          0.294          0.636           1.31         0.795       236
+ff      25         1       17.50      39.07        71.38         5.00 7.00 6.74       44.07     78.12     0.661          0.309          0.636           1.35         0.885       176
+ff      110        1       22.36      40.74        73.93         1.33 2.12 2.26       42.07     76.19     0.637          0.331          0.590           1.40         1.108       144
+tt      -10        2       18.12      39.55        73.33         8.22 9.99 8.61       47.78     81.94     0.689          0.436          0.672           1.68         0.829       142
+tt      25         2       20.51      40.12        74.22         5.41 7.04 6.19       45.53     80.41     0.691          0.457          0.674           1.70         0.931       132
+tt      110        2       26.29      41.49        76.27         1.60 2.24 2.13       43.09     78.40     0.672          0.491          0.648           1.59         1.182       146
+ss      -10        2       20.81      39.84        77.62         6.78 8.17 6.45       46.61     84.07     0.776          0.471          0.754           1.90         0.850       203
+ss      25         2       23.66      40.07        77.90         4.52 5.69 4.58       44.58     82.48     0.771          0.491          0.749           1.84         0.968       154
+ss      110        2       30.64      40.99        79.16         1.50 1.92 1.61       42.48     80.78     0.754          0.522          0.722           1.72         1.255       136
+ff      -10        2       15.48      40.13        70.54         8.25 10.04 9.29      48.38     79.83     0.606          0.416          0.593           1.29         0.795       169
+ff      25         2       17.50      40.93        71.79         5.46 7.21 6.81       46.39     78.60     0.613          0.434          0.593           1.32         0.885       148
+ff      110        2       22.36      42.66        74.36         1.48 2.20 2.29       44.14     76.65     0.595          0.462          0.576           1.37         1.108       135
+======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========  =======
 
 The review benches gave the figures below with the cells on the ideal bias stand-in and the fixed capacitors of
 3.3 and 1.65 fF. They now take the bias cell's view and have not been rerun since. At codes 0, 32 and 63 the slow corner (ss, 110 °C, dlwire 2)
@@ -207,18 +212,80 @@ falls more than 3 dB by 8 GHz at the 62.5 ps code at ss and at the 75 ps code ev
 architecture's target of 3 dB does not allow. A lowpass with this phase delay loses about 2 dB at 8 GHz
 even with ideal poles, and the source of the cell's further 0.7 to 1.8 dB has not been traced.
 
-6. Known issues
+With the tap cells on the line and the bias cell's view (signoff sim of dcell_r2 and dcell_r4, schematic,
+revision 77f3e96) the step ratio is 1.222 at ss, 110 °C, dlwire 2 and 1.166 at ff, −10 °C, against 1.222
+and 1.165 with the earlier loads on the same cell and bias. The 8 GHz gain at ss and 110 °C is −1.98, −3.88
+and −6.00 dB at the 50, 62.5 and 75 ps codes with dlwire 1 and −1.81, −3.65 and −5.95 dB with dlwire 2. At
+ff and −10 °C the small-signal delay reaches only 70.14 ps at code 63 (70.37 ps with the earlier loads), so
+dcell_r4 finds no code for 75 ps there and fails at both wire loads, with either load.
+
+6. Start-up
+===========
+
+The start-up bench (dcell_startup) powers the line up from 0 V with no start value on any node. The FFE's
+line of four cells with its taps, decoder and bias cell sits on one supply that ramps to vdd in 10 ns, and
+the reference current rises from zero between 10 and 20 ns, so the bias loop starts from zero current. The
+code lines are tied to the rails at the code under test. Every device of each cell carries its own
+threshold shift drawn from 12 mV/√nfin (numpy's default_rng, seed 100 times the sample plus the cell), for
+10 fixed samples. An eleventh run skews every cell towards latching: each cross-coupled device is made 3σ
+stronger and each diode load at the X and Y nodes 3σ weaker, on both sides alike, which raises the
+negative conductance against the load as far as 3σ mismatch can.
+
+The line input's coupling and self-bias take about 100 µs to settle, with its common mode still 1 to 2 mV
+below the cell 1 output at 50 µs, so every run lasts 200 µs. The bias cell therefore runs on its 1/(f C) view,
+because its 2 GHz clock would hold the time step down for the whole run. Its gate line reaches the view's
+own operating point (0.2871 V at ff and −10 °C, to the last printed digit). The supply source carries a
+breakpoint every 100 ps during the first 20 ns, because with a free time step the run stopped at the
+reference pin during the ramp (time step too small at node iref). After settling, the source steps the line
+input by +5 and then −5 mV differential, and each cell's and each second-order section's DC gain is the
+change of its output between the two settled windows over that of its input. The step source carries a
+breakpoint every 25 ps through both windows. With a free time step the steps grew to 1.6 ns after each edge,
+the trapezoidal rule rang by about 2 mV at the cell outputs, and one sample's cell gains differed by up to
+0.9 dB between codes; with the breakpoints codes 0 and 48 of one sample agree within 0.003 dB (ff, −10 °C,
+dlwire 2, development runs, schematic). A section is counted as latched when its X or Y node holds more
+than 0.1 V differential with no input. The bench fails when the gate line still moves by more than 1 mV in
+the second half of the settling time.
+
+The rows judge the lowest DC gain of one cell against the architecture's 0 ± 1 dB and the count of latched
+sections, at ss and ff at −10 °C with doubled wire loads and code 48, where the line once settled latched
+from ngspice's own starting point. No switched capacitor lies in the DC path, so the code changes the
+transient path only. The full sweep runs the same bench outside CI with DCELL_STARTUP_CODES=0,32,63 at tt, ss
+and ff, both temperature ends and both wire loads.
+
+The results of the bench's own points over the 10 samples are listed below, with the lowest cell gain of the
+skewed run beside them (signoff sim of dcell_startup, schematic, revision 3de9b80).
+
+======  =========  ======  ====  ============  ============  ============  =======  ============  =======
+Corner  Temp (°C)  dlwire  Code  Cell lowest   Cell highest  Section       Latched  Skew cell     CPU (s)
+                                 (dB)          (dB)          lowest (dB)            lowest (dB)
+======  =========  ======  ====  ============  ============  ============  =======  ============  =======
+ff      −10        2       48    −0.46         +1.72         −0.85         0        +3.62         555
+ss      −10        2       48    +0.18         +2.00         −0.64         0        +2.61         622
+======  =========  ======  ====  ============  ============  ============  =======  ============  =======
+
+Each run takes 45 to 63 CPU seconds, of which about half go to the 8 ns of step windows at their 25 ps
+breakpoints and a third to the first 20 ns.
+
+No section latched in any run, the 3σ skew included, so the cross-coupled pairs keep their sizes. The skew
+lifts every section's DC gain by about 1.5 dB at ff and 1.2 dB at ss, which is the negative conductance
+taking a larger share of the diode load. With mismatch a single cell's DC gain ranges from −0.46 to
++2.00 dB at these points, wider than the line's average over the code that the delay bench judges.
+
+7. Known issues
 ===============
 
 From ngspice's own starting guess the operating point at some codes (tt, −10 °C, codes 48 to 55)
 settled in a second solution in which one section's X node sits near vdd and the line loses about 4 dB a
-cell. The benches now start every operating point at the trip point with .nodeset, and they reject a run
-whose DC gain moves by more than 1 dB over the code. Whether the second solution is stable, and so
-whether the cell can power up latched, has not been checked with a transient start-up run.
+cell. The benches start every operating point at the trip point with .nodeset, and they reject a run
+whose DC gain moves by more than 1 dB over the code. The power-up runs of section 6 never reached that
+solution.
 
 The operating point does not converge by plain Newton iteration from ngspice's own guess, so each code
-starts from the one before it (section 5). A point of the delay bench then takes about 160 CPU seconds at
-tt, of which the three transients at the data swing take about 100. A failed operating point can also come back without an error as a
+starts from the one before it (section 5). The tap cells and the TIA take the AC deck from 869 to 1,503
+devices, most of them in the taps' static code logic, and a point of the delay bench from 79 to 227 CPU
+seconds at ss and −10 °C (revision 77f3e96 and the one before it, on one machine beside five other benches).
+Over the points of section 5 it took 137 to 236 CPU seconds, of which the three transients at the data
+swing take 95 to 130. A failed operating point can also come back without an error as a
 nonsense solution, so the benches check that the DC gain holds over the code, that the phase at the
 lowest frequency is near zero, and that every operating point of the fast sequence holds its code lines at
 their levels with a supply current between 0 and 0.1 A.
@@ -234,7 +301,7 @@ without doubled wire loads: the delay bench ran past its 10-minute allowance the
 to 9 minutes beside the four lane runs. Cause: an allowance set on an idle machine. Fix: the delay bench and the
 two delay-cell review benches are allowed 30 minutes; the bench itself is unchanged.
 
-7. Design failures
+8. Design failures
 ==================
 
 The line's operating point on the first view of the bias cell needed source stepping at every code, about
