@@ -253,7 +253,10 @@ transient path only. The full sweep runs the same bench outside CI with DCELL_ST
 and ff, both temperature ends and both wire loads.
 
 The results of the bench's own points over the 10 samples are listed below, with the lowest cell gain of the
-skewed run beside them (signoff sim of dcell_startup, schematic, revision 3de9b80).
+skewed run beside them (signoff sim of dcell_startup, schematic, revision 3de9b80). The last three rows are
+part of the full sweep, run with DCELL_STARTUP_CODES at the point named (ff with codes 0 and 63 in one run of
+1,067 CPU seconds), and the case where the line once settled latched (tt, −10 °C, code 48). The rest of the
+sweep has not been run.
 
 ======  =========  ======  ====  ============  ============  ============  =======  ============  =======
 Corner  Temp (°C)  dlwire  Code  Cell lowest   Cell highest  Section       Latched  Skew cell     CPU (s)
@@ -261,6 +264,9 @@ Corner  Temp (°C)  dlwire  Code  Cell lowest   Cell highest  Section       Latc
 ======  =========  ======  ====  ============  ============  ============  =======  ============  =======
 ff      −10        2       48    −0.46         +1.72         −0.85         0        +3.62         555
 ss      −10        2       48    +0.18         +2.00         −0.64         0        +2.61         622
+ff      −10        2       0     −0.47         +1.72         −0.85         0        +3.62         533
+ff      −10        2       63    −0.46         +1.72         −0.85         0        +3.63         533
+tt      −10        1       48    −0.17         +1.83         −0.73         0        +3.12         635
 ======  =========  ======  ====  ============  ============  ============  =======  ============  =======
 
 Each run takes 45 to 63 CPU seconds, of which about half go to the 8 ns of step windows at their 25 ps
