@@ -10,7 +10,7 @@ XSCHEM      := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlist spiceinit lane lane-dlwire2 lane-behavioural lane-cost model-tables logic reset flow corners-crossed unit test signoff cpu-table clean
+.PHONY: all deps netlist spiceinit lane lane-dlwire2 lane-behavioural lane-cost model-tables logic reset flow corners-crossed crossed dcell-startup-sweep unit test signoff cpu-table clean
 all: netlist
 
 # ---------------------------------------------------------------------------
@@ -101,6 +101,20 @@ flow: deps
 # recorded in doc/corners.rst. Two ngspice runs at a time.
 corners-crossed: deps netlist
 	$(PY) benches/corners_crossed.py --jobs 2
+
+# The short benches that failed at a crossing, with their rows, as CI runs them after the locked corners.
+crossed: deps netlist
+	signoff run signoff/crossed.toml
+
+# ---------------------------------------------------------------------------
+# Delay line power-up sweep
+# ---------------------------------------------------------------------------
+# Power-up from 0 V at codes 0, 32 and 63 at every corner, both temperature ends and both wire loads, over
+# 10 seeds and a 3 sigma skew, outside CI (about 400 transients, 6 CPU hours). CI holds ss and ff at
+# -10 C with doubled wire loads at code 48. Results are recorded in doc/dcell.rst.
+dcell-startup-sweep: deps netlist
+	DCELL_STARTUP_CODES=0,32,63 signoff sim -j 2 --out build/signoff/dcell_startup_sweep signoff/freda.toml \
+	  dcell_startup --corner tt,ss,ff --at temp=-10,110 --at dlwire=1,2
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

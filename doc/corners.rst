@@ -7,12 +7,9 @@
 ==================
 
 The locked corners move process, supply, temperature and passives together, so each one pairs slow transistors
-with slow passives and a low supply with heat. Four crossed corners separate them. Each block's shortest bench is
-run once at each of them, outside CI, by ``make corners-crossed`` (benches/corners_crossed.py). The script writes
-the corner header with the kit's model file of the process, concatenates the bench's leaf netlists as signoff
-does, sets the SIGNOFF variables that the bench scripts read, and runs each bench's own command from its folder
-under build/corners. It judges nothing. It records every figure that a bench prints with the bench's exit status
-and run time in build/corners/results.csv.
+with slow passives and a low supply with heat. Four crossed corners separate them. The benches that once
+failed at a crossing run at all four in CI, in a configuration of their own (section 2). Every block's shortest
+bench is run at each of them outside CI by ``make corners-crossed`` (section 4).
 
 The crossings are listed below. The passives keep the values of their own process corner unless the crossing is
 about the passives, and dlwire is 1 everywhere.
@@ -57,31 +54,45 @@ about the passives, and dlwire is 1 everywhere.
      - 1.15
      - 1.10
 
-The benches run are ctle, ctle_r5 and boost for rx_term and the CTLE, ffe for the taps and the TIA, slicer and
-offset for the slicer and edac, bias, clocks for the clock buffers and the divider, demux, and replica. The delay
-bench has no short variant (its 64-code sweep needs gmin stepping at every code), so the delay cell is judged here
-only through the boost bench's delay search and the replica bench. The lane is not part of this.
+The lane is run at none of them. The delay cell is judged there only through the boost bench's delay search and
+the replica, because the delay bench has no short variant.
 
-2. Results
-==========
+2. Crossed configuration
+========================
 
-Every figure below comes from the schematic (xschem netlists, kit models, ideal R and C with the crossing's rscale
-and cscale and the wire loads), run by ``make corners-crossed`` on 2026-12-20 with rx_term and the CTLE at
-revision 078396c, before the bias cell and the delay cell took their present form. Section 5 gives the rerun on
-the present cells. The other blocks are unchanged since revision aee52c1. The row column gives the limit of the
-row that holds the figure at the locked corners, with the corners that the row names. A row of the typical corner
-(power) is printed for information only. A cell reads failed where the bench exited non-zero and gave no figure,
-and not run where the bench was not started at that crossing.
-
-2.1 rx_term and CTLE
---------------------
-
-The CTLE holds every one of its rows at the four crossings. The crossed figures are
-listed below.
+signoff/crossed.toml is a sign-off configuration of kind models with the four crossings as its corners. It holds
+the benches that failed at a crossing, each with rows named crossed_* that hold at all four, and ``make test``
+runs it after signoff/freda.toml (``make crossed`` runs it alone). The benches are the project's own, in the form
+that the locked corners run, except the replica, which runs only its power-up and first clocked operating point
+(``benches/replica.py --start``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 12 12 12 12 8
+   :widths: 18 30 52
+
+   * - Bench
+     - Rows
+     - Case it keeps
+   * - clocks
+     - crossed_clkbuf_duty, crossed_clkbuf_skew
+     - clock buffers and divider at ss_cold, where the deck found no operating point from full supply
+   * - demux
+     - crossed_demux_window, crossed_demux_order_reset, crossed_demux_order_states
+     - the demultiplexers at ss_cold, as for clocks
+   * - boost
+     - crossed_boost
+     - the boost search at the maximum codes, which stalled at ss_cold and ff_slow_rc
+   * - replica_start
+     - crossed_replica_started, crossed_replica_start_agreement
+     - the replica's start at ff_hot_low, which stopped at its first time point
+
+The figures below come from the schematic, run by ``signoff sim signoff/crossed.toml`` one bench and one corner
+at a time (clocks and demux at 0ab9ed3, boost at e1d7b10, replica_start at 693058e). The CPU column gives the
+range over the four crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 11 8
 
    * - Figure
      - Row
@@ -90,398 +101,119 @@ listed below.
      - ss_fast_rc
      - ff_slow_rc
      - Unit
-   * - DC gain at 10 MHz, pad to output
-     - −8 to −6
-     - −6.911
-     - −7.329
-     - −7.672
-     - −6.445
-     - dB
-   * - gain at 8 GHz over DC, code 7
-     - at least 8
-     - 10.619
-     - 9.237
-     - 8.418
-     - 12.129
-     - dB
-   * - output pole
-     - above 12 (architecture)
-     - 87.96
-     - 106.68
-     - 126.61
-     - 70.76
-     - GHz
-   * - supply power
-     - at most 3.0 (tt)
-     - 0.804
-     - 1.255
-     - 1.166
-     - 1.097
-     - mW
-   * - input common mode
-     -
-     - 0.3730
-     - 0.3310
-     - 0.3533
-     - 0.3754
-     - V
-   * - output common mode
-     -
-     - 0.6023
-     - 0.5925
-     - 0.5977
-     - 0.6573
-     - V
-   * - 1 dB input compression point
-     - at least 0.65
-     - 0.7419
-     - 0.8939
-     - 0.8689
-     - 0.8639
-     - Vppd
-   * - least V_ds − V_dsat at 0.65 Vppd, input pair
-     - at least 50
-     - 85.0
-     - 74.2
-     - 98.2
-     - 89.6
-     - mV
-   * - CTLE and FFE boost at 8 GHz, maximum codes
-     - at least 12 (ss)
-     - stopped
-     - 17.602
-     - 16.905
-     - 19.719
-     - dB
-   * - the CTLE's share of it
-     -
-     - stopped
-     - 9.127
-     - 8.301
-     - 11.873
-     - dB
-
-
-Slow transistors against fast passives give the least peaking and the lowest DC gain, and that case is now also
-a signoff row at ss (ctle_peaking_fast_rc and ctle_dc_gain_fast_rc, on the short AC bench). At ss_cold the pair's
-V_GS is highest, and the compression point is the lowest of all corners. The replica in rx_term follows the pair
-there, which keeps the point above the row. The boost at ss_cold is missing because the run did not finish (see
-section 3).
-
-2.2 Taps and TIA
-----------------
-
-The ffe bench holds every row at the crossings.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 12 12 12 12 8
-
-   * - Figure
-     - Row
-     - ss_cold
-     - ff_hot_low
-     - ss_fast_rc
-     - ff_slow_rc
-     - Unit
-   * - tap INL
-     - at most 0.5
-     - 0.0288
-     - 0.0674
-     - 0.0438
-     - 0.0690
-     - LSB
-   * - TIA bandwidth
-     - at least 10
-     - 19.007
-     - 25.135
-     - 23.245
-     - 21.368
-     - GHz
-   * - TIA output common mode
-     - at most 0.4
-     - 0.3237
-     - 0.3222
-     - 0.3260
-     - 0.3511
-     - V
-   * - tap power
-     - at most 0.6 (tt)
-     - 0.0585
-     - 0.1566
-     - 0.0912
-     - 0.1947
-     - mW
-   * - TIA power
-     - at most 2.0 (tt)
-     - 0.4613
-     - 1.2346
-     - 0.7190
-     - 1.5359
-     - mW
-
-
-2.3 Slicer and edac
--------------------
-
-The slicer and offset benches hold every row where they ran. The kickback at ff_slow_rc is
-the nearest to its limit.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 12 12 12 12 8
-
-   * - Figure
-     - Row
-     - ss_cold
-     - ff_hot_low
-     - ss_fast_rc
-     - ff_slow_rc
-     - Unit
-   * - time to resolve 5 mV
-     - at most 40 (ss)
-     - 34.07
-     - 22.92
-     - 30.34
-     - 23.83
-     - ps
-   * - kickback at the TIA output
-     - at most 5
-     - 2.775
-     - 2.071
-     - 1.788
-     - 4.751
-     - mV
-   * - slicer power
-     - at most 0.15 (tt)
-     - 0.03357
-     - 0.04067
-     - 0.03348
-     - 0.04810
-     - mW
-   * - edac full scale
-     - at least 390
-     - 467.969
-     - 475.147
-     - 444.895
-     - 652.117
-     - mV
-   * - edac monotonic
-     - at least 1
-     - 1
-     - 1
-     - 1
-     - 1
-     -
-   * - slicer input offset
-     - at most 6
-     - 2.1482
-     - 2.6843
-     - not run
-     - not run
-     - mV σ
-   * - seeds
-     - at least 100
-     - 100
-     - 100
-     - not run
-     - not run
-     -
-
-
-2.4 Bias
---------
-
-The bias cell settles and holds its power at every crossing.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 12 12 12 12 8
-
-   * - Figure
-     - Row
-     - ss_cold
-     - ff_hot_low
-     - ss_fast_rc
-     - ff_slow_rc
-     - Unit
-   * - settling after the clock starts
-     - at most 1000
-     - 134.8
-     - 85.4
-     - 112.3
-     - 84.7
-     - ns
-   * - bias power
-     - at most 1.0 (tt)
-     - 0.2097
-     - 0.2601
-     - 0.2425
-     - 0.2545
-     - mW
-
-
-2.5 Clocks and demultiplexers
------------------------------
-
-The clock buffers, the divider and the demultiplexers hold their rows where they reach an
-operating point. At ss_cold the deck has none (section 3).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 12 12 12 12 8
-
-   * - Figure
-     - Row
-     - ss_cold
-     - ff_hot_low
-     - ss_fast_rc
-     - ff_slow_rc
-     - Unit
-   * - duty error
+   * - clock duty error
      - at most 2.5
-     - failed
-     - 0.442
-     - 0.256
-     - 0.475
+     - 1.175
+     - 1.104
+     - 1.336
+     - 0.962
      - ps
-   * - phase skew
+   * - clock phase skew
      - at most 2
-     - failed
-     - 0.211
-     - 0.265
-     - 0.176
+     - 0.242
+     - 0.227
+     - 0.284
+     - 0.192
      - ps
-   * - clock buffer power
-     - at most 1.5 (tt)
-     - failed
-     - 0.1305
-     - 0.1165
-     - 0.1774
-     - mW
-   * - valid window around the capture edge
+   * - demux valid window
      - at least 150
-     - failed
-     - 496.5
-     - 494.6
-     - not run
+     - 495.0
+     - 496.3
+     - 494.5
+     - 497.0
      - ps
-   * - bit order after reset
+   * - demux bit order after reset, from every state
      - at least 1
-     - failed
-     - 1
-     - 1
-     - not run
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
      -
-   * - bit order from every divider state
+   * - CTLE and FFE boost at 8 GHz, maximum codes
+     - at least 12
+     - 17.168
+     - 17.503
+     - 16.391
+     - 18.918
+     - dB
+   * - replica started
      - at least 1
-     - failed
      - 1
      - 1
-     - not run
+     - 1
+     - 1
      -
+   * - first clocked operating point against the powered-up state
+     - at most 1
+     - 1.1e-4
+     - 1.4e-6
+     - 4.9e-7
+     - 7.9e-7
+     - mV
 
-
-2.6 Replica
------------
-
-The replica captures at ff_hot_low and misses its lock row there, as it does at the locked
-corners. At ss_cold the deck has no operating point (section 3).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 12 12 12 12 8
-
-   * - Figure
-     - Row
-     - ss_cold
-     - ff_hot_low
-     - ss_fast_rc
-     - ff_slow_rc
-     - Unit
-   * - code where the votes change sign
-     - 1 to 63
-     - failed
-     - 26
-     - not run
-     - not run
-     -
-   * - locked two-cell delay error
-     - −1.3 to 1.3
-     - failed
-     - −4.37
-     - not run
-     - not run
-     - ps
-   * - replica power
-     - at most 4.0 (tt)
-     - failed
-     - 2.4601
-     - not run
-     - not run
-     - mW
-
+The runs took 158 to 173 CPU s for clocks, 242 to 332 s for demux, 36 to 59 s for boost and 84 to 88 s for
+replica_start at each crossing.
 
 3. Failures at the crossings
 ============================
 
-The failures met at the crossings are listed below with what was done about each. The first two were met in the
-CTLE while it was changed, and the crossed figures above hold the mended circuit.
+Each failure met at a crossing is listed below with its cause, shown by a run, and its fix.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 44 28
+   :widths: 14 14 40 32
 
    * - Crossing
      - Bench
-     - What happened
-     - Action
+     - Cause
+     - Fix
    * - ss_cold
      - ctle_r5
      - With a plain divider (0.53 vdd) for the input common mode, the resistor-tail CTLE compressed by 1 dB at
        0.637 Vppd, because the pair's V_GS rises at cold and the divider does not follow it.
-     - Mended in rx_term. The divider's lower leg is a replica of one input device over 100 times the tail
-       resistor (0.742 Vppd above).
+     - The divider's lower leg in rx_term is a replica of one input device over 100 times the tail resistor.
    * - ss_fast_rc
      - ctle
      - A 600-fin pair with a 140 fF unit gave 7.60 dB of peaking, because slow transistors give the least
        g_m R_T and fast passives raise the zero.
-     - Mended in the CTLE (800-fin pair, larger switches, 160 fF unit), and kept as two signoff rows at ss with
-       rscale 0.85 and cscale 0.90 on the short AC bench.
+     - An 800-fin pair, larger switches and a 160 fF unit, kept as two rows at ss with rscale 0.85 and cscale
+       0.90 on the short AC bench.
    * - ss_cold
-     - clocks, demux, replica
-     - No operating point. Dynamic and true gmin stepping and source stepping fail, and ngspice names the node
-       xclk.xclkbuf.p1 (ckp in the replica deck). The clock buffer alone reaches its operating point at the same
-       crossing, and ``.option noopiter`` does not help, so the trouble lies in the assembly around it.
-     - Not mended here, because clkbuf, div, demux4 and rep_in are outside this change. Listed as open.
+     - clocks, demux
+     - The solver, not the circuit. A power-up transient from 0 V with no .nodeset or .ic runs through, the buffer
+       toggles from the first edge and the divider counts. The buffer, the divider and one demultiplexer each
+       reach an operating point alone, and the whole deck reaches one with gmin 1e-10 S and more iterations.
+       Newton's start at full supply fails, and xclk.xclkbuf.p1 is only the first node of the failed list.
+     - Both benches start from a supply ramp at every corner, with the clock held until the supply is up, and
+       the demux bench meets the four divider states by releasing rstb on four successive ck0 edges. No
+       schematic changed.
    * - ss_cold
      - boost
-     - The coarse delay sweep finished codes 0 to 48 within 3 minutes and then held at code 56 for 9 minutes
-       with no progress. The run was stopped by hand after 12 minutes and gave no figure. The delay cell's second
-       DC solution at −10 °C near codes 48 to 55 is a likely cause, but this run does not show it.
-     - Not mended here (delay cell). Listed as open.
+     - On the delay cell of 73ca71f the operating point of code 48 failed in every stepping (singular at
+       ibias_ctle and nfoot0), and ngspice's transient operating point then ran on with no end. The present cells
+       do not stall there (17.468 dB at code 39 on the old search).
+     - The bench bisects the delay code in at most eight runs, each without ngspice's transient fallback, and
+       fails plainly where codes 0 and 63 do not bracket 62.5 ps or a run has no operating point.
    * - ff_hot_low
      - replica
-     - The locked two-cell delay is off by −4.37 ps against ±1.3 ps.
-     - The row is already open at the locked corners, with the same cause.
+     - The solver. On the cells of 73ca71f, dynamic gmin stepping settled on a false point (a line node at
+       −3.5e23 V), and the transient stopped at its first point. Source stepping and ``noopiter`` find the right
+       point, each cell alone finds it, and a power-up from 0 V settles to it.
+     - The bench powers the replica up from 0 V (every supply, reference and code line ramped over 1 µs, the
+       clock held for 2 ms) and fails unless its first clocked operating point lies within 1 mV of the powered-up
+       state.
 
-4. Runs not made
-================
+4. Block sweep outside CI
+=========================
 
-The offset bench ran only at ss_cold and ff_hot_low, the demux bench not at ff_slow_rc (stopped within seconds
-of its start), and the replica bench not at ss_fast_rc and ff_slow_rc. These runs take 7, 13 and 22 minutes each
-on one thread, and they did not fit the time of this change. The boost run at ss_cold was stopped as described
-above. The runs made add up to about 2.6 hours on one thread and the missing ones to about 1.2 hours more, so a
-whole ``make corners-crossed`` takes about 2 hours with its two workers. The rerun of section 5 made every run
-in 77 minutes with five workers.
-
-5. Rerun on the present cells
-=============================
-
-``make corners-crossed`` was run again with five workers at revision 73ca71f, on the bias cell with one footer
-gate line, the delay cell on that bias and the CTLE with resistor tails (schematic, 2026-12-20, 21:33 to 22:50
-UTC). Every bench ran at every crossing. The table below gives the status and the main figure of each run, with
-the row's limit at the locked corners in the second column.
+``make corners-crossed`` (benches/corners_crossed.py) runs the ctle, ctle_r5, boost, bias, ffe, slicer, offset,
+clocks, demux and replica benches at the four crossings. The script writes the corner header with the kit's model
+file of the process, concatenates each bench's leaf netlists as signoff does, and runs the bench's own command
+with the SIGNOFF variables set. It judges nothing, and records each figure with the bench's exit status and run
+time in build/corners/results.csv. The
+last whole sweep ran at revision 73ca71f (schematic, 2026-12-20), before the changes of section 3 and before the
+benches took their real neighbours (slicer cells on the TIA and on the clocks, tap cells on the line). Its
+figures are given below. Section 2 gives the present figures of the benches that failed.
 
 .. list-table::
    :header-rows: 1
@@ -513,10 +245,10 @@ the row's limit at the locked corners in the second column.
      - 89.6
    * - boost at maximum codes (dB)
      - at least 12
-     - no figure, 30-minute allowance
+     - no figure, stalled
      - 17.553
      - 16.515
-     - no figure, 30-minute allowance
+     - no figure, stalled
    * - bias, settling (ns)
      - at most 1000
      - 106.9
@@ -568,21 +300,11 @@ the row's limit at the locked corners in the second column.
    * - replica, vote-change code and lock error (ps a cell)
      - within ±0.5
      - 22, −0.128
-     - failed
+     - failed to start
      - 30, 1.200
      - 17, 2.080
 
-What failed, each listed in signoff/pending:
-
-- clocks and demux at ss_cold: the decks find no operating point (time step too small at node xclk.xclkbuf.p1 of
-  the clock buffer), as in the first run.
-- boost at ss_cold and at ff_slow_rc: the fine search at the maximum codes ran past the 30-minute allowance that
-  the script gives each run. At ss_cold this repeats the first run, and ff_slow_rc is new.
-- replica at ff_hot_low: the replica's start transient stops at its first time point (time step too small at
-  node xrep.xcell2.t1b, the code decoder of the second replica cell). In the first run, on the earlier cells,
-  the replica captured there.
-
-The replica at ss_cold, which had no operating point in the first run, now captures and locks within 0.13 ps a
-cell. The lock errors at ss_fast_rc (1.20 ps a cell) and ff_slow_rc (2.08 ps a cell) miss the ±0.5 ps that
-replica_lock asks at the locked corners, as the locked corners tt and ff do (signoff/pending, replica_lock).
-
+The replica's lock errors at ss_fast_rc (1.20 ps a cell) and ff_slow_rc (2.08 ps a cell) miss the ±0.5 ps that
+replica_lock asks at the locked corners, as tt and ff do. On the present cells the replica at ff_hot_low captures
+at code 26 with a lock error of 2.31 ps a cell (benches/corners_crossed.py at ccc4b94). Both are listed under
+replica_lock in signoff/pending.

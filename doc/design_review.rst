@@ -215,7 +215,10 @@ The table below lists each finding with its test and the state of that test.
      - A slice that powers up latched has no main tap.
      - Margin on the negative conductance at ff, −10 °C with 3σ mismatch, and no .nodeset in a start-up claim.
      - Power-up transient from 0 V at codes 0, 32 and 63 at every corner, both temperature ends and fixed seeds.
-     - Open (pending dcell_startup).
+     - Partly built. The dcell_startup bench powers the line up from 0 V with the bias from zero, over 10 seeds
+       and a 3σ skew toward latching, and CI holds it at ss and ff at −10 °C with doubled wire loads. No section
+       latched there or at tt, −10 °C (delay cell note, section 6). The full sweep is a make target not yet run (pending
+       dcell_startup).
    * - L4
      - ctle_r5 gives −22.9 mV of V_ds − V_dsat at ss, because the pair and its tail share one fixed drop.
      - The headroom row is missed.
@@ -343,6 +346,14 @@ The table below lists each finding with its test and the state of that test.
      - The line runs of the model and the delay bench take their input from the CTLE's output.
      - A project row of the model's data delay within 0.5 ps a cell of the lane's data_delay_ps.
      - Open (pending dcell_source).
+   * - L21
+     - The clocks and demultiplexer decks find no operating point at ss, −10 °C, 0.665 V, and the replica's start
+       stops at its first point at ff, 110 °C, 0.665 V.
+     - prbs_errors and drift_delay at those points.
+     - A power-up transient from 0 V with no .nodeset at each failing crossing, the cause found and mended.
+     - Each crossing kept as a row of a short bench.
+     - Built. Both were the solver's (corners note, section 3). The clocks, demux and replica benches start from
+       a power-up, and signoff/crossed.toml holds them with the boost bench at the four crossings in CI.
    * - L22
      - The kickback budget had no instant.
      - A met figure stayed pending.
@@ -458,3 +469,10 @@ of the architecture*, review of the plan of work). The table below lists each fi
      - The fault's run.
      - Built. The model bench holds model_eye_height_design and model_eye_width_design at ss, and the fault
        tia_feedback fails the first.
+   * - L34
+     - The start-up sweep (360 power-up transients) does not fit the whole run.
+     - The start-up rows would push every landing toward the limit.
+     - The whole run holds the worst points, and the full sweep is a make target with recorded results.
+     - Both.
+     - Partly built. CI runs dcell_startup at ss and ff, −10 °C, doubled wire loads, code 48, 10 seeds and a 3σ
+       skew. make dcell-startup-sweep has not been run (pending dcell_startup).

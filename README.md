@@ -107,10 +107,12 @@ transients at codes 0, 32 and 63, with the cells fed from the bias cell. The oth
 clocks, demultiplexer, bias, replica) are in the notes of their blocks. A lane run of 183 bits proves no low error
 rate. Every unmet row and unbuilt part is listed in signoff/pending.
 
-The block benches were also run once at four crossed corners outside CI (`make corners-crossed` at revision
-73ca71f, schematic, corners note section 5). The clocks and demultiplexer decks find no operating point at slow
-and cold with low supply, the boost search runs past its allowance there and at fast with slow passives, and the
-replica deck does not start at fast and hot with low supply. Each is listed in signoff/pending.
+Four crossed corners separate process, supply, temperature and passives (corners note). The benches that once
+failed at one of them (clocks and demux at slow and cold with low supply, the boost search there and at fast with
+slow passives, the replica's start at fast and hot with low supply) run at all four in CI in signoff/crossed.toml,
+and hold their rows there on the schematic (corners note, section 2). Each failure was the solver's or the
+bench's, shown by a power-up run from 0 V, and each bench now starts from a power-up or bounds its search by count
+(corners note, section 3).
 
 ### 2.1 The logic on the kit
 
@@ -185,8 +187,10 @@ make test
 views in spice/behavioural/, which is the fast view of the IP. `make logic` and `make reset` run the logic bench
 and the reset test, `make model-tables` refits the model at tt, ss and ff and writes the tables that the logic
 bench reads (tests/cases/model_*.json), `make lane-dlwire2` runs the lane alone at ss with the delay line's wire
-loads doubled (CI runs it too, for the specification's reported rows at that point), and `make corners-crossed`
-runs the block benches at the crossed corners outside CI (doc/lane.rst, doc/corners.rst). `make lane-cost`
+loads doubled (CI runs it too, for the specification's reported rows at that point), and `make crossed`
+runs the crossed configuration alone, `make corners-crossed` runs every block bench at the crossed corners outside
+CI (doc/lane.rst, doc/corners.rst), and `make dcell-startup-sweep` powers the delay line up from 0 V over codes,
+corners, temperatures, wire loads and seeds (doc/dcell.rst). `make lane-cost`
 measures the lane's CPU a simulated UI at tt, split into its operating point, front path, demultiplexers and
 replica, and `make cpu-table` writes the CPU note (doc/cpu.rst) from the last whole sign-off run and the last
 lane-cost run. CI runs .ci/run, which checks the tools and calls `make test`.
@@ -202,7 +206,8 @@ The project needs the machine's ngspice 45 with the ASAP7 BSIM-CMG models under 
 Verilog 13, Yosys with read_slang, Python 3 with NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb 2
 (installed by `make deps`), OpenROAD with the OpenROAD flow scripts for asap7 under $FLOW_HOME, KLayout with
 the Python module of $PYTHON_EXE, Tcl, and `signoff`, the sign-off command. `signoff run signoff/freda.toml` runs every bench of the project at the typical, slow and fast corners
-and holds each figure to the locked limits in signoff/freda.limits.toml. Its last line decides: only SIGNOFF PASS
+and holds each figure to the locked limits in signoff/freda.limits.toml, and `signoff run signoff/crossed.toml`
+holds the benches of the crossed corners to their rows. `make test` runs both. Its last line decides: only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI
 prints and which holds every row, cell and fault not yet built or met, with its reason.
 
