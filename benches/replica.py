@@ -28,8 +28,6 @@ POWER_STEP    = 200e-9
 SETTLE_WINDOW = 50e-6
 SETTLED_V     = 0.1e-3
 RAMP_POINTS   = 50
-SETTLE_WINDOW = 20e-6
-SETTLED_V     = 0.1e-3
 # largest difference between the powered-up levels and a run's own operating point
 AGREE_V       = 1e-3
 SIGNALS      = ("ckp", "ckn", "stimp", "stimn", "line0p", "line0n", "line1p", "line1n",
