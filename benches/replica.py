@@ -13,17 +13,21 @@ ASSEMBLY     = ROOT / "spice" / "replica.sp"
 PERIOD       = 250e-12
 EDGE         = 15e-12
 START        = 20e-12
-STOP         = 2.5e-9
-STEADY       = 1.25e-9
+# Five periods from STEADY. At tt, code 31, the two-cell delay of each period moved by 0.04 ps from the
+# third period to the fourth and by 0.01 to 0.02 ps a period after it.
+STEADY       = 0.75e-9
+STOP         = 2.0e-9
 TARGET       = 125e-12
 VOTE_LAG     = 100e-12
 CODES        = 64
+# codes taken as 'too short' and 'too long' until the search reaches them
+BRACKET      = (12, 28)
 SUPPLIES     = ("vdd_stim", "vdd_line", "vdd_pd")
 # Power-up with a static clock. The line input's common mode settles through the self-bias resistors and
-# the cell with a time constant of 8 us at ff_hot_low, 20 us at tt and about 150 us at ss_cold, so the run
-# holds 2 ms at a 200 ns largest step.
+# the cell, slowest at ss_cold, where it first moved by less than 0.1 mV in 50 us at 670 us (310 us at tt),
+# so the run holds 1 ms at a 200 ns largest step.
 RAMP          = 1e-6
-POWER_UP      = 2e-3
+POWER_UP      = 1e-3
 POWER_STEP    = 200e-9
 SETTLE_WINDOW = 50e-6
 SETTLED_V     = 0.1e-3
@@ -159,18 +163,37 @@ def too_long(votes):
     return 2 * ones > votes.size
 
 
-def first_long_code(vote_of_code, codes=CODES):
+def first_long_code(vote_of_code, codes=CODES, bracket=None):
     """First code whose vote is 'too long', by bisection, assuming the vote changes sign once. Returns
     0 when code 0 already votes too long and CODES when no code does. The search starts from a virtual
-    'short' below code 0 and a virtual 'long' at CODES, so neither end is run for its own sake."""
-    low, high = -1, codes
-    while high - low > 1:
-        middle = (low + high) // 2
-        if vote_of_code(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    'short' below code 0 and a virtual 'long' at CODES, so neither end is run for its own sake. A BRACKET
+    (low, high) of codes is first taken as short and long. The end that the search stops next to is run,
+    and when its vote is not the one taken, the search goes on beyond it."""
+    if bracket is None:
+        low, high = -1, codes
+    else:
+        low, high = bracket
+        if not -1 <= low < high <= codes:
+            raise MeasurementError(f"bracket {bracket!r} does not lie within -1..{codes}")
+    taken = {low, high} - {-1, codes}
+    while True:
+        while high - low > 1:
+            middle = (low + high) // 2
+            if vote_of_code(middle):
+                high = middle
+            else:
+                low = middle
+        if low in taken:
+            taken.discard(low)
+            if vote_of_code(low):
+                low, high = -1, low
+                continue
+        if high in taken:
+            taken.discard(high)
+            if not vote_of_code(high):
+                low, high = high, codes
+                continue
+        return high
 
 
 def code_levels(code):
@@ -375,7 +398,9 @@ class Replica:
 
     def stimulus_start(self):
         """Operating point and running means of the stimulus, from three periods of ck4 at code 0, checked
-        against the levels the replica powers up to."""
+        against the levels the replica powers up to. Both runs are made once a bench."""
+        if self.start is not None:
+            return self.start
         state = self.power_up()
         name = "replica_start"
         stop = START + 3 * PERIOD
@@ -385,14 +410,14 @@ class Replica:
         self.agreement = agreement(state, start)
         for side in ("p", "n"):
             start[f"mean_{side}"] = time_mean(wave["x"], wave[f"stim{side}"], stop - 2 * PERIOD, stop)
+        self.start = start
         return start
 
     def wave(self, code):
         if code not in self.waves:
-            if self.start is None:
-                self.start = self.stimulus_start()
             name = f"replica_code{code}"
-            spice.run(deck(self.header, self.netlist, code, f"{name}.txt", self.start), name, self.folder)
+            spice.run(deck(self.header, self.netlist, code, f"{name}.txt", self.stimulus_start()), name,
+                      self.folder)
             self.waves[code] = spice.read_wrdata(self.folder / f"{name}.txt", SIGNALS)
         return self.waves[code]
 
@@ -445,7 +470,7 @@ def main(arguments):
     if arguments:
         raise MeasurementError(f"unknown arguments {' '.join(arguments)}; the only option is --start")
     start_figures(replica)
-    code = first_long_code(replica.too_long)
+    code = first_long_code(replica.too_long, bracket=BRACKET)
     print(f"vote_code = {code}")
     if code in (0, CODES):
         print("the vote keeps one sign over the whole code range; delays follow at the end code",

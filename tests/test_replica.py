@@ -218,6 +218,31 @@ def test_first_long_code(threshold, expected):
     assert all(0 <= code < replica.CODES for code in asked)
 
 
+@pytest.mark.parametrize("threshold", [0, 1, 5, 12, 13, 14, 20, 21, 27, 28, 29, 40, 63, 64])
+def test_first_long_code_from_a_bracket(threshold):
+    asked = []
+
+    def vote(code):
+        asked.append(code)
+        return code >= threshold
+
+    assert replica.first_long_code(vote, bracket=(12, 28)) == threshold
+    assert len(asked) == len(set(asked))
+    assert all(0 <= code < replica.CODES for code in asked)
+    if 14 <= threshold <= 27:
+        assert len(asked) == 4
+    assert len(asked) <= 11
+    # the answer always rests on a run of its own code and of the code below
+    if 0 < threshold < replica.CODES:
+        assert {threshold - 1, threshold} <= set(asked)
+
+
+def test_first_long_code_refuses_a_bracket_outside_the_codes():
+    for bracket in [(-2, 10), (10, 65), (20, 20), (30, 20)]:
+        with pytest.raises(replica.MeasurementError):
+            replica.first_long_code(lambda code: True, bracket=bracket)
+
+
 def test_code_levels():
     assert replica.code_levels(37) == [1, 0, 1, 0, 0, 1]
     assert replica.code_levels(0) == [0] * 6
@@ -363,7 +388,7 @@ def test_clocked_deck_keeps_the_trapezoidal_rule(tmp_path):
     netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in ("bias", "dcell")))
     text = replica.deck("header.spice", netlist, 5, "wave.txt")
     assert "method=gear" not in text and "uic" not in text
-    assert ".control\ntran 0.5p 2.5000e-09\n" in text
+    assert ".control\ntran 0.5p 2.0000e-09\n" in text
 
 
 def test_power_up_view_keeps_the_subcircuit():
