@@ -18,10 +18,12 @@ RAMP         = 10e-9
 # The line input's coupling and self-bias settle over about 100 us, and the line's common mode moves
 # under it, so the line is judged at 200 us.
 SETTLED      = 200e-6
-WINDOW       = 4e-9
+# At ss, -10 C, doubled wire loads, code 48, the line output settled within 0.75 ns of a step edge, and
+# windows from 1 to 2 ns after each edge gave every gain within 0.002 dB of windows from 2 to 4 ns.
+WINDOW       = 2e-9
 STEP_V       = 0.01         # differential step at the source, each way
 STEP_EDGE    = 20e-12
-SETTLE_STEP  = 2e-9         # left out after each step edge
+SETTLE_STEP  = 1e-9         # left out after each step edge
 WINDOW_STEP  = 25e-12
 FIRST_STEP   = 10e-12
 START_STEP   = 100e-12
@@ -40,8 +42,9 @@ SECTIONS     = (("b", "y1"), ("y1", "out"))
 # measurement
 # ---------------------------------------------------------------------------
 def window_mean(time, signal, start, stop):
-    """Time average of SIGNAL from START to STOP on the simulator's own steps."""
-    if start < time[0] or stop > time[-1] or stop <= start:
+    """Time average of SIGNAL from START to STOP on the simulator's own steps. STOP may pass the last
+    point by a rounding of the deck's printed stop time."""
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
         raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
     return views.measure_mean(time, signal, start, stop)
 

@@ -190,3 +190,15 @@ def test_step_source_rises_in_time_and_holds_each_level_through_its_window():
     assert times[-1] == pytest.approx(STEPS[1][1])
     negative = startup.step_source("vsn", "sn", -1).replace("\n+", " ")
     assert float(negative.split("pwl(")[1].split()[-1].rstrip(")")) == pytest.approx(startup.STEP_V / 4)
+
+
+def test_window_mean_takes_the_printed_stop_time_and_no_later():
+    time = np.linspace(0, 2.00004e-4, 2001)
+    signal = np.where(time > 1e-4, 1.0, 0.0)
+    end = startup.SETTLED + 2 * startup.WINDOW
+    assert startup.window_mean(time, signal, 1.5e-4, end) == pytest.approx(1.0)
+    assert startup.window_mean(time, signal, 0.5e-4, 1.5e-4) == pytest.approx(0.5, abs=1e-3)
+    with pytest.raises(ValueError):
+        startup.window_mean(time, signal, 1.5e-4, time[-1] + 1e-12)
+    with pytest.raises(ValueError):
+        startup.window_mean(time, signal, 1.6e-4, 1.5e-4)
