@@ -9,12 +9,17 @@ from freda.clocking import (PERIOD, POWER_UP, RAMP, SUPPLIES, bench_deck, clock_
 
 # ck0 insertion delay assumed when the data edges are placed; the slicers sample mid-bit within +-15 ps of it
 INSERTION = 25e-12
+# clock cycles of the run without power, eight of them measured
+TIMING_CYCLES = 16
 
 
 # ---------------------------------------------------------------------------
 # clocks bench
 # ---------------------------------------------------------------------------
-def main():
+def main(arguments):
+    if arguments not in ([], ["--timing"]):
+        raise ValueError(f"unknown arguments {' '.join(arguments)}; the only option is --timing")
+    timing_only = arguments == ["--timing"]
     corner = spice.corner()
     folder = spice.run_folder()
 
@@ -22,7 +27,8 @@ def main():
     # supply is not found by the solver at ss, -10 C.
     first_rise = POWER_UP + 50e-12
     release = first_rise + 3.4 * PERIOD
-    cycles = 24
+    # duty and skew over the cycles after the eighth, and power over the last 16 periods
+    cycles = TIMING_CYCLES if timing_only else 24
     stop = first_rise + cycles * PERIOD
     bits = 2 * cycles + 2
     levels = stream_levels(prbs7(bits), prbs7(bits, seed=0x35))
@@ -39,14 +45,16 @@ def main():
     level = corner["vdd"] / 2
     settle = first_rise + 8 * PERIOD
     timing = duty_and_skew(waves["x"], waves["ck0"], waves["ck180"], level, PERIOD, settle)
-    span = (waves["x"][-1] - 16 * PERIOD, waves["x"][-1])
-    power = {name: mean_power(waves["x"], waves[name], corner["vdd"], *span) for name in SUPPLIES}
     duty = max(abs(timing["duty0"]), abs(timing["duty180"]))
     print(f"duty0_ps = {timing['duty0'] * 1e12:.3f}")
     print(f"duty180_ps = {timing['duty180'] * 1e12:.3f}")
     print(f"duty_ps = {duty * 1e12:.3f}")
     print(f"skew_signed_ps = {timing['skew'] * 1e12:.3f}")
     print(f"skew_ps = {abs(timing['skew']) * 1e12:.3f}")
+    if timing_only:
+        return
+    span = (waves["x"][-1] - 16 * PERIOD, waves["x"][-1])
+    power = {name: mean_power(waves["x"], waves[name], corner["vdd"], *span) for name in SUPPLIES}
     print(f"clkbuf_mw = {power['vddck'] * 1e3:.4f}")
     print(f"div_mw = {power['vdddiv'] * 1e3:.4f}")
     print(f"demux_even_mw = {power['vddeven'] * 1e3:.4f}")
@@ -56,7 +64,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (spice.SimulationError, ValueError, OSError) as failure:
         print(f"clocks bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -243,3 +243,11 @@ def test_find_offset_accepts_the_right_order_only():
     assert find_offset(interleave(odd, even), pattern) is None
     with pytest.raises(ValueError):
         find_offset([], pattern)
+
+
+def test_clocks_bench_refuses_an_unknown_option():
+    import clocks
+
+    for arguments in (["--power"], ["--timing", "--timing"], ["timing"]):
+        with pytest.raises(ValueError):
+            clocks.main(arguments)
