@@ -16,6 +16,10 @@ RELEASE = FIRST_RISE + 3.4 * PERIOD
 STATES = 4
 # largest time step of the latch trees' runs; the window is read from interpolated crossings
 STEP = 2e-12
+# Words are read from the three ck2g captures after READ_FROM. At ss_cold the capture 1.03 ns after the release
+# still held a reset word and the one at 1.53 ns was in order in all four runs.
+READ_FROM = 1.25e-9
+READ_TO = 2.8e-9
 
 
 # ---------------------------------------------------------------------------
@@ -122,8 +126,8 @@ wrdata {data.name} v(ck0) v(ck180)
 
 def run_case(name, corner, folder, levels, first_edge, sent, release):
     vdd = corner["vdd"]
-    settle = release + 1.6e-9
-    stop = release + 3.15e-9
+    settle = release + READ_FROM
+    stop = release + READ_TO
     sources = [clock_sources(FIRST_RISE, held=True), f"vrstb rstb 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
                slicer_front(levels, first_edge, RAMP)]
     outputs = [f"din{i}" for i in range(8)] + [f"err{i}" for i in range(8)]
