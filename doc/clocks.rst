@@ -140,13 +140,22 @@ apart), and ck2g drives a stand-in for the bias block's clock input and a 4-fin 
 Both benches start the part from power-up (section 5). Every supply and bench level rises from 0 V over 400 ps,
 both clock inputs stay low until 550 ps, and rstb is released 3.4 periods after the first clock edge. The clocks
 bench averages duty and skew over the cycles from the ninth clock edge on, and power over the last 16 periods.
+At the crossed corners, where no row reads power, it runs as ``clocks.py --timing``, which prints no power and
+ends after 16 clock cycles, so duty and skew are averaged over eight. At ss_cold that moved the duty error from
+1.175 to 1.172 ps and the skew from 0.242 to 0.240 ps, and took the run from 205.5 to 128.0 CPU s (signoff sim at
+ss_cold, schematic, revisions a096895 and 3e28af7).
 
 The demux bench places the centre of bit k on the k-th sampling edge, using the clock insertion delay of a short
 run of clkbuf on the same slicer loads (30.3 ps at tt, 36.7 ps at ss, 26.5 ps at ff). It makes four runs, each
 releasing rstb one ck0 period later than the one before, so the divider meets the data in each of its four
-states. The first run gives the order after reset. The four runs give word offsets of 20, 22, 24 and 26 bits
-against the sent pattern at every corner, and four distinct offsets are required. Words are read from 1.6 ns after the release on, and the runs take a
-largest time step of 2 ps.
+states. The first run gives the order after reset. Words are read at the three ck2g captures from 1.25 ns
+after the release on, and each run ends 2.8 ns after it, at a largest time step of 2 ps. At ss_cold the capture
+1.03 ns after the release still held a reset word and the one at 1.53 ns was in order in all four runs (signoff
+sim at revision a096895, schematic). The four runs give word offsets of 12, 14, 16 and 18 bits against the sent
+pattern at ss_cold and tt (signoff sim at revision caeb62b, schematic), and four distinct offsets are required.
+Against the reading from 1.6 ns (offsets 20 to 26) the window at ss_cold stayed at 495.0 ps with the same setup and
+hold, and the bench took 256.8 against 318.4 CPU s. At tt the window is 496.1 ps in 263.0 CPU s. The window
+figures of section 4.2 are those of the earlier reading.
 
 4.2 Figures
 -----------

@@ -64,7 +64,8 @@ signoff/crossed.toml is a sign-off configuration of kind models with the four cr
 the benches that failed at a crossing, each with rows named crossed_* that hold at all four, and ``make test``
 runs it after signoff/freda.toml (``make crossed`` runs it alone). The benches are the project's own, in the form
 that the locked corners run, except the replica, which runs only its power-up and first clocked operating point
-(``benches/replica.py --start``).
+(``benches/replica.py --start``), and the clocks bench, which prints no power there and ends after 16 clock
+cycles (``benches/clocks.py --timing``).
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +155,47 @@ range over the four crossings.
 The runs took 158 to 173 CPU s for clocks, 242 to 332 s for demux, 36 to 59 s for boost and 84 to 88 s for
 replica_start at each crossing.
 
+The benches were shortened later, and only ss_cold (and ff_slow_rc for replica_start) was run again, before and
+after each change on the same machine (signoff sim, schematic). The table below gives the figures that moved
+and the CPU of each bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 18 24
+
+   * - Figure at ss_cold
+     - before
+     - after
+     - revisions
+   * - clock duty error, skew (ps)
+     - 1.175, 0.242
+     - 1.172, 0.240
+     - a096895, 3e28af7
+   * - clocks CPU (s)
+     - 205.5
+     - 128.0
+     - a096895, 3e28af7
+   * - first clocked operating point against the powered-up state (mV)
+     - 1.1e-4
+     - 0.040
+     - a096895, 5ba61da
+   * - replica_start CPU (s)
+     - 141.8
+     - 78.0
+     - a096895, 5ba61da
+   * - demux word offsets of the four runs (bits)
+     - 20, 22, 24, 26
+     - 12, 14, 16, 18
+     - a096895, caeb62b
+   * - demux CPU (s)
+     - 318.4
+     - 256.8
+     - a096895, caeb62b
+
+The demux window (495.0 ps) and its setup and hold did not move.
+At ff_slow_rc the start with the 1 ms power-up gave a difference of 2.2e-6 mV in 58.4 CPU s (signoff sim,
+revision 5ba61da). The boost bench was not changed.
+
 3. Failures at the crossings
 ============================
 
@@ -200,7 +242,7 @@ Each failure met at a crossing is listed below with its cause, shown by a run, a
        −3.5e23 V), and the transient stopped at its first point. Source stepping and ``noopiter`` find the right
        point, each cell alone finds it, and a power-up from 0 V settles to it.
      - The bench powers the replica up from 0 V (every supply, reference and code line ramped over 1 µs, the
-       clock held for 2 ms) and fails unless its first clocked operating point lies within 1 mV of the powered-up
+       clock held for 1 ms) and fails unless its first clocked operating point lies within 1 mV of the powered-up
        state.
 
 4. Block sweep outside CI

@@ -70,10 +70,13 @@ mean to the static level.
 
 Before that run the bench powers the replica up as the part starts. Every supply, the reference currents and the
 code lines rise from 0 V in 50 steps over 1 µs with every node at 0 V (``uic``) and the bias loop at zero
-current, and the clock is held at its rails for 2 ms. The line input's common mode settles through the self-bias
-resistors and the cell with a time constant of about 8 µs at ff_hot_low, 20 µs at tt and 150 µs at ss_cold,
-so the bench requires line0p, line0n, stimp and stimn to move by less than 0.1 mV over the last 50 µs. The
-operating point of the first clocked run must then lie within 1 mV of these levels, or the bench fails. The
+current, and the clock is held at its rails for 1 ms. The line input's common mode settles through the self-bias
+resistors and the cell, and the bench requires line0p, line0n, stimp and stimn to move by less than 0.1 mV over
+the last 50 µs. In 2 ms power-up runs (signoff sim at revision a096895, schematic) line0p first met that
+requirement for good at 310 µs at tt and at 670 µs at ss_cold, the corner with the longest time constant, where
+it lay 0.04 mV from its 2 ms level at 1 ms. At ff_slow_rc a 1 ms run met it from 350 µs (signoff sim at revision
+5ba61da). The stimulus outputs settle within 60 µs. The operating point of the first clocked run must then lie
+within 1 mV of these levels, or the bench fails. The power-up and this first run are made once a bench. The
 short variant ``replica.py --start`` stops there and prints started and start_agreement_mv, which the crossed
 configuration judges at the four crossed corners. Note that the power-up is integrated with the Gear rule and
 its ramp has corners every 20 ns. With the trapezoidal rule or a straight ramp at its 200 ns largest step,
@@ -255,8 +258,13 @@ highest drain voltages.
 
 The figures below come from the replica bench (schematic) with the cells on the bias cell's 1/(f C) view and
 rep_in at 3.5 kΩ. The bench finds the first code that votes "too long" by bisection over the 6-bit code and
-reports the figures at that code and the code below. Delays of cells are phase delays of the fundamental at
-4 GHz, and the stimulus, clock path and sampling delays run from the ck4 crossing to the crossing of the named
+reports the figures at that code and the code below. The bisection first takes code 12 as "too short" and
+code 28 as "too long", so a vote code from 14 to 27 takes four runs. It then runs the end of that bracket that
+it stopped next to, and goes on beyond it when the vote there differs, so the result is that of a bisection over
+the whole code range. Each clocked run lasts 2 ns, and votes, delays and power are read over the five periods
+from 0.75 ns. At tt and code 31 the two-cell delay of one period moved by 0.04 ps from the third period to the
+fourth and by 0.01 to 0.02 ps a period after it (signoff sim at revision a096895, schematic). Delays of cells
+are phase delays of the fundamental at 4 GHz, and the stimulus, clock path and sampling delays run from the ck4 crossing to the crossing of the named
 signal. The lock error is the replica's delay a cell where the vote changes sign less the data's delay a cell.
 Until the lane prints data_delay_ps, the data's delay is that of the delay bench's four-cell line at the line's
 data swing (0.27 Vppd at 4 GHz, cells 2 to 4, switched bias), run by the replica bench at the same two codes.
@@ -308,6 +316,47 @@ run yet.
 The replica now captures at ss, where on the NMOS constant-gm loop and the 0.29 Vppd stimulus two cells took
 more than 125 ps at code 0.
 
+The table below compares the bench at tt before and after its runs were shortened (signoff sim at tt, schematic,
+revision a096895 before and 5ba61da after). The vote code and the data's delay are unchanged, and the delays
+read over the earlier window are a few hundredths of a picosecond shorter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure at tt
+     - a096895
+     - 5ba61da
+     - Unit
+   * - Code where the vote changes sign
+     - 21
+     - 21
+     -
+   * - Two-cell phase delay
+     - 117.86
+     - 117.82
+     - ps
+   * - Replica delay a cell, data's delay a cell
+     - 58.928, 56.696
+     - 58.912, 56.696
+     - ps
+   * - Lock error a cell
+     - 2.232
+     - 2.216
+     - ps
+   * - PD sampling instant, less the stimulus delay
+     - 25.75, 0.42
+     - 25.66, 0.33
+     - ps
+   * - Power
+     - 2.3823
+     - 2.3821
+     - mW
+   * - ngspice runs, CPU of the bench
+     - 13, 721.5
+     - 9, 407.9
+     - s
+
 3.3 Start-up at the crossed corners
 -----------------------------------
 
@@ -350,9 +399,14 @@ run, over line0p, stimp and stimn.
      - 84.0
      - s
 
+With the 1 ms power-up the start at ss_cold gives the same line input level, a difference of 0.040 mV from the
+operating point and 78.0 CPU s, against 0.00011 mV and 141.8 CPU s with the 2 ms power-up on the same machine
+(signoff sim at ss_cold, schematic, revisions 5ba61da and a096895). The other crossings were not run with the
+1 ms power-up.
+
 The whole replica bench at ff_hot_low captures at code 26 with a lock error of 2.306 ps a cell and 2.539 mW
-(benches/corners_crossed.py on revision ccc4b94, schematic, 428 CPU s). Its clocked runs are the same decks as
-on the present revision, whose power-up adds about 90 CPU s to the whole bench at each corner.
+(benches/corners_crossed.py on revision ccc4b94, schematic, 428 CPU s), on clocked runs of 2.5 ns before the
+power-up was added.
 
 4. Open points
 ==============
