@@ -202,7 +202,7 @@ def drc_count(text):
 # Everything that the stages from synthesis to the kit's DRC read. The timing script, the picture and
 # this bench are read after the DRC and are not in the list, so a change to them reruns only the timing.
 LAYOUT_INPUTS = ["flow/config.mk", "flow/constraint.sdc", "flow/split_word_clock.tcl", "flow/pre_cts.tcl",
-                 "flow/post_cts.tcl", "flow/flow.tcl", "rtl/*.sv"]
+                 "flow/post_cts.tcl", "flow/flow.tcl", "flow/drc_split.py", "rtl/*.sv"]
 KIT_DECK = "platforms/asap7/drc/asap7.lydrc"
 
 

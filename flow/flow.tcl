@@ -48,19 +48,6 @@ proc print_variable {orfs variable} {
   return $value
 }
 
-proc read_file {path} {
-  set channel [open $path rb]
-  set text [read $channel]
-  close $channel
-  return $text
-}
-
-proc write_file {path text} {
-  set channel [open $path wb]
-  puts -nonewline $channel $text
-  close $channel
-}
-
 # ---------------------------------------------------------------------------
 # Synthesis to GDS and the kit's DRC
 # ---------------------------------------------------------------------------
@@ -69,21 +56,14 @@ if {$mode eq "build"} {
   file mkdir $layout_folder
   step $layout_folder/orfs.log {*}$orfs finish
 
-  # The kit's deck as the platform names it, every rule kept. The run's copy differs in two lines: it
-  # runs flat on this run's threads, where the deck asks for hierarchical (deep) mode on eight. Deep mode
-  # had not ended the latch-up rule ACTIVE.LUP.1 on this block after ten minutes; flat mode ends it in
-  # four, and reports each violation inside a kit cell at every instance of the cell.
+  # The kit's deck as the platform names it, every rule kept and run on the whole layout in flat mode,
+  # where the deck asks for hierarchical (deep) mode. Deep mode had not ended the latch-up rule
+  # ACTIVE.LUP.1 on this block after ten minutes. Flat mode reports each violation inside a kit cell at
+  # every instance of the cell, and runs on one thread, so drc_split.py runs the deck's checks in four
+  # concurrent parts and merges their reports into the ones that ORFS's drc target writes.
   set kit_deck [print_variable $orfs KLAYOUT_DRC_FILE]
-  set deck     $layout_folder/kit_drc.lydrc
-  set text     [read_file $kit_deck]
-  foreach {pattern replacement} [list {\nthreads\(\d+\)} "\nthreads($threads)" {\ndeep(\r?)\n} "\nflat\\1\n"] {
-    if {[regsub -all $pattern $text $replacement text] != 1} {
-      puts stderr "flow: $kit_deck does not hold the line $pattern once"
-      exit 1
-    }
-  }
-  write_file $deck $text
-  step $layout_folder/drc.log {*}$orfs KLAYOUT_DRC_FILE=$deck drc
+  step $logs/6_drc.log $::env(PYTHON_EXE) $flow_dir/drc_split.py $kit_deck $results/6_final.gds \
+    $layout_folder/drc $reports/6_drc.lyrdb $reports/6_drc_count.rpt $logs
 }
 foreach file [list $results/6_final.odb $results/6_final.spef $results/6_final.gds \
                 $reports/5_route_drc.rpt $reports/6_drc_count.rpt $reports/6_drc.lyrdb \
