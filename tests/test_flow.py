@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_flow.py : report parsers of the flow bench
 # ---------------------------------------------------------------------------
+import importlib.util
+import os
+import re
 from pathlib import Path
 
 import pytest
@@ -150,3 +153,103 @@ def test_garbled_drc_reports_raise():
         flow.drc_rule_counts("")
     with pytest.raises(flow.ReportError):
         flow.drc_rule("no rule here", "")
+
+
+# ---------------------------------------------------------------------------
+# Split of the kit's deck and merge of the parts' reports
+# ---------------------------------------------------------------------------
+def load_drc_split():
+    spec = importlib.util.spec_from_file_location("drc_split", Path(flow.ROOT) / "flow" / "drc_split.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+drc_split = load_drc_split()
+DECK = (CASES / "flow_deck.lydrc").read_text()
+PART_REPORTS = [(CASES / f"flow_drc_part{number}.lyrdb").read_text() for number in (1, 2)]
+
+
+def part_checks(deck):
+    start, end = drc_split.deck_text(deck)
+    return [name for kind, name, _ in drc_split.units(deck[start:end]) if kind == "check"]
+
+
+def test_split_balances_the_measured_checks():
+    decks, loads = drc_split.split(DECK)
+    assert [part_checks(deck) for deck in decks] == [
+        ["ACTIVE.LUP.1", "ACTIVE.LUP.1"],
+        ["V2.M2.EN.1", "V3.M4.EN.2"],
+        ["V2.M3.AUX.2", "V3.M4.AUX.2"],
+        ["ACTIVE.W.1", "M3.S.2", "V2.AUX.1V2.AUX.1 : V2 must be inside M2 and M3", "V3.M3.EN.1", "  ",
+         "block at line 43"]]
+    assert loads == pytest.approx([240, 360, 360, 192.5])
+
+
+def test_every_part_runs_flat_on_one_thread_with_the_whole_setup():
+    for deck in drc_split.split(DECK)[0]:
+        assert "\nflat\n" in deck and "\nthreads(1)\n" in deck
+        assert "\ndeep\n" not in deck and "threads(8)" not in deck
+        for line in ("m3s2 = m3.space(40.nm, projection).edges.with_angle(90)", "m3s2.forget", "v3 = input(35, 0)",
+                     "    DRC::DRCLayer::new(@engine, new_data)", 'report("typed-in runset", $report_file)'):
+            assert line + "\n" in deck
+
+
+def test_split_of_the_kit_deck_holds_each_check_once():
+    text = (Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / flow.KIT_DECK).read_text()
+    decks, loads = drc_split.split(text)
+    start, end = drc_split.deck_text(text)
+    def checks(text):
+        return [line for line in text.splitlines() if ".output(" in line and not line.lstrip().startswith("#")]
+
+    assert len(checks(text[start:end])) == 271
+    assert sorted(line for deck in decks for line in checks(deck)) == sorted(checks(text[start:end]))
+    assert len(decks) == 4 and max(loads) < 1.1 * min(loads)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("m3s2.forget\n", "m3s2.frobnicate\n"),
+    ("m3s2.forget\n", "m3.sized(1.nm)\n"),
+    ("  end\nend\n</text>", "  end\n</text>"),
+    ("verbose(true)\n", "verbose(true)\nend\n"),
+    ("\ndeep\n", "\n"),
+    ("threads(8)\n", "threads(8)\nthreads(4)\n"),
+    ("m3s2 = m3.space(40.nm, projection)", "m3s2 = m3.space(40.nm, projection) +\n m3"),
+    ("m3s2 = m3.space(40.nm, projection).edges.with_angle(90)", "m3s2 = m3.space(40.nm).output(\"M3.S.1\")"),
+    ("v3.interacting(m3.enclosing(v3, 5.nm, projection).edges).output(\"V3.M3.EN.1\"", "v3.output(\"V3.M3.EN.9\""),
+    (" <text>", " <body>"),
+])
+def test_deck_of_unknown_form_raises(old, new):
+    assert old in DECK
+    with pytest.raises(drc_split.DeckError):
+        drc_split.split(DECK.replace(old, new, 1))
+
+
+def test_split_check_finds_a_check_twice_or_lost():
+    decks, _ = drc_split.split(DECK)
+    line = next(line for line in decks[3].splitlines(keepends=True) if "ACTIVE.W.1" in line)
+    twice = [decks[0].replace("m3s2.forget\n", "m3s2.forget\n" + line)] + decks[1:]
+    lost = decks[:3] + [decks[3].replace(line, "")]
+    no_setup = decks[:3] + [decks[3].replace("m4 = input(40, 0)\n", "")]
+    run = drc_split.run_copy(DECK)
+    for parts in (twice, lost, no_setup):
+        with pytest.raises(drc_split.DeckError):
+            drc_split.check_split(run, parts)
+    drc_split.check_split(run, decks)
+
+
+def test_merge_holds_every_part_item():
+    text, count = drc_split.merge(PART_REPORTS)
+    assert count == 5
+    assert flow.drc_rule_counts(text) == {"V2.M3.AUX.2": 2, "V2.AUX.1": 1, "M4.W.1": 2}
+    assert flow.drc_rule_counts(drc_split.merge(PART_REPORTS[::-1])[0]) == flow.drc_rule_counts(text)
+    assert text.count("<name>top</name>") == 1
+
+
+def test_merge_of_garbled_reports_raises():
+    first, second = PART_REPORTS
+    for reports in ([first, first], [first, second[: len(second) // 2]], [first, ""],
+                    [first, second.replace("<top-cell>top", "<top-cell>other")],
+                    [first, re.sub(r"<items>.*</items>", "", second, flags=re.S)], []):
+        with pytest.raises(drc_split.ReportError):
+            drc_split.merge(reports)
