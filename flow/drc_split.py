@@ -11,15 +11,29 @@ from xml.etree import ElementTree
 
 PARTS = 4
 
-# Flat mode, one thread, on the routed logic at revision 0541217: the five enclosing checks on V2 and V3
-# took 15 minutes together and the two latch-up statements 4. The rest share what is left of the 30.
-CHECK_SECONDS = {"V2.M2.EN.1":   180,
-                 "V2.M3.AUX.2":  180,
-                 "V3.M3.EN.1":   180,
-                 "V3.M4.EN.2":   180,
-                 "V3.M4.AUX.2":  180,
-                 "ACTIVE.LUP.1": 240}
-OTHER_SECONDS = 2.5
+# Seconds of the slowest rules in flat mode on one thread, on the routed logic, from the parts' KLayout
+# logs of the signoff sim of the flow bench at revision ba028ff. A rule's time is shared evenly by its
+# statements, and each other rule is taken as one second.
+CHECK_SECONDS = {"V1.M1.EN.1":       812,
+                 "ACTIVE.LUP.1":     325,
+                 "V1.M2.AUX.2":      233,
+                 "GCUT.GATE.EX.1":   112,
+                 "V0.M1.AUX.3":       93,
+                 "LIG.LISD.S.9B":     86,
+                 "GATE.S.1":          47,
+                 "GATE.ACTIVE.EX.1":  24,
+                 "M1.S.3":            21,
+                 "V1.S.3":            20,
+                 "V1.S.4":            19,
+                 "M1.S.4-5":          18,
+                 "V0.S.1":            17,
+                 "V0.S.4":            17,
+                 "FIN.S.1":           14,
+                 "V0.S.3":            13,
+                 "M1.S.6":            12,
+                 "V1.S.1":            12,
+                 "V0.M1.EN.1":        11}
+OTHER_SECONDS = 1.0
 
 SETUP_CALLS = {"source", "report", "tiles", "tile_borders", "no_borders", "deep", "flat", "tiled", "threads",
                "verbose", "info"}
@@ -131,42 +145,47 @@ def units(body):
     return result
 
 
-def assign(statements, parts):
-    """Part of each category: the heaviest first, each to the part with the least time so far.
+def rule(name):
+    """Rule of a category name, where the kit's deck gives some names the rule twice and its text."""
+    text = name.split(" : ")[0].strip()
+    half = len(text) // 2
+    return text[:half] if len(text) % 2 == 0 and text[:half] == text[half:] else text
 
-    Every statement of one category goes to one part, so that no category is written by two parts."""
-    names = []
-    for kind, name, _ in statements:
-        if kind == "check" and name not in names:
-            names.append(name)
-    missing = [name for name in CHECK_SECONDS if name not in names]
+
+def assign(statements, parts, measured):
+    """Part of each check statement: the heaviest first, each to the part with the least time so far.
+
+    A category's measured time is shared evenly by its statements."""
+    checks = [index for index, (kind, _, _) in enumerate(statements) if kind == "check"]
+    counts = Counter(rule(statements[index][1]) for index in checks)
+    missing = [name for name in measured if name not in counts]
     if missing:
         raise DeckError(f"the deck holds no check {', '.join(missing)} of the measured times")
-    if len(names) < parts:
-        raise DeckError(f"the deck holds {len(names)} categories, fewer than {parts} parts")
-    totals = Counter()
-    for kind, name, _ in statements:
-        if kind == "check":
-            totals[name] = CHECK_SECONDS.get(name, totals[name] + OTHER_SECONDS)
+    if len(checks) < parts:
+        raise DeckError(f"the deck holds {len(checks)} checks, fewer than {parts} parts")
+    seconds = {}
+    for index in checks:
+        name = rule(statements[index][1])
+        seconds[index] = measured.get(name, OTHER_SECONDS * counts[name]) / counts[name]
     loads = [0.0] * parts
     part_of = {}
-    for name in sorted(names, key=lambda name: (-totals[name], names.index(name))):
+    for index in sorted(checks, key=lambda index: (-seconds[index], index)):
         part = min(range(parts), key=lambda part: (loads[part], part))
-        part_of[name] = part
-        loads[part] += totals[name]
+        part_of[index] = part
+        loads[part] += seconds[index]
     return part_of, loads
 
 
-def split(text, parts=PARTS):
+def split(text, parts=PARTS, measured=None):
     """The run's copy of the deck in PARTS decks, with each part's planned seconds."""
     text = run_copy(text)
     start, end = deck_text(text)
     statements = units(text[start:end])
-    part_of, loads = assign(statements, parts)
+    part_of, loads = assign(statements, parts, CHECK_SECONDS if measured is None else measured)
     decks = []
     for part in range(parts):
-        body = "".join("".join(lines) for kind, name, lines in statements
-                       if kind == "setup" or part_of[name] == part)
+        body = "".join("".join(lines) for index, (kind, _, lines) in enumerate(statements)
+                       if kind == "setup" or part_of[index] == part)
         decks.append(text[:start] + body + text[end:])
     check_split(text, decks)
     return decks, loads
@@ -227,11 +246,11 @@ def merge(texts):
     names = {category.findtext("name") for category in categories.findall("category")}
     cell_names = {(cell.findtext("name"), cell.findtext("variant", "")) for cell in cells.findall("cell")}
     for number, root in enumerate(trees[1:], 2):
+        # a category that two parts write is kept once, and its items of both parts refer to it by name
         for category in root.find("categories").findall("category"):
-            if category.findtext("name") in names:
-                raise ReportError(f"part {number}: category {category.findtext('name')!r} is in two parts")
-            names.add(category.findtext("name"))
-            categories.append(category)
+            if category.findtext("name") not in names:
+                names.add(category.findtext("name"))
+                categories.append(category)
         for cell in root.find("cells").findall("cell"):
             key = (cell.findtext("name"), cell.findtext("variant", ""))
             if key not in cell_names:
@@ -272,13 +291,18 @@ def main(kit_deck, gds, folder, report, count_file, logs):
         with open(log, "w") as stream:
             runs.append((number, part_report, log, clock.time(), subprocess.Popen(command, stdout=stream,
                                                                                    stderr=subprocess.STDOUT)))
+    ends = {}
+    while len(ends) < len(runs):
+        for number, _, _, _, process in runs:
+            if number not in ends and process.poll() is not None:
+                ends[number] = clock.time()
+        clock.sleep(1)
     failed = []
     for number, part_report, log, start, process in runs:
-        code = process.wait()
-        print(f"part {number}: planned {loads[number - 1] / 60:.1f} min, took {(clock.time() - start) / 60:.1f} min,"
-              f" exit {code}", flush=True)
-        if code != 0:
-            failed.append(f"part {number} exited with {code}, see {log}")
+        print(f"part {number}: planned {loads[number - 1] / 60:.1f} min, took {(ends[number] - start) / 60:.1f} min,"
+              f" exit {process.returncode}", flush=True)
+        if process.returncode != 0:
+            failed.append(f"part {number} exited with {process.returncode}, see {log}")
     if failed:
         sys.exit("drc_split: " + "; ".join(failed))
 

@@ -175,19 +175,20 @@ def part_checks(deck):
     return [name for kind, name, _ in drc_split.units(deck[start:end]) if kind == "check"]
 
 
+MEASURED = {"ACTIVE.LUP.1": 300, "V2.M2.EN.1": 200, "V3.M3.EN.1": 100}
+
+
 def test_split_balances_the_measured_checks():
-    decks, loads = drc_split.split(DECK)
+    decks, loads = drc_split.split(DECK, measured=MEASURED)
     assert [part_checks(deck) for deck in decks] == [
-        ["ACTIVE.LUP.1", "ACTIVE.LUP.1"],
-        ["V2.M2.EN.1", "V3.M4.EN.2"],
-        ["V2.M3.AUX.2", "V3.M4.AUX.2"],
-        ["ACTIVE.W.1", "M3.S.2", "V2.AUX.1V2.AUX.1 : V2 must be inside M2 and M3", "V3.M3.EN.1", "  ",
-         "block at line 43"]]
-    assert loads == pytest.approx([240, 360, 360, 192.5])
+        ["V2.M2.EN.1"], ["ACTIVE.LUP.1"], ["ACTIVE.LUP.1"],
+        ["ACTIVE.W.1", "M3.S.2", "V2.M3.AUX.2", "V2.AUX.1V2.AUX.1 : V2 must be inside M2 and M3", "V3.M3.EN.1",
+         "V3.M4.EN.2", "V3.M4.AUX.2", "  ", "block at line 46"]]
+    assert loads == pytest.approx([200, 150, 150, 108])
 
 
 def test_every_part_runs_flat_on_one_thread_with_the_whole_setup():
-    for deck in drc_split.split(DECK)[0]:
+    for deck in drc_split.split(DECK, measured=MEASURED)[0]:
         assert "\nflat\n" in deck and "\nthreads(1)\n" in deck
         assert "\ndeep\n" not in deck and "threads(8)" not in deck
         for line in ("m3s2 = m3.space(40.nm, projection).edges.with_angle(90)", "m3s2.forget", "v3 = input(35, 0)",
@@ -222,11 +223,11 @@ def test_split_of_the_kit_deck_holds_each_check_once():
 def test_deck_of_unknown_form_raises(old, new):
     assert old in DECK
     with pytest.raises(drc_split.DeckError):
-        drc_split.split(DECK.replace(old, new, 1))
+        drc_split.split(DECK.replace(old, new, 1), measured=MEASURED)
 
 
 def test_split_check_finds_a_check_twice_or_lost():
-    decks, _ = drc_split.split(DECK)
+    decks, _ = drc_split.split(DECK, measured=MEASURED)
     line = next(line for line in decks[3].splitlines(keepends=True) if "ACTIVE.W.1" in line)
     twice = [decks[0].replace("m3s2.forget\n", "m3s2.forget\n" + line)] + decks[1:]
     lost = decks[:3] + [decks[3].replace(line, "")]
@@ -246,9 +247,16 @@ def test_merge_holds_every_part_item():
     assert text.count("<name>top</name>") == 1
 
 
+def test_merge_keeps_a_category_of_two_parts_once():
+    text, count = drc_split.merge([PART_REPORTS[0], PART_REPORTS[0]])
+    assert count == 4
+    assert flow.drc_rule_counts(text) == {"V2.M3.AUX.2": 4}
+    assert text.count("<name>V2.M3.AUX.2</name>") == 1
+
+
 def test_merge_of_garbled_reports_raises():
     first, second = PART_REPORTS
-    for reports in ([first, first], [first, second[: len(second) // 2]], [first, ""],
+    for reports in ([first, second[: len(second) // 2]], [first, ""],
                     [first, second.replace("<top-cell>top", "<top-cell>other")],
                     [first, re.sub(r"<items>.*</items>", "", second, flags=re.S)], []):
         with pytest.raises(drc_split.ReportError):
