@@ -12,7 +12,8 @@ runs the kit's KLayout DRC on the GDS, and then times the routed design at the s
 corner, each in its own OpenROAD session with nothing else loaded (flow/timing.tcl). It ends by drawing
 doc/plots/flow_layout.png from the run's GDS, titled with the revision and the command of the run.
 The bench benches/flow.py runs the script, reads the reports and prints the figures that the flow rows of
-the specification judge. Under sign-off the script runs ORFS, KLayout and OpenROAD on one thread.
+the specification judge. Under sign-off the script runs ORFS and OpenROAD on one thread, and the kit's DRC
+as four concurrent KLayout processes of one thread each (section 2).
 
 Synthesis uses the slow corner (CORNER = WC). Repair after placement and after the clock tree sees both
 corners (CORNERS = slow fast, with the kit's SS and FF NLDM lists), with a 20 ps hold margin and a 10 ps
@@ -20,7 +21,7 @@ setup margin. The SDC is in ps and fF.
 
 The layout, from synthesis to the DRC, is made in its own build folder, build/flow/layout, beside a stamp:
 the SHA-256 of every file that those stages read (config.mk, constraint.sdc, the three added steps,
-flow.tcl, the RTL and the kit's DRC deck, with the flow's home). The bench remakes the layout from an empty
+flow.tcl, flow/drc_split.py, the RTL and the kit's DRC deck, with the flow's home). The bench remakes the layout from an empty
 folder whenever the stamp differs, and otherwise times the layout that is there again, after checking that
 each file which the timing, the picture and the bench read is present (the bench prints layout_reused).
 A whole run starts from a clean clone, so it always remakes the layout. The timing script, the picture
@@ -62,13 +63,60 @@ of them. After the tree, flow/post_cts.tcl reads the SDC again with the tree bui
 and legalises the placement (SKIP_CTS_REPAIR_TIMING = 1).
 
 The DRC runs the kit's own deck, the one that the platform names (KLAYOUT_DRC_FILE of ORFS for asap7),
-with every rule. The script writes the run's copy of it into the layout folder, differing in two lines: flat
-mode where the deck asks for hierarchical (deep) mode, and the run's one thread where it asks for eight. In
-deep mode the latch-up rule ACTIVE.LUP.1 had not ended on this block after ten minutes; in flat mode it ends
-in four. Flat mode reports a violation inside a kit cell or a via cell at every instance of the cell, where
-deep mode reports it once in the cell. The whole deck took 34.9 minutes on this block in flat mode on one
-thread in the CI run of f3bff0c. Run alone on the same layout, KLayout's own log puts about half of its time
-in the rules on V1's enclosure by M1 and M2 and four minutes in the latch-up rule.
+with every rule, on the whole layout in flat mode where the deck asks for hierarchical (deep) mode. In deep
+mode the latch-up rule ACTIVE.LUP.1 had not ended on this block after ten minutes, and the deck's tiled mode
+is slower than flat mode on the routed logic. Flat mode reports a violation inside a kit cell or a via cell at
+every instance of the cell, where deep mode reports it once in the cell.
+
+Flat mode runs on one thread, so flow/drc_split.py runs the deck in four parts at once. At run time it
+reads the kit's deck and writes four decks into the layout folder (drc/), each the kit's deck in flat mode on
+one thread with every line of set-up, every layer input and derivation and every helper definition, and a
+share of the rule checks. The checks are dealt out heaviest first, each to the part with the least time so
+far, by the rules' times in flat mode on one thread listed below (from the parts' KLayout logs of the signoff
+sim of the flow bench at revision ba028ff, on a shared machine). A rule's time is shared evenly by its
+statements, and every other rule is taken as 1 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Rule
+     - Time
+   * - V1.M1.EN.1 (two statements, V1 enclosed by M1 by 2 nm and by 5 nm)
+     - 812 s
+   * - ACTIVE.LUP.1 (two latch-up statements)
+     - 325 s
+   * - V1.M2.AUX.2
+     - 233 s
+   * - GCUT.GATE.EX.1
+     - 112 s
+   * - V0.M1.AUX.3
+     - 93 s
+   * - LIG.LISD.S.9B
+     - 86 s
+   * - GATE.S.1
+     - 47 s
+   * - twelve rules of 11 s to 24 s on GATE, FIN, M1, V0 and V1
+     - 198 s
+   * - the other 239 rules
+     - 237 s
+   * - set-up, layer inputs and derivations, in each part
+     - 79 s to 109 s
+
+The five enclosure rules on V2 and V3 took under 3 s each. The whole deck's checks took 2,143 s of KLayout
+time, so a part holds about 540 s of checks behind its set-up.
+
+The split knows the forms of the kit's deck only: comments, the deck's set-up calls, assignments, ``forget``,
+one-line checks that end in ``output``, and ``if``, ``def`` and ``class`` blocks, where a block that writes a
+category is a check of its own. Any other line, a statement that runs over a line, an unclosed block, a
+measured check that the deck no longer holds or a deep or threads line that is not there once stops the flow
+with the deck's line. The four decks are then read back and must hold the kit's set-up line for line and the
+kit's checks exactly once among them. The parts run as concurrent KLayout processes, each with its own log
+(6_drc_part1.log to 6_drc_part4.log) beside 6_drc.log, and a part that exits with an error stops the flow.
+Their report databases are merged into the one 6_drc.lyrdb that ORFS's drc target writes: every category
+once (a rule whose statements sit in two parts is one category, as in a single run), the cells once each and
+every item of every part. 6_drc_count.rpt holds the number of value lines of the merged report, as ORFS
+counts them.
 
 3. Clocks and the crossing
 ==========================
@@ -130,7 +178,7 @@ slow and late paths 5 % fast. The session's own write_sdc then reads back −5 %
 fail. The script is read only after the DRC, so the patched copy times the layout that the run made again
 (the fault names those files under needs) and takes about a minute.
 
-A slip in the SDC remakes the whole layout, about 55 minutes on one thread. The fault word_clock_divide
+A slip in the SDC remakes the whole layout, about 55 minutes. The fault word_clock_divide
 (tests/faults/word_clock_divide.patch) constrains the word clock as clk2g divided by 8 instead of 4, and
 is a fault of the release run only (release = true), so the whole CI run does not plant it. It was taken
 through the whole flow once outside sign-off on one thread, on a copy before commit: the slow-corner timing
@@ -140,9 +188,12 @@ slack and 23.1 ps of hold slack. signoff has not planted it.
 6. Results
 ==========
 
-The figures below come from the flow bench in the whole CI run of revision f3bff0c (``.ci/run`` on a clean
-clone with an empty HOME), one thread, which made the layout from an empty folder. The bench took 60.0 min
-of wall time and 3603 s of CPU time. The picture doc/plots/flow_layout.png is the CI run's.
+The figures below come from the signoff sim of the flow bench at tt, revision ba028ff (run folder
+build/signoff/flow-1), which made the layout from an empty folder with ORFS and the timing on one thread and
+the DRC in four parts. They are the same, figure for figure, as those of the whole CI run of revision f3bff0c
+(``.ci/run`` on a clean clone with an empty HOME, one thread). The bench took 54.7 min of wall time and
+4428 s of CPU time, against 60.0 min and 3603 s in that CI run. The picture doc/plots/flow_layout.png is the
+CI run's.
 
 .. list-table::
    :header-rows: 1
@@ -214,32 +265,52 @@ The attempts on the figure, each a whole flow run on one thread with the deck in
 Padding moves only the third group, by a few. The two groups of the kit's cells and of the stock grid make up
 99 % of the figure.
 
-The stage times of the bench in the CI run are listed below, from the logs of ORFS and KLayout.
+The stage times of the bench are listed below, from the logs of ORFS and KLayout. The machine was shared
+with other runs in the ba028ff run, which slowed the detailed router by a quarter.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20
+   :widths: 40 20 20
 
    * - Stage
-     - Wall time
+     - CI f3bff0c
+     - ba028ff
    * - synthesis, floorplan and placement
      - 1.6 min
+     - 2.2 min
    * - clock tree with its repair
      - 1.2 min
+     - 1.3 min
    * - global routing with its repair
      - 2.8 min
+     - 4.2 min
    * - detailed routing
      - 18.0 min
+     - 22.3 min
    * - fill, GDS and final report
      - 0.8 min
+     - 1.1 min
    * - KLayout DRC, the kit's deck in flat mode
      - 34.9 min
+     - 23.0 min
    * - timing at both corners and the layout picture
      - 0.3 min
+     - 0.3 min
+
+In the ba028ff run the four parts were dealt out by the figures of an earlier note, which put the deck's time
+in the enclosure rules on V2 and V3. The parts' logs put it in V1.M1.EN.1 instead, and the part that held it
+took 21.3 min of KLayout time while the other three ended after 2.6, 6.6 and 11.8 min. The times of section 2
+come from those logs.
+
+With those times, the split of revision 0166ef6 was run by hand, outside sign-off, on the GDS of the ba028ff
+run, as four KLayout processes on the same shared machine. The parts ended after 10.2, 10.4, 11.1 and
+11.3 min of wall time (9.6 to 10.7 min of KLayout time), 2447 s of CPU time in all, and the merged report held
+the same 15,428 items as the run's, item for item. The bench at that revision has not been run under sign-off.
+From the stage times above it would take about 43 min on that machine, 11.3 min of them in the DRC.
 
 Detailed routing started from 1,543 violations on its first pass and ended with none after four passes. Most
 of the first-pass violations are end-of-line keep-outs on M2 at the cell pins.
 
-The report parsers, the DRC report's rule counts and the layout stamp are tested on typed-in inputs
-(tests/test_flow.py). In the CI run the fault derate_swapped timed the run's layout again in 17.1 s, read
+The report parsers, the DRC report's rule counts, the layout stamp, the split of the deck and the merge of
+the parts' reports are tested on typed-in inputs, and the split also on the kit's own deck (tests/test_flow.py). In the CI run the fault derate_swapped timed the run's layout again in 17.1 s, read
 −5 % and failed flow_derate, and the faults check passed.
