@@ -77,9 +77,13 @@ def main():
     small = band[:, 1]
 
     # transient at the data swing on the switched bias
+    # Each transient starts from the sweep's operating point at code 0, where its own code lines start. From
+    # the trip point its first operating point took gmin stepping, a third of the transient's CPU at tt.
+    line_start = views.node_voltages(folder / "code00_nodes.txt")
     excess = []
     for code in SWING_CODES:
-        data, delays, swings, current, vfoot = views.data_swing_run(header, netlist, folder, code, start)
+        data, delays, swings, current, vfoot = views.data_swing_run(header, netlist, folder, code, start,
+                                                                    nodeset=line_start)
         excess.append(data - small[code])
         print(f"code {code:2d} at {views.DATA_SWING} Vppd: cells " + " ".join(f"{d * 1e12:6.2f}" for d in delays)
               + " ps, swing " + " ".join(f"{s * 1e3:5.0f}" for s in swings) + " mVppd")

@@ -554,49 +554,113 @@ CHAIN_OP = ("option gminfactor=100",)
 
 def chained_sweep(header, netlist, folder, codes, start, name, data_prefix="code"):
     """line_deck at one code a run, from code 0 up: the first run with the fast operating points, then each
-    run's operating point from a .nodeset of the one before it. Returns the first run's log."""
+    run's operating point from a .nodeset of the one before it, with the decoder's nodes from
+    decoder_states where the upper bits change. Returns the first run's log."""
     codes = list(codes)
     if not codes or codes[0] != 0 or codes != sorted(set(codes)):
         raise spice.SimulationError("a chained sweep starts at code 0 and rises")
     vdd = spice.corner()["vdd"]
-    first, previous = None, None
-    for code in codes:
+    first, previous, states = None, None, None
+    for index, code in enumerate(codes):
         options = FAST_OP if previous is None else CHAIN_OP
         deck = line_deck(header, netlist, [code], start, data_prefix=data_prefix, options=options,
                          nodeset=previous, first_op=previous is None)
         log = spice.run(deck, f"{name}_c{code:02d}", folder)
         check_convergence(log)
         first = first or log
-        previous = chain_nodeset(Path(folder) / f"{data_prefix}{code:02d}_nodes.txt", deck, code + 1, vdd)
+        if index + 1 == len(codes):
+            break
+        following = codes[index + 1]
+        decoder = None
+        if following >> 3 != code >> 3:
+            states = states or decoder_states(header, netlist, folder, f"{name}_dcode")
+            decoder = states[following >> 3]
+        previous = chain_nodeset(Path(folder) / f"{data_prefix}{code:02d}_nodes.txt", deck, following, vdd,
+                                 decoder)
     return first
 
 
-def chain_nodeset(path, deck, code, vdd):
-    """Node voltages of a run's operating point (ngspice's print all), as the .nodeset of the next code's
-    run: every named node but those that the deck's voltage sources hold, with dcode's lines at CODE's
-    levels. An ammeter's own side keeps its start value, because without the bias outputs behind the
-    ammeters the direct iteration failed at every code at tt and 25 C."""
-    try:
-        text = Path(path).read_text()
-    except OSError as missing:
-        raise spice.SimulationError(f"{path}: operating point not written ({missing.strerror})") from None
+def driven_nets(deck):
+    """Nets that the deck's voltage sources hold: the node against ground, else the minus side, so that an
+    ammeter's own side stays free."""
     driven = set()
     for line in deck.splitlines():
         fields = [field.lower() for field in line.split()[:3]]
         if len(fields) == 3 and fields[0][0] == "v":
             plus, minus = fields[1:]
             driven.add(plus if minus == "0" else minus)
+    return driven
+
+
+def node_voltages(path, least=10):
+    """Named node voltages of ngspice's print all in PATH, without branch currents and device-internal nodes."""
+    try:
+        text = Path(path).read_text()
+    except OSError as missing:
+        raise spice.SimulationError(f"{path}: operating point not written ({missing.strerror})") from None
     voltages = {}
     for line in text.splitlines():
         match = re.match(rf"^\s*([\w.]+)\s*=\s*({spice.NUMBER})\s*$", line)
-        if match and match[1].lower() not in driven and not match[1].startswith("i("):
+        if match and not match[1].startswith("i("):
             voltages[match[1]] = float(match[2])
+    if len(voltages) < least:
+        raise spice.SimulationError(f"{path}: {len(voltages)} node voltages, not an operating point")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    pairs = [f"v({node})={value:.9g}" for node, value in voltages.items()]
+    return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+
+
+def chain_nodeset(path, deck, code, vdd, decoder=None):
+    """Node voltages of a run's operating point (ngspice's print all), as the .nodeset of the next code's
+    run: every named node but those that the deck's voltage sources hold, with the nodes in DECODER at its
+    values and dcode's lines at CODE's levels. An ammeter's own side keeps its start value, because without
+    the bias outputs behind the ammeters the direct iteration failed at every code at tt and 25 C."""
+    driven = driven_nets(deck)
+    voltages = {node: value for node, value in node_voltages(path, least=0).items() if node.lower() not in driven}
     if len(voltages) < 10:
         raise spice.SimulationError(f"{path}: {len(voltages)} node voltages, not an operating point")
+    for node, value in (decoder or {}).items():
+        if node in voltages:
+            voltages[node] = value
     for net, level in expected_lines(min(code, 63)).items():
         if net in voltages:
             voltages[net] = level * vdd
     return voltages
+
+
+# From the code before it, the first code of every thermometer segment (8, 16 .. 56) found no solution by direct
+# iteration and fell back to gmin stepping (3 to 6 CPU s at tt), because dcode's inner nodes stood at the old
+# code's levels. With them at the new levels, code 8 at tt and 25 C converged in five iterations.
+def decoder_states(header, netlist, folder, name, instance="xcode"):
+    """Node voltages of dcode alone, named as in line_cells, at each value of k5..k3 (the list index)."""
+    thermometer = " ".join(f"t{line}" for line in range(1, 8))
+    text = ["* dcode alone at every value of its upper code bits",
+            f".include {header}",
+            f".include {netlist}",
+            "vdd vdd 0 {vdd}",
+            *(f"vk{bit} k{bit} 0 0" for bit in (3, 4, 5)),
+            f"{instance} k3 k4 k5 {thermometer} vdd 0 dcode",
+            ".control"]
+    vdd = spice.corner()["vdd"]
+    for upper in range(8):
+        text += [f"alter vk{bit} dc = {vdd if upper >> (bit - 3) & 1 else 0}" for bit in (3, 4, 5)]
+        text += ["op", f"print all > {name}{upper}.txt"]
+    text += [".endc", ".end", ""]
+    check_convergence(spice.run("\n".join(text), name, folder))
+    states = []
+    for upper in range(8):
+        voltages = node_voltages(Path(folder) / f"{name}{upper}.txt", least=0)
+        inner = {node: value for node, value in voltages.items() if node.startswith(f"{instance}.")}
+        if not inner:
+            raise spice.SimulationError(f"{name}{upper}.txt: no node of {instance}")
+        for net, level in expected_lines(upper << 3).items():
+            if net.startswith("t") and abs(voltages.get(net, np.inf) - level * vdd) > LINE_TOLERANCE * vdd:
+                raise spice.SimulationError(f"{name}{upper}.txt: {net} off its level for upper bits {upper}")
+        states.append(inner)
+    return states
 
 
 def refused_codes(folder, codes, vdd, data_prefix="code"):
@@ -615,8 +679,10 @@ def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", op
     """Four cells on the bias cell's 1/(f C) view, AC from the first input to the stand-in load at every
     code in CODES. START is the view's operating point from bias_operating_point. The first operating
     point (left out when FIRST_OP is false) and the one under every code's sweep write their code lines and
-    supply current (op_record). NODESET (node: volts) replaces the start values of the bias loop and the
+    supply current (op_record). The first is code 0's own where CODES start at 0, because the deck's code
+    sources already stand there. NODESET (node: volts) replaces the start values of the bias loop and the
     line, and every code's operating point is written whole to DATA_PREFIX<code>_nodes.txt."""
+    codes = list(codes)
     text_netlist = Path(netlist).read_text()
     trip = start["trip"]
     vdd = spice.corner()["vdd"]
@@ -625,8 +691,7 @@ def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", op
         starts = [bias_nodeset(start)]
     else:
         cells_text = [line for line in cells_text if not line.startswith(".nodeset ")]
-        pairs = [f"v({node})={value:.9g}" for node, value in nodeset.items()]
-        starts = [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+        starts = nodeset_lines(nodeset)
     text = [f"* dcell line of {cells} cells on the bias view, AC over the code",
             f".include {header}",
             f".include {netlist}",
@@ -638,8 +703,10 @@ def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", op
             *starts]
     nets = list(expected_lines(0))
     text += [".control", "option klu", "option keepopinfo", *options]
-    if first_op:
-        text += ["op", "print i(vdd)", "print v(vfoot)", *op_record(f"{data_prefix}_first_op.txt", nets)]
+    first = ["print i(vdd)", "print v(vfoot)", *op_record(f"{data_prefix}_first_op.txt", nets)] if first_op else []
+    if first and codes[:1] != [0]:
+        text += ["op", *first]
+        first = []
     for code in codes:
         text.append(code_lines(code, vdd).rstrip())
         text += ["ac oct 12 7.8125e6 8e9",
@@ -647,6 +714,7 @@ def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", op
                  "let dout = v(lp) - v(ln)",
                  f"wrdata {data_prefix}{code:02d}.txt real(din) imag(din) real(dout) imag(dout)",
                  "setplot previous",
+                 *(first if code == 0 else []),
                  *op_record(f"{data_prefix}{code:02d}_op.txt", nets),
                  f"print all > {data_prefix}{code:02d}_nodes.txt"]
     text += [".endc", ".end", ""]
@@ -750,11 +818,12 @@ LINE_STEP    = 2e-12
 
 
 def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, data_name="sine.txt",
-                        sources=None, stop=SINE_STOP):
+                        sources=None, stop=SINE_STOP, nodeset=None):
     """Four cells on the switched-capacitor bias cell, clocked at 2 GHz from a 50 ohm source, with a
     4 GHz sine of SWING (V peak to peak, differential) behind the source resistors, or the SOURCES lines
     that drive sp and sn instead. The loop starts from START, the view's operating point, and the clock
-    runs from the first picosecond."""
+    runs from the first picosecond. NODESET (node: volts), an operating point of the line at code 0, replaces
+    the line's start values, but not those of the loop and the clock phases."""
     if sources is None:
         sources = [f"vsp sp 0 dc 0 sin(0 {swing / 4:.5g} {SINE_HZ:g} 0)",
                    f"vsn sn 0 dc 0 sin(0 {-swing / 4:.5g} {SINE_HZ:g} 0)"]
@@ -774,13 +843,16 @@ def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, 
             bias_instance(text_netlist, "xbias", vdd="vddbias"),
             *output_loads(footer_fins(text_netlist), footers=FOOTERS - 4, ammeters=False, taken=TAP_BIASES),
             *sources,
-            *line_cells(text_netlist, trip, cells, code=code),
+            *line_cells(text_netlist, trip, cells, code=code, start_values=nodeset is None),
             settled_ic(start, "xbias") + f" v(vfoot)={start['node_vfoot']:.6g}",
-            clock_nodeset(start, "xbias"),
-            ".control",
-            f"tran {LINE_STEP:.3g} {stop:.4g}",
-            f"wrdata {data_name} {probes} i(vdd) v(vfoot)",
-            ".endc", ".end", ""]
+            clock_nodeset(start, "xbias")]
+    if nodeset is not None:
+        held = driven_nets("\n".join(text)) | set(re.findall(r"v\(([^)]+)\)", "\n".join(text[-2:]).lower()))
+        text += nodeset_lines({node: value for node, value in nodeset.items() if node.lower() not in held})
+    text += [".control",
+             f"tran {LINE_STEP:.3g} {stop:.4g}",
+             f"wrdata {data_name} {probes} i(vdd) v(vfoot)",
+             ".endc", ".end", ""]
     return "\n".join(text)
 
 
@@ -819,11 +891,13 @@ def measure_mean(time, signal, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
-def data_swing_run(header, netlist, folder, code, start, name=None):
+def data_swing_run(header, netlist, folder, code, start, name=None, nodeset=None):
     """One transient of the line at DATA_SWING on the switched bias at CODE: per-cell delays (s), swings
-    (Vppd), supply current (A) and mean vfoot (V), with the data delay of cells 2 to 4 (ps) first."""
+    (Vppd), supply current (A) and mean vfoot (V), with the data delay of cells 2 to 4 (ps) first. NODESET
+    as in line_transient_deck."""
     name = name or f"swing{code:02d}"
-    deck = line_transient_deck(header, netlist, code, start["trip"], DATA_SWING, start, data_name=f"{name}.txt")
+    deck = line_transient_deck(header, netlist, code, start["trip"], DATA_SWING, start, data_name=f"{name}.txt",
+                               nodeset=nodeset)
     check_convergence(spice.run(deck, name, folder))
     delays, swings, current, vfoot = sine_cell_delays(folder, f"{name}.txt")
     return float(np.mean(delays[DATA_CELLS])) * 1e12, delays, swings, current, vfoot

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_dcell.py : delay bench measurements
 # ---------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy as np
@@ -386,3 +387,52 @@ def test_code_tied_to_the_rails_and_refused_when_garbled():
     for code in ("11000", "11000x"):
         with pytest.raises(ValueError):
             views.line_cells(netlist, 0.4, code=code)
+
+
+def line_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
+                            for cell in ("bias", "dcell", "dcode", "tap", "tia")))
+    return path
+
+
+START = {"trip": 0.44, "node_vbp": 0.42, "node_vs": 0.09, "node_a1": 0.5, "node_a2": 0.5, "node_od": 0.43,
+         "node_vfoot": 0.305, "node_vbf": 0.385, "node_iref": 0.337, "node_g1a": 0.2}
+
+
+def control(deck):
+    return deck.split(".control\n")[1].splitlines()
+
+
+def test_line_deck_takes_the_first_operating_point_from_code_zero(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    lines = control(views.line_deck("h", line_netlist(tmp_path), [0, 1], START))
+    assert "op" not in lines and lines.count("ac oct 12 7.8125e6 8e9") == 2
+    first = lines.index("wrdata code_first_op.txt i(vdd) v(k0) v(k1) v(k2) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)")
+    assert lines.index("setplot previous") < lines.index("print i(vdd)") < first
+    assert first < lines.index("print all > code00_nodes.txt") < lines.index("wrdata code01.txt real(din) imag(din) "
+                                                                             "real(dout) imag(dout)")
+
+
+def test_line_deck_runs_a_first_operating_point_of_its_own_above_code_zero(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    lines = control(views.line_deck("h", line_netlist(tmp_path), [3, 9], START))
+    assert lines.count("op") == 1 and lines.index("op") < lines.index("print i(vdd)") < lines.index("alter vk0 dc = 0.7")
+    bare = control(views.line_deck("h", line_netlist(tmp_path), [0, 9], START, first_op=False))
+    assert "op" not in bare and "print i(vdd)" not in bare and not any("first_op" in line for line in bare)
+
+
+def test_transient_starts_from_the_given_operating_point_but_the_loop_and_clock(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    netlist = line_netlist(tmp_path)
+    plain = views.line_transient_deck("h", netlist, 32, 0.44, views.DATA_SWING, START)
+    assert "v(x1.ap)=0.4400" in plain
+    given = {"x1.ap": 0.4321, "i1p": 0.441, "xbias.vbp": 0.9, "vfoot": 0.9, "xbias.ph1": 0.9, "iref": 0.9,
+             "k5": 0.9, "vdd": 0.9, "t_i_tap1": 0.9, "o_i_tap1": 0.61, "clk": 0.0}
+    deck = views.line_transient_deck("h", netlist, 32, 0.44, views.DATA_SWING, START, nodeset=given)
+    assert "v(x1.ap)=0.4400" not in deck and not re.search(r"=0\.9\b", deck)
+    nodesets = " ".join(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    for node in ("x1.ap", "i1p", "o_i_tap1", "clk"):
+        assert f"v({node})={given[node]:.9g}" in nodesets
+    assert f"v(xbias.vbp)={START['node_vbp']:.6g}" in deck and "v(xbias.ph1)=0 " in deck
+    assert deck.index(".nodeset v(x1.ap)") < deck.index(".control")

@@ -84,6 +84,7 @@ def _fake_sweeps(monkeypatch, folder, fast_gains, plain_gains):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     monkeypatch.setattr(views, "line_deck", deck)
     monkeypatch.setattr(views.spice, "run", run)
+    monkeypatch.setattr(views, "decoder_states", lambda *args, **kw: [{} for _ in range(8)])
     return runs
 
 
@@ -235,3 +236,81 @@ def test_chained_sweep_hands_each_operating_point_to_the_next_code(tmp_path, mon
     assert calls[1][1] == views.CHAIN_OP and not calls[1][3]
     assert calls[1][2]["x1.n3"] == pytest.approx(0.03) and calls[2][2]["x1.n3"] == pytest.approx(1.03)
     assert calls[2][2]["t1"] == 0.0
+
+
+def test_chained_sweep_takes_the_decoder_state_where_the_upper_bits_change(tmp_path, monkeypatch):
+    calls, asked = [], []
+
+    def deck(header, netlist, codes, start, options=(), nodeset=None, first_op=True, **rest):
+        calls.append(None if nodeset is None else dict(nodeset))
+        return f"* line at {codes[0]}\nvdd vdd 0 0.7\n"
+
+    def run(text, name, folder):
+        code = int(name[-2:])
+        (tmp_path / f"code{code:02d}_nodes.txt").write_text(
+            "".join(f"x1.n{node} = {code + node / 100:.3f}\n" for node in range(12))
+            + f"xcode.g1 = {0.1 + code / 1000:.4f}\nxcode.g2 = 0.2\nt1 = 0.0\n")
+        return f"log {name}"
+
+    def states(*args, **kw):
+        asked.append(args)
+        return [{"xcode.g1": 0.5 + upper / 100, "xcode.gone": 1.0} for upper in range(8)]
+
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setattr(views, "line_deck", deck)
+    monkeypatch.setattr(views.spice, "run", run)
+    monkeypatch.setattr(views, "decoder_states", states)
+    views.chained_sweep("h", "n", tmp_path, [0, 7, 8, 9, 17], {}, "line")
+    assert len(asked) == 1
+    assert calls[1]["xcode.g1"] == pytest.approx(0.1)
+    assert calls[2]["xcode.g1"] == pytest.approx(0.51) and calls[2]["t1"] == pytest.approx(0.7)
+    assert calls[3]["xcode.g1"] == pytest.approx(0.108)
+    assert calls[4]["xcode.g1"] == pytest.approx(0.52) and calls[4]["xcode.g2"] == pytest.approx(0.2)
+    assert "xcode.gone" not in calls[4]
+
+
+def _decoder_files(folder, vdd=0.7, wrong=None, bare=None):
+    def run(text, name, run_folder):
+        for upper in range(8):
+            if upper == bare:
+                continue
+            lines = [f"k3 = {vdd * (upper & 1)}", f"xcode.inv = {vdd * (1 - (upper & 1)):.3f}",
+                     f"xcode.s{upper} = 0.01"]
+            for line in range(1, 8):
+                level = int(upper >= line) != (upper == wrong and line == 1)
+                lines.append(f"t{line} = {level * vdd:.3f}")
+            (folder / f"{name}{upper}.txt").write_text("\n".join(lines) + "\n")
+        return "freda_run_complete"
+    return run
+
+
+def test_decoder_states_set_each_upper_value_and_keep_the_inner_nodes(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    decks = []
+    fake = _decoder_files(tmp_path)
+
+    def run(text, name, run_folder):
+        decks.append(text)
+        return fake(text, name, run_folder)
+
+    monkeypatch.setattr(views.spice, "run", run)
+    states = views.decoder_states("h", "n", tmp_path, "line_dcode")
+    assert len(states) == 8
+    assert states[5] == {"xcode.inv": 0.0, "xcode.s5": 0.01}
+    assert states[6]["xcode.inv"] == pytest.approx(0.7)
+    block = decks[0].split("print all > line_dcode4.txt")[0].split("print all > line_dcode3.txt")[1]
+    assert "alter vk3 dc = 0\n" in block and "alter vk4 dc = 0\n" in block and "alter vk5 dc = 0.7\n" in block
+
+
+def test_decoder_states_refuse_a_wrong_line_a_missing_file_or_no_inner_node(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setattr(views.spice, "run", _decoder_files(tmp_path, wrong=3))
+    with pytest.raises(spice.SimulationError, match="t1 off its level"):
+        views.decoder_states("h", "n", tmp_path, "a")
+    monkeypatch.setattr(views.spice, "run", _decoder_files(tmp_path, bare=6))
+    with pytest.raises(spice.SimulationError, match="not written"):
+        views.decoder_states("h", "n", tmp_path, "b")
+    monkeypatch.setattr(views.spice, "run", _decoder_files(tmp_path))
+    (tmp_path / "c.txt").write_text("")
+    with pytest.raises(spice.SimulationError, match="no node of xkeep"):
+        views.decoder_states("h", "n", tmp_path, "c", instance="xkeep")
