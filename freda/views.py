@@ -635,7 +635,9 @@ def chain_nodeset(path, deck, code, vdd, decoder=None):
 # iteration and fell back to gmin stepping (3 to 6 CPU s at tt), because dcode's inner nodes stood at the old
 # code's levels. With them at the new levels, code 8 at tt and 25 C converged in five iterations.
 def decoder_states(header, netlist, folder, name, instance="xcode"):
-    """Node voltages of dcode alone, named as in line_cells, at each value of k5..k3 (the list index)."""
+    """Node voltages of dcode's inner nodes alone, named as in line_cells, at each value of k5..k3 (the list
+    index) above 0. A value whose operating point has a line off its level or a node outside the rails is None,
+    and its segment starts from the code before it as the other codes do."""
     thermometer = " ".join(f"t{line}" for line in range(1, 8))
     text = ["* dcode alone at every value of its upper code bits",
             f".include {header}",
@@ -645,21 +647,26 @@ def decoder_states(header, netlist, folder, name, instance="xcode"):
             f"{instance} k3 k4 k5 {thermometer} vdd 0 dcode",
             ".control"]
     vdd = spice.corner()["vdd"]
-    for upper in range(8):
+    for upper in range(1, 8):
         text += [f"alter vk{bit} dc = {vdd if upper >> (bit - 3) & 1 else 0}" for bit in (3, 4, 5)]
         text += ["op", f"print all > {name}{upper}.txt"]
     text += [".endc", ".end", ""]
     check_convergence(spice.run("\n".join(text), name, folder))
-    states = []
-    for upper in range(8):
+    states, refused = [None], []
+    for upper in range(1, 8):
         voltages = node_voltages(Path(folder) / f"{name}{upper}.txt", least=0)
         inner = {node: value for node, value in voltages.items() if node.startswith(f"{instance}.")}
         if not inner:
             raise spice.SimulationError(f"{name}{upper}.txt: no node of {instance}")
-        for net, level in expected_lines(upper << 3).items():
-            if net.startswith("t") and abs(voltages.get(net, np.inf) - level * vdd) > LINE_TOLERANCE * vdd:
-                raise spice.SimulationError(f"{name}{upper}.txt: {net} off its level for upper bits {upper}")
-        states.append(inner)
+        lines = {net: level for net, level in expected_lines(upper << 3).items() if net.startswith("t")}
+        off = [net for net, level in lines.items()
+               if not abs(voltages.get(net, np.inf) - level * vdd) <= LINE_TOLERANCE * vdd]
+        off += [node for node, value in inner.items() if not -LINE_TOLERANCE * vdd <= value <= (1 + LINE_TOLERANCE) * vdd]
+        states.append(None if off else inner)
+        if off:
+            refused.append(f"{upper} ({off[0]} at {voltages.get(off[0], np.nan):.3g} V)")
+    if refused:
+        print(f"{name}: decoder states refused at upper bits {', '.join(refused)}")
     return states
 
 

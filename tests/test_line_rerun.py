@@ -269,13 +269,13 @@ def test_chained_sweep_takes_the_decoder_state_where_the_upper_bits_change(tmp_p
     assert "xcode.gone" not in calls[4]
 
 
-def _decoder_files(folder, vdd=0.7, wrong=None, bare=None):
+def _decoder_files(folder, vdd=0.7, wrong=None, bare=None, wild=None):
     def run(text, name, run_folder):
-        for upper in range(8):
+        for upper in range(1, 8):
             if upper == bare:
                 continue
             lines = [f"k3 = {vdd * (upper & 1)}", f"xcode.inv = {vdd * (1 - (upper & 1)):.3f}",
-                     f"xcode.s{upper} = 0.01"]
+                     f"xcode.s{upper} = {5.9e23 if upper == wild else 0.01}"]
             for line in range(1, 8):
                 level = int(upper >= line) != (upper == wrong and line == 1)
                 lines.append(f"t{line} = {level * vdd:.3f}")
@@ -295,22 +295,52 @@ def test_decoder_states_set_each_upper_value_and_keep_the_inner_nodes(tmp_path, 
 
     monkeypatch.setattr(views.spice, "run", run)
     states = views.decoder_states("h", "n", tmp_path, "line_dcode")
-    assert len(states) == 8
+    assert len(states) == 8 and states[0] is None
     assert states[5] == {"xcode.inv": 0.0, "xcode.s5": 0.01}
     assert states[6]["xcode.inv"] == pytest.approx(0.7)
     block = decks[0].split("print all > line_dcode4.txt")[0].split("print all > line_dcode3.txt")[1]
     assert "alter vk3 dc = 0\n" in block and "alter vk4 dc = 0\n" in block and "alter vk5 dc = 0.7\n" in block
+    assert "line_dcode0.txt" not in decks[0]
 
 
-def test_decoder_states_refuse_a_wrong_line_a_missing_file_or_no_inner_node(tmp_path, monkeypatch):
+def test_decoder_states_leave_out_a_state_with_a_line_or_node_off_its_level(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     monkeypatch.setattr(views.spice, "run", _decoder_files(tmp_path, wrong=3))
-    with pytest.raises(spice.SimulationError, match="t1 off its level"):
-        views.decoder_states("h", "n", tmp_path, "a")
+    states = views.decoder_states("h", "n", tmp_path, "a")
+    assert states[3] is None and all(states[upper] for upper in (1, 2, 4, 5, 6, 7))
+    assert "refused at upper bits 3 (t1 at 0 V)" in capsys.readouterr().out
+    monkeypatch.setattr(views.spice, "run", _decoder_files(tmp_path, wild=6))
+    states = views.decoder_states("h", "n", tmp_path, "b")
+    assert states[6] is None and states[5] and states[7]
+    assert "6 (xcode.s6 at 5.9e+23 V)" in capsys.readouterr().out
+
+
+def test_decoder_states_refuse_a_missing_file_or_no_inner_node(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     monkeypatch.setattr(views.spice, "run", _decoder_files(tmp_path, bare=6))
     with pytest.raises(spice.SimulationError, match="not written"):
         views.decoder_states("h", "n", tmp_path, "b")
     monkeypatch.setattr(views.spice, "run", _decoder_files(tmp_path))
-    (tmp_path / "c.txt").write_text("")
     with pytest.raises(spice.SimulationError, match="no node of xkeep"):
         views.decoder_states("h", "n", tmp_path, "c", instance="xkeep")
+
+
+def test_chained_sweep_starts_a_segment_from_the_code_before_without_its_state(tmp_path, monkeypatch):
+    calls = []
+
+    def deck(header, netlist, codes, start, options=(), nodeset=None, first_op=True, **rest):
+        calls.append(None if nodeset is None else dict(nodeset))
+        return f"* line at {codes[0]}\nvdd vdd 0 0.7\n"
+
+    def run(text, name, folder):
+        code = int(name[-2:])
+        (tmp_path / f"code{code:02d}_nodes.txt").write_text(
+            "".join(f"x1.n{node} = {code + node / 100:.3f}\n" for node in range(12)) + "xcode.g1 = 0.1\n")
+        return f"log {name}"
+
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setattr(views, "line_deck", deck)
+    monkeypatch.setattr(views.spice, "run", run)
+    monkeypatch.setattr(views, "decoder_states", lambda *args, **kw: [None, None, {"xcode.g1": 0.6}] + [None] * 5)
+    views.chained_sweep("h", "n", tmp_path, [0, 8, 16], {}, "line")
+    assert calls[1]["xcode.g1"] == pytest.approx(0.1) and calls[2]["xcode.g1"] == pytest.approx(0.6)
