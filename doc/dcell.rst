@@ -111,8 +111,14 @@ Every code repeats the operating point. From ngspice's own guess the direct iter
 this line, so code 0 starts at gmin stepping in steps of 100 (ngspice's noopiter and gminfactor). Each later
 code runs in a deck of its own whose .nodeset holds every named node of the code before it, the thermometer
 lines at the new code's levels, and only the nodes that a voltage source holds are left out. The direct
-iteration then converges in a few iterations at every code but the first of each thermometer group, where
-gmin stepping takes over. At tt and 25 °C the 64 codes took 58 CPU seconds against 120 for gmin stepping at
+iteration then converges in a few iterations at every code. At the first code of each thermometer segment
+(8, 16 to 56) the decoder's inner nodes would still stand at the old code's levels, and there the direct
+iteration failed and gmin stepping took 2 to 6 CPU seconds a code at tt. Those nodes are therefore taken from
+one run of dcode alone at each value of k5..k3. A value whose run has a line more than 10 % of the supply off
+its level, or an inner node outside the rails, is left out, and its segment starts from the code before as the
+other codes do. Dcode alone settled at such a solution at ss, 110 °C with upper bits 0 (t1 at 5.9·10²³ V), which
+is why that value, which no segment needs, is not run. Code 0's own operating point under its AC sweep is the
+first operating point of the sweep, so code 0 solves one operating point and not two. At tt and 25 °C the 64 codes took 58 CPU seconds against 120 for gmin stepping at
 every code in one deck (that deck of the CI run at 9ada320, run alone), and at every temperature and both wire
 loads every row figure equalled that of the CI run at 9ada320 to the last printed digit (signoff sim of the
 delay bench at tt, schematic, revision e00c67f).
@@ -130,7 +136,11 @@ run again still are. That second solution belongs to the start-up question of th
 
 The cell is slower at a large swing, so the bench also runs the line in transient at codes 0, 32 and 63
 with a 4 GHz sine of 0.27 Vppd at the line input (the CTLE's −7 dB on 0.6 Vppd) and the switched bias
-cell clocked at 2 GHz. The data delay at a code is the mean delay of the fundamental through cells 2 to 4,
+cell clocked at 2 GHz. Every transient starts at code 0 and starts its operating point from the sweep's
+operating point at code 0 by a .nodeset of every named node, while the bias loop keeps its .ic and the clock
+phases their .nodeset. From the trip point the switched bias's first operating point needed gmin stepping
+(631 iterations, a third of a transient's CPU at tt and 25 °C), and from the sweep's it takes 19, with every
+cell's delay and swing as before to 10⁻⁵ ps and 10⁻⁴ mV. The data delay at a code is the mean delay of the fundamental through cells 2 to 4,
 which carry the data at the line's own swing. These transients take a largest time step of 2 ps, which at tt and code 32 moved each cell's delay on the sine and on PRBS7 by 0.02 ps at most against a 1 ps run in 60 % of its time; at ss every excess and row figure of the bench stayed within 0.011 ps of the CI run at 548a79e (signoff sim of the delay bench at ss, schematic, revision 7a94a8e). Its excess over the small-signal delay is interpolated
 linearly between the three codes and added to the small-signal delay of every code, and the delay rows
 judge that sum. The same runs check the 1/(f C) view against the switched cell: the gate line moves by at most
@@ -190,6 +200,30 @@ ff      25         2       17.50      40.93        71.79         5.46 7.21 6.81 
 ff      110        2       22.36      42.66        74.36         1.48 2.20 2.29       44.14     76.65     0.595          0.462          0.576           1.37         1.108       135
 ======  =========  ======  =========  ===========  ============  ===================  ========  ========  =============  =============  ==============  ===========  ==========  =======
 
+The sweep's starts from the decoder table and from code 0, and the transients' start from the sweep, were
+compared on one machine beside other benches (signoff sim of the delay bench at tt, schematic, at revision
+a096895 and with them at revision 5239bae). Every figure that the bench prints, the rows' figures included,
+came out the same to the last printed digit at all six points, so the tt rows of the table above stand. The
+CPU seconds of the ngspice runs of each point are listed below. The machine was shared, and one transient deck
+took 27.5 and 42.9 CPU seconds in two runs there, so a single point's figure compares only roughly.
+
+=========  ======  =================  ================  =======================  ============================
+Temp (°C)  dlwire  Point, before (s)  Point, after (s)  Sweep, before/after (s)  Transients, before/after (s)
+=========  ======  =================  ================  =======================  ============================
+-10        1       174.8              128.9             85.0 / 51.3              89.7 / 77.5
+25         1       158.7              123.5             64.8 / 46.3              93.9 / 77.1
+110        1       164.6              132.3             57.3 / 43.9              107.3 / 88.4
+-10        2       181.2              141.3             80.1 / 50.7              101.0 / 90.5
+25         2       190.4              129.1             68.5 / 38.8              121.9 / 90.3
+110        2       184.6              124.5             65.4 / 34.6              119.1 / 89.8
+=========  ======  =================  ================  =======================  ============================
+
+Over the six points the bench printed 1,061 CPU seconds before and 786 after. Each sweep now holds 64 code
+runs and one run of the decoder (0.7 to 1.6 s), and no code but code 0 steps gmin. The three transients
+keep 22 to 39 s each, almost all of it in their 797 time points at the 2 ps step.
+At ss the same bench (signoff sim of the delay bench at ss, schematic, revision 3d4f662) gave every figure of
+the table above to its printed digits, at 100 to 124 CPU seconds a point, and no point ran codes again.
+
 The review benches gave the figures below with the cells on the ideal bias stand-in and the fixed capacitors of
 3.3 and 1.65 fF. They now take the bias cell's view and have not been rerun since. At codes 0, 32 and 63 the slow corner (ss, 110 °C, dlwire 2)
 is 0.88, 0.92 and 0.93 times the delay of the fast corner (ff, −10 °C, dlwire 1), so the spread at a
@@ -218,6 +252,13 @@ and 1.165 with the earlier loads on the same cell and bias. The 8 GHz gain at ss
 and −6.00 dB at the 50, 62.5 and 75 ps codes with dlwire 1 and −1.81, −3.65 and −5.95 dB with dlwire 2. At
 ff and −10 °C the small-signal delay reaches only 70.14 ps at code 63 (70.37 ps with the earlier loads), so
 dcell_r4 finds no code for 75 ps there and fails at both wire loads, with either load.
+
+The review benches share the sweep's starts. In the comparison of their own points on one machine (signoff
+sim of dcell_r2 and dcell_r4, schematic, revision a096895 and revision 3d4f662) every printed figure came out
+the same to the last printed digit, and dcell_r4 at ff failed at both wire loads as before. A point took
+73 to 95 CPU seconds before and 33 to 39 after, 501 seconds in all for the six points before and 215 after.
+The first form of the decoder table solved upper bits 0 as well and refused the sweep on that solution at
+ss, 110 °C, which ran the whole sweep again on ngspice's own sequence (446 to 463 CPU seconds a point).
 
 6. Start-up
 ===========
@@ -291,7 +332,11 @@ starts from the one before it (section 5). The tap cells and the TIA take the AC
 devices, most of them in the taps' static code logic, and a point of the delay bench from 79 to 227 CPU
 seconds at ss and −10 °C (revision 77f3e96 and the one before it, on one machine beside five other benches).
 Over the points of section 5 it took 137 to 236 CPU seconds, of which the three transients at the data
-swing take 95 to 130. A failed operating point can also come back without an error as a
+swing take 95 to 130. With the sweep's starts of section 5 the points at tt take 124 to 141 CPU seconds, of
+which the transients take 77 to 91. The data delay at code 63 still drifts within the measured window: over
+the last two periods (1.0 to 1.5 ns) it is 0.07 to 0.36 ps shorter than over the four from 0.5 ns, and over
+the first two 0.17 to 0.90 ps longer (waveforms of the run at revision a096895 at tt), so a shorter window
+would move the delay rows. A failed operating point can also come back without an error as a
 nonsense solution, so the benches check that the DC gain holds over the code, that the phase at the
 lowest frequency is near zero, and that every operating point of the fast sequence holds its code lines at
 their levels with a supply current between 0 and 0.1 A.
@@ -305,7 +350,7 @@ The supply sensitivity of the delay (at most 0.15 ps per 1 % of VDD) has not bee
 The CI run at revision ab50857 (whole make test on a clean clone) gave no delay figures at tt −10 °C, with and
 without doubled wire loads: the delay bench ran past its 10-minute allowance there, while its other runs took 3
 to 9 minutes beside the four lane runs. Cause: an allowance set on an idle machine. Fix: the delay bench and the
-two delay-cell review benches are allowed 30 minutes; the bench itself is unchanged.
+two delay-cell review benches are allowed 30 minutes; the bench itself is unchanged. Their allowances have since followed three times their longest point, now 8, 2 and 2 minutes.
 
 8. Design failures
 ==================
