@@ -41,6 +41,10 @@ PHASE_FIRST    = 24
 PHASE_CHECKED  = 40
 PHASE_SEARCH_UI = 2
 
+# bias loop start: the switched-capacitor loop settles from the view's operating point, clocked from the start
+BIAS_SETTLE    = 100e-9      # s
+BIAS_WINDOW    = 25e-9       # s at the end of the run, averaged
+
 # kickback run: a step to the transmitter's steady '1', and the bench clock held until the step has settled
 KICK_STEP      = 0.1e-9      # s, start of the step at the transmitter
 KICK_SETTLE    = 0.6e-9      # s after the step's arrival before the clock starts
@@ -207,13 +211,14 @@ def bringup(table_path, folder):
     return json.loads(out.read_text())
 
 
-def trained_model(corner, header, netlist, folder):
-    """Block runs, the model's table and the logic's bring-up on it. Returns the table, the slice and the codes."""
+def trained_model(corner, header, netlist, folder, start=None):
+    """Block runs, the model's table and the logic's bring-up on it, the line runs started from START (the
+    bias view's operating point) when given. Returns the table, the slice and the codes."""
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     generated_by = (f"benches/lane.py model through make model-tables (signoff sim signoff/freda.toml model "
                     f"--corner {corner['name']}), block runs of model/characterise.py on the schematic at revision "
                     f"{revision()}, {stamp}")
-    table = characterise.build_table(corner, header, netlist, folder, generated_by)
+    table = characterise.build_table(corner, header, netlist, folder, generated_by, start=start)
     slice_ = plant.Slice.from_table(table)
     own = evaluate.model_codes(slice_)
     table["ctle_code"] = own.ctle
@@ -305,13 +310,52 @@ def settled_bias(folder):
     return views.run_bias(header, netlist, folder)[1]
 
 
+def bias_settle_deck(header, netlist, view, stop=BIAS_SETTLE, window=BIAS_WINDOW):
+    """The bias cell on ck2g from the 1/(f C) view's operating point VIEW, loaded as in the bias start-up
+    deck, with the loop voltages and the footer current averaged over the last WINDOW before STOP."""
+    text = Path(netlist).read_text()
+    half = 0.5 / views.CLOCK_HZ
+    start = stop - window
+    lines = [
+        "* bias loop settling from the view's operating point",
+        f".include {header}",
+        f".include {netlist}",
+        "vdd      vdd   0 {vdd}",
+        f"vrail    rail  0 {views.RAIL_V}",
+        "vrefsup  vref  0 {vdd}",
+        "iref     vref  iref {20u/rscale}",
+        f"vclk     clks  0 pulse(0 {{vdd}} 1p 15p 15p {half - 15e-12:.4e} {2 * half:.4e})",
+        "rclk     clks  clk 50",
+        "cclk     clk   0 {1f*cscale}",
+        views.bias_instance(text, "xbias"),
+        *views.output_loads(views.footer_fins(text)),
+        views.settled_ic(view, "xbias"),
+        ".control",
+        f"tran 5p {stop:.4g}",
+        f"meas tran foot0 avg i(vm_foot0) from={start:.4g} to={stop:.4g}",
+        *[f"meas tran node_{node} avg v(xbias.{node}) from={start:.4g} to={stop:.4g}" for node in views.LOOP_NODES],
+        ".endc",
+        ".end",
+        ""]
+    return "\n".join(lines)
+
+
+def bias_from_view(view, folder):
+    """Loop voltages and footer current of the switched-capacitor loop settled from the view's operating
+    point VIEW (views.bias_operating_point), which the model's line runs start from as well."""
+    header, netlist = spice.header_and_netlist()
+    log = spice.run(bias_settle_deck(header, netlist, view), "bias_settle", folder)
+    return spice.measures(log, ["foot0", *(f"node_{node}" for node in views.LOOP_NODES)])
+
+
 def bias_start(values, instance):
     """.ic line that starts the bias loop of INSTANCE at its settled voltages."""
     return views.settled_ic(values, instance)
 
 
 def phase_stop(centre):
-    return LEAD_IN + centre + (PHASE_SEARCH_UI + 1) * UI + PHASE_BITS * UI
+    """End of the phase run: one UI past the last phase that the widest alignment's eye width reads."""
+    return LEAD_IN + centre + (PHASE_SEARCH_UI + PHASE_FIRST + PHASE_CHECKED + 2) * UI
 
 
 def eye_phase(settings, folder, corner, initial, centre):
@@ -419,11 +463,12 @@ def main(mode):
         print(f"cpu_minutes = {cpu_minutes():.2f}")
         return 0
 
-    # the model, the logic's codes and the bias start, side by side
+    # the model, the logic's codes and the bias start, side by side, both from the bias view
     ladder.write_ladder(folder / "channel.sp")
+    view = views.bias_operating_point(header, netlist, folder)
     with ThreadPoolExecutor(spice.pool_size(2)) as pool:
-        trained = pool.submit(trained_model, corner, header, netlist, folder)
-        bias = pool.submit(settled_bias, folder)
+        trained = pool.submit(trained_model, corner, header, netlist, folder, view)
+        bias = pool.submit(bias_from_view, view, folder)
         _, slice_, codes = trained.result()
         values = bias.result()
     print(f"footer_ua = {values['foot0'] * 1e6:.3f}")

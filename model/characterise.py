@@ -24,6 +24,12 @@ PD_SEEDS      = tuple(range(1, 13))
 PD_PERIOD     = 4 * UI                # ck4, the PD's own clock
 PD_SPAN       = 12e-3
 PD_CYCLES     = 20
+# At tt 23 of the 24 switching points of the 12 seeds matched a 1 ps run and one moved by one ramp step
+# (1.2 mV), in half the CPU.
+PD_STEP       = 2e-12
+# At tt and the reference code the two-cell delay came within 0.004 ps of a 0.5 ps run (0.04 ps at 2 ps),
+# in two thirds of the CPU.
+REP_STEP      = 1e-12
 CTLE_BITS     = 64                    # PRBS7 bits of the CTLE run at the channel's swing
 CTLE_LEAD_IN  = 0.1e-9
 CTLE_SKIP     = 16                    # bits left out of the fit while the couplings settle
@@ -216,7 +222,8 @@ def replica_transient(header, netlist, code, folder, stop=1.0e-9, settle=0.5e-9,
     transient at CODE. Both come from the fundamental, which a DC offset left on the coupling
     capacitors at the start does not move."""
     data_name = f"{name}_wave.txt"
-    spice.run(decks.replica_transient_deck(header, netlist, code, stop, data_name=data_name), name, folder)
+    spice.run(decks.replica_transient_deck(header, netlist, code, stop, step=REP_STEP, data_name=data_name), name,
+              folder)
     wave = spice.read_wrdata(Path(folder) / data_name, ["line0", "line1", "line2"])
     period = 2 * 2 * UI
     count = int((wave["x"][-1] - settle) / period + 1e-9)
@@ -300,10 +307,12 @@ def cell_saturation(fits):
     return [float(np.median(fits[:, 0])), later, later, later]
 
 
-def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, threads=3):
-    """Run the blocks at CORNER and return the model's table for it."""
+def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, threads=3, start=None):
+    """Run the blocks at CORNER and return the model's table for it. START is the bias view's operating
+    point (views.bias_operating_point), run here when not given."""
     vdd = corner["vdd"]
-    start = views.bias_operating_point(header, netlist, folder)
+    if start is None:
+        start = views.bias_operating_point(header, netlist, folder)
     with ThreadPoolExecutor(spice.pool_size(threads)) as pool:
         line = pool.submit(line_sweep, header, netlist, vdd, folder)
         replica = pool.submit(replica_sweep, header, netlist, vdd, folder)
@@ -312,7 +321,7 @@ def build_table(corner, header, netlist, folder, generated_by, seeds=PD_SEEDS, t
         data = [pool.submit(views.data_prbs_run, header, netlist, folder, code, start) for code in SWING_CODES]
         thresholds = pool.submit(offsets.error_thresholds, header, netlist, DLEV_CODES, 2 * UI, folder)
         pd = pool.submit(offsets.comparator_offsets, header, netlist, "pd", list(seeds), PD_PERIOD, folder,
-                         PD_SPAN, PD_CYCLES)
+                         PD_SPAN, PD_CYCLES, step=PD_STEP)
         freq, line_delays, line_responses, line_gains = line.result()
         reference = int(np.argmin(np.abs(np.interp(np.arange(64), LINE_CODES, line_delays) - TARGET_PS)))
         chain = pool.submit(chain_runs, header, netlist, vdd, reference, folder)

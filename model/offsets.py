@@ -125,9 +125,10 @@ def switching_points(time, level, q, qb, period, cycles):
 
 
 def comparator_offsets(header, netlist, cell, seeds, period, folder, span=RAMP_SPAN, cycles=RAMP_CYCLES,
-                       batch=25):
+                       batch=25, step=1e-12):
     """Input offset and hysteresis in V of CELL (slicer or pd) at each of SEEDS, from a slow ramp up
-    and down on batches of mismatched copies. The offset is the mean of the two switching points."""
+    and down on batches of mismatched copies, STEP the largest time step. The offset is the mean of the
+    two switching points."""
     text = subckt_text(Path(netlist).read_text(), cell)
     found = []
     for first in range(0, len(seeds), batch):
@@ -142,7 +143,7 @@ def comparator_offsets(header, netlist, cell, seeds, period, folder, span=RAMP_S
                 body.append(f"X{tag} inp{tag} inn{tag} ckp q{tag} qb{tag} 0 0 vdd 0 {cell}_s{tag}")
         name = f"{cell}_offset_{first}"
         deck = [f"* {name}", f".include {header}", "VDD vdd 0 {vdd}", clock(period), *body,
-                ".option method=gear", ".control", f"tran 1p {(WARMUP + 2 * cycles) * period:.4e}",
+                ".option method=gear", ".control", f"tran {step:.3e} {(WARMUP + 2 * cycles) * period:.4e}",
                 f"wrdata {name}.txt " + " ".join(f"v(dif{tag}) v(q{tag}) v(qb{tag})" for tag in tags),
                 ".endc", ".end"]
         spice.run("\n".join(deck) + "\n", name, folder)
