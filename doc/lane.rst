@@ -25,8 +25,15 @@ fewer Newton iterations (development runs of the clock-placement deck, schematic
 lane bench takes a 2 ps largest step. A 3 ps step for the whole slice's lane run was tried: at tt, on the same deck, codes and clock, it gave an eye of 256.83 mV
 and 0.798 UI against 257.27 mV and 0.797 UI and the same 127 checked bits without error in 22 % less CPU, but at
 ff in the whole run of revision 61fe485 it stopped at 0.88 ns with the time step too small at the far pad
-(padp), where the 2 ps phase run of the same sources had passed. The bias loop starts at the voltages that a bias-only run from zero current settles to at the same
-corner.
+(padp), where the 2 ps phase run of the same sources had passed.
+
+The bias loop starts at the voltages that a bias-only run settles to at the same corner. That run starts the
+switched-capacitor loop at the operating point of the bias cell's 1/(f C) view, which the model's line runs
+also start from, clocks it on ck2g for 100 ns and averages its loop voltages over the last 25 ns. From zero
+current the loop settles within 0.03 % of its footer current in about 100 ns after its clock starts, with a time
+constant near 10 ns. At tt the 100 ns run from the view came within 2.2 µV of the 500 ns run from zero current
+at every loop node and within 0.002 % in footer current, in a quarter of its CPU (development runs of both decks
+on the cells of revision a096895, schematic).
 
 2. Codes and sampling phase
 ===========================
@@ -46,7 +53,9 @@ The slice has no clock recovery, so the bench places its clock as one would. A P
 (``rx_front``: rx_term to the slicers, with clock buffer, divider and bias) at the logic's codes gives the eye at
 the TIA output over 40 bits after 24 of fill (the runs before revision e0c4962 took 56 after 48). Its bits are
 aligned within two UI of the model's eye centre, the alignment with the highest eye is kept, and the clock source is delayed so that a ck0 or ck180 edge falls on that eye's centre. The distance of this
-centre from the model's is printed as eye_centre_distance_ps.
+centre from the model's is printed as eye_centre_distance_ps. The run stops 68 UI after the model's eye centre,
+one UI after the last phase that the eye width of the latest alignment reads, because the sources and the clock
+up to that time are those of a longer run and nothing after it is read.
 
 As the model bench the script stops after the model's margins and never runs a transient of the slice, so a fault
 on a model row reruns only the block runs, the model and the logic.

@@ -179,7 +179,7 @@ The following table lists each run, what the model takes from it and its size.
    * - replica transient
      - replica.sp, ck4 from a 50 Ω source, 1 ns, at the reference code and codes 0, 32 and 63
      - delay at the stimulus's swing, PD crossing slope
-     - 4 × 1 ns at 0.5 ps
+     - 4 × 1 ns at 1 ps
    * - line data
      - four cells on the switched bias cell, PRBS7 at 0.27 Vppd, codes 0, 32 and 63
      - the data's delay a cell at the line's swing, the cells' saturation level
@@ -196,7 +196,7 @@ The following table lists each run, what the model takes from it and its size.
    * - PD offset
      - pd over fixed seeds, ramp up and down at 4 GHz
      - offset and hysteresis
-     - 12 seeds
+     - 12 seeds, 10.5 ns at 2 ps
    * - slicer offset
      - data slicer over fixed seeds behind its own tap and TIA, tracker at the tap's input at 8 GHz
      - offset at ±3σ in the margin
@@ -215,6 +215,12 @@ at +15, and a tracker (first step 8 mV, ratio 0.7, floor 0.1 mV, 20 cycles) driv
 500 Ω a side. The copy's offset is the TIA's differential output at the slicer's rising clock edges, averaged
 over the last 4 cycles, so the tap and TIA gain does not enter it. The offset bench uses the same deck
 (slicer note, section 3).
+
+The replica transients take a 1 ps largest step, because at tt and the reference code the two-cell delay
+came within 0.004 ps of a 0.5 ps run, and within 0.04 ps at 2 ps. The PD ramp takes a 2 ps largest step, where
+23 of the 24 switching points of the 12 seeds matched a 1 ps run at tt and one moved by one ramp step of
+1.2 mV, which took σ from 1.932 to 1.939 mV and the mean hysteresis from 6.60 to 6.70 mV (development runs of
+the decks on the cells of revision a096895, schematic). Either run then takes about 60 % of the CPU.
 
 The PD's threshold is ramped rather than tracked, because the PD holds its last decision over a band of about
 7 mV. The offset is the middle of the two switching points (each bracketed by the first and the last change on
@@ -342,6 +348,14 @@ The replica's excess at its stimulus is about twice the main line's on data, so 
 replica's two cells make 125 ps and the data's cells run 4.9 to 7.9 ps short in the model. The lane at the
 codes of revision 548a79e measures 58.5 to 60.4 ps a cell on transistors (lane note), because its line runs at
 about 0.34 Vppd where the model's line data run takes 0.27 Vppd.
+
+The model bench at tt (signoff sim, schematic) took 919.8 CPU s on the code of revision a096895 and 733.3 s with
+the replica transients at 1 ps and the PD ramp at 2 ps, the two runs made one after the other on the shared
+machine. The replica transients went from 130.7 to 65.1 s and the PD ramp from 78.0 to 38.0 s, and the runs that
+did not change took about 10 % less in the second run, as the machine's load fell. Both runs reached the same
+codes (5, 21, 20, (−2, 15, 0, 0, 1), 8), the same margins (176.83 mV, 0.614 UI) and the same deterministic eye
+(262.35 mV, 0.829 UI). pd_offset_sigma_mv went from 1.932 to 1.939, pd_hysteresis_mv from 6.60 to 6.70 and the
+replica's excess delays by 0.002 to 0.004 ps a cell.
 
 5. Limitations
 ==============

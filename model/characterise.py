@@ -25,10 +25,10 @@ PD_PERIOD     = 4 * UI                # ck4, the PD's own clock
 PD_SPAN       = 12e-3
 PD_CYCLES     = 20
 # At tt 23 of the 24 switching points of the 12 seeds matched a 1 ps run and one moved by one ramp step
-# (1.2 mV), in half the CPU.
+# (1.2 mV), in about 60 % of the CPU.
 PD_STEP       = 2e-12
 # At tt and the reference code the two-cell delay came within 0.004 ps of a 0.5 ps run (0.04 ps at 2 ps),
-# in two thirds of the CPU.
+# in about 60 % of the CPU.
 REP_STEP      = 1e-12
 CTLE_BITS     = 64                    # PRBS7 bits of the CTLE run at the channel's swing
 CTLE_LEAD_IN  = 0.1e-9

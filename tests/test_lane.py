@@ -108,6 +108,72 @@ def test_best_alignment_refuses_a_garbled_wave():
         lane.best_alignment(time, wave, bits, 2.5e-9)
 
 
+@pytest.mark.parametrize("guess_ui", [-2.0, 0.0, 2.0])
+def test_phase_stop_keeps_every_alignment_that_the_search_reads(guess_ui):
+    bits = tx.prbs7(lane.PHASE_BITS)
+    latency = 2.5e-9
+    time, wave = _data_wave(latency, bits)
+    guess = latency + guess_ui * lane.UI
+    whole = lane.best_alignment(time, wave, bits, guess)
+    kept = time <= lane.phase_stop(guess)
+    assert time[-1] > lane.phase_stop(guess) + lane.UI
+    cut = lane.best_alignment(time[kept], wave[kept], bits, guess)
+    assert cut[0] == pytest.approx(whole[0], abs=1e-15)
+    assert cut[1].height == pytest.approx(whole[1].height) and cut[1].width == pytest.approx(whole[1].width)
+
+    # the latest alignment of the search reads the same eye from the cut run
+    latest = lane.LEAD_IN + guess + lane.PHASE_SEARCH_UI * lane.UI - lane.UI / 2
+    eyes = [measure.eye(time[part], wave[part], lane.UI, latest, lane.PHASE_FIRST, lane.PHASE_CHECKED, bits=bits)
+            for part in (kept, slice(None))]
+    assert eyes[0] == eyes[1]
+
+
+# ---------------------------------------------------------------------------
+# bias start
+# ---------------------------------------------------------------------------
+BIAS_NETLIST = """.subckt bias iref clk i_ctle i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 i_edac i_rep_in vfoot vdd vss
+NMn1 vbn vbn vss vss nmos_lvt l=20n nfin=2
+.ends
+.subckt dcell inp inn outp outn k0 k1 k2 k3 k4 k5 vfoot vdd vss
+NMFOOT vssv vfoot vss vss nmos_lvt l=20n nfin=480
+.ends
+"""
+VIEW = {"node_vbp": 0.4193, "node_vs": 0.0916, "node_a1": 0.5051, "node_a2": 0.5047, "node_od": 0.4259,
+        "node_vfoot": 0.3053}
+
+
+def test_bias_settle_deck_starts_at_the_view_and_averages_the_end(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BIAS_NETLIST)
+    lines = lane.bias_settle_deck("header.spice", netlist, VIEW).splitlines()
+    assert (".ic v(xbias.vbp)=0.4193 v(xbias.vs)=0.0916 v(xbias.a1)=0.5051 v(xbias.a2)=0.5047 "
+            "v(xbias.od)=0.4259") in lines
+    clock = next(line for line in lines if line.startswith("vclk "))
+    assert "pulse(0 {vdd} 1p 15p 15p 2.3500e-10 5.0000e-10)" in clock
+    assert "tran 5p 1e-07" in lines
+    assert "meas tran foot0 avg i(vm_foot0) from=7.5e-08 to=1e-07" in lines
+    assert "meas tran node_vs avg v(xbias.vs) from=7.5e-08 to=1e-07" in lines
+    assert sum(line.startswith("nfoot") and "nfin=480" in line for line in lines) == 6
+    with pytest.raises(KeyError):
+        lane.bias_settle_deck("header.spice", netlist, {"node_vbp": 0.42})
+
+
+def test_bias_from_view_returns_the_settled_loop_and_fails_on_a_missing_measure(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BIAS_NETLIST)
+    monkeypatch.setattr(lane.spice, "header_and_netlist", lambda: (Path("header.spice"), netlist))
+    values = {"foot0": 1.2312e-3, "node_vbp": 0.42155, "node_vs": 0.091015, "node_a1": 0.5019, "node_a2": 0.50165,
+              "node_od": 0.42602}
+    log = "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
+    monkeypatch.setattr(lane.spice, "run", lambda text, name, folder: log)
+    found = lane.bias_from_view(VIEW, tmp_path)
+    assert found == pytest.approx(values)
+    assert lane.bias_start(found, "xrx.xbias").startswith(".ic v(xrx.xbias.vbp)=0.42155 v(xrx.xbias.vs)=0.091015")
+    monkeypatch.setattr(lane.spice, "run", lambda text, name, folder: log.replace("node_od", "node_x"))
+    with pytest.raises(lane.spice.SimulationError):
+        lane.bias_from_view(VIEW, tmp_path)
+
+
 # ---------------------------------------------------------------------------
 # slicer kickback
 # ---------------------------------------------------------------------------

@@ -237,6 +237,32 @@ def test_switching_points_refuse_a_garbled_trace():
         offsets.switching_points(time, level, q, qb, PERIOD, 20)
 
 
+def test_comparator_offsets_run_the_ramp_at_the_given_step(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pd ckp ckn inp inn q qb vdd vss\nNM1 q inp vss vss nmos_lvt l=20n nfin=4\n.ends\n")
+    decks_run = {}
+
+    def run(text, name, folder):
+        decks_run[name] = text
+        columns = []
+        for offset in (1.8e-3, -2.4e-3):
+            time, *vectors = ramp_trace(offset, 0.0)
+            columns += [column for vector in vectors for column in (time, vector)]
+        np.savetxt(tmp_path / f"{name}.txt", np.column_stack(columns))
+        return "freda_run_complete"
+
+    monkeypatch.setattr(offsets.spice, "run", run)
+    found, hysteresis = offsets.comparator_offsets("header.spice", netlist, "pd", [1, 2], PERIOD, tmp_path, 12e-3,
+                                                   20, step=2e-12)
+    assert "tran 2.000e-12 1.0500e-08" in decks_run["pd_offset_0"].splitlines()
+    assert found == pytest.approx([1.8e-3, -2.4e-3], abs=0.7e-3)
+    assert hysteresis == pytest.approx([0.0, 0.0], abs=1.3e-3)
+    offsets.comparator_offsets("header.spice", netlist, "pd", [1, 2], PERIOD, tmp_path, 12e-3, 20)
+    assert "tran 1.000e-12 1.0500e-08" in decks_run["pd_offset_0"].splitlines()
+    with pytest.raises(spice.SimulationError):
+        offsets.comparator_offsets("header.spice", netlist, "pd", [1, 2, 3], PERIOD, tmp_path, 12e-3, 20)
+
+
 def test_mismatch_is_fixed_by_seed_and_scaled_by_fins():
     cell = ".subckt pd a b\nNM1 a b 0 0 nmos_lvt l=20n nfin=64\nNM2 b a 0 0 nmos_lvt l=20n nfin=1\n.ends"
     first, again = offsets.with_mismatch(cell, "pd_s1", 1), offsets.with_mismatch(cell, "pd_s1", 1)
