@@ -33,7 +33,10 @@ also start from, clocks it on ck2g for 100 ns and averages its loop voltages ove
 current the loop settles within 0.03 % of its footer current in about 100 ns after its clock starts, with a time
 constant near 10 ns. At tt the 100 ns run from the view came within 2.2 µV of the 500 ns run from zero current
 at every loop node and within 0.002 % in footer current, in a quarter of its CPU (development runs of both decks
-on the cells of revision a096895, schematic).
+on the cells of revision a096895, schematic). On that start and the phase run's shorter end the lane at tt gave an eye
+of 267.76 mV and 0.815 UI, model_error_pct 2.0, data_delay_ps 59.818 and no error in 127 bits, at the logic's
+codes 5, 21, (−2, 15, 0, 0, 1) and 8 (signoff sim of the lane at tt, revision 5deacee, schematic), as the whole
+run of revision 0541217 had given 267.8 mV, 2.0, 59.82 and no error at the same delay and tap codes.
 
 2. Codes and sampling phase
 ===========================

@@ -349,13 +349,16 @@ replica's two cells make 125 ps and the data's cells run 4.9 to 7.9 ps short in 
 codes of revision 548a79e measures 58.5 to 60.4 ps a cell on transistors (lane note), because its line runs at
 about 0.34 Vppd where the model's line data run takes 0.27 Vppd.
 
-The model bench at tt (signoff sim, schematic) took 919.8 CPU s on the code of revision a096895 and 733.3 s with
-the replica transients at 1 ps and the PD ramp at 2 ps, the two runs made one after the other on the shared
-machine. The replica transients went from 130.7 to 65.1 s and the PD ramp from 78.0 to 38.0 s, and the runs that
+The model bench at tt (signoff sim, schematic) took 919.8 CPU s on the code of revision a096895 and 733.3 s on
+that of revision 5deacee, with the replica transients at 1 ps and the PD ramp at 2 ps, the two runs made one
+after the other on the shared machine. The replica transients went from 130.7 to 65.1 s and the PD ramp from 78.0 to 38.0 s, and the runs that
 did not change took about 10 % less in the second run, as the machine's load fell. Both runs reached the same
 codes (5, 21, 20, (−2, 15, 0, 0, 1), 8), the same margins (176.83 mV, 0.614 UI) and the same deterministic eye
 (262.35 mV, 0.829 UI). pd_offset_sigma_mv went from 1.932 to 1.939, pd_hysteresis_mv from 6.60 to 6.70 and the
-replica's excess delays by 0.002 to 0.004 ps a cell.
+replica's excess delays by 0.002 to 0.004 ps a cell. At ss the same pair of runs took 753.1 and 693.5 CPU s,
+the replica transients 85.3 and 49.8 s and the PD ramp 86.8 and 50.1 s, and both reached the codes 5, 20, 19,
+(−2, 15, −2, 1, 3), 8, margins of 78.15 mV and 0.521 UI and an eye of 144.08 mV and 0.852 UI, with
+pd_offset_sigma_mv going from 2.006 to 2.012. The ff point was not run.
 
 5. Limitations
 ==============
