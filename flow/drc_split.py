@@ -2,6 +2,7 @@
 # drc_split.py : the kit's DRC deck run in concurrent parts
 # ---------------------------------------------------------------------------
 import re
+import signal
 import subprocess
 import sys
 import time as clock
@@ -272,6 +273,10 @@ def merge(texts):
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
+def stopped(signum, frame):
+    sys.exit(f"drc_split: stopped by signal {signum}")
+
+
 def main(kit_deck, gds, folder, report, count_file, logs):
     folder, logs = Path(folder), Path(logs)
     folder.mkdir(parents=True, exist_ok=True)
@@ -291,12 +296,19 @@ def main(kit_deck, gds, folder, report, count_file, logs):
         with open(log, "w") as stream:
             runs.append((number, part_report, log, clock.time(), subprocess.Popen(command, stdout=stream,
                                                                                    stderr=subprocess.STDOUT)))
+    # KLayout ignores SIGTERM, so a stopped run kills its parts rather than leave them running
+    signal.signal(signal.SIGTERM, stopped)
     ends = {}
-    while len(ends) < len(runs):
-        for number, _, _, _, process in runs:
-            if number not in ends and process.poll() is not None:
-                ends[number] = clock.time()
-        clock.sleep(1)
+    try:
+        while len(ends) < len(runs):
+            for number, _, _, _, process in runs:
+                if number not in ends and process.poll() is not None:
+                    ends[number] = clock.time()
+            clock.sleep(1)
+    finally:
+        for _, _, _, _, process in runs:
+            if process.poll() is None:
+                process.kill()
     failed = []
     for number, part_report, log, start, process in runs:
         print(f"part {number}: planned {loads[number - 1] / 60:.1f} min, took {(ends[number] - start) / 60:.1f} min,"
