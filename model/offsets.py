@@ -178,7 +178,7 @@ X{code} inp{code} inn{code} ckp q{code} qb{code} thp{code} thn{code} vdd 0 slice
 
 
 def slicer_offsets(header, netlist, seeds, folder):
-    """Input offset in V of the data slicer at each of SEEDS, four copies on each tap and TIA."""
+    """Input offset in V of the data slicer at each of SEEDS, each copy behind its own tap and TIA."""
     subckts, instances = mismatched_slicers(Path(netlist).read_text(), seeds)
     spice.run(front_deck(header, netlist, instances, "slicer_offset", extra=subckts), "slicer_offset", folder)
     return np.array(front_thresholds(folder, "slicer_offset", list(seeds), spice.corner()["vdd"]))
