@@ -187,7 +187,9 @@ revision 175be70, each corner run alone with signoff sim.
 Behind 500 Ω a side, as the offset bench of revision ccc4b94 drove the slicers, the same seeds gave 2.40, 2.22
 and 2.29 mV in 179, 161 and 171 CPU s on the same machine. Behind the tap and the TIA the bench takes 927, 1063
 and 962 CPU s (16 to 18 minutes on one core), because every copy carries 127 tap devices and 12 TIA devices beside its 25. The worst sample
-reaches 6.7, 7.3 and 6.5 mV.
+reaches 6.7, 7.3 and 6.5 mV. At revision a096895 the bench gave 2.26 mV at tt and 2.35 mV at ss, with the
+same worst samples, in 1218 and 1115 CPU s (signoff sim, each corner alone, 8-core machine shared with other
+runs). ff was not rerun.
 
 The table holds the input common mode at 0.35 V. At ss the resolve time is 37.6 ps at 0.30 V and 30.1 ps at
 0.40 V, with noise estimates of 1.03 and 0.98 mV.
@@ -241,3 +243,13 @@ The failures below were met while sizing the cells, with their fixes.
        small at q0 when run at a 2 ps largest step.
      - They run at 1 ps, and the search stops after 14 cycles instead of 20, which moved the offsets of 12
        seeds at tt by 0.05 mV at most.
+   * - Four slicers on one tap and TIA, two on ck0 and two on ck180, each with its own tracker acting
+       through ideal sources in series with the shared TIA output, cut the offset bench at tt from 1218
+       CPU s (revision a096895) to 408 CPU s (revision 107e9d5), both with signoff sim on the schematic.
+       The trackers then locked one another. A decision kicks the shared output by 1 to 2 mV about 20 ps
+       after the next clock edge, so the four decisions kept one sign together while the inputs moved at
+       the 0.1 mV floor. At ff seed 52 kept one decision over the last 7 of 14 cycles, and a run of 20
+       cycles at tt held one sign for up to 10. At ss the seeds' offsets moved by 1.26 mV rms (3.9 mV at
+       most) against one slicer on each TIA, against 0.36 mV rms at tt.
+     - Each slicer keeps its own tap and TIA. A shared deck needs a search that crosses a band of about
+       1 mV in a few cycles and still ends on a step of 0.1 mV or less.
