@@ -9,10 +9,10 @@ from freda import spice
 from freda.slicing import front_deck, front_thresholds, mismatched_slicers
 
 SAMPLES = 100
-# ten taps and TIAs a deck, two bias cells
-BATCH = 20
-# The search stops after 14 cycles, where the tracker's step is down to its 0.1 mV floor at the slicer's
-# input.
+BATCH = 25
+# Each copy carries a tap and a TIA, so the search stops after 14 cycles, where the tracker's step has
+# come down to 0.05 mV at the tap's input. At tt the 12 seeds that the model bench runs with 20 cycles
+# came out within 0.1 mV of this.
 CYCLES = 14
 
 
@@ -20,7 +20,7 @@ CYCLES = 14
 # run
 # ---------------------------------------------------------------------------
 def batch_offsets(header, netlist, folder, seeds, vdd):
-    """Input offset in V of the slicer copies at SEEDS, two on each tap and TIA."""
+    """Input offset in V of the slicer copies at SEEDS, each behind its own tap and TIA."""
     subckts, instances = mismatched_slicers(netlist.read_text(), seeds)
     name = f"batch_{seeds[0]}"
     spice.run(front_deck(header, netlist, instances, name, extra=subckts, cycles=CYCLES), name, folder)

@@ -18,7 +18,6 @@ SIGMA_ONE_FIN = 12e-3
 INPUT_CM = 0.35
 SOURCE_OHM = 500
 TAPS_PER_BIAS = 5
-SLICERS_PER_TIA = 2
 DECISION_AT = 0.4            # of a cycle after the rising edge, resolved and before the clock falls
 
 
@@ -55,9 +54,9 @@ def with_mismatch(subckt, new_name, seed):
 # ---------------------------------------------------------------------------
 # deck parts
 # ---------------------------------------------------------------------------
-def clock_lines(tag, source="ckideal"):
-    """Ideal 8 GHz square SOURCE behind 50 ohm, then two inverters of this bench into ck{tag}."""
-    return f"""RCK{tag} {source} ckin{tag} 50
+def clock_lines(tag):
+    """Ideal 8 GHz square behind 50 ohm, then two inverters of this bench into ck{tag}."""
+    return f"""RCK{tag} ckideal ckin{tag} 50
 NCK1P{tag} ckm{tag} ckin{tag} vdd vdd pmos_lvt l=20n nfin=3
 NCK1N{tag} ckm{tag} ckin{tag} 0 0 nmos_lvt l=20n nfin=2
 NCK2P{tag} ck{tag} ckm{tag} vdd vdd pmos_lvt l=20n nfin=8
@@ -68,11 +67,6 @@ CCK{tag} ck{tag} 0 {{1f*cscale}}
 
 def clock_source():
     return "VCK ckideal 0 PULSE(0 {vdd} 0 15p 15p 47.5p 125p)\n"
-
-
-def clock_sources():
-    """The ideal square on ckideal and its half-cycle delay on ckideal180."""
-    return clock_source() + f"VCK180 ckideal180 0 PULSE(0 {{vdd}} {PERIOD / 2:.4e} 15p 15p 47.5p 125p)\n"
 
 
 def load_lines(tag):
@@ -86,28 +80,24 @@ NLBN{tag} qbl{tag} qb{tag} 0 0 nmos_lvt l=20n nfin=2
 """
 
 
-def accumulator_lines(tag, start, first_step=FIRST_STEP, ratio=STEP_RATIO, last_step=LAST_STEP, period=PERIOD):
-    """Node acc{tag}, in volts: the decision held on q and qb integrated once per cycle with a step that
-    shrinks by RATIO from FIRST_STEP down to LAST_STEP. The floor keeps the loop dithering, so it follows a
-    threshold that moves with the last decisions."""
-    gain = first_step * 1e-12 / period
-    begin = WARMUP_CYCLES * period
-    decay = -period / np.log(ratio)
-    return f"""CACC{tag} acc{tag} 0 1p
-.ic v(acc{tag})={start:.6e}
-BACC{tag} acc{tag} 0 I = {gain:.6e} * (v(q{tag}) - v(qb{tag})) / {{vdd}} * (time > {begin:.4e})
-+ * max(exp(-max(time - {begin:.4e}, 0) / {decay:.4e}), {last_step / first_step:.4e})
-"""
-
-
 def tracker_lines(tag, start, first_step=FIRST_STEP, ratio=STEP_RATIO, last_step=LAST_STEP, period=PERIOD,
                   common=f"{INPUT_CM}", nodes=("inp", "inn")):
     """Successive approximation of the input over clock cycles.
 
-    The accumulator converges to the input at which the comparator behind NODES turns. The differential
-    source sits at COMMON (a number or an expression) and drives NODES through 500 ohm a side."""
+    The decision held on q and qb is integrated once per cycle with a step that shrinks by RATIO down
+    to LAST_STEP, so the differential source (node acc, in volts) converges to the input at which the
+    comparator behind NODES turns. The source sits at COMMON (a number or an expression) and drives
+    NODES through 500 ohm a side. The floor keeps the loop dithering, so it follows a threshold that moves
+    with the last decisions."""
+    gain = first_step * 1e-12 / period
+    begin = WARMUP_CYCLES * period
+    decay = -period / np.log(ratio)
     plus, minus = (f"{node}{tag}" for node in nodes)
-    return accumulator_lines(tag, start, first_step, ratio, last_step, period) + f"""BSP{tag} sp{tag} 0 V = {common} + v(acc{tag}) / 2
+    return f"""CACC{tag} acc{tag} 0 1p
+.ic v(acc{tag})={start:.6e}
+BACC{tag} acc{tag} 0 I = {gain:.6e} * (v(q{tag}) - v(qb{tag})) / {{vdd}} * (time > {begin:.4e})
++ * max(exp(-max(time - {begin:.4e}, 0) / {decay:.4e}), {last_step / first_step:.4e})
+BSP{tag} sp{tag} 0 V = {common} + v(acc{tag}) / 2
 BSN{tag} sn{tag} 0 V = {common} - v(acc{tag}) / 2
 RSP{tag} sp{tag} {plus} {{{SOURCE_OHM}*rscale}}
 RSN{tag} sn{tag} {minus} {{{SOURCE_OHM}*rscale}}
@@ -116,17 +106,8 @@ CIN{tag} {minus} 0 {{1f*cscale}}
 """
 
 
-def series_tracker_lines(tag, plus, minus):
-    """Tracker of comparator TAG through ideal sources in series with its inputs: inp{tag} sits half the
-    accumulator above PLUS and inn{tag} half below MINUS, and the comparator's kickback goes on into PLUS
-    and MINUS."""
-    return accumulator_lines(tag, 0.0) + f"""BSP{tag} inp{tag} {plus} V = v(acc{tag}) / 2
-BSN{tag} inn{tag} {minus} V = -v(acc{tag}) / 2
-"""
-
-
 # ---------------------------------------------------------------------------
-# comparators behind a shared TIA and tap
+# comparator behind the TIA and a tap
 # ---------------------------------------------------------------------------
 def bias_lines(netlist_text, group):
     """Bias cell GROUP in its 1/(f C) view (the subcircuit bias_ac of views.ac_view, included once a deck)
@@ -148,23 +129,19 @@ def bias_lines(netlist_text, group):
     return lines
 
 
-def front_lines(copy, index):
-    """Tap 1 of the FFE at +15 on the TIA, as the lane drives the slicers, for copy COPY: its input at the
-    taps' common mode through 500 ohm a side, its bias from output i_tap(INDEX mod 5) of bias cell
-    INDEX // 5, the TIA's output on yp{copy} and yn{copy}. The summing bus keeps the wire of all five taps."""
+def front_lines(tag, index):
+    """Tap 1 of the FFE at +15 on the TIA, as the lane drives a slicer, for copy TAG: its input at nodes
+    tapp{tag} and tapn{tag}, its bias from output i_tap(INDEX mod 5) of bias cell INDEX // 5, the TIA's
+    output on yp{tag} and yn{tag}. The summing bus keeps the wire of all five taps."""
     group, output = divmod(index, TAPS_PER_BIAS)
-    return f"""RTP{copy} vline tapp{copy} {{{SOURCE_OHM}*rscale}}
-RTN{copy} vline tapn{copy} {{{SOURCE_OHM}*rscale}}
-CTP{copy} tapp{copy} 0 {{1f*cscale}}
-CTN{copy} tapn{copy} 0 {{1f*cscale}}
-CWTP{copy} tapp{copy} 0 {{1f*cscale*dlwire}}
-CWTN{copy} tapn{copy} 0 {{1f*cscale*dlwire}}
-XTAP{copy} tapp{copy} tapn{copy} sump{copy} sumn{copy} 0 vdd vdd vdd vdd i_tap{output}_b{group} vdd 0 tap
-CWSP{copy} sump{copy} 0 {{5f*cscale}}
-CWSN{copy} sumn{copy} 0 {{5f*cscale}}
-XTIA{copy} sump{copy} sumn{copy} yp{copy} yn{copy} vdd 0 tia
-CWYP{copy} yp{copy} 0 {{1f*cscale}}
-CWYN{copy} yn{copy} 0 {{1f*cscale}}
+    return f"""CWTP{tag} tapp{tag} 0 {{1f*cscale*dlwire}}
+CWTN{tag} tapn{tag} 0 {{1f*cscale*dlwire}}
+XTAP{tag} tapp{tag} tapn{tag} sump{tag} sumn{tag} 0 vdd vdd vdd vdd i_tap{output}_b{group} vdd 0 tap
+CWSP{tag} sump{tag} 0 {{5f*cscale}}
+CWSN{tag} sumn{tag} 0 {{5f*cscale}}
+XTIA{tag} sump{tag} sumn{tag} yp{tag} yn{tag} vdd 0 tia
+CWYP{tag} yp{tag} 0 {{1f*cscale}}
+CWYN{tag} yn{tag} 0 {{1f*cscale}}
 """
 
 
@@ -176,44 +153,29 @@ NLINEN vline vline 0 0 nmos_lvt l=20n nfin=4
 """
 
 
-def front_groups(tags):
-    """TAGS in order, SLICERS_PER_TIA to a tap and TIA copy, the last copy taking what is left."""
-    tags = list(tags)
-    return [tags[first:first + SLICERS_PER_TIA] for first in range(0, len(tags), SLICERS_PER_TIA)]
-
-
-def front_phase(position):
-    """Clock of the comparator at POSITION on its TIA: the first on ck0, the second on ck180."""
-    return "ckideal" if position % SLICERS_PER_TIA == 0 else "ckideal180"
-
-
 def front_tracker_lines(netlist_text, tags):
-    """Taps, TIAs and trackers of the comparators in TAGS, two on each TIA, with the bias cells and the
-    taps' common mode. Each comparator then takes inp{tag} and inn{tag} as its input, its own tracker's
-    sources in series with the shared TIA output."""
-    groups = front_groups(tags)
+    """Tracker, tap and TIA of every copy in TAGS, with the bias cells and the taps' common mode. Each
+    comparator then takes yp{tag} and yn{tag} as its input, and the tracker's steps apply at the tap's
+    input."""
     lines = [views.ac_view(netlist_text), line_level_lines()]
-    for group in range((len(groups) + TAPS_PER_BIAS - 1) // TAPS_PER_BIAS):
+    for group in range((len(tags) + TAPS_PER_BIAS - 1) // TAPS_PER_BIAS):
         lines += bias_lines(netlist_text, group)
-    for index, members in enumerate(groups):
-        copy = f"c{index}"
-        lines.append(front_lines(copy, index))
-        lines += [series_tracker_lines(tag, f"yp{copy}", f"yn{copy}") for tag in members]
+    for index, tag in enumerate(tags):
+        lines.append(tracker_lines(tag, 0.0, common="v(vline)", nodes=("tapp", "tapn")))
+        lines.append(front_lines(tag, index))
     return lines
 
 
 def front_deck(header, netlist, comparators, name, extra=(), cycles=SEARCH_CYCLES):
-    """Transient of the comparators (tag: instance line with its input on inp{tag} and inn{tag}), two on
-    each tap and TIA as the slice has its two data slicers, one clocked on ck0 and one on ck180, each
-    with its own clock buffer and tracker and loaded by one inverter a side. EXTRA holds subcircuits and
-    other lines of the deck."""
+    """Transient of the comparators (tag: instance line with its input on yp{tag} and yn{tag}), each
+    behind its own tap and TIA with the tracker at the tap's input, clocked as the slicers are and loaded
+    by one inverter a side. EXTRA holds subcircuits and other lines of the deck."""
     tags = list(comparators)
-    body = [f"* {name}", f".include {header}", f".include {netlist}", *extra, "VDD vdd 0 {vdd}", clock_sources()]
+    body = [f"* {name}", f".include {header}", f".include {netlist}", *extra, "VDD vdd 0 {vdd}", clock_source()]
     body += front_tracker_lines(Path(netlist).read_text(), tags)
-    for members in front_groups(tags):
-        for position, tag in enumerate(members):
-            body += [clock_lines(tag, front_phase(position)), comparators[tag], load_lines(tag)]
-    vectors = " ".join(f"v(ck{tag}) v(inp{tag},inn{tag}) v(q{tag}) v(qb{tag})" for tag in tags)
+    for tag in tags:
+        body += [clock_lines(tag), comparators[tag], load_lines(tag)]
+    vectors = " ".join(f"v(ck{tag}) v(yp{tag},yn{tag}) v(q{tag}) v(qb{tag})" for tag in tags)
     body.append(f""".option method=gear
 .control
 tran 1p {track_time(cycles):.4e}
@@ -225,21 +187,20 @@ wrdata {name}.txt {vectors}
 
 
 def front_thresholds(folder, name, tags, vdd, cycles=SEARCH_CYCLES):
-    """Threshold of each comparator of front_deck's run NAME at its own input, in V."""
+    """Threshold of each comparator of front_deck's run NAME at its input, in V."""
     columns = []
     for tag in tags:
-        columns += [f"ck{tag}", f"in{tag}", f"q{tag}", f"qb{tag}"]
+        columns += [f"ck{tag}", f"y{tag}", f"q{tag}", f"qb{tag}"]
     data = spice.read_wrdata(Path(folder) / f"{name}.txt", columns)
-    return [sampled_threshold(data["x"], data[f"ck{tag}"], data[f"in{tag}"], data[f"q{tag}"], data[f"qb{tag}"], vdd,
+    return [sampled_threshold(data["x"], data[f"ck{tag}"], data[f"y{tag}"], data[f"q{tag}"], data[f"qb{tag}"], vdd,
                               settle_cycles=cycles // 2) for tag in tags]
 
 
 def mismatched_slicers(netlist_text, seeds):
-    """Mismatched copies of the slicer at SEEDS, and their instance lines with the thresholds at vss and
-    the inputs on inp{seed} and inn{seed}."""
+    """Mismatched copies of the slicer at SEEDS, and their instance lines with the thresholds at vss."""
     slicer = subckt_text(netlist_text, "slicer")
     subckts = [with_mismatch(slicer, f"slicer_s{seed}", seed=seed) for seed in seeds]
-    instances = {seed: f"XS{seed} inp{seed} inn{seed} ck{seed} q{seed} qb{seed} 0 0 vdd 0 slicer_s{seed}"
+    instances = {seed: f"XS{seed} yp{seed} yn{seed} ck{seed} q{seed} qb{seed} 0 0 vdd 0 slicer_s{seed}"
                  for seed in seeds}
     return subckts, instances
 

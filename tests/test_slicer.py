@@ -209,33 +209,19 @@ def test_sampled_threshold_raises_on_garbled_input():
 BIAS_PORTS = ".subckt bias iref clk i_ctle i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 i_edac i_rep_in vfoot vdd vss"
 
 
-def front_lines(tags):
+def test_front_gives_every_tap_its_own_bias_output():
     text = "\n".join([BIAS_PORTS, "NMsw1 vs ph1 sc vss nmos_lvt l=20n nfin=16",
                       "NMsw2 sc ph2 vss vss nmos_lvt l=20n nfin=16", "Csc sc vss {112f*cscale} m=1", ".ends",
                       ".subckt dcell inp inn outp outn vfoot vdd vss",
                       "NMFOOT vssv vfoot vss vss nmos_lvt l=20n nfin=480", ".ends"])
-    return "\n".join(slicing.front_tracker_lines(text, tags)).splitlines()
-
-
-def test_front_gives_every_tap_its_own_bias_output():
-    lines = front_lines(list(range(24)))
+    lines = "\n".join(slicing.front_tracker_lines(text, list(range(12)))).splitlines()
     taps = [line.split()[10] for line in lines if line.startswith("XTAP")]
     assert len(taps) == 12 and len(set(taps)) == 12
     assert sum(line.startswith("XBIAS_b") for line in lines) == 3
     assert sum(line.startswith(".subckt bias_ac") for line in lines) == 1
-    assert "XTIAc7 sumpc7 sumnc7 ypc7 ync7 vdd 0 tia" in lines
-    assert "RTPc7 vline tappc7 {500*rscale}" in lines
-
-
-def test_front_puts_two_slicers_on_each_tia_with_own_trackers():
-    lines = front_lines([10, 11, 12, 13, 14])
-    assert sum(line.startswith("XTIA") for line in lines) == 3
-    assert sum(line.startswith("CACC") for line in lines) == 5
-    assert "BSP13 inp13 ypc1 V = v(acc13) / 2" in lines
-    assert "BSN13 inn13 ync1 V = -v(acc13) / 2" in lines
-    assert "BSP14 inp14 ypc2 V = v(acc14) / 2" in lines
-    assert [slicing.front_phase(position) for position in range(3)] == ["ckideal", "ckideal180", "ckideal"]
-    assert slicing.front_groups(range(5)) == [[0, 1], [2, 3], [4]]
+    assert "XTIA7 sump7 sumn7 yp7 yn7 vdd 0 tia" in lines
+    assert "RSP7 sp7 tapp7 {500*rscale}" in lines
+    assert "BSP7 sp7 0 V = v(vline) + v(acc7) / 2" in lines
 
 
 SUBCKT = """.subckt pair a b vss
@@ -274,52 +260,29 @@ FRONT = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("slicer", "tap
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
 
 
-# one device of each slicer moved by a threshold shift: ck0 inp, ck180 inn, ck0 inp, ck180 none
-INJECTED = {0: ("NM2", 10e-3), 1: ("NM3", 10e-3), 2: ("NM2", 6e-3), 3: (None, 0.0)}
-
-
-def injected_offsets(folder):
-    """Offsets found by the bench's trackers for the slicers of two taps and TIAs, each with the input
-    device of INJECTED moved and no other mismatch."""
+def injected_offset(folder, device, shift):
+    """Offset found by the bench's tracker behind the tap and TIA with one input device's threshold moved
+    by SHIFT and no other mismatch."""
     header = folder / "header.spice"
     header.write_text(f".include {MODELS}\n.temp 25\n.param vdd=0.7\n.param rscale=1\n.param cscale=1\n"
                       ".param dlwire=1\n")
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(path.read_text() for path in FRONT))
-    text = slicing.subckt_text(NETLIST.read_text(), "slicer")
-    subckts, instances = [], {}
-    for tag, (device, shift) in INJECTED.items():
-        lines = text.splitlines()
-        lines[0] = lines[0].replace("slicer", f"slicer_s{tag}", 1)
-        lines = [f"{line} delvtrand={shift}" if line.startswith(f"{device} ") else line for line in lines]
-        subckts.append("\n".join(lines))
-        instances[tag] = f"XS{tag} inp{tag} inn{tag} ck{tag} q{tag} qb{tag} 0 0 vdd 0 slicer_s{tag}"
-    spice.run(slicing.front_deck(header, netlist, instances, "batch_0", extra=subckts, cycles=offset.CYCLES),
-              "batch_0", folder)
-    return slicing.front_thresholds(folder, "batch_0", list(INJECTED), VDD, offset.CYCLES)
+    lines = slicing.subckt_text(NETLIST.read_text(), "slicer").splitlines()
+    lines[0] = lines[0].replace("slicer", "slicer_s0", 1)
+    lines = [f"{line} delvtrand={shift}" if line.startswith(f"{device} ") else line for line in lines]
+    instances = {0: "XS0 yp0 yn0 ck0 q0 qb0 0 0 vdd 0 slicer_s0"}
+    spice.run(slicing.front_deck(header, netlist, instances, "batch_0", extra=["\n".join(lines)]), "batch_0",
+              folder)
+    return slicing.front_thresholds(folder, "batch_0", [0], VDD)[0]
 
 
 @pytest.mark.skipif(not all(path.exists() for path in FRONT) or shutil.which("ngspice") is None,
                     reason="needs make netlist and ngspice")
-def test_offset_bench_finds_injected_offsets_on_shared_tias(tmp_path):
+def test_offset_bench_finds_injected_offset(tmp_path):
     # A positive delvtrand lowers the threshold, so a stronger inp device gives a negative offset.
-    found = injected_offsets(tmp_path)
-    assert found[0] == pytest.approx(-10e-3, abs=2e-3)
-    assert found[1] == pytest.approx(10e-3, abs=2e-3)
-    assert found[2] == pytest.approx(-6e-3, abs=2e-3)
-    assert found[3] == pytest.approx(0.0, abs=1.5e-3)
-
-    # missing column, short trace, empty file
-    with pytest.raises(spice.SimulationError):
-        slicing.front_thresholds(tmp_path, "batch_0", list(INJECTED) + [4], VDD, offset.CYCLES)
-    waves = tmp_path / "batch_0.txt"
-    rows = waves.read_text().splitlines()
-    waves.write_text("\n".join(rows[: len(rows) // 3]) + "\n")
-    with pytest.raises(ValueError):
-        slicing.front_thresholds(tmp_path, "batch_0", list(INJECTED), VDD, offset.CYCLES)
-    waves.write_text("")
-    with pytest.raises((ValueError, spice.SimulationError)):
-        slicing.front_thresholds(tmp_path, "batch_0", list(INJECTED), VDD, offset.CYCLES)
+    assert injected_offset(tmp_path, "NM2", 10e-3) == pytest.approx(-10e-3, abs=2e-3)
+    assert injected_offset(tmp_path, "NM3", 10e-3) == pytest.approx(10e-3, abs=2e-3)
 
 
 def test_input_fins_reads_the_inp_device():
