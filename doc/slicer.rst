@@ -253,3 +253,14 @@ The failures below were met while sizing the cells, with their fixes.
        most) against one slicer on each TIA, against 0.36 mV rms at tt.
      - Each slicer keeps its own tap and TIA. A shared deck needs a search that crosses a band of about
        1 mV in a few cycles and still ends on a step of 0.1 mV or less.
+   * - Two slicers on one tap and TIA, one on ck0 and one on ck180 as the slice's two data slicers share
+       it, each with its own tracker as above, cut the offset bench to 577 CPU s at tt, 609 at ss and 576
+       at ff (revision 862fe67, signoff sim on the schematic, against 1218 and 1115 CPU s at tt and ss for
+       one slicer on each TIA at revision a096895). Every corner passed its rows, and sigma came out
+       2.26 mV at tt and 2.39 mV at ss against 2.26 and 2.35 mV. At ss the ck180 seeds' offsets moved by
+       1.65 mV rms against one slicer on each TIA, and the ck0 seeds' by 0.36 mV rms (1.19 mV rms over all
+       seeds, 2.9 mV at most), while at tt all seeds moved by 0.23 mV rms. Over the last 7 of 14 cycles
+       53 seeds at ff and 15 at tt changed their decision only once, where one slicer on each TIA changes
+       it 5 or 6 times at tt. The ck180 edge falls on the reset of its ck0 neighbour, whose kick on the
+       shared TIA output is the likely cause. It was not traced.
+     - Each slicer keeps its own tap and TIA.
