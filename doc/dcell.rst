@@ -310,8 +310,12 @@ ff      −10        2       63    −0.46         +1.72         −0.85        
 tt      −10        1       48    −0.17         +1.83         −0.73         0        +3.12         635
 ======  =========  ======  ====  ============  ============  ============  =======  ============  =======
 
-Each run takes 45 to 63 CPU seconds, of which about half go to the 8 ns of step windows at their 25 ps
-breakpoints and a third to the first 20 ns.
+At revision 3de9b80 each run took 45 to 63 CPU seconds, of which about half went to 8 ns of step windows at
+their 25 ps breakpoints and a third to the first 20 ns. The step windows are now 2 ns long and read from 1 to
+2 ns after each edge, because the line settles within 0.75 ns and every gain came within 0.002 dB of the
+longer windows (signoff sim at ss, −10 °C, dlwire 2, revision 96a1b47). The bench's point at ss then took
+549 CPU seconds in all, against 782 before, and its points at ss and ff took 532 and 542 in the whole run of
+c40905a.
 
 No section latched in any run, the 3σ skew included, so the cross-coupled pairs keep their sizes. The skew
 lifts every section's DC gain by about 1.5 dB at ff and 1.2 dB at ss, which is the negative conductance

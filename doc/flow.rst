@@ -188,12 +188,12 @@ slack and 23.1 ps of hold slack. signoff has not planted it.
 6. Results
 ==========
 
-The figures below come from the signoff sim of the flow bench at tt, revision ba028ff (run folder
-build/signoff/flow-1), which made the layout from an empty folder with ORFS and the timing on one thread and
-the DRC in four parts. They are the same, figure for figure, as those of the whole CI run of revision f3bff0c
-(``.ci/run`` on a clean clone with an empty HOME, one thread). The bench took 54.7 min of wall time and
-4428 s of CPU time, against 60.0 min and 3603 s in that CI run. The picture doc/plots/flow_layout.png is the
-CI run's.
+The figures below come from the flow bench in the whole CI run of revision c40905a (``.ci/run`` on a clean
+clone with an empty HOME, run folder build/signoff/freda/spec/flow/tt), which made the layout from an empty
+folder with ORFS and the timing on one thread and the DRC in four parts. They are the same, figure for figure,
+as those of the whole CI run of revision f3bff0c, which ran the deck whole on one thread. The bench took
+54.0 min of wall time and 4730 s of CPU time, against 60.0 min and 3603 s in the run of f3bff0c. The picture
+doc/plots/flow_layout.png was drawn by the bench in the run of c40905a.
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +265,9 @@ The attempts on the figure, each a whole flow run on one thread with the deck in
 Padding moves only the third group, by a few. The two groups of the kit's cells and of the stock grid make up
 99 % of the figure.
 
-The stage times of the bench are listed below, from the logs of ORFS and KLayout. The machine was shared
-with other runs in the ba028ff run, which slowed the detailed router by a quarter.
+The stage times of the bench are listed below, from the logs of ORFS and KLayout. In the run of c40905a the
+machine held up to fourteen processes on its eight cores (the eight sign-off runs, the four DRC parts and the
+crossed configuration's two), so every stage took longer than its work alone needs.
 
 .. list-table::
    :header-rows: 1
@@ -274,43 +275,38 @@ with other runs in the ba028ff run, which slowed the detailed router by a quarte
 
    * - Stage
      - CI f3bff0c
-     - ba028ff
+     - CI c40905a
    * - synthesis, floorplan and placement
      - 1.6 min
-     - 2.2 min
+     - 2.9 min
    * - clock tree with its repair
      - 1.2 min
-     - 1.3 min
+     - 1.8 min
    * - global routing with its repair
      - 2.8 min
-     - 4.2 min
+     - 4.5 min
    * - detailed routing
      - 18.0 min
-     - 22.3 min
+     - 26.1 min
    * - fill, GDS and final report
      - 0.8 min
-     - 1.1 min
+     - 1.2 min
    * - KLayout DRC, the kit's deck in flat mode
-     - 34.9 min
-     - 23.0 min
+     - 34.9 min (one process)
+     - 16.8 min (four parts)
    * - timing at both corners and the layout picture
      - 0.3 min
-     - 0.3 min
+     - 0.7 min
 
-In the ba028ff run the four parts were dealt out by the figures of an earlier note, which put the deck's time
-in the enclosure rules on V2 and V3. The parts' logs put it in V1.M1.EN.1 instead, and the part that held it
-took 21.3 min of KLayout time while the other three ended after 2.6, 6.6 and 11.8 min. The times of section 2
-come from those logs.
-
-With those times, the split of revision 0166ef6 was run by hand, outside sign-off, on the GDS of the ba028ff
-run, as four KLayout processes on the same shared machine. The parts ended after 10.2, 10.4, 11.1 and
-11.3 min of wall time (9.6 to 10.7 min of KLayout time), 2447 s of CPU time in all, and the merged report held
-the same 15,428 items as the run's, item for item. The bench at that revision has not been run under sign-off.
-From the stage times above it would take about 43 min on that machine, 11.3 min of them in the DRC.
+The four parts are dealt out by the rule times of section 2, measured in the parts' logs of a run at revision
+ba028ff, where they put most of the deck's time in V1.M1.EN.1, ACTIVE.LUP.1 and V1.M2.AUX.2. In the run of
+c40905a the parts were planned at 8.9 to 9.0 min each and ended after 16.2 to 16.8 min, and the merged report
+held 15,428 items, rule for rule the counts above. Each part repeats the deck's layer set-up, about 80 to
+110 s of CPU time, so the DRC costs about six CPU minutes more than the deck run whole.
 
 Detailed routing started from 1,543 violations on its first pass and ended with none after four passes. Most
 of the first-pass violations are end-of-line keep-outs on M2 at the cell pins.
 
 The report parsers, the DRC report's rule counts, the layout stamp, the split of the deck and the merge of
-the parts' reports are tested on typed-in inputs, and the split also on the kit's own deck (tests/test_flow.py). In the CI run the fault derate_swapped timed the run's layout again in 17.1 s, read
-−5 % and failed flow_derate, and the faults check passed.
+the parts' reports are tested on typed-in inputs, and the split also on the kit's own deck (tests/test_flow.py). In the CI run of c40905a the fault derate_swapped timed the run's layout again, read −5 % and failed
+flow_derate, and the faults check passed.

@@ -118,9 +118,10 @@ bench's, shown by a power-up run from 0 V, and each bench now starts from a powe
 
 The logic goes through the stock OpenROAD flow for asap7 (flow/, `make flow`) and is timed with a 5 % derate
 at the kit's slow and fast Liberty corners, each loaded alone. The figures below come from the flow bench in the
-whole CI run of revision f3bff0c (one thread, flow note section 6), from the routed layout.
+whole CI run of revision c40905a (ORFS and timing on one thread, the kit's DRC in four parts, flow note
+section 6), from the routed layout. They equal those of the run of f3bff0c, figure for figure.
 
-| routed logic (CI f3bff0c, routed layout) | slow corner | fast corner | limit |
+| routed logic (CI c40905a, routed layout) | slow corner | fast corner | limit |
 |---|---|---|---|
 | worst setup slack (ps) | 8.5 | 260 | ≥ 0 |
 | worst hold slack (ps) | 18.5 | 17.2 | ≥ 0 |
@@ -128,49 +129,53 @@ whole CI run of revision f3bff0c (one thread, flow note section 6), from the rou
 | clocks as constrained (MHz) | 2000 and 500 | 2000 and 500 | ≥ 2000 and ≥ 500 |
 
 The block has 1100 um² of cells in 8737 logic cells. The detailed router and the antenna check end with no
-violation, but the kit's KLayout deck, run whole in flat mode, reports 15,428: 8,236 inside kit cells (9 in
-each instance of the register with asynchronous set and reset), 6,999 at the stock power grid's via stacks,
-and 193 at pin access and short M4 jogs, so the row flow_violations is missed and listed. The bench took
-60.0 minutes on one thread in the whole run, 34.9 of them in the DRC. The picture below was drawn by that
-bench in that run; its title names the revision, and its command label reads "signoff sim flow", the label
-that revision gave the bench under any signoff command (later revisions write "under signoff").
+violation, but the kit's KLayout deck in flat mode reports 15,428: 8,236 inside kit cells (9 in each instance
+of the register with asynchronous set and reset), 6,999 at the stock power grid's via stacks, and 193 at pin
+access and short M4 jogs, so the row flow_violations is missed and listed. The deck's checks run as four
+concurrent KLayout processes, each with the deck's whole layer set-up and a share of its rules, split from
+the kit's own deck at run time and merged into one report. The bench took 54.0 minutes in the whole run,
+26.1 of them in detailed routing and 16.8 in the DRC (34.9 when the deck ran whole in the run of f3bff0c).
+The picture below was drawn by that bench in that run, and its title names the revision.
 
 ![routed logic](doc/plots/flow_layout.png)
 
 ### 2.2 Run time and CPU
 
-The whole runs of revisions 9ada320, cdaf2b7 and f3bff0c were each made on a clean clone with an empty HOME on
-the same 8-core machine, the first two one after the other and the third a day later. The table below gives
-their time and CPU (the time command's user figure for .ci/run). During the last 40 minutes of the run of
-f3bff0c one single-thread flow run outside it shared the machine.
+Every whole run below was made on a clean clone with an empty HOME on an 8-core machine, and the time command's
+user figure for .ci/run gives its CPU. The table introduces them in order.
 
 | whole `.ci/run` | wall (min) | CPU (min) | verdict |
 |---|---|---|---|
 | revision 9ada320 | 49.1 | 305.0 | SIGNOFF OPEN |
 | revision cdaf2b7 | 38.6 | 241.1 | SIGNOFF OPEN |
-| ratio of cdaf2b7 to 9ada320 | 0.79 | 0.79 | |
 | revision f3bff0c, with the flow bench | 78.6 | 290.4 | SIGNOFF OPEN |
+| revision 0541217, with the crossed configuration | 97.1 | 423.8 | SIGNOFF OPEN, crossed SIGNOFF PASS |
+| revision c40905a | 84.5 | 543.2 | SIGNOFF OPEN, crossed SIGNOFF PASS |
 
-The run of f3bff0c adds the logic's flow bench and its fault, and gave the same figure as the run of cdaf2b7 in
-every other bench. The flow bench runs on one core for 60.0 minutes, beside the 38 minutes of the other benches,
-so the specification check took 69.1 minutes, and the four faults 8.7 minutes after it. The flow's fault times
-the run's layout again and took 17.6 CPU seconds. The run's CPU rose by 49.3 minutes against cdaf2b7, about the
-flow bench's 60.1, and the other benches took 11.3 CPU minutes less than in the run of cdaf2b7 (CPU note), a
-difference that these runs do not explain.
-The CPU note (doc/cpu.rst) is the run of f3bff0c.
+In the run of c40905a the flow bench started with the lane's three corners at the sign-off's first minute
+(27 minutes into the run of 0541217), the crossed configuration ran beside the locked one on two cores and
+ended after 28 minutes, and the specification check took 71.6 minutes and the four faults 11.6 after it.
+The benches took 488.7 CPU minutes (CPU note, doc/cpu.rst, written by `make cpu-table` from that run).
 
-The run of 9ada320 shared the machine with OpenROAD runs of one to three threads during its first 25 minutes, so
-its figures are somewhat high. Under signoff every bench now runs its ngspice runs one at a time, the line sweeps
-chain each code's operating point from the code before, the lane's phase run is 72 bits, the replica bench
-bisects its code range without running the ends, and the lane's sources play their corners without breakpoints.
-The run of cdaf2b7 also carries the two circuit faults of the faults note, which add 7.6 CPU minutes. The aim of
-60 % of the CPU and 75 % of the wall time of 9ada320 is not met, and the specification's aim of 30 minutes is not
-met either (signoff/pending, ci_time). The four lane runs take 23 to 27 minutes each on one core and set the
-length of the run. The lane bench at tt alone on the otherwise idle machine took 22.9 CPU minutes at c01fe32 and
-24.9 in the whole run. The CPU of each bench at each point is in the CPU note (doc/cpu.rst), written by
-`make cpu-table` from the whole run of f3bff0c. Its split of a lane UI comes from `make lane-cost` at cdaf2b7 (tt, 32 bits),
-run while OpenROAD runs of up to four threads shared the machine: 2.53 CPU s a UI for the whole slice, of which
-1.35 for the front path, 0.47 for the demultiplexers and 0.46 for the replica.
+The two runs are not a side-by-side comparison, and the CPU of c40905a does not show the cuts. Decks that did
+not change cost more CPU in the run of c40905a than in the run of 0541217: the lane transient at tt took
+919 CPU s against 735, the kickback pair 170 against 128. The run of c40905a held up to fourteen processes on
+eight cores for its first half hour (the eight sign-off runs, the four DRC parts and the crossed configuration's
+two), and single benches of the same code run beside fewer others took 8 to 16 % less (the lane at tt 1,658
+CPU s against 1,968, the model at tt 733 to 748 against 813). At one corner each, with the unchanged code run
+beside the changed one, the cuts took the replica bench at tt from 722 to 408 CPU s, the delay bench's six tt
+points from 1,061 to 786, the two delay review benches from 501 to 215, the power-up bench at ss from 782 to
+549, the crossed clocks, demux and replica start at ss_cold from 666 to 463, and the model bench at tt from 920
+to 733, each with the same rows. The offset bench keeps 100 slicers each behind its own tap and TIA, because
+two forms with shared TIAs were tried and failed (slicer note), and at 1,230 to 1,383 CPU s a corner it is the
+largest bench after the lane and the flow. The specification's aim of 30 minutes is not met (signoff/pending,
+ci_time).
+
+Under signoff every bench runs its ngspice runs one at a time, the line sweeps chain each code's operating
+point from the code before, and the lane's sources play their corners without breakpoints. The four lane runs
+took 38.7 to 43.2 minutes each in the run of c40905a. The split of a lane UI comes from `make lane-cost` at
+cdaf2b7 (tt, 32 bits), run while OpenROAD runs of up to four threads shared the machine: 2.53 CPU s a UI for
+the whole slice, of which 1.35 for the front path, 0.47 for the demultiplexers and 0.46 for the replica.
 
 ## 3. Set-up and use
 
@@ -207,7 +212,8 @@ Verilog 13, Yosys with read_slang, Python 3 with NumPy, SciPy, scikit-rf, matplo
 (installed by `make deps`), OpenROAD with the OpenROAD flow scripts for asap7 under $FLOW_HOME, KLayout with
 the Python module of $PYTHON_EXE, Tcl, and `signoff`, the sign-off command. `signoff run signoff/freda.toml` runs every bench of the project at the typical, slow and fast corners
 and holds each figure to the locked limits in signoff/freda.limits.toml, and `signoff run signoff/crossed.toml`
-holds the benches of the crossed corners to their rows. `make test` runs both. Its last line decides: only SIGNOFF PASS
+holds the benches of the crossed corners to their rows. `make test` runs both at once, the crossed one on two
+cores with its report printed after the locked one's. Each ends in its own verdict line, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI
 prints and which holds every row, cell and fault not yet built or met, with its reason.
 
