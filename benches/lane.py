@@ -310,41 +310,12 @@ def settled_bias(folder):
     return views.run_bias(header, netlist, folder)[1]
 
 
-def bias_settle_deck(header, netlist, view, stop=BIAS_SETTLE, window=BIAS_WINDOW):
-    """The bias cell on ck2g from the 1/(f C) view's operating point VIEW, loaded as in the bias start-up
-    deck, with the loop voltages and the footer current averaged over the last WINDOW before STOP."""
-    text = Path(netlist).read_text()
-    half = 0.5 / views.CLOCK_HZ
-    start = stop - window
-    lines = [
-        "* bias loop settling from the view's operating point",
-        f".include {header}",
-        f".include {netlist}",
-        "vdd      vdd   0 {vdd}",
-        f"vrail    rail  0 {views.RAIL_V}",
-        "vrefsup  vref  0 {vdd}",
-        "iref     vref  iref {20u/rscale}",
-        f"vclk     clks  0 pulse(0 {{vdd}} 1p 15p 15p {half - 15e-12:.4e} {2 * half:.4e})",
-        "rclk     clks  clk 50",
-        "cclk     clk   0 {1f*cscale}",
-        views.bias_instance(text, "xbias"),
-        *views.output_loads(views.footer_fins(text)),
-        views.settled_ic(view, "xbias"),
-        ".control",
-        f"tran 5p {stop:.4g}",
-        f"meas tran foot0 avg i(vm_foot0) from={start:.4g} to={stop:.4g}",
-        *[f"meas tran node_{node} avg v(xbias.{node}) from={start:.4g} to={stop:.4g}" for node in views.LOOP_NODES],
-        ".endc",
-        ".end",
-        ""]
-    return "\n".join(lines)
-
-
 def bias_from_view(view, folder):
     """Loop voltages and footer current of the switched-capacitor loop settled from the view's operating
     point VIEW (views.bias_operating_point), which the model's line runs start from as well."""
     header, netlist = spice.header_and_netlist()
-    log = spice.run(bias_settle_deck(header, netlist, view), "bias_settle", folder)
+    deck = views.bias_deck(header, netlist, stop=BIAS_SETTLE, start=view, clock_start=1e-12, window=BIAS_WINDOW)
+    log = spice.run(deck, "bias_settle", folder)
     return spice.measures(log, ["foot0", *(f"node_{node}" for node in views.LOOP_NODES)])
 
 

@@ -70,7 +70,7 @@ every instance of the cell, where deep mode reports it once in the cell.
 
 Flat mode runs on one thread, so flow/drc_split.py runs the deck in four parts at once. At run time it
 reads the kit's deck and writes four decks into the layout folder (drc/), each the kit's deck in flat mode on
-one thread with every line of set-up, every layer input and derivation and every helper definition, and a
+one thread with every line of set-up, every layer input and derivation and every Ruby method definition, and a
 share of the rule checks. The checks are dealt out heaviest first, each to the part with the least time so
 far, by the rules' times in flat mode on one thread listed below (from the parts' KLayout logs of the signoff
 sim of the flow bench at revision ba028ff, on a shared machine). A rule's time is shared evenly by its

@@ -94,7 +94,7 @@ def units(body):
     """The deck's top-level statements in order, each (kind, name, lines).
 
     kind is 'check' for a statement or block that writes a report category, and 'setup' for everything
-    that every part must hold (comments, set-up calls, layer inputs and derivations, helper definitions)."""
+    that every part must hold (comments, set-up calls, layer inputs and derivations, Ruby method definitions)."""
     lines = body.splitlines(keepends=True)
     result = []
     index = 0

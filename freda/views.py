@@ -71,28 +71,36 @@ def output_loads(footer, vfoot="vfoot", footers=FOOTERS, ammeters=True, taken=()
     return lines
 
 
-def bias_deck(header, netlist, stop=STOP, instance="xbias"):
-    """Bias block from zero loop current, with a static clock for CLOCK_START and then ck2g. The gate
+def bias_deck(header, netlist, stop=STOP, instance="xbias", start=None, clock_start=CLOCK_START,
+              window=FINAL_WINDOW):
+    """Bias block from zero loop current, or from START (the 1/(f C) view's operating point) when given,
+    with a static clock for CLOCK_START and then ck2g, averaged over the last WINDOW before STOP. The gate
     line drives six dcell footers whose drains sit at RAIL_V, each behind an ammeter."""
     text = Path(netlist).read_text()
     half = 0.5 / CLOCK_HZ
+    if start is None:
+        title = "* bias start-up from zero current"
+        initial = ".ic " + " ".join(f"v({instance}.{node})={value}"
+                                    for node, value in (("vbp", "{vdd}"), ("a1", 0), ("a2", 0), ("vs", 0)))
+    else:
+        title = "* bias loop settling from the view's operating point"
+        initial = settled_ic(start, instance)
     lines = [
-        "* bias start-up from zero current",
+        title,
         f".include {header}",
         f".include {netlist}",
         "vdd      vdd   0 {vdd}",
         f"vrail    rail  0 {RAIL_V}",
         "vrefsup  vref  0 {vdd}",
         "iref     vref  iref {20u/rscale}",
-        f"vclk     clks  0 pulse(0 {{vdd}} {CLOCK_START} 15p 15p {half - 15e-12} {2 * half})",
+        f"vclk     clks  0 pulse(0 {{vdd}} {clock_start} 15p 15p {half - 15e-12} {2 * half})",
         "rclk     clks  clk 50",
         "cclk     clk   0 {1f*cscale}",
         bias_instance(text, instance),
         *output_loads(footer_fins(text)),
-        ".ic " + " ".join(f"v({instance}.{node})={value}"
-                          for node, value in (("vbp", "{vdd}"), ("a1", 0), ("a2", 0), ("vs", 0))),
+        initial,
     ]
-    start = stop - FINAL_WINDOW
+    start = stop - window
     lines += [".control", f"tran 5p {stop:.4g}", "wrdata bias_wave.txt i(vm_foot0) i(vdd)"]
     for name in OUTPUTS:
         lines.append(f"meas tran {name} avg i(vm_{name}) from={start:.4g} to={stop:.4g}")

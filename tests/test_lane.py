@@ -142,20 +142,32 @@ VIEW = {"node_vbp": 0.4193, "node_vs": 0.0916, "node_a1": 0.5051, "node_a2": 0.5
         "node_vfoot": 0.3053}
 
 
-def test_bias_settle_deck_starts_at_the_view_and_averages_the_end(tmp_path):
+def test_bias_deck_settles_from_the_view_and_averages_the_end(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(BIAS_NETLIST)
-    lines = lane.bias_settle_deck("header.spice", netlist, VIEW).splitlines()
+    lines = lane.views.bias_deck("header.spice", netlist, stop=lane.BIAS_SETTLE, start=VIEW, clock_start=1e-12,
+                                 window=lane.BIAS_WINDOW).splitlines()
     assert (".ic v(xbias.vbp)=0.4193 v(xbias.vs)=0.0916 v(xbias.a1)=0.5051 v(xbias.a2)=0.5047 "
             "v(xbias.od)=0.4259") in lines
+    assert not any(line.startswith(".ic") and "{vdd}" in line for line in lines)
     clock = next(line for line in lines if line.startswith("vclk "))
-    assert "pulse(0 {vdd} 1p 15p 15p 2.3500e-10 5.0000e-10)" in clock
+    assert clock.split("pulse(0 {vdd} ")[1].startswith("1e-12 15p 15p 2.35")
     assert "tran 5p 1e-07" in lines
     assert "meas tran foot0 avg i(vm_foot0) from=7.5e-08 to=1e-07" in lines
     assert "meas tran node_vs avg v(xbias.vs) from=7.5e-08 to=1e-07" in lines
     assert sum(line.startswith("nfoot") and "nfin=480" in line for line in lines) == 6
     with pytest.raises(KeyError):
-        lane.bias_settle_deck("header.spice", netlist, {"node_vbp": 0.42})
+        lane.views.bias_deck("header.spice", netlist, start={"node_vbp": 0.42})
+
+
+def test_bias_deck_from_zero_is_unchanged_without_a_start(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BIAS_NETLIST)
+    lines = lane.views.bias_deck("header.spice", netlist).splitlines()
+    assert lines[0] == "* bias start-up from zero current"
+    assert ".ic v(xbias.vbp)={vdd} v(xbias.a1)=0 v(xbias.a2)=0 v(xbias.vs)=0" in lines
+    assert "tran 5p 5e-07" in lines
+    assert "meas tran node_vs avg v(xbias.vs) from=4e-07 to=5e-07" in lines
 
 
 def test_bias_from_view_returns_the_settled_loop_and_fails_on_a_missing_measure(tmp_path, monkeypatch):

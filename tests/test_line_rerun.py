@@ -214,7 +214,9 @@ def test_chained_sweep_starts_at_code_zero_and_rises(tmp_path):
             views.chained_sweep("h", "n", tmp_path, codes, {}, "line")
 
 
-def test_chained_sweep_hands_each_operating_point_to_the_next_code(tmp_path, monkeypatch):
+def fake_sweep(tmp_path, monkeypatch, last_line):
+    """line_deck and spice.run replaced: each run writes twelve x1 nodes at the code plus LAST_LINE, and
+    every deck's codes, options, nodeset and first_op go into the returned list."""
     calls = []
 
     def deck(header, netlist, codes, start, options=(), nodeset=None, first_op=True, **rest):
@@ -224,12 +226,17 @@ def test_chained_sweep_hands_each_operating_point_to_the_next_code(tmp_path, mon
     def run(text, name, folder):
         code = int(name[-2:])
         (tmp_path / f"code{code:02d}_nodes.txt").write_text(
-            "".join(f"x1.n{node} = {code + node / 100:.3f}\n" for node in range(12)) + "t1 = 0.7\n")
+            "".join(f"x1.n{node} = {code + node / 100:.3f}\n" for node in range(12)) + last_line)
         return f"log {name}"
 
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     monkeypatch.setattr(views, "line_deck", deck)
     monkeypatch.setattr(views.spice, "run", run)
+    return calls
+
+
+def test_chained_sweep_hands_each_operating_point_to_the_next_code(tmp_path, monkeypatch):
+    calls = fake_sweep(tmp_path, monkeypatch, "t1 = 0.7\n")
     assert views.chained_sweep("h", "n", tmp_path, [0, 1, 2], {}, "line") == "log line_c00"
     assert [call[0] for call in calls] == [[0], [1], [2]]
     assert calls[0][1] == views.FAST_OP and calls[0][2] is None and calls[0][3]
@@ -326,21 +333,7 @@ def test_decoder_states_refuse_a_missing_file_or_no_inner_node(tmp_path, monkeyp
 
 
 def test_chained_sweep_starts_a_segment_from_the_code_before_without_its_state(tmp_path, monkeypatch):
-    calls = []
-
-    def deck(header, netlist, codes, start, options=(), nodeset=None, first_op=True, **rest):
-        calls.append(None if nodeset is None else dict(nodeset))
-        return f"* line at {codes[0]}\nvdd vdd 0 0.7\n"
-
-    def run(text, name, folder):
-        code = int(name[-2:])
-        (tmp_path / f"code{code:02d}_nodes.txt").write_text(
-            "".join(f"x1.n{node} = {code + node / 100:.3f}\n" for node in range(12)) + "xcode.g1 = 0.1\n")
-        return f"log {name}"
-
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    monkeypatch.setattr(views, "line_deck", deck)
-    monkeypatch.setattr(views.spice, "run", run)
+    calls = fake_sweep(tmp_path, monkeypatch, "xcode.g1 = 0.1\n")
     monkeypatch.setattr(views, "decoder_states", lambda *args, **kw: [None, None, {"xcode.g1": 0.6}] + [None] * 5)
     views.chained_sweep("h", "n", tmp_path, [0, 8, 16], {}, "line")
-    assert calls[1]["xcode.g1"] == pytest.approx(0.1) and calls[2]["xcode.g1"] == pytest.approx(0.6)
+    assert calls[1][2]["xcode.g1"] == pytest.approx(0.1) and calls[2][2]["xcode.g1"] == pytest.approx(0.6)
