@@ -16,7 +16,7 @@ sys.path[:0] = [str(ROOT)]
 
 from channel import ladder, rlgc                 # noqa: E402
 from freda import cpu, measure, spice, tx, views  # noqa: E402
-from model import characterise, decks, evaluate, eye, link, offsets, plant  # noqa: E402
+from model import characterise, decks, evaluate, eye, link, offsets, plant, tables  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # run settings
@@ -211,17 +211,25 @@ def bringup(table_path, folder):
     return json.loads(out.read_text())
 
 
-def trained_model(corner, header, netlist, folder, start=None):
-    """Block runs, the model's table and the logic's bring-up on it, the line runs started from START (the
-    bias view's operating point) when given. Returns the table, the slice and the codes."""
+def fitted_table(corner, header, netlist, folder, start=None):
+    """Block runs and the model's table fitted to them, the line runs started from START (the bias view's
+    operating point) when given."""
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     generated_by = (f"benches/lane.py model through make model-tables (signoff sim signoff/freda.toml model "
                     f"--corner {corner['name']}), block runs of model/characterise.py on the schematic at revision "
                     f"{revision()}, {stamp}")
     table = characterise.build_table(corner, header, netlist, folder, generated_by, start=start)
+    table["ctle_code"] = evaluate.model_codes(plant.Slice.from_table(table)).ctle
+    return table
+
+
+def trained_model(corner, header, netlist, folder, start=None, table=None):
+    """The model's table (TABLE, or fitted here with the line runs started from START) and the logic's
+    bring-up on it. Returns the table, the slice and the codes."""
+    if table is None:
+        table = fitted_table(corner, header, netlist, folder, start)
     slice_ = plant.Slice.from_table(table)
     own = evaluate.model_codes(slice_)
-    table["ctle_code"] = own.ctle
     path = folder / f"model_{corner['name']}.json"
     path.write_text(json.dumps(table, indent=1) + "\n")
     reference = table["reference_code"]
@@ -255,6 +263,27 @@ def trained_model(corner, header, netlist, folder, start=None):
     print(f"main_delay_at_code_ps = {slice_.main_delay[codes.dcode_main]:.3f}")
     print(f"replica_delay_at_code_ps = {slice_.replica_delay[codes.dcode_rep] / 2:.3f}")
     return table, slice_, codes
+
+
+def committed_model(corner):
+    """The committed table at a corner that the model bench runs, where the row model_table_current holds
+    it to the model bench's own block runs, so the lane does not fit it again. None at the doubled wire
+    loads, which the model bench does not run, so the lane fits its own there."""
+    if corner["dlwire"] != 1:
+        print("model table: fitted in this run (no model bench point at these wire loads)")
+        return None
+    table = tables.read(corner)
+    print(f"model table: {tables.path(corner['name']).relative_to(ROOT)}, held to the model bench's own fit "
+          f"by model_table_current")
+    return table
+
+
+def committed_table_check(corner, table):
+    """Entries of this run's table that differ from the committed one."""
+    changed = tables.changed_entries(table, tables.read(corner))
+    for name in changed[:10]:
+        print(f"table entry changed: {name}")
+    print(f"table_changed_entries = {len(changed)}")
 
 
 def model_margins(corner, header, netlist, folder, slice_, codes):
@@ -425,7 +454,8 @@ def main(mode):
     vdd = corner["vdd"]
 
     if mode == "model":
-        _, slice_, codes = trained_model(corner, header, netlist, folder)
+        table, slice_, codes = trained_model(corner, header, netlist, folder)
+        committed_table_check(corner, table)
         found, _ = model_eye(slice_, codes)
         print(f"eye_height_mv = {found.height * 1e3:.2f}")
         print(f"eye_width_ui = {found.width:.3f}")
@@ -437,8 +467,9 @@ def main(mode):
     # the model, the logic's codes and the bias start, side by side, both from the bias view
     ladder.write_ladder(folder / "channel.sp")
     view = views.bias_operating_point(header, netlist, folder)
+    committed = committed_model(corner)
     with ThreadPoolExecutor(spice.pool_size(2)) as pool:
-        trained = pool.submit(trained_model, corner, header, netlist, folder, view)
+        trained = pool.submit(trained_model, corner, header, netlist, folder, view, committed)
         bias = pool.submit(bias_from_view, view, folder)
         _, slice_, codes = trained.result()
         values = bias.result()
@@ -548,6 +579,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1]))
     except (spice.SimulationError, measure.MeasurementError, characterise.CharacterisationError,
-            offsets.OffsetError, link.LinkError, eye.EyeError, plant.PlantError, ValueError) as failure:
+            offsets.OffsetError, link.LinkError, eye.EyeError, plant.PlantError, tables.TableError,
+            ValueError) as failure:
         print(f"{sys.argv[1]} bench failed: {failure}")
         sys.exit(1)

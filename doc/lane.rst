@@ -41,11 +41,18 @@ run of revision 0541217 had given 267.8 mV, 2.0, 59.82 and no error at the same 
 2. Codes and sampling phase
 ===========================
 
-The lane and model benches are one script, benches/lane.py, run as ``lane.py model`` or ``lane.py lane``. Both
-first characterise the blocks at the corner and fit the link model (model note, section 2), and the logic then
-brings the model up from reset in cocotb on Icarus (logic note). The codes that the logic holds in READY are the
-lane's codes: the CTLE code, the delay code dcode_main, the five tap codes and the error threshold. No code of
+The lane and model benches are one script, benches/lane.py, run as ``lane.py model`` or ``lane.py lane``. The
+model bench characterises the blocks at the corner and fits the link model (model note, section 2), and the logic
+then brings the model up from reset in cocotb on Icarus (logic note). The codes that the logic holds in READY are
+the lane's codes: the CTLE code, the delay code dcode_main, the five tap codes and the error threshold. No code of
 the lane comes from a run of its own.
+
+At tt, ss and ff the lane bench brings the logic up on the committed table of its corner (tests/cases, written by
+``make model-tables``) rather than repeating the model bench's block runs, about 600 CPU s a corner. The model bench
+compares the table that it fits with the committed one, entry by entry within 1e-4, and prints the number of
+entries that differ as table_changed_entries, which the project row model_table_current holds at 0. A run of the
+whole sign-off therefore judges the lane on a table that equals the one fitted to the schematic in the same run.
+With doubled wire loads (section 4) the model bench has no point, so the lane fits its own table there.
 
 The delay code is the one that the logic's delay-lock loop settles to on the model's replica. The model takes the
 replica's two-cell delay at the swing of its own stimulus and the main line's delay on PRBS7 data at the line's

@@ -234,7 +234,9 @@ threshold at code 31 (529 mV).
 ``model.plant.Slice`` transmits its own PRBS7 or PRBS31 through the pulses at the swing (section 1.2) and returns one 32-bit word of data
 and error bits and four PD votes per call of ``word``. Data bits are the sign of the sample at the main tap's
 pulse peak. The table of each corner is tests/cases/model_{tt,ss,ff}.json, written by the model bench (``make
-model-tables``). The keyword arguments of ``from_table`` are listed below.
+model-tables``). The model bench compares its own fit with that table and prints table_changed_entries (the
+project row model_table_current holds it at 0), because the lane bench at tt, ss and ff takes its codes from the
+committed table. The keyword arguments of ``from_table`` are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -275,3 +275,33 @@ def test_run_cost_fails_without_the_analysis_times(tmp_path, monkeypatch):
         lane.run_cost(tmp_path, "lane", 10 * lane.UI)
     with pytest.raises(lane.spice.SimulationError):
         lane.run_cost(tmp_path, "missing", 10 * lane.UI)
+
+
+# ---------------------------------------------------------------------------
+# committed model table
+# ---------------------------------------------------------------------------
+TT = {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0, "dlwire": 1.0}
+
+
+def test_lane_fits_its_own_table_at_doubled_wire_loads():
+    assert lane.committed_model(TT | {"name": "ss", "process": "ss", "dlwire": 2.0}) is None
+
+
+def test_lane_takes_the_committed_table_at_its_corner():
+    assert lane.committed_model(TT)["corner"] == TT
+
+
+def test_lane_refuses_a_table_of_other_corner_values():
+    with pytest.raises(lane.tables.TableError):
+        lane.committed_model(TT | {"temp": 110.0})
+
+
+def test_table_check_prints_the_changed_count(capsys):
+    table = lane.tables.read(TT)
+    moved = dict(table, reference_code=table["reference_code"] + 1)
+    lane.committed_table_check(TT, moved)
+    printed = capsys.readouterr().out
+    assert "table entry changed: reference_code" in printed
+    assert "table_changed_entries = 1" in printed
+    lane.committed_table_check(TT, table)
+    assert "table_changed_entries = 0" in capsys.readouterr().out
