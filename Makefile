@@ -132,7 +132,7 @@ LANE_COST ?= build/lane_cost/lane_cost.json
 cpu-table: deps
 	$(PY) benches/cpu_table.py build/signoff/freda --out doc/cpu.rst $(if $(wildcard $(LANE_COST)),--lane-cost $(LANE_COST))
 
-# The crossed configuration runs beside the locked one on two cores, at the lowest priority so that it
+# The crossed configuration runs beside the locked one on up to three cores, at the lowest priority so that it
 # takes only the cores that the locked run leaves idle. Its report is printed after the locked run's, so
 # the last line is still a verdict.
 CROSSED_LOG := build/signoff-crossed.log
@@ -140,7 +140,7 @@ test: deps netlist
 	$(PY) -m pytest -q tests
 	cat signoff/pending
 	@mkdir -p build
-	nice -n 19 signoff run signoff/crossed.toml -j 2 > $(CROSSED_LOG) 2>&1 & crossed=$$!; \
+	nice -n 19 signoff run signoff/crossed.toml -j 3 > $(CROSSED_LOG) 2>&1 & crossed=$$!; \
 	status=0; signoff run signoff/freda.toml || status=$$?; \
 	crossed_status=0; wait $$crossed || crossed_status=$$?; \
 	echo "---- signoff run signoff/crossed.toml (beside the locked run) ----"; cat $(CROSSED_LOG); \
