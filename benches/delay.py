@@ -13,6 +13,13 @@ TARGET_PS    = 62.5
 NEAR_PS      = 3.0
 RANGE_PS     = (50.0, 75.0)
 SWING_CODES  = (0, 32, 63)
+# Largest step of the data-swing runs, and the line's AC points an octave. At tt, 25 C, code 63, the data
+# delay came 0.07 ps above that at the line's own 2 ps step (0.04 ps at 4 ps, 0.11 ps at 6 ps), in 44 % of
+# the time steps. The run keeps its 1 ns after the lead-in, because the delay at code 63 still falls by
+# 0.25 ps over it. At 8 points an octave the phase moves at most 1.27 rad between points (ss, -10 C,
+# doubled wire loads, code 63), and 2, 4 and 8 GHz stay points of the sweep.
+SWING_STEP   = 5e-12
+OCTAVE_POINTS = 8
 
 
 # ---------------------------------------------------------------------------
@@ -58,6 +65,24 @@ def data_delays(small_signal, codes, excess):
     return small_signal + np.interp(np.arange(small_signal.size), codes, excess)
 
 
+def with_step(deck, step, stop=views.SINE_STOP):
+    """DECK with its transient's largest step set to STEP, the stop time STOP kept."""
+    old = f"tran {views.LINE_STEP:.3g} {stop:.4g}"
+    if deck.count(old) != 1:
+        raise ValueError(f"deck holds no single '{old}' line")
+    return deck.replace(old, f"tran {step:.3g} {stop:.4g}")
+
+
+def swing_run(header, netlist, folder, code, start, nodeset):
+    """views.data_swing_run at SWING_STEP."""
+    name = f"swing{code:02d}"
+    deck = views.line_transient_deck(header, netlist, code, start["trip"], views.DATA_SWING, start,
+                                     data_name=f"{name}.txt", nodeset=nodeset)
+    views.check_convergence(spice.run(with_step(deck, SWING_STEP), name, folder))
+    delays, swings, current, vfoot = views.sine_cell_delays(folder, f"{name}.txt")
+    return float(np.mean(delays[views.DATA_CELLS])) * 1e12, delays, swings, current, vfoot
+
+
 # ---------------------------------------------------------------------------
 # main
 # ---------------------------------------------------------------------------
@@ -72,7 +97,8 @@ def main():
     print(f"loop_ua = {start['loop_ua']:.3f}")
     print(f"loads: a tap cell on each of the {views.CELLS + 1} line nodes, tap {views.MAIN_TAP} at +15 into the TIA")
 
-    log, band, gain_dc, gain_8 = views.line_sweep(header, netlist, folder, CODES, start, "delay_line")
+    log, band, gain_dc, gain_8 = views.line_sweep(header, netlist, folder, CODES, start, "delay_line",
+                                                  octave_points=OCTAVE_POINTS)
     values = spice.measures(log, ["i(vdd)", "v(vfoot)"])
     small = band[:, 1]
 
@@ -82,8 +108,7 @@ def main():
     line_start = views.node_voltages(folder / "code00_nodes.txt")
     excess = []
     for code in SWING_CODES:
-        data, delays, swings, current, vfoot = views.data_swing_run(header, netlist, folder, code, start,
-                                                                    nodeset=line_start)
+        data, delays, swings, current, vfoot = swing_run(header, netlist, folder, code, start, line_start)
         excess.append(data - small[code])
         print(f"code {code:2d} at {views.DATA_SWING} Vppd: cells " + " ".join(f"{d * 1e12:6.2f}" for d in delays)
               + " ps, swing " + " ".join(f"{s * 1e3:5.0f}" for s in swings) + " mVppd")

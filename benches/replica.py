@@ -17,11 +17,17 @@ START        = 20e-12
 # third period to the fourth and by 0.01 to 0.02 ps a period after it.
 STEADY       = 0.75e-9
 STOP         = 2.0e-9
+# Largest step of the clocked runs. At tt, codes 20 and 21, the two-cell delays came within 0.003 ps and
+# the clock path within 0.04 ps of those at 0.5 ps, in half the time steps.
+CLOCKED_STEP = 1e-12
 TARGET       = 125e-12
 VOTE_LAG     = 100e-12
 CODES        = 64
-# codes taken as 'too short' and 'too long' until the search reaches them
-BRACKET      = (12, 28)
+# The vote changed sign at codes 12 (ff) to 30 (ss) in the whole run of revision c40905a, where the
+# two-cell delay rose by 1.1 to 1.5 ps a code.
+FIRST_CODE    = 20
+RESIDUAL_STEP = 1.3e-12
+GUIDED_RUNS   = 6
 SUPPLIES     = ("vdd_stim", "vdd_line", "vdd_pd")
 # Power-up with a static clock. The line input's common mode settles through the self-bias resistors and
 # the cell, slowest at ss_cold, where it first moved by less than 0.1 mV in 50 us at 670 us (310 us at tt),
@@ -163,37 +169,38 @@ def too_long(votes):
     return 2 * ones > votes.size
 
 
-def first_long_code(vote_of_code, codes=CODES, bracket=None):
-    """First code whose vote is 'too long', by bisection, assuming the vote changes sign once. Returns
-    0 when code 0 already votes too long and CODES when no code does. The search starts from a virtual
-    'short' below code 0 and a virtual 'long' at CODES, so neither end is run for its own sake. A BRACKET
-    (low, high) of codes is first taken as short and long. The end that the search stops next to is run,
-    and when its vote is not the one taken, the search goes on beyond it."""
-    if bracket is None:
-        low, high = -1, codes
-    else:
-        low, high = bracket
-        if not -1 <= low < high <= codes:
-            raise MeasurementError(f"bracket {bracket!r} does not lie within -1..{codes}")
-    taken = {low, high} - {-1, codes}
+def first_long_code(probe, first=FIRST_CODE, codes=CODES, step=RESIDUAL_STEP, guided=GUIDED_RUNS):
+    """First code whose vote is 'too long', assuming the vote changes sign once. PROBE(code) returns the
+    vote (True for too long) and the PD's timing residual (s), which rises with the code by about STEP a
+    code. The search starts at FIRST and runs next the first code above the residual's zero crossing,
+    taken on a line through the last two runs (through the first with slope STEP), kept strictly between
+    the highest short and the lowest long code known. After GUIDED runs, or where the residuals give no
+    rising line, it bisects. Returns 0 when code 0 votes too long and CODES when no code does."""
+    if not 0 <= first < codes:
+        raise MeasurementError(f"first code {first!r} does not lie within 0..{codes - 1}")
+    low, high = -1, codes
+    residuals = []
+    code = first
     while True:
-        while high - low > 1:
-            middle = (low + high) // 2
-            if vote_of_code(middle):
-                high = middle
-            else:
-                low = middle
-        if low in taken:
-            taken.discard(low)
-            if vote_of_code(low):
-                low, high = -1, low
-                continue
-        if high in taken:
-            taken.discard(high)
-            if not vote_of_code(high):
-                low, high = high, codes
-                continue
-        return high
+        long, residual = probe(code)
+        if not np.isfinite(residual):
+            raise MeasurementError(f"code {code}: timing residual is not a number")
+        residuals.append((code, residual))
+        if long:
+            high = code
+        else:
+            low = code
+        if high - low == 1:
+            return high
+        slope = step
+        if len(residuals) > 1:
+            (before, was), (after, now) = residuals[-2:]
+            slope = (now - was) / (after - before)
+        if len(residuals) >= guided or not slope > 0:
+            code = (low + high) // 2
+        else:
+            code = int(np.floor(code - residual / slope)) + 1
+            code = min(max(code, low + 1), high - 1)
 
 
 def code_levels(code):
@@ -311,7 +318,7 @@ def deck(header, netlist, code, data_name, start=None, stop=STOP, power_up=False
     # Gear integration damps the stiff nodes (ck4 behind 50 ohm on 1 fF) that ring under the trapezoidal
     # rule at the power-up's long steps.
     analysis = (f".option method=gear\n.control\ntran {POWER_STEP:.4g} {stop:.9e} uic" if power_up
-                else f".control\ntran 0.5p {stop:.4e}")
+                else f".control\ntran {CLOCKED_STEP:.3g} {stop:.4e}")
     codes = "\n".join(f"vk{bit} k{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(code_levels(code)))
     bias = "\n".join(views.bias_view_lines(Path(netlist).read_text(), footers=views.FOOTERS - 2))
     saves = " ".join(["v(ckp)", "v(ckn)"] + [f"v(xrep.{name})" for name in SIGNALS[2:10]]
@@ -427,6 +434,18 @@ class Replica:
         edges = edges[(edges >= STEADY) & (edges + VOTE_LAG <= wave["x"][-1])]
         return too_long(sampled_votes(wave["x"], wave["vote"], edges, VOTE_LAG, self.vdd))
 
+    def probe(self, code):
+        """Vote at CODE and the PD's timing residual: the delay from the ck4 edge to the replica output's
+        zero crossing less that to the stimulus edge, wrapped into half a period either side."""
+        wave = self.wave(code)
+        for name in ("ckp", "ckn", "stimp", "stimn", "line2p", "line2n"):
+            _waveform(wave["x"], wave[name])
+        time, clock = wave["x"], wave["ckp"] - wave["ckn"]
+        output = edge_delay(time, clock, wave["line2n"] - wave["line2p"], STEADY)
+        stimulus = edge_delay(time, clock, wave["stimp"] - wave["stimn"], STEADY)
+        residual = np.mod(output - stimulus + PERIOD / 2, PERIOD) - PERIOD / 2
+        return self.too_long(code), float(residual)
+
     def delays(self, code):
         wave = self.wave(code)
         time = wave["x"]
@@ -470,7 +489,7 @@ def main(arguments):
     if arguments:
         raise MeasurementError(f"unknown arguments {' '.join(arguments)}; the only option is --start")
     start_figures(replica)
-    code = first_long_code(replica.too_long, bracket=BRACKET)
+    code = first_long_code(replica.probe)
     print(f"vote_code = {code}")
     if code in (0, CODES):
         print("the vote keeps one sign over the whole code range; delays follow at the end code",
@@ -483,8 +502,20 @@ def main(arguments):
 
     # The lane prints no data_delay_ps yet, so the reference is the four-cell line of the delay bench at
     # the line's data swing, on the switched bias, at the same two codes.
+    # The line's operating point at code 0 starts those of the data runs, which from the trip point took
+    # gmin stepping.
     start = views.bias_operating_point(replica.header, replica.netlist, replica.folder)
-    data = [views.data_swing_run(replica.header, replica.netlist, replica.folder, at, start)[0] for at in (end - 1, end)]
+    try:
+        log = spice.run(views.line_deck(replica.header, replica.netlist, [0], start, options=views.FAST_OP),
+                        "line_start", replica.folder)
+        views.check_convergence(log)
+        views.code_operating_point(replica.folder / "code00_op.txt", 0, replica.vdd)
+        line_start = views.node_voltages(replica.folder / "code00_nodes.txt")
+    except spice.SimulationError as failure:
+        print(f"line start refused, data runs from the trip point: {failure}", file=sys.stderr)
+        line_start = None
+    data = [views.data_swing_run(replica.header, replica.netlist, replica.folder, at, start, nodeset=line_start)[0]
+            for at in (end - 1, end)]
     locked = (below["two_cell"] + above["two_cell"]) / 4 * 1e12
     print(f"data_delay_ps = {np.mean(data):.3f}")
     print(f"locked_cell_delay_ps = {locked:.3f}")

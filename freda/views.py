@@ -512,16 +512,17 @@ def line_operating_points(folder, codes, vdd, data_prefix="code"):
         code_operating_point(Path(folder) / f"{data_prefix}{code:02d}_op.txt", code, vdd)
 
 
-def line_sweep(header, netlist, folder, codes, start, name):
-    """AC sweep of the line over CODES (line_deck), each code's operating point started from the code before
-    it (chained_sweep). Codes whose operating point or DC gain is refused are run again with ngspice's own
-    sequence in a deck of their own (with the first operating point), and the whole sweep when more than a
-    quarter are refused or the codes run again still are. Returns the log whose first operating point
+def line_sweep(header, netlist, folder, codes, start, name, octave_points=12):
+    """AC sweep of the line over CODES (line_deck, OCTAVE_POINTS frequencies an octave), each code's
+    operating point started from the code before it (chained_sweep). Codes whose operating point or DC gain
+    is refused are run again with ngspice's own sequence in a deck of their own (with the first operating
+    point), and the whole sweep when more than a quarter are refused or the codes run again still are. Returns the log whose first operating point
     stands, and measure_line's band, DC gain and 8 GHz gain."""
     vdd = spice.corner()["vdd"]
 
     def sweep(swept, options=(), run_name=name):
-        log = spice.run(line_deck(header, netlist, swept, start, options=options), run_name, folder)
+        log = spice.run(line_deck(header, netlist, swept, start, options=options, octave_points=octave_points),
+                        run_name, folder)
         check_convergence(log)
         return log
 
@@ -530,7 +531,7 @@ def line_sweep(header, netlist, folder, codes, start, name):
         return (log, *measure_line(folder, codes))
 
     try:
-        return measured(chained_sweep(header, netlist, folder, codes, start, name))
+        return measured(chained_sweep(header, netlist, folder, codes, start, name, octave_points=octave_points))
     except spice.SimulationError as failure:
         print(f"{name}: {failure}")
 
@@ -560,7 +561,7 @@ def line_sweep(header, netlist, folder, codes, start, name):
 CHAIN_OP = ("option gminfactor=100",)
 
 
-def chained_sweep(header, netlist, folder, codes, start, name, data_prefix="code"):
+def chained_sweep(header, netlist, folder, codes, start, name, data_prefix="code", octave_points=12):
     """line_deck at one code a run, from code 0 up: the first run with the fast operating points, then each
     run's operating point from a .nodeset of the one before it, with the decoder's nodes from
     decoder_states where the upper bits change. Returns the first run's log."""
@@ -572,7 +573,7 @@ def chained_sweep(header, netlist, folder, codes, start, name, data_prefix="code
     for index, code in enumerate(codes):
         options = FAST_OP if previous is None else CHAIN_OP
         deck = line_deck(header, netlist, [code], start, data_prefix=data_prefix, options=options,
-                         nodeset=previous, first_op=previous is None)
+                         nodeset=previous, first_op=previous is None, octave_points=octave_points)
         log = spice.run(deck, f"{name}_c{code:02d}", folder)
         check_convergence(log)
         first = first or log
@@ -690,9 +691,9 @@ def refused_codes(folder, codes, vdd, data_prefix="code"):
 
 
 def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", options=(), nodeset=None,
-              first_op=True):
+              first_op=True, octave_points=12):
     """Four cells on the bias cell's 1/(f C) view, AC from the first input to the stand-in load at every
-    code in CODES. START is the view's operating point from bias_operating_point. The first operating
+    code in CODES, OCTAVE_POINTS frequencies an octave from 7.8125 MHz to 8 GHz. START is the view's operating point from bias_operating_point. The first operating
     point (left out when FIRST_OP is false) and the one under every code's sweep write their code lines and
     supply current (op_record). The first is code 0's own where CODES start at 0, because the deck's code
     sources already stand there. NODESET (node: volts) replaces the start values of the bias loop and the
@@ -724,7 +725,7 @@ def line_deck(header, netlist, codes, start, cells=CELLS, data_prefix="code", op
         first = []
     for code in codes:
         text.append(code_lines(code, vdd).rstrip())
-        text += ["ac oct 12 7.8125e6 8e9",
+        text += [f"ac oct {octave_points} 7.8125e6 8e9",
                  "let din = v(i1p) - v(i1n)",
                  "let dout = v(lp) - v(ln)",
                  f"wrdata {data_prefix}{code:02d}.txt real(din) imag(din) real(dout) imag(dout)",

@@ -422,6 +422,24 @@ def test_line_deck_runs_a_first_operating_point_of_its_own_above_code_zero(tmp_p
     assert "op" not in bare and "print i(vdd)" not in bare and not any("first_op" in line for line in bare)
 
 
+def test_line_deck_sweeps_the_given_points_an_octave(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    lines = control(views.line_deck("h", line_netlist(tmp_path), [0, 1], START, octave_points=8))
+    assert lines.count("ac oct 8 7.8125e6 8e9") == 2 and not any(line.startswith("ac oct 12") for line in lines)
+
+
+def test_swing_run_deck_takes_the_bench_step(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    deck = views.line_transient_deck("h", line_netlist(tmp_path), 32, 0.44, views.DATA_SWING, START)
+    stepped = delay.with_step(deck, 5e-12)
+    assert "tran 5e-12 1.5e-09" in stepped and "tran 2e-12" not in stepped
+    assert stepped.replace("tran 5e-12 1.5e-09", "tran 2e-12 1.5e-09") == deck
+    with pytest.raises(ValueError, match="no single"):
+        delay.with_step(deck.replace("tran 2e-12 1.5e-09", "tran 2e-12 2e-09"), 5e-12)
+    with pytest.raises(ValueError, match="no single"):
+        delay.with_step(deck + deck, 5e-12)
+
+
 def test_transient_starts_from_the_given_operating_point_but_the_loop_and_clock(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     netlist = line_netlist(tmp_path)

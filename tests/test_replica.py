@@ -205,42 +205,83 @@ def test_majority_refuses_tie_or_garbage(votes):
         replica.too_long(votes)
 
 
-@pytest.mark.parametrize("threshold, expected", [(37, 37), (1, 1), (63, 63), (0, 0), (64, 64)])
-def test_first_long_code(threshold, expected):
-    asked = []
-
-    def vote(code):
+def linear_probe(threshold, asked, step=1.3e-12, offset=0.5e-12):
+    """A replica whose vote turns at THRESHOLD and whose residual rises by STEP a code, OFFSET between the
+    codes either side of it."""
+    def probe(code):
         asked.append(code)
-        return code >= threshold
-
-    assert replica.first_long_code(vote) == expected
-    assert len(asked) <= 7
-    assert all(0 <= code < replica.CODES for code in asked)
+        return code >= threshold, (code - threshold + 0.5) * step + offset
+    return probe
 
 
-@pytest.mark.parametrize("threshold", [0, 1, 5, 12, 13, 14, 20, 21, 27, 28, 29, 40, 63, 64])
-def test_first_long_code_from_a_bracket(threshold):
+@pytest.mark.parametrize("threshold", [0, 1, 5, 12, 20, 21, 30, 40, 62, 63, 64])
+@pytest.mark.parametrize("step, offset", [(1.3e-12, 0.5e-12), (1.1e-12, 2e-12), (1.5e-12, -1e-12)])
+def test_first_long_code(threshold, step, offset):
     asked = []
-
-    def vote(code):
-        asked.append(code)
-        return code >= threshold
-
-    assert replica.first_long_code(vote, bracket=(12, 28)) == threshold
+    assert replica.first_long_code(linear_probe(threshold, asked, step, offset)) == threshold
     assert len(asked) == len(set(asked))
     assert all(0 <= code < replica.CODES for code in asked)
-    if 14 <= threshold <= 27:
-        assert len(asked) == 4
-    assert len(asked) <= 11
+    assert len(asked) <= 7
     # the answer always rests on a run of its own code and of the code below
     if 0 < threshold < replica.CODES:
         assert {threshold - 1, threshold} <= set(asked)
 
 
-def test_first_long_code_refuses_a_bracket_outside_the_codes():
-    for bracket in [(-2, 10), (10, 65), (20, 20), (30, 20)]:
+def test_first_long_code_follows_the_residual():
+    for threshold, runs in [(21, [20, 21]), (30, [20, 30, 29]), (12, [20, 12, 11])]:
+        asked = []
+        replica.first_long_code(linear_probe(threshold, asked, 1.3e-12, 0.5e-12))
+        assert asked == runs
+
+
+@pytest.mark.parametrize("residual", [lambda code: 0.0, lambda code: -code * 1e-12, lambda code: 1e-9])
+def test_first_long_code_bisects_without_a_rising_residual(residual):
+    for threshold in (3, 30, 57):
+        asked = []
+
+        def probe(code):
+            asked.append(code)
+            return code >= threshold, residual(code)
+
+        assert replica.first_long_code(probe) == threshold
+        assert len(asked) <= 12
+
+
+def test_first_long_code_refuses_a_bad_residual_or_start():
+    with pytest.raises(replica.MeasurementError, match="not a number"):
+        replica.first_long_code(lambda code: (code >= 30, float("nan")))
+    for first in (-1, 64):
         with pytest.raises(replica.MeasurementError):
-            replica.first_long_code(lambda code: True, bracket=bracket)
+            replica.first_long_code(linear_probe(30, []), first=first)
+
+
+def probe_wave(output_delay, vote, stimulus_delay=25e-12):
+    clock = square(TIME, 0)
+    return {"x": TIME, "ckp": 0.35 + 0.35 * clock, "ckn": 0.35 - 0.35 * clock,
+            "stimp": square(TIME, stimulus_delay) / 2, "stimn": -square(TIME, stimulus_delay) / 2,
+            "line2p": -square(TIME, output_delay) / 2, "line2n": square(TIME, output_delay) / 2,
+            "vote": np.full(TIME.size, vote)}
+
+
+@pytest.mark.parametrize("output_delay, vote, residual", [
+    (30e-12, 0.7, 5e-12), (20e-12, 0.0, -5e-12), (240e-12, 0.0, -35e-12), (140e-12, 0.7, 115e-12)])
+def test_probe_residual_known_swapped_and_wrapped(output_delay, vote, residual):
+    bench = replica.Replica.__new__(replica.Replica)
+    bench.vdd = 0.7
+    bench.waves = {7: probe_wave(output_delay, vote)}
+    long, found = bench.probe(7)
+    assert long == (vote > 0)
+    assert found == pytest.approx(residual, abs=0.1e-12)
+
+
+def test_probe_refuses_a_garbled_wave():
+    bench = replica.Replica.__new__(replica.Replica)
+    bench.vdd = 0.7
+    wave = probe_wave(30e-12, 0.7)
+    wave["line2p"] = wave["line2p"][:-1]
+    bench.waves = {7: wave}
+    with pytest.raises(replica.MeasurementError):
+        bench.probe(7)
 
 
 def test_code_levels():
@@ -388,7 +429,7 @@ def test_clocked_deck_keeps_the_trapezoidal_rule(tmp_path):
     netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in ("bias", "dcell")))
     text = replica.deck("header.spice", netlist, 5, "wave.txt")
     assert "method=gear" not in text and "uic" not in text
-    assert ".control\ntran 0.5p 2.0000e-09\n" in text
+    assert ".control\ntran 1e-12 2.0000e-09\n" in text
 
 
 def test_power_up_view_keeps_the_subcircuit():
