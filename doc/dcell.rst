@@ -224,6 +224,40 @@ keep 22 to 39 s each, almost all of it in their 797 time points at the 2 ps step
 At ss the same bench (signoff sim of the delay bench at ss, schematic, revision 3d4f662) gave every figure of
 the table above to its printed digits, at 100 to 124 CPU seconds a point, and no point ran codes again.
 
+The data-swing transients of the delay bench now take a largest step of 5 ps, and the AC sweep 8 points an
+octave instead of 12. The sweep's 2, 4 and 8 GHz stay points of it, so the small-signal delays, DC gains,
+spread and power stay as they were to the last printed digit. On the 12-point sweeps of the CI run at c40905a
+the phase would move by at most 1.27 rad between 8-point neighbours (ss, −10 °C, dlwire 2, code 63), within
+the quarter turn that the phase check allows. At tt, 25 °C and code 63 the data delay came 0.04, 0.07 and
+0.11 ps above that at the 2 ps step with largest steps of 4, 5 and 6 ps, in 54, 44 and 38 % of the time
+points (development runs of that point's deck, schematic). Ending the run 0.5 ns earlier moved it by 0.29 ps
+instead, because the delay at code 63 still falls by about 0.25 ps over the 1 ns window after the lead-in,
+so the run keeps its 1.5 ns. Against the smallest margin of a data-delay row, that of delay_high at ff and
+110 °C (1.19 ps), 0.07 ps is less than a tenth. The table below gives every figure that moved at tt and 25 °C
+(signoff sim of the delay bench at tt, 25 °C, schematic, revision 8e3fc0b before and d6380db after, side by
+side on a shared machine). The excesses moved with the data delays, every other printed figure came out the
+same to the last digit, and the tt rows of the table above are from before the change. At ff the six points
+(signoff sim of the delay bench at ff, schematic, revision d6380db, one point at a time) moved against the whole
+run of revision c40905a in the same way: the data delays by 0.011 to 0.078 ps, the longest delay by 0.075 to
+0.078 ps (76.264 ps against 76.189 ps at 110 °C and dlwire 1), the steps by at most 0.003 ps, and nothing
+else. They took 69.9 to 94.0 CPU seconds a point, against 125.8 to 155.3 in that whole run. The ss corner and
+the other temperatures at tt were not run with the change.
+
+=========================  ===============  ==============  ===============  ==============
+Figure at tt, 25 °C        dlwire 1 before  dlwire 1 after  dlwire 2 before  dlwire 2 after
+=========================  ===============  ==============  ===============  ==============
+Code 0, min (ps)           42.939           42.969          45.528           45.567
+Code 32 (ps)               63.492           63.560          65.041           65.111
+Code 63, max (ps)          79.912           79.983          80.407           80.479
+Largest step (ps)          0.721            0.722           0.691            0.692
+Near step (ps)             0.692            0.694           0.674            0.675
+Gate line error (mV)       0.22             0.21            0.21             0.21
+CPU of the point (s)       124.6            70.5            123.3            70.1
+=========================  ===============  ==============  ===============  ==============
+
+The three transients took 81.7 CPU seconds before and 35.3 after at dlwire 1, and the 64 code runs of the
+sweep 41.0 and 33.5.
+
 The review benches gave the figures below with the cells on the ideal bias stand-in and the fixed capacitors of
 3.3 and 1.65 fF. They now take the bias cell's view and have not been rerun since. At codes 0, 32 and 63 the slow corner (ss, 110 °C, dlwire 2)
 is 0.88, 0.92 and 0.93 times the delay of the fast corner (ff, −10 °C, dlwire 1), so the spread at a

@@ -257,17 +257,23 @@ highest drain voltages.
 -----------
 
 The figures below come from the replica bench (schematic) with the cells on the bias cell's 1/(f C) view and
-rep_in at 3.5 kΩ. The bench finds the first code that votes "too long" by bisection over the 6-bit code and
-reports the figures at that code and the code below. The bisection first takes code 12 as "too short" and
-code 28 as "too long", so a vote code from 14 to 27 takes four runs. It then runs the end of that bracket that
-it stopped next to, and goes on beyond it when the vote there differs, so the result is that of a bisection over
-the whole code range. Each clocked run lasts 2 ns, and votes, delays and power are read over the five periods
-from 0.75 ns. At tt and code 31 the two-cell delay of one period moved by 0.04 ps from the third period to the
+rep_in at 3.5 kΩ. The bench finds the first code that votes "too long" and reports the figures at that code
+and the code below. The search starts at code 20. Each run also gives the PD's timing residual, the delay from
+the ck4 edge to the zero crossing of the replica output less that to the stimulus edge, which rises with the
+code by the two-cell step (1.1 to 1.5 ps a code). The next code is the first above the zero crossing of a line
+through the residuals of the last two runs, or through the first run with a slope of 1.3 ps a code, and it is
+kept strictly between the highest code known to vote "too short" and the lowest known to vote "too long".
+After six runs, or where the residuals do not rise, the search bisects. It ends when two adjacent codes have
+voted apart, so with a vote that changes sign once the result is that of a bisection over the whole code
+range, and it rests on a run of each of the two codes. Each clocked run lasts 2 ns at a largest step of 1 ps,
+and votes, delays and power are read over the five periods from 0.75 ns. At tt and code 31 the two-cell delay of one period moved by 0.04 ps from the third period to the
 fourth and by 0.01 to 0.02 ps a period after it (signoff sim at revision a096895, schematic). Delays of cells
 are phase delays of the fundamental at 4 GHz, and the stimulus, clock path and sampling delays run from the ck4 crossing to the crossing of the named
 signal. The lock error is the replica's delay a cell where the vote changes sign less the data's delay a cell.
 Until the lane prints data_delay_ps, the data's delay is that of the delay bench's four-cell line at the line's
-data swing (0.27 Vppd at 4 GHz, cells 2 to 4, switched bias), run by the replica bench at the same two codes.
+data swing (0.27 Vppd at 4 GHz, cells 2 to 4, switched bias), run by the replica bench at the same two codes
+at the line's own 2 ps step. Those runs start their operating point from that of the line's AC view at code 0,
+as the delay bench's do.
 Only the slow corner was run, at revision a2d2e81, whose cell still had fixed capacitors of 3.3 and 1.65 fF.
 The tt and ff corners, and every corner with the present fixed capacitors of 5.1 and 2.55 fF, have not been
 run yet.
@@ -356,6 +362,92 @@ read over the earlier window are a few hundredths of a picosecond shorter.
      - 13, 721.5
      - 9, 407.9
      - s
+
+The search by residual, the 1 ps step and the data runs' start from the line's operating point were compared at
+tt and ss on one shared machine (signoff sim of the replica bench, schematic, revision 8e3fc0b before and
+d6380db after). The search ran codes 20 and 21 at tt and 20, 29 and 30 at ss, where the bisection ran four and
+ten codes, and found the same vote codes. The data's delay came out the same to the last printed digit, and
+the figures of the replica's own runs moved by a few hundredths of a picosecond with the step, as the table
+below gives. Every figure that is not listed came out the same. The start-up bench of the crossed corners
+takes the same start run, now at the 1 ps step, and was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - Code where the vote changes sign
+     - 21
+     - 21
+     - 30
+     - 30
+   * - Two-cell phase delay (ps)
+     - 117.82
+     - 117.83
+     - 121.67
+     - 121.67
+   * - Target error (ps)
+     - −7.18
+     - −7.17
+     - −3.33
+     - −3.33
+   * - Replica delay a cell (ps)
+     - 58.912
+     - 58.914
+     - 60.833
+     - 60.836
+   * - Lock error a cell (ps)
+     - 2.216
+     - 2.218
+     - 0.894
+     - 0.896
+   * - Two-cell crossing delay (ps)
+     - 125.85
+     - 125.84
+     - 127.73
+     - 127.73
+   * - Cell 1 delay (ps)
+     - 60.35
+     - 60.36
+     - 61.83
+     - 61.83
+   * - Stimulus delay, clock path (ps)
+     - 25.32, 21.22
+     - 25.33, 21.26
+     - 29.24, 26.49
+     - 29.25, 26.52
+   * - Stimulus swing (mVppd), rise time (ps)
+     - 274.9, 43.75
+     - 274.5, 43.65
+     - 256.4, 47.05
+     - 256.2, 47.00
+   * - Cell 1 rise time (ps)
+     - 37.72
+     - 37.73
+     - 40.69
+     - 40.69
+   * - PD sampling instant, less the stimulus delay (ps)
+     - 25.66, 0.33
+     - 25.65, 0.32
+     - 31.28, 2.03
+     - 31.29, 2.04
+   * - ngspice runs, CPU of the bench (s)
+     - 9, 327.6
+     - 8, 161.3
+     - 15, 587.3
+     - 9, 169.3
+
+The code runs took 187.7 CPU seconds before and 51.2 after at tt, and 476.5 and 72.3 at ss. The power-up, now
+41 to 46 s, is the longest run of the bench. At ff (signoff sim of the replica bench at ff, schematic, revision
+d6380db, against the whole run of revision c40905a) the search ran codes 20, 13, 11 and 12, where the bisection
+ran nine, and found code 12 again. The lock error moved from 4.946 to 4.947 ps, the clock path from 17.70 to
+17.75 ps, the stimulus swing from 290.6 to 289.8 mVppd and its rise time from 40.29 to 40.09 ps, the power from
+2.3767 to 2.3768 mW, and the other delays by 0.02 ps at most, while the bench took 207.3 CPU seconds against
+683.8.
 
 3.3 Start-up at the crossed corners
 -----------------------------------
