@@ -369,7 +369,9 @@ d6380db after). The search ran codes 20 and 21 at tt and 20, 29 and 30 at ss, wh
 ten codes, and found the same vote codes. The data's delay came out the same to the last printed digit, and
 the figures of the replica's own runs moved by a few hundredths of a picosecond with the step, as the table
 below gives. Every figure that is not listed came out the same. The start-up bench of the crossed corners
-takes the same start run, now at the 1 ps step, and was not run.
+takes the same start run, now at the 1 ps step, and at all four corners it gave the figures of the whole run of
+revision c40905a to the last printed digit, at 48 to 56 CPU seconds a corner against 71 to 82 (signoff sim of
+the crossed configuration's replica_start bench, schematic, revision d6380db).
 
 .. list-table::
    :header-rows: 1
