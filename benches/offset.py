@@ -10,10 +10,6 @@ from freda.slicing import front_deck, front_thresholds, mismatched_slicers
 
 SAMPLES = 100
 BATCH = 25
-# Each copy carries a tap and a TIA, so the search stops after 14 cycles, where the tracker's step has
-# come down to 0.05 mV at the tap's input. At tt the 12 seeds that the model bench runs with 20 cycles
-# came out within 0.1 mV of this.
-CYCLES = 14
 
 
 # ---------------------------------------------------------------------------
@@ -23,8 +19,8 @@ def batch_offsets(header, netlist, folder, seeds, vdd):
     """Input offset in V of the slicer copies at SEEDS, each behind its own tap and TIA."""
     subckts, instances = mismatched_slicers(netlist.read_text(), seeds)
     name = f"batch_{seeds[0]}"
-    spice.run(front_deck(header, netlist, instances, name, extra=subckts, cycles=CYCLES), name, folder)
-    return front_thresholds(folder, name, seeds, vdd, CYCLES)
+    spice.run(front_deck(header, netlist, instances, name, extra=subckts), name, folder)
+    return front_thresholds(folder, name, seeds, vdd)
 
 
 def main():

@@ -18,6 +18,10 @@ SIGMA_ONE_FIN = 12e-3
 INPUT_CM = 0.35
 SOURCE_OHM = 500
 TAPS_PER_BIAS = 5
+TAP_CODE = 15
+TAP_BITS = 4
+# The offset decks end their search 1.7 cycles after the step reaches its floor.
+FRONT_CYCLES = 14
 DECISION_AT = 0.4            # of a cycle after the rising edge, resolved and before the clock falls
 
 
@@ -129,14 +133,62 @@ def bias_lines(netlist_text, group):
     return lines
 
 
+def tap_pins(code=TAP_CODE):
+    """Sign and magnitude pins (s, m0 to m3) of the tap at CODE, tied to the rails."""
+    return ["vdd" if code < 0 else "0"] + ["vdd" if abs(code) >> bit & 1 else "0" for bit in range(TAP_BITS)]
+
+
+def held_tap(netlist_text, code=TAP_CODE):
+    """Subcircuit tap_held: the tap at CODE with its code logic tied to its static levels and the switches
+    that the code holds off left out.
+
+    The logic's outputs switch only when the code changes, so each is tied to the rail it settles at. The
+    other sign's output switches and the dump switches stay off at CODE and carry no signal. Only codes with
+    every magnitude bit set are taken, because a clear bit leaves its NOR's inner node without a rail level."""
+    if abs(code) != 2 ** TAP_BITS - 1:
+        raise ValueError(f"tap code {code} has a magnitude bit clear; only ±{2 ** TAP_BITS - 1} are held")
+    negative = code < 0
+    levels = {"sbar": not negative}
+    for bit in range(TAP_BITS):
+        levels.update({f"off{bit}": False, f"norp{bit}": True, f"norn{bit}": True, f"pos{bit}": not negative,
+                       f"posb{bit}": negative, f"neg{bit}": negative, f"negb{bit}": not negative})
+    gates = dict(levels, **{f"m{bit}": True for bit in range(TAP_BITS)})
+    lines = subckt_text(netlist_text, "tap").replace("\n+", " ").splitlines()
+    ports = lines[0].split()[2:]
+    if ports[:6] != ["inp", "inn", "outp", "outn", "s", "m0"] or ports[-2:] != ["vdd", "vss"]:
+        raise spice.SimulationError(f"tap ports differ from the held view's: {' '.join(ports)}")
+
+    kept, logic, switches, driven = [], 0, 0, set()
+    for line in lines[1:-1]:
+        fields = line.split()
+        if len(fields) < 6 or fields[0][0].upper() != "N":
+            kept.append(line)
+            continue
+        drain, gate, model = (field.lower() for field in (fields[1], fields[2], fields[5]))
+        if drain in levels:
+            logic += 1
+            driven.add(drain)
+        elif gate in gates and gates[gate] == (model == "pmos_lvt"):
+            switches += 1
+        else:
+            kept.append(line)
+    if driven != set(levels) or logic != 2 + 14 * TAP_BITS:
+        raise spice.SimulationError(f"tap code logic not as expected: {logic} devices on {len(driven)} nodes")
+    if switches != 8 * TAP_BITS:
+        raise spice.SimulationError(f"tap holds {switches} switches off at code {code}, not {8 * TAP_BITS}")
+
+    sources = [f"VHELD_{node} {node} {'vdd' if high else 'vss'} 0" for node, high in sorted(levels.items())]
+    return "\n".join([lines[0].replace(" tap ", " tap_held ", 1), *kept, *sources, ".ends"])
+
+
 def front_lines(tag, index):
-    """Tap 1 of the FFE at +15 on the TIA, as the lane drives a slicer, for copy TAG: its input at nodes
-    tapp{tag} and tapn{tag}, its bias from output i_tap(INDEX mod 5) of bias cell INDEX // 5, the TIA's
-    output on yp{tag} and yn{tag}. The summing bus keeps the wire of all five taps."""
+    """Tap 1 of the FFE at +15 (subcircuit tap_held) on the TIA, as the lane drives a slicer, for copy TAG:
+    its input at nodes tapp{tag} and tapn{tag}, its bias from output i_tap(INDEX mod 5) of bias cell
+    INDEX // 5, the TIA's output on yp{tag} and yn{tag}. The summing bus keeps the wire of all five taps."""
     group, output = divmod(index, TAPS_PER_BIAS)
     return f"""CWTP{tag} tapp{tag} 0 {{1f*cscale*dlwire}}
 CWTN{tag} tapn{tag} 0 {{1f*cscale*dlwire}}
-XTAP{tag} tapp{tag} tapn{tag} sump{tag} sumn{tag} 0 vdd vdd vdd vdd i_tap{output}_b{group} vdd 0 tap
+XTAP{tag} tapp{tag} tapn{tag} sump{tag} sumn{tag} {" ".join(tap_pins())} i_tap{output}_b{group} vdd 0 tap_held
 CWSP{tag} sump{tag} 0 {{5f*cscale}}
 CWSN{tag} sumn{tag} 0 {{5f*cscale}}
 XTIA{tag} sump{tag} sumn{tag} yp{tag} yn{tag} vdd 0 tia
@@ -157,7 +209,7 @@ def front_tracker_lines(netlist_text, tags):
     """Tracker, tap and TIA of every copy in TAGS, with the bias cells and the taps' common mode. Each
     comparator then takes yp{tag} and yn{tag} as its input, and the tracker's steps apply at the tap's
     input."""
-    lines = [views.ac_view(netlist_text), line_level_lines()]
+    lines = [views.ac_view(netlist_text), held_tap(netlist_text), line_level_lines()]
     for group in range((len(tags) + TAPS_PER_BIAS - 1) // TAPS_PER_BIAS):
         lines += bias_lines(netlist_text, group)
     for index, tag in enumerate(tags):
@@ -166,7 +218,7 @@ def front_tracker_lines(netlist_text, tags):
     return lines
 
 
-def front_deck(header, netlist, comparators, name, extra=(), cycles=SEARCH_CYCLES):
+def front_deck(header, netlist, comparators, name, extra=(), cycles=FRONT_CYCLES):
     """Transient of the comparators (tag: instance line with its input on yp{tag} and yn{tag}), each
     behind its own tap and TIA with the tracker at the tap's input, clocked as the slicers are and loaded
     by one inverter a side. EXTRA holds subcircuits and other lines of the deck."""
@@ -186,7 +238,7 @@ wrdata {name}.txt {vectors}
     return "\n".join(body)
 
 
-def front_thresholds(folder, name, tags, vdd, cycles=SEARCH_CYCLES):
+def front_thresholds(folder, name, tags, vdd, cycles=FRONT_CYCLES):
     """Threshold of each comparator of front_deck's run NAME at its input, in V."""
     columns = []
     for tag in tags:

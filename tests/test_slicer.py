@@ -209,17 +209,83 @@ def test_sampled_threshold_raises_on_garbled_input():
 BIAS_PORTS = ".subckt bias iref clk i_ctle i_tap0 i_tap1 i_tap2 i_tap3 i_tap4 i_edac i_rep_in vfoot vdd vss"
 
 
+def tap_netlist(bits=slicing.TAP_BITS):
+    """Tap with the cell's code logic, output switches and dump switches on every bit."""
+    lines = [".subckt tap inp inn outp outn s m0 m1 m2 m3 ibias vdd vss",
+             "NM1 sbar s vdd vdd pmos_lvt l=20n nfin=1", "NM2 sbar s vss vss nmos_lvt l=20n nfin=1"]
+    for bit in range(bits):
+        lines += [f"NMU{bit} unitp{bit} gatep vss vss nmos_lvt l=20n nfin=1",
+                  f"C{bit} pos{bit} vss {{0.15f*cscale}} m=1"]
+        switches = [("P", "outp", f"pos{bit}", "nmos"), ("PB", "outp", f"posb{bit}", "pmos"),
+                    ("N", "outn", f"neg{bit}", "nmos"), ("NB", "outn", f"negb{bit}", "pmos"),
+                    ("D", "dump", f"off{bit}", "nmos"), ("DM", "dump", f"m{bit}", "pmos")]
+        for unit in ("p", "n"):
+            lines += [f"NS{kind}{unit}{bit} unit{unit}{bit} {gate} {out} vss {model}_lvt l=20n nfin=1"
+                      for kind, out, gate, model in switches]
+        logic = [("off", f"m{bit}"), ("off", f"m{bit}"), ("norp", f"off{bit}"), ("pos", "s"), ("pos", f"off{bit}"),
+                 ("pos", "s"), ("norn", f"off{bit}"), ("neg", "sbar"), ("neg", f"off{bit}"), ("neg", "sbar"),
+                 ("posb", f"pos{bit}"), ("posb", f"pos{bit}"), ("negb", f"neg{bit}"), ("negb", f"neg{bit}")]
+        lines += [f"NL{bit}_{index} {node}{bit} {gate} vss vss nmos_lvt l=20n nfin=1"
+                  for index, (node, gate) in enumerate(logic)]
+    return "\n".join(lines + [".ends"])
+
+
+def held_levels(text):
+    return {line.split()[1]: line.split()[2] for line in text.splitlines() if line.startswith("VHELD_")}
+
+
+@pytest.mark.parametrize("code, high, low", [(15, "pos", "neg"), (-15, "neg", "pos")])
+def test_held_tap_ties_the_code_logic_and_leaves_out_the_off_switches(code, high, low):
+    text = slicing.held_tap(tap_netlist(), code)
+    levels = held_levels(text)
+    assert text.startswith(".subckt tap_held inp inn ") and text.endswith(".ends")
+    assert len(levels) == 1 + 7 * slicing.TAP_BITS
+    assert levels[f"{high}0"] == "vdd" and levels[f"{low}0"] == "vss"
+    assert levels[f"{high}b3"] == "vss" and levels[f"{low}b3"] == "vdd"
+    assert levels["sbar"] == ("vdd" if code > 0 else "vss")
+    assert levels["off3"] == "vss" and levels["norp3"] == "vdd" and levels["norn3"] == "vdd"
+    kind = "P" if code > 0 else "N"
+    devices = sorted(line.split()[0] for line in text.splitlines() if line.startswith("N"))
+    assert devices == sorted([f"NMU{bit}" for bit in range(slicing.TAP_BITS)]
+                             + [f"NS{kind}{suffix}{unit}{bit}" for suffix in ("", "B") for unit in "pn"
+                                for bit in range(slicing.TAP_BITS)])
+    assert "C0 pos0 vss {0.15f*cscale} m=1" in text
+
+
+def test_tap_pins_follow_the_code():
+    assert slicing.tap_pins(15) == ["0", "vdd", "vdd", "vdd", "vdd"]
+    assert slicing.tap_pins(-15) == ["vdd", "vdd", "vdd", "vdd", "vdd"]
+    assert slicing.tap_pins(5) == ["0", "vdd", "0", "vdd", "0"]
+
+
+def test_held_tap_raises_on_other_codes_and_logic():
+    with pytest.raises(ValueError):
+        slicing.held_tap(tap_netlist(), 7)
+    with pytest.raises(spice.SimulationError):
+        slicing.held_tap(tap_netlist(bits=3))
+    with pytest.raises(spice.SimulationError):
+        slicing.held_tap(tap_netlist().replace("NL2_4 pos2", "NL2_4 xpos2"))
+    with pytest.raises(spice.SimulationError):
+        slicing.held_tap(tap_netlist().replace("NSDMp1 unitp1 m1", "NSDMp1 unitp1 m9"))
+    with pytest.raises(spice.SimulationError):
+        slicing.held_tap(tap_netlist().replace(" s m0 m1 ", " m0 s m1 "))
+    with pytest.raises(spice.SimulationError):
+        slicing.held_tap(SUBCKT)
+
+
 def test_front_gives_every_tap_its_own_bias_output():
     text = "\n".join([BIAS_PORTS, "NMsw1 vs ph1 sc vss nmos_lvt l=20n nfin=16",
                       "NMsw2 sc ph2 vss vss nmos_lvt l=20n nfin=16", "Csc sc vss {112f*cscale} m=1", ".ends",
                       ".subckt dcell inp inn outp outn vfoot vdd vss",
-                      "NMFOOT vssv vfoot vss vss nmos_lvt l=20n nfin=480", ".ends"])
+                      "NMFOOT vssv vfoot vss vss nmos_lvt l=20n nfin=480", ".ends", tap_netlist()])
     lines = "\n".join(slicing.front_tracker_lines(text, list(range(12)))).splitlines()
     taps = [line.split()[10] for line in lines if line.startswith("XTAP")]
     assert len(taps) == 12 and len(set(taps)) == 12
     assert sum(line.startswith("XBIAS_b") for line in lines) == 3
     assert sum(line.startswith(".subckt bias_ac") for line in lines) == 1
     assert "XTIA7 sump7 sumn7 yp7 yn7 vdd 0 tia" in lines
+    assert "XTAP7 tapp7 tapn7 sump7 sumn7 0 vdd vdd vdd vdd i_tap2_b1 vdd 0 tap_held" in lines
+    assert sum(line.startswith(".subckt tap_held ") for line in lines) == 1
     assert "RSP7 sp7 tapp7 {500*rscale}" in lines
     assert "BSP7 sp7 0 V = v(vline) + v(acc7) / 2" in lines
 
