@@ -100,19 +100,23 @@ The slicer bench (benches/slicer.py) runs these measurements:
 The offset bench (benches/offset.py) copies the slicer subcircuit 100 times and appends to every device a
 delvtrand drawn from N(0, 12 mV/√nfin), with numpy's default_rng seeded by the sample index. Each copy is driven
 as in the lane, from the output of its own TIA, which sums the current of tap 1 at +15. The tap's bias comes
-from a bias cell in its 1/(f C) view, one for every five copies. A tracking loop (first step 8 mV, ratio 0.7,
-floor 0.1 mV, 14 cycles) drives the tap's input through 500 Ω a side about the trip point of a self-biased
-inverter. Each copy has its own clock buffer, and the copies run in four decks of 25. The offset of a sample is
-the TIA's differential output at the slicer's rising clock edge, averaged over the last 4 edges, and the
-decisions of the last 7 cycles must include both values. sigma_mv is the sample standard deviation. Only the
-slicers carry mismatch. Note that a positive delvtrand lowers a device's threshold, so a stronger inp device
-gives a negative offset.
+from a bias cell in its 1/(f C) view, one for every five copies. The tap's code logic (the sign inverter and
+the NOR gates and inverters of each bit) switches only when the code changes, so the bench ties each of its
+outputs to the rail that it settles at for +15. The switches that +15 holds off (the negative output switches
+and the dump switches) carry no signal and are left out. This keeps 37 of the tap's 127 devices: the
+transconductors, the positive output switches, the bias diode, the dump and trip diodes, and every capacitor
+and resistor. A tracking loop (first step 8 mV, ratio 0.7, floor 0.1 mV, 14 cycles) drives the tap's input
+through 500 Ω a side about the trip point of a self-biased inverter. Each copy has its own clock buffer, and
+the copies run in four decks of 25. The offset of a sample is the TIA's differential output at the slicer's
+rising clock edge, averaged over the last 4 edges, and the decisions of the last 7 cycles must include both
+values. sigma_mv is the sample standard deviation. Only the slicers carry mismatch. Note that a positive
+delvtrand lowers a device's threshold, so a stronger inp device gives a negative offset.
 
 4. Results
 ==========
 
 The figures below are from the schematic at the three corners. The offset sigma comes from the offset bench at
-revision 175be70, each corner run alone with signoff sim.
+revision 973ae4f, each corner run alone with signoff sim.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +154,8 @@ revision 175be70, each corner run alone with signoff sim.
      - below 1
    * - offset sigma, 100 seeds (mV)
      - 2.26
-     - 2.35
-     - 2.23
+     - 2.33
+     - 2.24
      - at most 6
    * - threshold at code 0 (mV)
      - 0.2
@@ -185,11 +189,20 @@ revision 175be70, each corner run alone with signoff sim.
      - not a row
 
 Behind 500 Ω a side, as the offset bench of revision ccc4b94 drove the slicers, the same seeds gave 2.40, 2.22
-and 2.29 mV in 179, 161 and 171 CPU s on the same machine. Behind the tap and the TIA the bench takes 927, 1063
-and 962 CPU s (16 to 18 minutes on one core), because every copy carries 127 tap devices and 12 TIA devices beside its 25. The worst sample
-reaches 6.7, 7.3 and 6.5 mV. At revision a096895 the bench gave 2.26 mV at tt and 2.35 mV at ss, with the
-same worst samples, in 1218 and 1115 CPU s (signoff sim, each corner alone, 8-core machine shared with other
-runs). ff was not rerun.
+and 2.29 mV in 179, 161 and 171 CPU s on the same machine. Behind the tap and the TIA, with the tap's code
+logic held and its off switches left out (section 3), the bench took 525, 517 and 625 CPU s at tt, ss and ff
+(signoff sim of the offset bench at revision 973ae4f on the schematic, each corner alone, 8-core machine shared
+with other runs). The unchanged decks of revision c40905a took 1,071 CPU s at tt, run in ngspice beside the tt
+run of 973ae4f, with the same offsets as in that revision's whole run, where they took 1,258, 1,383 and
+1,230 CPU s at tt, ss and ff. At ff the operating point of the deck of seeds 0 to 24 needed source stepping
+after both forms of gmin stepping failed, so that deck took 199 CPU s against 133 to 153 for the other three.
+
+Against the unchanged decks, sigma moved from 2.256, 2.351 and 2.233 mV to 2.257, 2.332 and 2.243 mV at tt, ss
+and ff, and the seeds' offsets moved by 0.09, 0.15 and 0.07 mV rms. The worst sample stays at 6.7, 7.3 and
+6.5 mV. At ss, seed 49 makes up nearly all of the move, by 1.45 mV, while the other seeds moved by 0.01 mV rms.
+Its third decision, at −0.7 mV, went the other way, and the tracker then settled with alternating decisions
+about −2.05 mV, where the unchanged deck settled about −3.5 mV. Such a seed holds alternating decisions over a
+band of about 1.5 mV, and the bench reports one point of that band.
 
 The table holds the input common mode at 0.35 V. At ss the resolve time is 37.6 ps at 0.30 V and 30.1 ps at
 0.40 V, with noise estimates of 1.03 and 0.98 mV.
@@ -240,7 +253,9 @@ The failures below were met while sizing the cells, with their fixes.
    * - The tracking loop started while the edac was still charging, after a transient with uic.
      - The threshold deck starts from the operating point with the loop node set by .ic.
    * - The offset decks with each slicer behind its own tap and TIA stopped at 1.8 ns with the time step too
-       small at q0 when run at a 2 ps largest step.
+       small at q0 when run at a 2 ps largest step. The deck of seeds 0 to 24 at tt of revision c40905a,
+       run in ngspice alone, stopped the same way at 1.802 ns with a 2 ps step (after 247 CPU s) and at
+       46 ps with a 3 ps step.
      - They run at 1 ps, and the search stops after 14 cycles instead of 20, which moved the offsets of 12
        seeds at tt by 0.05 mV at most.
    * - Four slicers on one tap and TIA, two on ck0 and two on ck180, each with its own tracker acting
