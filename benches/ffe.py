@@ -16,6 +16,8 @@ INL_FREQUENCY = 100e6
 SINE_FREQUENCY = 1e9
 SMALL_VPPD = 0.02
 LARGE_VPPD = 0.3
+# 200 steps a period of the sine left the compression and the swing as at 1 ps steps
+SINE_STEP = 5e-12
 # edac code of the error slicers, near the data-1 level at every corner
 ERROR_THRESHOLD_CODE = 12
 MISMATCH_SEEDS = range(1, 31)
@@ -209,6 +211,10 @@ def deck(header, netlist, codes, control, stimulus_tap=None, inject=False, sine_
         f".include {header}",
         f".include {netlist}",
         "",
+        "* Direct iteration never finds this operating point, so the run starts at gmin stepping, in steps",
+        "* of 100, which reached the same point at ff in a fifth of the default sequence's iterations.",
+        ".options noopiter gminfactor=100",
+        "",
         "* supplies and bias",
         "vdd vdd 0 {vdd}",
         "vddtap vddtap 0 {vdd}",
@@ -310,7 +316,7 @@ def compression(header, netlist):
     codes[MAIN_TAP] = FULL_SCALE
     waves = {}
     for name, vppd in (("small", SMALL_VPPD), ("large", LARGE_VPPD)):
-        control = ["tran 1p 4n 2n",
+        control = [f"tran 1p 4n 2n {SINE_STEP:g}",
                    f"let line = v(tapin{MAIN_TAP}p) - v(tapin{MAIN_TAP}n)",
                    "let out = v(outp) - v(outn)",
                    f"wrdata {name}.txt line out"]

@@ -313,3 +313,38 @@ A background LMS step that crosses a binary boundary (0111 to 1000) switches all
 decode paths can glitch the tap current for that step. The fix is to drive the 15 units from thermometer lines so
 that one unit switches per step. Each group already has its own switches and decode, so this needs 15 equal
 groups and a decoder in place of the four binary ones.
+
+5. Simulation notes
+===================
+
+Direct iteration never finds the operating point of the ffe decks, and ngspice's default sequence then needs
+about 1,500 iterations of dynamic gmin stepping for each point at ff. The decks set noopiter and gminfactor=100,
+so each operating point starts at gmin stepping in steps of 100. At ff the first three codes of the linearity run
+took 1,067 iterations in place of 4,943, at the same gains. The linearity run holds 33 operating points and each
+mismatch seed nine, so this setting decides the cost of both benches. Source stepping alone (gminsteps=0) was as
+fast at ff, but on mismatch seed 8 at tt it failed at one code and ngspice fell back on its transient operating
+point, which was still running after two minutes, so it is not used. The sine runs take a largest step of 5 ps,
+200 steps a period of the 1 GHz sine.
+
+The benches were run with signoff sim on revision 8e3fc0b, first as it stood and then with these settings
+(schematic). The CPU time of each run and the figures that moved are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Bench
+     - Corner
+     - Before, CPU s
+     - After, CPU s
+     - Figures moved
+   * - ffe, four ngspice runs
+     - ff
+     - 330.0
+     - 100.1
+     - none
+   * - ffe_mismatch, 30 seeds
+     - tt
+     - 481.1
+     - 439.6
+     - none
