@@ -16,6 +16,9 @@ R5_VPPD      = 0.65
 STEPS_VPPD   = (0.05, 0.35, 0.65, 0.8, 0.9, 1.0, 1.3)
 PAIR         = ("nm1", "nm2")
 LOAD_CELL_CODE = 32
+# Largest step of the headroom transient. At tt, 5 ps steps against 1 ps moved the least V_ds margin
+# by 0.5 mV and left the compression point as it was.
+R5_STEP      = 5e-12
 
 
 # ---------------------------------------------------------------------------
@@ -222,7 +225,7 @@ def r5_deck(header, netlist):
     stop = 2 * len(STEPS_VPPD) * PERIOD
     return circuit(header, netlist, staircase(STEPS_VPPD, spice.corner()["rscale"])) + f"""
 .save v(inp) v(inn) v(outp) v(outn) v(xctle.sa) v(xctle.sb) {probes}
-.tran 1p {stop:.4e}
+.tran 1p {stop:.4e} 0 {R5_STEP:g}
 .control
 run
 wrdata r5_wave.txt v(inp)-v(inn) v(outp)-v(outn) v(outn)-v(xctle.sa) v(outp)-v(xctle.sb) v(xctle.sa) v(xctle.sb) {probes}

@@ -261,19 +261,60 @@ steps), two periods a step, at code 7. The open-circuit source swing is scaled w
 termination sees the listed swing. Each level is averaged over the last 40 % of its half period, and the 1 dB point is interpolated
 from the gain against the smallest step. V_ds comes from the node voltages and V_dsat from the model's vdssat
 output of NM1 and NM2, over the second period of the 0.65 Vppd step. The tails are resistors and the C_S switches
-work in triode, so the pair holds the only saturated devices. The loaded transient takes about 7 minutes at ss
-on one thread, against 25 seconds with the former stand-in.
+work in triode, so the pair holds the only saturated devices. The loaded transient takes about one CPU minute
+at each corner with its 5 ps largest step (section 6).
 
 6. Simulation notes
 ===================
 
 Two simulator failures were met on this block. A transient with a 2 ps maximum step stopped at a breakpoint of
-the PWL source with a time step too small, while a 1 ps step with no maximum runs cleanly. The loaded staircase tried
-again at 2 ps stopped the same way at 18 ns (signoff sim of ctle_r5 at tt, schematic, revision 7a94a8e), so it
-stays at 1 ps. The operating point
-of the wide input devices can start on a singular matrix at a device's thermal node, which the run check reads as
-a failure, so the decks set noopiter and go straight to gmin stepping. An rshunt of 1e12 Ω does not reach the
-thermal node and does not help.
+the PWL source with a time step too small, while a 1 ps step with no maximum ran cleanly. The loaded staircase tried
+again at 2 ps stopped the same way at 18 ns (signoff sim of ctle_r5 at tt, schematic, revision 7a94a8e). On the
+cells of revision 8e3fc0b the staircase runs cleanly with a 5 ps largest step at tt, ss and ff, and ctle_r5 now
+uses that step. The tt figures below come from signoff sim of ctle_r5 at tt on revision 8e3fc0b before and after
+the change. The ss and ff figures come from the decks of the whole run of revision c40905a, run again in ngspice
+with only the step changed. All of them are from the schematic, and the figures not listed did not move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16
+
+   * - Figure
+     - Corner
+     - 1 ps steps
+     - 5 ps largest step
+   * - least V_ds − V_dsat of the pair, 0.65 Vppd
+     - tt
+     - 95.0 mV
+     - 94.5 mV
+   * -
+     - ss
+     - 73.1 mV
+     - 72.7 mV
+   * -
+     - ff
+     - 116.8 mV
+     - 115.5 mV
+   * - lowest source voltage of the pair
+     - tt
+     - 10.6 mV
+     - 11.2 mV
+   * -
+     - ss
+     - 13.9 mV
+     - 15.2 mV
+   * -
+     - ff
+     - 13.9 mV
+     - 14.3 mV
+   * - CPU time of the run
+     - tt
+     - 212.3 s
+     - 49.2 s
+
+The operating point of the wide input devices can start on a singular matrix at a device's thermal node, which
+the run check reads as a failure, so the decks set noopiter and go straight to gmin stepping. An rshunt of
+1e12 Ω does not reach the thermal node and does not help.
 
 7. Design failures
 ==================
