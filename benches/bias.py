@@ -9,6 +9,9 @@ from freda import spice, views
 
 NOMINAL_A = 20e-6
 TOLERANCE = 0.01
+# The loop settles within 160 ns of the clock start at ss. Cut to their first 350 ns, the 500 ns runs
+# of tt, ss and ff gave the footer current within 0.04 % and the settling time within 1 ns.
+STOP      = 350e-9
 
 
 # ---------------------------------------------------------------------------
@@ -62,7 +65,10 @@ def main():
     header, netlist = spice.header_and_netlist()
     folder = spice.run_folder()
     corner = spice.corner()
-    _, values = views.run_bias(header, netlist, folder)
+    log = spice.run(views.bias_deck(header, netlist, stop=STOP), "bias_start", folder)
+    names = (list(views.OUTPUTS) + [f"foot{cell}" for cell in range(views.FOOTERS)] + ["supply", "node_vfoot"]
+             + [f"node_{node}" for node in views.LOOP_NODES])
+    values = spice.measures(log, names)
 
     wave = spice.read_wrdata(folder / "bias_wave.txt", ["foot", "supply"])
     settle = settle_time(wave["x"], wave["foot"], 1 / views.CLOCK_HZ, views.CLOCK_START, views.FINAL_WINDOW)
