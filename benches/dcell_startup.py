@@ -24,9 +24,12 @@ WINDOW       = 2e-9
 STEP_V       = 0.01         # differential step at the source, each way
 STEP_EDGE    = 20e-12
 SETTLE_STEP  = 1e-9         # left out after each step edge
-WINDOW_STEP  = 25e-12
+# Each breakpoint holds the next few steps down to a tenth of its interval. At ss and ff, -10 C, doubled
+# wire loads, code 48, 50 ps through the windows and 200 ps in the start moved no printed gain of the
+# 11 runs by more than 0.01 dB against 25 and 100 ps, at about 60 % of the CPU time.
+WINDOW_STEP  = 50e-12
 FIRST_STEP   = 10e-12
-START_STEP   = 100e-12
+START_STEP   = 200e-12
 START_END    = 20e-9
 LARGEST_STEP = 1e-6
 # A section holding more than this differential with no input is latched. A 3 sigma offset of the cell
@@ -123,14 +126,16 @@ def windows():
 
 
 def step_source(name, node, sign):
-    """Half of the differential step at the line source. Its points every WINDOW_STEP through both step
-    windows are breakpoints, because with a free time step the steps grew to 1.6 ns after each edge and
+    """Half of the differential step at the line source. Its points, at most WINDOW_STEP apart through both
+    step windows, are breakpoints, because with a free time step the steps grew to 1.6 ns after each edge and
     the trapezoidal rule rang by 2 mV at the cell outputs."""
     level = sign * STEP_V / 4
     times = [0.0, SETTLED]
     values = [0.0, 0.0]
     for start, value in ((SETTLED, level), (SETTLED + WINDOW, -level)):
-        grid = start + STEP_EDGE + np.arange(0, WINDOW - STEP_EDGE + WINDOW_STEP / 2, WINDOW_STEP)
+        # even spacing, so the last point lands on the window's end and never passes the next edge
+        count = int(np.ceil((WINDOW - STEP_EDGE) / WINDOW_STEP - 1e-9))
+        grid = start + STEP_EDGE + np.linspace(0, WINDOW - STEP_EDGE, count + 1)
         times += list(grid)
         values += [value] * grid.size
     points = [f"{t:.12g} {v:.6g}" for t, v in zip(times, values)]

@@ -192,6 +192,22 @@ def test_step_source_rises_in_time_and_holds_each_level_through_its_window():
     assert float(negative.split("pwl(")[1].split()[-1].rstrip(")")) == pytest.approx(startup.STEP_V / 4)
 
 
+@pytest.mark.parametrize("step", [25e-12, 40e-12, 50e-12, 100e-12])
+def test_step_source_holds_each_level_to_its_window_end_at_any_spacing(monkeypatch, step):
+    monkeypatch.setattr(startup, "WINDOW_STEP", step)
+    text = startup.step_source("vsp", "sp", 1).replace("\n+", " ")
+    numbers = [float(field) for field in text.split("pwl(")[1].rstrip(")").split()]
+    times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) > 0)
+    assert np.max(np.diff(times[times > startup.SETTLED])) <= step * 1.001
+    edge = startup.SETTLED + startup.WINDOW
+    held = np.isclose(times, edge, rtol=0, atol=1e-15)
+    assert held.sum() == 1 and values[held][0] == pytest.approx(startup.STEP_V / 4)
+    after = np.flatnonzero(held)[0] + 1
+    assert times[after] == pytest.approx(edge + startup.STEP_EDGE, rel=0, abs=1e-15)
+    assert values[after] == pytest.approx(-startup.STEP_V / 4)
+
+
 def test_window_mean_takes_the_printed_stop_time_and_no_later():
     time = np.linspace(0, 2.00004e-4, 2001)
     signal = np.where(time > 1e-4, 1.0, 0.0)
