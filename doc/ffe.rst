@@ -339,6 +339,11 @@ The benches were run with signoff sim on revision 8e3fc0b, first as it stood and
      - After, CPU s
      - Figures moved
    * - ffe, four ngspice runs
+     - tt
+     - 166.6
+     - 75.4
+     - none
+   * - ffe, four ngspice runs
      - ff
      - 330.0
      - 100.1
