@@ -310,11 +310,12 @@ The line input's coupling and self-bias take about 100 µs to settle, with its c
 below the cell 1 output at 50 µs, so every run lasts 200 µs. The bias cell therefore runs on its 1/(f C) view,
 because its 2 GHz clock would hold the time step down for the whole run. Its gate line reaches the view's
 own operating point (0.2871 V at ff and −10 °C, to the last printed digit). The supply source carries a
-breakpoint every 100 ps during the first 20 ns, because with a free time step the run stopped at the
+breakpoint every 200 ps during the first 20 ns, because with a free time step the run stopped at the
 reference pin during the ramp (time step too small at node iref). After settling, the source steps the line
 input by +5 and then −5 mV differential, and each cell's and each second-order section's DC gain is the
 change of its output between the two settled windows over that of its input. The step source carries a
-breakpoint every 25 ps through both windows. With a free time step the steps grew to 1.6 ns after each edge,
+breakpoint every 50 ps through both windows, spaced evenly so that each window's last point lies on its end.
+With a free time step the steps grew to 1.6 ns after each edge,
 the trapezoidal rule rang by about 2 mV at the cell outputs, and one sample's cell gains differed by up to
 0.9 dB between codes; with the breakpoints codes 0 and 48 of one sample agree within 0.003 dB (ff, −10 °C,
 dlwire 2, development runs, schematic). A section is counted as latched when its X or Y node holds more
@@ -349,7 +350,10 @@ their 25 ps breakpoints and a third to the first 20 ns. The step windows are now
 2 ns after each edge, because the line settles within 0.75 ns and every gain came within 0.002 dB of the
 longer windows (signoff sim at ss, −10 °C, dlwire 2, revision 96a1b47). The bench's point at ss then took
 549 CPU seconds in all, against 782 before, and its points at ss and ff took 532 and 542 in the whole run of
-c40905a.
+c40905a. With the breakpoints 50 ps apart through the step windows and 200 ps apart in
+the start (they were 25 and 100 ps), the points at ss and ff took 288 and 351 CPU seconds against 462 and 541
+for the unchanged bench run beside them, and the lowest cell gains moved by at most 0.003 dB (signoff sim at
+revision 1629d95, schematic).
 
 No section latched in any run, the 3σ skew included, so the cross-coupled pairs keep their sizes. The skew
 lifts every section's DC gain by about 1.5 dB at ff and 1.2 dB at ss, which is the negative conductance
