@@ -132,15 +132,16 @@ LANE_COST ?= build/lane_cost/lane_cost.json
 cpu-table: deps
 	$(PY) benches/cpu_table.py build/signoff/freda --out doc/cpu.rst $(if $(wildcard $(LANE_COST)),--lane-cost $(LANE_COST))
 
-# The crossed configuration runs beside the locked one on up to three cores, at the lowest priority so that it
-# takes only the cores that the locked run leaves idle. Its report is printed after the locked run's, so
-# the last line is still a verdict.
+# The crossed configuration runs beside the locked one on two cores. It keeps the normal priority, because
+# its benches' allowances are wall minutes, which a starved run at the lowest priority would overrun while
+# the locked run holds every core. Its report is printed after the locked run's, so the last line is still
+# a verdict.
 CROSSED_LOG := build/signoff-crossed.log
 test: deps netlist
 	$(PY) -m pytest -q tests
 	cat signoff/pending
 	@mkdir -p build
-	nice -n 19 signoff run signoff/crossed.toml -j 3 > $(CROSSED_LOG) 2>&1 & crossed=$$!; \
+	signoff run signoff/crossed.toml -j 2 > $(CROSSED_LOG) 2>&1 & crossed=$$!; \
 	status=0; signoff run signoff/freda.toml || status=$$?; \
 	crossed_status=0; wait $$crossed || crossed_status=$$?; \
 	echo "---- signoff run signoff/crossed.toml (beside the locked run) ----"; cat $(CROSSED_LOG); \
