@@ -11,6 +11,9 @@ from freda.clocking import (PERIOD, POWER_UP, RAMP, SUPPLIES, bench_deck, clock_
 INSERTION = 25e-12
 # clock cycles of the run without power, eight of them measured
 TIMING_CYCLES = 16
+# Largest time step. At tt a 1 ps step moved the duty error by 0.03 ps and the skew by 0.01 ps against 0.5 ps,
+# and a 2 ps step moved the duty error by 0.09 ps.
+STEP = 1e-12
 
 
 # ---------------------------------------------------------------------------
@@ -39,7 +42,7 @@ def main(arguments):
     ])
     saves = ["v(ck0)", "v(ck180)"] + [f"i(v{name})" for name in SUPPLIES]
     data = folder / "clocks.data"
-    deck = bench_deck("clocks bench: duty, skew and power", body, stop, 0.5e-12, saves, data.name, power_up=True)
+    deck = bench_deck("clocks bench: duty, skew and power", body, stop, STEP, saves, data.name, power_up=True)
     spice.run(deck, "clocks", folder)
     waves = spice.read_wrdata(data, ["ck0", "ck180"] + list(SUPPLIES))
     level = corner["vdd"] / 2
