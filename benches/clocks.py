@@ -11,9 +11,9 @@ from freda.clocking import (PERIOD, POWER_UP, RAMP, SUPPLIES, bench_deck, clock_
 INSERTION = 25e-12
 # clock cycles of the run without power, eight of them measured
 TIMING_CYCLES = 16
-# Largest time step. At tt a 1 ps step moved the duty error by 0.03 ps and the skew by 0.01 ps against 0.5 ps,
-# and a 2 ps step moved the duty error by 0.09 ps.
-STEP = 1e-12
+# Largest time step. Against 0.5 ps at tt, a 1 ps step moved the duty error by 0.03 ps and a 2 ps step by
+# 0.09 ps, a tenth of the duty row's margin being 0.14 ps.
+STEP = 1.5e-12
 
 
 # ---------------------------------------------------------------------------
