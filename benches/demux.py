@@ -13,9 +13,9 @@ EDGES_FIRST_RISE = 40e-12
 FIRST_RISE = POWER_UP + 50e-12
 RELEASE = FIRST_RISE + 3.4 * PERIOD
 STATES = 4
-# Largest time step and integration method of the releases' run. With the trapezoidal rule a 2.5 ps step
-# stopped at tt with the time step too small at the clock buffer's input stage, and with gear it runs through.
-STEP = 2.5e-12
+# Largest time step of the releases' run. At 2.5 ps it stopped with the time step too small at the clock
+# buffer's input stage, at tt with the trapezoidal rule and at ff with gear.
+STEP = 2e-12
 # Words are read from the three ck2g captures after READ_FROM. At ss_cold the capture 1.03 ns after the release
 # still held a reset word and the one at 1.53 ns was in order in all four releases.
 READ_FROM = 1.25e-9
@@ -197,7 +197,7 @@ def run_releases(corner, folder, first_edge, sent):
     saves = ["v(ck2g)"] + [f"v({net})" for net in outputs]
     data_file = folder / "releases.data"
     deck = bench_deck("demux bench: releases in the four divider states", "\n".join(sources), stop, STEP, saves,
-                      data_file.name, power_up=True, gear=True)
+                      data_file.name, power_up=True)
     spice.run(deck, "releases", folder)
     waves = distinct_times(spice.read_wrdata(data_file, ["ck2g"] + outputs))
     level = corner["vdd"] / 2

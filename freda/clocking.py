@@ -262,10 +262,9 @@ cw_eevenb eevenb 0 {{1f*cscale}}
 cw_eoddb  eoddb  0 {{1f*cscale}}"""
 
 
-def bench_deck(title, body, stop, step, saves, data_file, power_up=False, gear=False):
+def bench_deck(title, body, stop, step, saves, data_file, power_up=False):
     """A deck of the clocks assembly with its supplies, loads and the given sources. At power-up every
-    supply rises from 0 V over RAMP, with no operating point other than the unpowered one. gear sets the
-    transient's integration method to gear in place of the trapezoidal rule."""
+    supply rises from 0 V over RAMP, with no operating point other than the unpowered one."""
     header, netlist = spice.header_and_netlist()
     assembly = spice.ROOT / "spice" / "clocks.sp"
     words = " ".join(f"din{i}" for i in range(8))
@@ -314,7 +313,7 @@ cw_voteb voteb 0 {{1f*cscale}}
 {chr(10).join(divider_loads)}
 
 {body}
-{".option method=gear" if gear else ""}
+
 .tran {step:.3e} {stop:.4e}
 .control
 run

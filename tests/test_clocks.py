@@ -6,7 +6,7 @@ import pytest
 
 import demux
 from demux import find_offset, interleave, sample_bits, valid_window
-from freda.clocking import (LARGE_SWING, PERIOD, RAMP, SMALL_SWING, bench_deck, clock_sources, crossings,
+from freda.clocking import (LARGE_SWING, PERIOD, RAMP, SMALL_SWING, clock_sources, crossings,
                             distinct_times, duty_and_skew, expected_error, held_level, mean_power, prbs7, pwl_bits,
                             pwl_levels, slicer_front, stream_levels, table_source)
 
@@ -210,16 +210,6 @@ def test_distinct_times_keeps_the_last_of_repeated_samples():
     assert list(waves["a"]) == [5, 8, 9]
     with pytest.raises(ValueError):
         distinct_times({"x": [0, 2, 1], "a": [1, 2, 3]})
-
-
-def test_bench_deck_sets_gear_only_when_asked(monkeypatch, tmp_path):
-    from freda import spice
-
-    monkeypatch.setattr(spice, "header_and_netlist", lambda: (tmp_path / "h.spice", tmp_path / "n.spice"))
-    plain = bench_deck("t", "", 1e-9, 2e-12, ["v(ck0)"], "t.data")
-    gear = bench_deck("t", "", 1e-9, 2.5e-12, ["v(ck0)"], "t.data", gear=True)
-    assert ".option method=gear" not in plain and ".tran 2.000e-12 1.0000e-09" in plain
-    assert ".option method=gear\n.tran 2.500e-12 1.0000e-09" in gear
 
 
 def test_stream_levels_put_data_in_the_sign_and_large_in_the_size():
