@@ -2,30 +2,24 @@
 # demux.py : bit order and valid window of both demultiplexers
 # ---------------------------------------------------------------------------
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from freda import spice
 from freda.clocking import (EDGE, PERIOD, POWER_UP, RAMP, TIA_CM, TIA_OHMS, bench_deck, clock_sources, crossings,
-                            distinct_times, expected_error, prbs7, slicer_front, stream_levels, table_source)
+                            expected_error, prbs7, slicer_front, stream_levels)
 
 EDGES_FIRST_RISE = 40e-12
 FIRST_RISE = POWER_UP + 50e-12
 RELEASE = FIRST_RISE + 3.4 * PERIOD
 STATES = 4
-# Largest time step of the releases' run. At 2.5 ps it stopped with the time step too small at the clock
-# buffer's input stage, at tt with the trapezoidal rule and at ff with gear.
+# largest time step of the latch trees' runs; the window is read from interpolated crossings
 STEP = 2e-12
 # Words are read from the three ck2g captures after READ_FROM. At ss_cold the capture 1.03 ns after the release
-# still held a reset word and the one at 1.53 ns was in order in all four releases.
+# still held a reset word and the one at 1.53 ns was in order in all four runs.
 READ_FROM = 1.25e-9
 READ_TO = 2.8e-9
-# The releases follow each other in one run, 21 periods apart, with rstb low for 1.6 periods before each later
-# one. The synchronizer's two stages put the first clear on the ck0 edge after the last capture read where
-# the counter returns to its cleared state anyway, so the last word read and its change are those of a run
-# released alone.
-SPACING = 21 * PERIOD
-RESET_LOW = 1.6 * PERIOD
 
 
 # ---------------------------------------------------------------------------
@@ -130,79 +124,34 @@ wrdata {data.name} v(ck0) v(ck180)
     return rise0[1] - EDGES_FIRST_RISE - PERIOD, rise180[1] - EDGES_FIRST_RISE - 1.5 * PERIOD
 
 
-def release_times():
-    """rstb release of each divider state in the one run, on the ck0 phase of the first release."""
-    return [RELEASE + state * SPACING for state in range(STATES)]
-
-
-def reset_source(releases, stop):
-    """rstb low from power-up to the first release and for RESET_LOW before each later one, as a table that
-    sets no breakpoints."""
-    time, level = [0.0, releases[0], releases[0] + EDGE], [0.0, 0.0, 1.0]
-    for release in releases[1:]:
-        fall = release - RESET_LOW
-        time += [fall, fall + EDGE, release, release + EDGE]
-        level += [1.0, 0.0, 0.0, 1.0]
-    return table_source("brstb", "rstb", "0", time, level, stop, "{vdd}")
-
-
-def segment_bits(pattern, first_edge, releases):
-    """Bit of the periodic pattern in each half-period slot of the run. Each release meets the pattern at the
-    bit that a run of its own, released STATE periods after RELEASE, meets: slots from RESET_LOW before a
-    release on are shifted back by the periods that the release lies past that run's."""
-    stop = releases[-1] + READ_TO
-    count = int(np.ceil((stop - first_edge) / (PERIOD / 2))) + 2
-    shifts = [round(2 * (release - RELEASE - state * PERIOD) / PERIOD) for state, release in enumerate(releases)]
-    bits = []
-    for slot in range(count):
-        at = first_edge + slot * PERIOD / 2
-        state = max([0] + [k for k in range(1, len(releases)) if at >= releases[k] - RESET_LOW])
-        bits.append(pattern[(slot - shifts[state]) % len(pattern)])
-    return bits
-
-
-def read_release(name, waves, level, release, sent):
-    """Words, order and window of one release, read over the span that a run of its own would cover."""
-    time = waves["x"]
+def run_case(name, corner, folder, levels, first_edge, sent, release):
+    vdd = corner["vdd"]
+    settle = release + READ_FROM
+    stop = release + READ_TO
+    sources = [clock_sources(FIRST_RISE, held=True), f"vrstb rstb 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
+               slicer_front(levels, first_edge, RAMP)]
     outputs = [f"din{i}" for i in range(8)] + [f"err{i}" for i in range(8)]
-    inside = (time >= release) & (time <= release + READ_TO)
-    span = {net: waves[net][inside] for net in ["ck2g"] + outputs}
-    span_time = time[inside]
-    captures = crossings(span_time, span["ck2g"], level, "rise")
-    captures = captures[(captures > release + READ_FROM) & (captures < release + READ_TO - 5e-12)]
+    saves = ["v(ck2g)"] + [f"v({net})" for net in outputs]
+    data = folder / f"{name}.data"
+    deck = bench_deck(f"demux bench: {name}", "\n".join(sources), stop, STEP, saves, data.name, power_up=True)
+    spice.run(deck, name, folder)
+    waves = spice.read_wrdata(data, ["ck2g"] + outputs)
+    time, level = waves["x"], vdd / 2
+    captures = crossings(time, waves["ck2g"], level, "rise")
+    captures = captures[(captures > settle) & (captures < time[-1] - 5e-12)]
     if captures.size < 3:
         raise spice.SimulationError(f"{name}: fewer than three ck2g captures after settling")
-    words = {net: sample_bits(span_time, span[net], level, captures) for net in outputs}
+    words = {net: sample_bits(time, waves[net], level, captures) for net in outputs}
     even = np.array([words[f"din{2 * i}"] for i in range(4)]).T
     odd = np.array([words[f"din{2 * i + 1}"] for i in range(4)]).T
     even_error = np.array([words[f"err{2 * i}"] for i in range(4)]).T
     odd_error = np.array([words[f"err{2 * i + 1}"] for i in range(4)]).T
-    window, setup, hold = valid_window(span_time, [span[net] for net in outputs], level, captures)
+    window, setup, hold = valid_window(time, [waves[net] for net in outputs], level, captures)
     return {
         "data_offset": find_offset(interleave(even, odd), sent["data"]),
         "error_offset": find_offset(interleave(even_error, odd_error), sent["error"]),
         "window": window, "setup": setup, "hold": hold, "words": captures.size,
     }
-
-
-def run_releases(corner, folder, first_edge, sent):
-    """One run from power-up that releases rstb in each of the four divider states in turn."""
-    releases = release_times()
-    stop = releases[-1] + READ_TO
-    data = segment_bits(prbs7(127), first_edge, releases)
-    large = segment_bits(prbs7(127, seed=0x35), first_edge, releases)
-    sources = [clock_sources(FIRST_RISE, held=True, stop=stop), reset_source(releases, stop),
-               slicer_front(stream_levels(data, large), first_edge, RAMP, stop=stop)]
-    outputs = [f"din{i}" for i in range(8)] + [f"err{i}" for i in range(8)]
-    saves = ["v(ck2g)"] + [f"v({net})" for net in outputs]
-    data_file = folder / "releases.data"
-    deck = bench_deck("demux bench: releases in the four divider states", "\n".join(sources), stop, STEP, saves,
-                      data_file.name, power_up=True)
-    spice.run(deck, "releases", folder)
-    waves = distinct_times(spice.read_wrdata(data_file, ["ck2g"] + outputs))
-    level = corner["vdd"] / 2
-    return {f"release{state}": read_release(f"release{state}", waves, level, release, sent)
-            for state, release in enumerate(releases)}
 
 
 # ---------------------------------------------------------------------------
@@ -217,12 +166,24 @@ def main():
 
     # Bit k is centred on the k-th sampling edge, ck0 for even bits and ck180 for odd ones. The large bits
     # set the size of each bit, so the error slicers' words differ from the data.
+    cycles = 48
+    bits = (prbs7(127) * 2)[:2 * cycles]
+    large = (prbs7(127, seed=0x35) * 2)[:2 * cycles]
+    levels = stream_levels(bits, large)
     first_edge = FIRST_RISE + (insertion0 + insertion180) / 2 - PERIOD / 4
     sent = {"data": prbs7(127), "error": list(expected_error(prbs7(127), prbs7(127, seed=0x35)))}
 
-    # The run starts from power-up and releases rstb on a later ck0 phase each time, so the four releases
-    # meet the data in each of the divider's four states.
-    results = run_releases(corner, folder, first_edge, sent)
+    # Every run starts from power-up and releases rstb on a later ck0 edge than the one before, so the four
+    # runs meet the data in each of the divider's four states.
+    cases = [(f"release{k}", RELEASE + k * PERIOD) for k in range(STATES)]
+
+    # each case is its own ngspice run in its own files, so outside signoff they run side by side
+    def run(case):
+        name, release = case
+        return name, run_case(name, corner, folder, levels, first_edge, sent, release)
+
+    with ThreadPoolExecutor(spice.pool_size(len(cases))) as pool:
+        results = dict(pool.map(run, cases))
 
     for name, result in results.items():
         ordered = result["data_offset"] is not None and result["error_offset"] is not None

@@ -4,7 +4,6 @@
 import numpy as np
 
 from freda import spice
-from freda.tx import clock_corners
 
 PERIOD = 125e-12
 EDGE = 15e-12
@@ -108,41 +107,18 @@ def mean_power(time, current, supply_volts, start, stop):
 # ---------------------------------------------------------------------------
 # shared testbench
 # ---------------------------------------------------------------------------
-def clock_sources(first_rise, held=False, stop=None):
+def clock_sources(first_rise, held=False):
     """Differential 8 GHz source behind 50 ohm per side, rail to rail with 15 ps edges. A held clock
-    keeps both sides low until first_rise, as a clock that starts after power-up does. With stop, both
-    sides play the same corners up to stop as tables that set no breakpoints."""
+    keeps both sides low until first_rise, as a clock that starts after power-up does."""
     high = PERIOD / 2 - EDGE
-    if stop is None:
-        negative = (f"pulse(0 {{vdd}} {first_rise + PERIOD / 2:.4e} {EDGE:.4e} {EDGE:.4e} {high:.4e} {PERIOD:.4e})"
-                    if held else f"pulse({{vdd}} 0 {first_rise:.4e} {EDGE:.4e} {EDGE:.4e} {high:.4e} {PERIOD:.4e})")
-        sources = [f"vckp ckp_src 0 pulse(0 {{vdd}} {first_rise:.4e} {EDGE:.4e} {EDGE:.4e} {high:.4e} {PERIOD:.4e})",
-                   f"vckn ckn_src 0 {negative}"]
-    else:
-        positive = clock_corners(first_rise, PERIOD, EDGE, high, stop)
-        negative = (clock_corners(first_rise + PERIOD / 2, PERIOD, EDGE, high, stop) if held
-                    else clock_corners(first_rise, PERIOD, EDGE, high, stop, low_first=False))
-        sources = [table_source("bckp", "ckp_src", "0", *positive, stop, "{vdd}"),
-                   table_source("bckn", "ckn_src", "0", *negative, stop, "{vdd}")]
-    return "\n".join(sources + [
+    negative = (f"pulse(0 {{vdd}} {first_rise + PERIOD / 2:.4e} {EDGE:.4e} {EDGE:.4e} {high:.4e} {PERIOD:.4e})" if held
+                else f"pulse({{vdd}} 0 {first_rise:.4e} {EDGE:.4e} {EDGE:.4e} {high:.4e} {PERIOD:.4e})")
+    return "\n".join([
+        f"vckp ckp_src 0 pulse(0 {{vdd}} {first_rise:.4e} {EDGE:.4e} {EDGE:.4e} {high:.4e} {PERIOD:.4e})",
+        f"vckn ckn_src 0 {negative}",
         f"rckp ckp_src ckp {{{SOURCE_OHMS}*rscale}}",
         f"rckn ckn_src ckn {{{SOURCE_OHMS}*rscale}}",
     ])
-
-
-def table_source(name, plus, minus, time, value, until, scale=None):
-    """Ideal voltage source on a B source's pwl(time) table, held at its last value up to until.
-
-    ngspice sets a breakpoint at every corner of a PWL or PULSE source and restarts its time step there.
-    The table sets none. It extrapolates its last segment, so the table ends on a level segment."""
-    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2 or np.any(np.diff(time) <= 0):
-        raise ValueError("table times must be strictly increasing and match the values")
-    time, value = np.append(time, max(until, time[-1]) + PERIOD), np.append(value, value[-1])
-    pairs = [f"{at:.6e},{level:.6g}" for at, level in zip(time, value)]
-    lines = [", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
-    factor = f"{scale}*" if scale else ""
-    return f"{name} {plus} {minus} v={factor}pwl(time,\n+ " + ",\n+ ".join(lines) + ")"
 
 
 def prbs7(count, seed=0x7F):
@@ -186,21 +162,6 @@ def pwl_bits(bits, first_edge, spacing, level, edge=EDGE, ramp=None):
     return " ".join(f"{at:.5e} {level if bit else 0}" for at, bit in points)
 
 
-def _pairs(text):
-    numbers = np.array(text.split(), dtype=float)
-    return numbers[0::2], numbers[1::2]
-
-
-def distinct_times(waves):
-    """The waves without the earlier of any two samples at the same time. ngspice can write a time point
-    more than once where it retries a step, and the crossings need time to increase."""
-    time = np.asarray(waves["x"], dtype=float)
-    if time.size < 2 or np.any(np.diff(time) < 0):
-        raise ValueError("time must not decrease")
-    keep = np.append(np.diff(time) > 0, True)
-    return {name: np.asarray(wave)[keep] for name, wave in waves.items()}
-
-
 def stream_levels(data, large):
     """Differential TIA output of each bit: the sign carries the data bit and the size the large bit."""
     data, large = np.asarray(data, dtype=int), np.asarray(large, dtype=int)
@@ -225,19 +186,14 @@ def held_level(value, ramp=None):
     return f"pwl(0 0 {ramp:.4e} {value})" if ramp is not None else value
 
 
-def slicer_front(levels, first_edge, ramp=None, stop=None):
+def slicer_front(levels, first_edge, ramp=None):
     """The lane's four slicers on ck0 and ck180, fed with the given TIA output levels through the TIA's
-    source impedance. Bit k changes at first_edge + k * PERIOD / 2. With stop, the TIA output is played
-    as a table up to stop that sets no breakpoints."""
+    source impedance. Bit k changes at first_edge + k * PERIOD / 2."""
     positive = pwl_levels([TIA_CM + level / 2 for level in levels], first_edge, PERIOD / 2, TIA_EDGE, ramp)
     negative = pwl_levels([TIA_CM - level / 2 for level in levels], first_edge, PERIOD / 2, TIA_EDGE, ramp)
-    if stop is None:
-        tia = f"vyp yp_src 0 pwl({positive})\nvyn yn_src 0 pwl({negative})"
-    else:
-        tia = "\n".join(table_source(name, node, "0", *_pairs(text), stop)
-                         for name, node, text in (("byp", "yp_src", positive), ("byn", "yn_src", negative)))
     return f"""* TIA output, data in the sign and the error bit in the size
-{tia}
+vyp yp_src 0 pwl({positive})
+vyn yn_src 0 pwl({negative})
 ryp yp_src yp {{{TIA_OHMS}*rscale}}
 ryn yn_src yn {{{TIA_OHMS}*rscale}}
 cw_yp yp 0 {{1f*cscale}}

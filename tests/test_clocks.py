@@ -4,11 +4,9 @@
 import numpy as np
 import pytest
 
-import demux
 from demux import find_offset, interleave, sample_bits, valid_window
-from freda.clocking import (LARGE_SWING, PERIOD, RAMP, SMALL_SWING, clock_sources, crossings,
-                            distinct_times, duty_and_skew, expected_error, held_level, mean_power, prbs7, pwl_bits,
-                            pwl_levels, slicer_front, stream_levels, table_source)
+from freda.clocking import (LARGE_SWING, SMALL_SWING, clock_sources, crossings, duty_and_skew, expected_error,
+                            held_level, mean_power, prbs7, pwl_bits, pwl_levels, stream_levels)
 
 PS = 1e-12
 STEP = 0.1 * PS
@@ -161,57 +159,6 @@ def test_held_clock_starts_both_sides_low_and_complementary():
     assert clock_sources(500 * PS).splitlines()[1].split("pulse(")[1].split()[:2] == ["{vdd}", "0"]
 
 
-def table_pairs(line):
-    numbers = line.split("pwl(time,")[1].split(")")[0].replace("\n+", " ").replace(",", " ").split()
-    values = [float(number) for number in numbers]
-    return values[0::2], values[1::2]
-
-
-def test_table_source_plays_its_corners_and_holds_the_last_level():
-    line = table_source("bx", "a", "0", [0, 10 * PS, 20 * PS], [0, 1, 0.5], 100 * PS, "{vdd}")
-    assert line.startswith("bx a 0 v={vdd}*pwl(time,")
-    times, levels = table_pairs(line)
-    assert times == pytest.approx([0, 10 * PS, 20 * PS, 100 * PS + PERIOD])
-    assert levels == pytest.approx([0, 1, 0.5, 0.5])
-    assert "{vdd}" not in table_source("by", "b", "0", [0, 10 * PS], [0.2, 0.3], 50 * PS)
-
-
-@pytest.mark.parametrize("time, value", [([0, 20 * PS, 10 * PS], [0, 1, 0]), ([0, 10 * PS], [0, 1, 0]), ([0], [1])])
-def test_table_source_rejects_garbled_tables(time, value):
-    with pytest.raises(ValueError):
-        table_source("bx", "a", "0", time, value, 100 * PS)
-
-
-def test_table_clock_matches_the_pulse_clock():
-    lines = clock_sources(500 * PS, held=True, stop=1000 * PS).split("\nb")
-    positive, negative = table_pairs(lines[0]), table_pairs(lines[1])
-    assert positive[0][1:4] == pytest.approx([500 * PS, 515 * PS, 562.5 * PS])
-    assert positive[1][1:4] == [0, 1, 1]
-    assert negative[0][1:3] == pytest.approx([562.5 * PS, 577.5 * PS])
-    assert negative[1][:3] == [0, 0, 1]
-    free = table_pairs(clock_sources(500 * PS, stop=1000 * PS).split("\nb")[1])
-    assert free[1][:3] == [1, 1, 0]
-    assert free[0][-1] >= 1000 * PS
-
-
-def test_table_front_plays_the_same_levels_as_the_pwl_front():
-    levels = stream_levels([1, 0, 1], [1, 0, 0])
-    pulse = slicer_front(levels, 500 * PS, RAMP).splitlines()[1]
-    table = slicer_front(levels, 500 * PS, RAMP, stop=800 * PS)
-    times, values = table_pairs(table.split("\nbyn")[0])
-    assert (times[:-1], values[:-1]) == (pytest.approx(pairs(pulse.split("pwl(")[1].rstrip(")"))[0]),
-                                         pytest.approx(pairs(pulse.split("pwl(")[1].rstrip(")"))[1]))
-    assert "vyp" not in table and "byn yn_src 0" in table
-
-
-def test_distinct_times_keeps_the_last_of_repeated_samples():
-    waves = distinct_times({"x": [0, 1, 1, 1, 2], "a": [5, 6, 7, 8, 9]})
-    assert list(waves["x"]) == [0, 1, 2]
-    assert list(waves["a"]) == [5, 8, 9]
-    with pytest.raises(ValueError):
-        distinct_times({"x": [0, 2, 1], "a": [1, 2, 3]})
-
-
 def test_stream_levels_put_data_in_the_sign_and_large_in_the_size():
     levels = stream_levels([1, 0, 1, 0], [1, 1, 0, 0])
     assert levels == pytest.approx([LARGE_SWING / 2, -LARGE_SWING / 2, SMALL_SWING / 2, -SMALL_SWING / 2])
@@ -304,93 +251,3 @@ def test_clocks_bench_refuses_an_unknown_option():
     for arguments in (["--power"], ["--timing", "--timing"], ["timing"]):
         with pytest.raises(ValueError):
             clocks.main(arguments)
-
-
-# ---------------------------------------------------------------------------
-# releases in one run
-# ---------------------------------------------------------------------------
-def test_releases_keep_the_ck0_phase_and_step_through_the_states():
-    releases = demux.release_times()
-    assert len(releases) == demux.STATES == 4
-    assert releases[0] == pytest.approx(demux.RELEASE)
-    for earlier, later in zip(releases, releases[1:]):
-        periods = (later - earlier) / PERIOD
-        assert periods == pytest.approx(round(periods))
-        assert later - earlier >= demux.READ_TO - demux.RESET_LOW
-
-
-def levels_at(line, instants):
-    times, levels = table_pairs(line)
-    return np.interp(instants, times, levels)
-
-
-def test_reset_source_drops_before_each_later_release_only():
-    releases = demux.release_times()
-    stop = releases[-1] + demux.READ_TO
-    line = demux.reset_source(releases, stop)
-    assert line.startswith("brstb rstb 0 v={vdd}*pwl(time,")
-    assert levels_at(line, [releases[0] - PS, releases[0] + 20 * PS, stop]) == pytest.approx([0, 1, 1])
-    for earlier, release in zip(releases, releases[1:]):
-        inside = [earlier + demux.READ_FROM, release - PS, release + 20 * PS]
-        assert levels_at(line, inside) == pytest.approx([1, 0, 1])
-        assert levels_at(line, [release - demux.RESET_LOW - PS]) == pytest.approx([1])
-
-
-def test_segment_bits_meet_each_release_as_its_own_run_would():
-    pattern = prbs7(127)
-    first_edge = 550 * PS
-    releases = demux.release_times()
-    bits = demux.segment_bits(pattern, first_edge, releases)
-    assert len(bits) * PERIOD / 2 > releases[-1] + demux.READ_TO - first_edge
-    for state, release in enumerate(releases):
-        alone = demux.RELEASE + state * PERIOD
-        for after in (0.0, 1.0e-9, 2.3e-9):
-            slot = round((release + after - first_edge) / (PERIOD / 2))
-            slot_alone = round((alone + after - first_edge) / (PERIOD / 2))
-            assert bits[slot] == pattern[slot_alone % 127]
-    assert bits != demux.segment_bits(prbs7(127, seed=0x35), first_edge, releases)
-
-
-def word_waves(release, offset, setup=220 * PS, hold=280 * PS, captures=5):
-    """ck2g and 16 word bits of one release: the word of capture m holds stream bits from offset + 8 m."""
-    time = np.arange(release, release + demux.READ_TO + 100 * PS, 0.5 * PS)
-    instants = release + 0.52e-9 + 0.5e-9 * np.arange(captures)
-    ck2g = np.where(((time - instants[0] + 250 * PS) % (500 * PS)) < 250 * PS, 0.0, 1.0)
-    ck2g[time > instants[-1] + 250 * PS] = 0.0
-    data, error = prbs7(127), list(expected_error(prbs7(127), prbs7(127, seed=0x35)))
-    waves = {"x": time, "ck2g": ck2g}
-    for stream, prefix in ((data, "din"), (error, "err")):
-        for bit in range(8):
-            wave = np.zeros(time.shape)
-            for index, instant in enumerate(instants):
-                value = stream[(offset + 8 * index + bit) % 127]
-                wave = np.where((time >= instant - setup) & (time < instant + hold), value, wave)
-            waves[f"{prefix}{bit}"] = wave
-    return waves, {"data": data, "error": error}
-
-
-def test_read_release_finds_the_offset_and_window_of_its_own_span():
-    release = 3.725e-9
-    waves, sent = word_waves(release, 12)
-    result = demux.read_release("release1", waves, 0.5, release, sent)
-    assert result["words"] == 3
-    assert result["data_offset"] == 28 and result["error_offset"] == 28
-    assert result["setup"] == pytest.approx(220 * PS, abs=1 * PS)
-    assert result["hold"] == pytest.approx(280 * PS, abs=1 * PS)
-
-
-def test_read_release_needs_three_captures_and_every_wave():
-    release = 3.725e-9
-    waves, sent = word_waves(release, 12, captures=4)
-    with pytest.raises(spice_error()):
-        demux.read_release("release1", waves, 0.5, release, sent)
-    waves, sent = word_waves(release, 12)
-    del waves["err3"]
-    with pytest.raises(KeyError):
-        demux.read_release("release1", waves, 0.5, release, sent)
-
-
-def spice_error():
-    from freda.spice import SimulationError
-
-    return SimulationError
