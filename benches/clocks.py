@@ -11,8 +11,8 @@ from freda.clocking import (PERIOD, POWER_UP, RAMP, SUPPLIES, bench_deck, clock_
 INSERTION = 25e-12
 # clock cycles of the run without power, eight of them measured
 TIMING_CYCLES = 16
-# Largest time step. Against 0.5 ps at tt, a 1 ps step moved the duty error by 0.03 ps and a 2 ps step by
-# 0.09 ps, a tenth of the duty row's margin being 0.14 ps.
+# Largest time step. Against 0.5 ps at tt it moved the duty error by 0.06 ps, where a tenth of the duty row's
+# margin is 0.14 ps and a 2 ps step moved it by 0.09 ps.
 STEP = 1.5e-12
 
 

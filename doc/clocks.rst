@@ -145,6 +145,15 @@ ends after 16 clock cycles, so duty and skew are averaged over eight. At ss_cold
 1.175 to 1.172 ps and the skew from 0.242 to 0.240 ps, and took the run from 205.5 to 128.0 CPU s (signoff sim at
 ss_cold, schematic, revisions a096895 and 3e28af7).
 
+The clocks bench runs at a largest time step of 1.5 ps. Against 0.5 ps at tt that moved the duty error from 1.056
+to 0.997 ps, the skew from 0.217 to 0.206 ps and the clkbuf, div and busier demux4 powers from 0.0953, 0.0443 and
+0.0749 mW to 0.0957, 0.0444 and 0.0751 mW, and took the run from 156.3 to 73.2 CPU s (signoff sim at tt side by
+side, schematic, revisions 8e3fc0b and ff8507b). In development runs of the same deck at tt a 1 ps step moved the
+duty error by 0.03 ps and a 2 ps step by 0.09 ps. At ss, ff and the four crossed corners the 1.5 ps step moved the
+duty error by 0.03 to 0.08 ps and the skew by at most 0.02 ps against the whole run of revision c40905a, and each
+run took 46 to 81 CPU s, where that whole run took 142 to 240 (signoff sim one corner at a time, schematic,
+revision ff8507b).
+
 The demux bench places the centre of bit k on the k-th sampling edge, using the clock insertion delay of a short
 run of clkbuf on the same slicer loads (30.3 ps at tt, 36.7 ps at ss, 26.5 ps at ff). It makes four runs, each
 releasing rstb one ck0 period later than the one before, so the divider meets the data in each of its four
@@ -156,6 +165,14 @@ pattern at ss_cold and tt (signoff sim at revision caeb62b, schematic), and four
 Against the reading from 1.6 ns (offsets 20 to 26) the window at ss_cold stayed at 495.0 ps with the same setup and
 hold, and the bench took 256.8 against 318.4 CPU s. At tt the window is 496.1 ps in 263.0 CPU s. The window
 figures of section 4.2 are those of the earlier reading.
+
+One run with the four releases in sequence, 21 periods apart with rstb low for 1.6 periods before each later
+release and the data of each release shifted to those of its own run, gave the same offsets, flags and word counts
+and moved no window, setup or hold by more than 0.4 ps at tt and ss_cold, in 34 % and 39 % less CPU on
+breakpoint-free B-source tables. At ff it stopped at 8.0 ns with the time step too small at the clock buffer's
+input stage (xclk.xclkbuf.p1) at a 2 ps largest step (signoff sim, schematic, revision 8243cb8), where the four
+separate runs pass, so the bench keeps them. At 2.5 ps the same run stopped the same way at ff with gear (revision
+8d7fbd0) and at tt with the trapezoidal rule (development run).
 
 4.2 Figures
 -----------
