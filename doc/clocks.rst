@@ -172,7 +172,9 @@ and moved no window, setup or hold by more than 0.4 ps at tt and ss_cold, in 34 
 breakpoint-free B-source tables. At ff it stopped at 8.0 ns with the time step too small at the clock buffer's
 input stage (xclk.xclkbuf.p1) at a 2 ps largest step (signoff sim, schematic, revision 8243cb8), where the four
 separate runs pass, so the bench keeps them. At 2.5 ps the same run stopped the same way at ff with gear (revision
-8d7fbd0) and at tt with the trapezoidal rule (development run).
+8d7fbd0) and at tt with the trapezoidal rule (development run). The same single run on the four runs' own PULSE
+and PWL sources passed at ff at 2 ps in 232.2 CPU s and 7,671 time points, with every figure within 0.3 ps of the
+separate runs' (development run, schematic, on the cells of revision 8e3fc0b). It was run at no other corner.
 
 4.2 Figures
 -----------
