@@ -179,20 +179,20 @@ The following table lists each run, what the model takes from it and its size.
    * - replica transient
      - replica.sp, ck4 from a 50 Ω source, 1 ns, at the reference code and codes 0, 32 and 63
      - delay at the stimulus's swing, PD crossing slope
-     - 4 × 1 ns at 1 ps
+     - 4 × 1 ns at 2 ps
    * - line data
      - four cells on the switched bias cell, PRBS7 at 0.27 Vppd, codes 0, 32 and 63
      - the data's delay a cell at the line's swing, the cells' saturation level
-     - 3 × 5.3 ns at 2 ps
+     - 3 × 5.1 ns at 4 ps
    * - CTLE at the swing
      - bench source, channel, rx_term and CTLE at code 7 on the FFE's front (coupling, cells 1 and 2 at the
        reference code, taps 0 to 2 on the TIA), 64 PRBS7 bits
      - the CTLE's saturation level
-     - 1 × 6.6 ns at 2 ps
+     - 1 × 6.6 ns at 4 ps
    * - error threshold
      - error slicer and edac, halving tracker
      - threshold at dlev 0, 16 and 31
-     - 3 slicers, 24 cycles
+     - 3 slicers, 24 cycles at 2 ps
    * - PD offset
      - pd over fixed seeds, ramp up and down at 4 GHz
      - offset and hysteresis
@@ -216,11 +216,25 @@ at +15, and a tracker (first step 8 mV, ratio 0.7, floor 0.1 mV, 20 cycles) driv
 over the last 4 cycles, so the tap and TIA gain does not enter it. The offset bench uses the same deck
 (slicer note, section 3).
 
-The replica transients take a 1 ps largest step, because at tt and the reference code the two-cell delay
-came within 0.004 ps of a 0.5 ps run, and within 0.04 ps at 2 ps. The PD ramp takes a 2 ps largest step, where
-23 of the 24 switching points of the 12 seeds matched a 1 ps run at tt and one moved by one ramp step of
-1.2 mV, which took σ from 1.932 to 1.939 mV and the mean hysteresis from 6.60 to 6.70 mV (development runs of
-the decks on the cells of revision a096895, schematic). Either run then takes about 60 % of the CPU.
+Each transient takes the largest time step that keeps its figures well inside a code step of the logic. The
+line data runs take 4 ps, where at tt and code 32 the data's delay came within 0.07 ps a cell of a 2 ps run and
+the cells' saturation fits within 0.3 mV, and their 0.1 ns lead-in moved the delay over the same bits by
+0.003 ps against 0.3 ns. The bits are kept, because the delay depends on the pattern, and leaving out the last
+16 of the 80 bits moved it by 0.9 ps a cell at code 63. The CTLE run at the swing takes 4 ps, where its level
+came within 0.12 mV of a 2 ps run with the same lag. The replica transients take 2 ps, where the two-cell delay
+at the reference code came within 0.04 ps of a 1 ps run. They keep their 0.5 ns of settling, because 0.25 ns
+moved that delay by 1.8 ps. The error slicer's tracker takes 2 ps, where the thresholds came within 1 mV of a
+1 ps run, against about 17 mV a dlev code. These figures are from development runs at tt of the decks on the
+cells of the whole run of revision c40905a (schematic), and each of these runs then takes 40 to 60 % of its
+CPU. The PD ramp takes a 2 ps largest step, where 23 of the 24 switching points of the 12 seeds matched a 1 ps
+run at tt and one moved by one ramp step of 1.2 mV, which took σ from 1.932 to 1.939 mV and the mean hysteresis
+from 6.60 to 6.70 mV (development runs of the decks on the cells of revision a096895, schematic), in about 60 %
+of the CPU.
+
+The tap offset decks find their operating point with the line's fast sequence (no direct iteration, gmin
+factor 100). At tt and ff every offset came within 0.02 µV of ngspice's own sequence, in about 70 % of the CPU
+at tt. The noise deck keeps ngspice's own sequence, because at ff the fast one settled at another operating
+point, with 2.976 mV rms of noise where ngspice's own gives 2.925 mV.
 
 The PD's threshold is ramped rather than tracked, because the PD holds its last decision over a band of about
 7 mV. The offset is the middle of the two switching points (each bracketed by the first and the last change on

@@ -833,12 +833,12 @@ LINE_STEP    = 2e-12
 
 
 def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, data_name="sine.txt",
-                        sources=None, stop=SINE_STOP, nodeset=None, step=LINE_STEP):
+                        sources=None, stop=SINE_STOP, nodeset=None):
     """Four cells on the switched-capacitor bias cell, clocked at 2 GHz from a 50 ohm source, with a
     4 GHz sine of SWING (V peak to peak, differential) behind the source resistors, or the SOURCES lines
     that drive sp and sn instead. The loop starts from START, the view's operating point, and the clock
     runs from the first picosecond. NODESET (node: volts), an operating point of the line at code 0, replaces
-    the line's start values, but not those of the loop and the clock phases. STEP is the largest time step."""
+    the line's start values, but not those of the loop and the clock phases."""
     if sources is None:
         sources = [f"vsp sp 0 dc 0 sin(0 {swing / 4:.5g} {SINE_HZ:g} 0)",
                    f"vsn sn 0 dc 0 sin(0 {-swing / 4:.5g} {SINE_HZ:g} 0)"]
@@ -865,7 +865,7 @@ def line_transient_deck(header, netlist, code, trip, swing, start, cells=CELLS, 
         held = driven_nets("\n".join(text)) | set(re.findall(r"v\(([^)]+)\)", "\n".join(text[-2:]).lower()))
         text += nodeset_lines({node: value for node, value in nodeset.items() if node.lower() not in held})
     text += [".control",
-             f"tran {step:.3g} {stop:.4g}",
+             f"tran {LINE_STEP:.3g} {stop:.4g}",
              f"wrdata {data_name} {probes} i(vdd) v(vfoot)",
              ".endc", ".end", ""]
     return "\n".join(text)
@@ -922,13 +922,10 @@ def data_swing_run(header, netlist, folder, code, start, name=None, nodeset=None
 # Delay line on PRBS data
 # ---------------------------------------------------------------------------
 PRBS_BITS    = 80
-PRBS_START   = 0.1e-9       # lead-in, 0.3 ns moved the delay over the same bits by 0.003 ps
+PRBS_START   = 0.3e-9
 PRBS_EDGE    = 20e-12       # whole ramp
 PRBS_SKIP    = 16           # bits left out while the couplings and cells settle
 DATA_LAG     = (120e-12, 300e-12)    # cell 1 to cell 4 output, three cells of 40 to 100 ps
-# Largest time step of the data runs: at tt, code 32, the data's delay a cell came within 0.07 ps of a 2 ps
-# run and the cells' saturation fits within 0.3 mV, in half its CPU.
-PRBS_STEP    = 4e-12
 
 
 def data_prbs_run(header, netlist, folder, code, start, swing=DATA_SWING, name=None):
@@ -943,7 +940,7 @@ def data_prbs_run(header, netlist, folder, code, start, swing=DATA_SWING, name=N
                tx.corner_source("bsn", "sn", "0", stim.time, stim.negative)]
     stop = float(stim.time[-1])
     deck = line_transient_deck(header, netlist, code, start["trip"], swing, start, data_name=f"{name}.txt",
-                               sources=sources, stop=stop, step=PRBS_STEP)
+                               sources=sources, stop=stop)
     check_convergence(spice.run(deck, name, folder))
     columns = [f"{node}{side}" for node in LINE_NODES for side in "pn"] + ["supply", "vfoot"]
     data = spice.read_wrdata(Path(folder) / f"{name}.txt", columns)

@@ -15,9 +15,6 @@ INPUT_CM      = 0.35
 WARMUP        = 2
 RAMP_SPAN     = 12e-3
 RAMP_CYCLES   = 24
-# Largest time step of the error slicer's tracker: at tt the thresholds came within 1 mV of a 1 ps run (a
-# dlev code is 17 mV), in 40 % of the CPU.
-TRACK_STEP    = 2e-12
 
 
 class OffsetError(ValueError):
@@ -65,9 +62,9 @@ def threshold(time, acc, q, qb, period, settle_cycles, average_cycles):
     return float(np.mean(acc[time >= end - average_cycles * period]))
 
 
-def run_batch(header, body, tags, period, name, folder, cycles, step=TRACK_STEP):
+def run_batch(header, body, tags, period, name, folder, cycles):
     deck = [f"* {name}", f".include {header}", "VDD vdd 0 {vdd}", clock(period), *body,
-            ".option method=gear", ".control", f"tran {step:.3e} {(WARMUP + cycles) * period:.4e}",
+            ".option method=gear", ".control", f"tran 1p {(WARMUP + cycles) * period:.4e}",
             f"wrdata {name}.txt " + " ".join(f"v(acc{tag}) v(q{tag}) v(qb{tag})" for tag in tags),
             ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", name, folder)

@@ -263,6 +263,34 @@ def test_comparator_offsets_run_the_ramp_at_the_given_step(tmp_path, monkeypatch
         offsets.comparator_offsets("header.spice", netlist, "pd", [1, 2, 3], PERIOD, tmp_path, 12e-3, 20)
 
 
+def test_tap_offset_deck_starts_with_the_fast_operating_point(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SMALL_BIAS)
+    text = decks.tap_offset_deck("header.spice", netlist, lambda cell, name, seed: "", (-2, 15, 0, 0, 1), [3])
+    control = text.split(".control\n")[1].splitlines()
+    assert control[:3] == ["option noopiter", "option gminfactor=100", "op"]
+    assert "print offset3" in control
+
+
+def test_ctle_swing_run_takes_its_own_step(tmp_path, monkeypatch):
+    decks_run = {}
+
+    def run(text, name, folder):
+        decks_run[name] = text
+        raise spice.SimulationError("stopped after the deck")
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SMALL_BIAS.replace("NMFOOT vssv", "NMNTAp an inp vssv vss nmos_lvt l=20n nfin=6\n"
+                                          "NMNTBp bn ap vssv vss nmos_lvt l=20n nfin=6\nNMFOOT vssv"))
+    monkeypatch.setattr(characterise.spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        characterise.ctle_transient("header.spice", netlist, tmp_path, 37, 0.41)
+    assert any(line.startswith("tran 4.000e-12 ") for line in decks_run["ctle_swing"].splitlines())
+    with pytest.raises(spice.SimulationError):
+        characterise.replica_transient("header.spice", netlist, 37, tmp_path)
+    assert "tran 2.000e-12 1.0000e-09" in decks_run["replica_transient"].splitlines()
+
+
 def test_mismatch_is_fixed_by_seed_and_scaled_by_fins():
     cell = ".subckt pd a b\nNM1 a b 0 0 nmos_lvt l=20n nfin=64\nNM2 b a 0 0 nmos_lvt l=20n nfin=1\n.ends"
     first, again = offsets.with_mismatch(cell, "pd_s1", 1), offsets.with_mismatch(cell, "pd_s1", 1)
