@@ -183,7 +183,7 @@ The following table lists each run, what the model takes from it and its size.
    * - line data
      - four cells on the switched bias cell, PRBS7 at 0.27 Vppd, codes 0, 32 and 63
      - the data's delay a cell at the line's swing, the cells' saturation level
-     - 3 × 5.1 ns at 4 ps
+     - 3 × 5.3 ns at 2 ps
    * - CTLE at the swing
      - bench source, channel, rx_term and CTLE at code 7 on the FFE's front (coupling, cells 1 and 2 at the
        reference code, taps 0 to 2 on the TIA), 64 PRBS7 bits
@@ -192,7 +192,7 @@ The following table lists each run, what the model takes from it and its size.
    * - error threshold
      - error slicer and edac, halving tracker
      - threshold at dlev 0, 16 and 31
-     - 3 slicers, 24 cycles at 2 ps
+     - 3 slicers, 24 cycles at 1 ps
    * - PD offset
      - pd over fixed seeds, ramp up and down at 4 GHz
      - offset and hysteresis
@@ -216,17 +216,19 @@ at +15, and a tracker (first step 8 mV, ratio 0.7, floor 0.1 mV, 20 cycles) driv
 over the last 4 cycles, so the tap and TIA gain does not enter it. The offset bench uses the same deck
 (slicer note, section 3).
 
-Each transient takes the largest time step that keeps its figures well inside a code step of the logic. The
-line data runs take 4 ps, where at tt and code 32 the data's delay came within 0.07 ps a cell of a 2 ps run and
-the cells' saturation fits within 0.3 mV, and their 0.1 ns lead-in moved the delay over the same bits by
-0.003 ps against 0.3 ns. The bits are kept, because the delay depends on the pattern, and leaving out the last
-16 of the 80 bits moved it by 0.9 ps a cell at code 63. The CTLE run at the swing takes 4 ps, where its level
-came within 0.12 mV of a 2 ps run with the same lag. The replica transients take 2 ps, where the two-cell delay
-at the reference code came within 0.04 ps of a 1 ps run. They keep their 0.5 ns of settling, because 0.25 ns
-moved that delay by 1.8 ps. The error slicer's tracker takes 2 ps, where the thresholds came within 1 mV of a
-1 ps run, against about 17 mV a dlev code. These figures are from development runs at tt of the decks on the
-cells of the whole run of revision c40905a (schematic), and each of these runs then takes 40 to 60 % of its
-CPU. The PD ramp takes a 2 ps largest step, where 23 of the 24 switching points of the 12 seeds matched a 1 ps
+Each transient takes the largest time step that leaves the logic's codes on the table unchanged. The CTLE run
+at the swing takes 4 ps, where at tt its level came within 0.12 mV of a 2 ps run with the same lag. The replica
+transients take 2 ps, where the two-cell delay at the reference code came within 0.04 ps of a 1 ps run. They keep
+their 0.5 ns of settling, because 0.25 ns moved that delay by 1.8 ps. The line data runs keep 2 ps and the error
+slicer's tracker keeps 1 ps. At 4 ps the data's delay rose by 0.04 to 0.06 ps a cell, and at 2 ps the
+thresholds moved by up to 1 mV, and either change alone settled the logic's taps at tt elsewhere, at (−1, 15, 0,
+2, 2) and at (−2, 15, −1, 2, 1) instead of (−2, 15, 0, 0, 1). On that table the taps moved when every threshold
+was shifted by 0.1 mV, but not when the data's delay was shifted by up to 0.03 ps. The data runs also keep their
+80 bits, because the delay depends on the pattern, and leaving out the last 16 bits moved it by 0.9 ps a cell at
+code 63. These figures are from development runs at tt of the decks on the cells of the whole run of revision
+c40905a (schematic), and from bring-ups of the logic on that run's table with single entries replaced.
+
+The PD ramp takes a 2 ps largest step, where 23 of the 24 switching points of the 12 seeds matched a 1 ps
 run at tt and one moved by one ramp step of 1.2 mV, which took σ from 1.932 to 1.939 mV and the mean hysteresis
 from 6.60 to 6.70 mV (development runs of the decks on the cells of revision a096895, schematic), in about 60 %
 of the CPU.

@@ -32,8 +32,6 @@ PD_STEP       = 2e-12
 REP_STEP      = 2e-12
 CTLE_BITS     = 64                    # PRBS7 bits of the CTLE run at the channel's swing
 CTLE_LEAD_IN  = 0.1e-9
-# At tt the CTLE's saturation level came within 0.12 mV of a 2 ps run and its lag matched, in 40 % of the CPU.
-CTLE_STEP     = 4e-12
 CTLE_SKIP     = 16                    # bits left out of the fit while the couplings settle
 
 
@@ -256,7 +254,7 @@ def ctle_transient(header, netlist, folder, code, trip, ctle=PROBE_CTLE, bits=CT
     stop = CTLE_LEAD_IN + rlgc.flight_time() + (bits + 2) * UI
     data_name = f"{name}_wave.txt"
     log = spice.run(decks.ctle_transient_deck(header, netlist, ctle, stimulus, stop, channel.resolve(), code, trip,
-                                              step=CTLE_STEP, data_name=data_name), name, folder)
+                                              data_name=data_name), name, folder)
     views.check_convergence(log)
     wave = spice.read_wrdata(folder / data_name, ["pad", "ctle", "line0", "line1"])
     start = CTLE_LEAD_IN + rlgc.flight_time() + CTLE_SKIP * UI

@@ -272,7 +272,7 @@ def test_tap_offset_deck_starts_with_the_fast_operating_point(tmp_path):
     assert "print offset3" in control
 
 
-def test_ctle_swing_run_takes_its_own_step(tmp_path, monkeypatch):
+def test_swing_transients_take_their_steps(tmp_path, monkeypatch):
     decks_run = {}
 
     def run(text, name, folder):
@@ -285,7 +285,7 @@ def test_ctle_swing_run_takes_its_own_step(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise.spice, "run", run)
     with pytest.raises(spice.SimulationError):
         characterise.ctle_transient("header.spice", netlist, tmp_path, 37, 0.41)
-    assert any(line.startswith("tran 4.000e-12 ") for line in decks_run["ctle_swing"].splitlines())
+    assert any(line.startswith("tran 2.000e-12 ") for line in decks_run["ctle_swing"].splitlines())
     with pytest.raises(spice.SimulationError):
         characterise.replica_transient("header.spice", netlist, 37, tmp_path)
     assert "tran 2.000e-12 1.0000e-09" in decks_run["replica_transient"].splitlines()
