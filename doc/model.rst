@@ -188,7 +188,7 @@ The following table lists each run, what the model takes from it and its size.
      - bench source, channel, rx_term and CTLE at code 7 on the FFE's front (coupling, cells 1 and 2 at the
        reference code, taps 0 to 2 on the TIA), 64 PRBS7 bits
      - the CTLE's saturation level
-     - 1 × 6.6 ns at 4 ps
+     - 1 × 6.6 ns at 2 ps
    * - error threshold
      - error slicer and edac, halving tracker
      - threshold at dlev 0, 16 and 31
@@ -216,17 +216,19 @@ at +15, and a tracker (first step 8 mV, ratio 0.7, floor 0.1 mV, 20 cycles) driv
 over the last 4 cycles, so the tap and TIA gain does not enter it. The offset bench uses the same deck
 (slicer note, section 3).
 
-Each transient takes the largest time step that leaves the logic's codes on the table unchanged. The CTLE run
-at the swing takes 4 ps, where at tt its level came within 0.12 mV of a 2 ps run with the same lag. The replica
-transients take 2 ps, where the two-cell delay at the reference code came within 0.04 ps of a 1 ps run. They keep
-their 0.5 ns of settling, because 0.25 ns moved that delay by 1.8 ps. The line data runs keep 2 ps and the error
-slicer's tracker keeps 1 ps. At 4 ps the data's delay rose by 0.04 to 0.06 ps a cell, and at 2 ps the
-thresholds moved by up to 1 mV, and either change alone settled the logic's taps at tt elsewhere, at (−1, 15, 0,
-2, 2) and at (−2, 15, −1, 2, 1) instead of (−2, 15, 0, 0, 1). On that table the taps moved when every threshold
-was shifted by 0.1 mV, but not when the data's delay was shifted by up to 0.03 ps. The data runs also keep their
-80 bits, because the delay depends on the pattern, and leaving out the last 16 bits moved it by 0.9 ps a cell at
-code 63. These figures are from development runs at tt of the decks on the cells of the whole run of revision
-c40905a (schematic), and from bring-ups of the logic on that run's table with single entries replaced.
+The replica transients take a 2 ps largest step, where at tt and the reference code the two-cell delay came
+within 0.04 ps of a 1 ps run in about 60 % of the CPU. They keep their 0.5 ns of settling, because 0.25 ns
+moved that delay by 1.8 ps. The other transients keep their steps, because the logic's codes move with very
+small changes of the table. The line data runs keep 2 ps, the CTLE run at the swing 2 ps and the error slicer's
+tracker 1 ps. At 4 ps the data's delay rose by 0.04 to 0.06 ps a cell and at tt the logic's taps settled at
+(−1, 15, 0, 2, 2) instead of (−2, 15, 0, 0, 1). At 2 ps the thresholds moved by up to 1 mV and the taps settled
+at (−2, 15, −1, 2, 1). At 4 ps the CTLE's level rose by 0.11 mV at tt and 0.25 mV at ff, and at ff the taps
+settled at (−2, 15, 1, 2, 1) with dlev 9 instead of (−2, 15, −1, 1, 1) with dlev 8. On the tt table the taps
+moved when every threshold was shifted by 0.1 mV, but not when the data's delay was shifted by up to 0.03 ps.
+The data runs also keep their 80 bits, because the delay depends on the pattern, and leaving out the last 16
+bits moved it by 0.9 ps a cell at code 63. These figures are from development runs at tt of the decks on the
+cells of the whole run of revision c40905a (schematic), from the model bench at ff (signoff sim, schematic,
+revision b78c641) and from bring-ups of the logic on the tables of those runs with single entries replaced.
 
 The PD ramp takes a 2 ps largest step, where 23 of the 24 switching points of the 12 seeds matched a 1 ps
 run at tt and one moved by one ramp step of 1.2 mV, which took σ from 1.932 to 1.939 mV and the mean hysteresis
@@ -375,6 +377,21 @@ replica's excess delays by 0.002 to 0.004 ps a cell. At ss the same pair of runs
 the replica transients 85.3 and 49.8 s and the PD ramp 86.8 and 50.1 s, and both reached the codes 5, 20, 19,
 (−2, 15, −2, 1, 3), 8, margins of 78.15 mV and 0.521 UI and an eye of 144.08 mV and 0.852 UI, with
 pd_offset_sigma_mv going from 2.006 to 2.012. The ff point was not run.
+
+The model bench of revision b78c641, with the replica transients at 2 ps, the tap offsets on the fast operating
+point and the CTLE run at the swing at 4 ps, took 644.0 CPU s at tt and 684.6 s at ss (signoff sim, schematic,
+each corner alone on the shared machine), where the whole run of revision c40905a took 813.4 and 820.4 s. The
+replica transients went from 71.1 to 41.5 s at tt and from 64.0 to 32.7 s at ss, and the tap offsets from 17.2
+to 9.3 s and from 24.4 to 8.7 s. The runs that did not change took 16 % and 9 % less than in the whole run, which
+shared the machine with the other benches. At both corners the logic reached the whole run's codes, its margins
+and eye within 0.02 mV and 0.001 UI, and its noise and offsets, while the replica's excess delays rose by 0.007
+to 0.016 ps a cell. At ff the same code moved the logic's codes (section 2), so the CTLE run went back to 2 ps,
+which gives the whole run's level again. The bench of revision 2e8cd0b, as it stands, took 705.5 CPU s at ff
+against 930.3 s in the whole run, with the replica transients going from 78.8 to 40.2 s, the tap offsets from
+90.1 to 18.1 s and the runs that did not change 17 % less. It reached the whole run's codes, margins, eye,
+noise and offsets to the last printed digit, and the replica's excess delays rose by up to 0.016 ps a cell. It
+was not run at tt and ss, where bring-ups of the logic on the whole run's tables with the replica's entries of
+the runs of revision b78c641 gave the whole run's codes.
 
 5. Limitations
 ==============
