@@ -211,8 +211,8 @@ The following table lists each run, what the model takes from it and its size.
      - 1 operating point
 
 The data slicer is driven as in the lane. Each mismatched copy takes the output of its own TIA, which sums tap 1
-at +15, and a tracker (first step 8 mV, ratio 0.7, floor 0.1 mV, 20 cycles) drives the tap's input through
-500 Ω a side. The copy's offset is the TIA's differential output at the slicer's rising clock edges, averaged
+at +15 with its code logic held at its static levels and the switches that +15 holds off left out, and a
+tracker (first step 8 mV, ratio 0.7, floor 0.1 mV, 14 cycles) drives the tap's input through 500 Ω a side. The copy's offset is the TIA's differential output at the slicer's rising clock edges, averaged
 over the last 4 cycles, so the tap and TIA gain does not enter it. The offset bench uses the same deck
 (slicer note, section 3).
 
