@@ -10,7 +10,7 @@ XSCHEM      := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlist spiceinit lane lane-dlwire2 lane-behavioural lane-cost model-tables logic reset flow corners-crossed crossed dcell-startup-sweep unit test signoff cpu-table clean
+.PHONY: all deps netlist spiceinit lane lane-dlwire2 lane-behavioural lane-cost model-tables lane-tables logic reset flow corners-crossed crossed dcell-startup-sweep unit test signoff cpu-table clean
 all: netlist
 
 # ---------------------------------------------------------------------------
@@ -75,6 +75,17 @@ model-tables: deps netlist
 	done; wait
 	for corner in tt ss ff; do \
 	  cp build/signoff/model_$$corner/spec/model/$$corner/model_$$corner.json tests/cases/ || exit 1; \
+	done
+
+# The lane at tt, ss and ff trains the logic on these tables, and the model bench's row model_table_current
+# holds each to that run's own fit, so they are written again whenever a block or the model changes.
+lane-tables: deps netlist
+	for corner in tt ss ff; do \
+	  signoff sim --out build/signoff/model_$$corner signoff/freda.toml model --corner $$corner & \
+	done; wait
+	@mkdir -p tests/cases/lane
+	for corner in tt ss ff; do \
+	  cp build/signoff/model_$$corner/spec/model/$$corner/model_$$corner.json tests/cases/lane/ || exit 1; \
 	done
 
 # ---------------------------------------------------------------------------

@@ -215,8 +215,8 @@ def fitted_table(corner, header, netlist, folder, start=None):
     """Block runs and the model's table fitted to them, the line runs started from START (the bias view's
     operating point) when given."""
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    generated_by = (f"benches/lane.py model through make model-tables (signoff sim signoff/freda.toml model "
-                    f"--corner {corner['name']}), block runs of model/characterise.py on the schematic at revision "
+    generated_by = (f"benches/lane.py model through make lane-tables or make model-tables (signoff sim "
+                    f"signoff/freda.toml model --corner {corner['name']}), block runs of model/characterise.py on the schematic at revision "
                     f"{revision()}, {stamp}")
     table = characterise.build_table(corner, header, netlist, folder, generated_by, start=start)
     table["ctle_code"] = evaluate.model_codes(plant.Slice.from_table(table)).ctle

@@ -47,8 +47,8 @@ then brings the model up from reset in cocotb on Icarus (logic note). The codes 
 the lane's codes: the CTLE code, the delay code dcode_main, the five tap codes and the error threshold. No code of
 the lane comes from a run of its own.
 
-At tt, ss and ff the lane bench brings the logic up on the committed table of its corner (tests/cases, written by
-``make model-tables``) rather than repeating the model bench's block runs, about 600 CPU s a corner. The model bench
+At tt, ss and ff the lane bench brings the logic up on the committed table of its corner (tests/cases/lane,
+written by ``make lane-tables``) rather than repeating the model bench's block runs, about 600 CPU s a corner. The model bench
 compares the table that it fits with the committed one, entry by entry within 1e-4, and prints the number of
 entries that differ as table_changed_entries, which the project row model_table_current holds at 0. A run of the
 whole sign-off therefore judges the lane on a table that equals the one fitted to the schematic in the same run.

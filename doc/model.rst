@@ -252,9 +252,11 @@ threshold at code 31 (529 mV).
 ``model.plant.Slice`` transmits its own PRBS7 or PRBS31 through the pulses at the swing (section 1.2) and returns one 32-bit word of data
 and error bits and four PD votes per call of ``word``. Data bits are the sign of the sample at the main tap's
 pulse peak. The table of each corner is tests/cases/model_{tt,ss,ff}.json, written by the model bench (``make
-model-tables``). The model bench compares its own fit with that table and prints table_changed_entries (the
-project row model_table_current holds it at 0), because the lane bench at tt, ss and ff takes its codes from the
-committed table. The keyword arguments of ``from_table`` are listed below.
+model-tables``). The lane bench at tt, ss and ff takes its codes from its own committed set,
+tests/cases/lane/model_{tt,ss,ff}.json (``make lane-tables``), so the model bench compares its fit with that set
+and prints table_changed_entries, which the project row model_table_current holds at 0. The logic bench's set is
+older (the logic note, section 6.2, gives its revision), and on the set fitted at this revision its case
+dlev_stale settles tap 2 two codes away from the bring-up's (signoff/pending, logic_tables). The keyword arguments of ``from_table`` are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
+CASES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "lane"
 
 # Block runs repeat exactly on one machine, so a table entry moves only when a cell, a deck or the
 # model's fit changes. The tolerance leaves room for the last printed digit and for another host's

@@ -191,7 +191,8 @@ make test
 `make netlist` netlists every leaf cell with xschem. `make lane-behavioural` runs the lane on the behavioural
 views in spice/behavioural/, which is the fast view of the IP. `make logic` and `make reset` run the logic bench
 and the reset test, `make model-tables` refits the model at tt, ss and ff and writes the tables that the logic
-bench and the lane read (tests/cases/model_*.json, held to the run's own fit by the row model_table_current), `make lane-dlwire2` runs the lane alone at ss with the delay line's wire
+bench reads (tests/cases/model_*.json), `make lane-tables` writes those that the lane reads at tt, ss and ff
+(tests/cases/lane, held to the run's own fit by the row model_table_current), `make lane-dlwire2` runs the lane alone at ss with the delay line's wire
 loads doubled (CI runs it too, for the specification's reported rows at that point), and `make crossed`
 runs the crossed configuration alone, `make corners-crossed` runs every block bench at the crossed corners outside
 CI (doc/lane.rst, doc/corners.rst), and `make dcell-startup-sweep` powers the delay line up from 0 V over codes,
