@@ -294,6 +294,39 @@ the same to the last printed digit, and dcell_r4 at ff failed at both wire loads
 The first form of the decoder table solved upper bits 0 as well and refused the sweep on that solution at
 ss, 110 °C, which ran the whole sweep again on ngspice's own sequence (446 to 463 CPU seconds a point).
 
+The line in the slice
+---------------------
+
+The delay bench feeds the line from its own source and judges the mean of cells 2 to 4. Two more benches
+(delay_slice_low and delay_slice_high) judge every cell where the slice feeds it. The front of the slice runs as the
+lane runs it: PRBS7 at 16 Gb/s from the bench transmitter through the 14 dB host channel and the pads, rx_term, the
+CTLE at the model's code, and the FFE at the logic's tap codes from its bring-up on the corner's committed model
+table. The bias cell is clocked by the divider's ck2g and starts from a bias-only run settled from its view, as in
+the lane. The lane holds the divider in reset for 0.3 ns, and the idle switched capacitor let the gate line sink by
+2.6 mV, which slowed every cell by 2 to 3 ps for longer than the run (ff, −10 °C). These benches release the reset
+after 20 ps instead. With no reset at all the operating point failed at ss, −10 °C and at tt, 110 °C. Each cell's
+delay is the lag at the peak of the cross-correlation of its input and its output over bits 40 to 128. At code 0
+the benches take the longest of the four cells, and at code 63 the shortest. The shortest delay is judged at
+−10 °C, where the excess is largest, and the longest at 110 °C, where the range's top is lowest.
+
+The figures below come from signoff sim of both benches at revision 6c63fa0 (schematic, one point a corner). A
+point took 308 to 379 CPU seconds.
+
+======  =========  ====  ==================================  =========================  ===========  ============
+Corner  Temp (°C)  Code  Cells 1 to 4 (ps)                   Line nodes 0 to 4 (mVppd)  Figure (ps)  Row
+======  =========  ====  ==================================  =========================  ===========  ============
+tt      −10        0     52.74  50.15  48.37  45.82          318 292 298 301 300        52.74        ≤ 50, unmet
+ss      −10        0     50.41  48.99  47.88  45.88          329 302 309 316 316        50.41        ≤ 50, unmet
+ff      −10        0     54.75  51.01  48.70  45.72          310 281 284 283 280        54.75        ≤ 50, unmet
+tt      110        63    85.08  82.64  82.04  80.81          305 211 170 145 128        80.81        ≥ 75
+ss      110        63    89.69  87.95  87.58  86.53          321 223 183 160 145        86.53        ≥ 75
+ff      110        63    82.56  79.61  78.79  77.38          291 199 159 132 114        77.38        ≥ 75
+======  =========  ====  ==================================  =========================  ===========  ============
+
+Cell 1 is the slowest at code 0 everywhere, and cell 4, which drives only its tap, the fastest. In the slice the
+gate line ran 0.9 to 1.2 mV below the bias-only run. At code 63 the swing falls along the line, and cell 4 is
+the shortest.
+
 6. Start-up
 ===========
 
@@ -396,6 +429,30 @@ two delay-cell review benches are allowed 30 minutes; the bench itself is unchan
 
 8. Design failures
 ==================
+
+In the slice the shortest delay misses 50 ps at −10 °C: cell 1 takes 52.74, 50.41 and 54.75 ps at code 0 at tt,
+ss and ff (section 5, dcell_slice_low, pending). Cause: the cells' excess delay at the CTLE's swing. Development
+runs of the line alone fed with the line input recorded in the slice at ff, −10 °C, scaled, with the gate line held
+at its mean there (schematic), gave cell 1 56.46, 51.71, 49.47, 47.42, 45.64 and 42.58 ps at 1.0, 0.8, 0.7, 0.6,
+0.5 and 0.25 times the swing (308 mVppd at 1.0), and cell 4 47.27 to 41.68 ps. With the gate line 2.65 mV higher,
+cell 1 took 53.33 ps at full swing. The delay bench's sine of 0.27 Vppd gives the mean of cells 2 to 4 only, and
+sees neither cell 1's input, which carries the CTLE's sharp edges, nor the data's pattern.
+
+Attempts so far, none taken into the cell:
+
+1. A larger capacitor on the starved rail (CDEC), meant to hold the rail against the data's common-mode current,
+   made the delay longer: cell 1 at code 0 took 56.81, 57.75, 59.15 and 61.13 ps with 150, 300, 600 and 1500 fF
+   (signoff sim of the slice bench at ff, −10 °C with the lane's 0.3 ns reset, development runs, schematic).
+2. A capacitive divider at the line input (60 fF coupling, 16 fF shunt) would take the swing to about 0.72 of
+   the CTLE's. The architecture rules out a divider on the line coupling (design review L14), so it was not run
+   through the benches.
+3. Linear range at the same gm: every signal inverter at about 0.8 times its fins and the footer at 600 fins, the
+   same line-alone runs at ff, −10 °C with the gate line held. Cell 1 took 40.90 ps at full swing and 33.14 ps at a
+   quarter, against 54.43 and 41.29 ps for the cell as it is. The excess fell from 13.1 to 7.8 ps, and the whole
+   code shifted down by 8 ps. The range then has to be set again with the fixed capacitors, the bias replica's
+   density follows the cell's, and every delay row, the steps, the power (about 1.16 mW at tt against 1.2) and
+   the model's tables have to be run again. That is not done yet.
+
 
 The line's operating point on the first view of the bias cell needed source stepping at every code, about
 13 s a code and 20 minutes a point. Cause: the view kept the gates that make the switch phases, and with a

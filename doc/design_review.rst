@@ -476,3 +476,23 @@ of the architecture*, review of the plan of work). The table below lists each fi
      - Both.
      - Partly built. CI runs dcell_startup at ss and ff, −10 °C, doubled wire loads, code 48, 10 seeds and a 3σ
        skew. make dcell-startup-sweep has not been run (pending dcell_startup).
+
+1.6 Faults found in the slice
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 14 25 22 8
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - S1
+     - Fed by the CTLE, cell 1 takes 54.75 ps at code 0 (ff, −10 °C).
+     - delay_low missed in the slice.
+     - Linear range in the cell.
+     - Slice delay benches, every cell.
+     - Open (pending dcell_slice_low).

@@ -5,22 +5,8 @@ import numpy as np
 import pytest
 
 import delay_slice
-from freda import measure
 from freda.measure import MeasurementError
-
-UI = 62.5e-12
-
-
-def prbs_node(delay, gain=1.0, step=0.5e-12, bits=200, rise=25e-12):
-    """PRBS7 NRZ with raised-cosine edges, late by DELAY (s)."""
-    pattern = 2.0 * measure.prbs7(bits) - 1.0
-    time = np.arange(0.0, bits * UI, step)
-    position = (time - delay) / UI
-    slot = np.clip(np.floor(position).astype(int), 0, bits - 1)
-    within = (position - np.floor(position)) * UI
-    previous = pattern[np.clip(slot - 1, 0, bits - 1)]
-    blend = 0.5 - 0.5 * np.cos(np.pi * np.clip(within / rise, 0.0, 1.0))
-    return time, gain * (previous + (pattern[slot] - previous) * blend)
+from test_measure import smooth_prbs
 
 
 def line_waves(cell_delays, gains=(0.30, 0.28, 0.26, 0.24, 0.22)):
@@ -29,7 +15,7 @@ def line_waves(cell_delays, gains=(0.30, 0.28, 0.26, 0.24, 0.22)):
     waves = {}
     arrival = np.concatenate(([0.0], np.cumsum(cell_delays)))
     for node, (late, gain) in enumerate(zip(arrival, gains)):
-        time, diff = prbs_node(late, gain / 2)
+        time, diff = smooth_prbs(late, gain / 2)
         waves["time"] = time
         waves[f"v({delay_slice.LINE[2 * node]})"] = 0.4 + diff / 2
         waves[f"v({delay_slice.LINE[2 * node + 1]})"] = 0.4 - diff / 2

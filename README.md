@@ -103,7 +103,10 @@ The table below gives the main block figures at each corner from the same CI run
 | TIA bandwidth, least over corners (GHz) | | 18.3 | | ≥ 10 |
 
 The delay figures take the small-signal delay plus the excess at the line's data swing, interpolated from
-transients at codes 0, 32 and 63, with the cells fed from the bias cell. The other block figures (TIA, slicer,
+transients at codes 0, 32 and 63, with the cells fed from the bias cell. In the slice, fed by the CTLE from the
+channel, the longest cell at code 0 and −10 °C (cell 1) takes 52.74, 50.41 and 54.75 ps at tt, ss and ff, so
+delay_low is missed there (dcell_slice_low, pending), and the shortest cell at code 63 and 110 °C takes 80.81,
+86.53 and 77.38 ps (signoff sim of the slice delay benches at 6c63fa0, schematic; delay cell note, section 5). The other block figures (TIA, slicer,
 clocks, demultiplexer, bias, replica) are in the notes of their blocks. A lane run of 183 bits proves no low error
 rate. Every unmet row and unbuilt part is listed in signoff/pending.
 
