@@ -446,12 +446,29 @@ Attempts so far, none taken into the cell:
 2. A capacitive divider at the line input (60 fF coupling, 16 fF shunt) would take the swing to about 0.72 of
    the CTLE's. The architecture rules out a divider on the line coupling (design review L14), so it was not run
    through the benches.
-3. Linear range at the same gm: every signal inverter at about 0.8 times its fins and the footer at 600 fins, the
-   same line-alone runs at ff, −10 °C with the gate line held. Cell 1 took 40.90 ps at full swing and 33.14 ps at a
-   quarter, against 54.43 and 41.29 ps for the cell as it is. The excess fell from 13.1 to 7.8 ps, and the whole
-   code shifted down by 8 ps. The range then has to be set again with the fixed capacitors, the bias replica's
-   density follows the cell's, and every delay row, the steps, the power (about 1.16 mW at tt against 1.2) and
-   the model's tables have to be run again. That is not done yet.
+3. Linear range by current density: fewer fins on every signal inverter and on the bias loop's replica pair,
+   so that the loop runs more current for the same gm. Development runs, schematic, not taken into the cell:
+
+   - At about 0.8 times the fins, with the footer at 600 fins, line-alone runs at ff, −10 °C with the gate line
+     held gave cell 1 40.90 ps at full swing and 33.14 ps at a quarter. The cell as it is gave 54.43 and 41.29 ps.
+     The excess fell from 13.1 to 7.8 ps.
+   - With the footer kept at 480 fins and the replica's inverters at 10 and 40 fins, the loop ran only 5 % more
+     current at tt, because the devices sit in moderate inversion. The slice bench at ff, −10 °C gave 47.48 ps at
+     code 0, and the delay bench's top at ff, 110 °C fell from 76.26 to 72.31 ps. Setting the range again with
+     the fixed capacitors would put the slice's shortest delay near 51 ps.
+   - At about 0.54 times the fins (replica 7 and 28), the slice bench gave 38.89 ps at ff, −10 °C, and the delay
+     bench's top at ff, 110 °C fell by 7.5 ps. The range was then set again with the fixed capacitors, and the
+     first-order stages' diode loads went to 22 fins and CY to 7 for the DC gain. With 10
+     and 5 fF the delay bench at ff gave 41.6 to 46.2 ps at code 0 and 76.7 to 77.8 ps at code 63 over the
+     temperatures and wire loads, and the slice bench gave 48.76 ps at ff, −10 °C (cells 48.76, 46.80, 45.52 and
+     43.99 ps). With 12 and 6 fF these were 44.6 to 49.4 ps, 79.2 to 80.1 ps and 52.13 ps. At ss, though, the code's
+     span grew to 46 ps, and the bench's shortest delay was 49.0 to 55.1 ps with 10 and 5 fF. Every step near
+     62.5 ps was 0.83 to 0.91 ps against 0.8. A cell drew 1.275 mW at ff, 110 °C (the power row's tt, 25 °C was
+     not run). The bias no longer holds the cells' gm against the replica's at
+     ss's 0.665 V.
+
+   Linear range within the cell's 1.2 mW therefore costs the spread over the corners, and the fix needs the bias
+   to track at the higher density as well. That is not designed yet.
 
 
 The line's operating point on the first view of the bias cell needed source stepping at every code, about
