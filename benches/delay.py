@@ -15,7 +15,7 @@ RANGE_PS     = (50.0, 75.0)
 SWING_CODES  = (0, 32, 63)
 # Largest step of the data-swing runs, and the line's AC points an octave. At tt, 25 C, code 63, the data
 # delay came 0.07 ps above that at the line's own 2 ps step (0.04 ps at 4 ps, 0.11 ps at 6 ps), in 44 % of
-# the time steps. The run keeps its 1 ns after the lead-in, because the delay at code 63 still falls by
+# the time steps. The run keeps its 1 ns window from 0.5 ns on, because the delay at code 63 still falls by
 # 0.25 ps over it. At 8 points an octave the phase moves at most 1.27 rad between points (ss, -10 C,
 # doubled wire loads, code 63), and 2, 4 and 8 GHz stay points of the sweep.
 SWING_STEP   = 5e-12

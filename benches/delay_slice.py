@@ -8,19 +8,17 @@
 # the lag at the peak of the cross-correlation of its input and its output over bits 40 to 128. The shortest
 # delay of the code is the longest of the four cells at code 0, and the longest delay the shortest of them at
 # code 63, so every cell, cell 1 behind the CTLE included, is judged.
-import json
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import lane
 from freda import measure, spice, tx, views
-from model import evaluate, plant, tables
+from model import tables
 
 CELLS          = views.CELLS
 CODES          = {0: "min", 63: "max"}    # code: the figure it gives
-FIRST_BIT      = 40
+FIRST_BIT      = lane.FLIGHT_BITS
 LAST_BIT       = 128
 RESET_END      = 20e-12               # s, the divider's reset released
 CELL_LAG       = (20e-12, 150e-12)   # one cell, 40 to 100 ps over the code and the corners
@@ -29,33 +27,18 @@ PROBES         = [f"v({name})" for name in LINE] + ["v(vfoot)"]
 
 
 def table_codes(corner, folder):
-    """The logic's codes on the committed model table of the corner's name: the model's CTLE code, and the
-    taps and threshold from a bring-up of the logic on that table. At a temperature or wire load that the
-    table was not fitted at, the codes are those of the corner's own point."""
-    where = tables.path(corner["name"])
-    try:
-        table = json.loads(where.read_text())
-    except (OSError, json.JSONDecodeError) as failure:
-        raise tables.TableError(f"no readable model table {where}: {failure}") from None
-    if table.get("corner", {}).get("name") != corner["name"]:
-        raise tables.TableError(f"{where} was not fitted at corner {corner['name']}")
-    own = evaluate.model_codes(plant.Slice.from_table(table))
-    result = lane.bringup(where, folder)
+    """The logic's codes on the committed model table of the corner's name: the model's CTLE code that the
+    table holds, and the taps and threshold from a bring-up of the logic on that table. At a temperature or
+    wire load that the table was not fitted at, the codes are those of the corner's own point."""
+    table = tables.read(corner, exact=False)
+    result = lane.bringup(tables.path(corner["name"]), folder)
     if result["state"] != "READY":
         raise spice.SimulationError(f"the logic ended its bring-up in {result['state']}, not READY")
     fitted = table["corner"]
-    print(f"codes from the logic's bring-up on {where.relative_to(lane.ROOT)} (fitted at {fitted['temp']:g} C, "
-          f"dlwire {fitted['dlwire']:g})")
-    return {"ctle": own.ctle, "taps": list(result["taps"]), "edac": result["dlev"], "clock_delay": 0.0}
-
-
-def settled_bias(header, netlist, view, folder):
-    """The bias-only run that the lane starts its bias from: the switched loop clocked from the start and
-    settled from the view's operating point VIEW, with its gate line."""
-    deck = views.bias_deck(header, netlist, stop=lane.BIAS_SETTLE, start=view, clock_start=1e-12,
-                           window=lane.BIAS_WINDOW)
-    log = spice.run(deck, "bias_settle", folder)
-    return spice.measures(log, ["foot0", "node_vfoot", *(f"node_{node}" for node in views.LOOP_NODES)])
+    print(f"codes from the logic's bring-up on {tables.path(corner['name']).relative_to(lane.ROOT)} "
+          f"(fitted at {fitted['temp']:g} C, dlwire {fitted['dlwire']:g})")
+    return {"ctle": int(table["ctle_code"]), "taps": list(result["taps"]), "edac": result["dlev"],
+            "clock_delay": 0.0}
 
 
 def cell_delays(waves, first, last):
@@ -90,18 +73,14 @@ def line_run(settings, code, folder, initial, corner):
     first, last = arrival + FIRST_BIT * lane.UI, arrival + LAST_BIT * lane.UI
     stop = last + CELLS * CELL_LAG[1]
     name = f"slice_code{code:02d}"
-    text = lane.deck(stim, dict(settings, delay=code), stop, f"FREDA delay line in the slice, code {code}, "
-                     f"{corner['name']}", PROBES, initial, lane.front_top(), lane.FRONT_SUPPLIES,
-                     waves=f"{name}.txt")
     # The lane holds the divider in reset for its first 0.3 ns, and ck2g with it. The bias loop's switched
     # capacitor idles meanwhile, and its gate line sank by 2.6 mV and took longer than the run to come back
     # (ff, -10 C), slowing every cell by 2 to 3 ps against the loop's own steady state. Here reset ends after
     # RESET_END, which keeps the divider's reset state for the operating point; with no reset at all the
     # operating point failed at ss, -10 C and tt, 110 C.
-    held = f"Vrstb rstb 0 PWL(0 0 {lane.RESET_RELEASE:.4e} 0 {lane.RESET_RELEASE + 10e-12:.4e} {{vdd}})"
-    if text.count(held) != 1:
-        raise ValueError("the lane deck holds no single reset source")
-    text = text.replace(held, f"Vrstb rstb 0 PWL(0 0 {RESET_END:.4e} 0 {RESET_END + 10e-12:.4e} {{vdd}})")
+    text = lane.deck(stim, dict(settings, delay=code), stop, f"FREDA delay line in the slice, code {code}, "
+                     f"{corner['name']}", PROBES, initial, lane.front_top(), lane.FRONT_SUPPLIES,
+                     waves=f"{name}.txt", reset_release=RESET_END)
     spice.run(text, name, folder)
     waves = lane.read_waves(folder / f"{name}.txt")
     delays, swings = cell_delays(waves, first, last)
@@ -122,7 +101,7 @@ def main(code):
     for tap, tap_code in enumerate(settings["taps"]):
         print(f"tap{tap}_code = {tap_code}")
     print(f"dlev_code = {settings['edac']}")
-    values = settled_bias(header, netlist, view, folder)
+    values = lane.bias_from_view(view, folder)
     print(f"bias settled: vfoot {values['node_vfoot']:.4f} V, footer {values['foot0'] * 1e6:.3f} uA")
     initial = [lane.bias_start(values, "xrx.xbias")]
 

@@ -109,8 +109,10 @@ def clock_source(delay, stop, vdd):
 # ---------------------------------------------------------------------------
 # decks
 # ---------------------------------------------------------------------------
-def deck(stimulus, settings, stop, title, probes, initial, top, supplies, waves="waves.txt"):
-    """Transmitter, channel and pads, bench clock, reference current, reset and codes around TOP."""
+def deck(stimulus, settings, stop, title, probes, initial, top, supplies, waves="waves.txt",
+         reset_release=RESET_RELEASE):
+    """Transmitter, channel and pads, bench clock, reference current, reset released at RESET_RELEASE (s)
+    and codes around TOP."""
     header, netlist = spice.header_and_netlist()
     lines = [
         f"* {title}",
@@ -133,7 +135,7 @@ def deck(stimulus, settings, stop, title, probes, initial, top, supplies, waves=
         "* bench clock, reference current, reset and codes",
         *clock_source(settings["clock_delay"], stop, spice.corner()["vdd"]),
         "Iref vbench iref {20u/rscale}",
-        f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {{vdd}})",
+        f"Vrstb rstb 0 PWL(0 0 {reset_release:.4e} 0 {reset_release + 10e-12:.4e} {{vdd}})",
         *code_sources(settings),
         "",
         *top,
@@ -340,12 +342,12 @@ def settled_bias(folder):
 
 
 def bias_from_view(view, folder):
-    """Loop voltages and footer current of the switched-capacitor loop settled from the view's operating
-    point VIEW (views.bias_operating_point), which the model's line runs start from as well."""
+    """Loop voltages, gate line and footer current of the switched-capacitor loop settled from the view's
+    operating point VIEW (views.bias_operating_point), which the model's line runs start from as well."""
     header, netlist = spice.header_and_netlist()
     deck = views.bias_deck(header, netlist, stop=BIAS_SETTLE, start=view, clock_start=1e-12, window=BIAS_WINDOW)
     log = spice.run(deck, "bias_settle", folder)
-    return spice.measures(log, ["foot0", *(f"node_{node}" for node in views.LOOP_NODES)])
+    return spice.measures(log, ["foot0", "node_vfoot", *(f"node_{node}" for node in views.LOOP_NODES)])
 
 
 def bias_start(values, instance):

@@ -231,7 +231,7 @@ the phase would move by at most 1.27 rad between 8-point neighbours (ss, −10 �
 the quarter turn that the phase check allows. At tt, 25 °C and code 63 the data delay came 0.04, 0.07 and
 0.11 ps above that at the 2 ps step with largest steps of 4, 5 and 6 ps, in 54, 44 and 38 % of the time
 points (development runs of that point's deck, schematic). Ending the run 0.5 ns earlier moved it by 0.29 ps
-instead, because the delay at code 63 still falls by about 0.25 ps over the 1 ns window after the lead-in,
+instead, because the delay at code 63 still falls by about 0.25 ps over the 1 ns window from 0.5 ns on,
 so the run keeps its 1.5 ns. Against the smallest margin of a data-delay row, that of delay_high at ff and
 110 °C (1.19 ps), 0.07 ps is less than a tenth. The table below gives every figure that moved at tt and 25 °C
 (signoff sim of the delay bench at tt, 25 °C, schematic, revision 8e3fc0b before and d6380db after, side by

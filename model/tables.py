@@ -24,9 +24,9 @@ def path(corner_name, folder=CASES):
     return Path(folder) / f"model_{corner_name}.json"
 
 
-def read(corner, folder=CASES):
+def read(corner, folder=CASES, exact=True):
     """The committed table of CORNER (a corner dict of freda.spice.corner), which must exist and have been
-    fitted at exactly this corner's values."""
+    fitted at exactly this corner's values, or with EXACT false at a point of the same corner name."""
     where = path(corner["name"], folder)
     try:
         table = json.loads(where.read_text())
@@ -36,7 +36,7 @@ def read(corner, folder=CASES):
         raise TableError(f"{where} is not a table: {failure}") from None
     if not isinstance(table, dict) or "corner" not in table:
         raise TableError(f"{where} holds no corner")
-    if table["corner"] != corner:
+    if table["corner"] != corner and (exact or table["corner"].get("name") != corner["name"]):
         raise TableError(f"{where} was fitted at {table['corner']}, not at {corner}")
     return table
 

@@ -174,7 +174,7 @@ def test_bias_from_view_returns_the_settled_loop_and_fails_on_a_missing_measure(
     netlist = tmp_path / "cells.spice"
     netlist.write_text(BIAS_NETLIST)
     monkeypatch.setattr(lane.spice, "header_and_netlist", lambda: (Path("header.spice"), netlist))
-    values = {"foot0": 1.2312e-3, "node_vbp": 0.42155, "node_vs": 0.091015, "node_a1": 0.5019, "node_a2": 0.50165,
+    values = {"foot0": 1.2312e-3, "node_vfoot": 0.30416, "node_vbp": 0.42155, "node_vs": 0.091015, "node_a1": 0.5019, "node_a2": 0.50165,
               "node_od": 0.42602}
     log = "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
     monkeypatch.setattr(lane.spice, "run", lambda text, name, folder: log)

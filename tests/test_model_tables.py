@@ -67,6 +67,10 @@ def test_read_checks_file_and_corner(tmp_path):
     tables.path("tt", tmp_path).write_text(json.dumps(TABLE | {"corner": CORNER | {"dlwire": 2.0}}))
     with pytest.raises(tables.TableError, match="fitted at"):
         tables.read(CORNER, tmp_path)
+    assert tables.read(CORNER | {"temp": -10.0, "dlwire": 2.0}, tmp_path, exact=False)["reference_code"] == 21
+    tables.path("tt", tmp_path).write_text(json.dumps(TABLE | {"corner": CORNER | {"name": "ss"}}))
+    with pytest.raises(tables.TableError, match="fitted at"):
+        tables.read(CORNER, tmp_path, exact=False)
     tables.path("tt", tmp_path).write_text(json.dumps(TABLE))
     assert tables.read(CORNER, tmp_path)["reference_code"] == 21
 
