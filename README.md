@@ -79,9 +79,9 @@ taps' offsets at ±3σ from 12 fixed seeds each.
 | worst tap peak time against k × 62.5 ps (UI) | 0.375 | 0.528 | 0.347 | |
 | slicer offset σ, taps' offset σ (mV) | 2.20, 5.70 | 2.43, 4.61 | 2.35, 7.04 | |
 
-The tap peak times move with the locked data delay, which lies 5.0 to 7.9 ps a cell short of 62.5 ps in the model
-(its line data run at the delay bench's 0.27 Vppd) and 3.4 to 4.1 ps short on transistors (CI at 8fe43b2), so
-drift_delay (pending) already fails at a fixed supply and temperature.
+The tap peak times move with the locked data delay, which in the CI run at 8fe43b2 lay 5.0 to 7.9 ps a cell short
+of 62.5 ps in the model (its line data run at the delay bench's 0.27 Vppd) and 3.4 to 4.1 ps short on the schematic,
+so drift_delay (pending) already fails at a fixed supply and temperature.
 
 The logic bench runs 16 cases of the RTL in cocotb on Icarus around the model's word-level plant, on the tables in
 tests/cases, and all pass (CI cdaf2b7). The reset test finds no unknown bit among 700 output bits checked after
